@@ -6,11 +6,12 @@ import argparse
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from benches import measure, spice
+from benches import measure, pump, spice
 from model.mash111 import mash111
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -26,22 +27,31 @@ N_INT      = 19
 FRAC       = 39322                  # N = 19.6, f_vco = 4.9 GHz
 N_MEAN     = N_INT + FRAC / 65536
 F_TARGET   = 2 * N_MEAN * F_REF
-STEP       = 50e-12                 # reference delayed by this after the pre-run
+STEP       = 50e-12                 # reference placed this late against its lock position
 REF_EDGE   = 100e-12
 CYCLES     = {"typ": 40}            # 10 elsewhere, started in lock
 SIGN_FLOOR = 5e-12                  # cycles with smaller phase error are not judged
 STEPS      = 50                     # time steps a carrier cycle
+PROBE      = 2e-9                   # single reference pulse that times the source's crossing
 
-# Transistor runs start from zero supplies: ngspice finds no operating point
-# for the whole loop, while a supply ramp settles it. The tank is kicked once
-# the bias has settled, and the divider, modulator and filter are released
-# after it. Steps follow the truncation error, which XSPICE's trtol of 1
-# holds near 50 a carrier cycle while the tank runs.
+# Transistor runs come in two ngspice sessions, because the whole loop has no
+# operating point and ngspice keeps a transient's method and step limit
+# after stop and resume. The power-up session ramps the supplies and lets
+# the bias, the pump's replica servo and the filter preset settle with the
+# tank at rest, at a long step under gear. The run session starts from the
+# power-up's end state through .ic on every node but the tank's, kicks the
+# tank, and runs under trap at a fixed step of 1/(STEPS f).
 RAMP       = 100e-9
-KICK_AT    = 400e-9
-POWER_UP   = 430e-9
+SETTLE     = 3.0e-6                 # the pump's replica servo settles about 2.4 us after the ramp
+POWER_STEP = 5e-9
+KICK_AT    = 0.2e-9                 # run-session times from here on
 KICK       = 1.0e-12                # tank charge of the starting kick, about qmax
-MAX_STEP   = 1e-9                   # time steps follow the local truncation error
+RELEASE    = 6e-9                   # preset, MMD and modulator released after the kick
+AMPLITUDE_SETTLE = 4e-9             # free-running rate measured from this long after the kick
+
+# Nodes left free in the run session's operating point: the coil joins the
+# tank nodes at DC, and the core's emitters follow them.
+FREE_NODES = ("tank_p", "tank_n", "ct", "out_p", "out_n", "xcoil.", "xcore.")
 
 BLOCKS = ("bias", "tank", "divider", "pump")
 
@@ -68,11 +78,19 @@ Vvss  vss  0 0
 """
 
 
-def reference(entry, delay):
-    """125 MHz reference from a 50 ohm source with 100 ps edges."""
+def reference(entry, delay=None):
+    """125 MHz reference from a 50 ohm source with 100 ps edges.
+
+    One probe pulse at PROBE times the crossing after its source edge. The
+    running clock, in series with it, starts at delay once the pre-run has
+    placed it; without a delay it stays low."""
+    vddl = entry["vddl"]
     high = T_REF / 2 - REF_EDGE
+    clock = (f"pulse(0 {vddl} {delay:.9g} {REF_EDGE:.3g} {REF_EDGE:.3g} {high:.6g} {T_REF:.9g})"
+             if delay is not None else "0")
     return f"""* reference
-Vref ref_source 0 pulse(0 {entry['vddl']} {delay:.6g} {REF_EDGE:.3g} {REF_EDGE:.3g} {high:.6g} {T_REF:.6g})
+Vprobe ref_source ref_clock pulse(0 {vddl} {PROBE:.6g} {REF_EDGE:.3g} {REF_EDGE:.3g} {high:.6g} 1)
+Vref ref_clock 0 {clock}
 Rref ref_source ref 50
 """
 
@@ -127,22 +145,25 @@ def compile_behavioural(folder):
 # Deck
 # ----------------------------------------------------------------------------
 
-def deck(entry, plan, stop, ref_delay, pfd_on):
+def pfd_enable(entry, placed):
+    if placed is None:
+        return "Vpfd_en pfd_en 0 0"
+    at, vddl = placed["enable_at"], entry["vddl"]
+    return f"Vpfd_en pfd_en 0 pwl(0 0 {at:.9g} 0 {at + 100e-12:.9g} {vddl})"
+
+
+def deck(entry, plan, control, placed=None):
+    """Behavioural loop deck, started at amplitude with the filter preset."""
     pieces = [f"* echolock loop ({entry['name']})", spice.header(entry), spice.cells(plan["cells"]),
-              supplies(entry, plan.get("ramp", 0.0)), reference(entry, ref_delay)]
-    pieces.append(f"Vpfd_en pfd_en 0 {entry['vddl'] if pfd_on else 0}")
-    pieces += [line.replace("VTUNE", f"{plan['vtune']:.5f}") for line in plan["lines"]]
-    plan["ic"].update({node: plan["vtune"] for node in plan["tune_nodes"]})
-    ics = " ".join(f"v({node})={value:.6g}" for node, value in plan["ic"].items())
-    step = 1 / (STEPS * F_TARGET)
-    start = plan.get("start", 0.0)
-    limit = plan.get("max_step", step)
+              supplies(entry), reference(entry, placed and placed["ref_delay"]),
+              pfd_enable(entry, placed)]
+    pieces += plan["lines"]
+    ics = " ".join(f"v({node})={plan['vtune']:.6g}" for node in plan["tune_nodes"])
     pieces.append(f"""
-{".ic " + ics if ics else ""}
-.option method={plan.get("method", "trap")}
+.ic {ics}
+.option method=trap
 .control
-tran {step:.4g} {stop:.6g} {max(start - 1e-9, 0):.6g} {limit:.4g}
-wrdata waves.txt v(tank_p,tank_n) v(div_clk) v(ref) i(Vicp) v(p_raw3) v(p_raw2) v(p_raw1) v(p_raw0) i(Vvdd) i(Vvddl) v(vtune)
+{control}
 .endc
 .end
 """)
@@ -150,6 +171,8 @@ wrdata waves.txt v(tank_p,tank_n) v(div_clk) v(ref) i(Vicp) v(p_raw3) v(p_raw2) 
 
 
 COLUMNS = ["tank", "div", "ref", "icp", "p3", "p2", "p1", "p0", "ivdd", "ivddl", "vtune"]
+WAVES   = ["v(tank_p,tank_n)", "v(div_clk)", "v(ref)", "i(Vicp)", "v(p_raw3)", "v(p_raw2)",
+           "v(p_raw1)", "v(p_raw0)", "i(Vvdd)", "i(Vvddl)", "v(vtune)"]
 
 
 def waves(folder):
@@ -207,64 +230,155 @@ def transistor_plan(entry, folder):
     code, vtune, gain = tuning_preset(entry)
     vvp = cosim.build(Path(folder))
     vdd, vddl = entry["vdd"], entry["vddl"]
-    zero = pump.zero_offset_ps(entry) * 1e-12
-    log(f"detector zero {zero * 1e12:.2f} ps, K_vco {gain / 1e6:.1f} MHz/V")
-    on = POWER_UP
-    edge = 100e-12
+    log(f"K_vco {gain / 1e6:.1f} MHz/V")
     lines = [
         "* bias",
         bias.bias_lines(vdd="vdd", vss="vss"),
-        "* oscillator with its loads, enabled after the bias has settled",
+        "* oscillator with its loads",
         "\n".join(line for line in vco.tank_lines(code, loads="blocks").splitlines()
                   if not line.startswith("Xdiv2")).replace(
             "ib_buf", "it_buf").replace("ib_vco", "it_vco").replace("ib_amp", "it_amp"),
-        # one charge of about qmax puts the tank at its peak with no coil current
-        f"Ikick tank_p tank_n pwl(0 0 {KICK_AT:.6g} 0 {KICK_AT + 10e-12:.6g} {KICK / 80e-12:.4g}"
-        f" {KICK_AT + 90e-12:.6g} {KICK / 80e-12:.4g} {KICK_AT + 100e-12:.6g} 0)",
         "* divider chain, modulus from the modulator",
         divider.divider_lines(vdd=vdd, vddl=vddl, ck=("out_p", "out_n"),
                               i=("clk_i_p", "clk_i_n"), q=("clk_q_p", "clk_q_n"),
                               en="vdd", rst="mmd_rst", it_div2="it_div2",
                               temp=entry["temp"], guess=None),
-        f"Vmmd_rst mmd_rst_source 0 pwl(0 0 {RAMP:.6g} {vdd} {on + 1e-9:.6g} {vdd} {on + 1e-9 + edge:.6g} 0)",
         "Rmmd_rst mmd_rst_source mmd_rst 1k",
         "Cw_div_clk div_clk vss 10f",
-        f"Vrst rst_source 0 pwl(0 0 {on + 1.5e-9:.6g} 0 {on + 1.5e-9 + edge:.6g} {vddl})",
         "Rrst rst_source rst_n 1k",
         cosim.mash_lines(vvp, "div_clk", "rst_n", ["p3", "p2", "p1", "p0"], N_INT, FRAC),
-        "* detector, pump and filter, the filter preset to vmid until the oscillator starts",
+        "* detector, pump and filter",
         pump.pump_lines(pfd_en="pfd_en", cp_en="vdd", vss="vss", vdd=vdd).replace(".nodeset", "* no guess:"),
         "Vicp_bias it_cp ib_cp 0",
-        f"Vvmid vmid 0 pwl(0 0 {RAMP:.6g} VTUNE)",
-        f"Vpreset preset_source 0 pwl(0 0 {RAMP:.6g} {vdd} {on:.6g} {vdd} {on + edge:.6g} 0)",
         "Rpreset preset_source preset 1k",
         "Vboost boost 0 0",
         "Xmon vtune vtune_hi vtune_lo it_mon vdd vddl vss vtune_monitor",
         "Cw_hi vtune_hi vss 5f",
         "Cw_lo vtune_lo vss 5f",
     ]
-    ic = {}
     return {
         "lines": lines,
         "cells": spice.LEAF_CELLS,
-        "ic": ic,
+        "ic": {},
         "tune_nodes": [],
         "latency": 1,
         "gain_sign": 1 if gain > 0 else -1,
         "kvco": gain,
-        "zero": zero,
+        "zero": None,                   # from the pump bench's sweep, beside the run
         "vtune": vtune,
         "code": code,
         "cosim": True,
-        "ramp": RAMP,
-        "start": POWER_UP,
+        "sessions": True,
+        "start": KICK_AT + AMPLITUDE_SETTLE,
+        "release": RELEASE,
         "kick": KICK_AT,
-        "method": "gear",
-        "max_step": MAX_STEP,
     }
 
 
-def plan_for(entry, folder, behavioural, vtune):
+# ----------------------------------------------------------------------------
+# Transistor sessions: power-up, then the oscillating run from its end state
+# ----------------------------------------------------------------------------
+
+def power_deck(entry, plan):
+    """Supplies ramped from zero, tank at rest, MMD and modulator in reset,
+    PFD off, reference low and the filter preset to vmid, for SETTLE."""
+    vdd = entry["vdd"]
+    pieces = [f"* echolock loop power-up ({entry['name']})", spice.header(entry),
+              spice.cells(plan["cells"]), supplies(entry, RAMP)]
+    # A running reference would cut the long step at every edge.
+    pieces += [
+        "* reference held low",
+        "Vref ref_source 0 0",
+        "Rref ref_source ref 50",
+        "Vpfd_en pfd_en 0 0",
+        f"Vmmd_rst mmd_rst_source 0 pwl(0 0 {RAMP:.6g} {vdd})",
+        "Vrst rst_source 0 0",
+        f"Vvmid vmid 0 pwl(0 0 {RAMP:.6g} {plan['vtune']:.5f})",
+        f"Vpreset preset_source 0 pwl(0 0 {RAMP:.6g} {vdd})",
+    ]
+    pieces += plan["lines"]
+    # Only the last few points are kept: they are the run session's start.
+    pieces.append(f"""
+.option method=gear
+.control
+tran {POWER_STEP:.4g} {SETTLE:.6g} {SETTLE - 3 * POWER_STEP:.6g} {POWER_STEP:.4g}
+set filetype=ascii
+write state.raw
+.endc
+.end
+""")
+    return "\n".join(pieces)
+
+
+def end_state(folder):
+    """Node voltages at the last point of an ascii raw file."""
+    lines = (Path(folder) / "state.raw").read_text().splitlines()
+    try:
+        count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables")))
+        first = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise spice.SimulationError(f"{folder}/state.raw: not an ascii raw file") from error
+    variables = [lines[first + k].split() for k in range(count)]
+    tokens = " ".join(lines[values_at:]).split()
+    points = len(tokens) // (count + 1)
+    if points < 1 or len(tokens) != points * (count + 1):
+        raise spice.SimulationError(f"{folder}/state.raw: {len(tokens)} values for {count} variables")
+    last = tokens[(points - 1) * (count + 1) + 1:points * (count + 1)]
+    state = {}
+    for (_, name, kind), value in zip(variables, last):
+        name = name.lower()
+        if kind == "voltage" and "#" not in name:
+            if name.startswith("v(") and name.endswith(")"):
+                name = name[2:-1]
+            state[name] = float(value)
+    if not state or not all(np.isfinite(list(state.values()))):
+        raise spice.SimulationError(f"{folder}/state.raw: no finite node voltages")
+    return state
+
+
+def run_deck(entry, plan, state, control, placed=None):
+    """The oscillating part from the power-up's end state: kick, then the
+    preset, MMD and modulator released at RELEASE."""
+    vdd, vddl = entry["vdd"], entry["vddl"]
+    edge = 100e-12
+    release = plan["release"]
+    kick = KICK / 80e-12
+    pieces = [f"* echolock loop run ({entry['name']})", spice.header(entry),
+              spice.cells(plan["cells"]), supplies(entry), reference(entry, placed and placed["ref_delay"])]
+    pieces += [
+        pfd_enable(entry, placed),
+        # one charge of about qmax puts the tank at its peak with no coil current
+        f"Ikick tank_p tank_n pwl(0 0 {KICK_AT:.6g} 0 {KICK_AT + 10e-12:.6g} {kick:.4g}"
+        f" {KICK_AT + 90e-12:.6g} {kick:.4g} {KICK_AT + 100e-12:.6g} 0)",
+        f"Vmmd_rst mmd_rst_source 0 pwl(0 {vdd} {release + 1e-9:.6g} {vdd} {release + 1e-9 + edge:.6g} 0)",
+        f"Vrst rst_source 0 pwl(0 0 {release + 1.5e-9:.6g} 0 {release + 1.5e-9 + edge:.6g} {vddl})",
+        f"Vvmid vmid 0 {plan['vtune']:.5f}",
+        f"Vpreset preset_source 0 pwl(0 {vdd} {release:.6g} {vdd} {release + edge:.6g} 0)",
+    ]
+    pieces += plan["lines"]
+    held = {node: value for node, value in state.items()
+            if not node.startswith(FREE_NODES) and node not in ("vdd", "vddl", "vss")}
+    ics = [f"v({node})={value:.6g}" for node, value in sorted(held.items())]
+    pieces += [".ic " + " ".join(ics[k:k + 8]) for k in range(0, len(ics), 8)]
+    # reltol at ngspice's default: the step is fixed, and 1e-4 multiplies
+    # the Newton iterations of the whole loop
+    pieces.append(f"""
+.option method=trap reltol=1e-3
+.control
+{control}
+.endc
+.end
+""")
+    return "\n".join(pieces)
+
+
+def power_up(entry, plan, name):
+    folder = simulate(entry, plan, power_deck(entry, plan), name)
+    return end_state(folder)
+
+
+def plan_for(entry, folder, behavioural):
     """Deck lines, initial conditions, modulus latency and tuning gain sign."""
     if not behavioural:
         return transistor_plan(entry, folder)
@@ -273,8 +387,11 @@ def plan_for(entry, folder, behavioural, vtune):
                                     "all-behavioural plan and the transistor plan exist")
     image = compile_behavioural(folder)
     kvco = 65e6
+    # Trap at a fixed step turns by 2 atan(w h / 2) a step, so the harmonic
+    # oscillator is pre-warped to run at the target in the run.
+    half_turn = np.pi / STEPS
     lines = [
-        behavioural_tank(F_TARGET, kvco, 1.2),
+        behavioural_tank(F_TARGET * half_turn / np.arctan(half_turn), kvco, 1.2),
         behavioural_divider(image, entry).replace(
             f"Vrst rst_n 0 {entry['vddl']}",
             f"Vrst rst_n 0 pwl(0 0 0.5n 0 0.6n {entry['vddl']})"),
@@ -290,6 +407,7 @@ def plan_for(entry, folder, behavioural, vtune):
         "kvco": kvco,
         "zero": 0.0,
         "vtune": 1.2,
+        "release": 0.5e-9,
     }
 
 
@@ -304,31 +422,43 @@ def simulate(entry, plan, text, name):
         cosim.check_log(log_text, N_INT, FRAC)
     return folder
 
-def pre_run(entry, plan, name, cycles=3):
-    """Loop with the PFD held off: carrier frequency, first divider edges, and
-    the reference crossing's delay after its source edge starts."""
-    stop = plan.get("start", 0.0) + cycles * T_REF
-    probe = plan.get("start", 0.0) + 1e-9
-    folder = simulate(entry, plan, deck(entry, plan, stop, probe, False), name)
-    wave = waves(folder)
-    found = edges(wave, entry)
-    if found["ref"].size < 1:
-        raise spice.SimulationError(f"{name}: no reference edge")
-    plan["ref_offset"] = found["ref"][0] - probe
-    osc = found["osc"]
-    settled = osc[osc > plan.get("start", 0.0) + 4e-9]
-    if settled.size < 20 or found["div"].size < plan["latency"] + 2:
-        raise spice.SimulationError(f"{name}: oscillator or divider did not start")
-    frequency = (settled.size - 1) / (settled[-1] - settled[0])
-    return frequency, found["div"], wave
+def placement(entry, plan, twin, centre, close, cycles):
+    """Control lines of the pre-run, which places the reference.
+
+    The pre-run ends once the first governed divider edges are known, and
+    prints the reference delay that puts the reference STEP after its lock
+    position, the PFD enable half a period before divider edge close, and
+    the end of the main run. The main run repeats the pre-run exactly up to
+    its end, so the divider edges it measured hold there too."""
+    vddl, latency = entry["vddl"], plan["latency"]
+    release = plan["release"]
+    index = np.arange(close + 1)
+    q = measure.quantisation(twin, N_MEAN, T_REF / N_MEAN, latency, index, centre)
+    first, second = index[np.isfinite(q)][:2]
+    stop = release + 1e-9 + (second + 1.5) * T_REF
+    step = 1 / (STEPS * F_TARGET)
+    level = vddl / 2
+    return f"""save v(ref) v(div_clk)
+tran {step:.4g} {stop:.6g} 0 {step:.4g}
+meas tran ref_cross when v(ref)={level:.6g} rise=1
+meas tran div_first when v(div_clk)={level:.6g} rise={first + 1} td={release:.6g}
+meas tran div_second when v(div_clk)={level:.6g} rise={second + 1} td={release:.6g}
+let ref_offset = ref_cross - {PROBE:.6g}
+let origin = (div_first - {q[first]:.9g} - {first * T_REF:.9g} + div_second - {q[second]:.9g} - {second * T_REF:.9g}) / 2
+let ref_index = ceil(({stop:.9g} - origin - {STEP:.6g} + ref_offset) / {T_REF:.9g})
+let ref_delay = origin + ref_index * {T_REF:.9g} + {STEP:.6g} - ref_offset
+let enable_at = origin + {close * T_REF - T_REF / 2:.9g}
+let run_end = enable_at + {(cycles + 1) * T_REF:.9g}
+print ref_offset origin ref_index ref_delay enable_at run_end"""
 
 
-def lock_origin(div_edges, moduli, latency, centre):
-    """Time of reference edge 0 that would sit exactly on the divider edges."""
-    index = np.arange(div_edges.size)
-    q = measure.quantisation(moduli, N_MEAN, T_REF / N_MEAN, latency, index, centre)
-    governed = np.isfinite(q)
-    return np.mean(div_edges[governed] - q[governed] - index[governed] * T_REF), int(index[governed][0])
+def main_control(placed):
+    step = 1 / (STEPS * F_TARGET)
+    waves = " ".join(WAVES)
+    saved = " ".join(["tank_p", "tank_n"] + WAVES[1:])
+    return f"""save {saved}
+tran {step:.4g} {placed["run_end"]:.9g} 0 {step:.4g}
+wrdata waves.txt {waves}"""
 
 
 def closing_edge(moduli, latency, centre, earliest, window=64):
@@ -342,7 +472,7 @@ def closing_edge(moduli, latency, centre, earliest, window=64):
     q = measure.quantisation(moduli, N_MEAN, 1.0, latency, index, centre)
     integral = np.cumsum(q)
     best, choice = None, None
-    for edge in range(max(earliest, latency + 4), latency + 16):
+    for edge in range(max(earliest, latency + 3), latency + 16):
         position = edge - latency
         offset = abs(integral[position - 1] - np.mean(integral[position:position + window]))
         if best is None or offset < best - 1e-9:
@@ -386,32 +516,32 @@ def main():
     behavioural = [block for block in args.behavioural.split(",") if block]
     tag = "beh" if behavioural else "tr"
 
-    # tuning preset, corrected from two short pre-runs
     scratch = spice.workdir(f"loop_{tag}_image")
-    plan = plan_for(entry, scratch, behavioural, None)
-    # one pre-run: frequency and first divider edges, then the tuning
-    # preset corrected by K_vco and the edges scaled to the corrected rate
-    frequency, div_edges, _ = pre_run(entry, plan, f"loop_{tag}_pre")
-    pre_ppm = (frequency / F_TARGET - 1) * 1e6
-    log(f"pre-run: vtune {plan['vtune']:.5f} V, {frequency / 1e9:.6f} GHz, {pre_ppm:+.1f} ppm")
-    plan["vtune"] += (F_TARGET - frequency) / plan["kvco"]
-    began = plan.get("kick", 0.0)
-    div_edges = began + (div_edges - began) * frequency / F_TARGET
+    plan = plan_for(entry, scratch, behavioural)
     twin = mash111(FRAC, N_INT, 4 * cycles + 16)
     centre = measure.mean_excess(mash111(FRAC, N_INT, 1 << 16), N_MEAN)
-    origin, first = lock_origin(div_edges, twin, plan["latency"], centre)
-
-    # main run: the reference lands STEP after its lock position, and the PFD
-    # starts at the chosen edge
-    close, residue = closing_edge(twin, plan["latency"], centre, first)
+    close, residue = closing_edge(twin, plan["latency"], centre, plan["latency"])
     log(f"PFD enabled before divider edge {close}, integrated quantisation {residue:.3f} input cycles off its mean")
-    ref_delay = origin + first * T_REF + STEP - plan["ref_offset"]
-    enable_at = origin + close * T_REF - T_REF / 2
-    stop = enable_at + (cycles + 1) * T_REF
-    main_deck = deck(entry, plan, stop, ref_delay, True).replace(
-        f"Vpfd_en pfd_en 0 {entry['vddl']}",
-        f"Vpfd_en pfd_en 0 pwl(0 0 {enable_at:.6g} 0 {enable_at + 100e-12:.6g} {entry['vddl']})")
-    folder = simulate(entry, plan, main_deck, f"loop_{tag}_main")
+    pre = placement(entry, plan, twin, centre, close, cycles)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        zero = pool.submit(pump.zero_offset_ps, entry) if plan["zero"] is None else None
+        if plan.get("sessions"):
+            state = power_up(entry, plan, f"loop_{tag}_power")
+            write = lambda control, placed=None: run_deck(entry, plan, state, control, placed)
+        else:
+            write = lambda control, placed=None: deck(entry, plan, control, placed)
+        folder = simulate(entry, plan, write(pre), f"loop_{tag}_pre")
+        placed = spice.measures((folder / "ngspice.log").read_text())
+        missing = [name for name in ("ref_delay", "enable_at", "ref_offset", "run_end") if name not in placed]
+        if missing:
+            raise spice.SimulationError(f"the pre-run did not place the reference: no {', '.join(missing)}")
+        log(f"reference placed at {placed['ref_delay'] * 1e9:.4f} ns, crossing offset "
+            f"{placed['ref_offset'] * 1e12:.2f} ps, PFD enabled at {placed['enable_at'] * 1e9:.4f} ns")
+        folder = simulate(entry, plan, write(main_control(placed), placed), f"loop_{tag}_main")
+        if zero is not None:
+            plan["zero"] = zero.result() * 1e-12
+            log(f"detector zero {plan['zero'] * 1e12:.2f} ps")
+    enable_at = placed["enable_at"]
     wave = waves(folder)
     found = edges(wave, entry)
     sent = moduli_sent(wave, found["div"], entry)
