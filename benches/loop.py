@@ -427,7 +427,7 @@ def placement(entry, plan, twin, centre, close, cycles):
 
     The pre-run ends once the first governed divider edges are known, and
     prints the reference delay that puts the reference STEP after its lock
-    position, the PFD enable half a period before divider edge close, and
+    position (the divider edge the detector's zero after the reference), the PFD enable half a period before divider edge close, and
     the end of the main run. The main run repeats the pre-run exactly up to
     its end, so the divider edges it measured hold there too."""
     vddl, latency = entry["vddl"], plan["latency"]
@@ -438,6 +438,8 @@ def placement(entry, plan, twin, centre, close, cycles):
     stop = release + 1e-9 + (second + 1.5) * T_REF
     step = 1 / (STEPS * F_TARGET)
     level = vddl / 2
+    # lock puts the divider edge the detector's zero after the reference
+    late = STEP - plan["zero"]
     return f"""save v(ref) v(div_clk)
 tran {step:.4g} {stop:.6g} 0 {step:.4g}
 meas tran ref_cross when v(ref)={level:.6g} rise=1
@@ -445,8 +447,8 @@ meas tran div_first when v(div_clk)={level:.6g} rise={first + 1} td={release:.6g
 meas tran div_second when v(div_clk)={level:.6g} rise={second + 1} td={release:.6g}
 let ref_offset = ref_cross - {PROBE:.6g}
 let origin = (div_first - {q[first]:.9g} - {first * T_REF:.9g} + div_second - {q[second]:.9g} - {second * T_REF:.9g}) / 2
-let ref_index = ceil(({stop:.9g} - origin - {STEP:.6g} + ref_offset) / {T_REF:.9g})
-let ref_delay = origin + ref_index * {T_REF:.9g} + {STEP:.6g} - ref_offset
+let ref_index = ceil(({stop:.9g} - origin - {late:.9g} + ref_offset) / {T_REF:.9g})
+let ref_delay = origin + ref_index * {T_REF:.9g} + {late:.9g} - ref_offset
 let enable_at = origin + {close * T_REF - T_REF / 2:.9g}
 let run_end = enable_at + {(cycles + 1) * T_REF:.9g}
 print ref_offset origin ref_index ref_delay enable_at run_end"""
@@ -517,30 +519,34 @@ def main():
     tag = "beh" if behavioural else "tr"
 
     scratch = spice.workdir(f"loop_{tag}_image")
-    plan = plan_for(entry, scratch, behavioural)
     twin = mash111(FRAC, N_INT, 4 * cycles + 16)
     centre = measure.mean_excess(mash111(FRAC, N_INT, 1 << 16), N_MEAN)
-    close, residue = closing_edge(twin, plan["latency"], centre, plan["latency"])
-    log(f"PFD enabled before divider edge {close}, integrated quantisation {residue:.3f} input cycles off its mean")
-    pre = placement(entry, plan, twin, centre, close, cycles)
     with ThreadPoolExecutor(max_workers=1) as pool:
-        zero = pool.submit(pump.zero_offset_ps, entry) if plan["zero"] is None else None
+        # the detector zero comes from the pump bench's sweep, beside the preset
+        zero = None if behavioural else pool.submit(pump.zero_offset_ps, entry)
+        plan = plan_for(entry, scratch, behavioural)
         if plan.get("sessions"):
             state = power_up(entry, plan, f"loop_{tag}_power")
-            write = lambda control, placed=None: run_deck(entry, plan, state, control, placed)
-        else:
-            write = lambda control, placed=None: deck(entry, plan, control, placed)
-        folder = simulate(entry, plan, write(pre), f"loop_{tag}_pre")
-        placed = spice.measures((folder / "ngspice.log").read_text())
-        missing = [name for name in ("ref_delay", "enable_at", "ref_offset", "run_end") if name not in placed]
-        if missing:
-            raise spice.SimulationError(f"the pre-run did not place the reference: no {', '.join(missing)}")
-        log(f"reference placed at {placed['ref_delay'] * 1e9:.4f} ns, crossing offset "
-            f"{placed['ref_offset'] * 1e12:.2f} ps, PFD enabled at {placed['enable_at'] * 1e9:.4f} ns")
-        folder = simulate(entry, plan, write(main_control(placed), placed), f"loop_{tag}_main")
         if zero is not None:
             plan["zero"] = zero.result() * 1e-12
-            log(f"detector zero {plan['zero'] * 1e12:.2f} ps")
+    log(f"detector zero {plan['zero'] * 1e12:.2f} ps")
+
+    def write(control, placed=None):
+        if plan.get("sessions"):
+            return run_deck(entry, plan, state, control, placed)
+        return deck(entry, plan, control, placed)
+
+    close, residue = closing_edge(twin, plan["latency"], centre, plan["latency"])
+    log(f"PFD enabled before divider edge {close}, integrated quantisation {residue:.3f} input cycles off its mean")
+    folder = simulate(entry, plan, write(placement(entry, plan, twin, centre, close, cycles)),
+                      f"loop_{tag}_pre")
+    placed = spice.measures((folder / "ngspice.log").read_text())
+    missing = [name for name in ("ref_delay", "enable_at", "ref_offset", "run_end") if name not in placed]
+    if missing:
+        raise spice.SimulationError(f"the pre-run did not place the reference: no {', '.join(missing)}")
+    log(f"reference placed at {placed['ref_delay'] * 1e9:.4f} ns, crossing offset "
+        f"{placed['ref_offset'] * 1e12:.2f} ps, PFD enabled at {placed['enable_at'] * 1e9:.4f} ns")
+    folder = simulate(entry, plan, write(main_control(placed), placed), f"loop_{tag}_main")
     enable_at = placed["enable_at"]
     wave = waves(folder)
     found = edges(wave, entry)
@@ -559,6 +565,9 @@ def main():
                                            plan["latency"])
     charge = measure.cycle_charge(wave["time"], wave["icp"], ref_paired, T_REF)
     signs, judged = measure.sign_errors(charge, raw - plan["zero"], plan["gain_sign"], SIGN_FLOOR)
+    # where the run's own charges balance, against the pump bench's zero
+    slope, offset = np.polyfit(raw, charge, 1)
+    charge_zero = -offset / slope
     for k in np.nonzero((np.abs(raw - plan["zero"]) >= SIGN_FLOOR)
                         & (np.sign(charge) != plan["gain_sign"] * np.sign(raw - plan["zero"])))[0]:
         log(f"wrong sign at cycle {k}: raw error {raw[k] * 1e12:.1f} ps, charge {charge[k] * 1e15:.2f} fC")
@@ -568,7 +577,7 @@ def main():
     error_ppm = (measure.mean_frequency(found["osc"], settled, enable_at) / F_TARGET - 1) * 1e6
 
     # last 16 cycles: frequency and power; last 8: phase
-    window = (ref[-17], ref[-1])
+    window = (ref[-min(17, ref.size)], ref[-1])
     frequency = measure.mean_frequency(found["osc"], *window)
     inside = (wave["time"] >= window[0]) & (wave["time"] <= window[1])
     power = -np.mean(wave["ivdd"][inside]) * entry["vdd"] - np.mean(wave["ivddl"][inside]) * entry["vddl"]
@@ -582,6 +591,7 @@ def main():
     print(f"sign_errors = {signs}")
     print(f"judged_cycles = {judged}")
     print(f"moduli_mismatches = {mismatches}")
+    print(f"charge_zero_ps = {charge_zero * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.2f}")
     print(f"wall_time_s = {time.time() - started:.0f}")
     log("net phase error (ps): " + " ".join(f"{value * 1e12:.1f}" for value in net))

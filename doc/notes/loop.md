@@ -16,11 +16,11 @@ The first 50 ps step came out as 99 ps. The reference crossing at vddl/2 lies ha
 
 ## 4. No operating point for the whole loop
 
-Every operating point of the whole transistor loop ended in NaN ("temperature limiting function received NaN"), with and without self-heating, with the divider's node guesses, with guesses taken from a converged power-up transient, with gmin and source stepping and with ngspice's transient operating point. A supply ramp from zero with gear integration settled the loop (run pug), while trap integration stopped with a time step too small in the converter's follower during the same ramp. Every transistor run now starts from zero supplies ramped in 100 ns, with gear integration. The tank is kicked with one charge of about qmax once the bias has settled (400 ns), and the divider reset, the modulator reset and the filter preset are released at 430 ns. This costs a power-up of about 430 ns in every run, which is why the typical 40-cycle run is longer than CI allows.
+Every operating point of the whole transistor loop ended in NaN ("temperature limiting function received NaN"), with and without self-heating, with the divider's node guesses, with guesses taken from a converged power-up transient, with gmin and source stepping and with ngspice's transient operating point. A supply ramp from zero with gear integration settles the loop. Every transistor run therefore starts with a power-up session: the supplies ramp in 100 ns and the run goes on to 3 us at a 5 ns step under gear, with the tank at rest, the MMD and the modulator in reset, the PFD off and the filter preset to vmid. Its last point is written as an ascii raw file, and the oscillating session starts from it through .ic on every node except the coil, tank, core and tap nodes. That operating point needs dynamic gmin stepping and takes about 70 s, and KLU cannot be used for it, because it refuses .ic on the nodes between series rppd segments ("KLU mode cannot create a new element").
 
 ## 5. Core enable is slow
 
-Enabling vco_core at the end of the power-up left the tank dead for over 20 ns (run loop_tr_pre0 with core_en). Its tail mirror holds several pF of gate, which the 50 uA reference charges at about 15 mV/ns from zero. The core is now enabled with the supplies, and the kick comes after the mirror has settled.
+Enabling vco_core at the end of the power-up left the tank dead for over 20 ns (run loop_tr_pre0 with core_en). Its tail mirror holds several pF of gate, which the 50 uA reference charges at about 15 mV/ns from zero. The core is now enabled with the supplies, and the kick comes at the start of the oscillating session, long after the mirror has settled.
 
 ## 6. Breakpoints multiply the steps
 
@@ -28,4 +28,22 @@ A breakpoint source every 4 ps (50 steps a carrier cycle) gave 220 steps a cycle
 
 ## 7. Amplitude settles slowly after the kick
 
-In the transistor pre-runs the tank's differential peak fell to about 0.25 V after the kick and then grew slowly, reaching 0.36 V 30 ns later (attempt 5 in doc/loop_runs.md), against 0.54 V in the vco bench at the same trim. The rate follows the amplitude, so a pre-run that starts measuring 4 ns after the kick sees a drifting rate. This is not mended yet. The pre-run must start after the amplitude has settled, and the base bias network of vco_core is the first suspect for the slow growth.
+In the first transistor pre-runs the tank's differential peak fell to about 0.25 V after the kick and then grew slowly, because the core's tail mirror was still charging (doc/loop_runs.md, attempt 5). With the bias settled over the 3 us power-up, the kick brings the peak to 0.534 V at once, and it then falls slowly to 0.521 V at 30 ns while the rate falls by about 120 ppm (run e2_run, typical, preset released at 15 ns). The loop closes on this slow drift, and the start frequency error that the bench prints includes it.
+
+## 8. Options do not change after stop and resume
+
+A transient that is stopped with `stop when time > T` and resumed keeps its integration method and its maximum step, whatever `option` sets in between. An LC oscillator stopped at 100 ns and resumed after `option method=trap` and `option maxstep=4p` gave the same 5627 time points and the same frequency as the unbroken gear run. The power-up and the oscillating part are therefore two sessions joined by .ic (section 4), and not one session with two step limits.
+
+## 9. Pump not settled when the loop closed
+
+The first complete transistor run did not lock. For 16 cycles each reset pulse put about -0.4 pC on the filter whatever the sign of the phase error, because the pump's bias had not settled when the PFD was enabled 430 ns after the ramp: vbn's 10 pF was still charging from it_cp and the replica servo slewed its node rep until about 1.9 us, so the up current stayed near 100 uA while the down side dumped the output's charge. The preset had also left C1 136 mV below vmid. The loop now closes only after the 3 us power-up, where rep has settled to 1.2565 V (it is within 2 mV of that from 2.5 us, power-up deck p2 at typical), and the pump bench times the same start-up as a project row.
+
+A running reference cut the power-up's long step at every edge, and 2 us of power-up took over 6 minutes. The reference is held low through the power-up, which then takes 34 s for 3 us.
+
+## 10. Stop and resume fails in the transistor loop
+
+The reference was first placed inside the main run: the run stopped after the first divider edges, and `alter` moved the reference and the PFD enable before `resume`. This worked on the behavioural loop and on an LC test deck, but every transistor run (typical, slow and fast) ended at the stop time with "Timestep too small", also with the stop moved to 34.3 ns and with no `alter` at all, while the same deck without the stop ran on. The reference is now placed by a pre-run that ends after the second governed divider edge and prints the placement, and the main run repeats the pre-run up to that point. The probe pulse that times the reference crossing is in series with the running clock, so both runs see the same sources until the pre-run's end.
+
+## 11. Frequency preset from the oscillator bench
+
+The tuning preset from the oscillator bench with its real loads and bias, at the same 50 steps a carrier cycle, put the loop's free-running rate within +96 ppm of the target 2 ns after the kick (run e2_run, typical). The pre-run no longer corrects vtune, which saves a second power-up and oscillating pre-run. The bench prints the start frequency error that this leaves.
