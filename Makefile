@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := bias divider pump filter monitor amp vco isf
 CORNER  ?= typ
 
-.PHONY: all run check test signoff pending bench loop40 loop-behavioural lock plots clean
+.PHONY: all run check test signoff pending bench loop40 loop10 loop-behavioural pump-startup lock plots clean
 
 all: run
 
@@ -59,11 +59,20 @@ clean:
 	rm -rf build
 
 # ----------------------------------------------------------------------------
-# Long runs, recorded in doc/loop_runs.md
+# Long runs, recorded in doc/loop_runs.md and doc/notes
 # ----------------------------------------------------------------------------
 
 loop40:
 	$(PYTHON) -m benches.loop --corner typ
+
+loop10:
+	@for corner in slow fast; do \
+	    mkdir -p build/runs/$$corner; \
+	    SIGNOFF_DIR=$(CURDIR)/build/runs/$$corner $(PYTHON) -m benches.loop --corner $$corner || exit 1; \
+	done
+
+pump-startup:
+	$(PYTHON) -m benches.pump --startup --corner $(CORNER)
 
 loop-behavioural:
 	$(PYTHON) -m benches.loop --corner typ --behavioural bias,tank,divider,pump

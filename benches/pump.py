@@ -8,7 +8,8 @@ import time
 
 import numpy as np
 
-from benches import spice
+from benches import bias, spice
+from benches.measure import MeasureError
 
 # ----------------------------------------------------------------------------
 # Stimulus and measurement settings
@@ -29,7 +30,16 @@ SWEEP_POINTS = 41        # -100 ps to +100 ps
 WIDE_PHASE   = 500e-12
 ZERO_POINTS  = 9         # -20 ps to +20 ps for zero_offset_ps
 
+RAMP         = 100e-9    # supplies from zero, as in the loop
+LEAD         = 500e-12   # reference ahead of the divider at the PFD pins
+STARTUP_STOP = 4e-6
+STARTUP_STEP = 50e-12
+MATCH        = 0.02
+HOLD_CYCLES  = 25        # least run of matched cycles at the end of the record
+
 SUBCELLS = ["pfd", "level_up", "charge_pump", "loop_filter"]
+STARTUP_CELLS = ["bias_beta", "bias_track"] + SUBCELLS
+STARTUP_PROBES = ["v(ref)", "v(div_clk)", "i(Vicp)", "v(cp_up_b)", "v(cp_dn)"]
 
 PROBES = ["v(ref)", "v(div_clk)", "i(Vicp)", "v(pfd_up)", "v(pfd_dn)",
           "v(cp_up)", "v(cp_dn)", "v(cp_up_b)", "v(cp_dn_b)", "v(pump_out)",
@@ -115,6 +125,51 @@ wrdata wave.txt {' '.join(PROBES)}
 """
 
 
+def startup_deck(entry, offset, step=STARTUP_STEP):
+    """Pump from the supply ramp on the tracking bias, enabled from the
+    start, with the divider edge late by offset at the sources."""
+    vddl = entry["vddl"]
+    vdd = entry["vdd"]
+    width = PERIOD / 2 - EDGE
+    loads = "\n".join(bias.diode_load(net, k) for k, net in enumerate(bias.OUTPUTS) if net != "it_cp")
+    return f"""* pump start-up
+{spice.header(entry)}
+{spice.cells(STARTUP_CELLS)}
+.option method=trap reltol=1e-4
+
+* supplies, ramped from zero
+Vdd     vdd  0 pwl(0 0 {RAMP} {vdd})
+Vddl    vddl 0 pwl(0 0 {RAMP} {vddl})
+Vvss    vss  0 0
+
+* bias as in the loop, other outputs into block loads
+{bias.bias_lines(vdd="vdd", vss="vss")}
+Vicp_bias it_cp ib_cp 0
+{loads}
+
+* reference and divider from the end of the ramp
+Vref    ref_src 0 pulse(0 {vddl} {RAMP - EDGE / 2:.6g} {EDGE} {EDGE} {width} {PERIOD})
+Rref    ref_src ref {SOURCE_OHMS}
+Vdiv    div_src 0 pulse({vddl} 0 {RAMP + offset - EDGE / 2:.6g} {EDGE} {EDGE} {width} {PERIOD})
+Rdiv    div_src div_in {SOURCE_OHMS}
+Xdivinv div_clk div_in vddl vss sg13g2_inv_1
+
+* filter held at vmid
+Vmid    vmid 0 pwl(0 0 {RAMP} {vdd / 2})
+Vpreset preset_src 0 pwl(0 0 {RAMP} {vdd})
+Rpreset preset_src preset 1k
+Vboost  boost 0 0
+
+{pump_lines(pfd_en="vddl", cp_en="vdd", vss="vss", vdd=vdd).replace(".nodeset", "* no guess:")}
+.save {' '.join(STARTUP_PROBES)}
+.control
+tran 2p {STARTUP_STOP} 0 {step}
+wrdata startup.txt {' '.join(STARTUP_PROBES)}
+.endc
+.end
+"""
+
+
 def static_deck(entry, mode):
     """DC sweep of the pump output with the pump held up, down or off."""
     vdd = entry["vdd"]
@@ -169,6 +224,81 @@ def phase_charge(folder, entry):
         phases.append(div_edge[0] - ref_edge[0])
         charges.append(np.trapezoid(current[window], t[window]))
     return float(np.mean(phases)), float(np.mean(charges)), wave
+
+
+def match_settling(times, up, down, tolerance=MATCH, hold=HOLD_CYCLES):
+    """Time of the first cycle from which up and down stay within tolerance
+    of their mean to the end of the record.
+
+    A cycle whose mean current is not positive counts as unmatched. The
+    record must end in at least hold matched cycles, or the currents are
+    taken as not settled."""
+    series = []
+    for label, values in (("times", times), ("up current", up), ("down current", down)):
+        try:
+            array = np.asarray(values, dtype=float)
+        except (TypeError, ValueError) as error:
+            raise MeasureError(f"{label}: not numbers ({error})") from error
+        if array.ndim != 1 or array.size < hold:
+            raise MeasureError(f"{label}: need at least {hold} cycles, got shape {array.shape}")
+        if not np.all(np.isfinite(array)):
+            raise MeasureError(f"{label}: values are not all finite")
+        series.append(array)
+    t, i_up, i_dn = series
+    if not t.size == i_up.size == i_dn.size:
+        raise MeasureError("times and currents differ in length")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("cycle times are not increasing")
+
+    mean = (i_up + i_dn) / 2
+    spread = np.full(t.size, np.inf)
+    positive = mean > 0
+    spread[positive] = np.abs(i_up - i_dn)[positive] / mean[positive]
+    outside = np.nonzero(spread > tolerance)[0]
+    first = outside[-1] + 1 if outside.size else 0
+    if t.size - first < hold:
+        raise MeasureError(f"up and down currents are not within {100 * tolerance:g}% "
+                           f"for the last {hold} cycles of the record")
+    return t[first]
+
+
+def startup_currents(folder, entry):
+    """Up and down current of every reference cycle after the ramp.
+
+    The pump gates give two intervals a cycle: up alone, from up_b falling
+    to dn rising, and the reset overlap, from dn rising until either gate
+    turns off. i(Vicp) is I_up in the first and I_up - I_dn in the second,
+    each taken as its mean over the middle fifth of the interval."""
+    wave = spice.wrdata(folder / "startup.txt", len(STARTUP_PROBES))
+    t, ref, _, current, up_b, dn = wave.T
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t))])
+    half = entry["vdd"] / 2
+    ref_edges = spice.crossings(t, ref, entry["vddl"] / 2, True)
+    up_on = spice.crossings(t, up_b, half, False)
+    up_off = spice.crossings(t, up_b, half, True)
+    dn_on = spice.crossings(t, dn, half, True)
+    dn_off = spice.crossings(t, dn, half, False)
+
+    def middle(start, stop):
+        low, high = start + 0.4 * (stop - start), start + 0.6 * (stop - start)
+        return (np.interp(high, t, charge) - np.interp(low, t, charge)) / (high - low)
+
+    times, i_up, i_dn = [], [], []
+    for edge in ref_edges[ref_edges + PERIOD < t[-1]]:
+        start = up_on[(up_on > edge) & (up_on < edge + PERIOD / 2)]
+        if start.size != 1:
+            raise spice.SimulationError(f"{folder}: up gate edge not found after {edge * 1e9:.2f} ns")
+        overlap = dn_on[(dn_on > start[0]) & (dn_on < edge + PERIOD / 2)]
+        if overlap.size != 1:
+            raise spice.SimulationError(f"{folder}: down gate edge not found after {edge * 1e9:.2f} ns")
+        ends = np.concatenate([up_off[up_off > overlap[0]][:1], dn_off[dn_off > overlap[0]][:1]])
+        if ends.size != 2 or ends.min() > edge + PERIOD / 2:
+            raise spice.SimulationError(f"{folder}: reset overlap not found after {edge * 1e9:.2f} ns")
+        alone = middle(start[0], overlap[0])
+        times.append(edge)
+        i_up.append(alone)
+        i_dn.append(alone - middle(overlap[0], ends.min()))
+    return np.array(times), np.array(i_up), np.array(i_dn)
 
 
 def pulse_widths(wave, entry):
@@ -232,12 +362,19 @@ def calibrate(entry, vmid):
     return -phase
 
 
-def sweep(entry, offsets, vmid, tag):
-    decks = {f"pump_{entry['name']}_{tag}_{k:02d}": transient_deck(entry, offset, vmid)
-             for k, offset in enumerate(offsets)}
-    done = spice.run_many(decks)
-    points = [phase_charge(done[name][0], entry) for name in decks]
+def phase_decks(entry, offsets, vmid, tag):
+    return {f"pump_{entry['name']}_{tag}_{k:02d}": transient_deck(entry, offset, vmid)
+            for k, offset in enumerate(offsets)}
+
+
+def phase_points(done, names, entry):
+    points = [phase_charge(done[name][0], entry) for name in names]
     return np.array([p[0] for p in points]), np.array([p[1] for p in points]), points
+
+
+def sweep(entry, offsets, vmid, tag):
+    decks = phase_decks(entry, offsets, vmid, tag)
+    return phase_points(spice.run_many(decks), decks, entry)
 
 
 def zero_crossing(phase, charge):
@@ -277,7 +414,11 @@ def zero_offset_ps(corner=None):
 def main():
     parser = argparse.ArgumentParser(description="PFD and charge pump bench")
     parser.add_argument("--corner", default=None)
+    parser.add_argument("--startup", action="store_true",
+                        help="run only the start-up case from the supply ramp")
     args = parser.parse_args()
+    if args.startup:
+        return startup(spice.corner(args.corner))
     start = time.time()
     entry = spice.corner(args.corner)
     vdd = entry["vdd"]
@@ -353,9 +494,28 @@ def main():
     return 0
 
 
+def startup(entry):
+    """Start-up case: time until up and down match, printed as figures.
+
+    It runs for minutes, so it is a target of its own and not part of the
+    sign-off bench."""
+    start = time.time()
+    vmid = entry["vdd"] / 2
+    shift = calibrate(entry, vmid)
+    name = f"pump_{entry['name']}_startup"
+    folder, _ = spice.run(startup_deck(entry, shift + LEAD), name)
+    cycle_at, start_up, start_dn = startup_currents(folder, entry)
+    for k in range(0, cycle_at.size, 25):
+        log(f"  start-up {cycle_at[k] * 1e9:7.1f} ns  up {start_up[k] * 1e6:7.1f} uA  down {start_dn[k] * 1e6:7.1f} uA")
+    spice.report({"startup_up_ua": start_up[-1] * 1e6, "startup_dn_ua": start_dn[-1] * 1e6})
+    matched_at = match_settling(cycle_at, start_up, start_dn)
+    spice.report({"startup_match_ns": matched_at * 1e9, "wall_time_s": time.time() - start})
+    return 0
+
+
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, OSError, ValueError) as error:
+    except (spice.SimulationError, MeasureError, OSError, ValueError) as error:
         log(f"pump bench failed: {error}")
         sys.exit(1)

@@ -168,3 +168,45 @@ its test exist.
        range, and the model takes the pump's measured current against output
        voltage in both boost states.
      - Pending (boost_range, relock).
+
+3. Findings from the review of the first loop
+=============================================
+
+The first complete transistor loop was read as a design review. Its findings
+R-1 and R-14 concern the loop bench itself and are kept below. The table
+gains the other findings with the repairs that they ask for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-1
+     - The whole transistor loop costs 5 to 10 s a simulated ns, so the
+       40-cycle typical run never reached its measured cycles.
+     - High
+     - A power-up session of 3 us at a long step under gear, then the
+       oscillating session from its end state through .ic, under trap at a
+       fixed step of 1/(50 f). The tuning preset comes from the oscillator
+       bench at the same step. KLU is not used, because it refuses .ic on
+       the nodes between rppd segments, and ngspice's stop and resume
+       ended every transistor run at the stop, so the reference is placed
+       by a short pre-run.
+     - ``make loop40`` and ``make loop10``, recorded in doc/loop_runs.md.
+       The 40-cycle run takes about 57 minutes on one core, longer than CI
+       allows one bench, so its rows are in ``signoff/pending``.
+   * - R-14
+     - The loop did not lock when it was closed, because the pump's bias
+       and replica servo had not settled and each reset pulse dumped about
+       -0.4 pC on the filter.
+     - High
+     - The loop closes only after the 3 us power-up, with the reference
+       held low through it. The pump's start-up case times the match of up
+       and down from the supply ramp.
+     - doc/loop_runs.md, attempt 6: right-sign correction from the first
+       cycle. ``make pump-startup``: up and down did not match within 2% in
+       4 us (doc/notes/pump.md, section 10), listed in ``signoff/pending``.

@@ -12,8 +12,9 @@ The loop was first closed on behavioural blocks: the harmonic oscillator of circ
 | 2 | quantisation about its mean, reference crossing delay | -51.0 | -4.7 | 349 | 12.0 | 0 | 2 (40) | 104 |
 | 3 | PFD enabled after the modulator's start-up | -48.5 | -4.7 | 65.0 | 19.0 | 0 | 1 (39) | 105 |
 | 4 | one pre-run, divider edges scaled to the corrected rate, start frequency measured in the main run before the loop closes | -48.5 | -10.2 | 61.1 | 19.5 | 0 | 1 (39) | 126 |
+| 5 | the transistor loop's method: a pre-run places the reference, no frequency correction, the oscillator pre-warped for trap's phase error at the fixed step | -46.5 | -123.9 | 40.7 | 28.7 | 0 | 0 (39) | 289 |
 
-Run 4 made doc/plots/lock_beh_typ.png (`python3 -m benches.loop --behavioural bias,tank,divider,pump --plot`). Its vtune shows the fractional ripple of the modulator on C2, about 70 mV peak-to-peak with the five-cycle pattern of N = 19.6, inside the plan's 0.15 V a cycle.
+Run 5 settles about +27 ps rather than zero. The behavioural plan takes the detector's zero as 0 ps, and no bench measures the zero of the transistor PFD with the behavioural pump. Run 4 made doc/plots/lock_beh_typ.png (`python3 -m benches.loop --behavioural bias,tank,divider,pump --plot`). Its vtune shows the fractional ripple of the modulator on C2, about 70 mV peak-to-peak with the five-cycle pattern of N = 19.6, inside the plan's 0.15 V a cycle.
 
 The one wrong-sign cycle of run 3 had a raw error of 10.6 ps and a charge of -1.39 fC. The behavioural plan takes the detector zero as 0 ps, while the transistor PFD and pump bench measures it at 45.7 ps at typical, so a small error of either sign can be judged against the wrong zero. The notes in doc/notes/loop.md give the cause and fix of each change.
 
@@ -30,4 +31,31 @@ Every block as transistors (bias_beta, bias_track, the tank with coil_pi, cap_ba
 
 | 5 | as 4 with trap integration and trtol 0.3, outside the bench (the pre-run deck of attempt 4 edited by hand) | the power-up alone (380 ns, no kick) took 13 s, and power-up plus 24 ns took 249 s at 39 steps a carrier cycle, measuring 4.878 GHz at vtune 1.231 V. The tank's differential peak was 0.36 V and still growing 30 ns after the kick, against 0.54 V in the vco bench, so the first 40 cycles would see the oscillator's own amplitude and rate settle |
 
-No transistor run has reached the main 40-cycle part yet, so the rows power, lock_typical_frequency, lock_typical_phase, lock_count and lock_correction have no transistor figure. Attempt 5 shows that the power-up costs little and the oscillating part sets the run time. Two runs joined by initial conditions on every node do not work: with `uic` the kit HBT's internal nodes start at 0 V and the first time point fails. The next attempt must hold 50 steps a carrier cycle from the kick on (a maximum step set only after the power-up, for example by a second transient started from the first one's state in the same ngspice session), and must let the tank's amplitude settle before the pre-run measures the rate.
+Attempts 1 to 5 never reached the 40 measured cycles. The method then changed, as doc/notes/loop.md records in sections 4 and 8 to 11: a power-up session of 3 us with the tank at rest and the reference held low, an oscillating session started from its end state through .ic with trap at a fixed step of 1/(50 f), the tank kicked at 0.2 ns and the preset, MMD and modulator released at 6 ns, and a pre-run that places the reference from the first governed divider edges. The tuning preset is the oscillator bench's, with no correction.
+
+| Attempt | Corner, cycles | Change before it | Outcome |
+|---------|----------------|------------------|---------|
+| 6 | typ, 40 | the new method, reference placed 50 ps late against the divider edge itself | reached all 40 cycles (run loop_tr_main, 3407 s on one core) |
+| 7 | slow and fast, 10 | as 6 | both reached their 10 cycles, then the analysis stopped on a 16-cycle window that a 10-cycle run does not have (mended); the figures below were read from their waveforms |
+| 8 | typ, 40; slow and fast, 10 | reference placed 50 ps late against the lock position, the divider edge the detector's zero after the reference | see below |
+
+Attempt 6 printed the figures below. The start phase error includes the detector's zero of 45.67 ps, because that run placed the reference against the divider edge itself.
+
+| Figure | typ, attempt 6 | Row limit |
+|--------|----------------|-----------|
+| start_phase_error_ps | -94.90 | |
+| start_freq_error_ppm | -9.3 | |
+| hold_freq_error_ppm | 426.3 | at most 200, unmet |
+| hold_phase_error_ps | 90.25 | at most 50, unmet |
+| count_errors (periods) | 0 (43) | 0, met |
+| sign_errors (judged) | 1 (39) | 0, unmet |
+| moduli_mismatches | 0 | |
+| power_mw | 56.06 | at most 75, met |
+
+The loop corrected with the right sign from the first cycle, which the first complete run of the review did not, and the net phase error moved from -94.9 ps to +95.4 ps over the 40 cycles. It did not settle about the pump bench's zero. The pump charge summed over each run of 10 cycles was -434, -283, -87 and +131 fC at mean net errors of about -80, -20, +45 and +88 ps, so the charge in fractional mode balances about 60 ps to the late side of the bench's zero, and the loop was still swinging towards that point at cycle 40. The one wrong-sign cycle (cycle 20) had a raw error 20 ps late of the bench's zero and a charge of -7.9 fC, which is the right sign against the balance point of the run. doc/notes/loop.md, section 12, gives the cause.
+
+The slow and fast runs of attempt 7 stopped before their count errors were printed, and their waveforms were not kept. Against the pump bench's zero (49.96 ps at slow, 40.05 ps at fast) slow had two wrong-sign cycles (raw errors 37.3 and 43.7 ps with +34.7 and +33.9 fC) and fast had one (77.2 ps with -10.1 fC), as the bench logged them.
+
+Two runs joined by initial conditions on every node with `uic` do not work, because the kit HBT's internal nodes start at 0 V and the first time point fails. Without `uic`, the operating point from .ic on every node except the coil, tank, core and tap nodes converges with gmin stepping, which is what attempts 6 to 8 use.
+
+The 40-cycle typical run takes about 57 minutes on one core of this machine, about 91,000 fixed steps at 20 to 38 ms a step depending on the load, and a 10-cycle run at slow or fast took 30 to 40 minutes beside other runs. That is longer than the 30 minutes that CI allows one bench, so the loop runs are the make targets `loop40` (typical, 40 cycles) and `loop10` (slow and fast, 10 cycles) and are recorded here, and their rows stay in signoff/pending.
