@@ -259,8 +259,6 @@ def transistor_plan(entry, folder):
     return {
         "lines": lines,
         "cells": spice.LEAF_CELLS,
-        "ic": {},
-        "tune_nodes": [],
         "latency": 1,
         "gain_sign": 1 if gain > 0 else -1,
         "kvco": gain,
@@ -271,7 +269,6 @@ def transistor_plan(entry, folder):
         "sessions": True,
         "start": KICK_AT + AMPLITUDE_SETTLE,
         "release": RELEASE,
-        "kick": KICK_AT,
     }
 
 
@@ -400,7 +397,6 @@ def plan_for(entry, folder, behavioural):
     return {
         "lines": lines,
         "cells": ["pfd"],
-        "ic": {},
         "tune_nodes": ["vtune", "lf_in", "xlf.mid"],
         "latency": 1,
         "gain_sign": 1,
@@ -425,11 +421,12 @@ def simulate(entry, plan, text, name):
 def placement(entry, plan, twin, centre, close, cycles):
     """Control lines of the pre-run, which places the reference.
 
-    The pre-run ends once the first governed divider edges are known, and
+    The pre-run ends once the first governed divider edges are known. It
     prints the reference delay that puts the reference STEP after its lock
-    position (the divider edge the detector's zero after the reference), the PFD enable half a period before divider edge close, and
-    the end of the main run. The main run repeats the pre-run exactly up to
-    its end, so the divider edges it measured hold there too."""
+    position, where the divider edge lags the reference by the detector's
+    zero, the PFD enable half a period before divider edge close, and the
+    end of the main run. The main run repeats the pre-run exactly up to its
+    end, so the divider edges it measured hold there too."""
     vddl, latency = entry["vddl"], plan["latency"]
     release = plan["release"]
     index = np.arange(close + 1)

@@ -51,7 +51,7 @@ Every figure below was printed by one sign-off run of this release (`signoff run
 | Pump up and down mismatch over 0.5 V to vdd - 0.5 V (%) | at most 2 | 0.51 | 1.41 | 1.34 | pump |
 | Standby leakage on vtune (nA) | at most 1 | 0.05 | 0.80 | 0.05 | pump |
 
-The rows of the whole transistor loop (power, lock_typical_frequency, lock_typical_phase, lock_count and lock_correction) have no figure yet. The loop bench runs every block as transistors with the modulator in d_cosim, but ngspice finds no operating point for the whole loop, so each run powers up from zero supplies, and no run has yet reached its 40 measured cycles within the time CI allows. Its runs, including the behavioural loop that locks from a 50 ps step, are recorded in doc/loop_runs.md. The model, the logic, the flow and the bank layout are not built yet. Every open row is listed in signoff/pending with its reason.
+The rows of the whole transistor loop (power, lock_typical_frequency, lock_typical_phase, lock_count and lock_correction) are not judged by the sign-off run. The loop bench runs every block as transistors with the modulator in d_cosim, in two ngspice sessions: a 3 us power-up from zero supplies that lets the bias and the pump's replica servo settle, then the oscillating part from its end state at a fixed step of 1/(50 f). Its 40-cycle typical run takes about 57 minutes on one core, longer than the 30 minutes CI allows one bench, so it is the make target `loop40` (and `loop10` for 10 cycles at slow and fast), recorded in doc/loop_runs.md. The latest typical run (attempt 6 there) corrected with the right sign from the first cycle, counted no divider error and drew 56.06 mW, but held 426.3 ppm and 90.25 ps against 200 ppm and 50 ps, because the pump's charge in fractional mode balances about 60 ps away from the pump bench's zero (doc/notes/loop.md, section 12). The model, the logic, the flow and the bank layout are not built yet. Every open row is listed in signoff/pending with its reason.
 
 The plots in doc/plots are the typical tuning curves of every band (`python3 -m benches.vco --corner typ --plot`), the extracted ISF with the van der Pol shapes (`python3 -m benches.isf --corner typ --plot`), and the lock transient of the behavioural loop (`python3 -m benches.loop --behavioural bias,tank,divider,pump --plot`). The oscillator's default trim is code 3: trim codes 1 to 3 tie on Γrms within the extraction's resolution (0.7158, 0.7149 and 0.7153 at typical, from `python3 -m benches.isf --corner typ --trims all`), and code 3 keeps the most swing at the slow corner.
 
@@ -68,6 +68,8 @@ The project is judged by `signoff`, the sign-off command installed on the design
 | `make run` | every bench at typical through `signoff sim`, the loop, and the plots |
 | `make bench BENCH=vco CORNER=slow` | one bench at one corner |
 | `python3 -m benches.loop --behavioural bias,tank,divider,pump` | the loop on behavioural blocks, for bring-up |
+| `make loop40`, `make loop10` | the transistor loop, 40 cycles at typical and 10 cycles at slow and fast, about an hour and half an hour a corner |
+| `make pump-startup CORNER=typ` | the pump's start-up from the supply ramp with PFD pulses from the first cycle |
 
 CI (`.ci/run`) installs Debian's make, rsync and python3-venv, makes a virtual environment with numpy, scipy, matplotlib and pytest, and calls `make check`. It needs ngspice with d_cosim, Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT, which the design machines provide.
 
