@@ -40,4 +40,4 @@ The pump slope through zero is 622 µA at slow and 498 µA at typical, against 4
 
 ## 10. Up current sags under pulsing
 
-The loop found that its pump balances away from the bench's zero (doc/notes/loop.md, section 12), so the pump was started as the loop starts it: supplies ramped from zero, bias_beta and bias_track as in the loop, the pump enabled from the start and the PFD pulsing from the first reference cycle with the reference 500 ps ahead (`python3 -m benches.pump --startup`, run pump_typ_startup at typical). The up and down currents are read in every cycle, the up current alone while only up is on and the difference in the reset overlap, each as the mean over the middle fifth of its interval. Down reached 446 uA by 0.8 us. Up reached 473 to 477 uA until 2.1 us, passed the down current at 2.3 us and settled at 418 to 420 uA from 3.1 us, 6.7% below down, against 445.5 uA up and 446.0 uA down in the static sweep. In a longer run with internal probes (pump_typ_diag100, 6 us at a 100 ps step) the replica servo's node rep slewed to 1.42 V at 2.35 us and settled at 1.39 V by 3.1 us. The currents were within 2% only from 724 to 748 ns and from 2260 to 2348 ns, so startup_match_ns has no value. The same deck at a 20 ps step changed the currents by at most 0.36%. This is not mended yet. The servo's low-pass sees the output ripple of every pulse, and the sag must be found there or in the sources' charge sharing before the pump's start-up can be timed.
+The loop found that its pump balances away from the bench's zero (doc/notes/loop.md, section 12), so the pump was started as the loop starts it: supplies ramped from zero, bias_beta and bias_track as in the loop, the pump enabled from the start and the PFD pulsing from the first reference cycle with the reference 500 ps ahead (`python3 -m benches.pump --startup`, run pump_typ_startup at typical). The up and down currents are read in every cycle, the up current alone while only up is on and the difference in the reset overlap, each as the mean over the middle fifth of its interval. Down reached 446 uA by 0.8 us. Up reached 473 to 477 uA until 2.1 us, passed the down current at 2.3 us and settled at 418 to 420 uA from 3.1 us, 6.7% below down, against 445.5 uA up and 446.0 uA down in the static sweep. In a longer run with internal probes (pump_typ_diag100, 6 us at a 100 ps step) the replica servo's node rep slewed to 1.42 V at 2.35 us and settled at 1.39 V by 3.1 us. The currents were within 2% only from 724 to 748 ns and from 2260 to 2348 ns, so startup_match_ns has no value. The same deck at a 20 ps step changed the currents by at most 0.36%. This is not mended yet. The servo pairs have 2.5 uA tails against the 55 uA of the vbp diode, so the servo's range against a steady disturbance is small, and the switch edges couple into vbp through the 320 um of up sources. Both are the first things to check.
