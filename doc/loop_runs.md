@@ -56,6 +56,22 @@ The loop corrected with the right sign from the first cycle, which the first com
 
 The slow and fast runs of attempt 7 stopped before their count errors were printed, and their waveforms were not kept. Against the pump bench's zero (49.96 ps at slow, 40.05 ps at fast) slow had two wrong-sign cycles (raw errors 37.3 and 43.7 ps with +34.7 and +33.9 fC) and fast had one (77.2 ps with -10.1 fC), as the bench logged them.
 
+Attempt 8 placed the reference against the lock position that the pump bench's zero defines, so its start phase errors are the planted 50 ps. The slow and fast runs of attempt 8 printed the figures below (`make loop10`, run folders build/runs/slow and build/runs/fast). They ran beside a sign-off run, which is in their wall times. charge_zero_ps is the raw error at which a straight line through each cycle's charge against its raw error crosses zero.
+
+| Figure | slow, attempt 8 | fast, attempt 8 |
+|--------|-----------------|-----------------|
+| start_phase_error_ps | -48.83 | -48.12 |
+| start_freq_error_ppm | -26.3 | -67.8 |
+| count_errors (periods) | 0 (13) | 0 (13) |
+| sign_errors (judged) | 2 (10) | 1 (10) |
+| moduli_mismatches | 0 | 0 |
+| detector zero from the pump bench (ps) | 49.96 | 40.05 |
+| charge_zero_ps | -24.45 | 83.36 |
+| power_mw | 44.99 | 70.25 |
+| wall_time_s | 2335 | 2512 |
+
+At slow the run's charges balance 74 ps early of the bench's zero, and the net phase error drifted from -48.8 to -57.5 ps over the 10 cycles, towards that balance. The two wrong-sign cycles had raw errors of +1.1 and -1.1 ps, about 49 ps early of the bench's zero, with +19.6 and +10.4 fC. At fast the balance lies 43 ps late of the bench's zero, the error moved from -48.1 to -9.2 ps, and the wrong-sign cycle had a raw error of 83.6 ps with -0.02 fC. Both runs show the cause of section 12 of doc/notes/loop.md with opposite signs at the two corners.
+
 Two runs joined by initial conditions on every node with `uic` do not work, because the kit HBT's internal nodes start at 0 V and the first time point fails. Without `uic`, the operating point from .ic on every node except the coil, tank, core and tap nodes converges with gmin stepping, which is what attempts 6 to 8 use.
 
 The 40-cycle typical run takes about 57 minutes on one core of this machine, about 91,000 fixed steps at 20 to 38 ms a step depending on the load, and a 10-cycle run at slow or fast took 30 to 40 minutes beside other runs. That is longer than the 30 minutes that CI allows one bench, so the loop runs are the make targets `loop40` (typical, 40 cycles) and `loop10` (slow and fast, 10 cycles) and are recorded here, and their rows stay in signoff/pending.
