@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := bias divider pump filter monitor amp vco isf
 CORNER  ?= typ
 
-.PHONY: all run check test signoff pending bench loop40 loop10 loop-behavioural pump-startup lock plots clean
+.PHONY: all run check test signoff pending bench loop40 loop10 loop-behavioural pump-startup pump-fractional lock plots clean
 
 all: run
 
@@ -73,6 +73,9 @@ loop10:
 
 pump-startup:
 	$(PYTHON) -m benches.pump --startup --corner $(CORNER)
+
+pump-fractional:
+	$(PYTHON) -m benches.pump --fractional --corner $(CORNER)
 
 loop-behavioural:
 	$(PYTHON) -m benches.loop --corner typ --behavioural bias,tank,divider,pump

@@ -411,8 +411,13 @@ def plan_for(entry, folder, behavioural):
 # Runs
 # ----------------------------------------------------------------------------
 
+# A 40-cycle transistor run takes about an hour on one core and more beside
+# other runs; this time-out only stops a run that has hung.
+RUN_TIMEOUT = 4 * 3600
+
+
 def simulate(entry, plan, text, name):
-    folder, log_text = spice.run(text, name)
+    folder, log_text = spice.run(text, name, timeout=RUN_TIMEOUT)
     if plan.get("cosim"):
         from benches import cosim
         cosim.check_log(log_text, N_INT, FRAC)

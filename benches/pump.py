@@ -37,6 +37,14 @@ STARTUP_STEP = 50e-12
 MATCH        = 0.02
 HOLD_CYCLES  = 25        # least run of matched cycles at the end of the record
 
+FRAC_CYCLES  = 40        # as many reference cycles as the typical loop run
+FRAC_POINTS  = 7         # offsets of the pattern against the static zero
+FRAC_SPAN    = 150e-12   # offsets from -FRAC_SPAN to +FRAC_SPAN
+FRAC_SKIP    = 2         # the first cycles only clear the flops
+N_INT        = 19
+FRAC         = 39322     # N = 19.6, the loop's fraction
+MASH_WARM    = 64        # moduli dropped so the pattern is the settled one
+
 SUBCELLS = ["pfd", "level_up", "charge_pump", "loop_filter"]
 STARTUP_CELLS = ["bias_beta", "bias_track"] + SUBCELLS
 STARTUP_PROBES = ["v(ref)", "v(div_clk)", "i(Vicp)", "v(cp_up_b)", "v(cp_dn)"]
@@ -123,6 +131,148 @@ wrdata wave.txt {' '.join(PROBES)}
 .endc
 .end
 """
+
+
+def fractional_deck(entry, offset, vmid, pattern):
+    """As transient_deck, for len(pattern) cycles, with divider edge k late
+    by offset + pattern[k]: the modulator's accumulated quantisation."""
+    vddl = entry["vddl"]
+    vdd = entry["vdd"]
+    stop = FIRST_EDGE + len(pattern) * PERIOD - PERIOD / 2
+    width = PERIOD / 2 - EDGE
+    points = [(0.0, vddl)]
+    for k, shift in enumerate(pattern):
+        fall = FIRST_EDGE + k * PERIOD + offset + shift - EDGE / 2
+        points += [(fall, vddl), (fall + EDGE, 0.0), (fall + EDGE + width, 0.0),
+                   (fall + 2 * EDGE + width, vddl)]
+    pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+    return f"""* pump under the modulator's pattern
+{spice.header(entry)}
+{spice.cells(SUBCELLS)}
+.option method=trap reltol=1e-4
+{supplies(entry)}
+* reference behind 50 ohm
+Vref    ref_src 0 pulse(0 {vddl} {FIRST_EDGE - EDGE / 2} {EDGE} {EDGE} {width} {PERIOD})
+Rref    ref_src ref {SOURCE_OHMS}
+
+* divider edges through a kit inverter, so the source falls
+Vdiv    div_src 0 pwl({pwl})
+Rdiv    div_src div_in {SOURCE_OHMS}
+Xdivinv div_clk div_in vddl 0 sg13g2_inv_1
+
+* controls
+Vpfden  pfd_en 0 pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + EDGE} {vddl})
+Vcpen   cp_en  0 {vdd}
+Vboost  boost  0 0
+Vpreset preset 0 pwl(0 {vdd} {PRESET_UNTIL} {vdd} {PRESET_UNTIL + EDGE} 0)
+Vmid    vmid   0 {vmid}
+Iref    vdd ib_cp 50u
+
+{pump_lines(vdd=vdd)}
+.save v(ref) v(div_clk) i(Vicp)
+.control
+tran 2p {stop} 0 {MAX_STEP}
+wrdata wave.txt v(ref) v(div_clk) i(Vicp)
+.endc
+.end
+"""
+
+
+def mash_pattern(cycles):
+    """Accumulated quantisation of the settled modulator at the loop's
+    fraction, centred on its long-run mean, in seconds at the divider."""
+    from model.mash111 import mash111
+    n_mean = N_INT + FRAC / 65536
+    moduli = mash111(FRAC, N_INT, MASH_WARM + cycles)[MASH_WARM:]
+    excess = np.concatenate([[0.0], np.cumsum(moduli - n_mean)])[:cycles]
+    return (excess - np.mean(excess)) * PERIOD / n_mean
+
+
+def cycle_charges(folder, entry):
+    """Phase error at the PFD pins and net charge of every cycle."""
+    wave = spice.wrdata(folder / "wave.txt", 3)
+    t = wave[:, 0]
+    half = entry["vddl"] / 2
+    ref = spice.crossings(t, wave[:, 1], half, True)
+    div = spice.crossings(t, wave[:, 2], half, True)
+    phases, charges = [], []
+    cycle = 0
+    while FIRST_EDGE + (cycle + 0.5) * PERIOD <= t[-1] + 1e-15:
+        centre = FIRST_EDGE + cycle * PERIOD
+        ref_edge = ref[np.abs(ref - centre) < PERIOD / 4]
+        div_edge = div[np.abs(div - centre) < PERIOD / 4]
+        if ref_edge.size != 1 or div_edge.size != 1:
+            raise spice.SimulationError(f"{folder}: cycle {cycle} edges not found")
+        window = (t >= centre - PERIOD / 2) & (t <= centre + PERIOD / 2)
+        phases.append(div_edge[0] - ref_edge[0])
+        charges.append(np.trapezoid(wave[window, 3], t[window]))
+        cycle += 1
+    return np.array(phases), np.array(charges)
+
+
+def fractional(entry):
+    """Balance of the pump under the modulator's pattern against the same
+    run with no pattern: the phase error that the loop settles about in
+    fractional mode, against its zero in integer mode."""
+    start = time.time()
+    vmid = entry["vdd"] / 2
+    shift = calibrate(entry, vmid)
+    pattern = mash_pattern(FRAC_CYCLES)
+    offsets = np.linspace(-FRAC_SPAN, FRAC_SPAN, FRAC_POINTS)
+    decks = {}
+    for k, offset in enumerate(offsets):
+        decks[f"pump_{entry['name']}_frac_{k:02d}"] = fractional_deck(entry, shift + offset, vmid, pattern)
+        decks[f"pump_{entry['name']}_int_{k:02d}"] = fractional_deck(entry, shift + offset, vmid, 0 * pattern)
+    done = spice.run_many(decks)
+    result = {}
+    for tag in ("int", "frac"):
+        means, nets = [], []
+        for k in range(FRAC_POINTS):
+            phase, charge = cycle_charges(done[f"pump_{entry['name']}_{tag}_{k:02d}"][0], entry)
+            used = slice(FRAC_SKIP, None)
+            means.append(np.mean(phase[used] - (pattern[used] if tag == "frac" else 0.0)))
+            nets.append(np.mean(charge[used]))
+            log(f"  {tag} offset {means[-1] * 1e12:8.2f} ps  mean charge {nets[-1] * 1e15:8.3f} fC")
+            if tag == "frac" and k == FRAC_POINTS // 2:
+                for p, q in zip(phase[used], charge[used]):
+                    log(f"    cycle error {p * 1e12:8.2f} ps  charge {q * 1e15:8.3f} fC")
+        result[tag] = zero_crossing(np.array(means), np.array(nets))
+    spice.report({"int_zero_ps": result["int"] * 1e12, "frac_zero_ps": result["frac"] * 1e12,
+                  "frac_shift_ps": (result["frac"] - result["int"]) * 1e12,
+                  "wall_time_s": time.time() - start})
+    return 0
+
+
+HOLD_PROBES = ["v(xcp.rep)", "v(xcp.out_f)", "v(xcp.idle)", "v(pump_out)", "v(xcp.vbp)"]
+
+
+def hold(entry, offset):
+    """Cycles at one constant phase error from the calibrated edge, with the
+    servo's nodes probed: how the charge at a fixed error drifts while the
+    net charge moves the output."""
+    start = time.time()
+    vmid = entry["vdd"] / 2
+    shift = calibrate(entry, vmid)
+    probes = " ".join(HOLD_PROBES)
+    deck = fractional_deck(entry, shift + offset, vmid, np.zeros(FRAC_CYCLES))
+    deck = deck.replace(".save v(ref) v(div_clk) i(Vicp)", f".save v(ref) v(div_clk) i(Vicp) {probes}")
+    deck = deck.replace(".endc", f"wrdata probes.txt {probes}\n.endc")
+    folder, _ = spice.run(deck, f"pump_{entry['name']}_hold")
+    phase, charge = cycle_charges(folder, entry)
+    wave = spice.wrdata(folder / "probes.txt", len(HOLD_PROBES))
+    t = wave[:, 0]
+    for k in range(phase.size):
+        at = FIRST_EDGE + k * PERIOD - PERIOD / 2
+        values = "  ".join(f"{name} {np.interp(at, t, wave[:, j + 1]):.4f}"
+                           for j, name in enumerate(HOLD_PROBES))
+        log(f"  cycle {k:2d}  error {phase[k] * 1e12:7.2f} ps  charge {charge[k] * 1e15:8.3f} fC  {values}")
+    end = FIRST_EDGE + (phase.size - 1) * PERIOD - PERIOD / 2
+    gap = np.interp(end, t, wave[:, 1]) - np.interp(end, t, wave[:, 2])
+    spice.report({"hold_charge_first_fc": charge[FRAC_SKIP] * 1e15,
+                  "hold_charge_last_fc": charge[-1] * 1e15,
+                  "hold_servo_gap_mv": gap * 1e3,
+                  "wall_time_s": time.time() - start})
+    return 0
 
 
 def startup_deck(entry, offset, step=STARTUP_STEP):
@@ -416,7 +566,15 @@ def main():
     parser.add_argument("--corner", default=None)
     parser.add_argument("--startup", action="store_true",
                         help="run only the start-up case from the supply ramp")
+    parser.add_argument("--fractional", action="store_true",
+                        help="run only the balance under the modulator's pattern")
+    parser.add_argument("--hold", type=float, default=None, metavar="PS",
+                        help="run only the cycles held at this error from the calibrated edge")
     args = parser.parse_args()
+    if args.hold is not None:
+        return hold(spice.corner(args.corner), args.hold * 1e-12)
+    if args.fractional:
+        return fractional(spice.corner(args.corner))
     if args.startup:
         return startup(spice.corner(args.corner))
     start = time.time()

@@ -91,11 +91,12 @@ Xrup   rpu    vbp    vdd    vdd  sg13_hv_pmos w=40u   l=0.5u  ng=4   ; eighth of
 Xrus   rep    en_b   rpu    vdd  sg13_hv_pmos w=4u    l=0.45u ng=1   ; eighth of a closed switch
 Xrds   rep    en     rpd    vss  sg13_hv_nmos w=2u    l=0.45u ng=1   ; eighth of a closed switch
 Xrdn   rpd    vbn    vss    vss  sg13_hv_nmos w=55u   l=2u    ng=11  ; eighth of the down source
-XCrep  rep    vss           cap_cmim     w=81.6u l=81.6u                ; 10 pF dominant pole of the servo
+XCrep  rep    vss           cap_cmim     w=44.7u l=44.7u                ; 3 pF dominant pole, servo tracks the output within a few cycles
 
-* The servo sees the output through a 100 ns low-pass, so the pump ripple
-* within a reference cycle never reaches vbp.
-XRflt  out    out_f  vss    rppd  w=0.5u l=196u b=0                   ; 100 kohm, gate load only
+* The servo sees the output through a 20 ns low-pass, so a pulse's step
+* on C2 reaches vbp only a few percent, while the level that the
+* proportional path sets on the output is followed within a few cycles.
+XRflt  out    out_f  vss    rppd  w=0.5u l=39.2u b=0                  ; 20 kohm, gate load only
 XCflt  out_f  vss           cap_cmim     w=25.8u l=25.8u                ; 1 pF
 
 * ----------------------------------------------------------------------------
@@ -106,12 +107,12 @@ XCflt  out_f  vss           cap_cmim     w=25.8u l=25.8u                ; 1 pF
 Xsd    vbp    vbp    vdd    vdd  sg13_hv_pmos w=40u   l=0.5u  ng=4   ; eighth of the up source
 XCvbp  vdd    vbp           cap_cmim     w=57.7u l=57.7u                ; 5 pF holds vbp against switch kicks
 Xsfix  vbp    vbn    vss    vss  sg13_hv_nmos w=55u   l=2u    ng=11  ; 55 uA nominal diode current
-Xsnt   sn_t   vbn    vss    vss  sg13_hv_nmos w=2.5u  l=2u    ng=1   ; 2.5 uA tail sets the servo bandwidth
+Xsnt   sn_t   vbn    vss    vss  sg13_hv_nmos w=5u    l=2u    ng=1   ; 5 uA tail sets the servo bandwidth and range
 Xsn1   sn_1   rep    sn_t   vss  sg13_hv_nmos w=10u   l=1u    ng=2   ; weak inversion pair
 Xsn2   vbp    out_f  sn_t   vss  sg13_hv_nmos w=10u   l=1u    ng=2
 Xsnm1  sn_1   sn_1   vdd    vdd  sg13_hv_pmos w=5u    l=1u    ng=1   ; mirror load
 Xsnm2  vbp    sn_1   vdd    vdd  sg13_hv_pmos w=5u    l=1u    ng=1
-Xspt   sp_t   vpb    vdd    vdd  sg13_hv_pmos w=2.5u  l=1u    ng=1   ; 2.5 uA tail sets the servo bandwidth
+Xspt   sp_t   vpb    vdd    vdd  sg13_hv_pmos w=5u    l=1u    ng=1   ; 5 uA tail sets the servo bandwidth and range
 Xsp1   sp_1   rep    sp_t   vdd  sg13_hv_pmos w=20u   l=1u    ng=2   ; weak inversion pair
 Xsp2   sp_2   out_f  sp_t   vdd  sg13_hv_pmos w=20u   l=1u    ng=2
 Xspm1  sp_1   sp_1   vss    vss  sg13_hv_nmos w=2u    l=1u    ng=1   ; folds sp_1 onto vbp
