@@ -23,7 +23,7 @@ The signal path is shown below. Logic blocks are in brackets; only the modulator
 
 ## 2. Results
 
-Every figure below was printed by one sign-off run of this release (`signoff run signoff/echolock.toml`, made by `make check` in a clean clone), on the schematic netlists with estimated wire loads, at the corners of the locked limits: typ (tt, 2.5 V, 27 C), slow (ss, 2.375 V, 125 C, wcs) and fast (ff, 2.625 V, -40 C, bcs). No block is drawn yet. Every phase-noise figure is an estimate from the extracted ISF and .noise sources.
+Every figure below was printed by one sign-off run of this release (`signoff run signoff/echolock.toml`, made by `make check` in a clean clone), on the schematic netlists with estimated wire loads, at the corners of the locked limits: typ (tt, 2.5 V, 27 C), slow (ss, 2.375 V, 125 C, wcs) and fast (ff, 2.625 V, -40 C, bcs). The pump rows come from the sign-off run of the same kind made after the pump's replica servo was made faster (doc/notes/pump.md, section 11); the PFD reset pulse at the pump (916, 1228 and 693 ps) and the standby leakage did not change. No block is drawn yet. Every phase-noise figure is an estimate from the extracted ISF and .noise sources.
 
 | Figure | Limit | typ | slow | fast | Bench |
 |--------|-------|-----|------|------|-------|
@@ -43,15 +43,15 @@ Every figure below was printed by one sign-off run of this release (`signoff run
 | Highest oscillator rate with no count error (GHz) | | 5.35 | 5.35 | 5.35 | divider |
 | Divider forward V_BC (V) | at most 0.4 | 0.403 | 0.391 | 0.424 | divider, unmet |
 | PFD reset pulse at the pump (ps) | | 916 | 1228 | 693 | pump |
-| Reset pulse margin over shifter, turn-on and 100 ps (ps) | at least 0 | -508 | -579 | -504 | pump, unmet |
+| Reset pulse margin over shifter, turn-on and 100 ps (ps) | at least 0 | -506 | -573 | -504 | pump, unmet |
 | Flat 5 ps steps of pump charge over +-100 ps | 0 | 0 | 0 | 0 | pump |
-| Detector gain through zero against +-500 ps (%) | at most 5 | 30.7 | 37.0 | 22.6 | pump, unmet |
-| Detector zero (ps) | | 45.3 | 50.4 | 39.2 | pump |
-| Pump up and down current (uA) | | 445.5, 446.0 | 439.5, 442.4 | 452.0, 450.0 | pump |
-| Pump up and down mismatch over 0.5 V to vdd - 0.5 V (%) | at most 2 | 0.51 | 1.41 | 1.34 | pump |
+| Detector gain through zero against +-500 ps (%) | at most 5 | 29.5 | 36.2 | 20.9 | pump, unmet |
+| Detector zero (ps) | | 45.4 | 50.6 | 39.6 | pump |
+| Pump up and down current (uA) | | 445.3, 446.0 | 439.4, 442.4 | 451.8, 450.0 | pump |
+| Pump up and down mismatch over 0.5 V to vdd - 0.5 V (%) | at most 2 | 0.27 | 1.21 | 0.79 | pump |
 | Standby leakage on vtune (nA) | at most 1 | 0.05 | 0.80 | 0.05 | pump |
 
-The rows of the whole transistor loop (power, lock_typical_frequency, lock_typical_phase, lock_count and lock_correction) are not judged by the sign-off run. The loop bench runs every block as transistors with the modulator in d_cosim, in two ngspice sessions: a 3 us power-up from zero supplies that lets the bias and the pump's replica servo settle, then the oscillating part from its end state at a fixed step of 1/(50 f). Its 40-cycle typical run takes about 57 minutes on one core, longer than the 30 minutes CI allows one bench, so it is the make target `loop40` (and `loop10` for 10 cycles at slow and fast), recorded in doc/loop_runs.md. The latest typical run (attempt 6 there) corrected with the right sign from the first cycle, counted no divider error and drew 56.06 mW, but held 426.3 ppm and 90.25 ps against 200 ppm and 50 ps, because the pump's charge in fractional mode balances about 60 ps away from the pump bench's zero (doc/notes/loop.md, section 12). The model, the logic, the flow and the bank layout are not built yet. Every open row is listed in signoff/pending with its reason.
+The rows of the whole transistor loop (power, lock_typical_frequency, lock_typical_phase, lock_count and lock_correction) are not judged by the sign-off run. The loop bench runs every block as transistors with the modulator in d_cosim, in two ngspice sessions: a 3 us power-up from zero supplies that lets the bias and the pump's replica servo settle, then the oscillating part from its end state at a fixed step of 1/(50 f). Its 40-cycle typical run takes about an hour on one core, longer than the 30 minutes CI allows one bench, so it is the make target `loop40` (and `loop10` for 10 cycles at slow and fast), recorded in doc/loop_runs.md. The latest typical run (attempt 9 there, 3829 s beside a sign-off run) corrected with the right sign from the first cycle apart from one cycle, counted no divider error, drew 56.11 mW and held 7.0 ppm against 200 ppm, but 55.54 ps against 50 ps, because the run's pump charge balances about 24 ps late of the pump bench's zero and the loop overshot towards it (doc/loop_runs.md, doc/notes/pump.md, section 11). The model, the logic, the flow and the bank layout are not built yet. Every open row is listed in signoff/pending with its reason.
 
 The plots in doc/plots are the typical tuning curves of every band (`python3 -m benches.vco --corner typ --plot`), the extracted ISF with the van der Pol shapes (`python3 -m benches.isf --corner typ --plot`), and the lock transient of the behavioural loop (`python3 -m benches.loop --behavioural bias,tank,divider,pump --plot`). The oscillator's default trim is code 3: trim codes 1 to 3 tie on Γrms within the extraction's resolution (0.7158, 0.7149 and 0.7153 at typical, from `python3 -m benches.isf --corner typ --trims all`), and code 3 keeps the most swing at the slow corner.
 
@@ -70,6 +70,8 @@ The project is judged by `signoff`, the sign-off command installed on the design
 | `python3 -m benches.loop --behavioural bias,tank,divider,pump` | the loop on behavioural blocks, for bring-up |
 | `make loop40`, `make loop10` | the transistor loop, 40 cycles at typical and 10 cycles at slow and fast, about an hour and half an hour a corner |
 | `make pump-startup CORNER=typ` | the pump's start-up from the supply ramp with PFD pulses from the first cycle |
+| `make pump-fractional CORNER=typ` | the pump's balance under the modulator's pattern at N 19.6 against the same cycles in integer mode |
+| `python3 -m benches.pump --hold -40` | 40 cycles at one phase error with the servo's nodes probed |
 
 CI (`.ci/run`) installs Debian's make, rsync and python3-venv, makes a virtual environment with numpy, scipy, matplotlib and pytest, and calls `make check`. It needs ngspice with d_cosim, Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT, which the design machines provide.
 

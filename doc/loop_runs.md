@@ -38,6 +38,7 @@ Attempts 1 to 5 never reached the 40 measured cycles. The method then changed, a
 | 6 | typ, 40 | the new method, reference placed 50 ps late against the divider edge itself | reached all 40 cycles (run loop_tr_main, 3407 s on one core) |
 | 7 | slow and fast, 10 | as 6 | both reached their 10 cycles, then the analysis stopped on a 16-cycle window that a 10-cycle run does not have (mended); the figures below were read from their waveforms |
 | 8 | typ, 40; slow and fast, 10 | reference placed 50 ps late against the lock position, the divider edge the detector's zero after the reference | see below |
+| 9 | typ, 40 | the pump's replica servo made faster, with more range (doc/notes/pump.md, section 11) | reached all 40 cycles; figures below |
 
 Attempt 6 printed the figures below. The start phase error includes the detector's zero of 45.67 ps, because that run placed the reference against the divider edge itself.
 
@@ -71,6 +72,26 @@ Attempt 8 placed the reference against the lock position that the pump bench's z
 | wall_time_s | 2335 | 2512 |
 
 At slow the run's charges balance 74 ps early of the bench's zero, and the net phase error drifted from -48.8 to -57.5 ps over the 10 cycles, towards that balance. The two wrong-sign cycles had raw errors of +1.1 and -1.1 ps, about 49 ps early of the bench's zero, with +19.6 and +10.4 fC. At fast the balance lies 43 ps late of the bench's zero, the error moved from -48.1 to -9.2 ps, and the wrong-sign cycle had a raw error of 83.6 ps with -0.02 fC. Both runs show the cause of section 12 of doc/notes/loop.md with opposite signs at the two corners.
+
+The typical run of attempt 8 did not finish: it ran beside a sign-off run and three other simulations and reached the 3600 s time-out of the bench's ngspice call. The loop's run now has a time-out of four hours.
+
+Attempt 9 ran the typical loop with the faster servo (`python3 -m benches.loop --corner typ --plot`, run folder build/runs/typ9, 3829 s beside a sign-off run). The figures were printed; the plot was not made, because the run used the system Python, which has no matplotlib.
+
+| Figure | typ, attempt 9 | Row limit |
+|--------|----------------|-----------|
+| start_phase_error_ps | -49.24 | |
+| start_freq_error_ppm | -9.1 | |
+| hold_freq_error_ppm | 7.0 | at most 200, met in this run |
+| hold_phase_error_ps | 55.54 | at most 50, unmet |
+| count_errors (periods) | 0 (43) | 0, met |
+| sign_errors (judged) | 1 (40) | 0, unmet |
+| moduli_mismatches | 0 | |
+| detector zero from the pump bench (ps) | 45.82 | |
+| charge_zero_ps | 70.26 | |
+| power_mw | 56.11 | at most 75, met in this run |
+| wall_time_s | 3829 | |
+
+The net phase error went from -49.2 ps through zero at cycle 13 to a peak of +61.1 ps at cycle 31 and was +47.7 ps at cycle 40; the mean of the last 8 cycles is 55.5 ps. The run's charges balance 24.4 ps late of the bench's zero, against 60 ps in attempt 6 and against the 15.5 ps that the pump's fractional case gives at typical (doc/notes/pump.md, section 11), so the loop overshot towards a balance point about 24 ps late and was turning back at cycle 40. The one wrong-sign cycle (cycle 15) had a raw error of 55.3 ps, 9.5 ps late of the bench's zero and 15 ps early of the run's balance, with -4.51 fC.
 
 Two runs joined by initial conditions on every node with `uic` do not work, because the kit HBT's internal nodes start at 0 V and the first time point fails. Without `uic`, the operating point from .ic on every node except the coil, tank, core and tap nodes converges with gmin stepping, which is what attempts 6 to 8 use.
 

@@ -50,4 +50,4 @@ The tuning preset from the oscillator bench with its real loads and bias, at the
 
 ## 12. Fractional-mode balance away from the bench's zero
 
-The first typical run with a settled pump (attempt 6 in doc/loop_runs.md) corrected with the right sign from the first cycle but did not hold: 426 ppm and 90 ps after 40 cycles. A fit of each cycle's pump charge against its raw error gives 0.46 to 0.48 fC/ps, close to I_cp, but the charge summed over the modulator's pattern balances about 60 ps to the late side of the pump bench's zero (45.67 ps). The loop therefore saw a step of about 155 ps, not 50 ps, and was still swinging towards the balance point at cycle 40. In fractional mode the raw error swings by about ±300 ps every cycle. The pump's start-up case shows the up current 6.7% below the down current after 4 us of pulses (doc/notes/pump.md, section 10). Over a reset overlap of about 0.9 ns that is about 27 fC a cycle, which alone moves the balance by about 60 ps. The static bench starts its three cycles from an operating point and does not see the sag. The reset pulse is also short of the up path's turn-on (the pump_reset_pulse row misses by 508 ps at typical). This is not mended yet. The mend is in the PFD's reset delay and the pump's replica servo, and the bench's zero must then agree with the balance of a fractional run.
+The first typical run with a settled pump (attempt 6 in doc/loop_runs.md) corrected with the right sign from the first cycle but did not hold: 426 ppm and 90 ps after 40 cycles. A fit of each cycle's pump charge against its raw error gives 0.46 to 0.48 fC/ps, close to I_cp, but the charge summed over the modulator's pattern balances about 60 ps to the late side of the pump bench's zero (45.67 ps). The loop therefore saw a step of about 155 ps, not 50 ps, and was still swinging towards the balance point at cycle 40. In fractional mode the raw error swings by about ±300 ps every cycle. The pump's start-up case shows the up current 6.7% below the down current after 4 us of pulses (doc/notes/pump.md, section 10). Over a reset overlap of about 0.9 ns that is about 27 fC a cycle, which alone moves the balance by about 60 ps. The static bench starts its three cycles from an operating point and does not see the sag. The reset pulse is also short of the up path's turn-on (the pump_reset_pulse row misses by 508 ps at typical). This is not mended yet. The mend is in the PFD's reset delay and the pump's replica servo, and the bench's zero must then agree with the balance of a fractional run. The first mend is in the pump's replica servo (doc/notes/pump.md, section 11): with it the typical run's balance moved from 60 ps to 24 ps late of the bench's zero and the run held 7.0 ppm and 55.5 ps (attempt 9 in doc/loop_runs.md). The rest of the offset is the fractional balance of the pump's own nonlinearity (15.5 ps in the pump's fractional case) and what is left of the servo's lag, and the reset pulse is still short.

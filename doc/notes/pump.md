@@ -42,6 +42,8 @@ The pump slope through zero is 622 µA at slow and 498 µA at typical, against 4
 
 The loop found that its pump balances away from the bench's zero (doc/notes/loop.md, section 12), so the pump was started as the loop starts it: supplies ramped from zero, bias_beta and bias_track as in the loop, the pump enabled from the start and the PFD pulsing from the first reference cycle with the reference 500 ps ahead (`python3 -m benches.pump --startup`, run pump_typ_startup at typical). The up and down currents are read in every cycle, the up current alone while only up is on and the difference in the reset overlap, each as the mean over the middle fifth of its interval. Down reached 446 uA by 0.8 us. Up reached 473 to 477 uA until 2.1 us, passed the down current at 2.3 us and settled at 418 to 420 uA from 3.1 us, 6.7% below down, against 445.5 uA up and 446.0 uA down in the static sweep. In a longer run with internal probes (pump_typ_diag100, 6 us at a 100 ps step) the replica servo's node rep slewed to 1.42 V at 2.35 us and settled at 1.39 V by 3.1 us. The currents were within 2% only from 724 to 748 ns and from 2260 to 2348 ns, so startup_match_ns has no value. The same deck at a 20 ps step changed the currents by at most 0.36%. This is not mended yet. The servo pairs have 2.5 uA tails against the 55 uA of the vbp diode, so the servo's range against a steady disturbance is small, and the switch edges couple into vbp through the 320 um of up sources. Both are the first things to check.
 
+The faster servo of section 11 did not change this case: up settled at 420.0 uA and down at 451.8 uA after 3.7 us (7.0% apart, run pump_typ_startup after the change, beside a sign-off run). In this case the reference leads by 500 ps in every cycle, so the pump pushes about 220 fC a cycle against the filter's preset for 4 us, which is not the state of a loop near lock; the loop's own figures are those of section 11.
+
 ## 11. Servo lagged the output during acquisition
 
 A pump case under the modulator's pattern (`python3 -m benches.pump --fractional`, `make pump-fractional`) drives the detector for 40 reference cycles with the divider edges moved by the settled modulator's accumulated quantisation at N 19.6, at seven offsets, and the same runs without the pattern. At typical it put the fractional balance 15.0 ps late of the integer one (run pump_typ_frac, 44.6 ps integer, 59.7 ps fractional), too little to explain the loop's 60 ps. Cycles held at a constant error of -40 ps from the calibrated edge, with the servo's nodes probed, showed the cause (the deck that is now `python3 -m benches.pump --hold -40`, run at typical as diag_i0 before the change, and at +45 ps from the calibrated edge as diag_b40): while the pump delivers net charge, the output moves with the average current through R1, 170 mV in 40 cycles, and the servo's node rep followed it only slowly (100 mV behind out_f after 40 cycles), so the up current drifted with the output and the charge at a fixed error went from -43 to -80 fC. With the net charge near zero nothing drifted. In the loop the proportional path moves the output in the same way while it corrects, and the drift adds down charge; the loop's 10-cycle sums (doc/loop_runs.md, attempt 6) show about 12 to 24 fC a cycle more down charge than the fit through its first cycles.
