@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import tomllib
@@ -167,6 +168,13 @@ def run_many(decks, timeout=3600):
     with ThreadPoolExecutor(max_workers=jobs()) as pool:
         futures = {name: pool.submit(run, deck, name, timeout) for name, deck in decks.items()}
         return {name: future.result() for name, future in futures.items()}
+
+
+def core_seconds():
+    """CPU seconds of this bench and every ngspice run it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def report(figures):
