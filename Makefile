@@ -8,12 +8,12 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := bias divider pump filter monitor amp vco isf
 CORNER  ?= typ
 
-.PHONY: all run check test signoff pending bench loop40 loop10 loop-behavioural pump-startup pump-fractional lock plots clean
+.PHONY: all run check test signoff pending bench decks results loop40 loop10 loop-behavioural pump-startup pump-fractional lock plots clean
 
 all: run
 
 # ----------------------------------------------------------------------------
-# Main job: characterise the blocks at typical, run the loop, print results
+# Main job: every bench at typical, the behavioural loop and the plots
 # ----------------------------------------------------------------------------
 
 run:
@@ -21,13 +21,23 @@ run:
 	    echo "== $$bench ($(CORNER))"; \
 	    signoff sim signoff/echolock.toml $$bench --corner $(CORNER) || exit 1; \
 	done
-	$(MAKE) loop40
 	$(MAKE) plots
 
 plots:
 	$(PYTHON) -m benches.vco --corner typ --plot
 	$(PYTHON) -m benches.isf --corner typ --plot
-	$(PYTHON) -m benches.loop --corner typ --plot
+	$(PYTHON) -m benches.loop --corner typ --behavioural bias,tank,divider,pump --plot
+
+# Plain ngspice decks of every bench, written and not run
+decks:
+	@rm -rf build/decks
+	@for bench in $(BENCHES) loop; do \
+	    ECHOLOCK_DECKS=$(CURDIR)/build/decks $(PYTHON) -m benches.$$bench --corner $(CORNER) || exit 1; \
+	done
+
+# README results table from the last sign-off run
+results:
+	$(PYTHON) -m benches.results build/signoff/echolock
 
 bench:
 	signoff sim signoff/echolock.toml $(BENCH) --corner $(CORNER)
@@ -63,7 +73,7 @@ clean:
 # ----------------------------------------------------------------------------
 
 loop40:
-	$(PYTHON) -m benches.loop --corner typ
+	$(PYTHON) -m benches.loop --corner typ --plot
 
 loop10:
 	@for corner in slow fast; do \

@@ -7,6 +7,7 @@ import re
 import resource
 import shutil
 import subprocess
+import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -134,11 +135,38 @@ ERRORS = re.compile(r"(^Error|error:|Fatal|Timestep too small|iteration limit re
                     r"|could not find)", re.I | re.M)
 
 
+# ----------------------------------------------------------------------------
+# Decks only: `make decks` writes each bench's decks without running them
+# ----------------------------------------------------------------------------
+
+def decks_only():
+    return os.environ.get("ECHOLOCK_DECKS")
+
+
+def write_decks(decks):
+    """Write {name: deck} as plain decks beside a .spiceinit, then end the bench.
+
+    A bench whose later decks are built from the results of earlier runs
+    stops at its first batch, and says so."""
+    bench = Path(sys.argv[0]).stem
+    folder = Path(decks_only()) / bench
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=OSDI))
+    for name, deck in decks.items():
+        (folder / f"{name}.sp").write_text(deck)
+    print(f"{bench}: {len(decks)} deck(s) written to {folder}; run one with "
+          f"`cd {folder} && ngspice NAME.sp`. Decks built from the results of "
+          f"these runs are not written, because nothing was run.")
+    raise SystemExit(0)
+
+
 def run(deck, name, timeout=3600, allow=()):
     """Run one deck in batch mode in its own folder; return (folder, log).
 
     Any ngspice error, a failed measure or a missing output raises, so a
     bench that cannot run never yields a figure."""
+    if decks_only():
+        write_decks({name: deck})
     path = workdir(name)
     (path / "deck.sp").write_text(deck)
     env = dict(os.environ, HOME=str(path), PDK_ROOT=str(PDK.parent),
@@ -165,6 +193,8 @@ def jobs():
 
 def run_many(decks, timeout=3600):
     """Run {name: deck} with one thread a ngspice process; return {name: (folder, log)}."""
+    if decks_only():
+        write_decks(decks)
     with ThreadPoolExecutor(max_workers=jobs()) as pool:
         futures = {name: pool.submit(run, deck, name, timeout) for name, deck in decks.items()}
         return {name: future.result() for name, future in futures.items()}

@@ -1,0 +1,68 @@
+# ============================================================================
+# test_results.py    README results table from a sign-off run
+# ============================================================================
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from benches import results
+
+CASES = Path(__file__).parent / "cases"
+RUN = CASES / "results_run"
+CONFIG = CASES / "results_config.toml"
+PENDING = CASES / "results_pending"
+
+
+def test_rows_with_corners_and_status():
+    table, netlists = results.build_table(RUN, CONFIG, PENDING)
+    lines = table.splitlines()
+    assert lines[2] == ("| monitor_low_window | vtune_lo threshold about 0.8 V | at least 0.7, at most 0.9 "
+                        "| V | 0.777 | 0.729 | 0.823 | met |")
+    assert lines[3].endswith("| 29.5 | 36.2 | 20.9 | pending |")
+    assert netlists == ["schematic"]
+
+
+def test_unmet_row_not_pending(tmp_path):
+    empty = tmp_path / "pending"
+    empty.write_text("faults   none built\n")
+    table, _ = results.build_table(RUN, CONFIG, empty)
+    assert table.splitlines()[3].endswith("| unmet |")
+
+
+def test_printed_figures_by_corner():
+    table = results.figures_table(RUN, [("monitor", "supply_ua", "Monitor supply (uA)")])
+    assert table.splitlines()[2] == "| Monitor supply (uA) | monitor | 73.5 | 74.5 | 74.5 |"
+
+
+def test_missing_figure_fails():
+    with pytest.raises(results.ResultsError):
+        results.figures_table(RUN, [("monitor", "no_such_figure", "x")])
+
+
+def test_unknown_status_fails():
+    with pytest.raises(results.ResultsError):
+        results.status_word("skipped", pending=False)
+
+
+def test_garbled_table_fails(tmp_path):
+    shutil.copytree(RUN, tmp_path / "run")
+    table = tmp_path / "run" / "spec" / "table.md"
+    table.write_text(table.read_text().replace("| V | slow |", "| V |"))
+    with pytest.raises(results.ResultsError):
+        results.build_table(tmp_path / "run", CONFIG, PENDING)
+
+
+def test_row_unknown_to_config_fails(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text(CONFIG.read_text().replace("vtune_lo threshold", "vtune threshold"))
+    with pytest.raises(results.ResultsError):
+        results.build_table(RUN, config, PENDING)
+
+
+def test_missing_values_fails(tmp_path):
+    shutil.copytree(RUN, tmp_path / "run")
+    (tmp_path / "run" / "spec" / "values.csv").unlink()
+    with pytest.raises(OSError):
+        results.build_table(tmp_path / "run", CONFIG, PENDING)
