@@ -234,6 +234,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value}")
     print(f"wall_time_s = {time.time() - started:.1f}")
+    print(f"core_time_s = {spice.core_seconds():.0f}")
     failed = figures["cosim_mismatches"] or figures["p_delay_violations"]
     return 1 if failed else 0
 

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import re
 import subprocess
 import sys
 import time
@@ -16,6 +17,7 @@ from model.mash111 import mash111
 
 ROOT = Path(__file__).resolve().parents[1]
 BEHAVIOURAL = ROOT / "circuits" / "behavioural"
+TOP = ROOT / "circuits" / "echolock.sp"
 
 # ----------------------------------------------------------------------------
 # Operating point
@@ -51,7 +53,10 @@ AMPLITUDE_SETTLE = 4e-9             # free-running rate measured from this long 
 
 # Nodes left free in the run session's operating point: the coil joins the
 # tank nodes at DC, and the core's emitters follow them.
-FREE_NODES = ("tank_p", "tank_n", "ct", "out_p", "out_n", "xcoil.", "xcore.")
+FREE_NODES = ("xip.tank_p", "xip.tank_n", "xip.out_p", "xip.out_n", "xip.xcoil.", "xip.xcore.")
+
+# IP inputs held low through every session: no standby, bus idle
+IDLE_INPUTS = ("standby", "paddr", "psel", "penable", "pwrite", "pwdata")
 
 BLOCKS = ("bias", "tank", "divider", "pump")
 
@@ -174,6 +179,11 @@ COLUMNS = ["tank", "div", "ref", "icp", "p3", "p2", "p1", "p0", "ivdd", "ivddl",
 WAVES   = ["v(tank_p,tank_n)", "v(div_clk)", "v(ref)", "i(Vicp)", "v(p_raw3)", "v(p_raw2)",
            "v(p_raw1)", "v(p_raw0)", "i(Vvdd)", "i(Vvddl)", "v(vtune)"]
 
+# The same columns in the transistor decks, inside Xip and its logic stand-in
+IP_WAVES = ["v(xip.tank_p,xip.tank_n)", "v(xip.div_clk)", "v(ref)", "i(v.xip.vicp)",
+            "v(xip.xctrl.p_raw3)", "v(xip.xctrl.p_raw2)", "v(xip.xctrl.p_raw1)",
+            "v(xip.xctrl.p_raw0)", "i(Vvdd)", "i(Vvddl)", "v(xip.vtune)"]
+
 
 def waves(folder):
     data = spice.wrdata(Path(folder) / "waves.txt", len(COLUMNS))
@@ -225,39 +235,12 @@ def tuning_preset(entry):
 
 
 def transistor_plan(entry, folder):
-    from benches import bias, cosim, divider, pump, vco
+    from benches import cosim, vco
 
     code, vtune, gain = tuning_preset(entry)
     vvp = cosim.build(Path(folder))
-    vdd, vddl = entry["vdd"], entry["vddl"]
     log(f"K_vco {gain / 1e6:.1f} MHz/V")
-    lines = [
-        "* bias",
-        bias.bias_lines(vdd="vdd", vss="vss"),
-        "* oscillator with its loads",
-        "\n".join(line for line in vco.tank_lines(code, loads="blocks").splitlines()
-                  if not line.startswith("Xdiv2")).replace(
-            "ib_buf", "it_buf").replace("ib_vco", "it_vco").replace("ib_amp", "it_amp"),
-        "* divider chain, modulus from the modulator",
-        divider.divider_lines(vdd=vdd, vddl=vddl, ck=("out_p", "out_n"),
-                              i=("clk_i_p", "clk_i_n"), q=("clk_q_p", "clk_q_n"),
-                              en="vdd", rst="mmd_rst", it_div2="it_div2",
-                              temp=entry["temp"], guess=None),
-        "Rmmd_rst mmd_rst_source mmd_rst 1k",
-        "Cw_div_clk div_clk vss 10f",
-        "Rrst rst_source rst_n 1k",
-        cosim.mash_lines(vvp, "div_clk", "rst_n", ["p3", "p2", "p1", "p0"], N_INT, FRAC),
-        "* detector, pump and filter",
-        pump.pump_lines(pfd_en="pfd_en", cp_en="vdd", vss="vss", vdd=vdd).replace(".nodeset", "* no guess:"),
-        "Vicp_bias it_cp ib_cp 0",
-        "Rpreset preset_source preset 1k",
-        "Vboost boost 0 0",
-        "Xmon vtune vtune_hi vtune_lo it_mon vdd vddl vss vtune_monitor",
-        "Cw_hi vtune_hi vss 5f",
-        "Cw_lo vtune_lo vss 5f",
-    ]
     return {
-        "lines": lines,
         "cells": spice.LEAF_CELLS,
         "latency": 1,
         "gain_sign": 1 if gain > 0 else -1,
@@ -265,11 +248,103 @@ def transistor_plan(entry, folder):
         "zero": None,                   # from the pump bench's sweep, beside the run
         "vtune": vtune,
         "code": code,
+        "trim": vco.DEFAULT_TRIM,
+        "image": vvp,
         "cosim": True,
         "sessions": True,
         "start": KICK_AT + AMPLITUDE_SETTLE,
         "release": RELEASE,
+        "waves": IP_WAVES,
+        "saved": ["xip.tank_p", "xip.tank_n"] + IP_WAVES[1:],
+        "div": "xip.div_clk",
     }
+
+
+# ----------------------------------------------------------------------------
+# IP instance and the logic stand-in
+# ----------------------------------------------------------------------------
+
+def subcircuit_ports(text, name):
+    """Port names of .subckt name in a netlist's text."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = re.search(rf"^\.subckt\s+{name}\s+([^\n]*)$", joined, re.M | re.I)
+    if not found:
+        raise spice.SimulationError(f"no .subckt {name}")
+    return [word for word in found.group(1).split() if "=" not in word]
+
+
+def instance_pins(text, name):
+    """Nets of instance name in a netlist's text, without its cell name."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = re.search(rf"^{name}\s+([^\n]*)$", joined, re.M | re.I)
+    if not found:
+        raise spice.SimulationError(f"no instance {name}")
+    return found.group(1).split()[:-1]
+
+
+def ip_instance(text):
+    """Xip on the bench's nets: reference, reset, idle inputs and loaded outputs."""
+    nets = []
+    for port in subcircuit_ports(text, "echolock"):
+        if port == "ref_clk":
+            nets.append("ref")
+        elif port.startswith(IDLE_INPUTS):
+            nets.append("vss")
+        else:
+            nets.append(port)
+    nets.append("echolock")
+    rows = [" ".join(nets[k:k + 12]) for k in range(0, len(nets), 12)]
+    return "Xip " + "\n+ ".join(rows)
+
+
+def ip_lines(text):
+    lines = [
+        "* reset through the logic's input",
+        "Rrst rst_source rst_n 1k",
+        "* IP",
+        ip_instance(text),
+        "* output loads",
+    ]
+    lines += [f"Cload_{name} {name} vss {value}" for name, value in (
+        ("clk_p", "200f"), ("clk_n", "200f"), ("clk_i_p", "100f"),
+        ("clk_i_n", "100f"), ("clk_q_p", "100f"), ("clk_q_n", "100f"))]
+    return lines
+
+
+def logic_standin(entry, plan, text, timing):
+    """echolock_ctrl for one session: fixed settings, release sources and the
+    modulator. The bus, lock, fault, standby, amp_ok and vtune_hi/lo pins are
+    left open, because no logic reads or drives them yet."""
+    from benches import cosim
+
+    pins = instance_pins(text, "Xctrl")
+    ties = {"bias_en": "vdd", "vco_en": "vdd", "div_en": "vdd", "buf_en": "vdd",
+            "cp_en": "vdd", "boost": "vss"}
+    for bit in range(5):
+        ties[f"b{bit}"] = "vdd" if (plan["code"] >> bit) & 1 else "vss"
+    for bit in range(3):
+        ties[f"trim{bit}"] = "vdd" if (plan["trim"] >> bit) & 1 else "vss"
+    missing = [pin for pin in list(ties) + ["pfd_en", "preset", "vmid", "mmd_rst", "rst_n",
+                                            "div_clk", "p3", "p2", "p1", "p0"] if pin not in pins]
+    if missing:
+        raise spice.SimulationError(f"echolock_ctrl has no pin {', '.join(missing)}")
+    lines = [f".subckt echolock_ctrl {' '.join(pins)}", "* fixed settings"]
+    lines += [f"Vtie_{pin} {pin} {supply} 0" for pin, supply in ties.items()]
+    lines += ["* release times", *timing,
+              "Rmmd_rst mmd_rst_source mmd_rst 1k",
+              "Rpreset preset_source preset 1k",
+              cosim.mash_lines(plan["image"], "div_clk", "rst_n", ["p3", "p2", "p1", "p0"],
+                               N_INT, FRAC),
+              ".ends echolock_ctrl"]
+    return "\n".join(lines)
+
+
+def top_netlist(plan):
+    """Leaf cells, the netlists above them and the IP's own netlist."""
+    text = spice.cells(plan["cells"])
+    if "echolock" not in spice.UPPER:
+        text += f".include {TOP}\n"
+    return text
 
 
 # ----------------------------------------------------------------------------
@@ -280,20 +355,23 @@ def power_deck(entry, plan):
     """Supplies ramped from zero, tank at rest, MMD and modulator in reset,
     PFD off, reference low and the filter preset to vmid, for SETTLE."""
     vdd = entry["vdd"]
+    text = TOP.read_text()
+    timing = [
+        "Vpfd_en pfd_en 0 0",
+        f"Vmmd_rst mmd_rst_source 0 pwl(0 0 {RAMP:.6g} {vdd})",
+        f"Vvmid vmid 0 pwl(0 0 {RAMP:.6g} {plan['vtune']:.5f})",
+        f"Vpreset preset_source 0 pwl(0 0 {RAMP:.6g} {vdd})",
+    ]
     pieces = [f"* echolock loop power-up ({entry['name']})", spice.header(entry),
-              spice.cells(plan["cells"]), supplies(entry, RAMP)]
+              top_netlist(plan), logic_standin(entry, plan, text, timing), supplies(entry, RAMP)]
     # A running reference would cut the long step at every edge.
     pieces += [
         "* reference held low",
         "Vref ref_source 0 0",
         "Rref ref_source ref 50",
-        "Vpfd_en pfd_en 0 0",
-        f"Vmmd_rst mmd_rst_source 0 pwl(0 0 {RAMP:.6g} {vdd})",
         "Vrst rst_source 0 0",
-        f"Vvmid vmid 0 pwl(0 0 {RAMP:.6g} {plan['vtune']:.5f})",
-        f"Vpreset preset_source 0 pwl(0 0 {RAMP:.6g} {vdd})",
     ]
-    pieces += plan["lines"]
+    pieces += ip_lines(text)
     # Only the last few points are kept: they are the run session's start.
     pieces.append(f"""
 .option method=gear
@@ -341,19 +419,23 @@ def run_deck(entry, plan, state, control, placed=None):
     edge = 100e-12
     release = plan["release"]
     kick = KICK / 80e-12
-    pieces = [f"* echolock loop run ({entry['name']})", spice.header(entry),
-              spice.cells(plan["cells"]), supplies(entry), reference(entry, placed and placed["ref_delay"])]
-    pieces += [
+    text = TOP.read_text()
+    timing = [
         pfd_enable(entry, placed),
-        # one charge of about qmax puts the tank at its peak with no coil current
-        f"Ikick tank_p tank_n pwl(0 0 {KICK_AT:.6g} 0 {KICK_AT + 10e-12:.6g} {kick:.4g}"
-        f" {KICK_AT + 90e-12:.6g} {kick:.4g} {KICK_AT + 100e-12:.6g} 0)",
         f"Vmmd_rst mmd_rst_source 0 pwl(0 {vdd} {release + 1e-9:.6g} {vdd} {release + 1e-9 + edge:.6g} 0)",
-        f"Vrst rst_source 0 pwl(0 0 {release + 1.5e-9:.6g} 0 {release + 1.5e-9 + edge:.6g} {vddl})",
         f"Vvmid vmid 0 {plan['vtune']:.5f}",
         f"Vpreset preset_source 0 pwl(0 {vdd} {release:.6g} {vdd} {release + edge:.6g} 0)",
     ]
-    pieces += plan["lines"]
+    pieces = [f"* echolock loop run ({entry['name']})", spice.header(entry),
+              top_netlist(plan), logic_standin(entry, plan, text, timing), supplies(entry),
+              reference(entry, placed and placed["ref_delay"])]
+    pieces += [
+        # one charge of about qmax puts the tank at its peak with no coil current
+        f"Ikick xip.tank_p xip.tank_n pwl(0 0 {KICK_AT:.6g} 0 {KICK_AT + 10e-12:.6g} {kick:.4g}"
+        f" {KICK_AT + 90e-12:.6g} {kick:.4g} {KICK_AT + 100e-12:.6g} 0)",
+        f"Vrst rst_source 0 pwl(0 0 {release + 1.5e-9:.6g} 0 {release + 1.5e-9 + edge:.6g} {vddl})",
+    ]
+    pieces += ip_lines(text)
     held = {node: value for node, value in state.items()
             if not node.startswith(FREE_NODES) and node not in ("vdd", "vddl", "vss")}
     ics = [f"v({node})={value:.6g}" for node, value in sorted(held.items())]
@@ -434,6 +516,7 @@ def placement(entry, plan, twin, centre, close, cycles):
     end, so the divider edges it measured hold there too."""
     vddl, latency = entry["vddl"], plan["latency"]
     release = plan["release"]
+    div = plan.get("div", "div_clk")
     index = np.arange(close + 1)
     q = measure.quantisation(twin, N_MEAN, T_REF / N_MEAN, latency, index, centre)
     first, second = index[np.isfinite(q)][:2]
@@ -442,11 +525,11 @@ def placement(entry, plan, twin, centre, close, cycles):
     level = vddl / 2
     # lock puts the divider edge the detector's zero after the reference
     late = STEP - plan["zero"]
-    return f"""save v(ref) v(div_clk)
+    return f"""save v(ref) v({div})
 tran {step:.4g} {stop:.6g} 0 {step:.4g}
 meas tran ref_cross when v(ref)={level:.6g} rise=1
-meas tran div_first when v(div_clk)={level:.6g} rise={first + 1} td={release:.6g}
-meas tran div_second when v(div_clk)={level:.6g} rise={second + 1} td={release:.6g}
+meas tran div_first when v({div})={level:.6g} rise={first + 1} td={release:.6g}
+meas tran div_second when v({div})={level:.6g} rise={second + 1} td={release:.6g}
 let ref_offset = ref_cross - {PROBE:.6g}
 let origin = (div_first - {q[first]:.9g} - {first * T_REF:.9g} + div_second - {q[second]:.9g} - {second * T_REF:.9g}) / 2
 let ref_index = ceil(({stop:.9g} - origin - {late:.9g} + ref_offset) / {T_REF:.9g})
@@ -456,10 +539,10 @@ let run_end = enable_at + {(cycles + 1) * T_REF:.9g}
 print ref_offset origin ref_index ref_delay enable_at run_end"""
 
 
-def main_control(placed):
+def main_control(plan, placed):
     step = 1 / (STEPS * F_TARGET)
-    waves = " ".join(WAVES)
-    saved = " ".join(["tank_p", "tank_n"] + WAVES[1:])
+    waves = " ".join(plan.get("waves", WAVES))
+    saved = " ".join(plan.get("saved", ["tank_p", "tank_n"] + WAVES[1:]))
     return f"""save {saved}
 tran {step:.4g} {placed["run_end"]:.9g} 0 {step:.4g}
 wrdata waves.txt {waves}"""
@@ -513,6 +596,8 @@ def main():
     parser.add_argument("--behavioural", default="",
                         help="comma-separated blocks to run behavioural: " + ",".join(BLOCKS))
     parser.add_argument("--plot", action="store_true")
+    parser.add_argument("--prerun-only", action="store_true",
+                        help="stop after the pre-run and print the reference placement")
     args = parser.parse_args()
     started = time.time()
     entry = spice.corner(args.corner)
@@ -548,7 +633,15 @@ def main():
         raise spice.SimulationError(f"the pre-run did not place the reference: no {', '.join(missing)}")
     log(f"reference placed at {placed['ref_delay'] * 1e9:.4f} ns, crossing offset "
         f"{placed['ref_offset'] * 1e12:.2f} ps, PFD enabled at {placed['enable_at'] * 1e9:.4f} ns")
-    folder = simulate(entry, plan, write(main_control(placed), placed), f"loop_{tag}_main")
+    if args.prerun_only:
+        for name in ("ref_offset", "origin", "ref_index", "ref_delay", "enable_at", "run_end"):
+            if name not in placed:
+                raise spice.SimulationError(f"the pre-run printed no {name}")
+            print(f"{name} = {placed[name]:.12g}")
+        print(f"wall_time_s = {time.time() - started:.0f}")
+        print(f"core_time_s = {spice.core_seconds():.0f}")
+        return 0
+    folder = simulate(entry, plan, write(main_control(plan, placed), placed), f"loop_{tag}_main")
     enable_at = placed["enable_at"]
     wave = waves(folder)
     found = edges(wave, entry)
@@ -596,6 +689,7 @@ def main():
     print(f"charge_zero_ps = {charge_zero * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.2f}")
     print(f"wall_time_s = {time.time() - started:.0f}")
+    print(f"core_time_s = {spice.core_seconds():.0f}")
     log("net phase error (ps): " + " ".join(f"{value * 1e12:.1f}" for value in net))
     if args.plot:
         plot(wave, ref_paired, net, enable_at, tag, entry)

@@ -4,6 +4,7 @@
 * The coil is not a drawn block, so its model uses ideal L, R and C.
 
 .subckt coil_pi p n ct vss
+*.PININFO p:B n:B ct:B vss:B
 
 * Half windings, 0.6 nH differential with k = 0.4 between the halves
 Lp      p   mp   0.2143n

@@ -1,0 +1,163 @@
+# ============================================================================
+# test_loop_netlist.py    IP netlist and the loop decks built on it
+# ============================================================================
+
+import re
+from pathlib import Path
+
+import pytest
+
+from benches import loop, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+TOP = ROOT / "circuits" / "echolock.sp"
+
+
+def bus(name, width):
+    return [f"{name}{bit}" for bit in reversed(range(width))]
+
+
+INPUTS  = ["ref_clk", "rst_n", "standby", *bus("paddr", 6), "psel", "penable", "pwrite",
+           *bus("pwdata", 16)]
+OUTPUTS = [*bus("prdata", 16), "pready", "lock", "fault",
+           "clk_p", "clk_n", "clk_i_p", "clk_i_n", "clk_q_p", "clk_q_n"]
+SUPPLIES = ["vdd", "vddl", "vss"]
+
+
+def netlist_cells():
+    """{cell: port count} over every circuit file."""
+    cells = {}
+    for path in (ROOT / "circuits").glob("*.sp"):
+        text = re.sub(r"\n\+", " ", path.read_text())
+        for match in re.finditer(r"^\.subckt\s+(\w+)\s+([^\n]*)$", text, re.M | re.I):
+            cells[match.group(1).lower()] = len([word for word in match.group(2).split()
+                                                 if "=" not in word])
+    return cells
+
+
+def plan(code=14, trim=3):
+    return {"cells": spice.LEAF_CELLS, "vtune": 1.2, "code": code, "trim": trim,
+            "image": Path("/nonexistent/mash111_cosim.vvp"), "release": loop.RELEASE}
+
+
+def ties(text):
+    return dict(re.findall(r"^Vtie_(\w+) \w+ (\w+) 0$", text, re.M))
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+
+def test_ports_are_the_ip_ports_in_order():
+    assert loop.subcircuit_ports(TOP.read_text(), "echolock") == INPUTS + OUTPUTS + SUPPLIES
+
+
+def test_pininfo_gives_each_port_its_direction():
+    lines = TOP.read_text().splitlines()
+    start = next(k for k, line in enumerate(lines) if line.startswith(".subckt echolock"))
+    while lines[start + 1].startswith("+"):
+        start += 1
+    assert lines[start + 1].startswith("*.PININFO ")
+    pins = dict(word.split(":") for word in lines[start + 1].split()[1:])
+    expected = {**{name: "I" for name in INPUTS}, **{name: "O" for name in OUTPUTS},
+                **{name: "B" for name in SUPPLIES}}
+    assert pins == expected
+
+
+def test_every_instance_matches_its_cell_ports():
+    cells = netlist_cells()
+    text = re.sub(r"\n\+", " ", TOP.read_text())
+    body = text[text.index(".subckt echolock"):text.index(".ends echolock")]
+    instances = re.findall(r"^(X\w+)\s+([^\n]*)$", body, re.M)
+    used = {nets.split()[-1] for _, nets in instances}
+    assert used >= {"bias_beta", "bias_track", "coil_pi", "vco_core", "cap_bank", "varactor",
+                    "amp_detect", "out_buffer", "div2_quad", "mmd", "pfd", "level_up",
+                    "charge_pump", "loop_filter", "vtune_monitor", "echolock_ctrl"}
+    for name, nets in instances:
+        cell = nets.split()[-1]
+        if cell == "echolock_ctrl":
+            continue
+        assert len(nets.split()) - 1 == cells[cell], f"{name} against .subckt {cell}"
+
+
+# ----------------------------------------------------------------------------
+# Deck pieces
+# ----------------------------------------------------------------------------
+
+def test_ip_instance_drives_the_reference_and_idles_the_bus():
+    line = loop.ip_instance(TOP.read_text()).replace("\n+", "")
+    nets = line.split()[1:-1]
+    ports = INPUTS + OUTPUTS + SUPPLIES
+    assert len(nets) == len(ports)
+    wired = dict(zip(ports, nets))
+    assert wired["ref_clk"] == "ref"
+    assert wired["rst_n"] == "rst_n"
+    assert all(wired[name] == "vss" for name in INPUTS[2:])
+    assert all(wired[name] == name for name in OUTPUTS + SUPPLIES)
+
+
+@pytest.mark.parametrize("code, high", [(1, {"b0"}), (16, {"b4"}), (14, {"b3", "b2", "b1"})])
+def test_standin_band_bits_in_order(code, high):
+    text = loop.logic_standin(spice.corner("typ"), plan(code=code), TOP.read_text(), [])
+    band = {pin: supply for pin, supply in ties(text).items() if re.fullmatch(r"b\d", pin)}
+    assert set(band) == {"b4", "b3", "b2", "b1", "b0"}
+    assert {pin for pin, supply in band.items() if supply == "vdd"} == high
+
+
+@pytest.mark.parametrize("trim, high", [(1, {"trim0"}), (4, {"trim2"})])
+def test_standin_trim_bits_in_order(trim, high):
+    text = loop.logic_standin(spice.corner("typ"), plan(trim=trim), TOP.read_text(), [])
+    bits = {pin: supply for pin, supply in ties(text).items() if pin.startswith("trim")}
+    assert {pin for pin, supply in bits.items() if supply == "vdd"} == high
+    assert len(bits) == 3
+
+
+def test_standin_ports_follow_the_logic_instance():
+    text = TOP.read_text()
+    standin = loop.logic_standin(spice.corner("typ"), plan(), text, ["Vpfd_en pfd_en 0 0"])
+    assert loop.subcircuit_ports(standin, "echolock_ctrl") == loop.instance_pins(text, "Xctrl")
+    assert "Vpfd_en pfd_en 0 0" in standin
+    assert ties(standin)["boost"] == "vss"
+
+
+def test_standin_refuses_a_logic_instance_without_its_pins():
+    garbled = (CASES / "loop_top_garbled.sp").read_text()
+    with pytest.raises(spice.SimulationError, match="p3"):
+        loop.logic_standin(spice.corner("typ"), plan(), garbled, [])
+
+
+def test_missing_top_cell_fails():
+    with pytest.raises(spice.SimulationError):
+        loop.subcircuit_ports((CASES / "loop_top_garbled.sp").read_text(), "echolock_top")
+
+
+# ----------------------------------------------------------------------------
+# Sessions
+# ----------------------------------------------------------------------------
+
+def test_end_state_takes_the_last_point(tmp_path):
+    (tmp_path / "state.raw").write_text((CASES / "loop_state.txt").read_text())
+    state = loop.end_state(tmp_path)
+    assert state == {"xip.vtune": pytest.approx(1.23105), "xip.tank_p": pytest.approx(2.48)}
+
+
+def test_end_state_refuses_a_cut_file(tmp_path):
+    (tmp_path / "state.raw").write_text((CASES / "loop_state_cut.txt").read_text())
+    with pytest.raises(spice.SimulationError):
+        loop.end_state(tmp_path)
+
+
+def test_run_deck_holds_every_node_but_the_tank():
+    state = {"xip.vtune": 1.23, "xip.tank_p": 2.5, "xip.xcore.tail": 0.4,
+             "xip.xcoil.mp": 2.5, "xip.out_n": 1.6, "xip.xctrl.mmd_rst_source": 2.5,
+             "vdd": 2.5, "ref": 0.0}
+    deck = loop.run_deck(spice.corner("typ"), plan(), state, "tran 4p 1n")
+    held = " ".join(line for line in deck.splitlines() if line.startswith(".ic"))
+    assert "v(xip.vtune)=1.23" in held
+    assert "v(xip.xctrl.mmd_rst_source)=2.5" in held
+    assert "v(ref)=0" in held
+    for free in ("xip.tank_p", "xip.xcore.tail", "xip.xcoil.mp", "xip.out_n", "v(vdd)"):
+        assert free not in held
+    assert re.search(r"^Ikick xip\.tank_p xip\.tank_n ", deck, re.M)
+    assert re.search(r"^Xip ref rst_n ", deck, re.M)
