@@ -45,8 +45,8 @@ N_INT        = 19
 FRAC         = 39322     # N = 19.6, the loop's fraction
 MASH_WARM    = 64        # moduli dropped so the pattern is the settled one
 
-SUBCELLS = ["pfd", "level_up", "charge_pump", "loop_filter"]
-STARTUP_CELLS = ["bias_beta", "bias_track"] + SUBCELLS
+SUBCELLS = ["bias_beta", "bias_track", "pfd", "level_up", "charge_pump", "loop_filter"]
+STARTUP_CELLS = SUBCELLS
 STARTUP_PROBES = ["v(ref)", "v(div_clk)", "i(Vicp)", "v(cp_up_b)", "v(cp_dn)"]
 
 PROBES = ["v(ref)", "v(div_clk)", "i(Vicp)", "v(pfd_up)", "v(pfd_dn)",
@@ -95,6 +95,18 @@ def supplies(entry):
     ])
 
 
+def pump_bias(vdd="vdd", vss="0"):
+    """The pump's ib from bias_track's it_cp, as in the loop, and every
+    other tracking output into a block load."""
+    loads = "\n".join(bias.diode_load(net, k) for k, net in enumerate(bias.OUTPUTS) if net != "it_cp")
+    return "\n".join([
+        bias.bias_lines(vdd=vdd, vss=vss),
+        "Vicp_bias it_cp ib_cp 0",
+        loads,
+        "",
+    ])
+
+
 def transient_deck(entry, offset, vmid, boost=False):
     """One phase point: ref and div sources, divider edge late by offset."""
     vddl = entry["vddl"]
@@ -122,7 +134,7 @@ Vcpen   cp_en  0 {vdd}
 Vboost  boost  0 {vdd if boost else 0}
 Vpreset preset 0 pwl(0 {vdd} {PRESET_UNTIL} {vdd} {PRESET_UNTIL + EDGE} 0)
 Vmid    vmid   0 {vmid}
-Iref    vdd ib_cp 50u
+{pump_bias()}
 
 {pump_lines(vdd=vdd)}
 .control
@@ -166,7 +178,7 @@ Vcpen   cp_en  0 {vdd}
 Vboost  boost  0 0
 Vpreset preset 0 pwl(0 {vdd} {PRESET_UNTIL} {vdd} {PRESET_UNTIL + EDGE} 0)
 Vmid    vmid   0 {vmid}
-Iref    vdd ib_cp 50u
+{pump_bias()}
 
 {pump_lines(vdd=vdd)}
 .save v(ref) v(div_clk) i(Vicp)
@@ -239,7 +251,8 @@ def fractional(entry):
         result[tag] = zero_crossing(np.array(means), np.array(nets))
     spice.report({"int_zero_ps": result["int"] * 1e12, "frac_zero_ps": result["frac"] * 1e12,
                   "frac_shift_ps": (result["frac"] - result["int"]) * 1e12,
-                  "wall_time_s": time.time() - start})
+                  "wall_time_s": time.time() - start,
+                  "core_time_s": round(spice.core_seconds())})
     return 0
 
 
@@ -271,7 +284,8 @@ def hold(entry, offset):
     spice.report({"hold_charge_first_fc": charge[FRAC_SKIP] * 1e15,
                   "hold_charge_last_fc": charge[-1] * 1e15,
                   "hold_servo_gap_mv": gap * 1e3,
-                  "wall_time_s": time.time() - start})
+                  "wall_time_s": time.time() - start,
+                  "core_time_s": round(spice.core_seconds())})
     return 0
 
 
@@ -281,7 +295,6 @@ def startup_deck(entry, offset, step=STARTUP_STEP):
     vddl = entry["vddl"]
     vdd = entry["vdd"]
     width = PERIOD / 2 - EDGE
-    loads = "\n".join(bias.diode_load(net, k) for k, net in enumerate(bias.OUTPUTS) if net != "it_cp")
     return f"""* pump start-up
 {spice.header(entry)}
 {spice.cells(STARTUP_CELLS)}
@@ -293,10 +306,7 @@ Vddl    vddl 0 pwl(0 0 {RAMP} {vddl})
 Vvss    vss  0 0
 
 * bias as in the loop, other outputs into block loads
-{bias.bias_lines(vdd="vdd", vss="vss")}
-Vicp_bias it_cp ib_cp 0
-{loads}
-
+{pump_bias(vdd="vdd", vss="vss")}
 * reference and divider from the end of the ramp
 Vref    ref_src 0 pulse(0 {vddl} {RAMP - EDGE / 2:.6g} {EDGE} {EDGE} {width} {PERIOD})
 Rref    ref_src ref {SOURCE_OHMS}
@@ -336,7 +346,7 @@ Vcpen   cp_en   0 {enable * vdd}
 Vboost  boost   0 0
 Vpreset preset  0 0
 Vmid    vmid    0 {vdd / 2}
-Iref    vdd ib_cp 50u
+{pump_bias()}
 Xcp     cp_up cp_up_b cp_dn cp_dn_b cp_en boost cp_out ib_cp vdd 0 charge_pump
 Vicp    cp_out pump_out 0
 Xlf     pump_out vtune vmid preset boost vdd 0 loop_filter
@@ -647,6 +657,7 @@ def main():
         "lv_max_v":         thin,
         "hv_max_v":         thick,
         "wall_time_s":      time.time() - start,
+        "core_time_s":      round(spice.core_seconds()),
     }
     spice.report(figures)
     return 0
@@ -667,7 +678,8 @@ def startup(entry):
         log(f"  start-up {cycle_at[k] * 1e9:7.1f} ns  up {start_up[k] * 1e6:7.1f} uA  down {start_dn[k] * 1e6:7.1f} uA")
     spice.report({"startup_up_ua": start_up[-1] * 1e6, "startup_dn_ua": start_dn[-1] * 1e6})
     matched_at = match_settling(cycle_at, start_up, start_dn)
-    spice.report({"startup_match_ns": matched_at * 1e9, "wall_time_s": time.time() - start})
+    spice.report({"startup_match_ns": matched_at * 1e9, "wall_time_s": time.time() - start,
+                  "core_time_s": round(spice.core_seconds())})
     return 0
 
 
