@@ -1,5 +1,5 @@
 # ============================================================================
-# filter.py    loop filter impedance and open-loop phase margin
+# filter.py    loop filter impedance and least phase margin
 # ============================================================================
 
 import argparse
@@ -8,84 +8,341 @@ import time
 
 import numpy as np
 
-from benches import spice
+from benches import bias, spice, vco
+from benches.measure import MeasureError
 
 # ----------------------------------------------------------------------------
 # Loop constants
 # ----------------------------------------------------------------------------
 
-ICP          = 0.44e-3
-KVCO_PLAN    = (55e6, 75e6)          # Hz/V, plan values until measured
-DIVISION     = (38.4, 40.32)         # 2N over the rate range
-T_REF        = 8e-9
-F_START      = 1e4
-F_STOP       = 1e8
-POINTS_DEC   = 40
-VTUNE_BIAS   = None                  # middle of the output range unless given
+T_REF         = 8e-9
+HOLD_DELAY    = T_REF / 2
+DIVISION      = (38.4, 40.32)         # 2N at 9.6 and 10.08 Gb/s
+RANGE_EDGE    = 0.5                   # pump output range is 0.5 V to vdd - 0.5 V
+VTUNE_POINTS  = 7
+F_START       = 1e4
+F_STOP        = 1e8
+POINTS_DEC    = 40
+SWEEP_STEP    = 0.05
+ICP_RANGE     = (0.2e-3, 0.8e-3)      # outside this the pump deck is taken as broken
+HOLD_HENRY    = 1e6                   # DC path onto the filter input
 
-# Drawn elements, measured alone in the same run
-ELEMENTS = {
-    "r1": "XR1a n1 m1 0 rppd w=2u l=54u b=0\nXR1b m1 0 0 rppd w=2u l=54u b=0",
-    "r3": "XR3 n1 0 0 rppd w=2u l=77.2u b=0",
-    "c1": "\n".join(f"XC1{k} n1 0 cap_cmim w=99.95u l=99.95u" for k in "abcd"),
-    "c2": "XC2 n1 0 cap_cmim w=36.47u l=36.47u",
-    "c3": "XC3 n1 0 cap_cmim w=11.5u l=11.5u",
+# Drawn elements of loop_filter, measured alone in the same run
+ELEMENT_DEVICES = {
+    "r1": ["XR1a", "XR1b"],
+    "r3": ["XR3"],
+    "c1": ["XC1a", "XC1b", "XC1c", "XC1d"],
+    "c2": ["XC2"],
+    "c3": ["XC3"],
 }
 
 
 def log(message):
-    print(message, file=sys.stderr)
+    print(message, file=sys.stderr, flush=True)
+
+
+# ----------------------------------------------------------------------------
+# Loop gain and margin
+# ----------------------------------------------------------------------------
+
+def _positive(name, value):
+    value = float(value)
+    if not np.isfinite(value) or value <= 0:
+        raise MeasureError(f"{name} must be a positive number, got {value}")
+    return value
+
+
+def _sweep(f, z):
+    freq = np.asarray(f, dtype=float)
+    try:
+        imp = np.asarray(z, dtype=complex)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"impedance is not numbers ({error})") from error
+    if freq.ndim != 1 or freq.size < 10:
+        raise MeasureError(f"need at least 10 frequencies, got shape {freq.shape}")
+    if imp.shape != freq.shape:
+        raise MeasureError(f"impedance shape {imp.shape} differs from frequency shape {freq.shape}")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(imp))):
+        raise MeasureError("frequency or impedance holds values that are not finite")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies are not positive and increasing")
+    return freq, imp
+
+
+def open_loop(f, z, icp, kvco, division, delay=HOLD_DELAY):
+    """Open-loop gain of pump, filter transimpedance, oscillator and divider."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    return icp * np.asarray(z) * kvco / (s * division) * np.exp(-s * delay)
+
+
+def margin(f, z, icp, kvco, division, delay=HOLD_DELAY):
+    """Crossover (Hz) and phase margin (deg) of the open loop.
+
+    The gain must cross unity exactly once inside the sweep."""
+    freq, imp = _sweep(f, z)
+    icp = _positive("pump current", icp)
+    kvco = _positive("oscillator gain", kvco)
+    division = _positive("division", division)
+    if not np.isfinite(delay) or delay < 0:
+        raise MeasureError(f"delay must be zero or positive, got {delay}")
+
+    gain = open_loop(freq, imp, icp, kvco, division, delay)
+    level = np.log(np.abs(gain))
+    if np.any(~np.isfinite(level)):
+        raise MeasureError("open-loop gain is zero somewhere in the sweep")
+    changes = np.nonzero(np.diff(np.sign(level)) != 0)[0]
+    if changes.size != 1 or level[changes[0]] <= 0:
+        raise MeasureError(f"open-loop gain crosses unity {changes.size} times, not once downwards")
+
+    # log-log interpolation between the samples either side
+    k = changes[0]
+    ratio = level[k] / (level[k] - level[k + 1])
+    f_cross = np.exp(np.log(freq[k]) + ratio * np.log(freq[k + 1] / freq[k]))
+    step = np.angle(gain[k + 1] / gain[k])
+    phase = np.angle(gain[k]) + ratio * step
+    pm = (180.0 + np.degrees(phase) + 180.0) % 360.0 - 180.0
+    return float(f_cross), float(pm)
+
+
+def least_margin(points):
+    """The point of least phase margin from a list of dicts with key "pm"."""
+    if not points:
+        raise MeasureError("no margin points")
+    for point in points:
+        if "pm" not in point or not np.isfinite(point["pm"]):
+            raise MeasureError(f"margin point without a finite margin: {point}")
+    return min(points, key=lambda point: point["pm"])
+
+
+# ----------------------------------------------------------------------------
+# Readers
+# ----------------------------------------------------------------------------
+
+def read_ac(path, vectors):
+    """Frequency and complex vectors from an AC `wrdata` file.
+
+    ngspice writes frequency, real and imaginary part for each vector."""
+    try:
+        raw = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: unreadable AC data ({error})") from error
+    if raw.shape[1] != 3 * vectors or raw.shape[0] < 10:
+        raise MeasureError(f"{path}: expected {3 * vectors} columns and 10 rows, found {raw.shape}")
+    if not np.all(np.isfinite(raw)):
+        raise MeasureError(f"{path}: values that are not finite")
+    freq = raw[:, 0]
+    for index in range(1, vectors):
+        if not np.allclose(raw[:, 3 * index], freq, rtol=1e-9):
+            raise MeasureError(f"{path}: frequency columns disagree")
+    values = [raw[:, 3 * index + 1] + 1j * raw[:, 3 * index + 2] for index in range(vectors)]
+    _sweep(freq, values[0])
+    return freq, values
+
+
+def read_ac_point(path, vectors):
+    """Complex vectors of a one-frequency AC `wrdata` file."""
+    try:
+        raw = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: unreadable AC data ({error})") from error
+    if raw.shape != (1, 3 * vectors) or not np.all(np.isfinite(raw)):
+        raise MeasureError(f"{path}: expected one row of {3 * vectors} values, found {raw.shape}")
+    return raw[0, 0], [raw[0, 3 * k + 1] + 1j * raw[0, 3 * k + 2] for k in range(vectors)]
+
+
+def oscillator_gains(vtunes, freqs_ghz):
+    """Local tuning gain (Hz/V) at each point of one band's tuning curve."""
+    volts = np.asarray(vtunes, dtype=float)
+    freqs = np.asarray(freqs_ghz, dtype=float) * 1e9
+    if volts.ndim != 1 or volts.size < 3 or freqs.shape != volts.shape:
+        raise MeasureError(f"tuning curve needs three or more points, got {volts.shape} and {freqs.shape}")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(freqs))):
+        raise MeasureError("tuning curve holds values that are not finite")
+    if np.any(np.diff(volts) <= 0):
+        raise MeasureError("tuning voltages are not increasing")
+    gains = np.gradient(freqs, volts, edge_order=2)
+    if np.any(gains <= 0):
+        raise MeasureError("oscillator gain is not positive over the range")
+    return gains
+
+
+def pump_currents(path, vtunes):
+    """Up and down current at each vtune from the two DC sweeps of the pump deck."""
+    currents = []
+    for side in ("up", "dn"):
+        try:
+            data = np.loadtxt(path / f"pump_{side}.txt", ndmin=2)
+        except (OSError, ValueError) as error:
+            raise MeasureError(f"pump {side} sweep unreadable ({error})") from error
+        if data.shape[1] != 2 or data.shape[0] < 3:
+            raise MeasureError(f"pump {side} sweep has shape {data.shape}, not points of two columns")
+        volts, amps = data[:, 0], data[:, 1]
+        if not np.all(np.isfinite(data)) or np.any(np.diff(volts) <= 0):
+            raise MeasureError(f"pump {side} sweep is not a clean sweep")
+        if volts[0] > min(vtunes) + 1e-9 or volts[-1] < max(vtunes) - 1e-9:
+            raise MeasureError(f"pump {side} sweep {volts[0]:.3f} to {volts[-1]:.3f} V misses the range")
+        # up pushes current out of the pump, down pulls it in
+        amps = amps if side == "up" else -amps
+        at = np.interp(vtunes, volts, amps)
+        if np.any(at < ICP_RANGE[0]) or np.any(at > ICP_RANGE[1]):
+            raise MeasureError(f"pump {side} current {at.min() * 1e6:.0f} to {at.max() * 1e6:.0f} uA "
+                               "is outside any working range")
+        currents.append(at)
+    return currents[0], currents[1]
 
 
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
 
-def filter_deck(entry, vtune):
-    """AC current into the filter with the varactor on vtune."""
+def element_lines():
+    """Each drawn R and C of loop_filter alone, with the geometry of the cell."""
+    found = {}
+    for line in (spice.ROOT / "circuits" / "loop_filter.sp").read_text().splitlines():
+        fields = line.split(";")[0].split()
+        if fields and fields[0] in sum(ELEMENT_DEVICES.values(), []):
+            found[fields[0]] = fields
+    lines = []
+    for name, devices in ELEMENT_DEVICES.items():
+        for index, device in enumerate(devices):
+            if device not in found:
+                raise spice.SimulationError(f"{device} is missing from loop_filter.sp")
+            fields = found[device]
+            if fields[0].startswith("XR"):
+                # series halves of R1 chain from e_r1 to ground
+                top = f"e_{name}" if index == 0 else f"m_{name}{index}"
+                bottom = "0" if index == len(devices) - 1 else f"m_{name}{index + 1}"
+                lines.append(f"{device}_e {top} {bottom} 0 {' '.join(fields[4:])}")
+            else:
+                lines.append(f"{device}_e e_{name} 0 {' '.join(fields[3:])}")
+    return "\n".join(lines)
+
+
+def spare_loads(used):
+    """Block-like diode loads on the bias outputs that no block of the deck takes."""
+    return "\n".join(bias.diode_load(net, k) for k, net in enumerate(bias.OUTPUTS) if net not in used)
+
+
+def impedance_deck(entry, vtunes):
+    """AC current into the filter at each vtune, bare and in its place in the IP."""
     vdd = entry["vdd"]
+    first = vtunes[0]
+    sources = "\n".join(f"Ve_{name} e_{name} 0 dc 0 ac 1" for name in ELEMENT_DEVICES)
+    points = []
+    for k, vtune in enumerate(vtunes):
+        points += [
+            f"alter vhold = {vtune:.4f}",
+            f"alter vmid = {vtune:.4f}",
+            f"alter vvar = {vtune:.4f}",
+            f"ac dec {POINTS_DEC} {F_START} {F_STOP}",
+            f"wrdata ac{k}.txt v(vtune) v(b_vtune) i(vvar)",
+        ]
+    points = "\n".join(points)
+    meters = " ".join(f"i(ve_{name})" for name in ELEMENT_DEVICES)
     return f"""* loop filter transimpedance
 {spice.header(entry)}
-{spice.cells(["loop_filter", "varactor"])}
+{spice.cells(["bias_beta", "bias_track", "charge_pump", "loop_filter", "varactor", "vtune_monitor"])}
 Vdd     vdd    0 {vdd}
-Vmid    vmid   0 {vtune}
+Vddl    vddl   0 {entry['vddl']}
+Vmid    vmid   0 {first}
+Vhold   hold   0 {first}
 Vpreset preset 0 0
 Vboost  boost  0 0
-* DC path only, 1 Gohm is far above every filter impedance swept
-Vbias   bias   0 {vtune}
-Rbias   bias   in 1e9
-Iin     0 in   dc 0 ac 1
+
+* ----------------------------------------------------------------------------
+* Filter in the IP: idle pump on in, varactor and monitor on vtune
+* ----------------------------------------------------------------------------
+{bias.bias_lines()}
+{spare_loads(["it_cp", "it_mon"])}
+* The inductor holds the DC level without loading the sweep, so pump
+* leakage cannot move the bias point as it would through a large resistor.
+Lhold   hold   in   {HOLD_HENRY}
+Iin     0      in   dc 0 ac 1
+Xcp     0 vdd 0 vdd vdd 0 in it_cp vdd 0 charge_pump
 Xlf     in vtune vmid preset boost vdd 0 loop_filter
-* tank side held at its DC level as in the oscillator
 Xvar    vdd vdd vtune vdd 0 varactor
-* varactor alone for its capacitance
-Vvar    vt2 0 dc {vtune} ac 1
+Xmon    vtune mon_hi mon_lo it_mon vdd vddl 0 vtune_monitor
+Xldhi   mon_hi_load mon_hi vddl 0 sg13g2_inv_1
+Xldlo   mon_lo_load mon_lo vddl 0 sg13g2_inv_1
+
+* ----------------------------------------------------------------------------
+* Bare filter and varactor, against the drawn values
+* ----------------------------------------------------------------------------
+Lbhold  hold   b_in {HOLD_HENRY}
+Ibin    0      b_in dc 0 ac 1
+Xblf    b_in b_vtune vmid preset boost vdd 0 loop_filter
+Xbvar   vdd vdd b_vtune vdd 0 varactor
+
+* ----------------------------------------------------------------------------
+* Varactor alone, and the drawn elements at 1 MHz
+* ----------------------------------------------------------------------------
+Vvar    vt2 0 dc {first} ac 1
 Xvar2   vdd vdd vt2 vdd 0 varactor
+{sources}
+{element_lines()}
+
 .control
-ac dec {POINTS_DEC} {F_START} {F_STOP}
-wrdata filter.txt v(vtune) v(in) i(Vvar)
+ac lin 1 1e6 1e6
+wrdata element.txt {meters}
+{points}
 .endc
 .end
 """
 
 
-def element_deck(entry, name, text):
-    return f"""* drawn element {name}
+def pump_deck(entry, vtunes):
+    """Pump on the tracking bias, held up and then down, output swept."""
+    vdd = entry["vdd"]
+    low = min(vtunes) - SWEEP_STEP
+    high = max(vtunes) + SWEEP_STEP
+    return f"""* pump current on the tracking bias
 {spice.header(entry)}
-Vt n1 0 dc 0 ac 1
-{text}
+{spice.cells(["bias_beta", "bias_track", "charge_pump"])}
+Vdd     vdd    0 {vdd}
+{bias.bias_lines()}
+{spare_loads(["it_cp"])}
+Vu      cp_up   0 {vdd}
+Vub     cp_up_b 0 0
+Vd      cp_dn   0 0
+Vdb     cp_dn_b 0 {vdd}
+Vboost  boost   0 0
+Xcp     cp_up cp_up_b cp_dn cp_dn_b vdd boost cp_out it_cp vdd 0 charge_pump
+Vicp    cp_out  pump_out 0
+Vforce  pump_out 0 {vdd / 2}
 .control
-ac lin 1 1e6 1e6
-print v(n1)
-print i(Vt)
-wrdata element.txt i(Vt)
+dc Vforce {low:.3f} {high:.3f} {SWEEP_STEP}
+wrdata pump_up.txt i(vicp)
+alter vu = 0
+alter vub = {vdd}
+alter vd = {vdd}
+alter vdb = 0
+dc Vforce {low:.3f} {high:.3f} {SWEEP_STEP}
+wrdata pump_dn.txt i(vicp)
 .endc
 .end
 """
 
 
 # ----------------------------------------------------------------------------
-# Impedance and loop gain
+# Oscillator gain
+# ----------------------------------------------------------------------------
+
+def band_gains(entry, vtunes):
+    """Band and local gain at every vtune for each end of 2N."""
+    found = {}
+    for division in DIVISION:
+        target = division / T_REF / 1e9
+        code = vco.code_for(entry, target)
+        curve = vco.tuning_curve(entry, code, list(vtunes))
+        gains = oscillator_gains(vtunes, curve)
+        log(f"2N {division}: band {code}, " + ", ".join(f"{f:.4f}" for f in curve) + " GHz, "
+            + ", ".join(f"{g / 1e6:.1f}" for g in gains) + " MHz/V")
+        found[division] = (code, gains)
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Bench
 # ----------------------------------------------------------------------------
 
 def third_order(f, r1, c1, c2, r3, c3):
@@ -96,101 +353,77 @@ def third_order(f, r1, c1, c2, r3, c3):
     return z_in / (1 + s * r3 * c3)
 
 
-def margin(f, z, icp, kvco, division):
-    """Crossover (Hz) and phase margin (deg) of the open loop."""
-    s = 2j * np.pi * f
-    gain = icp * z * kvco / (s * division) * np.exp(-s * T_REF / 2)
-    magnitude = np.abs(gain)
-    cross = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
-    if cross.size != 1:
-        raise spice.SimulationError(f"open-loop gain crosses unity {cross.size} times")
-    k = cross[0]
-    ratio = np.log(magnitude[k]) / np.log(magnitude[k] / magnitude[k + 1])
-    f_c = np.exp(np.log(f[k]) + ratio * np.log(f[k + 1] / f[k]))
-    phase = np.unwrap(np.angle(gain))
-    phase_c = phase[k] + ratio * (phase[k + 1] - phase[k])
-    return f_c, 180 + np.degrees(phase_c)
-
-
-def measured_kvco(entry):
-    """Oscillator gain (Hz/V) at the band codes of both rate ends."""
-    from benches import vco
-    low, high = 0.5, entry["vdd"] - 0.5
-    vtunes = [low, 0.5 * (low + high), high]
-    gains = []
-    for target in (4.8, 5.04):
-        code = vco.code_for(entry, target)
-        curve = np.array(vco.tuning_curve(entry, code, vtunes)) * 1e9
-        gains += list(np.diff(curve) / np.diff(vtunes))
-        log(f"band {code} for {target} GHz: {curve / 1e9} GHz at {vtunes} V")
-    gains = np.array(gains)
-    if np.any(gains <= 0):
-        raise spice.SimulationError("oscillator gain is not positive over the range")
-    return gains.min(), gains.max()
-
-
-# ----------------------------------------------------------------------------
-# Bench
-# ----------------------------------------------------------------------------
-
 def main():
     parser = argparse.ArgumentParser(description="loop filter bench")
     parser.add_argument("--corner", default=None)
-    parser.add_argument("--kvco", choices=["measured", "plan"], default="measured")
     args = parser.parse_args()
     start = time.time()
     entry = spice.corner(args.corner)
-    vtune = VTUNE_BIAS or entry["vdd"] / 2
+    name = entry["name"]
+    vtunes = np.linspace(RANGE_EDGE, entry["vdd"] - RANGE_EDGE, VTUNE_POINTS)
 
-    # transimpedance and drawn elements
-    decks = {f"filter_{entry['name']}": filter_deck(entry, vtune)}
-    decks.update({f"filter_{entry['name']}_{name}": element_deck(entry, name, text)
-                  for name, text in ELEMENTS.items()})
-    done = spice.run_many(decks)
-    ac = np.loadtxt(done[f"filter_{entry['name']}"][0] / "filter.txt")
-    f = ac[:, 0]
-    z = ac[:, 1] + 1j * ac[:, 2]
-    var_current = ac[:, 7] + 1j * ac[:, 8]
+    # impedance and pump current
+    done = spice.run_many({f"filter_{name}_ac": impedance_deck(entry, vtunes),
+                           f"filter_{name}_pump": pump_deck(entry, vtunes)})
+    ac_folder = done[f"filter_{name}_ac"][0]
+    i_up, i_dn = pump_currents(done[f"filter_{name}_pump"][0], vtunes)
+
+    _, meters = read_ac_point(ac_folder / "element.txt", len(ELEMENT_DEVICES))
     drawn = {}
-    for name in ELEMENTS:
-        row = np.loadtxt(done[f"filter_{entry['name']}_{name}"][0] / "element.txt")
-        admittance = -(row[1] + 1j * row[2])
-        drawn[name] = (1 / admittance.real if name.startswith("r")
-                       else admittance.imag / (2 * np.pi * 1e6))
-    c_var = np.median(-var_current.imag[(f > 1e5) & (f < 1e7)] / (2 * np.pi * f[(f > 1e5) & (f < 1e7)]))
+    for key, current in zip(ELEMENT_DEVICES, meters):
+        admittance = -current
+        drawn[key] = 1 / admittance.real if key.startswith("r") else admittance.imag / (2 * np.pi * 1e6)
     log("drawn elements: " + ", ".join(f"{k} {v:.4g}" for k, v in drawn.items()))
-    log(f"varactor capacitance at {vtune:.3f} V: {c_var * 1e15:.1f} fF")
 
-    exact = third_order(f, drawn["r1"], drawn["c1"], drawn["c2"], drawn["r3"], drawn["c3"] + c_var)
-    z_error = np.max(np.abs(z - exact) / np.abs(exact)) * 100
+    loaded, c_var, z_error = [], [], 0.0
+    for k, vtune in enumerate(vtunes):
+        f, (z, z_bare, var_current) = read_ac(ac_folder / f"ac{k}.txt", 3)
+        band = (f > 1e5) & (f < 1e7)
+        c_var.append(np.median(-var_current.imag[band] / (2 * np.pi * f[band])))
+        exact = third_order(f, drawn["r1"], drawn["c1"], drawn["c2"], drawn["r3"], drawn["c3"] + c_var[-1])
+        z_error = max(z_error, np.max(np.abs(z_bare - exact) / np.abs(exact)) * 100)
+        loaded.append(z)
+        log(f"vtune {vtune:.3f} V: varactor {c_var[-1] * 1e15:.1f} fF, up {i_up[k] * 1e6:.1f} uA, "
+            f"down {i_dn[k] * 1e6:.1f} uA, loads move |Z| at 1.5 MHz by "
+            f"{(np.interp(1.5e6, f, np.abs(z)) / np.interp(1.5e6, f, np.abs(z_bare)) - 1) * 100:+.1f}%")
 
-    # loop gain over the gain spread
-    if args.kvco == "measured":
-        k_low, k_high = measured_kvco(entry)
-    else:
-        k_low, k_high = KVCO_PLAN
-    log(f"oscillator gain {args.kvco}: {k_low / 1e6:.1f} to {k_high / 1e6:.1f} MHz/V")
-    margins = [margin(f, z, ICP, k, n)[1] for k in (k_low, k_high) for n in DIVISION]
-    f_typ, pm_typ = margin(f, z, ICP, 0.5 * (k_low + k_high), np.mean(DIVISION))
+    # margin at every vtune and both ends of 2N
+    gains = band_gains(entry, vtunes)
+    points = []
+    for division, (code, kvco) in gains.items():
+        for k, vtune in enumerate(vtunes):
+            cross, pm = margin(f, loaded[k], i_up[k], kvco[k], division)
+            points.append({"pm": pm, "cross": cross, "vtune": vtune, "division": division,
+                           "code": code, "kvco": kvco[k], "icp": i_up[k]})
+            log(f"2N {division:5.2f} band {code:2d} vtune {vtune:.3f} V: K {kvco[k] / 1e6:5.1f} MHz/V, "
+                f"I_cp {i_up[k] * 1e6:5.1f} uA, crossover {cross / 1e6:.3f} MHz, margin {pm:.2f} deg")
+    worst = least_margin(points)
+    crossovers = [point["cross"] for point in points]
+    all_gains = np.concatenate([kvco for _, kvco in gains.values()])
 
-    figures = {
-        "z_error_pct":  z_error,
-        "cvar_ff":      c_var * 1e15,
-        "kvco_min_mhz": k_low / 1e6,
-        "kvco_max_mhz": k_high / 1e6,
-        "pm_deg":       min(margins),
-        "bw_mhz":       f_typ / 1e6,
-        "pm_typ_deg":   pm_typ,
-        "wall_time_s":  time.time() - start,
-    }
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+    spice.report({
+        "z_error_pct":    z_error,
+        "cvar_min_ff":    min(c_var) * 1e15,
+        "cvar_max_ff":    max(c_var) * 1e15,
+        "icp_min_ua":     float(i_up.min()) * 1e6,
+        "icp_max_ua":     float(i_up.max()) * 1e6,
+        "kvco_min_mhz":   float(all_gains.min()) / 1e6,
+        "kvco_max_mhz":   float(all_gains.max()) / 1e6,
+        "pm_deg":         worst["pm"],
+        "pm_vtune_v":     float(worst["vtune"]),
+        "pm_division":    float(worst["division"]),
+        "pm_cross_mhz":   worst["cross"] / 1e6,
+        "bw_min_mhz":     min(crossovers) / 1e6,
+        "bw_max_mhz":     max(crossovers) / 1e6,
+    })
+    print(f"wall_time_s = {time.time() - start:.0f}")
+    print(f"core_time_s = {spice.core_seconds():.0f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, OSError, ValueError) as error:
+    except (spice.SimulationError, MeasureError, OSError, ValueError) as error:
         log(f"filter bench failed: {error}")
         sys.exit(1)

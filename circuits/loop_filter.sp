@@ -3,6 +3,7 @@
 * ============================================================================
 
 .subckt loop_filter in vtune vmid preset boost vdd vss
+*.PININFO in:I vtune:O vmid:I preset:I boost:I vdd:B vss:B
 
 * ----------------------------------------------------------------------------
 * Control inverters
@@ -15,24 +16,27 @@ Xbsn   boost_b  boost  vss  vss  sg13_hv_nmos w=1u    l=0.45u ng=1
 * ----------------------------------------------------------------------------
 * Zero branch, R1 and C1
 * ----------------------------------------------------------------------------
-XR1a   in     r1_mid  vss  rppd  w=2u  l=54u   b=0                   ; 7 kohm, first half of R1
-XR1b   r1_mid r1_top  vss  rppd  w=2u  l=54u   b=0                   ; 7 kohm, shorted in boost
-XC1a   r1_top vss          cap_cmim  w=99.95u l=99.95u                ; 15 pF quarter of C1
-XC1b   r1_top vss          cap_cmim  w=99.95u l=99.95u                ; 15 pF quarter of C1
-XC1c   r1_top vss          cap_cmim  w=99.95u l=99.95u                ; 15 pF quarter of C1
-XC1d   r1_top vss          cap_cmim  w=99.95u l=99.95u                ; 15 pF quarter of C1
+* The pump's servo low-pass puts about 1.15 pF behind 18 kohm on in, which
+* acts as more C2 near crossover. R1 is 12 kohm to hold the phase margin
+* with it, and C1 is 70 pF so the zero stays at 0.19 MHz.
+XR1a   in     r1_mid  vss  rppd  w=2u  l=46.2u b=0                   ; 6 kohm, first half of R1
+XR1b   r1_mid r1_top  vss  rppd  w=2u  l=46.2u b=0                   ; 6 kohm, shorted in boost
+XC1a   r1_top vss          cap_cmim  w=108u   l=108u                  ; 17.5 pF quarter of C1
+XC1b   r1_top vss          cap_cmim  w=108u   l=108u                  ; 17.5 pF quarter of C1
+XC1c   r1_top vss          cap_cmim  w=108u   l=108u                  ; 17.5 pF quarter of C1
+XC1d   r1_top vss          cap_cmim  w=108u   l=108u                  ; 17.5 pF quarter of C1
 
 * ----------------------------------------------------------------------------
 * Ripple poles, C2, R3 and C3
 * ----------------------------------------------------------------------------
 XC2    in     vss          cap_cmim  w=36.47u l=36.47u                ; 2.0 pF
 XR3    in     vtune   vss  rppd  w=2u  l=77.2u b=0                   ; 10 kohm
-XC3    vtune  vss          cap_cmim  w=11.5u  l=11.5u                 ; 0.2 pF, the varactor adds about 0.3 pF
+XC3    vtune  vss          cap_cmim  w=8.1u   l=8.1u                  ; 0.1 pF, the varactor and monitor add 0.5 to 0.85 pF
 
 * ----------------------------------------------------------------------------
 * Boost switch across half of R1
 * ----------------------------------------------------------------------------
-Xbsw_n r1_mid boost   r1_top vss sg13_hv_nmos w=20u   l=0.45u ng=2   ; about 200 ohm against 7 kohm
+Xbsw_n r1_mid boost   r1_top vss sg13_hv_nmos w=20u   l=0.45u ng=2   ; about 200 ohm against 6 kohm
 Xbsw_p r1_mid boost_b r1_top vdd sg13_hv_pmos w=60u   l=0.45u ng=6
 
 * ----------------------------------------------------------------------------
@@ -45,7 +49,7 @@ Xpin_n in     preset   vmid  vss sg13_hv_nmos w=2u    l=1u    ng=1   ; few kohm,
 Xpin_p in     preset_b vmid  vdd sg13_hv_pmos w=4u    l=1u    ng=1
 Xptu_n vtune  preset   vmid  vss sg13_hv_nmos w=1u    l=1u    ng=1   ; vtune carries only C3 and the varactor
 Xptu_p vtune  preset_b vmid  vdd sg13_hv_pmos w=2u    l=1u    ng=1
-Xpc1_n r1_top preset   vmid  vss sg13_hv_nmos w=4u    l=1u    ng=1   ; charges the 60 pF of C1
+Xpc1_n r1_top preset   vmid  vss sg13_hv_nmos w=4u    l=1u    ng=1   ; charges the 70 pF of C1
 Xpc1_p r1_top preset_b vmid  vdd sg13_hv_pmos w=8u    l=1u    ng=1
 
 * ----------------------------------------------------------------------------
