@@ -3,6 +3,7 @@
 * ============================================================================
 
 .subckt bias_beta en ib_out vdd vss
+*.PININFO en:I ib_out:O vdd:B vss:B
 
 * ----------------------------------------------------------------------------
 * Enable inverter

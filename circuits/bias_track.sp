@@ -3,6 +3,7 @@
 * ============================================================================
 
 .subckt bias_track en ib_in it_vco it_amp it_div2 it_d23a it_d23b it_d23c it_d23d it_rta it_rtb it_rtc it_rtd it_c2c it_cp it_mon it_buf vdd vss
+*.PININFO en:I ib_in:I it_vco:O it_amp:O it_div2:O it_d23a:O it_d23b:O it_d23c:O it_d23d:O it_rta:O it_rtb:O it_rtc:O it_rtd:O it_c2c:O it_cp:O it_mon:O it_buf:O vdd:B vss:B
 
 * ----------------------------------------------------------------------------
 * Enable inverter

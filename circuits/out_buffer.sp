@@ -3,6 +3,7 @@
 * ============================================================================
 
 .subckt out_buffer in_p in_n out_p out_n en ib vdd vss
+*.PININFO in_p:I in_n:I out_p:O out_n:O en:I ib:I vdd:B vss:B
 
 * ----------------------------------------------------------------------------
 * Enable inverter

@@ -3,6 +3,7 @@
 * ============================================================================
 
 .subckt vtune_monitor vtune vtune_hi vtune_lo ib vdd vddl vss
+*.PININFO vtune:I vtune_hi:O vtune_lo:O ib:I vdd:B vddl:B vss:B
 
 * ----------------------------------------------------------------------------
 * Reference mirror
