@@ -1,5 +1,5 @@
 # ============================================================================
-# vco.py    oscillator tuning, gain, swing and stress bench
+# vco.py    oscillator tuning, gain, swing, stress and restart bench
 # ============================================================================
 
 import argparse
@@ -25,11 +25,15 @@ COIL_R_HALF = 0.9274             # series resistance of each half winding
 SETTLE_CYCLES = 8
 MEASURE_CYCLES = 30
 STEPS_PER_CYCLE = 50
+CURVE_POINTS = 7                 # vtune points on a band that reaches into the output range
+BAND_LOW, BAND_HIGH = 4.8e9, 5.04e9
+DEFAULT_LOADS = "blocks"
+DEFAULT_BIAS = "track"
 
 # Steady differential peak at 4.92 GHz and the default trim, used only to
 # place the starting state. It grows with frequency because the coil
 # resistance is fixed.
-AMPLITUDE_GUESS = {"typ": 0.58, "slow": 0.57, "fast": 0.60}
+AMPLITUDE_GUESS = {"typ": 0.56, "slow": 0.50, "fast": 0.62}
 AMPLITUDE_SLOPE = 2.5
 
 # Frequency guess for step size and start state, f = F_TOP / sqrt(1 + code * C_STEP + var)
@@ -38,7 +42,18 @@ C_STEP = 0.0113
 C_VARACTOR = 0.046
 CORNER_SHIFT = {"typ": 1.0, "slow": 0.957, "fast": 1.05}
 
-# Nodes read back for stress: (collector, base, emitter) of every npn
+# Restart from enable
+ENABLE_AT = 2e-9
+ENABLE_EDGE = 100e-12
+ENABLE_SOURCE_OHM = 1e3
+SEED_CHARGE = 0.1e-15            # about 60 uV across the tank, near its own kT/C noise
+RESTART_WINDOW = 400e-9
+RESTART_STEPS_PER_CYCLE = 50
+
+# Base path
+BASE_TEST_CURRENT = 10e-6
+
+# Nodes read back for stress: (collector, base, emitter) of every npn, core pair first
 NPN = [
     ("tank_p", "xcore.base_p", "xcore.emit"),
     ("tank_n", "xcore.base_n", "xcore.emit"),
@@ -63,7 +78,7 @@ HV_MOS = [
     ("xbank.x0", "vdd", "xbank.y0", "vss"),
     ("xvar.well_p1", "vtune", "xvar.well_p1", "xvar.well_p1"),
     ("xvar.well_p4", "vtune", "xvar.well_p4", "xvar.well_p4"),
-    ("xcore.emit", "xcore.gate", "vss", "vss"),
+    ("xcore.emit", "ib_vco", "xcore.src", "vss"),
 ]
 
 
@@ -146,55 +161,90 @@ def _frequency_guess(entry, code, vtune):
     return shift * F_TOP / math.sqrt(1.0 + code * C_STEP + C_VARACTOR * (1.0 - share))
 
 
+def start_current(entry, code, vtune):
+    """Peak winding current of the running tank, from the guessed frequency and swing."""
+    guess = _frequency_guess(entry, code, vtune)
+    amplitude = AMPLITUDE_GUESS.get(entry["name"], 0.58) * (guess / 4.92e9) ** AMPLITUDE_SLOPE
+    return amplitude / (2 * math.pi * guess * COIL_L)
+
+
 def initial_conditions(entry, code, vtune):
     """.ic lines that start the tank at its zero crossing with the coil at peak current."""
     if isinstance(entry, str):
         entry = spice.corner(entry)
-    guess = _frequency_guess(entry, code, vtune)
-    omega = 2 * math.pi * guess
-    amplitude = AMPLITUDE_GUESS.get(entry["name"], 0.58) * (guess / 4.92e9) ** AMPLITUDE_SLOPE
-    current = amplitude / (omega * COIL_L)
     # Held at DC the coil is its series resistance, so this offset sets the
     # winding current; every capacitor starts at its balanced value.
-    offset = current * COIL_R_HALF
+    offset = start_current(entry, code, vtune) * COIL_R_HALF
     vdd = entry["vdd"]
     return f".ic v(tank_p)={vdd + offset:.6f} v(tank_n)={vdd - offset:.6f}\n"
 
 
-def deck(entry, code, vtune, trim=None, loads="stand-in", bias="bench",
-         cycles=MEASURE_CYCLES, probes=True):
-    frequency = _frequency_guess(entry, code, vtune)
-    step = 1.0 / (frequency * STEPS_PER_CYCLE)
-    # Two spare cycles and 3% of margin on the guess
-    stop = (SETTLE_CYCLES + cycles + 2) / (0.97 * frequency)
-    nodes = ["tank_p", "tank_n", "out_p", "out_n", "amp_ok", "i(vsense_ct)", "ib_vco", "ib_amp"]
-    if probes:
-        extra = {node for device in NPN + LV_MOS + HV_MOS for node in device}
-        extra -= {"tank_p", "tank_n", "out_p", "out_n", "amp_ok"}
-        nodes += sorted(extra)
-        nodes += ["@q.xcore.xqp.qnpn13g2[ic]", "@q.xcore.xqn.qnpn13g2[ic]"]
-    saves = " ".join(node if node.startswith(("i(", "@")) else f"v({node})" for node in nodes)
-    text = "\n".join([
-        f"* vco point code {code} vtune {vtune:.3f}",
-        spice.header(entry),
-        spice.cells(["vco_core", "cap_bank", "varactor", "amp_detect"]
-                    + (["div2_quad", "out_buffer"] if loads == "blocks" else [])
-                    + (["bias_beta", "bias_track"] if bias == "track" else [])),
+def _supplies(vtune):
+    return [
         "Vdd  vdd  0 {vdd}",
         "Vddl vddl 0 {vddl}",
         "Vss  vss  0 0",
         f"Vtune_source vtune_drive 0 {vtune:.4f}",
         "Rfilter_r3 vtune_drive vtune 10k",
         "Cfilter_c3 vtune vss 0.2p",
+    ]
+
+
+def _cells(loads, bias):
+    return spice.cells(["vco_core", "cap_bank", "varactor", "amp_detect"]
+                       + (["div2_quad", "out_buffer"] if loads == "blocks" else [])
+                       + (["bias_beta", "bias_track"] if bias == "track" else []))
+
+
+def _probes():
+    nodes = ["tank_p", "tank_n", "out_p", "out_n", "amp_ok", "i(vsense_ct)", "ib_vco", "ib_amp"]
+    extra = {node for device in NPN + LV_MOS + HV_MOS for node in device}
+    extra -= set(nodes)
+    nodes += sorted(extra)
+    nodes += ["@q.xcore.xqp.qnpn13g2[ic]", "@q.xcore.xqn.qnpn13g2[ic]"]
+    return nodes
+
+
+def _vectors(nodes):
+    return " ".join(node if node.startswith(("i(", "@")) else f"v({node})" for node in nodes)
+
+
+def band_deck(entry, code, vtunes, trim=None, loads=DEFAULT_LOADS, bias=DEFAULT_BIAS,
+              cycles=MEASURE_CYCLES):
+    """One ngspice session that runs every vtune point of a band in turn.
+
+    Each point gets its own operating point, so the varactor wells start
+    settled. A current into the tank, ramped off over the first step, sets
+    the coil at its peak current, which starts the tank at amplitude."""
+    nodes = _probes()
+    saves = _vectors(nodes)
+    control = [".control", f"save {saves}"]
+    for index, vtune in enumerate(vtunes):
+        frequency = _frequency_guess(entry, code, vtune)
+        step = 1.0 / (frequency * STEPS_PER_CYCLE)
+        # Two spare cycles and 3% of margin on the guess
+        stop = (SETTLE_CYCLES + cycles + 2) / (0.97 * frequency)
+        control += [
+            f"alter vtune_source dc = {vtune:.4f}",
+            f"alter vstart_level dc = {start_current(entry, code, vtune):.6e}",
+            f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+            f"wrdata waves_{index}.txt {saves}",
+            "destroy all",
+            "reset",
+        ]
+    first_step = 1.0 / (_frequency_guess(entry, code, vtunes[0]) * STEPS_PER_CYCLE)
+    text = "\n".join([
+        f"* vco band {code}, vtune {' '.join(f'{v:.3f}' for v in vtunes)}",
+        spice.header(entry),
+        _cells(loads, bias),
+        *_supplies(vtunes[0]),
         tank_lines(code, trim, loads),
         bias_lines(bias, loads),
-        initial_conditions(entry, code, vtune),
-        ".option method=trap",
-        f".tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-        ".control",
-        f"save {saves}",
-        "run",
-        f"wrdata waves.txt {saves}",
+        "* start current, off after the first step",
+        "Vstart_level start_level 0 0",
+        f"Bstart tank_n tank_p I = v(start_level) * max(0, 1 - time / {first_step / 4:.4e})",
+        ".option method=trap klu",
+        *control,
         ".endc",
         ".end",
         "",
@@ -202,19 +252,76 @@ def deck(entry, code, vtune, trim=None, loads="stand-in", bias="bench",
     return text, nodes
 
 
+def restart_deck(entry, code, vtune, trim=None, loads=DEFAULT_LOADS, bias=DEFAULT_BIAS):
+    """Tank idle with the bias running, then en rises and the run stops at amp_ok."""
+    frequency = _frequency_guess(entry, code, vtune)
+    step = 1.0 / (frequency * RESTART_STEPS_PER_CYCLE)
+    vdd = entry["vdd"]
+    kick = SEED_CHARGE / 100e-12
+    ramp = [0, 0, ENABLE_AT, 0, ENABLE_AT + ENABLE_EDGE, vdd]
+    seed = [0, 0, ENABLE_AT, 0, ENABLE_AT + 10e-12, kick, ENABLE_AT + 100e-12, kick,
+            ENABLE_AT + 110e-12, 0]
+    nodes = ["core_en", "amp_ok", "tank_p", "tank_n", "i(vsense_ct)"]
+    saves = _vectors(nodes)
+    text = "\n".join([
+        f"* vco restart band {code} vtune {vtune:.3f}",
+        spice.header(entry),
+        _cells(loads, bias),
+        *_supplies(vtune),
+        tank_lines(code, trim, loads, enable="core_en"),
+        bias_lines(bias, loads),
+        "Ven_source en_source 0 PWL(" + " ".join(f"{value:.4e}" for value in ramp) + ")",
+        f"Ren_source en_source core_en {ENABLE_SOURCE_OHM:.0f}",
+        "* seed charge across the tank at enable, in place of its noise",
+        "Iseed tank_n tank_p PWL(" + " ".join(f"{value:.4e}" for value in seed) + ")",
+        ".option method=trap",
+        ".control",
+        f"save {saves}",
+        f"stop when v(amp_ok) > {entry['vddl'] / 2:.4f}",
+        f"tran {step:.4e} {ENABLE_AT + RESTART_WINDOW:.4e} 0 {step:.4e}",
+        f"wrdata restart.txt {saves}",
+        ".endc",
+        ".end",
+        "",
+    ])
+    return text, nodes
+
+
+def base_path_deck(entry, code, vtune, trim=None, loads=DEFAULT_LOADS, bias=DEFAULT_BIAS):
+    """Operating point with a test current drawn out of one core base."""
+    probes = ["v(xcore.base_p)", "@q.xcore.xqp.qnpn13g2[ib]"]
+    text = "\n".join([
+        f"* vco base path band {code}",
+        spice.header(entry),
+        _cells(loads, bias),
+        *_supplies(vtune),
+        tank_lines(code, trim, loads),
+        bias_lines(bias, loads),
+        "Itest xcore.base_p vss 0",
+        ".control",
+        f"save {' '.join(probes)}",
+        f"dc itest 0 {2 * BASE_TEST_CURRENT:.3e} {BASE_TEST_CURRENT:.3e}",
+        f"wrdata basepath.txt {' '.join(probes)}",
+        ".endc",
+        ".end",
+        "",
+    ])
+    return text, probes
+
+
 # ----------------------------------------------------------------------------
 # Measurement
 # ----------------------------------------------------------------------------
 
 class Point:
-    def __init__(self, folder, nodes, cycles):
-        data = spice.wrdata(folder / "waves.txt", len(nodes))
+    def __init__(self, path, nodes, cycles):
+        data = spice.wrdata(path, len(nodes))
         self.time = data[:, 0]
         self.wave = {name: data[:, index + 1] for index, name in enumerate(nodes)}
         differential = self.wave["tank_p"] - self.wave["tank_n"]
         edges = spice.crossings(self.time, differential, 0.0, rising=True)
         if len(edges) < SETTLE_CYCLES + cycles + 1:
-            raise spice.SimulationError(f"{folder}: {len(edges)} cycles, short of the window")
+            raise spice.SimulationError(f"{path}: {len(edges)} cycles, short of the window")
         window = edges[SETTLE_CYCLES:SETTLE_CYCLES + cycles + 1]
         self.frequency = (len(window) - 1) / (window[-1] - window[0])
         inside = (self.time >= window[0]) & (self.time <= window[-1])
@@ -233,120 +340,242 @@ class Point:
         raise spice.SimulationError(f"node {node} was not saved")
 
     def stress(self):
-        result = {"vbc_fwd": -9.0, "vcb": -9.0, "vbe_rev": -9.0, "lv_pair": 0.0, "hv_pair": 0.0}
-        for collector, base, emitter in NPN:
-            vc, vb, ve = self.level(collector), self.level(base), self.level(emitter)
-            result["vbc_fwd"] = max(result["vbc_fwd"], float(np.max(vb - vc)))
-            result["vcb"] = max(result["vcb"], float(np.max(vc - vb)))
-            result["vbe_rev"] = max(result["vbe_rev"], float(np.max(ve - vb)))
-        for group, key in ((LV_MOS, "lv_pair"), (HV_MOS, "hv_pair")):
-            for device in group:
-                levels = [self.level(node) for node in device]
-                for first in range(4):
-                    for second in range(first + 1, 4):
-                        spread = np.max(np.abs(levels[first] - levels[second]))
-                        result[key] = max(result[key], float(spread))
-        currents = [self.level(f"@q.xcore.xq{side}.qnpn13g2[ic]") for side in "pn"]
-        result["emitter_ma_per_nx"] = max(float(np.max(c)) for c in currents) * 1e3 / CORE_NX
-        return result
+        return stress(self.level)
 
 
-def simulate(entry, points, trim=None, loads="stand-in", bias="bench", cycles=MEASURE_CYCLES):
-    decks, nodes = {}, {}
+def stress(level):
+    """Worst junction and terminal-pair voltages over the window, from level(node)."""
+    result = {"vbc_fwd": -9.0, "vcb": -9.0, "vbe_rev": -9.0, "vce": -9.0,
+              "lv_pair": 0.0, "hv_pair": 0.0}
+    for collector, base, emitter in NPN:
+        vc, vb, ve = level(collector), level(base), level(emitter)
+        result["vbc_fwd"] = max(result["vbc_fwd"], float(np.max(vb - vc)))
+        result["vcb"] = max(result["vcb"], float(np.max(vc - vb)))
+        result["vbe_rev"] = max(result["vbe_rev"], float(np.max(ve - vb)))
+        result["vce"] = max(result["vce"], float(np.max(vc - ve)))
+    for group, key in ((LV_MOS, "lv_pair"), (HV_MOS, "hv_pair")):
+        for device in group:
+            levels = [level(node) for node in device]
+            for first in range(4):
+                for second in range(first + 1, 4):
+                    spread = np.max(np.abs(levels[first] - levels[second]))
+                    result[key] = max(result[key], float(spread))
+    currents = [level(f"@q.xcore.xq{side}.qnpn13g2[ic]") for side in "pn"]
+    result["emitter_ma_per_nx"] = max(float(np.max(c)) for c in currents) * 1e3 / CORE_NX
+    return result
+
+
+def restart_time(time_axis, enable, amp_ok, vdd, vddl):
+    """Seconds from en crossing vdd/2 to amp_ok crossing vddl/2, both rising."""
+    if len(time_axis) < 2 or not np.all(np.isfinite(amp_ok)) or not np.all(np.isfinite(enable)):
+        raise spice.SimulationError("restart: no usable waveform")
+    enabled = spice.crossings(time_axis, enable, vdd / 2, rising=True)
+    if len(enabled) == 0:
+        raise spice.SimulationError("restart: en never rose")
+    after = time_axis >= enabled[0]
+    if amp_ok[after][0] > vddl / 2:
+        raise spice.SimulationError("restart: amp_ok already high at enable")
+    ready = spice.crossings(time_axis[after], amp_ok[after], vddl / 2, rising=True)
+    if len(ready) == 0:
+        raise spice.SimulationError("restart: amp_ok did not rise within the window")
+    return float(ready[0] - enabled[0])
+
+
+def base_path(voltages, base_currents, test_currents):
+    """Incremental DC resistance from a core base into its bias network.
+
+    The test current is drawn out of the base node, so the network supplies
+    the test current plus the device's own base current."""
+    voltages = np.asarray(voltages, dtype=float)
+    base_currents = np.asarray(base_currents, dtype=float)
+    test_currents = np.asarray(test_currents, dtype=float)
+    if len(voltages) < 2 or not (len(voltages) == len(base_currents) == len(test_currents)):
+        raise spice.SimulationError("base path: sweep incomplete")
+    if not (np.all(np.isfinite(voltages)) and np.all(np.isfinite(base_currents))
+            and np.all(np.isfinite(test_currents))):
+        raise spice.SimulationError("base path: sweep not finite")
+    network = test_currents + base_currents
+    if np.any(np.diff(network) <= 0):
+        raise spice.SimulationError("base path: network current does not grow with the test current")
+    return float(-np.polyfit(network, voltages, 1)[0])
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def simulate(entry, points, trim=None, loads=DEFAULT_LOADS, bias=DEFAULT_BIAS, cycles=MEASURE_CYCLES,
+             extra=None):
+    """Run (code, vtune) points, one ngspice session a band; {point: Point}.
+
+    extra maps further run names to (deck, reader), run in the same batch;
+    their results come back under the run name."""
+    bands = {}
     for code, vtune in points:
-        name = f"vco_{entry['name']}_c{code:02d}_v{vtune:.3f}"
-        decks[name], nodes[name] = deck(entry, code, vtune, trim, loads, bias, cycles)
+        bands.setdefault(code, [])
+        if vtune not in bands[code]:
+            bands[code].append(vtune)
+    decks, nodes = {}, {}
+    for code, vtunes in bands.items():
+        name = f"vco_{entry['name']}_c{code:02d}_{len(vtunes)}p_{vtunes[0]:.3f}"
+        decks[name], nodes[name] = band_deck(entry, code, vtunes, trim, loads, bias, cycles)
+    for name, (text, _) in (extra or {}).items():
+        decks[name] = text
     done = spice.run_many(decks)
     results = {}
-    for (code, vtune), name in zip(points, decks):
+    for (code, vtunes), name in zip(bands.items(), list(decks)[:len(bands)]):
         folder, _ = done[name]
-        results[(code, vtune)] = Point(folder, nodes[name], cycles)
+        for index, vtune in enumerate(vtunes):
+            results[(code, vtune)] = Point(folder / f"waves_{index}.txt", nodes[name], cycles)
+    for name, (_, reader) in (extra or {}).items():
+        results[name] = reader(done[name][0])
     return results
 
 
-def frequency(entry, code, vtune, cycles=30):
+def frequency(entry, code, vtune, cycles=30, loads=DEFAULT_LOADS, bias=DEFAULT_BIAS):
     """Oscillation frequency in GHz at one band code and tuning voltage."""
     if isinstance(entry, str):
         entry = spice.corner(entry)
-    return simulate(entry, [(code, vtune)], cycles=cycles)[(code, vtune)].frequency / 1e9
+    point = simulate(entry, [(code, vtune)], loads=loads, bias=bias, cycles=cycles)[(code, vtune)]
+    return point.frequency / 1e9
 
 
-def tuning_curve(entry, code, vtunes):
+def tuning_curve(entry, code, vtunes, loads=DEFAULT_LOADS, bias=DEFAULT_BIAS):
     """Frequencies in GHz over a list of tuning voltages at one band code."""
     if isinstance(entry, str):
         entry = spice.corner(entry)
-    results = simulate(entry, [(code, v) for v in vtunes])
+    results = simulate(entry, [(code, v) for v in vtunes], loads=loads, bias=bias)
     return [results[(code, v)].frequency / 1e9 for v in vtunes]
 
 
-def code_for(entry, f_ghz):
+def code_for(entry, f_ghz, loads=DEFAULT_LOADS, bias=DEFAULT_BIAS):
     """Band code whose middle-vtune frequency is nearest f_ghz."""
     if isinstance(entry, str):
         entry = spice.corner(entry)
     middle = entry["vdd"] / 2
     guesses = [_frequency_guess(entry, code, middle) / 1e9 for code in range(CODES)]
     near = sorted(range(CODES), key=lambda code: abs(guesses[code] - f_ghz))[:3]
-    measured = simulate(entry, [(code, middle) for code in near])
+    measured = simulate(entry, [(code, middle) for code in near], loads=loads, bias=bias)
     return min(near, key=lambda code: abs(measured[(code, middle)].frequency / 1e9 - f_ghz))
+
+
+def read_restart(entry, nodes):
+    def reader(folder):
+        data = spice.wrdata(folder / "restart.txt", len(nodes))
+        wave = {name: data[:, index + 1] for index, name in enumerate(nodes)}
+        return restart_time(data[:, 0], wave["core_en"], wave["amp_ok"], entry["vdd"], entry["vddl"])
+    return reader
+
+
+def read_base_path(probes):
+    def reader(folder):
+        data = spice.wrdata(folder / "basepath.txt", len(probes))
+        tests = data[:, 0]
+        return base_path(data[:, 1], data[:, 2], tests)
+    return reader
 
 
 # ----------------------------------------------------------------------------
 # Sweep
 # ----------------------------------------------------------------------------
 
-def sweep(entry, codes, loads, bias):
+def curve_vtunes(entry):
     low, high = 0.5, entry["vdd"] - 0.5
-    middle = 0.5 * (low + high)
-    points = [(code, v) for code in codes for v in (low, middle, high)]
-    results = simulate(entry, points, loads=loads, bias=bias)
-    return results, (low, middle, high)
+    return [float(v) for v in np.round(np.linspace(low, high, CURVE_POINTS), 4)]
 
 
-def figures(results, vtunes, codes):
-    low, middle, high = vtunes
-    table = []
+def in_range(frequencies):
+    return min(frequencies) <= BAND_HIGH and max(frequencies) >= BAND_LOW
+
+
+def sweep(entry, codes, trim=None, loads=DEFAULT_LOADS, bias=DEFAULT_BIAS):
+    """Band ends on every code, then the inside points, restart and base path."""
+    vtunes = curve_vtunes(entry)
+    ends = [vtunes[0], vtunes[-1]]
+    results = simulate(entry, [(code, v) for code in codes for v in ends], trim, loads, bias)
+    used = [code for code in codes if in_range([results[(code, v)].frequency for v in ends])]
+    log(f"bands reaching into the output range: {used}")
+    if not used:
+        raise spice.SimulationError("no band reaches into the output range")
+
+    # Restart on the weakest swing among the band ends in range
+    weakest = min(((code, v) for code in used for v in ends),
+                  key=lambda point: results[point].amplitude)
+    restart_text, restart_nodes = restart_deck(entry, *weakest, trim, loads, bias)
+    middle = min(used, key=lambda code: abs(np.mean([results[(code, v)].frequency for v in ends])
+                                             - 0.5 * (BAND_LOW + BAND_HIGH)))
+    path_text, path_probes = base_path_deck(entry, middle, entry["vdd"] / 2, trim, loads, bias)
+    extra = {
+        f"vco_{entry['name']}_restart": (restart_text, read_restart(entry, restart_nodes)),
+        f"vco_{entry['name']}_basepath": (path_text, read_base_path(path_probes)),
+    }
+    inside = [(code, v) for code in used for v in vtunes[1:-1]]
+    more = simulate(entry, inside, trim, loads, bias, extra=extra)
+    restart = more.pop(f"vco_{entry['name']}_restart")
+    path = more.pop(f"vco_{entry['name']}_basepath")
+    results.update(more)
+    return results, used, {"restart_s": restart, "restart_point": weakest, "base_path_ohm": path}
+
+
+def figures(frequencies, used):
+    """Range, overlap, band step and K_vco from {code: {vtune: Hz}}."""
+    codes = sorted(frequencies)
     for code in codes:
-        f = [results[(code, v)].frequency / 1e9 for v in vtunes]
-        table.append((code, *f))
-    f_all = [f for row in table for f in row[1:]]
-    out = {"fmin_ghz": min(f_all), "fmax_ghz": max(f_all)}
+        if len(frequencies[code]) < 2:
+            raise spice.SimulationError(f"band {code}: fewer than two vtune points")
+    every = [f for code in codes for f in frequencies[code].values()]
+    out = {"fmin_ghz": min(every) / 1e9, "fmax_ghz": max(every) / 1e9}
 
-    overlaps, steps, gains_all, gains_used = [], [], [], []
-    for row in table:
-        code, f_low, f_mid, f_high = row
-        slopes = [(f_mid - f_low) / (middle - low) * 1e3, (f_high - f_mid) / (high - middle) * 1e3]
-        gains_all += slopes
-        if min(row[1:]) <= 5.04 and max(row[1:]) >= 4.8:
-            gains_used += slopes
-    for upper, lower in zip(table[:-1], table[1:]):
-        span_upper = abs(upper[3] - upper[1])
-        span_lower = abs(lower[3] - lower[1])
-        common = max(lower[1], lower[3]) - min(upper[1], upper[3])
+    overlaps, steps = [], []
+    for upper, lower in zip(codes[:-1], codes[1:]):
+        f_upper, f_lower = frequencies[upper].values(), frequencies[lower].values()
+        span_upper = max(f_upper) - min(f_upper)
+        span_lower = max(f_lower) - min(f_lower)
+        common = max(f_lower) - min(f_upper)
         overlaps.append(100 * common / min(span_upper, span_lower))
-        steps.append(100 * (upper[2] - lower[2]) / upper[2])
+        centre_upper = 0.5 * (max(f_upper) + min(f_upper))
+        centre_lower = 0.5 * (max(f_lower) + min(f_lower))
+        steps.append(100 * (centre_upper - centre_lower) / centre_upper)
     if overlaps:
         out["overlap_min_pct"] = min(overlaps)
         out["band_step_max_pct"] = max(steps)
         out["band_step_min_pct"] = min(steps)
-    if gains_used:
-        out["kvco_min_mhz_v"] = min(gains_used)
-        out["kvco_max_mhz_v"] = max(gains_used)
-    out["kvco_all_min_mhz_v"] = min(gains_all)
-    out["kvco_all_max_mhz_v"] = max(gains_all)
-    return out, table
+
+    gains, by_band = [], {}
+    for code in codes:
+        vtunes = sorted(frequencies[code])
+        f = np.array([frequencies[code][v] for v in vtunes])
+        slopes = np.diff(f) / np.diff(vtunes) / 1e6
+        gains += list(slopes)
+        if code in used:
+            by_band[code] = (float(slopes.min()), float(slopes.max()))
+    if by_band:
+        out["kvco_min_mhz_v"] = min(low for low, _ in by_band.values())
+        out["kvco_max_mhz_v"] = max(high for _, high in by_band.values())
+    out["kvco_all_min_mhz_v"] = min(gains)
+    out["kvco_all_max_mhz_v"] = max(gains)
+    for code, (low, high) in sorted(by_band.items()):
+        out[f"kvco_band{code:02d}_min_mhz_v"] = low
+        out[f"kvco_band{code:02d}_max_mhz_v"] = high
+    return out
 
 
-def write_plot(table, vtunes, path):
+def write_plot(frequencies, used, corner_name, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     figure, axis = plt.subplots(figsize=(5.0, 3.6), dpi=90)
-    for row in table:
-        axis.plot(vtunes, row[1:], color="tab:blue", linewidth=0.8)
-    axis.axhspan(4.8, 5.04, color="tab:orange", alpha=0.15, linewidth=0)
+    for code in sorted(frequencies):
+        vtunes = sorted(frequencies[code])
+        f = [frequencies[code][v] / 1e9 for v in vtunes]
+        if code in used:
+            axis.plot(vtunes, f, color="tab:blue", linewidth=0.9, marker=".", markersize=3)
+        else:
+            axis.plot(vtunes, f, color="0.6", linewidth=0.6)
+    axis.axhspan(BAND_LOW / 1e9, BAND_HIGH / 1e9, color="tab:orange", alpha=0.15, linewidth=0)
     axis.set_xlabel("vtune (V)")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title("Tuning curves, 32 band codes")
+    axis.set_title(f"Tuning curves, 32 band codes, {corner_name}")
     axis.grid(alpha=0.3)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -358,8 +587,9 @@ def main():
     parser = argparse.ArgumentParser(description="oscillator bench")
     parser.add_argument("--corner", default=None)
     parser.add_argument("--codes", default="all", help="all, or a comma list of codes")
-    parser.add_argument("--loads", default="stand-in", choices=["stand-in", "blocks"])
-    parser.add_argument("--bias", default="bench", choices=["bench", "track"])
+    parser.add_argument("--trim", type=int, default=DEFAULT_TRIM)
+    parser.add_argument("--loads", default=DEFAULT_LOADS, choices=["stand-in", "blocks"])
+    parser.add_argument("--bias", default=DEFAULT_BIAS, choices=["bench", "track"])
     parser.add_argument("--plot", action="store_true")
     args = parser.parse_args()
 
@@ -367,18 +597,24 @@ def main():
     entry = spice.corner(args.corner)
     codes = list(range(CODES)) if args.codes == "all" else [int(c) for c in args.codes.split(",")]
     try:
-        results, vtunes = sweep(entry, codes, args.loads, args.bias)
+        results, used, extra = sweep(entry, codes, args.trim, args.loads, args.bias)
     except spice.SimulationError as error:
         log(f"vco: {error}")
         return 1
 
-    out, table = figures(results, vtunes, codes)
-    stress = {}
+    frequencies = {}
+    for (code, vtune), point in results.items():
+        frequencies.setdefault(code, {})[vtune] = point.frequency
+    out = figures(frequencies, used)
+
+    worst = {}
     for point in results.values():
         for key, value in point.stress().items():
-            stress[key] = max(stress.get(key, value), value)
+            worst[key] = max(worst.get(key, value), value)
+
     # Swing and current at the band nearest the 4.92 GHz centre of the plan
-    centre = min((results[(code, vtunes[1])] for code in codes),
+    middle = curve_vtunes(entry)[CURVE_POINTS // 2]
+    centre = min((results[(code, middle)] for code in used),
                  key=lambda point: abs(point.frequency - 4.92e9))
     out["amplitude_v"] = centre.amplitude
     out["core_current_ma"] = centre.core_current * 1e3
@@ -390,26 +626,33 @@ def main():
     ib_levels = [level for point in results.values() for level in point.ib_levels]
     out["ib_pin_min_v"] = min(ib_levels)
     out["ib_pin_max_v"] = max(ib_levels)
-    out["vbc_fwd_max_v"] = stress["vbc_fwd"]
-    out["vcb_max_v"] = stress["vcb"]
-    out["vbe_rev_max_v"] = stress["vbe_rev"]
-    out["lv_pair_max_v"] = stress["lv_pair"]
-    out["hv_pair_max_v"] = stress["hv_pair"]
-    out["emitter_peak_ma_per_nx"] = stress["emitter_ma_per_nx"]
+    out["vce_max_v"] = worst["vce"]
+    out["vbc_fwd_max_v"] = worst["vbc_fwd"]
+    out["vcb_max_v"] = worst["vcb"]
+    out["vbe_rev_max_v"] = worst["vbe_rev"]
+    out["base_path_ohm"] = extra["base_path_ohm"]
+    out["lv_pair_max_v"] = worst["lv_pair"]
+    out["hv_pair_max_v"] = worst["hv_pair"]
+    out["emitter_peak_ma_per_nx"] = worst["emitter_ma_per_nx"]
+    out["restart_ns"] = extra["restart_s"] * 1e9
+    code, vtune = extra["restart_point"]
+    log(f"restart timed on band {code} at vtune {vtune:.3f} V")
 
     folder = Path(spice.workdir(f"vco_{entry['name']}_table"))
     with open(folder / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["code"] + [f"f_ghz_vtune_{v:.3f}" for v in vtunes])
-        for row in table:
-            writer.writerow([row[0]] + [f"{f:.5f}" for f in row[1:]])
+        writer.writerow(["code", "vtune_v", "f_ghz", "amplitude_v"])
+        for (code, vtune), point in sorted(results.items()):
+            writer.writerow([code, f"{vtune:.4f}", f"{point.frequency / 1e9:.5f}", f"{point.amplitude:.4f}"])
     log(f"tuning table in {folder / 'tuning.csv'}")
     if args.plot:
-        write_plot(table, vtunes, spice.ROOT / "doc" / "plots" / f"tuning_{entry['name']}.png")
+        write_plot(frequencies, used, entry["name"],
+                   spice.ROOT / "doc" / "plots" / f"tuning_{entry['name']}.png")
 
     for name, value in out.items():
         print(f"{name} = {value:.4g}")
     print(f"wall_time_s = {time.time() - start:.0f}")
+    print(f"core_time_s = {spice.core_seconds():.0f}")
     return 0
 
 
