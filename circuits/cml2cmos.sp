@@ -3,6 +3,7 @@
 * ============================================================================
 
 .subckt cml2cmos in_p in_n out ib vdd vddl vss
+*.PININFO in_p:I in_n:I out:O ib:I vdd:B vddl:B vss:B
 
 * ----------------------------------------------------------------------------
 * Bias reference

@@ -21,6 +21,7 @@
 
 .subckt div23_cell ck_p ck_n o_p o_n modin_p modin_n modout_p modout_n p_p p_n
 + rst ib vdd vss ratio=1
+*.PININFO ck_p:I ck_n:I o_p:O o_n:O modin_p:I modin_n:I modout_p:O modout_n:O p_p:I p_n:I rst:I ib:I vdd:B vss:B
 
 * Mirror fingers are 2.5 um wide everywhere (25 uA each) and come in pairs
 * like the reference, so the counts are rounded and the loads follow them.

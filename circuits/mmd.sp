@@ -18,6 +18,7 @@
 
 .subckt mmd ck_p ck_n p3 p2 p1 p0 rst out it_d23a it_d23b it_d23c it_d23d
 + it_rta it_rtb it_rtc it_rtd it_c2c vdd vddl vss
+*.PININFO ck_p:I ck_n:I p3:I p2:I p1:I p0:I rst:I out:O it_d23a:I it_d23b:I it_d23c:I it_d23d:I it_rta:I it_rtb:I it_rtc:I it_rtd:I it_c2c:I vdd:B vddl:B vss:B
 
 * ----------------------------------------------------------------------------
 * 2/3 cells, fastest first

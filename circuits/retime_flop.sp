@@ -3,6 +3,7 @@
 * ============================================================================
 
 .subckt retime_flop d ck_p ck_n q_p q_n ib vdd vss
+*.PININFO d:I ck_p:I ck_n:I q_p:O q_n:O ib:I vdd:B vss:B
 
 * ----------------------------------------------------------------------------
 * Bias reference
