@@ -51,3 +51,38 @@ The tuning preset from the oscillator bench with its real loads and bias, at the
 ## 12. Fractional-mode balance away from the bench's zero
 
 The first typical run with a settled pump (attempt 6 in doc/loop_runs.md) corrected with the right sign from the first cycle but did not hold: 426 ppm and 90 ps after 40 cycles. A fit of each cycle's pump charge against its raw error gives 0.46 to 0.48 fC/ps, close to I_cp, but the charge summed over the modulator's pattern balances about 60 ps to the late side of the pump bench's zero (45.67 ps). The loop therefore saw a step of about 155 ps, not 50 ps, and was still swinging towards the balance point at cycle 40. In fractional mode the raw error swings by about ±300 ps every cycle. The pump's start-up case shows the up current 6.7% below the down current after 4 us of pulses (doc/notes/pump.md, section 10). Over a reset overlap of about 0.9 ns that is about 27 fC a cycle, which alone moves the balance by about 60 ps. The static bench starts its three cycles from an operating point and does not see the sag. The reset pulse is also short of the up path's turn-on (the pump_reset_pulse row misses by 508 ps at typical). This is not mended yet. The mend is in the PFD's reset delay and the pump's replica servo, and the bench's zero must then agree with the balance of a fractional run. The first mend is in the pump's replica servo (doc/notes/pump.md, section 11): with it the typical run's balance moved from 60 ps to 24 ps late of the bench's zero and the run held 7.0 ppm and 55.5 ps (attempt 9 in doc/loop_runs.md). The rest of the offset is the fractional balance of the pump's own nonlinearity (15.5 ps in the pump's fractional case) and what is left of the servo's lag, and the reset pulse is still short.
+
+## 13. Loop decks built on the IP netlist
+
+The transistor decks no longer assemble the top level from the other benches' deck text. Each session instantiates circuits/echolock.sp as Xip on the IP's own ports, and defines the logic boundary echolock_ctrl itself. The stand-in ties the block enables, the band code and the trim to vdd or vss through zero-volt sources, holds the release sources of the PFD enable, the MMD reset and the preset, supplies vmid, and carries mash111 in d_cosim. Around Xip the bench drives ref_clk through 50 ohm and rst_n through 1 kohm, holds standby and the bus inputs at vss, and loads each clock output with the load of the port table. Nodes inside the IP are probed by hierarchical name (xip.vtune, xip.div_clk, xip.xctrl.p_raw3), the kick is applied between xip.tank_p and xip.tank_n, and the pump current is read through the zero-volt source inside the netlist as i(v.xip.vicp).
+
+The device inventory of the flattened pre-run decks (ngspice `inventory`) is given below for the deck of the previous bench and the new one. The power-up decks have the same counts without the kick's current source and the reference's probe source.
+
+| Device | Previous deck | echolock deck |
+|--------|---------------|---------------|
+| PSP103 MOSFET | 476 | 476 |
+| VBIC HBT | 200 | 200 |
+| r3_cmc resistor | 149 | 149 |
+| Resistor | 454 | 454 |
+| Capacitor | 533 | 533 |
+| Inductor and coupling | 2 and 1 | 2 and 1 |
+| Current source | 1 | 1 |
+| adc_bridge, dac_bridge, d_cosim | 1 each | 1 each |
+| Voltage source | 14 | 25 |
+
+Only the voltage sources differ. Two meters that no figure reads were dropped (the coil's centre-tap meter and the meter on the pump's bias), and the stand-in ties 13 control pins (five enables, five band bits and three trim bits) to the supplies where the previous deck wired them straight to vdd or vss. The boost source became the tie of boost. The run session therefore holds 1035 nodes by .ic against 1023, the 13 tie nodes less the pump's bias meter node.
+
+Both benches were run at typical up to the end of the pre-run, with ECHOLOCK_JOBS=1 and the leaf cells taken from one copy of the committed circuits through $SIGNOFF_NETLIST. The previous bench ran as a copy of its committed module that stops after the pre-run (run folder build/h_top/old), and the new one as `python3 -m benches.loop --corner typ --prerun-only` (run folder build/h_top/new). Both chose code 14 with K_vco 66.3 MHz/V and a detector zero of 45.82 ps. The power-up end states agree on all 1062 nodes that both decks have, within 0.58 uV (the largest difference is on a node inside the PFD). The pre-run measures are listed below.
+
+| Measure | Previous deck | echolock deck |
+|---------|---------------|---------------|
+| ref_offset | 50.149 ps | 50.149 ps |
+| origin | 12.236111521 ns | 12.236101521 ns |
+| ref_index | 3 | 3 |
+| ref_delay | 36.190139497 ns | 36.190129497 ns |
+| enable_at | 40.236111521 ns | 40.236101521 ns |
+| run_end | 368.23611152 ns | 368.23610152 ns |
+
+The divider edges, and with them the placement, moved by 10 fs. The bench's wall and core times to the end of the pre-run were 507 s and 606 s for the previous deck and 555 s and 636 s for the new one, on a host shared with other runs. A 20 ns oscillating run from the new pre-run deck with the main run's saves (run folder build/h_top/short_main, 272 s) wrote every column of the waveform file, and the tank ran at 4.9001 GHz with a 0.528 V peak.
+
+The new power-up log carries six OSDI debug warnings (V(i2,c) above vmax) on rppd segments inside the MMD cells, which the previous log does not have. They appear at the top of the log, and the end states agree, so they were not traced further.
