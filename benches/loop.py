@@ -240,6 +240,7 @@ def transistor_plan(entry, folder):
     code, vtune, gain = tuning_preset(entry)
     vvp = cosim.build(Path(folder))
     log(f"K_vco {gain / 1e6:.1f} MHz/V")
+    log("stand-in logic: echolock_ctrl is ideal sources for the settings, release times and vmid, with mash111 in d_cosim")
     return {
         "cells": spice.LEAF_CELLS,
         "latency": 1,
