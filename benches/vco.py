@@ -488,15 +488,39 @@ def in_range(frequencies):
     return min(frequencies) <= BAND_HIGH and max(frequencies) >= BAND_LOW
 
 
+def candidates(entry, codes, margin=0.0):
+    """Codes whose guessed band reaches within margin of the output range."""
+    low, high = 0.5, entry["vdd"] - 0.5
+    near = []
+    for code in codes:
+        band = (_frequency_guess(entry, code, low), _frequency_guess(entry, code, high))
+        if min(band) <= BAND_HIGH * (1 + margin) and max(band) >= BAND_LOW * (1 - margin):
+            near.append(code)
+    return near
+
+
 def sweep(entry, codes, trim=None, loads=DEFAULT_LOADS, bias=DEFAULT_BIAS):
-    """Band ends on every code, then the inside points, restart and base path."""
+    """Band ends near the output range and at both end codes, then the inside
+    points of every band in range, the restart and the base path."""
     vtunes = curve_vtunes(entry)
     ends = [vtunes[0], vtunes[-1]]
-    results = simulate(entry, [(code, v) for code in codes for v in ends], trim, loads, bias)
-    used = [code for code in codes if in_range([results[(code, v)].frequency for v in ends])]
+    points = [(min(codes), ends[1]), (max(codes), ends[0])]
+    window = candidates(entry, codes)
+    results = {}
+    while True:
+        points += [(code, v) for code in window for v in ends]
+        todo = [point for point in dict.fromkeys(points) if point not in results]
+        results.update(simulate(entry, todo, trim, loads, bias))
+        used = [code for code in window if in_range([results[(code, v)].frequency for v in ends])]
+        if not used:
+            raise spice.SimulationError("no band reaches into the output range")
+        # Widen the window while a band at its edge is still in range
+        wider = [code for code in (min(used) - 1, max(used) + 1)
+                 if code in codes and code not in window]
+        if not wider:
+            break
+        window = sorted(window + wider)
     log(f"bands reaching into the output range: {used}")
-    if not used:
-        raise spice.SimulationError("no band reaches into the output range")
 
     # Restart on the weakest swing among the band ends in range
     weakest = min(((code, v) for code in used for v in ends),
@@ -518,16 +542,23 @@ def sweep(entry, codes, trim=None, loads=DEFAULT_LOADS, bias=DEFAULT_BIAS):
 
 
 def figures(frequencies, used):
-    """Range, overlap, band step and K_vco from {code: {vtune: Hz}}."""
-    codes = sorted(frequencies)
-    for code in codes:
-        if len(frequencies[code]) < 2:
-            raise spice.SimulationError(f"band {code}: fewer than two vtune points")
-    every = [f for code in codes for f in frequencies[code].values()]
+    """Range, overlap, band step and K_vco from {code: {vtune: Hz}}.
+
+    The range takes every point. Overlap and step take adjacent pairs of the
+    bands in used, the bands that reach into the output range."""
+    every = [f for code in frequencies for f in frequencies[code].values()]
+    if not every:
+        raise spice.SimulationError("no tuning points")
     out = {"fmin_ghz": min(every) / 1e9, "fmax_ghz": max(every) / 1e9}
+    used = sorted(used)
+    for code in used:
+        if len(frequencies.get(code, {})) < 2:
+            raise spice.SimulationError(f"band {code}: fewer than two vtune points")
+    if any(second != first + 1 for first, second in zip(used[:-1], used[1:])):
+        raise spice.SimulationError(f"bands in range are not adjacent: {used}")
 
     overlaps, steps = [], []
-    for upper, lower in zip(codes[:-1], codes[1:]):
+    for upper, lower in zip(used[:-1], used[1:]):
         f_upper, f_lower = frequencies[upper].values(), frequencies[lower].values()
         span_upper = max(f_upper) - min(f_upper)
         span_lower = max(f_lower) - min(f_lower)
@@ -541,19 +572,14 @@ def figures(frequencies, used):
         out["band_step_max_pct"] = max(steps)
         out["band_step_min_pct"] = min(steps)
 
-    gains, by_band = [], {}
-    for code in codes:
+    by_band = {}
+    for code in used:
         vtunes = sorted(frequencies[code])
         f = np.array([frequencies[code][v] for v in vtunes])
         slopes = np.diff(f) / np.diff(vtunes) / 1e6
-        gains += list(slopes)
-        if code in used:
-            by_band[code] = (float(slopes.min()), float(slopes.max()))
-    if by_band:
-        out["kvco_min_mhz_v"] = min(low for low, _ in by_band.values())
-        out["kvco_max_mhz_v"] = max(high for _, high in by_band.values())
-    out["kvco_all_min_mhz_v"] = min(gains)
-    out["kvco_all_max_mhz_v"] = max(gains)
+        by_band[code] = (float(slopes.min()), float(slopes.max()))
+    out["kvco_min_mhz_v"] = min(low for low, _ in by_band.values())
+    out["kvco_max_mhz_v"] = max(high for _, high in by_band.values())
     for code, (low, high) in sorted(by_band.items()):
         out[f"kvco_band{code:02d}_min_mhz_v"] = low
         out[f"kvco_band{code:02d}_max_mhz_v"] = high
@@ -571,11 +597,11 @@ def write_plot(frequencies, used, corner_name, path):
         if code in used:
             axis.plot(vtunes, f, color="tab:blue", linewidth=0.9, marker=".", markersize=3)
         else:
-            axis.plot(vtunes, f, color="0.6", linewidth=0.6)
+            axis.plot(vtunes, f, color="0.6", linewidth=0.6, marker=".", markersize=3)
     axis.axhspan(BAND_LOW / 1e9, BAND_HIGH / 1e9, color="tab:orange", alpha=0.15, linewidth=0)
     axis.set_xlabel("vtune (V)")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title(f"Tuning curves, 32 band codes, {corner_name}")
+    axis.set_title(f"Tuning curves near the output range, {corner_name}")
     axis.grid(alpha=0.3)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -3,6 +3,7 @@
 * ============================================================================
 
 .subckt amp_detect tank_p tank_n amp_ok ib vdd vddl vss
+*.PININFO tank_p:I tank_n:I amp_ok:O ib:I vdd:B vddl:B vss:B
 
 * ----------------------------------------------------------------------------
 * Bias

@@ -3,6 +3,7 @@
 * ============================================================================
 
 .subckt cap_bank tank_p tank_n b4 b3 b2 b1 b0 vdd vss
+*.PININFO tank_p:B tank_n:B b4:I b3:I b2:I b1:I b0:I vdd:B vss:B
 
 * Each bit is a capacitor pair with a differential hv switch between them.
 * The switch nodes are biased from the inverted bit through 60 kohm, so an

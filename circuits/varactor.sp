@@ -3,6 +3,7 @@
 * ============================================================================
 
 .subckt varactor tank_p tank_n vtune vdd vss
+*.PININFO tank_p:B tank_n:B vtune:I vdd:B vss:B
 
 * The gates of every pair sit on vtune, the differential virtual ground, and
 * each well is coupled to one side of the tank and biased from its own
