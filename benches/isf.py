@@ -16,20 +16,22 @@ from model import phase_noise
 
 TARGET_GHZ = 4.92
 KICKS = 36
-STEPS_PER_CYCLE = 200
-LEAD_CYCLES = 24                 # start-up from .ic before the first kick
-SPACING_CYCLES = 12              # between kicks
-SETTLE_CYCLES = 8                # kick transient, measured within 2% of the shift by 3 to 5
+STEPS_PER_CYCLE = 40
+STATE_CYCLES = (32, 48)          # window saved by the state and tail runs
+SPACING_CYCLES = 7               # between kicks
+SETTLE_CYCLES = 4                # kick transient, measured within 2% of the shift by 1
 DQ_FRACTION = 0.02               # kick charge as a share of qmax
 PULSE_RISE = 1e-12
 PULSE_FLAT = 2e-12
+TAIL_STEP = 5e-6                 # extra mirror reference current of the tail run
 NOISE_POINTS = 16
 FEED_HENRY = 1e3                 # DC feed of frozen nodes, 6 Mohm at 1 kHz
 FLICKER_HZ = 1e3
 MID_HZ = 10e6
 OFFSET_HZ = 1e6
 
-BLOCKS = {"xcore": "vco_core", "xbank": "cap_bank", "xvar": "varactor", "xdet": "amp_detect"}
+BLOCKS = {"xcore": "vco_core", "xbank": "cap_bank", "xvar": "varactor", "xdet": "amp_detect",
+          "xdiv2": "div2_quad", "xbuf": "out_buffer", "xbeta": "bias_beta", "xtrack": "bias_track"}
 SUPPLIES = {"0", "vdd", "vddl", "vss"}
 
 
@@ -116,29 +118,32 @@ def frozen_subckt(name):
 # Decks
 # ----------------------------------------------------------------------------
 
-def setup_lines(code, trim, vtune):
+def setup_lines(code, trim, vtune, tail=0.0):
     vco = tank_api()
-    return "\n".join([
+    lines = [
         "Vdd  vdd  0 {vdd}",
         "Vddl vddl 0 {vddl}",
         "Vss  vss  0 0",
         f"Vtune_source vtune_drive 0 {vtune:.4f}",
         "Rtune vtune_drive vtune 10k",
         "Ctune vtune vss 0.2p",
-        vco.tank_lines(code, trim),
-        vco.bias_lines("bench"),
-    ])
+        vco.tank_lines(code, trim, loads="blocks"),
+        vco.bias_lines("track", loads="blocks"),
+    ]
+    if tail:
+        lines.append(f"Itail_step vdd ib_vco dc {tail:.4e}")
+    return "\n".join(lines)
 
 
 def transient_deck(entry, code, trim, vtune, cycle, stop, kicks=(), charge=0.0,
-                   probes=("tank_p", "tank_n"), start=0.0):
+                   probes=("tank_p", "tank_n"), start=0.0, tail=0.0):
     vco = tank_api()
     step = cycle / STEPS_PER_CYCLE
     lines = [
         f"* isf transient code {code} trim {trim}",
         spice.header(entry),
         spice.cells(list(BLOCKS.values())),
-        setup_lines(code, trim, vtune),
+        setup_lines(code, trim, vtune, tail),
         vco.initial_conditions(entry, code, vtune),
     ]
     if len(kicks):
@@ -151,10 +156,11 @@ def transient_deck(entry, code, trim, vtune, cycle, stop, kicks=(), charge=0.0,
                                   (PULSE_RISE + PULSE_FLAT, level), (2 * PULSE_RISE + PULSE_FLAT, 0)):
                 points.append(f"{edge + offset:.6e} {value:.6e}")
         lines.append("Ikick tank_n tank_p PWL(" + " ".join(points) + ")")
-    saves = " ".join(f"v({node})" for node in probes)
+    saves = " ".join(node if node.startswith("i(") else f"v({node})" for node in probes)
     lines += [
-        ".option method=trap reltol=1e-4",
+        ".option method=trap reltol=1e-4 bypass=1",
         ".control",
+        f"save {saves}",
         f"tran {step:.5e} {stop:.6e} {start:.6e} {step:.5e}",
         f"wrdata waves.txt {saves}",
         ".endc",
@@ -201,6 +207,7 @@ def noise_deck(entry, plan, state, f0):
         f"Vhold_p tank_p 0 dc {state['tank_p']:.6f} ac 1",
         f"Vhold_n tank_n 0 dc {state['tank_n']:.6f}",
         "Hsense sense 0 poly(2) Vhold_p Vhold_n 0 0.5 -0.5",
+        "Hcommon common 0 poly(2) Vhold_p Vhold_n 0 1 1",
     ]
     for index, (saved, node) in enumerate(held):
         deck.append(f"Lfeed{index} {node} feed{index} {FEED_HENRY:g}")
@@ -210,6 +217,9 @@ def noise_deck(entry, plan, state, f0):
         f"noise v(sense) Vhold_p dec 10 {FLICKER_HZ:g} {max(2 * f0, 1e10):.4g}",
         "setplot noise1",
         "wrdata noise.txt onoise_spectrum",
+        f"noise v(common) Vhold_p dec 5 {FLICKER_HZ:g} {MID_HZ:g}",
+        "setplot noise3",
+        "wrdata common.txt onoise_spectrum",
         ".endc",
         ".end",
         "",
@@ -311,120 +321,178 @@ def choose_trim(rows, c0_limit=0.05):
 # Extraction
 # ----------------------------------------------------------------------------
 
-def differential(folder):
-    time_points, waves = read_waves(folder, ["tank_p", "tank_n"])
-    return time_points, waves["tank_p"] - waves["tank_n"]
+def differential(waves):
+    return waves["tank_p"] - waves["tank_n"]
+
+
+def window_mean(time_points, values, start, stop):
+    """Time average of a sampled signal between two instants."""
+    inside = (time_points >= start) & (time_points <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise BenchError(f"fewer than three points between {start:g} and {stop:g}")
+    return float(np.trapezoid(values[inside], time_points[inside]) / (time_points[inside][-1] - time_points[inside][0]))
+
+
+def settled_amplitude(time_points, signal, kicks, settle):
+    """Mean half peak-to-peak over the settled stretch before each kick."""
+    starts = np.concatenate([[time_points[0]], np.asarray(kicks[:-1]) + settle])
+    halves = []
+    for start, stop in zip(starts, kicks):
+        inside = (time_points >= start) & (time_points < stop)
+        if np.count_nonzero(inside) < 3:
+            raise BenchError(f"no settled stretch before the kick at {stop:g}")
+        halves.append(0.5 * (np.max(signal[inside]) - np.min(signal[inside])))
+    return float(np.mean(halves))
+
+
+def kick_settling(crossings, kicks, settle, floor):
+    """Worst count of cycles until a kick's crossing offset stays within 2% of its step.
+
+    Offsets are taken from the line through the crossings settled before
+    the kick, so slow drift common to both sides drops out."""
+    starts = np.concatenate([[crossings[0]], np.asarray(kicks[:-1]) + settle])
+    stops = np.concatenate([kicks[1:], [crossings[-1] + 1.0]])
+    worst = 0
+    for start, kick, stop in zip(starts, kicks, stops):
+        before = crossings[(crossings >= start) & (crossings < kick)]
+        after = crossings[(crossings >= kick) & (crossings < stop)]
+        if before.size < 3 or after.size < 3:
+            raise BenchError(f"kick at {kick:g}: too few crossings to time its settling")
+        count = np.arange(before.size + after.size)
+        slope, intercept = np.polyfit(count[:before.size], before, 1)
+        offsets = np.concatenate([before, after]) - (intercept + slope * count)
+        worst = max(worst, settle_cycles(offsets, before.size, count.size, floor=floor))
+    return worst
+
+
+def tail_gain(window, base, stepped):
+    """df/dI of the centre-tap current, from two runs over the same window."""
+    frequencies, currents = [], []
+    for waves in (base, stepped):
+        time_points = waves["time"]
+        edges = extractor.rising_crossings(time_points, differential(waves))
+        edges = edges[(edges >= window[0]) & (edges <= window[1])]
+        if edges.size < 10:
+            raise BenchError(f"{edges.size} cycles in the tail window, oscillator not running")
+        frequencies.append((edges.size - 1) / (edges[-1] - edges[0]))
+        currents.append(window_mean(time_points, waves["i(vsense_ct)"], edges[0], edges[-1]))
+    step = currents[1] - currents[0]
+    if not abs(step) > 1e-3 * abs(currents[0]):
+        raise BenchError(f"tail run moved the core current by only {step:.3g} A")
+    return (frequencies[1] - frequencies[0]) / step, step
+
+
+def flicker_coefficient(frequency, density):
+    """K of a density K/f, from the excess at 1 kHz over the density at 10 MHz."""
+    low = density_at(frequency, density, FLICKER_HZ)
+    return max(low - density_at(frequency, density, MID_HZ), 0.0) * FLICKER_HZ
 
 
 def extract(entry, code, trims, vtune, inductance):
     """ISF, noise and phase-noise estimate for each trim code at one band code."""
     vco = tank_api()
     guess = 1.0 / (TARGET_GHZ * 1e9)
+    first, last = STATE_CYCLES[0] * guess, STATE_CYCLES[1] * guess
 
     def name(stage, trim):
         return f"isf_{entry['name']}_t{trim}_{stage}"
 
-    # Start-up run for the period
-    decks = {name("lead", trim): transient_deck(entry, code, trim, vtune, guess, (LEAD_CYCLES + 4) * guess)
-             for trim in trims}
-    done = spice.run_many(decks)
-    cycle = {}
-    for trim in trims:
-        time_points, vd = differential(done[name("lead", trim)][0])
-        edges = extractor.rising_crossings(time_points, vd)
-        if edges.size < LEAD_CYCLES // 2:
-            raise BenchError(f"trim {trim}: {edges.size} cycles in the start-up run, oscillator not running")
-        cycle[trim] = extractor.period(edges[-6:])
-        log(f"isf: trim {trim} runs at {1e-9 / cycle[trim]:.4f} GHz")
-
-    # Reference run, and the node states half way through the kicks
+    # State run for the noise points, and the same window with a tail step
     plans = {trim: frozen_plan(code, trim, vtune) for trim in trims}
+    state_names = {trim: sorted({saved for saved, _ in plans[trim][2]} | {"tank_p", "tank_n", "vdd"})
+                   + ["i(vsense_ct)"] for trim in trims}
+    tail_names = ["tank_p", "tank_n", "i(vsense_ct)"]
     decks = {}
     for trim in trims:
-        period = cycle[trim]
-        stop = (LEAD_CYCLES + (KICKS + 1) * SPACING_CYCLES + 2) * period
-        decks[name("reference", trim)] = transient_deck(entry, code, trim, vtune, period, stop)
-        middle = (LEAD_CYCLES + KICKS * SPACING_CYCLES // 2) * period
-        probes = sorted({saved for saved, _ in plans[trim][2]} | {"tank_p", "tank_n", "vdd"})
-        decks[name("state", trim)] = transient_deck(entry, code, trim, vtune, period, middle + 3 * period,
-                                                   probes=probes, start=middle)
+        decks[name("state", trim)] = transient_deck(entry, code, trim, vtune, guess, last,
+                                                   probes=state_names[trim], start=first)
+        decks[name("tail", trim)] = transient_deck(entry, code, trim, vtune, guess, last,
+                                                  probes=tail_names, start=first, tail=TAIL_STEP)
     done = spice.run_many(decks)
 
     results = {}
     decks = {}
     for trim in trims:
-        time_points, vd = differential(done[name("reference", trim)][0])
-        crossings = extractor.rising_crossings(time_points, vd)
-        if crossings.size < LEAD_CYCLES + KICKS * SPACING_CYCLES + 2:
-            raise BenchError(f"trim {trim}: reference run holds {crossings.size} cycles, "
-                             "so the oscillator stopped or runs far from its guess")
-        period = extractor.period(crossings)
-        span = time_points > crossings[LEAD_CYCLES]
-        amplitude = 0.5 * (np.max(vd[span]) - np.min(vd[span]))
-        qmax = amplitude / ((2 * np.pi / period) ** 2 * inductance)
-        dq = DQ_FRACTION * qmax
-        anchors = crossings[LEAD_CYCLES + SPACING_CYCLES * np.arange(KICKS)]
-        local = np.diff(crossings)[LEAD_CYCLES + SPACING_CYCLES * np.arange(KICKS)]
-        kicks = anchors + (np.arange(KICKS) + 0.5) / KICKS * local
-        stop = time_points[-1]
-        decks[name("kicked", trim)] = transient_deck(entry, code, trim, vtune, period, stop, kicks, dq)
+        state_time, state = read_waves(done[name("state", trim)][0], state_names[trim])
+        tail_time, tail = read_waves(done[name("tail", trim)][0], tail_names)
+        state["time"], tail["time"] = state_time, tail_time
+        vd = differential(state)
+        edges = extractor.rising_crossings(state_time, vd)
+        if edges.size < 10:
+            raise BenchError(f"trim {trim}: {edges.size} cycles in the state window, oscillator not running")
+        period = extractor.period(edges)
+        log(f"isf: trim {trim} runs at {1e-9 / period:.4f} GHz")
+        gain, step = tail_gain((first, last), state, tail)
+        span = state_time >= edges[0]
+        charge = DQ_FRACTION * 0.5 * (np.max(vd[span]) - np.min(vd[span])) / ((2 * np.pi / period) ** 2 * inductance)
 
-        # Noise points over one settled cycle
-        state_names = sorted({saved for saved, _ in plans[trim][2]} | {"tank_p", "tank_n", "vdd"})
-        state_time, state = read_waves(done[name("state", trim)][0], state_names)
-        edges = extractor.rising_crossings(state_time, state["tank_p"] - state["tank_n"])
-        if edges.size < 2:
-            raise BenchError("state run holds no full cycle")
+        # The kicked runs match the state run up to their first kick
+        anchor = edges[-3]
+        slots = SPACING_CYCLES * np.arange(KICKS) + (np.arange(KICKS) + 0.5) / KICKS
+        kicks = anchor + slots * period
+        stop = anchor + (SPACING_CYCLES * KICKS + 1) * period
+        for scale, stage in ((1.0, "kicked"), (0.0, "reference")):
+            decks[name(stage, trim)] = transient_deck(entry, code, trim, vtune, period, stop, kicks,
+                                                     scale * charge, start=anchor - SPACING_CYCLES * period)
+
+        # Noise points over the last full cycle of the state window
         phases = 2 * np.pi * (np.arange(NOISE_POINTS) + 0.5) / NOISE_POINTS
-        moments = edges[0] + phases / (2 * np.pi) * (edges[1] - edges[0])
+        moments = edges[-2] + phases / (2 * np.pi) * (edges[-1] - edges[-2])
         for point, moment in enumerate(moments):
             values = {node: float(np.interp(moment, state_time, wave)) for node, wave in state.items()}
             decks[name(f"noise{point:02d}", trim)] = noise_deck(entry, plans[trim], values, 1.0 / period)
 
-        stress = worst_stress(state, getattr(vco, "NPN", []))
-        results[trim] = {"period": period, "amplitude": amplitude, "qmax": qmax, "dq": dq,
-                         "kicks": kicks, "reference": (time_points, vd), "phases": phases,
-                         "stress": stress}
+        results[trim] = {"kicks": kicks, "dq": charge, "phases": phases, "tail_gain": gain,
+                         "tail_step": step, "stress": worst_stress(state, getattr(vco, "NPN", []))}
 
     done = spice.run_many(decks)
 
     for trim in trims:
         row = results[trim]
-        period = row["period"]
-        time_points, vd = differential(done[name("kicked", trim)][0])
-        found = extractor.from_record(time_points, vd, row["kicks"], row["dq"], row["qmax"],
-                                      settle=SETTLE_CYCLES * period, reference=row["reference"])
+        time_points, waves = read_waves(done[name("kicked", trim)][0], ["tank_p", "tank_n"])
+        vd = differential(waves)
+        reference_time, reference = read_waves(done[name("reference", trim)][0], ["tank_p", "tank_n"])
+        crossings = extractor.rising_crossings(time_points, vd)
+        period = extractor.period(crossings)
+        settle = SETTLE_CYCLES * period
+        amplitude = settled_amplitude(time_points, vd, row["kicks"], settle)
+        qmax = amplitude / ((2 * np.pi / period) ** 2 * inductance)
 
-        # Settling of each kick, as crossing offsets from the reference
-        base = extractor.rising_crossings(*row["reference"])
-        moved = extractor.rising_crossings(time_points, vd)
-        count = min(base.size, moved.size)
-        offsets = extractor.wrap(moved[:count] - base[:count], period)
-        starts = np.searchsorted(moved[:count], row["kicks"])
-        stops = np.append(starts[1:], count)
+        # The reference carries the same pulse corners at zero charge, so the
+        # steps that ngspice cuts at every edge and the slow drift drop out.
+        found = extractor.from_record(time_points, vd, row["kicks"], row["dq"], qmax, settle=settle,
+                                      reference=(reference_time, differential(reference)))
         floor = 0.02 * float(np.sqrt(np.mean(found.shift ** 2)))
-        settling = max(settle_cycles(offsets, start, stop, floor=floor) for start, stop in zip(starts, stops))
+        settling = kick_settling(crossings, row["kicks"], settle, floor)
 
-        white, flicker = [], []
+        white, flicker, common = [], [], []
         for point in range(NOISE_POINTS):
-            frequency, density = read_noise(done[name(f"noise{point:02d}", trim)][0] / "noise.txt")
+            folder = done[name(f"noise{point:02d}", trim)][0]
+            frequency, density = read_noise(folder / "noise.txt")
             white.append(density_at(frequency, density, 1.0 / period))
-            low = density_at(frequency, density, FLICKER_HZ)
-            flicker.append(max(low - density_at(frequency, density, MID_HZ), 0.0) * FLICKER_HZ)
+            flicker.append(flicker_coefficient(frequency, density))
+            frequency, density = read_noise(folder / "common.txt")
+            common.append(flicker_coefficient(frequency, density))
         white, flicker = np.array(white), np.array(flicker)
 
         source = phase_noise.Source("tank", found, row["phases"], white,
                                     flicker if np.max(flicker) > 0.0 else None)
+        path = phase_noise.CommonMode("tail", row["tail_gain"], float(np.mean(common)))
         row.update({
+            "period": period,
+            "amplitude": amplitude,
+            "qmax": qmax,
             "isf": found,
             "settling": settling,
             "white": white,
             "flicker": flicker,
+            "common": np.array(common),
             "gamma_rms": found.rms,
             "c0": found.c0,
             "c1": found.c1,
-            "pn": float(phase_noise.phase_noise_dbc(OFFSET_HZ, [source], row["qmax"])),
-            "corner": phase_noise.corner_1f3([source]) if source.flicker is not None else 0.0,
+            "pn": float(phase_noise.phase_noise_dbc(OFFSET_HZ, [source], qmax, [path])),
+            "corner": phase_noise.corner_1f3([source], [path], qmax),
+            "corner_differential": phase_noise.corner_1f3([source]) if source.flicker is not None else 0.0,
             "flicker_corner": float(np.mean(flicker) / np.mean(white)),
         })
     return results
@@ -535,6 +603,10 @@ def main():
         "isf_skew": row["isf"].skew(),
         "noise_white_pa2_hz": float(np.mean(row["white"])) * 1e24,
         "flicker_corner_khz": row["flicker_corner"] / 1e3,
+        "tail_dfdi_mhz_ma": row["tail_gain"] * 1e-9,
+        "tail_step_ua": row["tail_step"] * 1e6,
+        "cm_flicker_pa2": float(np.mean(row["common"])) * 1e24,
+        "corner_1f3_differential_khz": row["corner_differential"] / 1e3,
         "corner_1f3_khz": row["corner"] / 1e3,
         "pn_1mhz_est_dbc": row["pn"],
     })
@@ -550,6 +622,7 @@ def main():
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     print(f"wall_time_s = {time.time() - start:.0f}")
+    print(f"core_time_s = {spice.core_seconds():.0f}")
     return 0
 
 

@@ -10,6 +10,7 @@
 #   1/f^2 region, eq. (21):  L = Gamma_rms^2 (i^2/df) / (2 qmax^2 dw^2)
 #   1/f^3 region:            L = c0^2 (i^2/df) (w_1/f / dw) / (8 qmax^2 dw^2)
 #   corner, eq. (24):        dw_1/f^3 = w_1/f c0^2 / (4 Gamma_rms^2)
+#   common-mode path:        L = (df/dI)^2 K / (2 f^3)
 #
 # The factor 2 in eq. (21) counts the noise on both sides of every carrier
 # harmonic, and the 8 of the 1/f^3 region is (1/2)^2 for the mean c0/2 times
@@ -17,6 +18,11 @@
 # Cyclostationary noise i(t) = i0(t) alpha(w0 t) enters through
 # Gamma_eff = Gamma alpha, with alpha peaking at 1 and i0^2 the peak density
 # over the cycle.
+#
+# The common-mode path covers low-frequency current noise of density K/f
+# that the differential ISF cannot see, because it moves the frequency
+# quasi-statically (tail flicker through the common mode and the
+# varactor). df/dI is measured on the oscillator itself.
 
 from dataclasses import dataclass
 
@@ -38,6 +44,29 @@ class Source:
     phase: np.ndarray
     white: np.ndarray
     flicker: np.ndarray = None
+
+
+@dataclass(frozen=True)
+class CommonMode:
+    """Low-frequency noise current with its frequency sensitivity.
+
+    gain is df/dI in Hz/A and flicker the coefficient K in A^2 of a
+    single-sided density K/f, averaged over the cycle."""
+    name: str
+    gain: float
+    flicker: float
+
+    def __post_init__(self):
+        if not np.isfinite(self.gain):
+            raise IsfError(f"{self.name}: df/dI must be finite, got {self.gain}")
+        if not np.isfinite(self.flicker) or self.flicker < 0.0:
+            raise IsfError(f"{self.name}: flicker coefficient must be finite and non-negative, "
+                           f"got {self.flicker}")
+
+    @property
+    def weight(self):
+        """(df/dI)^2 K, so that L = weight / (2 f^3)."""
+        return self.gain ** 2 * self.flicker
 
 
 # ----------------------------------------------------------------------------
@@ -96,24 +125,37 @@ def density_flicker(offset, sources, qmax):
     return sum(c0 ** 2 * peak / offset for c0, peak in flicker) / (8.0 * qmax ** 2 * dw ** 2)
 
 
-def phase_noise_dbc(offset, sources, qmax):
-    """Estimate of L(offset) in dBc/Hz, both regions summed."""
+def density_common_mode(offset, paths):
+    """Single-sideband phase noise of the common-mode paths, linear, per Hz."""
+    offset = np.asarray(offset, dtype=float)
+    return sum(path.weight for path in paths) / (2.0 * offset ** 3)
+
+
+def phase_noise_dbc(offset, sources, qmax, paths=()):
+    """Estimate of L(offset) in dBc/Hz, both regions and the common-mode paths summed."""
     if qmax <= 0.0 or not np.isfinite(qmax):
         raise IsfError(f"qmax must be positive and finite, got {qmax}")
     total = density_white(offset, sources, qmax)
     if any(source.flicker is not None for source in sources):
         total = total + density_flicker(offset, sources, qmax)
+    if paths:
+        total = total + density_common_mode(offset, paths)
     return 10.0 * np.log10(total)
 
 
-def corner_1f3(sources):
+def corner_1f3(sources, paths=(), qmax=None):
     """Offset in Hz where the 1/f^3 region meets the 1/f^2 region.
 
     For one source with flicker corner f_1/f this is f_1/f c0^2 / (4
-    Gamma_rms^2), and for several it is the crossing of the summed terms."""
+    Gamma_rms^2), and for several it is the crossing of the summed terms.
+    A common-mode path adds (2 pi qmax)^2 (df/dI)^2 K to the numerator."""
     white, flicker = _terms(sources)
-    upper = sum(c0 ** 2 * peak for c0, peak in flicker)
-    lower = 4.0 * sum(rms ** 2 * peak for rms, peak in white)
+    upper = sum(c0 ** 2 * peak for c0, peak in flicker) / 4.0
+    if paths:
+        if qmax is None or not np.isfinite(qmax) or qmax <= 0.0:
+            raise IsfError(f"common-mode paths need a positive qmax, got {qmax}")
+        upper += (TWO_PI * qmax) ** 2 * sum(path.weight for path in paths)
+    lower = sum(rms ** 2 * peak for rms, peak in white)
     return upper / lower
 
 

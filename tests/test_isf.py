@@ -455,6 +455,55 @@ def test_flicker_corner_follows_the_paper():
     assert slope == pytest.approx(-30.0, abs=0.1)
 
 
+def test_common_mode_path_known_answer():
+    # 1 MHz/mA and K = 1e-16 A^2: (1e9)^2 1e-16 / (2 1e18) = 5e-17, -163.0 dBc/Hz
+    path = phase_noise.CommonMode("tail", 1e9, 1e-16)
+    assert phase_noise.density_common_mode(1e6, [path]) == pytest.approx(5e-17)
+    assert phase_noise.density_common_mode(1e5, [path]) == pytest.approx(5e-14)
+    negative = phase_noise.CommonMode("tail", -1e9, 1e-16)
+    assert phase_noise.density_common_mode(1e6, [negative]) == pytest.approx(5e-17)
+
+    theta = TWO_PI * np.arange(36) / 36
+    sine = isf.Isf(theta, -np.sin(theta), theta, 1.0, DQ, QMAX)
+    points = TWO_PI * np.arange(8) / 8
+    source = phase_noise.Source("white", sine, points, np.full(8, 1e-22))
+    alone = 10.0 ** (phase_noise.phase_noise_dbc(1e6, [source], QMAX) / 10.0)
+    total = 10.0 ** (phase_noise.phase_noise_dbc(1e6, [source], QMAX, [path]) / 10.0)
+    assert total - alone == pytest.approx(5e-17, rel=1e-9)
+
+
+def test_common_mode_path_moves_the_corner():
+    theta = TWO_PI * np.arange(36) / 36
+    sine = isf.Isf(theta, -np.sin(theta), theta, 1.0, DQ, QMAX)
+    points = TWO_PI * np.arange(8) / 8
+    source = phase_noise.Source("white", sine, points, np.full(8, 1e-22))
+    path = phase_noise.CommonMode("tail", 1e9, 1e-16)
+    assert phase_noise.corner_1f3([source]) == 0.0
+    corner = phase_noise.corner_1f3([source], [path], QMAX)
+    assert phase_noise.density_common_mode(corner, [path]) == pytest.approx(
+        phase_noise.density_white(corner, [source], QMAX), rel=1e-9)
+
+    # Both paths present: the corner is where their sum meets the white region
+    shaped = isf.Isf(theta, 0.1 - np.sin(theta), theta, 1.0, DQ, QMAX)
+    device = phase_noise.Source("device", shaped, points, np.full(8, 1e-22), np.full(8, 1e-22 * 2e5))
+    corner = phase_noise.corner_1f3([device], [path], QMAX)
+    assert corner > phase_noise.corner_1f3([device])
+    flicker = (phase_noise.density_flicker(corner, [device], QMAX)
+               + phase_noise.density_common_mode(corner, [path]))
+    assert flicker == pytest.approx(phase_noise.density_white(corner, [device], QMAX), rel=1e-9)
+
+
+def test_common_mode_path_refuses_garbage():
+    for gain, flicker in ((np.nan, 1e-16), (1e9, -1e-16), (1e9, np.inf)):
+        with pytest.raises(IsfError):
+            phase_noise.CommonMode("tail", gain, flicker)
+    theta = TWO_PI * np.arange(36) / 36
+    sine = isf.Isf(theta, -np.sin(theta), theta, 1.0, DQ, QMAX)
+    source = phase_noise.Source("white", sine, TWO_PI * np.arange(8) / 8, np.full(8, 1e-22))
+    with pytest.raises(IsfError):
+        phase_noise.corner_1f3([source], [phase_noise.CommonMode("tail", 1e9, 1e-16)])
+
+
 def test_garbled_noise_raises():
     theta = TWO_PI * np.arange(36) / 36
     sine = isf.Isf(theta, -np.sin(theta), theta, 1.0, DQ, QMAX)
@@ -542,3 +591,69 @@ def test_trim_choice_in_both_orders():
     assert bench.choose_trim(rows, c0_limit=0.5) == 5
     with pytest.raises(bench.BenchError):
         bench.choose_trim(rows, c0_limit=0.001)
+
+
+def test_flicker_coefficient_from_the_excess():
+    from benches import isf as bench
+    frequency = np.logspace(3, 10, 71)
+    assert bench.flicker_coefficient(frequency, 4e-18 / frequency + 1e-22) == pytest.approx(4e-18, rel=0.01)
+    assert bench.flicker_coefficient(frequency, np.full(71, 1e-22)) == 0.0
+
+
+def test_window_mean_and_settled_amplitude():
+    from benches import isf as bench
+    time = np.linspace(0.0, 10.0, 10001)
+    assert bench.window_mean(time, 3.0 + np.sin(TWO_PI * time), 2.0, 7.0) == pytest.approx(3.0, abs=1e-6)
+    assert bench.window_mean(time, time, 2.0, 4.0) == pytest.approx(3.0)
+    with pytest.raises(bench.BenchError):
+        bench.window_mean(time, time, 20.0, 30.0)
+
+    # A swing of 2 V, with a bump after each kick that the settle time leaves out
+    kicks = np.array([3.0, 6.0, 9.0])
+    bump = np.zeros_like(time)
+    for kick in kicks:
+        bump += np.where((time > kick) & (time < kick + 1.0), 0.5, 0.0)
+    signal = (2.0 + bump) * np.sin(TWO_PI * time)
+    assert bench.settled_amplitude(time, signal, kicks, settle=1.2) == pytest.approx(2.0, rel=1e-4)
+    assert bench.settled_amplitude(time, signal, kicks, settle=0.2) > 2.1
+    with pytest.raises(bench.BenchError):
+        bench.settled_amplitude(time, signal, kicks, settle=3.5)
+
+
+def test_kick_settling_ignores_drift():
+    from benches import isf as bench
+    cycles = np.arange(60.0)
+    kicks = np.array([12.5, 24.5, 36.5])
+    drift = cycles * (1.0 + 1e-5 * cycles / 60.0)
+    step = np.zeros_like(cycles)
+    for kick in kicks:
+        later = cycles > kick
+        step[later] += 0.01 * (1.0 - np.exp(-(cycles[later] - kick) / 1.4))
+
+    # exp(-4.5 / 1.4) is 4% and exp(-5.5 / 1.4) is 2%, less the 0.4% tail in the final value
+    expected = 5
+    for sign in (1.0, -1.0):
+        assert bench.kick_settling(drift + sign * step, kicks, settle=8.0, floor=0.0) == expected
+    with pytest.raises(bench.BenchError):
+        bench.kick_settling(drift + step, np.array([12.5, 13.5]), settle=8.0, floor=0.0)
+
+
+def test_tail_gain_sign_and_scale():
+    from benches import isf as bench
+    time = np.linspace(0.0, 40e-9, 40001)
+
+    def run(frequency, current):
+        return {"time": time, "tank_p": 0.3 * np.sin(TWO_PI * frequency * time),
+                "tank_n": -0.3 * np.sin(TWO_PI * frequency * time), "i(vsense_ct)": np.full_like(time, current)}
+
+    base, stepped = run(5.0e9, 4.0e-3), run(4.99e9, 4.4e-3)
+    gain, step = bench.tail_gain((5e-9, 35e-9), base, stepped)
+    assert step == pytest.approx(0.4e-3)
+    assert gain == pytest.approx(-10e6 / 0.4e-3, rel=1e-4)
+    gain, step = bench.tail_gain((5e-9, 35e-9), stepped, base)
+    assert gain == pytest.approx(-10e6 / 0.4e-3, rel=1e-4)
+    assert step == pytest.approx(-0.4e-3)
+    with pytest.raises(bench.BenchError, match="only"):
+        bench.tail_gain((5e-9, 35e-9), base, run(4.99e9, 4.0e-3))
+    with pytest.raises(bench.BenchError, match="cycles"):
+        bench.tail_gain((5e-9, 6e-9), base, stepped)
