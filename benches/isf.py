@@ -16,14 +16,14 @@ from model import phase_noise
 
 TARGET_GHZ = 4.92
 KICKS = 36
-STEPS_PER_CYCLE = 40
+STEPS_PER_CYCLE = 50
 STATE_CYCLES = (32, 48)          # window saved by the state and tail runs
 SPACING_CYCLES = 7               # between kicks
-SETTLE_CYCLES = 4                # kick transient, measured within 2% of the shift by 1
+SETTLE_CYCLES = 4                # kick transient, within 2% of the shift by 3 at typical
 DQ_FRACTION = 0.02               # kick charge as a share of qmax
 PULSE_RISE = 1e-12
 PULSE_FLAT = 2e-12
-TAIL_STEP = 5e-6                 # extra mirror reference current of the tail run
+TAIL_STEP = 5e-6                 # into ib_vco for df/dI, about 0.45 mA more core current
 NOISE_POINTS = 16
 FEED_HENRY = 1e3                 # DC feed of frozen nodes, 6 Mohm at 1 kHz
 FLICKER_HZ = 1e3
@@ -124,6 +124,7 @@ def setup_lines(code, trim, vtune, tail=0.0):
         "Vdd  vdd  0 {vdd}",
         "Vddl vddl 0 {vddl}",
         "Vss  vss  0 0",
+        "* Stand-in for the loop filter's output, held at one vtune; its noise belongs to the loop",
         f"Vtune_source vtune_drive 0 {vtune:.4f}",
         "Rtune vtune_drive vtune 10k",
         "Ctune vtune vss 0.2p",
@@ -581,6 +582,8 @@ def main():
             figures[f"c0_t{trim}"] = row["c0"]
             figures[f"pn_1mhz_est_dbc_t{trim}"] = row["pn"]
             figures[f"amplitude_v_t{trim}"] = row["amplitude"]
+            figures[f"tail_dfdi_mhz_ma_t{trim}"] = row["tail_gain"] * 1e-9
+            figures[f"corner_1f3_khz_t{trim}"] = row["corner"] / 1e3
         try:
             figures["best_trim"] = choose_trim(results)
         except BenchError as error:
