@@ -20,7 +20,7 @@ TAP_OFFSET = 0.95                 # tap DC below vdd
 SOURCE_OHM = 150
 LOAD_FF = 200
 ICP_RATIO = 8.8                   # 0.44 mA pump from its 50 uA ib
-R1_HALF = "w=2u l=54u b=0"        # each half of R1 as drawn in loop_filter
+R1_HALF = "w=2u l=46.2u b=0"      # each half of R1 as drawn in loop_filter
 BUFFER_NX = 4
 
 CROSSINGS = {
@@ -45,6 +45,24 @@ def bias_lines(vdd="vdd", vss="0", en=None, beta_out="ib_track"):
         f"Xbias_track {en} ib_track {' '.join(OUTPUTS)} {vdd} {vss} bias_track",
         "",
     ])
+
+
+def tap_lines(taps):
+    """Meters from the it_* outputs named in taps to their blocks' ib pins,
+    and a diode load on every other output.
+
+    taps maps an output (it_amp) to the pin net it feeds (ib_amp). Meter
+    Vtap_amp reads the current into that pin."""
+    unknown = set(taps) - set(OUTPUTS)
+    if unknown:
+        raise ValueError(f"not outputs of bias_track: {sorted(unknown)}")
+    lines = []
+    for index, net in enumerate(OUTPUTS):
+        if net in taps:
+            lines.append(f"Vtap_{net[3:]} {net} {taps[net]} 0")
+        else:
+            lines.append(diode_load(net, index))
+    return "\n".join(lines) + "\n"
 
 
 def diode_load(net, index):
@@ -88,7 +106,8 @@ wrdata startup.txt i(vm0) i(vm14)
 
 def dc_deck(corner):
     vdd = corner["vdd"]
-    loads = "\n".join(diode_load(net, k) for k, net in enumerate(OUTPUTS))
+    buf = OUTPUTS.index("it_buf")
+    loads = "\n".join(diode_load(net, k) for k, net in enumerate(OUTPUTS) if net != "it_buf")
     meters = "\n".join(f"let output{k} = i(vm{k})" for k in range(len(OUTPUTS)))
     return f"""{title(corner, "bias operating point")}
 Vdd    vdd 0 dc {vdd} ac 1
@@ -98,12 +117,16 @@ Vbeta  ib_beta ib_track 0
 Ir1    0 r1 10u
 Xr1a   r1 r1_mid 0 rppd {R1_HALF}
 Xr1b   r1_mid 0 0 rppd {R1_HALF}
+
+* disabled buffer on it_buf, as in standby
 Voff   vdd_off 0 {vdd}
-Iboff  vdd_off ib_off 50u
+Vm{buf}   it_buf ib_off 0
 Vtap   tap 0 {vdd - TAP_OFFSET}
 Rtp    tap tap_p {SOURCE_OHM}
 Rtn    tap tap_n {SOURCE_OHM}
-Xoff   tap_p tap_n off_p off_n 0 ib_off vdd_off 0 out_buffer
+Xoff   tap_p tap_n clk_off_p clk_off_n 0 ib_off vdd_off 0 out_buffer
+Cl_off_p clk_off_p 0 {LOAD_FF}f
+Cl_off_n clk_off_n 0 {LOAD_FF}f
 .control
 op
 let idd = -i(vdd)
@@ -156,15 +179,15 @@ Vsp    sp 0 sin({tap} {amplitude} {F_CLOCK} 0 0 0)
 Vsn    sn 0 sin({tap} {amplitude} {F_CLOCK} 0 0 180)
 Rsp    sp in_p {SOURCE_OHM}
 Rsn    sn in_n {SOURCE_OHM}
-Xbuf   in_p in_n out_p out_n vdd it_buf vdd_buf 0 out_buffer
-Cl_p   out_p 0 {LOAD_FF}f
-Cl_n   out_n 0 {LOAD_FF}f
-.save v(in_p) v(in_n) v(out_p) v(out_n) v(xbuf.tail) i(vbuf) v(it_buf)
+Xbuf   in_p in_n clk_p clk_n vdd it_buf vdd_buf 0 out_buffer
+Cl_p   clk_p 0 {LOAD_FF}f
+Cl_n   clk_n 0 {LOAD_FF}f
+.save v(in_p) v(in_n) v(clk_p) v(clk_n) v(xbuf.tail) i(vbuf) v(it_buf)
 .save @q.xbuf.xq1.qnpn13g2[ic] @q.xbuf.xq2.qnpn13g2[ic]
 .control
 tran {step:.4e} {cycles * period:.4e} 0 {step:.4e}
 linearize
-wrdata buffer.txt v(in_p) v(in_n) v(out_p) v(out_n) v(xbuf.tail) i(vbuf) @q.xbuf.xq1.qnpn13g2[ic] @q.xbuf.xq2.qnpn13g2[ic] v(it_buf)
+wrdata buffer.txt v(in_p) v(in_n) v(clk_p) v(clk_n) v(xbuf.tail) i(vbuf) @q.xbuf.xq1.qnpn13g2[ic] @q.xbuf.xq2.qnpn13g2[ic] v(it_buf)
 .endc
 .end
 """
@@ -216,7 +239,8 @@ def dc_figures(folder, log):
             raise spice.SimulationError(f"missing current of {OUTPUTS[k]}")
         currents.append(values[key])
     currents = np.array(currents)
-    for key in ("idd", "ioff", "ibeta", "vr1", "ib_track"):
+    diode_pins = [k for k, net in enumerate(OUTPUTS) if net != "it_buf"]
+    for key in ["idd", "ioff", "ibeta", "vr1", "ib_track"] + [f"pin{k}" for k in diode_pins]:
         if key not in values:
             raise spice.SimulationError(f"missing {key} in operating point")
     r1 = values["vr1"] / 10e-6
@@ -244,9 +268,9 @@ def dc_figures(folder, log):
         "beta_ua": values["ibeta"] * 1e6,
         "ib_track_v": values["ib_track"],
         "hv_pair_max_v": max(nodes) - min(min(nodes), 0.0),
-        "buf_off_ua": values["ioff"] * 1e6 - 50,
-        "pin_min_v": min(values[f"pin{k}"] for k in range(len(OUTPUTS))),
-        "pin_max_v": max(values[f"pin{k}"] for k in range(len(OUTPUTS))),
+        "buf_off_ua": values["ioff"] * 1e6,
+        "pin_min_v": min(values[f"pin{k}"] for k in diode_pins),
+        "pin_max_v": max(values[f"pin{k}"] for k in diode_pins),
     }, currents
 
 
@@ -347,9 +371,10 @@ def main():
     figures["buf_tail_min_v"] = min(small["tail_min_v"], large["tail_min_v"])
     figures["buf_ib_min_v"] = min(small["ib_min_v"], large["ib_min_v"])
     figures["buf_ib_max_v"] = max(small["ib_max_v"], large["ib_max_v"])
-    figures["wall_time_s"] = time.time() - started
     for key, value in figures.items():
         print(f"{key} = {value:.4g}")
+    print(f"wall_time_s = {time.time() - started:.0f}")
+    print(f"core_time_s = {spice.core_seconds():.0f}")
     return 0
 
 

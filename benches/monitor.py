@@ -8,14 +8,14 @@ import time
 
 import numpy as np
 
-from benches import spice
+from benches import bias, spice
 
 RAMP_TIME   = 40e-6       # each way, 0 to vdd and back
 SOURCE_OHMS = 1e3
 MAX_STEP    = 5e-9
 
 PROBES = ["v(vtune)", "v(vtune_hi)", "v(vtune_lo)", "v(xmon.hi_n)", "v(xmon.lo_n)",
-          "v(ib_mon)", "i(Vdd)"]
+          "v(ib_mon)", "i(Vsupply_mon)", "i(Vtap_mon)"]
 
 
 def log(message):
@@ -26,14 +26,16 @@ def deck(entry):
     vdd = entry["vdd"]
     return f"""* vtune monitor ramp
 {spice.header(entry)}
-{spice.cells(["vtune_monitor"])}
+{spice.cells(["bias_beta", "bias_track", "vtune_monitor"])}
 .option method=trap
 Vdd     vdd  0 {vdd}
 Vddl    vddl 0 {entry['vddl']}
-Iref    vdd ib_mon 50u
+{bias.bias_lines()}
+{bias.tap_lines({"it_mon": "ib_mon"})}
+Vsupply_mon vdd vdd_mon 0
 Vramp   ramp 0 pwl(0 0 {RAMP_TIME} {vdd} {2 * RAMP_TIME} 0)
 Rramp   ramp vtune {SOURCE_OHMS}
-Xmon    vtune vtune_hi vtune_lo ib_mon vdd vddl 0 vtune_monitor
+Xmon    vtune vtune_hi vtune_lo ib_mon vdd_mon vddl 0 vtune_monitor
 * one kit inverter on each flag
 Xldhi   hi_load vtune_hi vddl 0 sg13g2_inv_1
 Xldlo   lo_load vtune_lo vddl 0 sg13g2_inv_1
@@ -82,12 +84,13 @@ def main():
         "hyst_lo_mv":    (at(lo_fall) - at(lo_rise)) * 1e3,
         "hyst_hi_mv":    (at(hi_rise) - at(hi_fall)) * 1e3,
         "both_flags":    flags_bad,
-        "supply_ua":     -np.median(wave[:, 7]) * 1e6,
+        "supply_ua":     np.median(wave[:, 7] + wave[:, 8]) * 1e6,
         "ib_pin_v":      float(np.median(wave[:, 6])),
         "lv_max_v":      thin,
-        "wall_time_s":   time.time() - start,
     }
     spice.report(figures)
+    print(f"wall_time_s = {time.time() - start:.0f}")
+    print(f"core_time_s = {spice.core_seconds():.0f}")
     return 0
 
 
