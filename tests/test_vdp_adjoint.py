@@ -122,7 +122,7 @@ def solutions():
 
 
 def test_adjoint_is_periodic_and_normalised(solutions):
-    for mu, (found, expected, cycle, orbit, drift) in solutions.items():
+    for mu, (_, _, cycle, orbit, drift) in solutions.items():
         assert drift < 1e-8
         _, _, vector, _ = adjoint(mu)
         t = np.linspace(0.0, cycle, 50)
