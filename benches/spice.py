@@ -29,7 +29,7 @@ LEAF_CELLS = [
 ]
 
 # Netlists above the leaf cells, and the coil outside every block
-UPPER = ["coil_pi", "mmd", "echolock_top"]
+UPPER = ["coil_pi", "mmd", "echolock"]
 
 
 class SimulationError(RuntimeError):
@@ -100,8 +100,9 @@ def cells(names=None):
                 lines.append(f".include {ROOT / 'circuits' / (name + '.sp')}")
     for name in UPPER:
         path = ROOT / "circuits" / (name + ".sp")
-        if path.exists():
-            lines.append(f".include {path}")
+        if not path.exists():
+            raise SimulationError(f"{path} is missing")
+        lines.append(f".include {path}")
     return "\n".join(lines) + "\n"
 
 
