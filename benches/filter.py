@@ -218,11 +218,6 @@ def element_lines():
     return "\n".join(lines)
 
 
-def spare_loads(used):
-    """Block-like diode loads on the bias outputs that no block of the deck takes."""
-    return "\n".join(bias.diode_load(net, k) for k, net in enumerate(bias.OUTPUTS) if net not in used)
-
-
 def impedance_deck(entry, vtunes):
     """AC current into the filter at each vtune, bare and in its place in the IP."""
     vdd = entry["vdd"]
@@ -253,15 +248,15 @@ Vboost  boost  0 0
 * Filter in the IP: idle pump on in, varactor and monitor on vtune
 * ----------------------------------------------------------------------------
 {bias.bias_lines()}
-{spare_loads(["it_cp", "it_mon"])}
+{bias.tap_lines({"it_cp": "ib_cp", "it_mon": "ib_mon"})}
 * The inductor holds the DC level without loading the sweep, so pump
 * leakage cannot move the bias point as it would through a large resistor.
 Lhold   hold   in   {HOLD_HENRY}
 Iin     0      in   dc 0 ac 1
-Xcp     0 vdd 0 vdd vdd 0 in it_cp vdd 0 charge_pump
+Xcp     0 vdd 0 vdd vdd 0 in ib_cp vdd 0 charge_pump
 Xlf     in vtune vmid preset boost vdd 0 loop_filter
 Xvar    vdd vdd vtune vdd 0 varactor
-Xmon    vtune mon_hi mon_lo it_mon vdd vddl 0 vtune_monitor
+Xmon    vtune mon_hi mon_lo ib_mon vdd vddl 0 vtune_monitor
 Xldhi   mon_hi_load mon_hi vddl 0 sg13g2_inv_1
 Xldlo   mon_lo_load mon_lo vddl 0 sg13g2_inv_1
 
@@ -300,13 +295,13 @@ def pump_deck(entry, vtunes):
 {spice.cells(["bias_beta", "bias_track", "charge_pump"])}
 Vdd     vdd    0 {vdd}
 {bias.bias_lines()}
-{spare_loads(["it_cp"])}
+{bias.tap_lines({"it_cp": "ib_cp"})}
 Vu      cp_up   0 {vdd}
 Vub     cp_up_b 0 0
 Vd      cp_dn   0 0
 Vdb     cp_dn_b 0 {vdd}
 Vboost  boost   0 0
-Xcp     cp_up cp_up_b cp_dn cp_dn_b vdd boost cp_out it_cp vdd 0 charge_pump
+Xcp     cp_up cp_up_b cp_dn cp_dn_b vdd boost cp_out ib_cp vdd 0 charge_pump
 Vicp    cp_out  pump_out 0
 Vforce  pump_out 0 {vdd / 2}
 .control
