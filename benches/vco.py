@@ -671,14 +671,14 @@ def main():
         for (code, vtune), point in sorted(results.items()):
             writer.writerow([code, f"{vtune:.4f}", f"{point.frequency / 1e9:.5f}", f"{point.amplitude:.4f}"])
     log(f"tuning table in {folder / 'tuning.csv'}")
-    if args.plot:
-        write_plot(frequencies, used, entry["name"],
-                   spice.ROOT / "doc" / "plots" / f"tuning_{entry['name']}.png")
 
     for name, value in out.items():
         print(f"{name} = {value:.4g}")
     print(f"wall_time_s = {time.time() - start:.0f}")
-    print(f"core_time_s = {spice.core_seconds():.0f}")
+    print(f"core_time_s = {spice.core_seconds():.0f}", flush=True)
+    if args.plot:
+        write_plot(frequencies, used, entry["name"],
+                   spice.ROOT / "doc" / "plots" / f"tuning_{entry['name']}.png")
     return 0
 
 
