@@ -9,3 +9,21 @@ In the first cut of bias_track the servo amplifier had a 5 uA tail and drove the
 ## 2. Operating point failed with the disabled buffer
 
 The bench's disabled out_buffer instance first had its inputs tied to vdd. With no tail current the emitter node of the switching pair floats one V_BE below vdd, and the operating point at the slow corner failed after gmin and source stepping (bias_slow_dc, time step too small in the npn13G2 of a diode load). The inputs are now driven at the tap level through 150 ohm, as in the IP, and the operating point converges at every corner. No convergence option was added.
+
+## 3. Block benches on the tracking bias
+
+The amp, monitor and bias benches first fed the mirrors of amp_detect, vtune_monitor and the disabled out_buffer from ideal 50 µA sources, which hide the spread of bias_track over the corners. Every case that prints a row now takes its reference from bias_beta and bias_track through `bias_lines()`. `tap_lines()` connects each it_* output that a block uses to its ib pin through a 0 V meter and loads every other output with a diode, as the bias bench does.
+
+The disabled out_buffer of the operating-point case now takes it_buf, as it does in standby, so buf_off_ua is the buffer's own supply current with nothing subtracted. Both buffer cases load clk_p and clk_n with 200 fF a side. The monitor's supply_ua is its own supply current plus its it_mon reference, which keeps the meaning of the figure.
+
+With bias_track and its output loads in the deck, the amplitude detector's 4000-cycle ramp took 586 s at typical instead of about 100 s (amp_typ_ramp, run folder build/h_filter). The ramp and step cases print no row, so they keep an ideal reference, set to the it_amp current that an operating point of the detector on bias_track gives in the same run. The tank cases, which give amp_ok_running_v and amp_ok_core_off_v, run on bias_track with div2_quad and out_buffer on the taps.
+
+The currents that the benches measured on the tracking bias are listed below (`python3 -m benches.amp`, `python3 -m benches.bias` and `python3 -m benches.monitor`, run folder build/h_filter).
+
+| Figure | typ | slow | fast |
+|--------|-----|------|------|
+| it_amp into the detector (µA), amp bench | 50.22 | 42.53 | 59.13 |
+| it_min_ua to it_max_ua, bias bench | 50.22 to 50.23 | 42.53 to 42.54 | 59.13 to 59.14 |
+| buf_off_ua, disabled buffer on it_buf | 0.00005 | 0.0154 | 0.00001 |
+| supply_ua of the monitor with its reference | 75.6 | 63.9 | 89.3 |
+| buf_swing_mv into 200 fF a side | 889.9 | 805.5 | 968.3 |

@@ -1,0 +1,72 @@
+# Loop filter design notes
+
+loop_filter is a third-order passive filter of rppd and cap_cmim. The pump drives C2 and the zero branch R1 and C1 on its input, and R3 feeds vtune, where C3, the varactor and the monitor inputs form the last pole. Half of R1 is shorted by the boost switch, and the preset switches tie in, vtune and the top plate of C1 to vmid.
+
+## 1. Element values
+
+The drawn values are listed below with the values that the filter bench measures on the elements alone at 1 MHz (`python3 -m benches.filter --corner typ`, run folder build/h_filter).
+
+| Element | Drawn | Measured at typical | Reason |
+|---------|-------|---------------------|--------|
+| R1 | 2 × 6 kΩ rppd, 2 µm by 46.2 µm | 12.01 kΩ | sets the bandwidth with I_cp and K_vco |
+| C1 | 4 × 17.5 pF cap_cmim, 108 µm square | 70.05 pF | zero at 0.19 MHz with R1 |
+| C2 | 2.0 pF cap_cmim | 2.001 pF | takes the pump charge of each cycle |
+| R3 | 10 kΩ rppd, 2 µm by 77.2 µm | 10.01 kΩ | ripple pole with the capacitance on vtune |
+| C3 | 0.1 pF cap_cmim, 8.1 µm square | 0.0997 pF | with the varactor and monitor, 0.5 to 0.85 pF on vtune |
+
+## 2. Phase margin measurement
+
+The bench measures the transimpedance from in to vtune by AC analysis with the filter in its place in the IP: an idle charge pump on in, and the varactor and vtune_monitor on vtune, all biased from bias_beta and bias_track. A second copy with the varactor alone is compared with the exact third-order impedance of the measured elements (z_error_pct). The sweep is repeated at seven vtune points from 0.5 V to vdd − 0.5 V, and each point keeps its own varactor capacitance.
+
+The up current of the pump is taken from a DC sweep of charge_pump on bias_track with the up switch held on, at each vtune. K_vco at each vtune is the local slope of a seven-point tuning curve on the band that the loop uses at each end of 2N (38.4 and 40.32), from the oscillator bench's own functions. The open-loop gain is I_cp·Z·K_vco/(s·2N) with a delay of half a reference period for the hold. The bench prints the least margin of the fourteen points (pm_deg), where it falls (pm_vtune_v, pm_division) and the crossover there (pm_cross_mhz).
+
+Only the two ends of 2N are evaluated. A band between them has a gain K_vco/2N between those of the ends, because K_vco grows with the cube of the frequency on the same varactor while 2N grows with its first power.
+
+## 3. Margin under 53° over the range
+
+With R1 at 14 kΩ, C1 at 60 pF and C3 at 0.2 pF, the least margin was under the 53° that the loop budget asks over the spread, and under the 50° of the specification at slow. The figures below are from `python3 -m benches.filter` with the oscillator bench as it stood at commit c4f9c70 (run folders build/h_filter at typical and build/h_filter/explore at slow and fast).
+
+| Corner | Least margin (deg) | vtune (V) | 2N | Crossover (MHz) |
+|--------|--------------------|-----------|----|-----------------|
+| typ | 50.50 | 0.75 | 40.32 | 1.48 |
+| slow | 49.38 | 0.73 | 40.32 | 1.35 |
+| fast | 51.25 | 0.50 | 38.4 | 1.57 |
+
+Two causes were found. The pump's replica servo watches its output through a 20 kΩ and 1 pF low-pass, which loads in with about 1.15 pF behind 18 kΩ (fitted to the measured impedance at typical). Near crossover this acts as more C2 and lowers the ripple pole, and the fitted model puts about 5° of the loss on the pump and monitor loads. The varactor also gives 0.40 to 0.76 pF, more than the 0.3 pF that the first cut assumed, and the largest K_vco lies in the lower half of the range.
+
+Cutting C2 to make room for the pump load would raise the kick on in each cycle, so C2 was kept at 2.0 pF. R1 was cut to 12 kΩ, which moves the crossover back towards the geometric mean of the zero and the ripple pole, and C1 was raised to 70 pF so the zero stays at 0.19 MHz and the settling tail keeps its 0.84 µs time constant. C3 was cut to 0.1 pF, because the varactor and the monitor already give at least 0.5 pF on vtune. The values were chosen on the fitted model with the measured K_vco, I_cp and varactor capacitance of all three corners, and confirmed by the bench (this is the first recorded attempt on filter_phase_margin).
+
+The change costs some bandwidth and ripple rejection. The comparison below is computed from the measured elements and the capacitance on vtune at typical and vdd/2.
+
+| Quantity | Before | After |
+|----------|--------|-------|
+| Crossover over the range at typical (MHz) | 1.28 to 1.50 | 1.13 to 1.36 |
+| Zero (MHz) | 0.19 | 0.19 |
+| Kick on C2 | unchanged | unchanged |
+| Reference rejection from in to vtune at 125 MHz (dB) | −16.3 | −15.2 |
+| MIM area of C1 (µm²) | 40,000 | 46,700 |
+
+A pump servo low-pass with less capacitance behind more resistance (for example 100 kΩ and 0.2 pF, the same 20 ns) would return most of the lost margin, and R1 could then go back towards 14 kΩ.
+
+## 4. Results
+
+The table gives the bench's figures on the resized filter, with the oscillator bench on bias_track and its real loads (`SIGNOFF_DIR=build/h_filter ECHOLOCK_JOBS=1 python3 -m benches.filter --corner CORNER`, run folder build/h_filter).
+
+| Figure | typ | slow | fast |
+|--------|-----|------|------|
+| pm_deg (least margin, deg) | 55.92 | 54.46 | no figure |
+| pm_vtune_v (V) | 0.75 | 0.50 | |
+| pm_division | 40.32 | 40.32 | |
+| pm_cross_mhz | 1.352 | 1.257 | |
+| bw_min_mhz to bw_max_mhz | 1.128 to 1.364 | 0.976 to 1.271 | |
+| kvco_min_mhz to kvco_max_mhz | 55.65 to 74.73 | 51.75 to 76.07 | |
+| icp_min_ua to icp_max_ua | 432.8 to 449.9 | 365.4 to 376.2 | 511.9 to 537.5 |
+| cvar_min_ff to cvar_max_ff | 399.1 to 706.7 | 413.5 to 664.0 | 402.5 to 758.5 |
+| z_error_pct | 4.755 | 2.973 | |
+| wall_time_s, core_time_s | 291, 292 | 285, 286 | |
+
+At fast the bench stops with an error and prints no margin. The oscillator bench's tuning curve of band 30, the band for 2N = 38.4 there, fails its transient operating point at vtune 2.125 V (time step too small in the core npn), while the same band converges at 2.1 V and band 29 converges at 2.125 V. The pump currents and varactor values in the fast column come from the same run before it stopped. With the oscillator bench as it stood at commit c4f9c70 the resized filter gave 56.21° at fast (at 0.5 V and 2N = 38.4, crossover 1.42 MHz, run folder build/h_filter/explore), and 55.96° at typical and 55.18° at slow.
+
+A corner takes about 290 s on one core, more than the 2 core-minutes planned. The two code searches and the two seven-point tuning curves of the oscillator, with the real loads and bias_track, take about 270 s of it.
+
+z_error_pct is largest at 100 MHz at the low end of vtune, where the varactor no longer behaves as a plain capacitance. Within 10 MHz the bare filter agrees with the exact impedance within about 2%.
