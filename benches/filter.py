@@ -377,7 +377,7 @@ def main():
         c_var.append(np.median(-var_current.imag[band] / (2 * np.pi * f[band])))
         exact = third_order(f, drawn["r1"], drawn["c1"], drawn["c2"], drawn["r3"], drawn["c3"] + c_var[-1])
         z_error = max(z_error, np.max(np.abs(z_bare - exact) / np.abs(exact)) * 100)
-        loaded.append(z)
+        loaded.append((f, z))
         log(f"vtune {vtune:.3f} V: varactor {c_var[-1] * 1e15:.1f} fF, up {i_up[k] * 1e6:.1f} uA, "
             f"down {i_dn[k] * 1e6:.1f} uA, loads move |Z| at 1.5 MHz by "
             f"{(np.interp(1.5e6, f, np.abs(z)) / np.interp(1.5e6, f, np.abs(z_bare)) - 1) * 100:+.1f}%")
@@ -387,7 +387,7 @@ def main():
     points = []
     for division, (code, kvco) in gains.items():
         for k, vtune in enumerate(vtunes):
-            cross, pm = margin(f, loaded[k], i_up[k], kvco[k], division)
+            cross, pm = margin(*loaded[k], i_up[k], kvco[k], division)
             points.append({"pm": pm, "cross": cross, "vtune": vtune, "division": division,
                            "code": code, "kvco": kvco[k], "icp": i_up[k]})
             log(f"2N {division:5.2f} band {code:2d} vtune {vtune:.3f} V: K {kvco[k] / 1e6:5.1f} MHz/V, "
