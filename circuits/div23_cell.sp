@@ -37,6 +37,11 @@
 
 XMref   ib     ib     vss    vss  sg13_hv_nmos w=5u l=0.5u ng=2             ; two 2.5 um fingers, 25 uA each
 
+* The reset bases discharge into ib at release. Without this capacitor the
+* tails ran about a third high for a nanosecond after release, and forward
+* V_BC reached 0.42 V at the fast corner.
+XCib    ib     vss    cap_cmim w=26u l=26u                                   ; 1 pF against the reset charge
+
 * ----------------------------------------------------------------------------
 * Reset drive
 * ----------------------------------------------------------------------------

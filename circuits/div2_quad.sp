@@ -3,6 +3,7 @@
 * ============================================================================
 
 .subckt div2_quad ck_p ck_n i_p i_n q_p q_n en ib vdd vss
+*.PININFO ck_p:I ck_n:I i_p:O i_n:O q_p:O q_n:O en:I ib:I vdd:B vss:B
 
 * ----------------------------------------------------------------------------
 * Bias reference and enable
@@ -15,12 +16,28 @@ XMinvp  en_b   en     vdd    vdd  sg13_hv_pmos w=2u l=0.45u         ; enable inv
 XMinvn  en_b   en     vss    vss  sg13_hv_nmos w=1u l=0.45u
 
 * ----------------------------------------------------------------------------
+* Clock coupling and bias
+* ----------------------------------------------------------------------------
+
+* The taps are AC coupled and the clock pairs biased one Vbe plus 0.25 V below
+* vdd, because at the taps' own level the clock pairs reached 0.4 V of forward
+* V_BC in the first cycle after the latches start balanced.
+XCcp    kp     ck_p   cap_cmim w=22u l=22u                          ; 0.73 pF, bottom plate on the tap side
+XCcn    kn     ck_n   cap_cmim w=22u l=22u
+XRkp    kp     vck    vss    rppd w=1u l=7.6u                       ; 2 kohm, 1.5 ns with the coupling cap
+XRkn    kn     vck    vss    rppd w=1u l=7.6u
+XQbias  vdd    vdd    rb     vss  npn13G2 Nx=1                      ; tracks the upper pairs' Vbe
+XRbias  rb     vck    vss    rppd w=1u l=9.5u                       ; 2.5 kohm, 0.25 V at 0.1 mA
+XMbias  vck    gate   vss    vss  sg13_hv_nmos w=10u l=0.5u ng=4    ; four 2.5 um fingers, 0.1 mA
+XCbias  vdd    vck    cap_cmim w=18u l=18u                          ; 0.5 pF, holds vck to vdd
+
+* ----------------------------------------------------------------------------
 * Master latch, transparent while ck_n is high (I phase)
 * ----------------------------------------------------------------------------
 
 XMta    ta     gate   vss    vss  sg13_hv_nmos w=70u l=0.5u ng=28   ; 28 fingers, 0.7 mA
-XQca    da     ck_n   ta     vss  npn13G2 Nx=2                      ; clock pair, 0.35 mA per emitter
-XQcha   ha     ck_p   ta     vss  npn13G2 Nx=2
+XQca    da     kn     ta     vss  npn13G2 Nx=2                      ; clock pair, 0.35 mA per emitter
+XQcha   ha     kp     ta     vss  npn13G2 Nx=2
 XQda1   ma_n   sb_n   da     vss  npn13G2 Nx=3                      ; inverting feedback from the slave
 XQda2   ma_p   sb_p   da     vss  npn13G2 Nx=3
 XQha1   ma_n   ma_p   ha     vss  npn13G2 Nx=3                      ; hold pair
@@ -33,8 +50,8 @@ XRa2    vdd    ma_n   vss    rppd w=2u l=2.7u
 * ----------------------------------------------------------------------------
 
 XMtb    tb     gate   vss    vss  sg13_hv_nmos w=70u l=0.5u ng=28
-XQcb    db     ck_p   tb     vss  npn13G2 Nx=2
-XQchb   hb     ck_n   tb     vss  npn13G2 Nx=2
+XQcb    db     kp     tb     vss  npn13G2 Nx=2
+XQchb   hb     kn     tb     vss  npn13G2 Nx=2
 XQdb1   sb_n   ma_p   db     vss  npn13G2 Nx=3
 XQdb2   sb_p   ma_n   db     vss  npn13G2 Nx=3
 XQhb1   sb_n   sb_p   hb     vss  npn13G2 Nx=3
@@ -72,5 +89,10 @@ Cw_ha   ha     vss    2f
 Cw_db   db     vss    2f
 Cw_hb   hb     vss    2f
 Cw_gate gate   vss    10f
+Cw_ckp  ck_p   vss    30f                                           ; coupling cap bottom plate
+Cw_ckn  ck_n   vss    30f
+Cw_kp   kp     vss    6f
+Cw_kn   kn     vss    6f
+Cw_vck  vck    vss    3f
 
 .ends div2_quad

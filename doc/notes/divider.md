@@ -2,7 +2,7 @@
 
 ## 1. Operating point ends in NaN
 
-The combined deck of div2_quad and the MMD failed its operating point with "The temperature limiting function received NaN" and "trouble with xdiv2.xqca" (runs mmd1_typ and the first divider_f504_typ). The same deck converged once every HBT had selft=0, so the self-heating node of the kit's VBIC model was the trigger, and each block alone converged only by chance. The fix is a `.nodeset` on every bias pin, latch output, emitter node and tail, which `divider_lines` emits for the supply it is given. A kit cell on div_clk (sg13g2_inv_1 or sg13g2_dfrbp_1) broke the operating point again until the converter's CMOS nodes and the flop outputs were set as well. The slow and fast corners still failed with the clock taps at their DC level (run divider_f504_slow), because the divide-by-2 then sits at its metastable point. The bench therefore starts the tap sines at their peak (phase 90 and 270 degrees), and the guess holds the chain in reset with ck_p high, so every latch has one consistent state, with the emitter levels moved by 1.5 mV/K. The slow corner still failed until the load flop's D was tied low (bisection runs bis_noflop_slow and bis_dlow_slow), because its guessed Q = 0 then matches the state it would capture. Starting from `.ic` with `uic` instead failed at the first timepoint, since the HBTs' internal nodes then start at 0 V. The typical 5.35 GHz run then failed the same way (divider_f535_typ), so the bench now solves the operating point once without the load flop and hands every node voltage to the real run as a `.nodeset`.
+The combined deck of div2_quad and the MMD failed its operating point with "The temperature limiting function received NaN" and "trouble with xdiv2.xqca" (runs mmd1_typ and the first divider_f504_typ). The same deck converged once every HBT had selft=0, so the self-heating node of the kit's VBIC model was the trigger, and each block alone converged only by chance. The fix is a `.nodeset` on every bias pin, latch output, emitter node and tail, which `divider_lines` emits for the supply it is given. A kit cell on div_clk (sg13g2_inv_1 or sg13g2_dfrbp_1) broke the operating point again until the converter's CMOS nodes and the flop outputs were set as well. The slow and fast corners still failed with the clock taps at their DC level (run divider_f504_slow), because the divide-by-2 then sits at its metastable point. The bench therefore started the tap sines at their peak (phase 90 and 270 degrees), and the guess held the chain in reset with ck_p high, so every latch had one consistent state, with the emitter levels moved by 1.5 mV/K. The slow corner still failed until the load flop's D was tied low (bisection runs bis_noflop_slow and bis_dlow_slow), because its guessed Q = 0 then matches the state it would capture. Starting from `.ic` with `uic` instead failed at the first timepoint, since the HBTs' internal nodes then start at 0 V. The typical 5.35 GHz run then failed the same way (divider_f535_typ), so the bench solved the operating point once without the load flop and handed every node voltage to the real run as a `.nodeset`. With the clock AC coupled (section 8) the divide-by-2 always starts at its balanced point, whatever the tap phase, so the taps now start at their DC level. The bias blocks ended the operating point in NaN when they joined the deck with no guess (run divider_typ_op), so their own operating point is solved first into the chain's mirrors and given as a `.nodeset`. With that guess the whole deck converges through gmin stepping, or at the fast corner through ngspice's transient operating point, in 21 to 30 s, while the pre-solve and the guided solve together took about 55 s. The bench therefore tries the guess first and falls back to the pre-solve only when no transient starts.
 
 ## 2. Slow start of the mirrors
 
@@ -18,7 +18,7 @@ The sequencer's `+moduli=PATH` in `sim_args` stopped ngspice with "Undefined par
 
 ## 5. Forward V_BC
 
-The first full bench printed vbc_fwd_max_v = 0.540 on the retiming flop's master data pair and 0.414 on the divide-by-2 clock pair at a 0.7 V tap swing. The divide-by-2 now runs 0.7 mA tails into 375 ohm loads for a 0.26 V swing, which brought its clock pair to 0.404 V. Nx = 3 in its upper pairs did not move that figure, and the fast corner prints 0.422 V, so the clock pair stays about 5% over the rule at a 0.7 V tap swing. A lower tap swing, or AC coupling with the clock pair biased lower, is still needed. The retiming flop's figure came from its input node, which a 50 ps edge on d lifted 0.35 V above vdd through the switch's gate-drain capacitance (run rtt_typ). A smaller switch fed through 20 kohm brought it to 0.36 V. With the reset transistors driven from 0 V to vdd, the next run printed 0.644 V on them, 0.34 V from the reset steering and the rest from the release, when the rising inverter output kicked the reset base above vdd. The reset bases are now driven between the ib voltage and vref by a slow first inverter, which brought the figure to 0.22 V on the cell (run mmd5_typ). The gate transistors of the slower cells then led at 0.438 V through their edges, so every cell load was cut to a 0.26 V swing.
+The first full bench printed vbc_fwd_max_v = 0.540 on the retiming flop's master data pair and 0.414 on the divide-by-2 clock pair at a 0.7 V tap swing. The divide-by-2 now runs 0.7 mA tails into 375 ohm loads for a 0.26 V swing, which brought its clock pair to 0.404 V. Nx = 3 in its upper pairs did not move that figure, and the fast corner prints 0.422 V, so the clock pair stayed about 5% over the rule at a 0.7 V tap swing until the clock was AC coupled (section 8). The retiming flop's figure came from its input node, which a 50 ps edge on d lifted 0.35 V above vdd through the switch's gate-drain capacitance (run rtt_typ). A smaller switch fed through 20 kohm brought it to 0.36 V. With the reset transistors driven from 0 V to vdd, the next run printed 0.644 V on them, 0.34 V from the reset steering and the rest from the release, when the rising inverter output kicked the reset base above vdd. The reset bases are now driven between the ib voltage and vref by a slow first inverter, which brought the figure to 0.22 V on the cell (run mmd5_typ). The gate transistors of the slower cells then led at 0.438 V through their edges, so every cell load was cut to a 0.26 V swing.
 
 ## 6. Reverse V_BE on the reset transistors
 
@@ -27,3 +27,19 @@ With rst at 0 V the reset transistors of the slow cells held 0.956 V of reverse 
 ## 7. Converter delay
 
 The first cml2cmos took 342 ps from the CML crossing to div_clk. The mirror output rose slowly into a balanced first inverter. A smaller mirror and a first inverter with a strong pull-down brought the rising edge to 240 ps alone (run c2ct_typ). A wider input pair behind a larger shift capacitor was slower, because the followers slew the capacitor at 0.1 mA.
+
+## 8. Clock coupling of the divide-by-2
+
+The taps reach the clock pairs of div2_quad through 0.73 pF cap_cmim capacitors, with the bottom plate on the tap side, and each clock base returns to vck through 2 kohm. vck is set one Vbe plus 0.25 V below vdd by a diode-connected npn13G2 and 2.5 kohm carrying 0.1 mA from the cell's own mirror, and 0.5 pF holds it to vdd. It therefore follows the emitter level of the upper pairs over supply and temperature, and the clock pairs no longer depend on the DC level of the taps. The cost is 0.1 mA and about 30 fF more on each tap.
+
+The clock pair's 0.404 V at typical was not reached in steady division. In a deck of div2_quad alone (run d2_typdiv2_quad, 5.04 GHz, 0.35 V a side) it came in the first half cycle after the operating point, where the latches sit balanced at 2.36 V, so both upper bases are 0.13 V below their high level while the clock pair is fully on. In steady division the same deck gave 0.263 V. The chain starts from this balanced state whenever it is enabled with the clock running, so the first cycle counts, and lowering the clock bias covers both cases.
+
+The forward V_BC figures of each attempt are given below. Each is vbc_fwd_max_v, the worst over every divider npn, from `python3 -m benches.divider --corner CORNER` in run folder build/h_divider, with the divide-by-2 clock pair's own figure in parentheses where it was read from the run log.
+
+| Attempt | Change | typ (V) | slow (V) | fast (V) |
+|---------|--------|---------|----------|----------|
+| Before | taps DC coupled at vdd − 0.95 V, previous bench | (0.404) | | (0.424) |
+| 1 | clock AC coupled, vck one Vbe plus 0.25 V below vdd | 0.370 (0.229) | 0.345 | 0.419 (0.199) |
+| 2 | as 1, with 1 pF on ib of every 2/3 cell | | | |
+
+After the first attempt the worst device at the fast corner was the end-of-cycle slave of the third 2/3 cell (xmmd.xcell2.xqss2 and its hold pair), 1 ns after the MMD release. The bench had by then moved from ideal 50 uA bias sources to bias_track, whose currents run about 17% high at the fast corner. At release the reset bases discharge from vref into ib, the gate of every mirror in the cell, and the tails ran about a third high for a nanosecond. The cell's output swing then reached 0.42 V against 0.32 V in steady division (run probe_fast). A 1 pF capacitor on ib absorbs that charge, and in a 4 ns run at the fast corner the cells fell below the divide-by-2's own 0.372 V (runs s_base and s_cap).
