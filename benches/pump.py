@@ -17,10 +17,10 @@ from benches.measure import MeasureError
 
 PERIOD       = 8e-9      # 125 MHz reference
 FIRST_EDGE   = 2e-9
-CYCLES       = 3         # the first cycle only clears the flops
+CYCLES       = 1         # one cycle from the operating point, read whole
 EDGE         = 100e-12   # source rise and fall
 SOURCE_OHMS  = 50
-MAX_STEP     = 10e-12
+MAX_STEP     = 20e-12
 PRESET_UNTIL = 0.5e-9
 ENABLE_AT    = 0.5e-9
 
@@ -107,11 +107,14 @@ def pump_bias(vdd="vdd", vss="0"):
     ])
 
 
-def transient_deck(entry, offset, vmid, boost=False):
-    """One phase point: ref and div sources, divider edge late by offset."""
+def transient_deck(entry, offset, vmid, boost=False, guess=""):
+    """One phase point: ref and div sources, divider edge late by offset.
+
+    guess holds .nodeset lines of the operating point, which is the same
+    for every offset."""
     vddl = entry["vddl"]
     vdd = entry["vdd"]
-    stop = FIRST_EDGE + CYCLES * PERIOD - PERIOD / 2
+    stop = FIRST_EDGE + (CYCLES - 0.5) * PERIOD
     div_at = FIRST_EDGE + offset
     width = PERIOD / 2 - EDGE
     return f"""* pump phase point
@@ -137,6 +140,7 @@ Vmid    vmid   0 {vmid}
 {pump_bias()}
 
 {pump_lines(vdd=vdd)}
+{guess}
 .control
 tran 2p {stop} 0 {MAX_STEP}
 wrdata wave.txt {' '.join(PROBES)}
@@ -145,9 +149,10 @@ wrdata wave.txt {' '.join(PROBES)}
 """
 
 
-def fractional_deck(entry, offset, vmid, pattern):
+def fractional_deck(entry, offset, vmid, pattern, probes=("v(ref)", "v(div_clk)", "i(Vicp)")):
     """As transient_deck, for len(pattern) cycles, with divider edge k late
-    by offset + pattern[k]: the modulator's accumulated quantisation."""
+    by offset + pattern[k]: the modulator's accumulated quantisation, or
+    the steps of a phase sweep."""
     vddl = entry["vddl"]
     vdd = entry["vdd"]
     stop = FIRST_EDGE + len(pattern) * PERIOD - PERIOD / 2
@@ -181,10 +186,10 @@ Vmid    vmid   0 {vmid}
 {pump_bias()}
 
 {pump_lines(vdd=vdd)}
-.save v(ref) v(div_clk) i(Vicp)
+.save {' '.join(probes)}
 .control
 tran 2p {stop} 0 {MAX_STEP}
-wrdata wave.txt v(ref) v(div_clk) i(Vicp)
+wrdata wave.txt {' '.join(probes)}
 .endc
 .end
 """
@@ -200,9 +205,9 @@ def mash_pattern(cycles):
     return (excess - np.mean(excess)) * PERIOD / n_mean
 
 
-def cycle_charges(folder, entry):
+def cycle_charges(folder, entry, columns=3):
     """Phase error at the PFD pins and net charge of every cycle."""
-    wave = spice.wrdata(folder / "wave.txt", 3)
+    wave = spice.wrdata(folder / "wave.txt", columns)
     t = wave[:, 0]
     half = entry["vddl"] / 2
     ref = spice.crossings(t, wave[:, 1], half, True)
@@ -351,6 +356,10 @@ Xcp     cp_up cp_up_b cp_dn cp_dn_b cp_en boost cp_out ib_cp vdd 0 charge_pump
 Vicp    cp_out pump_out 0
 Xlf     pump_out vtune vmid preset boost vdd 0 loop_filter
 Vforce  pump_out 0 {vdd / 2}
+* The tri-stated pump leaves its inner nodes floating, and at fast the
+* operating point then fails unless they and the bias core get a guess.
+.nodeset v(xcp.idle)={vdd / 2} v(xcp.rep)={vdd / 2} v(xcp.out_f)={vdd / 2} v(xcp.pu)={vdd / 2 + 0.3} v(xcp.pd)={vdd / 2 - 0.3}
+.nodeset v(xbias_beta.ng)=0.9 v(xbias_beta.pg)={vdd - 1}
 .control
 dc Vforce 0.3 {vdd - 0.3} 0.025
 wrdata static.txt i(Vicp) i(Vforce) v(ib_cp)
@@ -372,7 +381,7 @@ def phase_charge(folder, entry):
     div = spice.crossings(t, wave[:, 2], half, True)
     current = wave[:, 3]
     phases, charges = [], []
-    for cycle in range(1, CYCLES):
+    for cycle in range(CYCLES):
         centre = FIRST_EDGE + cycle * PERIOD
         ref_edge = ref[np.abs(ref - centre) < PERIOD / 4]
         div_edge = div[np.abs(div - centre) < PERIOD / 4]
@@ -461,10 +470,10 @@ def startup_currents(folder, entry):
     return np.array(times), np.array(i_up), np.array(i_dn)
 
 
-def pulse_widths(wave, entry):
-    """Overlap of up and dn at the PFD and at the pump, last cycle."""
+def pulse_widths(wave, entry, cycle=CYCLES - 1):
+    """Overlap of up and dn at the PFD and at the pump in one cycle."""
     t = wave[:, 0]
-    centre = FIRST_EDGE + (CYCLES - 1) * PERIOD
+    centre = FIRST_EDGE + cycle * PERIOD
     window = (t >= centre - PERIOD / 2) & (t <= centre + PERIOD / 2)
     t = t[window]
     result = {}
@@ -515,6 +524,21 @@ def stress(wave, entry):
     return thin, thick
 
 
+def source_shift(offsets, phases):
+    """Source offset that puts the divider edge on the reference edge at the
+    PFD pins, from runs at known source offsets and their measured errors."""
+    offsets = np.asarray(offsets, dtype=float)
+    phases = np.asarray(phases, dtype=float)
+    if offsets.shape != phases.shape or offsets.size == 0:
+        raise MeasureError(f"offsets {offsets.shape} and phase errors {phases.shape} do not pair up")
+    if not np.all(np.isfinite(phases)):
+        raise MeasureError("phase errors are not all finite")
+    lag = phases - offsets
+    if np.ptp(lag) > 5e-12:
+        raise MeasureError(f"divider path delay differs by {np.ptp(lag) * 1e12:.1f} ps between runs")
+    return -float(np.mean(lag))
+
+
 def calibrate(entry, vmid):
     """Source offset that puts the divider edge on the reference edge."""
     folder, _ = spice.run(transient_deck(entry, 0.0, vmid), f"pump_{entry['name']}_cal")
@@ -522,8 +546,24 @@ def calibrate(entry, vmid):
     return -phase
 
 
-def phase_decks(entry, offsets, vmid, tag):
-    return {f"pump_{entry['name']}_{tag}_{k:02d}": transient_deck(entry, offset, vmid)
+def operating_point(entry, vmid):
+    """Every node of the phase decks at their operating point, as .nodeset
+    lines, so that each deck's own operating point needs a few iterations
+    instead of gmin stepping."""
+    deck = transient_deck(entry, 0.0, vmid)
+    control = deck[deck.index(".control"):deck.index(".endc")]
+    deck = deck.replace(control, ".control\nop\nprint all\n")
+    _, text = spice.run(deck, f"pump_{entry['name']}_op")
+    nodes = spice.measures(text)
+    if "pump_out" not in nodes or "vtune" not in nodes:
+        raise spice.SimulationError("operating point of the phase decks not printed")
+    names = sorted(nodes)
+    return "\n".join(".nodeset " + " ".join(f"v({name})={nodes[name]:.10g}" for name in names[k:k + 8])
+                     for k in range(0, len(names), 8))
+
+
+def phase_decks(entry, offsets, vmid, tag, guess=""):
+    return {f"pump_{entry['name']}_{tag}_{k:02d}": transient_deck(entry, offset, vmid, guess=guess)
             for k, offset in enumerate(offsets)}
 
 
@@ -532,8 +572,8 @@ def phase_points(done, names, entry):
     return np.array([p[0] for p in points]), np.array([p[1] for p in points]), points
 
 
-def sweep(entry, offsets, vmid, tag):
-    decks = phase_decks(entry, offsets, vmid, tag)
+def sweep(entry, offsets, vmid, tag, guess=""):
+    decks = phase_decks(entry, offsets, vmid, tag, guess)
     return phase_points(spice.run_many(decks), decks, entry)
 
 
@@ -610,15 +650,18 @@ def main():
     icp_dn = np.interp(vmid, vout, i_dn)
     ib_pin = np.interp(vmid, vout, data["up"][:, 3])
 
-    # phase sweeps
-    shift = calibrate(entry, vmid)
+    # wide points, which also place the divider edge
+    wide_offsets = np.array([-WIDE_PHASE, WIDE_PHASE])
+    guess = operating_point(entry, vmid)
+    wide_phase, wide_charge, wide_points = sweep(entry, wide_offsets, vmid, "wide", guess)
+    early_wave, late_wave = wide_points[0][2], wide_points[1][2]
+    shift = source_shift(wide_offsets, wide_phase)
     log(f"divider source offset for zero phase: {shift * 1e12:.1f} ps")
+
+    # fine sweep, one deck a point
     half = (SWEEP_POINTS - 1) // 2
     offsets = shift + SWEEP_STEP * np.arange(-half, half + 1)
-    phase, charge, points = sweep(entry, offsets, vmid, "fine")
-    wide_phase, wide_charge, wide_points = sweep(entry, shift + np.array([-WIDE_PHASE, WIDE_PHASE]), vmid, "wide")
-    early_wave, late_wave = wide_points[0][2], wide_points[1][2]
-
+    phase, charge, points = sweep(entry, offsets, vmid, "fine", guess)
     order = np.argsort(phase)
     phase, charge = phase[order], charge[order]
     for p, q in zip(phase, charge):

@@ -3,6 +3,7 @@
 * ============================================================================
 
 .subckt charge_pump up up_b dn dn_b en boost out ib vdd vss
+*.PININFO up:I up_b:I dn:I dn_b:I en:I boost:I out:O ib:I vdd:B vss:B
 
 * ----------------------------------------------------------------------------
 * Enable and boost logic

@@ -3,6 +3,7 @@
 * ============================================================================
 
 .subckt level_up a y y_b vdd vddl vss
+*.PININFO a:I y:O y_b:O vdd:B vddl:B vss:B
 
 * ----------------------------------------------------------------------------
 * Input inverter on vddl

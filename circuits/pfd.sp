@@ -3,6 +3,7 @@
 * ============================================================================
 
 .subckt pfd ref div en up dn vddl vss
+*.PININFO ref:I div:I en:I up:O dn:O vddl:B vss:B
 
 * ----------------------------------------------------------------------------
 * Detector flops
@@ -14,11 +15,16 @@ Xffd   q_dn   q_dn_n  div  d_hi rst_b  vddl vss  sg13g2_dfrbp_1
 * ----------------------------------------------------------------------------
 * Reset path
 * ----------------------------------------------------------------------------
-* The delay cell widens the reset pulse so that both pump sources are fully
-* on together, and no dead zone opens around zero phase error.
+* The reset must outlast the level shifter and the pump turn-on, which are
+* thick-oxide and barely move across corners, so most of the delay is an
+* RC stage of rppd and cmim rather than more thin-oxide gates.
 Xboth  both_n  q_up  q_dn            vddl vss  sg13g2_nand2_1
 Xdly1  both_d1 both_n                vddl vss  sg13g2_dlygate4sd1_1
-Xgate  rst_b   both_d1 en            vddl vss  sg13g2_and2_1
+Xrcin  rc_in   both_d1               vddl vss  sg13g2_inv_1
+XRrc   rc_in   rc_mid  vss  rppd  w=0.5u l=17.3u b=0                      ; 9 kohm, trimmed for the fast corner
+XCrc   rc_mid  vss           cap_cmim  w=6.2u l=6.2u                      ; 58 fF
+Xrcout both_d2 rc_mid                vddl vss  sg13g2_inv_1
+Xgate  rst_b   both_d2 en            vddl vss  sg13g2_and2_1
 
 * ----------------------------------------------------------------------------
 * Output drivers
@@ -33,6 +39,9 @@ Cw_qup   q_up    vss  2f
 Cw_qdn   q_dn    vss  2f
 Cw_both  both_n  vss  1f
 Cw_dly   both_d1 vss  1f
+Cw_rcin  rc_in   vss  1f
+Cw_rcmid rc_mid  vss  1f
+Cw_dly2  both_d2 vss  1f
 Cw_rst   rst_b   vss  3f
 Cw_up    up      vss  5f
 Cw_dn    dn      vss  5f
