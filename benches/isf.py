@@ -619,13 +619,14 @@ def main():
         folder = spice.workdir(f"isf_{entry['name']}_t{trim}_table")
         write_table(result, folder)
         log(f"isf: trim {trim} tables in {folder}")
-    if args.plot:
-        write_plot(row, spice.ROOT / "doc" / "plots" / f"isf_{entry['name']}.png")
-
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     print(f"wall_time_s = {time.time() - start:.0f}")
     print(f"core_time_s = {spice.core_seconds():.0f}")
+    sys.stdout.flush()
+
+    if args.plot:
+        write_plot(row, spice.ROOT / "doc" / "plots" / f"isf_{entry['name']}.png")
     return 0
 
 
