@@ -34,12 +34,39 @@ The taps reach the clock pairs of div2_quad through 0.73 pF cap_cmim capacitors,
 
 The clock pair's 0.404 V at typical was not reached in steady division. In a deck of div2_quad alone (run d2_typdiv2_quad, 5.04 GHz, 0.35 V a side) it came in the first half cycle after the operating point, where the latches sit balanced at 2.36 V, so both upper bases are 0.13 V below their high level while the clock pair is fully on. In steady division the same deck gave 0.263 V. The chain starts from this balanced state whenever it is enabled with the clock running, so the first cycle counts, and lowering the clock bias covers both cases.
 
-The forward V_BC figures of each attempt are given below. Each is vbc_fwd_max_v, the worst over every divider npn, from `python3 -m benches.divider --corner CORNER` in run folder build/h_divider, with the divide-by-2 clock pair's own figure in parentheses where it was read from the run log.
+The forward V_BC figures of each attempt are given below. Each is vbc_fwd_max_v, the worst over every divider npn, from `python3 -m benches.divider --corner CORNER` in run folder build/h_divider, with the divide-by-2 clock pair's own figure in parentheses where it was read from the run log. The figures before the change come from the sign-off run of the previous bench, where the clock pair was the worst device at typical and fast.
 
 | Attempt | Change | typ (V) | slow (V) | fast (V) |
 |---------|--------|---------|----------|----------|
-| Before | taps DC coupled at vdd − 0.95 V, previous bench | (0.404) | | (0.424) |
+| Before | taps DC coupled at vdd − 0.95 V | 0.403 | 0.391 | 0.424 |
 | 1 | clock AC coupled, vck one Vbe plus 0.25 V below vdd | 0.370 (0.229) | 0.345 | 0.419 (0.199) |
-| 2 | as 1, with 1 pF on ib of every 2/3 cell | | | |
+| 2 | as 1, with 1 pF on ib of every 2/3 cell | 0.352 (0.229) | 0.325 (0.255) | 0.376 (0.199) |
 
-After the first attempt the worst device at the fast corner was the end-of-cycle slave of the third 2/3 cell (xmmd.xcell2.xqss2 and its hold pair), 1 ns after the MMD release. The bench had by then moved from ideal 50 uA bias sources to bias_track, whose currents run about 17% high at the fast corner. At release the reset bases discharge from vref into ib, the gate of every mirror in the cell, and the tails ran about a third high for a nanosecond. The cell's output swing then reached 0.42 V against 0.32 V in steady division (run probe_fast). A 1 pF capacitor on ib absorbs that charge, and in a 4 ns run at the fast corner the cells fell below the divide-by-2's own 0.372 V (runs s_base and s_cap).
+After the first attempt the worst device at the fast corner was the end-of-cycle slave of the third 2/3 cell (xmmd.xcell2.xqss2 and its hold pair), 1 ns after the MMD release. The bench had by then moved from ideal 50 uA bias sources to bias_track, whose currents run about 17% high at the fast corner. At release the reset bases discharge from vref into ib, the gate of every mirror in the cell, and the tails ran about a third high for a nanosecond. The cell's output swing then reached 0.42 V against 0.32 V in steady division (run probe_fast). A 1 pF capacitor on ib absorbs that charge, and in a 4 ns run at the fast corner the cells fell below the divide-by-2's own 0.372 V (runs s_base and s_cap). With it the worst device at every corner is the master data pair of a retiming flop, and the divide-by-2's worst is its hold pair (0.337, 0.297 and 0.372 V at typical, slow and fast). Division at 5.04 GHz with the smallest swing held at every corner, and the quadrature error stayed at 2.98 degrees at typical against 2.97 before the change (run t_short, 5.04 GHz at the largest swing) and 4.19 at slow against 4.22 (run old/divider_slow, the previous divide-by-2 on the same bench). The quadrature error is set by the MMD's load on the I phase.
+
+## 9. Bench cases and run time
+
+The bench runs one transient a corner, with the chain on bias_beta and bias_track and loaded by a kit flop on div_clk. The modulus sequencer in d_cosim stands in for the modulator. The taps come from a sine behind 150 ohm, whose rate steps with continuous phase between two segments, as the table below gives.
+
+| Segment | Rate (GHz) | Tap amplitude (V peak a side) | Periods (modulus) |
+|---------|------------|-------------------------------|-------------------|
+| 1 | 4.80 | 0.35 | 16, 23 |
+| 2 | 5.04 | 0.15 | 24, 17 |
+
+The step comes 4 oscillator cycles into the period of 24, and the amplitude ramps over 0.5 ns. The sequence reaches both ends of each rate's modulus range and sets and clears every modulus bit: 16 to 23 sets p2 to p0, 23 to 24 sets p3 and clears the others, and 24 to 17 clears p3 and sets p0. The word held through reset governs the first period after the release, so every period from the first divider edge on is judged against the modulus sent. The modulus bits arrive 1.4 ns after div_clk. The largest swing runs at the low rate end, where the clock pairs see it least attenuated, and the smallest at the high rate end, where division is hardest. The previous bench also ran 5.35 GHz at the smallest swing with moduli up to 31, and 5.04 GHz at the largest swing with the modulus bits 0.1 ns after div_clk. Those cases are no longer run, so fmax_ok_ghz now reports the higher of the two rates at which every period was right.
+
+A period's length is taken between the places of its two divider edges on the oscillator record, in cycles, and it must lie within 0.4 cycle of twice the modulus. The first slow-corner run of this bench counted 33, 45, 49, 34 and 48 oscillator crossings between edges against 32, 46, 48, 34 and 48, because two divider edges fell within 0.01 cycle of an oscillator crossing and moved one cycle between neighbouring periods. Their lengths on the record were 32.02, 45.98, 48.12, 33.98 and 48.00 cycles. The 0.12 cycle in the third period is the chain delay, about 0.5 ns, counted at the new rate.
+
+The old bench took 1471 to 1714 s a corner in CI. A short run at typical (run t_short, five moduli at 5.04 GHz, the sign-off reltol of 1e-4) spent 287 s in 255 oscillator cycles of transient, about 1.1 s a cycle. It took 20,524 timepoints for 12,770 fixed steps, at 3.7 Newton iterations each, and loading the device models took 70% of the time. The operating point took 41 s, 12 s for the pre-solve without the load flop and 29 s of gmin stepping in the run itself. The two runs of the old bench held about 1,500 oscillator cycles, so most of the cost was the modulus sequences. The cuts were, in order of effect:
+
+- four periods instead of 34 moduli, in one transient of 42.8 ns,
+- reltol 1e-3 in the deck, which took the five-period typical run from 418 to 278 core seconds with the same count, forward V_BC (0.370 V), converter delay (281.9 ps) and quadrature error (2.99 degrees), and a divide-by-2 current 1.5% apart,
+- the operating point from the bias guess alone, with the pre-solve kept as a fallback (section 1).
+
+The final runs, made one after another with `SIGNOFF_DIR=build/h_divider ECHOLOCK_JOBS=1 python3 -m benches.divider --corner CORNER`, took the times below. At the fast corner the guess gave no operating point, and the fallback cost about 60 s of it.
+
+| Corner | Wall time (s) | Core time (s) |
+|--------|---------------|---------------|
+| typ | 192 | 193 |
+| slow | 260 | 259 |
+| fast | 310 | 309 |
