@@ -17,7 +17,7 @@ from benches.measure import MeasureError
 
 PERIOD       = 8e-9      # 125 MHz reference
 FIRST_EDGE   = 2e-9
-CYCLES       = 1         # one cycle from the operating point, read whole
+CYCLES       = 2         # the first cycle from the operating point is not read
 EDGE         = 100e-12   # source rise and fall
 SOURCE_OHMS  = 50
 MAX_STEP     = 20e-12
@@ -381,7 +381,7 @@ def phase_charge(folder, entry):
     div = spice.crossings(t, wave[:, 2], half, True)
     current = wave[:, 3]
     phases, charges = [], []
-    for cycle in range(CYCLES):
+    for cycle in range(1, CYCLES):
         centre = FIRST_EDGE + cycle * PERIOD
         ref_edge = ref[np.abs(ref - centre) < PERIOD / 4]
         div_edge = div[np.abs(div - centre) < PERIOD / 4]
