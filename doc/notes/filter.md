@@ -65,8 +65,8 @@ The table gives the bench's figures on the resized filter, with the oscillator b
 | z_error_pct | 4.755 | 2.973 | |
 | wall_time_s, core_time_s | 259, 260 | 284, 284 | |
 
-At fast the bench stops with an error and prints no margin. The oscillator bench's tuning curve of band 30, the band for 2N = 38.4 there, fails its transient operating point at vtune 2.125 V (time step too small in the core npn), while the same band converges at 2.1 V and band 29 converges at 2.125 V. The pump currents and varactor values in the fast column come from the same run before it stopped. With the oscillator bench as it stood at commit c4f9c70 the resized filter gave 56.21° at fast (at 0.5 V and 2N = 38.4, crossover 1.42 MHz, run folder build/h_filter/explore), and 55.96° at typical and 55.18° at slow.
+At fast the bench stops with an error and prints no margin. The oscillator bench's tuning curve of band 30, the band for 2N = 38.4 there, fails its transient operating point at vtune 2.125 V (time step too small in the core npn), while the same band converges at 2.1 V and band 29 converges at 2.125 V. A diagnostic run with the top point moved to 2.1 V then stopped on band 19, the band for 2N = 40.32, at 1.854 V (run folder build/h_filter/probe), so the failures are scattered over the fast corner. The pump currents and varactor values in the fast column come from the same run before it stopped. With the oscillator bench as it stood at commit c4f9c70 the resized filter gave 56.21° at fast (at 0.5 V and 2N = 38.4, crossover 1.42 MHz, run folder build/h_filter/explore), and 55.96° at typical and 55.18° at slow.
 
-A corner takes 260 to 290 s on one core, more than the 2 core-minutes planned. The two code searches and the two seven-point tuning curves of the oscillator, with the real loads and bias_track, take about 270 s of it.
+A corner takes 260 to 290 s on one core, more than the 2 core-minutes planned. The two code searches and the two seven-point tuning curves of the oscillator, with the real loads and bias_track, take all but about 20 s of it.
 
 z_error_pct is largest at 100 MHz at the low end of vtune, where the varactor no longer behaves as a plain capacitance. Within 10 MHz the bare filter agrees with the exact impedance within about 2%.
