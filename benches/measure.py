@@ -27,6 +27,9 @@ def _increasing(name, times):
 # Divider counts
 # ----------------------------------------------------------------------------
 
+CYCLE_TOLERANCE = 0.4              # a period this far from whole cycles is an error
+
+
 def count_errors(osc_edges, div_edges, moduli, latency):
     """Divider periods whose oscillator cycle count differs from 2 x modulus.
 
@@ -40,16 +43,24 @@ def count_errors(osc_edges, div_edges, moduli, latency):
     _increasing("divider edges", div)
     if latency < 0:
         raise MeasureError("latency must not be negative")
+    # A divider edge can fall within a hair of an oscillator crossing, where
+    # counting crossings moves one cycle between neighbouring periods, so
+    # each period is measured in oscillator cycles from the edges' places.
+    def place(t):
+        k = np.searchsorted(osc, t) - 1
+        return k + (t - osc[k]) / (osc[k + 1] - osc[k])
+
     errors = judged = 0
     for index, modulus in enumerate(sent):
         start = index + latency
         if start + 1 >= div.size:
             break
-        if div[start] < osc[0] or div[start + 1] > osc[-1]:
+        if div[start] <= osc[0] or div[start + 1] >= osc[-1]:
             raise MeasureError("divider period lies outside the oscillator record")
-        cycles = np.count_nonzero((osc > div[start]) & (osc <= div[start + 1]))
+        length = place(div[start + 1]) - place(div[start])
+        cycles = round(length)
         judged += 1
-        errors += int(cycles != 2 * round(modulus))
+        errors += int(cycles != 2 * round(modulus) or abs(length - cycles) > CYCLE_TOLERANCE)
     if judged == 0:
         raise MeasureError("no divider period could be judged")
     return errors, judged

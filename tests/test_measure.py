@@ -47,6 +47,25 @@ def test_counts_catch_wrong_modulus_factor_and_latency():
     assert measure.count_errors(osc, div, moduli, 1)[0] >= 8
 
 
+def test_counts_hold_with_edges_on_a_crossing():
+    moduli = np.array([19, 23, 16, 24, 20, 17, 22, 19, 21, 18])
+    t_in = T_REF / 19.6
+    div = divider_from(moduli, 2, t_in)
+    osc = oscillator_for(div, t_in, offset=0.0)
+    # divider edges a hair either side of an oscillator crossing
+    wobble = 1e-4 * t_in * np.where(np.arange(div.size) % 2, 1, -1)
+    assert measure.count_errors(osc, div + wobble, moduli, 2) == (0, 10)
+
+
+def test_counts_catch_a_half_cycle_period():
+    moduli = np.array([19, 23, 16, 24, 20, 17, 22, 19, 21, 18])
+    t_in = T_REF / 19.6
+    div = divider_from(moduli, 2, t_in)
+    osc = oscillator_for(div, t_in)
+    div[7:] += 0.5 * t_in / 2
+    assert measure.count_errors(osc, div, moduli, 2)[0] == 1
+
+
 def test_counts_refuse_garbled_input():
     with pytest.raises(MeasureError):
         measure.count_errors([1.0, np.nan, 3.0], [1.0, 2.0], [19], 0)
