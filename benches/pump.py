@@ -539,11 +539,11 @@ def source_shift(offsets, phases):
     return -float(np.mean(lag))
 
 
-def calibrate(entry, vmid):
+def calibrate(entry, vmid, guess=""):
     """Source offset that puts the divider edge on the reference edge."""
-    folder, _ = spice.run(transient_deck(entry, 0.0, vmid), f"pump_{entry['name']}_cal")
+    folder, _ = spice.run(transient_deck(entry, 0.0, vmid, guess=guess), f"pump_{entry['name']}_cal")
     phase, _, _ = phase_charge(folder, entry)
-    return -phase
+    return source_shift([0.0], [phase])
 
 
 def operating_point(entry, vmid):
@@ -650,18 +650,15 @@ def main():
     icp_dn = np.interp(vmid, vout, i_dn)
     ib_pin = np.interp(vmid, vout, data["up"][:, 3])
 
-    # wide points, which also place the divider edge
-    wide_offsets = np.array([-WIDE_PHASE, WIDE_PHASE])
+    # phase sweeps
     guess = operating_point(entry, vmid)
-    wide_phase, wide_charge, wide_points = sweep(entry, wide_offsets, vmid, "wide", guess)
-    early_wave, late_wave = wide_points[0][2], wide_points[1][2]
-    shift = source_shift(wide_offsets, wide_phase)
+    shift = calibrate(entry, vmid, guess)
     log(f"divider source offset for zero phase: {shift * 1e12:.1f} ps")
-
-    # fine sweep, one deck a point
     half = (SWEEP_POINTS - 1) // 2
     offsets = shift + SWEEP_STEP * np.arange(-half, half + 1)
     phase, charge, points = sweep(entry, offsets, vmid, "fine", guess)
+    wide_phase, wide_charge, wide_points = sweep(entry, shift + np.array([-WIDE_PHASE, WIDE_PHASE]), vmid, "wide", guess)
+    early_wave, late_wave = wide_points[0][2], wide_points[1][2]
     order = np.argsort(phase)
     phase, charge = phase[order], charge[order]
     for p, q in zip(phase, charge):
