@@ -243,7 +243,7 @@ def band_deck(entry, code, vtunes, trim=None, loads=DEFAULT_LOADS, bias=DEFAULT_
         "* start current, off after the first step",
         "Vstart_level start_level 0 0",
         f"Bstart tank_n tank_p I = v(start_level) * max(0, 1 - time / {first_step / 4:.4e})",
-        ".option method=trap klu",
+        ".option method=trap",
         *control,
         ".endc",
         ".end",
