@@ -38,7 +38,7 @@ MATCH        = 0.02
 HOLD_CYCLES  = 25        # least run of matched cycles at the end of the record
 
 FRAC_CYCLES  = 40        # as many reference cycles as the typical loop run
-FRAC_POINTS  = 7         # offsets of the pattern against the static zero
+FRAC_POINTS  = 5         # offsets of the pattern against the static zero
 FRAC_SPAN    = 150e-12   # offsets from -FRAC_SPAN to +FRAC_SPAN
 FRAC_SKIP    = 2         # the first cycles only clear the flops
 N_INT        = 19
