@@ -50,23 +50,23 @@ A pump servo low-pass with less capacitance behind more resistance (for example 
 
 ## 4. Results
 
-The table gives the bench's figures on the resized filter, with the oscillator bench on bias_track and its real loads (`SIGNOFF_DIR=build/h_filter ECHOLOCK_JOBS=1 python3 -m benches.filter --corner CORNER`, run folder build/h_filter).
+The table gives the bench's figures on the resized filter, with the oscillator bench on bias_track and its real loads, from the tree of commit a60d265 (`SIGNOFF_DIR=build/h_filter ECHOLOCK_JOBS=1 python3 -m benches.filter --corner CORNER`, run folder build/h_filter).
 
 | Figure | typ | slow | fast |
 |--------|-----|------|------|
-| pm_deg (least margin, deg) | 55.92 | 54.46 | no figure |
-| pm_vtune_v (V) | 0.75 | 0.50 | |
-| pm_division | 40.32 | 40.32 | |
-| pm_cross_mhz | 1.352 | 1.257 | |
-| bw_min_mhz to bw_max_mhz | 1.128 to 1.364 | 0.976 to 1.271 | |
-| kvco_min_mhz to kvco_max_mhz | 55.65 to 74.73 | 51.75 to 76.07 | |
+| pm_deg (least margin, deg) | 55.92 | 54.46 | 57.16 |
+| pm_vtune_v (V) | 0.75 | 0.50 | 0.77 |
+| pm_division | 40.32 | 40.32 | 40.32 |
+| pm_cross_mhz | 1.352 | 1.257 | 1.383 |
+| bw_min_mhz to bw_max_mhz | 1.128 to 1.364 | 0.976 to 1.271 | 1.190 to 1.457 |
+| kvco_min_mhz to kvco_max_mhz | 55.65 to 74.73 | 51.75 to 76.07 | 57.26 to 71.75 |
 | icp_min_ua to icp_max_ua | 432.8 to 449.9 | 365.4 to 376.2 | 511.9 to 537.5 |
 | cvar_min_ff to cvar_max_ff | 399.1 to 706.7 | 413.5 to 664.0 | 402.5 to 758.5 |
-| z_error_pct | 4.755 | 2.973 | |
-| wall_time_s, core_time_s | 259, 260 | 284, 284 | |
+| z_error_pct | 4.755 | 2.973 | 6.966 |
+| wall_time_s, core_time_s | 347, 342 | 299, 300 | 385, 385 |
 
-At fast the bench stops with an error and prints no margin. The oscillator bench's tuning curve of band 30, the band for 2N = 38.4 there, fails its transient operating point at vtune 2.125 V (time step too small in the core npn), while the same band converges at 2.1 V and band 29 converges at 2.125 V. A diagnostic run with the top point moved to 2.1 V then stopped on band 19, the band for 2N = 40.32, at 1.854 V (run folder build/h_filter/probe), so the failures are scattered over the fast corner. The pump currents and varactor values in the fast column come from the same run before it stopped. With the oscillator bench as it stood at commit c4f9c70 the resized filter gave 56.21° at fast (at 0.5 V and 2N = 38.4, crossover 1.42 MHz, run folder build/h_filter/explore), and 55.96° at typical and 55.18° at slow.
+Two earlier runs at fast, on the trees of commits 13f8425 and 2601539, stopped without a margin. The oscillator bench's tuning curve of band 30 failed its transient operating point at vtune 2.125 V (time step too small in the core npn), and a diagnostic run with the top point moved to 2.1 V stopped on band 19 at 1.854 V (run folder build/h_filter/probe). The run above on the later tree converged at every point.
 
-A corner takes 260 to 290 s on one core, more than the 2 core-minutes planned. The two code searches and the two seven-point tuning curves of the oscillator, with the real loads and bias_track, take all but about 20 s of it.
+A corner takes 300 to 385 s on one core on a shared machine, more than the 2 core-minutes planned. The two code searches and the two seven-point tuning curves of the oscillator, with the real loads and bias_track, take all but about 20 s of it.
 
 z_error_pct is largest at 100 MHz at the low end of vtune, where the varactor no longer behaves as a plain capacitance. Within 10 MHz the bare filter agrees with the exact impedance within about 2%.
