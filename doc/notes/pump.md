@@ -49,3 +49,69 @@ The faster servo of section 11 did not change this case: up settled at 420.0 uA 
 A pump case under the modulator's pattern (`python3 -m benches.pump --fractional`, `make pump-fractional`) drives the detector for 40 reference cycles with the divider edges moved by the settled modulator's accumulated quantisation at N 19.6, at seven offsets, and the same runs without the pattern. At typical it put the fractional balance 15.0 ps late of the integer one (run pump_typ_frac, 44.6 ps integer, 59.7 ps fractional), too little to explain the loop's 60 ps. Cycles held at a constant error of -40 ps from the calibrated edge, with the servo's nodes probed, showed the cause (the deck that is now `python3 -m benches.pump --hold -40`, run at typical as diag_i0 before the change, and at +45 ps from the calibrated edge as diag_b40): while the pump delivers net charge, the output moves with the average current through R1, 170 mV in 40 cycles, and the servo's node rep followed it only slowly (100 mV behind out_f after 40 cycles), so the up current drifted with the output and the charge at a fixed error went from -43 to -80 fC. With the net charge near zero nothing drifted. In the loop the proportional path moves the output in the same way while it corrects, and the drift adds down charge; the loop's 10-cycle sums (doc/loop_runs.md, attempt 6) show about 12 to 24 fC a cycle more down charge than the fit through its first cycles.
 
 The servo is now faster and has more range: its tails carry 5 uA instead of 2.5 uA, rep carries 3 pF instead of 10 pF, and the output reaches the servo through 20 kohm and 1 pF (20 ns) instead of 100 kohm. In the same -40 ps case at typical rep stays within 16.7 mV of out_f and the charge moves from -40.8 to -54.8 fC (`python3 -m benches.pump --hold -40`, run pump_typ_hold); at slow it stays within 27 mV and moves from -52 to -84 fC (the output falls 230 mV there), and at fast within 22 mV and from -33 to -43 fC (the same deck, runs diag_s1 and diag_f1). A faster servo with 10 uA tails and 5 pF rang (run diag_v3). The static sweep at typical is unchanged within its figures: mismatch 0.27%, zero 45.38 ps, gain through zero 29.5% above the wide slope (run pump_typ after the change), and the fractional case gives 45.3 ps integer and 60.8 ps fractional. The remaining drift at slow is not mended: it comes from the idle buffer and the servo's tracking error while the output ramps.
+
+## 12. Reset pulse shorter than the shifter and the pump turn-on
+
+The PFD pulse was 553 ps at typical, while the down shifter took 704 ps from the PFD edge to its output and the pump a further 254 ps to 90% of its current, so pulse_margin_ps was −506 ps (−573 ps at slow, −504 ps at fast). The shifter was measured alone with 100 fF on each output (run folder build/h_pump/ls). Table 1 gives its delays from the input edge to half of vdd.
+
+Table 1 lists the level shifter delays in ps.
+
+| Edge | typ | slow | fast |
+|------|-----|------|------|
+| y rising | 723 | 1099 | 503 |
+| y falling | 1153 | 1690 | 830 |
+| y_b falling | 541 | 839 | 366 |
+| y_b rising | 940 | 1382 | 672 |
+
+Each thick-oxide stage after the latch takes 130 to 200 ps. Stronger pull-downs (24 µm), stronger pull-ups and limiters (8 µm) and a smaller first inverter moved the y rising delay at typical by −53 to +195 ps, so the shifter was left as drawn and the reset path was lengthened instead.
+
+The time that the reset must cover barely moves across corners, because the shifter is thick-oxide on the 2.5 V supply. Thin-oxide delay cells run 0.7 times as long at fast and about 1.45 times as long at slow as at typical, so a chain of them long enough for fast would add several hundred ps at slow. The reset path therefore has an RC stage after the delay cell (sg13g2_inv_1, rppd, cmim, sg13g2_inv_1), which follows only the resistor and capacitor corners. With 10 kΩ the margin was +256 ps at typical and +415 ps at slow (5-point runs, build/h_pump/q2) and +98 ps at fast (build/h_pump/r1). The resistor was then cut to 9 kΩ, which the fast corner allows. Section 15 gives the figures of the sign-off bench.
+
+## 13. Gain through zero
+
+With the short reset, the overlap ended before both currents were on, so near zero the phase error moved the start of a pulse that was still rising. The slope through zero was 29.5% above the slope at ±500 ps at typical (run build/h_pump/base). Once the overlap outlasts the shifter and the turn-on, the slope through zero and the wide slope agree within the figures of section 15. This is the first attempt on pump_gain_linearity, and no change to the pump itself was needed for the row.
+
+Both slopes are now well below the static current (330 µA against 447 µA at typical). While the early side is on alone, its current steps the filter's C2, so the output rises by about 0.22 mV/ps of error. The late side's source node sits at its idle level until that side switches in, and it then takes its share of charge from the output. In the +500 ps run at typical (build/h_pump/q2, pump_typ_wide_01) pd sat at 1.08 V in idle and rose to 1.16 V on the output while idle stayed within 30 mV of 1.24 V. The loss grows with the error, so it lowers the gain evenly and does not show in the linearity row. The filter bench takes the static current for its phase margin, so the loop sees about three quarters of the gain that bench assumes. A cascode between each source and its switches would hide the large source drain from the output. It is not built yet.
+
+## 14. Bench on the tracking bias, and its run time
+
+Every deck of the pump bench now takes the pump's ib from bias_track's it_cp through `Vicp_bias`, with bias_beta and the other tracking outputs on diode loads, as the loop does. The static decks and the start-up, fractional and hold cases use the same lines. At typical the pump then draws 447.3 µA up and 448.0 µA down against 445.4 and 446.0 µA from the ideal 50 µA source before. At slow the tracking bias gives 375 µA.
+
+The 47 decks took 660 s on one core at typical before this change. Each deck now starts from the operating point of a shared deck, written as `.nodeset` lines, which replaces about 900 iterations of gmin stepping with about 15. Each deck runs 14 ns instead of 22 ns, one cycle that is not read and the cycle that is, and the maximum step is 20 ps instead of 10 ps. At the centre point this moved the charge by 0.13 fC and the measured error by 0.12 ps against a 10 ps step. Two shorter schemes were tried and dropped.
+
+- Reading the first cycle after the operating point. At slow the +500 ps point gave 225 fC in its first cycle and 116 fC in its second (build/h_pump/q2), so that cycle does not represent the pump.
+- One deck that steps the error by 5 ps each cycle. The points were not independent: at typical the charge at −100 ps was −54.5 fC in the second cycle of its own deck and −66.1 fC after three cycles at that error in the stepped deck (build/h_pump/r2).
+
+The bench still runs for more than the 4 core-minutes a corner that was aimed for (section 15).
+
+## 15. Figures after the change
+
+The sign-off bench was run at each corner on one core (`python3 -m benches.pump --corner CORNER`, run folders build/h_pump/g_typ, g_slow and g_fast). Table 2 gives its figures.
+
+Table 2 lists the pump bench figures at each corner.
+
+| Figure | typ | slow | fast | Row limit |
+|--------|-----|------|------|-----------|
+| pfd_pulse_ps | 1250 | 1693 | 930 | |
+| reset_pulse_ps (at the pump) | 1661 | 2259 | 1244 | |
+| shifter_delay_ps | 704.3 | 1071 | 488.8 | |
+| turn_on_ps | 157.0 | 185.4 | 312.3 | |
+| pulse_margin_ps | 288.4 | 363.4 | 28.8 | at least 0, met |
+| flat_steps | 0 | 0 | 0 | 0, met |
+| gain_error_pct | 2.22 | 2.52 | 1.89 | at most 5, met |
+| zero_offset_ps | 64.3 | 96.3 | 44.9 | |
+| kpd_ua | 330.1 | 294.7 | 375.6 | |
+| icp_up_ua | 447.3 | 374.9 | 532.7 | |
+| icp_dn_ua | 448.0 | 377.3 | 530.7 | |
+| mismatch_max_pct | 0.27 | 0.89 | 0.75 | at most 2, met |
+| leakage_na | 0.046 | 0.804 | 0.049 | at most 1, met |
+| lv_max_v | 1.224 | 1.162 | 1.284 | |
+| hv_max_v | 2.621 | 2.484 | 2.749 | |
+| wall_time_s | 577 | 576 | 519 | |
+| core_time_s | 573 | 577 | 519 | |
+
+The fast corner sets the resistor: its turn-on is the longest and its margin is 29 ps. At slow the RC stage and the thin-oxide gates both run long, so the pulse there is 363 ps longer than the row needs. The detector zero moved from 45.4 ps to 64.3 ps at typical, because the longer overlap adds the mismatch of the two turn-off edges at the pump. The runs took 9 to 10 minutes a corner on one core beside other simulations, against about 4 minutes aimed for.
+
+## 16. Tri-stated pump failed its operating point at fast
+
+On the tracking bias, the static deck with the pump tri-stated failed its operating point at fast in gmin and source stepping (run build/h_pump/q2, pump_fast_off). With en low, idle, rep, out_f, pu and pd are held only by off devices at −40 °C. A `.nodeset` on those nodes and on the bias_beta core now converges at every corner. A guess of 1.3 V on the pump nodes alone converged and one of 1.3125 V did not, so the bias core is part of the guess.
