@@ -18,7 +18,7 @@ The disabled out_buffer of the operating-point case now takes it_buf, as it does
 
 With bias_track and its output loads in the deck, the amplitude detector's 4000-cycle ramp took 586 s at typical instead of about 100 s (amp_typ_ramp, run folder build/h_filter). The ramp and step cases print no row, so they keep an ideal reference, set to the it_amp current that an operating point of the detector on bias_track gives in the same run. The tank cases, which give amp_ok_running_v and amp_ok_core_off_v, run on bias_track with div2_quad and out_buffer on the taps.
 
-The currents that the benches measured on the tracking bias are listed below (`python3 -m benches.amp`, `python3 -m benches.bias` and `python3 -m benches.monitor`, run folder build/h_filter).
+The currents that the benches measured on the tracking bias are listed below (`python3 -m benches.amp`, `python3 -m benches.bias` and `python3 -m benches.monitor` at each corner on the tree of commit a60d265, run folder build/h_filter).
 
 | Figure | typ | slow | fast |
 |--------|-----|------|------|
