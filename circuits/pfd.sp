@@ -22,7 +22,7 @@ Xboth  both_n  q_up  q_dn            vddl vss  sg13g2_nand2_1
 Xdly1  both_d1 both_n                vddl vss  sg13g2_dlygate4sd1_1
 Xrcin  rc_in   both_d1               vddl vss  sg13g2_inv_1
 XRrc   rc_in   rc_mid  vss  rppd  w=0.5u l=17.3u b=0                      ; 9 kohm, trimmed for the fast corner
-XCrc   rc_mid  vss           cap_cmim  w=6.2u l=6.2u                      ; 58 fF
+XCrc   rc_mid  vss           cap_cmim  w=6.2u l=6.2u                      ; 58 fF, with XRrc about 0.5 ns to half swing
 Xrcout both_d2 rc_mid                vddl vss  sg13g2_inv_1
 Xgate  rst_b   both_d2 en            vddl vss  sg13g2_and2_1
 

@@ -110,7 +110,7 @@ Table 2 lists the pump bench figures at each corner.
 | wall_time_s | 577 | 576 | 519 | |
 | core_time_s | 573 | 577 | 519 | |
 
-The fast corner sets the resistor: its turn-on is the longest and its margin is 29 ps. At slow the RC stage and the thin-oxide gates both run long, so the pulse there is 363 ps longer than the row needs. The detector zero moved from 45.4 ps to 64.3 ps at typical, because the longer overlap adds the mismatch of the two turn-off edges at the pump. The runs took 9 to 10 minutes a corner on one core beside other simulations, against about 4 minutes aimed for.
+The fast corner sets the resistor: its turn-on is the longest and its margin is 29 ps. At slow the RC stage and the thin-oxide gates both run long, so the pulse there is 363 ps longer than the row needs. With the longer overlap the detector zero moved from 45.4 ps to 64.3 ps at typical, which the loop takes from zero_offset_ps when it places the reference. The runs took 9 to 10 minutes a corner on one core beside other simulations, against about 4 minutes aimed for.
 
 ## 16. Tri-stated pump failed its operating point at fast
 
