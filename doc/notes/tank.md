@@ -4,84 +4,133 @@
 
 The oscillator tank is the coil model coil_pi with vco_core, cap_bank, varactor and amp_detect on the nets tank_p and tank_n. The coil is 0.6 nH differential, built from two half windings coupled with k = 0.4, with a series resistance that gives Q = 10 at 4.92 GHz and 20 fF to the substrate at each end. Its centre tap is tied to vdd, so the tank common mode sits at vdd. Because the coil resistance is fixed, the coil Q and the tank swing grow with frequency across the band codes.
 
-vco_core is a cross-coupled pair of npn13G2 (Nx = 5). Each base is driven from the opposite collector through 294 fF and held at 0.70 vdd through 1 kΩ, so forward V_BC stays below 0.35 V even at the top trim code at the fast corner. The tail is an sg13_hv_nmos mirror of the 50 µA drawn at ib, gated by en, with a 3-bit trim. Two emitter followers (Nx = 1, 0.75 mA each) drive out_p and out_n. Their bases are AC coupled from the tank and held at 0.93 vdd, which places the taps about 1.0 V below vdd. The table gives the trim settings, where the currents are nominal mirror ratios and the default was measured at typical.
+vco_core is a cross-coupled pair of npn13G2 (Nx = 5). Each base is driven from the opposite collector through 294 fF and returns through 1 kΩ to a bias node at 0.81 vdd, made by a 4.75 kΩ and 20.25 kΩ divider with 1.9 pF to ground. The bias is set high enough that V_CE of the core devices stays under BVceo (1.6 V) over the whole cycle at every corner, and low enough that forward V_BC stays under 0.4 V at the default trim. The base sees about 5 kΩ of DC path to vdd and ground (the 1 kΩ plus the divider), so the base is not held from a stiff node and the V_CE limit is the rule that applies, not the relaxed V_CB limit of the architecture.
+
+The tail is an sg13_hv_nmos mirror of the 50 µA drawn at ib, with a 3-bit trim. The tail, the three trim legs and the two follower sinks share one source node, and en switches that node to vss through XMen. The mirror gate stays at its bias through standby, so a restart needs no recharge of the 2900 µm of gate that the legs present. XMrep, a copy of XMen scaled to the 117 units of the default trim and always on, sits under the reference device so that the mirror ratio holds. The legs' channels form when en rises and draw their charge from the mirror gate, so a 0.73 pF capacitor (Cinj) from en to the gate returns most of that charge from the en edge. Two emitter followers (Nx = 1, 0.75 mA each) drive out_p and out_n. Their bases are AC coupled from the tank and held at 0.93 vdd, which places the taps about 1.0 V below vdd. The base and tap dividers stay on in standby, which costs about 0.2 mA, so the bases need no settling on restart. The table gives the trim settings, where the currents are nominal mirror ratios.
 
 | trim2..0 | Tail current (mA) | Note |
 |----------|-------------------|------|
-| 000 | 3.5 | lowest, about 0.26 V differential peak at slow in the bottom band |
-| 100 | 5.0 | default, measured 4.98 mA at typical |
-| 111 | 6.1 | highest, about 1.04 V differential peak at fast in the top band |
+| 000 | 3.5 | lowest |
+| 011 | 4.62 | default, the ISF optimum at typical |
+| 111 | 6.1 | highest |
 
 cap_bank holds five binary pairs of cap_cmim (60 fF a side for bit 0) with an sg13_hv_nmos switch between the two capacitors of a pair. The switch nodes are biased through 60 kΩ from the inverted bit, so an on switch has its source and drain at vss and an off switch sits at vdd with its junctions reverse biased. The switches are wide enough that the off capacitance about equals the bit capacitor, which keeps the branch Q near 80. A fixed differential MIM capacitor of 0.94 pF sets the top of the range.
 
-varactor holds four pairs of sg13_hv_pmos in inversion mode. Their gates are tied to vtune, which is the differential virtual ground of every pair, and each well is coupled to one side of the tank through 0.56 pF and biased from its own stagger node at 0.48, 0.65, 0.83 and 1.00 vdd. A pair loses capacitance once vtune rises above its stagger voltage less about 0.6 V, so the frequency rises with vtune. The tank swing on the wells smooths the steps between pairs, and the gain in the upper half of the tuning range is 4 to 9% below that in the lower half. Only the varactor capacitance loads vtune (0.40 pF at vtune 2.0 V to 0.71 pF at 0.5 V, typical), with no DC path from vtune.
+varactor holds four pairs of sg13_hv_pmos in inversion mode. Their gates are tied to vtune, which is the differential virtual ground of every pair, and each well is coupled to one side of the tank through 0.56 pF and biased from its own stagger node at 0.48, 0.65, 0.83 and 1.00 vdd. A pair loses capacitance once vtune rises above its stagger voltage less about 0.6 V, so the frequency rises with vtune. The tank swing on the wells smooths the steps between pairs. Only the varactor capacitance loads vtune (0.40 pF at vtune 2.0 V to 0.71 pF at 0.5 V, typical), with no DC path from vtune.
 
 amp_detect compares the peak of the tank, taken by two AC-coupled emitter followers into 1 pF, with a replica held at the same base bias. A 2 kΩ resistor at 25 µA sets most of the threshold. An sg13_hv_nmos differential pair with a mirror load makes the decision, and an sg13_hv inverter on vddl shifts it down to two sg13_lv inverters that drive amp_ok. The block draws 0.2 mA from vdd.
 
 ## 2. Results
 
-The figures come from `python3 -m benches.vco --corner C` and `python3 -m benches.amp --corner C` with the bench current sources on ib and the stand-in tap loads (30 fF and 1.5 kΩ to AC ground on each tap). Every point of the vco bench starts at amplitude, settles for 8 cycles and is measured over 30 cycles at 50 steps a cycle. The gain range counts only the bands whose tuning range reaches into 4.8 to 5.04 GHz, and emitter_peak_ma_per_nx is the peak collector current of a core device over its five emitters. The table lists the results at the three corners.
+The figures come from `python3 -m benches.vco --corner C` with SIGNOFF_DIR=build/h_vco and one ngspice process (ECHOLOCK_JOBS=1), run at typ, slow and fast one after another. The typical run was made with build/venv/bin/python and `--plot`, which also drew doc/plots/tuning_typ.png. Every point is biased by bias_beta and bias_track and loaded by div2_quad and out_buffer on the taps, with 200 fF on each clk_p/n and 100 fF on each clk_i and clk_q output. vtune is driven through 10 kΩ and 0.2 pF, and the trim is the default (011).
+
+The bench first measures both vtune ends (0.5 V and vdd − 0.5 V) of the bands that the frequency guess places in the output range, and widens that window while a band at its edge still reaches into 4.8 to 5.04 GHz. Code 0 at vdd − 0.5 V and code 31 at 0.5 V are measured for the range figures. Every band that reaches into the output range then gets five more points, seven in all, evenly spaced from 0.5 V to vdd − 0.5 V. The overlap and the band steps are taken over adjacent bands that reach into the output range, and K_vco is the slope between neighbouring points of those bands. The stress figures are the worst over every point, V_CE included, and cover the core pair, the tap followers and the detector devices. The table lists the results at the three corners.
 
 | Figure | typ | slow | fast |
 |--------|-----|------|------|
-| fmin_ghz | 4.498 | 4.293 | 4.727 |
-| fmax_ghz | 5.323 | 5.101 | 5.563 |
-| overlap_min_pct | 74.4 | 66.9 | 80.2 |
-| band_step_max_pct | 0.551 | 0.587 | 0.515 |
-| kvco_min_mhz_v | 57.0 | 56.4 | 58.7 |
-| kvco_max_mhz_v | 74.3 | 73.8 | 73.0 |
-| amplitude_v (band nearest 4.92 GHz) | 0.591 | 0.563 | 0.606 |
-| amplitude_min_v | 0.463 | 0.383 | 0.542 |
-| amplitude_max_v | 0.718 | 0.623 | 0.819 |
-| core_current_ma | 4.98 | 4.84 | 5.10 |
-| tap_dc_below_vdd_v | 1.02 | 0.97 | 1.06 |
-| tap_swing_v (peak-to-peak, one side) | 0.458 | 0.422 | 0.490 |
-| ib_pin_max_v | 0.840 | 0.840 | 0.816 |
-| vbc_fwd_max_v | 0.182 | 0.123 | 0.229 |
-| vcb_max_v | 1.43 | 1.38 | 1.53 |
-| vbe_rev_max_v | −0.13 | −0.12 | −0.09 |
-| emitter_peak_ma_per_nx | 1.87 | 1.62 | 2.12 |
-| lv_pair_max_v | 1.20 | 1.16 | 1.26 |
-| hv_pair_max_v | 2.74 | 2.59 | 2.89 |
-| threshold_on_v | 0.189 | 0.235 | 0.148 |
-| threshold_off_v | 0.165 | 0.204 | 0.130 |
-| delay_on_ns | 1.09 | 1.58 | 0.77 |
-| delay_off_ns | 9.98 | 10.5 | 9.43 |
+| fmin_ghz | 4.501 | 4.288 | 4.738 |
+| fmax_ghz | 5.333 | 5.101 | 5.58 |
+| overlap_min_pct | 74.72 | 67.82 | 79.79 |
+| band_step_max_pct | 0.5391 | 0.5952 | 0.4563 |
+| band_step_min_pct | 0.4508 | 0.5203 | 0.3867 |
+| kvco_min_mhz_v | 53.59 | 52.39 | 56.62 |
+| kvco_max_mhz_v | 78.26 | 75.81 | 78.03 |
+| amplitude_v | 0.5393 | 0.4324 | 0.6528 |
+| amplitude_min_v | 0.4443 | 0.3055 | 0.5862 |
+| amplitude_max_v | 0.607 | 0.4781 | 0.812 |
+| core_current_ma | 4.649 | 3.838 | 5.607 |
+| tap_dc_below_vdd_v | 1.01 | 0.9524 | 1.051 |
+| tap_swing_v | 0.3821 | 0.2816 | 0.4954 |
+| amp_ok_end_min_v | 1.2 | 1.14 | 1.26 |
+| ib_pin_min_v | 0.8358 | 0.8144 | 0.8279 |
+| ib_pin_max_v | 0.8472 | 0.8265 | 0.8405 |
+| vce_max_v | 1.452 | 1.393 | 1.516 |
+| vbc_fwd_max_v | 0.1225 | 0.04848 | 0.2538 |
+| vcb_max_v | 1.075 | 0.9778 | 1.273 |
+| vbe_rev_max_v | −0.2218 | −0.25 | −0.08957 |
+| base_path_ohm | 4983 | 5742 | 4379 |
+| emitter_peak_ma_per_nx | 1.644 | 1.217 | 2.242 |
+| lv_pair_max_v | 1.2 | 1.253 | 1.26 |
+| hv_pair_max_v | 2.709 | 2.541 | 2.898 |
+| restart_ns | 8.518 | 13.28 | 6.473 |
+| wall_time_s | 1410 | 1288 | 1884 |
+| core_time_s | 1408 | 1289 | 1885 |
 
-The detector thresholds are differential tank peaks from a ramp of 2000 carrier cycles each way, and the delays follow a step of the running swing. With the core disabled amp_ok stays at vss at every corner. A typical point at code 16 with div2_quad, out_buffer, bias_beta and bias_track in place of the stand-ins runs within 0.01% of the stand-in frequency and 0.2% of its swing.
+K_vco falls with vtune inside a band, by about 15% from the lowest segment to the segment from 1.5 V to 1.75 V, with a ripple of a few percent where the stagger pairs hand over. It falls from the top band in range to the bottom one by about 17% at typical. The figures of every band are printed as kvco_bandNN_min_mhz_v and kvco_bandNN_max_mhz_v, and the points are in tuning.csv in the run's vco_C_table folder.
 
 ## 3. Start at amplitude
 
-The tank starts at a zero crossing with the coil at its peak current. The .ic lines hold tank_p and tank_n at vdd plus and minus I·R, where I = A/(ω·L) is the peak winding current for a differential peak A and R is the series resistance of one half winding. In the operating point the coil is only its resistance, so the held nodes set the winding current while every capacitor keeps its balanced charge. Holding the tank nodes at vdd ± A instead would drive A/R (over 200 mA) through the coil at the start. The amplitude settles within the 8 settling cycles, because the tank time constant is about 3 cycles.
+The tank starts at a zero crossing with the coil at its peak current. During the operating point a current source across the tank drives the peak winding current I = A/(ω·L) through the coil, where A is the guessed differential peak, and the source ramps to zero over a quarter of the first time step. Every capacitor starts at its balanced value, so the coil current then charges the tank as it would at a zero crossing. The amplitude settles within the 8 settling cycles, because the tank time constant is about 3 cycles. `initial_conditions` keeps the older form for other benches, which holds tank_p and tank_n at vdd ± I·R through .ic, where R is the series resistance of one half winding.
 
-## 4. Design failures
+All points of a band run in one ngspice session. Each point is run after `reset` and `alter` of the vtune and start sources, so every point gets its own operating point with the varactor wells settled. Without the reset, the operating point of the second point started from the end of the first transient and needed source stepping. The sessions use the sparse solver, because with KLU the first operating point of band 10 at slow failed after gmin and source stepping (vco_slow_c10_2p_0.500), while the sparse solver converges there. The typical run of section 2 was made with KLU before that change, which moves a transient by well under 1 ppm.
 
-### 4.1 First cut at 8.1 GHz
+## 4. Restart
+
+Standby opens only the common source of the tail legs, so the mirror gate, the base bias and the tap bias stay where they run. The restart deck starts with the bias running and en low, drives en from a 100 ps edge through 1 kΩ, and stops when amp_ok crosses vddl/2. The time is taken from en crossing vdd/2 at the core pin. A charge of 0.1 fC across the tank at enable stands in for its noise, which is about 60 µV against a kT/C noise of a few tens of microvolts. The deck runs at 50 steps a cycle, on the band end in range with the least swing. The restart_ns figure in section 2 is the result, against the 0.2 µs that the relock budget of the architecture gives to the oscillator's start and amplitude check.
+
+The restart stays monotonic in current and swing. Runs of the same deck at 25 steps a cycle for 40 ns without the amp_ok stop showed the tail current rising to its settled value within about 20 ns at typical (code 16, vtune 2.0 V) and fast (code 0, vtune 2.125 V), with no overshoot of the swing, V_CE or forward V_BC.
+
+## 5. Design failures
+
+### 5.1 First cut at 8.1 GHz
 
 The first cut oscillated at 8.1 GHz with a 1.07 V differential peak at code 16 (run vco_typ_c16_v1.250). The bank and varactor had been sized for about 0.9 pF of fixed tank capacitance that the devices do not provide. The admittance of the tank at 4.92 GHz with the core disabled showed only 0.32 pF at code 0. The bank switches were widened until their off capacitance about equals the bit capacitor, the bit capacitors were scaled to a 0.5% step, and a fixed differential MIM capacitor was added to bring code 0 to 5.34 GHz.
 
-### 4.2 Tap followers forward biased
+### 5.2 Tap followers forward biased
 
 With the follower bases on the tank and the collectors on vdd, forward V_BC equals the single-ended tank peak, 0.44 V at code 0 at typical (run vco_typ_c00_v2.000). The follower bases are now AC coupled and held at 0.93 vdd, which gives 0.18 V at typical. The detector followers in amp_detect had the same fault and use the same fix at 0.88 vdd, with the replica bases on the same bias.
 
-### 4.3 Thin-oxide varactor
+### 5.3 Thin-oxide varactor
 
 sg13_lv_pmos was rejected for the varactor. Its capacitance falls from inversion to a minimum near zero gate bias and rises again in accumulation, so a 1.5 V tuning range crosses the minimum and the gain changes sign. Any stagger voltage also leaves a terminal pair of 1.5 V or more at one end of the tuning range, over the 1.32 V rule. sg13_hv_pmos has no accumulation rise in the kit model, but its Q at 5 GHz in depletion is only 9 to 16 and depends on the finger width (Q in inversion 16 at 10 µm fingers and 82 at 1 µm, Q in depletion the reverse). Fingers of about 5 µm were kept, and the varactor adds about 1.3 kΩ of differential loss at vtune 2.0 V.
 
-### 4.4 Varactor loaded vtune with 3 pF
+### 5.4 Varactor loaded vtune with 3 pF
 
 The first varactor coupled its gates to the tank through 1.5 pF and fed them from vtune through 40 kΩ. Below the RF band vtune then saw both coupling capacitors, 3.0 pF at typical in an AC analysis at 1 MHz, against about 0.3 pF allowed for in the loop filter. The pairs were turned round so that the gates sit on vtune and the wells carry the coupling capacitors and the stagger bias. vtune now sees 0.40 to 0.71 pF.
 
-### 4.5 Top trim code over the device rules
+### 5.5 Top trim code over the device rules
 
 With the bases held at 0.76 vdd, Nx = 4 and a 3.0 to 6.5 mA trim, trim code 7 at code 0 at the fast corner gave forward V_BC of 0.48 V in the core and 4.0 mA peak per emitter (run vco_fast_c00_v2.125). The base bias was lowered to 0.70 vdd, the core devices went to Nx = 5 and the trim was recentred to 3.5 to 6.1 mA, after which the same point gives 0.33 V and 2.9 mA.
 
-### 4.6 amp_ok read during detector settling
+### 5.6 amp_ok read during detector settling
 
 At the slow corner 14 points of the first sweep showed amp_ok low inside the measurement window, although every run ended with amp_ok high (runs vco_slow_c26 to c31). The detector needs a few nanoseconds after the start at amplitude, which is longer than the 8 settling cycles. The vco bench now reads amp_ok at the end of each run, and the amp bench measures the delay.
 
-## 5. Integration
+### 5.7 Core V_CE over BVceo
 
-The API in benches/vco.py places the tank on nets tank_p, tank_n, out_p, out_n, vtune, ib_vco, ib_amp and amp_ok, with en on vdd unless the caller names another net. `bias_lines("track")` feeds ib_vco and ib_amp from bias_beta and bias_track instead of the bench sources, and `tank_lines(code, loads="blocks")` replaces the stand-in tap loads with div2_quad and out_buffer on their own ib nets.
+With the bases at 0.70 vdd, V_CE of each core device sat at about 0.3 vdd + V_BE at DC (1.58 V at typical, 1.65 V at fast) and peaked at 1.78 V over the cycle at fast, code 0, vtune 2.125 V, with bias_track and the real loads (one point of the vco bench on the earlier core, vco_fast_c00_v2.125), against BVceo of 1.6 V. Each base returned through 1 kΩ to a divider of 6.25 kΩ Thevenin, so the base was not held from a stiff node either. The forward V_BC of the core at that point was only 0.01 V, so the bias was raised to 0.81 vdd. The emitters rise with it, and the worst V_CE at fast is now 1.52 V, with forward V_BC of 0.25 V (section 2).
 
-With bias_track the tail follows vdd over rppd, and the tank swing falls with it because the coil resistance does not track rppd. At the slow corner, code 16 and vtune 1.19 V, the tracking bias gives 4.09 mA of tail current, a 0.40 V differential peak and 0.31 V peak-to-peak at each tap, against 4.84 mA, 0.48 V and 0.38 V with the bench source. The default trim should therefore be checked at slow with the real bias once the ISF optimum is known. The tail current also rises about 6% above the mirror ratio at full swing, because the tail drain sits above the diode voltage.
+### 5.8 Tail mirror restarted slowly
+
+en used to clamp the mirror gate to ground and, on enable, connect it to the reference through a pass switch. The gate carries about 2900 µm of 1 µm thick-oxide gate, several picofarads, so the 50 µA from bias_track slewed it for about 100 ns and then settled it with a time constant of 35 to 40 ns. In the loop's pre-runs the core current was still rising 300 ns after the supply ramp. The gate is now biased through standby and only the legs' common source is switched.
+
+### 5.9 Enable switch in the tail drain moved the bands
+
+The first fix opened the drains instead, with a sg13_hv_nmos switch between the emitters and the tail legs. At fast, code 0, vtune 2.125 V (bias_track, stand-in tap loads, one point of the vco bench for each form of vco_core) the frequency was 5.579 GHz with the drains shorted, 5.516 GHz with a 1200 µm switch, whose capacitance loads the emitter node, and 5.533 GHz with 240 µm, which also cut the swing from 0.806 V to 0.758 V. Narrower switches lost more swing (0.592 V at 40 µm). A 1.1% shift of every band would have left tuning_high with almost no margin at slow. The switch was moved to the common source, where the emitter node keeps its old load.
+
+### 5.10 Drain switch overshot on restart
+
+With the gate biased and the drains open, the legs sit in triode with their full channel charge. When en closed the 1200 µm drain switch, the channels pinched off and returned charge to the gate, which drove the tail to 11 mA at fast, code 0 (twice its settled 5.5 mA). The swing reached 1.49 V, forward V_BC 0.75 V and V_CE 1.78 V, and the excess decayed with the mirror's 35 ns time constant (restart deck of the vco bench run for 80 ns without the amp_ok stop, 25 steps a cycle). The source switch has no such overshoot.
+
+### 5.11 Source switch starved the tail on restart
+
+With the switch in the common source and no charge returned, the channels formed when en rose and drew their charge from the gate. At typical, code 16, vtune 2.0 V, the tail current fell to 0.24 mA and then grew by only about 60 µA/ns while 50 µA refilled the gate, and the tank started about 36 ns after enable (restart deck run for 40 ns without the amp_ok stop). A capacitor from en to the gate now returns the charge from the en edge. 1.0 pF overshot the settled current by about 30% (5.8 mA against 4.5 mA), and 0.73 pF gives a monotonic rise to the settled current within about 20 ns at typical and fast.
+
+## 6. What moved
+
+The core change moves the oscillator's operating point, so the trim optimum from the ISF bench must be taken again. The table compares the core before these changes (base bias at 0.70 vdd, gate-switched mirror) with the present one at one point a corner, the band nearest 4.92 GHz at the middle vtune, with bias_track and the real loads. Each pair comes from one point of the vco bench's band deck with the earlier and the present vco_core included in turn (run folders cmp_C_before and cmp_C_after under build/h_vco).
+
+| Corner, band, vtune | Core | f (GHz) | Differential peak (V) | Core current (mA) | Tap swing (V) | Worst V_CE (V) |
+|---------------------|------|---------|-----------------------|-------------------|---------------|----------------|
+| typ, 13, 1.25 V | before | 4.92591 | 0.5459 | 4.608 | 0.387 | 1.690 |
+| typ, 13, 1.25 V | present | 4.92769 | 0.5393 | 4.649 | 0.382 | 1.443 |
+| fast, 24, 1.3125 V | before | 4.92458 | 0.6600 | 5.566 | 0.500 | 1.757 |
+| fast, 24, 1.3125 V | present | 4.92558 | 0.6528 | 5.607 | 0.495 | 1.498 |
+
+The frequency rises by 0.02 to 0.04%, the swing falls by about 1.2% and the core current rises by under 1%, so the range and K_vco stay where they were within the band step. The slow corner was not compared. The higher base bias leaves less room for forward V_BC at the top trim codes. Trim 111 at fast, code 0, vtune 2.125 V gives a 1.16 V differential peak, 8.0 mA, forward V_BC of 0.58 V and V_CE of 1.58 V (run trim7_fast_c00 under build/h_vco), so codes above the default must be checked against the V_BC rule before the ISF optimum moves to one of them.
+
+## 7. Integration
+
+The API in benches/vco.py places the tank on nets tank_p, tank_n, out_p, out_n, vtune, ib_vco, ib_amp and amp_ok, with en on vdd unless the caller names another net. `tank_lines` and `bias_lines` keep their stand-in defaults for callers that name no loads, and `tank_lines(code, loads="blocks")` with `bias_lines("track", loads="blocks")` gives the real loads and bias. `simulate`, `tuning_curve`, `code_for` and `frequency` now default to the real loads and bias (`loads="blocks"`, `bias="track"`), and both remain optional arguments.
+
+The bench took 1408, 1289 and 1885 core seconds at typical, slow and fast (104 points at typical in 32 ngspice sessions, with the restart and base path decks). That is far more than the 5 core-minutes a corner that CI can give this bench. A point costs 12 to 19 s, of which bias_track and the loading blocks take about half, so seven points on each of the 11 to 15 bands in range cannot fit. The cost is recorded here, and the points were not cut below seven a band.
