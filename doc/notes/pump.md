@@ -114,6 +114,8 @@ The fast corner sets the resistor: its turn-on is the longest and its margin is 
 
 The fractional case was run once at typical with five offsets instead of seven, to fit its 40-cycle decks into the time left (`python3 -m benches.pump --fractional --corner typ`, run folder build/h_pump/g_frac, 1889 s wall and 1890 s core). It printed int_zero_ps 63.72, frac_zero_ps 68.37 and frac_shift_ps 4.64. The fractional balance now lies 4.6 ps late of the integer one, against 15.5 ps before the change (section 11), and the integer balance over 40 cycles agrees with the bench's zero of 64.3 ps within 0.6 ps. The loop has not been run on the new detector.
 
+The hold case was run once at typical (`python3 -m benches.pump --hold -40 --corner typ`, run folder build/h_pump/g_hold, 186 s wall and 187 s core). The charge at −40 ps from the calibrated edge went from −34.44 fC in the third cycle to −36.53 fC in the last, and rep ended 8.1 mV from out_f, against −40.8 to −54.8 fC and 16.7 mV before the change (section 11). The output fell 100 mV over the 40 cycles.
+
 ## 16. Tri-stated pump failed its operating point at fast
 
 On the tracking bias, the static deck with the pump tri-stated failed its operating point at fast in gmin and source stepping (run build/h_pump/q2, pump_fast_off). With en low, idle, rep, out_f, pu and pd are held only by off devices at −40 °C. A `.nodeset` on those nodes and on the bias_beta core now converges at every corner. A guess of 1.3 V on the pump nodes alone converged and one of 1.3125 V did not, so the bias core is part of the guess.
