@@ -39,6 +39,7 @@ Attempts 1 to 5 never reached the 40 measured cycles. The method then changed, a
 | 7 | slow and fast, 10 | as 6 | both reached their 10 cycles, then the analysis stopped on a 16-cycle window that a 10-cycle run does not have (mended); the figures below were read from their waveforms |
 | 8 | typ, 40; slow and fast, 10 | reference placed 50 ps late against the lock position, the divider edge the detector's zero after the reference | see below |
 | 9 | typ, 40 | the pump's replica servo made faster, with more range (doc/notes/pump.md, section 11) | reached all 40 cycles; figures below |
+| 10 | typ, 40 | the IP netlist echolock.sp in the decks, the PFD reset through an RC stage, the oscillator core with its base bias at 0.81 vdd and its mirror biased through standby, the filter resized (R1 12 kohm, C1 70 pF, C3 0.1 pF), the divide-by-2 clock AC coupled | reached all 40 cycles; figures below |
 
 Attempt 6 printed the figures below. The start phase error includes the detector's zero of 45.67 ps, because that run placed the reference against the divider edge itself.
 
@@ -92,6 +93,24 @@ Attempt 9 ran the typical loop with the faster servo (`python3 -m benches.loop -
 | wall_time_s | 3829 | |
 
 The net phase error went from -49.2 ps through zero at cycle 13 to a peak of +61.1 ps at cycle 31 and was +47.7 ps at cycle 40; the mean of the last 8 cycles is 55.5 ps. The run's charges balance 24.4 ps late of the bench's zero, against 60 ps in attempt 6 and against the 15.5 ps that the pump's fractional case gives at typical (doc/notes/pump.md, section 11), so the loop overshot towards a balance point about 24 ps late and was turning back at cycle 40. The one wrong-sign cycle (cycle 15) had a raw error of 55.3 ps, 9.5 ps late of the bench's zero and 15 ps early of the run's balance, with -4.51 fC.
+
+Attempt 10 ran the typical loop on the blocks as mended for the review of the first loop (`python3 -m benches.loop --corner typ --plot` from a clean export of commit 08a4589, run folder build/runs_a10, 3403 s wall and 3504 core seconds, beside six other simulations). The pump bench of that export took its detector zero from a line fit, because the zero fell outside its narrow sweep; the pump bench as corrected afterwards gives 64.3 ps at typical, 1.9 ps from the 66.18 ps this run used, so the hold phase against the corrected zero is about 32.8 ps. doc/plots/lock_tr_typ.png is this run's lock transient.
+
+| Figure | typ, attempt 10 | Row limit |
+|--------|-----------------|-----------|
+| start_phase_error_ps | -50.34 | |
+| start_freq_error_ppm | 56.7 | |
+| hold_freq_error_ppm | 9.6 | at most 200, met in this run |
+| hold_phase_error_ps | 30.91 | at most 50, met in this run |
+| count_errors (periods) | 0 (43) | 0, met |
+| sign_errors (judged) | 4 (40) | 0, unmet |
+| moduli_mismatches | 0 | |
+| detector zero from the pump bench (ps) | 66.18 | |
+| charge_zero_ps | 81.36 | |
+| power_mw | 56.54 | at most 75, met in this run |
+| wall_time_s | 3403 | |
+
+The net phase error rose from -50.3 ps through zero at cycle 17 to a peak of +35.9 ps at cycle 33 and was +23.3 ps at cycle 39, so the overshoot fell from 61 ps (attempt 9) to 36 ps and the run's charges balance 15 ps late of the bench's zero, against 24 ps in attempt 9. The pump's fractional case gives 4.6 ps for the same offset on the new reset path (doc/notes/pump.md), so most of the remaining 15 ps is not the pump's response to the modulator's pattern. Three of the four wrong-sign cycles (cycles 3, 8 and 13) fall five cycles apart, the period of the modulator's pattern at N = 19.6, with raw errors of 100.6, 111.9 and 130.6 ps (34 to 64 ps late of the zero) and charges of -3.4, -9.9 and -9.1 fC. The fourth (cycle 20) had 77.0 ps and -4.35 fC, between the bench's zero and the run's balance. A cycle that delivers down charge while the divider is 34 to 64 ps late points at charge left on the pump's nodes by the cycle before at that place in the pattern, which the pump bench's independent points cannot show; its cause is not found yet.
 
 Two runs joined by initial conditions on every node with `uic` do not work, because the kit HBT's internal nodes start at 0 V and the first time point fails. Without `uic`, the operating point from .ic on every node except the coil, tank, core and tap nodes converges with gmin stepping, which is what attempts 6 to 8 use.
 
