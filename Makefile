@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := bias divider pump filter monitor amp vco isf
 CORNER  ?= typ
 
-.PHONY: all run check test signoff pending bench decks results loop40 loop10 loop-behavioural pump-startup pump-fractional lock plots clean
+.PHONY: all run check test signoff pending bench decks results loop40 loop10 loop-prerun loop-behavioural pump-startup pump-fractional lock plots clean
 
 all: run
 
@@ -80,6 +80,9 @@ loop10:
 	    mkdir -p build/runs/$$corner; \
 	    SIGNOFF_DIR=$(CURDIR)/build/runs/$$corner $(PYTHON) -m benches.loop --corner $$corner || exit 1; \
 	done
+
+loop-prerun:
+	$(PYTHON) -m benches.loop --corner $(CORNER) --prerun-only
 
 pump-startup:
 	$(PYTHON) -m benches.pump --startup --corner $(CORNER)

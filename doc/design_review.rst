@@ -172,9 +172,8 @@ its test exist.
 3. Findings from the review of the first loop
 =============================================
 
-The first complete transistor loop was read as a design review. Its findings
-R-1 and R-14 concern the loop bench itself and are kept below. The table
-gains the other findings with the repairs that they ask for.
+The first complete transistor loop was read as a design review. The table
+keeps each finding with the repair taken and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -199,6 +198,104 @@ gains the other findings with the repairs that they ask for.
      - ``make loop40`` and ``make loop10``, recorded in doc/loop_runs.md.
        The 40-cycle run takes about 57 minutes on one core, longer than CI
        allows one bench, so its rows are in ``signoff/pending``.
+   * - R-2
+     - Sign-off benches fed their blocks from ideal 50 uA sources and loaded
+       the oscillator taps with stand-ins, so the slow phase-noise estimate
+       read about 1.5 dB high and the fast pump current 81 uA low.
+     - High
+     - The vco, isf, amp, monitor, bias, divider, filter and pump benches run
+       their row cases on bias_beta and bias_track, with div2_quad and
+       out_buffer on the taps and the port loads of the architecture.
+     - The sign-off run. The stand-ins left in row cases (the buffer's
+       drive, vtune in the tank decks, the monitor's ramp) are listed in
+       ``signoff/pending`` (stand_ins_in_row_benches).
+   * - R-3
+     - The core npn13G2 ran at 1.58 to 1.65 V of V_CE at DC and up to 1.78 V
+       at fast, over BVceo, with about 6 kohm of base DC path.
+     - High
+     - The base bias moved from 0.70 to 0.81 vdd, which keeps V_CE at
+       1.39 to 1.52 V over the corners (doc/notes/tank.md).
+     - Project row tank_vce (at most 1.6 V) from the vco bench at every
+       corner. The base path (about 5 kohm) is printed, not held.
+   * - R-4
+     - The phase margin was taken at one vtune with an ideal pump current.
+       At slow and vtune 0.5 V it falls to 49.2 degrees.
+     - High
+     - The filter bench takes the least margin over seven vtune points and
+       both ends of 2N, each with its varactor load, K_vco and pump current
+       on bias_track, with the idle pump and monitor on the filter. R1 went to
+       12 kohm, C1 to 70 pF and C3 to 0.1 pF (doc/notes/filter.md).
+     - Project row filter_phase_margin: 55.9, 54.5 and 57.2 degrees at typ,
+       slow and fast in the filter bench runs. The pump's measured phase gain
+       is not yet in it (pump_gain_in_margin, pending).
+   * - R-5
+     - Taking qmax from x instead of y in the van der Pol extractor moved
+       Gamma_rms at mu 3 from 1.85 to 0.74 with every test passing.
+     - Medium
+     - The extractor is compared with the adjoint of the limit cycle at mu 1
+       and 3 (rms difference 0.64% and 0.96%, bound 1.5%), with the sign at
+       the positive peak of x.
+     - tests/test_vdp_adjoint.py, with the planted patch
+       tests/patches/vdp_qmax_from_x.patch that must fail it.
+   * - R-6
+     - The 1/f^3 corner saw only the differential path, so the tail's
+       flicker through the common mode and the varactor was left out.
+     - Medium
+     - The isf bench reads the tail's common-mode flicker at each noise point
+       and converts it with the measured df/dI of the tail. The corner moved
+       from about 1 kHz to about 300 kHz and the 1 MHz estimate by 1.1 to
+       1.4 dB.
+     - isf bench at every corner. Noise on vtune and on the base bias node
+       is not yet in the estimate (doc/notes/isf.md).
+   * - R-7
+     - Three vtune points a band left K_vco an average over half the range.
+     - Medium
+     - Seven points a band on every band that reaches into 4.8 to 5.04 GHz.
+     - vco bench and doc/plots/tuning_typ.png. Its time (21 to 31
+       core-minutes a corner) and the overlap taken over the bands in range
+       only are listed in ``signoff/pending``.
+   * - R-8
+     - The top level existed only as deck text spread over five benches.
+     - High
+     - circuits/echolock.sp, the IP's netlist with its ports and the logic as
+       the boundary echolock_ctrl. The loop decks instantiate it.
+     - tests/test_loop_netlist.py, and the loop's pre-run, which placed the
+       reference within 10 fs of the earlier decks (doc/notes/loop.md).
+   * - R-9
+     - Documents disagreed with the code, ``make run`` took over an hour and
+       the README's figures were copied by hand.
+     - Medium
+     - The README's table is written by ``make results`` from the sign-off
+       run's own table, ``make decks`` writes every bench's decks without
+       running them, and ``make run`` leaves out the transistor loop.
+     - tests/test_results.py.
+   * - R-10
+     - The pump's gain through zero was 21 to 36% above its slope, the PFD
+       reset pulse 0.5 to 0.6 ns short, and the divide-by-2 clock pair at
+       0.404 to 0.424 V of forward V_BC.
+     - High
+     - An RC stage in the PFD's reset path (doc/notes/pump.md), which also
+       brought the gain error to about 2%. The divide-by-2 clock is AC
+       coupled to its own bias, and each 2/3 cell's mirror gate holds 1 pF
+       (doc/notes/divider.md).
+     - Project rows pump_reset_pulse, pump_gain_linearity and
+       divider_forward_vbc, met at every corner in the bench runs.
+   * - R-12
+     - The divider bench ran close to its 20-minute limit and CI to its time.
+     - High
+     - The divider bench runs four periods of changing moduli at both rate
+       ends in one transient (about 3 to 5 core-minutes a corner). Every
+       bench prints its core seconds and the wall-time report sums them.
+     - The CI log. The vco, filter and pump benches are still over their
+       share of the budget (``signoff/pending``).
+   * - R-13
+     - The core's mirror gate recharged for about 100 ns on enable, so the
+       tank restarted slowly.
+     - High
+     - The mirror gate stays biased through standby and en switches only the
+       legs' common source, with a charge-return capacitor.
+     - Project row vco_restart (at most 200 ns): 8.5, 13.3 and 6.5 ns at
+       typ, slow and fast in the vco bench runs.
    * - R-14
      - The loop did not lock when it was closed, because the pump's bias
        and replica servo had not settled and each reset pulse dumped about
