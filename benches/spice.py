@@ -93,6 +93,12 @@ def cells(names=None):
     given = os.environ.get("SIGNOFF_NETLIST")
     lines = []
     if given:
+        text = Path(given).read_text().lower()
+        missing = [name for name in names if name in LEAF_CELLS
+                   and not re.search(rf"^\.subckt\s+{name}\s", text, re.M)]
+        if missing:
+            raise SimulationError(f"{', '.join(missing)} not in {given}: the bench's cell list "
+                                  "in the sign-off configuration must name every block its decks use")
         lines.append(f".include {given}")
     else:
         for name in names:
