@@ -119,6 +119,23 @@ def build_table(run_folder, config=CONFIG, pending_path=PENDING):
 
 # Figures that no row holds, printed by the benches in the same run
 FIGURES = [
+    ("vco",     "kvco_min_mhz_v",   "K_vco over the bands in range, least (MHz/V)"),
+    ("vco",     "kvco_max_mhz_v",   "K_vco over the bands in range, greatest (MHz/V)"),
+    ("vco",     "core_current_ma",  "Oscillator core current (mA)"),
+    ("vco",     "amplitude_v",      "Tank peak on the band nearest 4.92 GHz (V)"),
+    ("isf",     "gamma_rms",        "Gamma_rms of the extracted ISF"),
+    ("isf",     "c0",               "c0 of the extracted ISF"),
+    ("isf",     "corner_1f3_khz",   "1/f^3 corner, estimate (kHz)"),
+    ("filter",  "bw_min_mhz",       "Loop crossover over vtune and 2N, least (MHz)"),
+    ("filter",  "bw_max_mhz",       "Loop crossover over vtune and 2N, greatest (MHz)"),
+    ("pump",    "zero_offset_ps",   "Detector zero (ps)"),
+    ("pump",    "kpd_ua",           "Detector gain as a current (uA)"),
+    ("pump",    "icp_up_ua",        "Pump up current (uA)"),
+    ("pump",    "reset_pulse_ps",   "PFD reset pulse (ps)"),
+    ("divider", "quad_error_deg",   "Quadrature error of the divide-by-2 (deg)"),
+    ("divider", "c2c_delay_ps",     "MMD output to CMOS delay (ps)"),
+    ("bias",    "it_min_ua",        "Tracking bias output (uA)"),
+    ("bias",    "icp_r1_v",         "Pump current times R1 (V)"),
 ]
 
 
@@ -127,7 +144,10 @@ def printed(run_folder, bench, figure, corner):
     found = re.findall(rf"^{re.escape(figure)}\s*=\s*(\S+)\s*$", log.read_text(errors="replace"), re.M)
     if not found:
         raise ResultsError(f"{log}: no figure {figure}")
-    return found[-1]
+    try:
+        return f"{float(found[-1]):.4g}"
+    except ValueError as error:
+        raise ResultsError(f"{log}: {figure} = {found[-1]} is not a number") from error
 
 
 def figures_table(run_folder, figures=FIGURES):
