@@ -92,6 +92,8 @@ def status_word(text, pending):
         return "met"
     if re.match(r"(unmet|missed|failed|not met|fail)", lowered):
         return "unmet"
+    if lowered.startswith("not measured"):
+        return "not measured"
     raise ResultsError(f"status {text!r} is neither met nor unmet")
 
 
@@ -106,7 +108,7 @@ def build_table(run_folder, config=CONFIG, pending_path=PENDING):
         "|-----|------|-------|------|-----|------|------|--------|",
     ]
     for entry in table_rows(spec / "table.md"):
-        name = by_about.get(entry["Row"])
+        name = by_about.get(entry["Row"]) or (entry["Row"] if entry["Row"] in rows else None)
         if name is None:
             raise ResultsError(f"table row {entry['Row']!r} matches no row of {config}")
         corners = values.get(name, {})
@@ -141,7 +143,10 @@ FIGURES = [
 
 def printed(run_folder, bench, figure, corner):
     log = Path(run_folder) / "spec" / bench / corner / "command.log"
-    found = re.findall(rf"^{re.escape(figure)}\s*=\s*(\S+)\s*$", log.read_text(errors="replace"), re.M)
+    text = log.read_text(errors="replace")
+    found = re.findall(rf"^{re.escape(figure)}\s*=\s*(\S+)\s*$", text, re.M)
+    if not found and not re.search(r"^wall_time_s\s*=", text, re.M):
+        return "not measured"
     if not found:
         raise ResultsError(f"{log}: no figure {figure}")
     try:

@@ -89,7 +89,7 @@ def cells(names=None):
 
     Under signoff the leaf cells come from $SIGNOFF_NETLIST, so the same
     subcircuits are never defined twice."""
-    names = list(names or LEAF_CELLS)
+    names = list(LEAF_CELLS if names is None else names)
     given = os.environ.get("SIGNOFF_NETLIST")
     lines = []
     if given:

@@ -41,6 +41,10 @@ def test_missing_figure_fails():
         results.figures_table(RUN, [("monitor", "no_such_figure", "x")])
 
 
+def test_not_measured_stays_visible():
+    assert results.status_word("not measured", pending=False) == "not measured"
+
+
 def test_unknown_status_fails():
     with pytest.raises(results.ResultsError):
         results.status_word("skipped", pending=False)

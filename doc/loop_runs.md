@@ -40,6 +40,7 @@ Attempts 1 to 5 never reached the 40 measured cycles. The method then changed, a
 | 8 | typ, 40; slow and fast, 10 | reference placed 50 ps late against the lock position, the divider edge the detector's zero after the reference | see below |
 | 9 | typ, 40 | the pump's replica servo made faster, with more range (doc/notes/pump.md, section 11) | reached all 40 cycles; figures below |
 | 10 | typ, 40 | the IP netlist echolock.sp in the decks, the PFD reset through an RC stage, the oscillator core with its base bias at 0.81 vdd and its mirror biased through standby, the filter resized (R1 12 kohm, C1 70 pF, C3 0.1 pF), the divide-by-2 clock AC coupled | reached all 40 cycles; figures below |
+| 11 | slow and fast, 10 | as 10 | both reached their 10 cycles; figures below |
 
 Attempt 6 printed the figures below. The start phase error includes the detector's zero of 45.67 ps, because that run placed the reference against the divider edge itself.
 
@@ -111,6 +112,22 @@ Attempt 10 ran the typical loop on the blocks as mended for the review of the fi
 | wall_time_s | 3403 | |
 
 The net phase error rose from -50.3 ps through zero at cycle 17 to a peak of +35.9 ps at cycle 33 and was +23.3 ps at cycle 39, so the overshoot fell from 61 ps (attempt 9) to 36 ps and the run's charges balance 15 ps late of the bench's zero, against 24 ps in attempt 9. The pump's fractional case gives 4.6 ps for the same offset on the new reset path (doc/notes/pump.md), so most of the remaining 15 ps is not the pump's response to the modulator's pattern. Three of the four wrong-sign cycles (cycles 3, 8 and 13) fall five cycles apart, the period of the modulator's pattern at N = 19.6, with raw errors of 100.6, 111.9 and 130.6 ps (34 to 64 ps late of the zero) and charges of -3.4, -9.9 and -9.1 fC. The fourth (cycle 20) had 77.0 ps and -4.35 fC, between the bench's zero and the run's balance. A cycle that delivers down charge while the divider is 34 to 64 ps late points at charge left on the pump's nodes by the cycle before at that place in the pattern, which the pump bench's independent points cannot show; its cause is not found yet.
+
+Attempt 11 ran 10 cycles at slow and fast on the same tree as attempt 10 (`python3 -m benches.loop --corner slow` and `--corner fast` from a clean export of commit 6396639, run folders build/runs_a11_slow and build/runs_a11_fast). Both ran beside two sign-off runs, which is in their wall times.
+
+| Figure | slow, attempt 11 | fast, attempt 11 |
+|--------|------------------|------------------|
+| start_phase_error_ps | -49.08 | -49.25 |
+| start_freq_error_ppm | 14.2 | -8.8 |
+| count_errors (periods) | 0 (13) | 0 (13) |
+| sign_errors (judged) | 2 (10) | 2 (10) |
+| moduli_mismatches | 0 | 0 |
+| detector zero from the pump bench (ps) | 92.70 | 45.23 |
+| charge_zero_ps | 117.61 | 87.52 |
+| power_mw | 45.34 | 70.80 |
+| wall_time_s | 4226 | 4762 |
+
+The net error moved from -49.1 to -32.8 ps at slow and from -49.3 to -22.8 ps at fast over the 10 cycles, with the right sign, against -57.5 and -9.2 ps in attempt 8. The 10-cycle runs are too short for the hold rows, which are judged at typical over 40 cycles. At both corners the wrong-sign cycles are cycles 3 and 8: slow had raw errors of 128.8 and 143.1 ps (36 to 50 ps late of the zero) with -58.1 and -66.7 fC, and fast 83.7 and 101.4 ps with -10.4 and -16.0 fC. With cycles 3, 8 and 13 of attempt 10, every wrong-sign cycle but one falls at the same place in the modulator's five-cycle pattern at all three corners, and the charge there has about the size that the measured error gives, with the opposite sign. That points at the edge the PFD acts on at that place in the pattern differing from the divider edge the bench measures at half of vddl (a runt or a second crossing of div_clk, for example), rather than at the pump. The loop decks save no PFD node, so the next run must probe the PFD's up and dn and div_clk at full resolution around cycles 3 and 8.
 
 Two runs joined by initial conditions on every node with `uic` do not work, because the kit HBT's internal nodes start at 0 V and the first time point fails. Without `uic`, the operating point from .ic on every node except the coil, tank, core and tap nodes converges with gmin stepping, which is what attempts 6 to 8 use.
 
