@@ -61,7 +61,7 @@ TAIL_CYCLES    = 8
 
 # Largest departure of a period from 2 x modulus oscillator cycles. A rate
 # step moves the chain delay by about 0.15 cycle, and a miscount by one.
-CYCLE_SLACK = 0.4
+CYCLE_SLACK = measure.CYCLE_TOLERANCE
 
 # Source, loads and steps
 TAP_OFFSET  = 0.95
@@ -482,25 +482,6 @@ def sent_with_reset(time_axis, raw_bits, div_edges, vddl):
     return np.concatenate([[held], after])
 
 
-def cycle_positions(osc_edges, div_edges):
-    """Each divider edge's place on the oscillator record, in cycles.
-
-    The whole part counts the oscillator edges up to it and the fraction is
-    its place between the two around it."""
-    osc = np.asarray(osc_edges, dtype=float)
-    div = np.asarray(div_edges, dtype=float)
-    if osc.ndim != 1 or osc.size < 2 or not np.all(np.isfinite(osc)):
-        raise measure.MeasureError("need at least two finite oscillator edges")
-    if div.ndim != 1 or not np.all(np.isfinite(div)):
-        raise measure.MeasureError("divider edges are not finite")
-    if np.any(np.diff(osc) <= 0) or np.any(np.diff(div) <= 0):
-        raise measure.MeasureError("edge times are not increasing")
-    index = np.searchsorted(osc, div, side="right") - 1
-    if np.any(index < 0) or np.any(index >= osc.size - 1):
-        raise measure.MeasureError("a divider edge lies outside the oscillator record")
-    return index + (div - osc[index]) / (osc[index + 1] - osc[index])
-
-
 def judge_periods(osc_edges, div_edges, sent, moduli, switch):
     """(errors, periods judged, highest clean rate, period lengths) of one run.
 
@@ -520,7 +501,7 @@ def judge_periods(osc_edges, div_edges, sent, moduli, switch):
     if div.size < 1 or osc.size < 2:
         raise measure.MeasureError("no divider period can be judged")
     div = div[div < osc[-1]]
-    lengths = np.diff(cycle_positions(osc, div))
+    lengths = np.diff(measure.cycle_positions(osc, div))
     errors = judged = 0
     clean = [True] * len(SEGMENTS)
     for k in range(expected):

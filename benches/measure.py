@@ -30,6 +30,23 @@ def _increasing(name, times):
 CYCLE_TOLERANCE = 0.4              # a period this far from whole cycles is an error
 
 
+def cycle_positions(osc_edges, div_edges):
+    """Each divider edge's place on the oscillator record, in cycles.
+
+    The whole part counts the oscillator edges up to it and the fraction is
+    its place between the two around it. Periods are taken between these
+    places rather than by counting edges, because an edge within a hair of
+    an oscillator crossing would move one cycle between neighbouring periods."""
+    osc = _series("oscillator edges", osc_edges, least=2)
+    div = _series("divider edges", div_edges, least=0)
+    _increasing("oscillator edges", osc)
+    _increasing("divider edges", div)
+    index = np.searchsorted(osc, div, side="right") - 1
+    if np.any(index < 0) or np.any(index >= osc.size - 1):
+        raise MeasureError("a divider edge lies outside the oscillator record")
+    return index + (div - osc[index]) / (osc[index + 1] - osc[index])
+
+
 def count_errors(osc_edges, div_edges, moduli, latency):
     """Divider periods whose oscillator cycle count differs from 2 x modulus.
 
@@ -43,24 +60,14 @@ def count_errors(osc_edges, div_edges, moduli, latency):
     _increasing("divider edges", div)
     if latency < 0:
         raise MeasureError("latency must not be negative")
-    # A divider edge can fall within a hair of an oscillator crossing, where
-    # counting crossings moves one cycle between neighbouring periods, so
-    # each period is measured in oscillator cycles from the edges' places.
-    def place(t):
-        k = np.searchsorted(osc, t) - 1
-        return k + (t - osc[k]) / (osc[k + 1] - osc[k])
-
     errors = judged = 0
     for index, modulus in enumerate(sent):
         start = index + latency
         if start + 1 >= div.size:
             break
-        if div[start] <= osc[0] or div[start + 1] >= osc[-1]:
-            raise MeasureError("divider period lies outside the oscillator record")
-        length = place(div[start + 1]) - place(div[start])
-        cycles = round(length)
+        length = np.diff(cycle_positions(osc, div[start:start + 2]))[0]
         judged += 1
-        errors += int(cycles != 2 * round(modulus) or abs(length - cycles) > CYCLE_TOLERANCE)
+        errors += int(abs(length - 2 * round(modulus)) >= CYCLE_TOLERANCE)
     if judged == 0:
         raise MeasureError("no divider period could be judged")
     return errors, judged

@@ -153,3 +153,15 @@ def test_charge_refuses_window_outside_record():
         measure.cycle_charge(time, np.zeros(101), [9e-9], T_REF)
     with pytest.raises(MeasureError):
         measure.sign_errors([1.0], [1.0, 2.0], 1, 0.0)
+
+
+def test_cycle_positions_known_answer_and_refusals():
+    osc = np.arange(10) * 0.2e-9
+    places = measure.cycle_positions(osc, [0.05e-9, 0.9e-9])
+    assert np.allclose(places, [0.25, 4.5])
+    with pytest.raises(MeasureError):
+        measure.cycle_positions(osc, [2.0e-9])
+    with pytest.raises(MeasureError):
+        measure.cycle_positions(osc, [0.9e-9, 0.5e-9])
+    with pytest.raises(MeasureError):
+        measure.cycle_positions(osc[:1], [0.0])
