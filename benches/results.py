@@ -4,6 +4,7 @@
 
 import csv
 import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -166,6 +167,19 @@ def figures_table(run_folder, figures=FIGURES):
     return "\n".join(lines)
 
 
+def run_name(run_folder):
+    """The run folder, with the commit of the tree it sits in where git knows it."""
+    folder = Path(run_folder).resolve()
+    try:
+        commit = subprocess.run(["git", "-C", str(folder), "rev-parse", "--short", "HEAD"],
+                                capture_output=True, text=True, check=True).stdout.strip()
+        top = subprocess.run(["git", "-C", str(folder), "rev-parse", "--show-toplevel"],
+                             capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return f"{run_folder}/spec"
+    return f"{folder.relative_to(top)}/spec of a tree at commit {commit}"
+
+
 def write_readme(run_folder, readme=README):
     table, netlists = build_table(run_folder)
     if FIGURES:
@@ -176,7 +190,7 @@ def write_readme(run_folder, readme=README):
         raise ResultsError(f"{readme}: the results table markers are missing")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    note = (f"\nValues from `signoff run signoff/echolock.toml` ({run_folder}/spec), "
+    note = (f"\nValues from `signoff run signoff/echolock.toml` ({run_name(run_folder)}), "
             f"on the {' and '.join(netlists)} netlists. A row in signoff/pending is shown as pending "
             f"whatever its figure.\n\n")
     Path(readme).write_text(head + BEGIN + note + table + "\n" + END + tail)
