@@ -215,7 +215,9 @@ def tuning_preset(entry):
     loads and bias; returns (code, vtune, K_vco in Hz/V)."""
     from benches import vco
 
-    code = vco.code_for(entry, F_TARGET / 1e9)
+    # the tank that trap shows at the target at the run's step
+    target = measure.trap_unwarp(F_TARGET, 1 / (STEPS * F_TARGET))
+    code = vco.code_for(entry, target / 1e9)
     low, high = 0.8, entry["vdd"] - 0.8
     for attempt in range(4):
         points = [(code, low), (code, high)]
@@ -223,11 +225,11 @@ def tuning_preset(entry):
         f_low, f_high = (result[point].frequency for point in points)
         log(f"code {code}: {f_low / 1e9:.4f} GHz at {low} V, {f_high / 1e9:.4f} GHz at {high:.3f} V")
         gain = (f_high - f_low) / (high - low)
-        vtune = low + (F_TARGET - f_low) / gain
+        vtune = low + (target - f_low) / gain
         if low <= vtune <= high:
             return code, vtune, gain
         # more bank capacitance lowers the frequency
-        lower = (F_TARGET < min(f_low, f_high))
+        lower = (target < min(f_low, f_high))
         code = code + 1 if lower else code - 1
         if not 0 <= code < vco.CODES:
             break

@@ -181,3 +181,33 @@ def sign_errors(charges, errors, gain_sign, threshold):
     judged = np.abs(error) >= threshold
     wrong = np.sign(charge[judged]) != gain_sign * np.sign(error[judged])
     return int(np.count_nonzero(wrong)), int(np.count_nonzero(judged))
+
+
+# ----------------------------------------------------------------------------
+# Trapezoidal frequency warp
+# ----------------------------------------------------------------------------
+
+def _warp_args(frequency, step):
+    f = float(frequency)
+    h = float(step)
+    if not (np.isfinite(f) and np.isfinite(h)) or f <= 0 or h <= 0:
+        raise MeasureError("frequency and step must be positive and finite")
+    if f * h >= 0.5:
+        raise MeasureError(f"{f * h:.3g} cycles a step: under two steps a cycle")
+    return f, h
+
+
+def trap_warp(frequency, step):
+    """Rate at which trap at a fixed step runs an LC tank of this frequency.
+
+    The trapezoidal rule turns a harmonic oscillator by 2 atan(w h / 2) a
+    step instead of w h, so the tank runs slow by about 3.3/n^2 at n steps
+    a cycle."""
+    f, h = _warp_args(frequency, step)
+    return float(np.arctan(np.pi * f * h) / (np.pi * h))
+
+
+def trap_unwarp(frequency, step):
+    """Tank frequency from the rate that trap at a fixed step showed."""
+    f, h = _warp_args(frequency, step)
+    return float(np.tan(np.pi * f * h) / (np.pi * h))

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import spice
+from benches import measure, spice
 
 # ----------------------------------------------------------------------------
 # Tank constants
@@ -24,7 +24,7 @@ COIL_L = 0.6e-9                  # differential inductance of coil_pi
 COIL_R_HALF = 0.9274             # series resistance of each half winding
 SETTLE_CYCLES = 8
 MEASURE_CYCLES = 30
-STEPS_PER_CYCLE = 50
+STEPS_PER_CYCLE = 30             # read through the trapezoidal warp; 25 failed to start a fast band
 CURVE_POINTS = 7                 # vtune points on a band that reaches into the output range
 BAND_LOW, BAND_HIGH = 4.8e9, 5.04e9
 DEFAULT_LOADS = "blocks"
@@ -221,7 +221,7 @@ def band_deck(entry, code, vtunes, trim=None, loads=DEFAULT_LOADS, bias=DEFAULT_
     control = [".control", f"save {saves}"]
     for index, vtune in enumerate(vtunes):
         frequency = _frequency_guess(entry, code, vtune)
-        step = 1.0 / (frequency * STEPS_PER_CYCLE)
+        step = point_step(entry, code, vtune)
         # Two spare cycles and 3% of margin on the guess
         stop = (SETTLE_CYCLES + cycles + 2) / (0.97 * frequency)
         control += [
@@ -232,7 +232,7 @@ def band_deck(entry, code, vtunes, trim=None, loads=DEFAULT_LOADS, bias=DEFAULT_
             "destroy all",
             "reset",
         ]
-    first_step = 1.0 / (_frequency_guess(entry, code, vtunes[0]) * STEPS_PER_CYCLE)
+    first_step = point_step(entry, code, vtunes[0])
     text = "\n".join([
         f"* vco band {code}, vtune {' '.join(f'{v:.3f}' for v in vtunes)}",
         spice.header(entry),
@@ -250,6 +250,10 @@ def band_deck(entry, code, vtunes, trim=None, loads=DEFAULT_LOADS, bias=DEFAULT_
         "",
     ])
     return text, nodes
+
+
+def point_step(entry, code, vtune):
+    return 1.0 / (_frequency_guess(entry, code, vtune) * STEPS_PER_CYCLE)
 
 
 def restart_deck(entry, code, vtune, trim=None, loads=DEFAULT_LOADS, bias=DEFAULT_BIAS):
@@ -314,7 +318,7 @@ def base_path_deck(entry, code, vtune, trim=None, loads=DEFAULT_LOADS, bias=DEFA
 # ----------------------------------------------------------------------------
 
 class Point:
-    def __init__(self, path, nodes, cycles):
+    def __init__(self, path, nodes, cycles, step):
         data = spice.wrdata(path, len(nodes))
         self.time = data[:, 0]
         self.wave = {name: data[:, index + 1] for index, name in enumerate(nodes)}
@@ -323,7 +327,9 @@ class Point:
         if len(edges) < SETTLE_CYCLES + cycles + 1:
             raise spice.SimulationError(f"{path}: {len(edges)} cycles, short of the window")
         window = edges[SETTLE_CYCLES:SETTLE_CYCLES + cycles + 1]
-        self.frequency = (len(window) - 1) / (window[-1] - window[0])
+        # the tank's own frequency, with trap's slowing at this step taken out
+        self.simulated_frequency = (len(window) - 1) / (window[-1] - window[0])
+        self.frequency = measure.trap_unwarp(self.simulated_frequency, step)
         inside = (self.time >= window[0]) & (self.time <= window[-1])
         self.inside = inside
         self.amplitude = 0.5 * (differential[inside].max() - differential[inside].min())
@@ -426,7 +432,8 @@ def simulate(entry, points, trim=None, loads=DEFAULT_LOADS, bias=DEFAULT_BIAS, c
     for (code, vtunes), name in zip(bands.items(), list(decks)[:len(bands)]):
         folder, _ = done[name]
         for index, vtune in enumerate(vtunes):
-            results[(code, vtune)] = Point(folder / f"waves_{index}.txt", nodes[name], cycles)
+            results[(code, vtune)] = Point(folder / f"waves_{index}.txt", nodes[name], cycles,
+                                           point_step(entry, code, vtune))
     for name, (_, reader) in (extra or {}).items():
         results[name] = reader(done[name][0])
     return results

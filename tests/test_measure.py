@@ -165,3 +165,32 @@ def test_cycle_positions_known_answer_and_refusals():
         measure.cycle_positions(osc, [0.9e-9, 0.5e-9])
     with pytest.raises(MeasureError):
         measure.cycle_positions(osc[:1], [0.0])
+
+
+# ----------------------------------------------------------------------------
+# Trapezoidal warp
+# ----------------------------------------------------------------------------
+
+def test_trap_warp_known_answer():
+    # a quarter turn of tan: pi f h = pi / 4 at f h = 1/4, so 5 GHz at 50 ps
+    assert measure.trap_unwarp(5e9, 50e-12) == pytest.approx(1 / (np.pi * 50e-12), rel=1e-12)
+    # 25 steps a cycle reads the tank about 3.3/625 slow
+    shown = measure.trap_warp(5e9, 1 / (25 * 5e9))
+    assert 1 - shown / 5e9 == pytest.approx(np.pi ** 2 / 3 / 625, rel=0.02)
+
+
+def test_trap_warp_round_trip_and_direction():
+    step = 1 / (25 * 4.9e9)
+    for f in (4.6e9, 4.9e9, 5.3e9):
+        shown = measure.trap_warp(f, step)
+        assert shown < f
+        assert measure.trap_unwarp(shown, step) == pytest.approx(f, rel=1e-12)
+
+
+@pytest.mark.parametrize("frequency, step", [(0.0, 1e-12), (5e9, -1e-12), (np.nan, 1e-12),
+                                             (5e9, 1e-10), ("fast", 1e-12)])
+def test_trap_warp_rejects_bad_input(frequency, step):
+    with pytest.raises((MeasureError, ValueError)):
+        measure.trap_unwarp(frequency, step)
+    with pytest.raises((MeasureError, ValueError)):
+        measure.trap_warp(frequency, step)

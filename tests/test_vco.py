@@ -218,16 +218,19 @@ def write_waves(path, frequency, amplitude, cycles):
 
 def test_point_reads_frequency_and_swing(tmp_path):
     nodes = write_waves(tmp_path / "waves.txt", 4.9e9, 0.5, 45)
-    point = vco.Point(tmp_path / "waves.txt", nodes, vco.MEASURE_CYCLES)
-    assert point.frequency == pytest.approx(4.9e9, rel=1e-5)
+    step = 1 / (4.9e9 * 25)
+    point = vco.Point(tmp_path / "waves.txt", nodes, vco.MEASURE_CYCLES, step)
+    assert point.simulated_frequency == pytest.approx(4.9e9, rel=1e-5)
+    # a tank that trap shows at 4.9 GHz at 25 steps a cycle runs about 0.53% faster
+    assert point.frequency / 4.9e9 - 1 == pytest.approx(np.pi ** 2 / 3 / 625, rel=0.02)
     assert point.amplitude == pytest.approx(0.5, rel=2e-3)
 
 
 def test_point_refuses_short_garbled_or_missing_waves(tmp_path):
     nodes = write_waves(tmp_path / "short.txt", 4.9e9, 0.5, 20)
     with pytest.raises(spice.SimulationError):
-        vco.Point(tmp_path / "short.txt", nodes, vco.MEASURE_CYCLES)
+        vco.Point(tmp_path / "short.txt", nodes, vco.MEASURE_CYCLES, 1e-11)
     with pytest.raises((spice.SimulationError, ValueError)):
-        vco.Point(CASES / "vco_waves_garbled.txt", nodes, vco.MEASURE_CYCLES)
+        vco.Point(CASES / "vco_waves_garbled.txt", nodes, vco.MEASURE_CYCLES, 1e-11)
     with pytest.raises(OSError):
-        vco.Point(tmp_path / "absent.txt", nodes, vco.MEASURE_CYCLES)
+        vco.Point(tmp_path / "absent.txt", nodes, vco.MEASURE_CYCLES, 1e-11)

@@ -22,39 +22,39 @@ amp_detect compares the peak of the tank, taken by two AC-coupled emitter follow
 
 ## 2. Results
 
-The figures come from `python3 -m benches.vco --corner C` with SIGNOFF_DIR=build/h_vco and one ngspice process (ECHOLOCK_JOBS=1), run at typ, slow and fast one after another. The typical run was made with build/venv/bin/python and `--plot`, which also drew doc/plots/tuning_typ.png. Every point is biased by bias_beta and bias_track and loaded by div2_quad and out_buffer on the taps, with 200 fF on each clk_p/n and 100 fF on each clk_i and clk_q output. vtune is driven through 10 kΩ and 0.2 pF, and the trim is the default (011).
+The figures come from `python3 -m benches.vco --corner C` with two ngspice processes (ECHOLOCK_JOBS=2) and SIGNOFF_DIR=build/vco30_C, run at typ, slow and fast at the same time beside other simulations, at 30 steps a cycle with the frequency read through the trapezoidal warp (section 3). Their wall and core seconds include that load. doc/plots/tuning_typ.png is drawn from the typical run's tuning.csv by the bench's own `write_plot`. Every point is biased by bias_beta and bias_track and loaded by div2_quad and out_buffer on the taps, with 200 fF on each clk_p/n and 100 fF on each clk_i and clk_q output. vtune is driven through 10 kΩ and 0.2 pF, and the trim is the default (011).
 
 The bench first measures both vtune ends (0.5 V and vdd − 0.5 V) of the bands that the frequency guess places in the output range, and widens that window while a band at its edge still reaches into 4.8 to 5.04 GHz. Code 0 at vdd − 0.5 V and code 31 at 0.5 V are measured for the range figures. Every band that reaches into the output range then gets five more points, seven in all, evenly spaced from 0.5 V to vdd − 0.5 V. The overlap and the band steps are taken over adjacent bands that reach into the output range, and K_vco is the slope between neighbouring points of those bands. The stress figures are the worst over every point, V_CE included, and cover the core pair, the tap followers and the detector devices. The table lists the results at the three corners.
 
 | Figure | typ | slow | fast |
 |--------|-----|------|------|
-| fmin_ghz | 4.501 | 4.288 | 4.738 |
-| fmax_ghz | 5.333 | 5.101 | 5.58 |
-| overlap_min_pct | 74.72 | 67.82 | 79.79 |
-| band_step_max_pct | 0.5391 | 0.5952 | 0.4563 |
-| band_step_min_pct | 0.4508 | 0.5203 | 0.3867 |
-| kvco_min_mhz_v | 53.59 | 52.39 | 56.62 |
-| kvco_max_mhz_v | 78.26 | 75.81 | 78.03 |
-| amplitude_v | 0.5393 | 0.4324 | 0.6528 |
-| amplitude_min_v | 0.4443 | 0.3055 | 0.5862 |
-| amplitude_max_v | 0.607 | 0.4781 | 0.812 |
-| core_current_ma | 4.649 | 3.838 | 5.607 |
-| tap_dc_below_vdd_v | 1.01 | 0.9524 | 1.051 |
-| tap_swing_v | 0.3821 | 0.2816 | 0.4954 |
+| fmin_ghz | 4.507 | 4.293 | 4.744 |
+| fmax_ghz | 5.34 | 5.108 | 5.586 |
+| overlap_min_pct | 74.72 | 67.85 | 79.82 |
+| band_step_max_pct | 0.5371 | 0.5949 | 0.4553 |
+| band_step_min_pct | 0.4509 | 0.5204 | 0.3866 |
+| kvco_min_mhz_v | 53.72 | 52.41 | 56.72 |
+| kvco_max_mhz_v | 78.35 | 75.85 | 78.17 |
+| amplitude_v | 0.5329 | 0.4318 | 0.6465 |
+| core_current_ma | 4.647 | 3.84 | 5.606 |
+| tap_dc_below_vdd_v | 1.011 | 0.9523 | 1.053 |
+| tap_swing_v | 0.3786 | 0.2813 | 0.4908 |
+| amplitude_min_v | 0.4432 | 0.3047 | 0.5861 |
+| amplitude_max_v | 0.6061 | 0.4792 | 0.8103 |
 | amp_ok_end_min_v | 1.2 | 1.14 | 1.26 |
 | ib_pin_min_v | 0.8358 | 0.8144 | 0.8279 |
 | ib_pin_max_v | 0.8472 | 0.8265 | 0.8405 |
 | vce_max_v | 1.452 | 1.393 | 1.516 |
-| vbc_fwd_max_v | 0.1225 | 0.04848 | 0.2538 |
-| vcb_max_v | 1.075 | 0.9778 | 1.273 |
-| vbe_rev_max_v | −0.2218 | −0.25 | −0.08957 |
+| vbc_fwd_max_v | 0.1231 | 0.04815 | 0.2528 |
+| vcb_max_v | 1.074 | 0.9782 | 1.272 |
+| vbe_rev_max_v | −0.2214 | −0.2495 | −0.08921 |
 | base_path_ohm | 4983 | 5742 | 4379 |
-| emitter_peak_ma_per_nx | 1.644 | 1.217 | 2.242 |
 | lv_pair_max_v | 1.2 | 1.253 | 1.26 |
 | hv_pair_max_v | 2.709 | 2.541 | 2.898 |
+| emitter_peak_ma_per_nx | 1.642 | 1.217 | 2.225 |
 | restart_ns | 8.518 | 13.28 | 6.473 |
-| wall_time_s | 1410 | 1288 | 1884 |
-| core_time_s | 1408 | 1289 | 1885 |
+| wall_time_s | 537 | 483 | 771 |
+| core_time_s | 981 | 857 | 1397 |
 
 K_vco falls with vtune inside a band, by about 15% from the lowest segment to the segment from 1.5 V to 1.75 V, with a ripple of a few percent where the stagger pairs hand over. It falls from the top band in range to the bottom one by about 17% at typical. The figures of every band are printed as kvco_bandNN_min_mhz_v and kvco_bandNN_max_mhz_v, and the points are in tuning.csv in the run's vco_C_table folder.
 
@@ -63,6 +63,20 @@ K_vco falls with vtune inside a band, by about 15% from the lowest segment to th
 The tank starts at a zero crossing with the coil at its peak current. During the operating point a current source across the tank drives the peak winding current I = A/(ω·L) through the coil, where A is the guessed differential peak, and the source ramps to zero over a quarter of the first time step. Every capacitor starts at its balanced value, so the coil current then charges the tank as it would at a zero crossing. The amplitude settles within the 8 settling cycles, because the tank time constant is about 3 cycles. `initial_conditions` keeps the older form for other benches, which holds tank_p and tank_n at vdd ± I·R through .ic, where R is the series resistance of one half winding.
 
 All points of a band run in one ngspice session. Each point is run after `reset` and `alter` of the vtune and start sources, so every point gets its own operating point with the varactor wells settled. Without the reset, the operating point of the second point started from the end of the first transient and needed source stepping. The sessions use the sparse solver, because with KLU the first operating point of band 10 at slow failed after gmin and source stepping (vco_slow_c10_2p_0.500), while the sparse solver converges there. The typical run of section 2 was made with KLU before that change, which moves a transient by well under 1 ppm.
+
+The band decks run under trap at a fixed step of 1/30 of the guessed period. The trapezoidal rule turns a harmonic oscillator by 2·atan(ωh/2) a step instead of ωh, so the rate it shows is slow by about 3.3/n² at n steps a cycle (0.37% at 30 steps, 0.13% at 50). The bench takes the tank's own frequency back through f = tan(π·f_shown·h)/(π·h). Table 1 gives the same three points of band 14 at typical at several step counts (build/vt2 and build/vt2b, `vco.simulate` with the step count set in the module, beside other runs). Runs before this change, the table of section 2 among them, printed the rate as shown at 50 steps, which reads every frequency about 0.13% low. At 25 steps the fifth point of band 20 at fast (vtune 1.854 V) stopped with a time step too small 61 ps into its transient (build/vco25_fast), while 30 and 35 steps ran it, so the bench uses 30.
+
+Table 1 lists the frequency in GHz of band 14 at typical as shown and after the correction, with the core seconds of the three points.
+
+| Steps a cycle | vtune 0.5 V shown | corrected | vtune 1.25 V shown | corrected | vtune 2.0 V shown | corrected | Core s |
+|---------------|-------------------|-----------|--------------------|-----------|-------------------|-----------|--------|
+| 25            | 4.83324           | 4.85859   | 4.88373            | 4.90938   | 4.93071           | 4.95659   | 30     |
+| 30            |                   | 4.85873   |                    | 4.90953   |                   | 4.95673   | 29     |
+| 35            | 4.84582           | 4.85882   | 4.89646            | 4.90961   | 4.94356           | 4.95683   | 38     |
+| 50            | 4.85254           | 4.85892   | 4.90327            | 4.90973   | 4.95043           | 4.95695   | 47     |
+| 100           | 4.85739           | 4.85899   | 4.90820            | 4.90981   | 4.95539           | 4.95703   | 80     |
+
+At 30 steps the corrected frequencies are within 55 ppm of the corrected figures at 100 steps, the slope within 0.05%, and the swing and V_CE within 0.3%. The 30-step row was run after the correction moved into the bench, which prints only the corrected figure.
 
 ## 4. Restart
 
