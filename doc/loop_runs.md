@@ -132,3 +132,24 @@ The net error moved from -49.1 to -32.8 ps at slow and from -49.3 to -22.8 ps at
 Two runs joined by initial conditions on every node with `uic` do not work, because the kit HBT's internal nodes start at 0 V and the first time point fails. Without `uic`, the operating point from .ic on every node except the coil, tank, core and tap nodes converges with gmin stepping, which is what attempts 6 to 8 use.
 
 The 40-cycle typical run takes about 57 minutes on one core of this machine, about 91,000 fixed steps at 20 to 38 ms a step depending on the load, and a 10-cycle run at slow or fast took 30 to 40 minutes beside other runs. That is longer than the 30 minutes that CI allows one bench, so the loop runs are the make targets `loop40` (typical, 40 cycles) and `loop10` (slow and fast, 10 cycles) and are recorded here, and their rows stay in signoff/pending.
+
+## 3. Run time
+
+Two ways to shorten the transistor run were tried at typical with 10 cycles, from the same tree (commit 0167180, run folders build/runs under /work/s25 and /work/s50 at the time, both beside five to seven other simulations).
+
+Table 3 compares the run at 25 steps a carrier cycle with the run at 50.
+
+| Figure | 50 steps | 25 steps |
+|--------|----------|----------|
+| start_freq_error_ppm | 56.7 | 1474.5 |
+| start_phase_error_ps | -50.34 | -77.71 |
+| count_errors (periods) | 0 (13) | 0 (13) |
+| sign_errors (judged) | 2 (10) | 0 (10) |
+| wall_time_s | 1901 | 1621 |
+| core_time_s | 2011 | 1707 |
+
+Halving the steps saved only 15%, because the coarser step needs more Newton iterations a step and the power-up, the pre-run's operating point and the pump's zero sweep do not shrink. The oscillator ran 1474 ppm away from the preset taken at the same step, so the loop started far from lock and its sign and hold figures are not comparable. The loop stays at 50 steps.
+
+In the 50-step run the power-up ended 2.2 minutes after the start, the pre-run took 7.3 minutes (its operating point from .ic and 35 ns of oscillation) and the run session 21.8 minutes for 128 ns, of which the first 40 ns repeat the pre-run. Placing the reference inside the run session, with ngspice's `stop when`, `alter` of the reference and PFD enable sources and `resume`, would save the pre-run. It works on small decks, but in the loop deck the first step after `resume` fails with a time step too small at xip.xmmd.xcell0.rst_b, with or without an `alter` (decks in build/loop_speed/resume, stopped at 10 ns and resumed to 14 ns). The cause is not known, so the loop keeps its separate pre-run.
+
+A 40-cycle typical run therefore still takes about an hour on one core beside other work, and a 10-cycle run about half an hour, against the 30 minutes that CI aims at in all.
