@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import cosim, measure, spice
+from benches import bias, cosim, measure, spice
 from benches.bias import OUTPUTS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -281,16 +281,11 @@ def tap_lines(cm, segments, switch):
 
 
 def bias_lines():
-    """bias_beta and bias_track, the blocks' unused outputs in diodes."""
+    """bias_beta and bias_track, the blocks' unused outputs in the bias
+    bench's diode loads."""
     used = set(["it_div2"] + MMD_BIAS)
-    lines = [
-        "Xbias_beta vdd ib_track vdd 0 bias_beta",
-        f"Xbias_track vdd ib_track {' '.join(OUTPUTS)} vdd 0 bias_track",
-    ]
-    for name in OUTPUTS:
-        if name not in used:
-            lines.append(f"XMspare_{name} {name} {name} 0 0 sg13_hv_nmos w=5u l=0.5u ng=2")
-    return "\n".join(lines)
+    spares = [bias.diode_load(net, k) for k, net in enumerate(OUTPUTS) if net not in used]
+    return bias.bias_lines(vdd="vdd", vss="0") + "\n".join(spares)
 
 
 def bias_guess(entry):

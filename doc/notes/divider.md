@@ -70,3 +70,5 @@ The final runs, made one after another with `SIGNOFF_DIR=build/h_divider ECHOLOC
 | typ | 192 | 193 |
 | slow | 260 | 259 |
 | fast | 310 | 309 |
+
+The bench's unused bias_track outputs now end in the bias bench's own diode loads (an npn13G2 diode with a small rppd, through `bias.diode_load`), and the bias blocks come from `bias.bias_lines`, instead of lines of its own with nmos diodes. At typical the figures did not move: vbc_fwd_max_v 0.352 V, quadrature error 2.98 degrees, no count error, 202 core seconds (run build/div_typ). Slow and fast were not rerun for this change.
