@@ -101,7 +101,15 @@ def status_word(text, pending):
 def build_table(run_folder, config=CONFIG, pending_path=PENDING):
     spec = Path(run_folder) / "spec"
     rows = rows_of(config)
-    by_about = {row.get("about", ""): name for name, row in rows.items()}
+    # the sign-off table names a row by its about text, or by its name where it has none
+    by_about = {}
+    for name, row in rows.items():
+        about = row.get("about", "")
+        if about and about in by_about:
+            raise ResultsError(f"rows {by_about[about]} and {name} share one about text, "
+                               "so the sign-off table cannot tell them apart")
+        if about:
+            by_about[about] = name
     values = values_of(spec / "values.csv")
     pending = pending_rows(pending_path)
     lines = [

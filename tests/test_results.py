@@ -70,3 +70,12 @@ def test_missing_values_fails(tmp_path):
     (tmp_path / "run" / "spec" / "values.csv").unlink()
     with pytest.raises(OSError):
         results.build_table(tmp_path / "run", CONFIG, PENDING)
+
+
+def test_rows_sharing_an_about_fail(tmp_path):
+    text = CONFIG.read_text()
+    abouts = [line for line in text.splitlines() if line.startswith("about")]
+    config = tmp_path / "config.toml"
+    config.write_text(text.replace(abouts[1], abouts[0]))
+    with pytest.raises(results.ResultsError):
+        results.build_table(RUN, config, PENDING)
