@@ -153,3 +153,9 @@ Halving the steps saved only 15%, because the coarser step needs more Newton ite
 In the 50-step run the power-up ended 2.2 minutes after the start, the pre-run took 7.3 minutes (its operating point from .ic and 35 ns of oscillation) and the run session 21.8 minutes for 128 ns, of which the first 40 ns repeat the pre-run. Placing the reference inside the run session, with ngspice's `stop when`, `alter` of the reference and PFD enable sources and `resume`, would save the pre-run. It works on small decks, but in the loop deck the first step after `resume` fails with a time step too small at xip.xmmd.xcell0.rst_b, with or without an `alter` (decks in build/loop_speed/resume, stopped at 10 ns and resumed to 14 ns). The cause is not known, so the loop keeps its separate pre-run.
 
 A 40-cycle typical run therefore still takes about an hour on one core beside other work, and a 10-cycle run about half an hour, against the 30 minutes that CI aims at in all.
+
+## 4. Cause of the wrong-sign cycles
+
+The pump current of attempt 10 (build/runs_a10, loop_tr_main) was integrated in 0.5 ns slices of each reference cycle. Every cycle carries two large pulses of opposite sign, about +50 to +200 fC 0.5 to 1.0 ns after the reference edge and about -65 to -90 fC 2.5 to 3.0 ns after it, whatever the phase error. They are the turn-on and turn-off of the steering switches. The up switch's gate (y_b of level_up, one inverter after the driver) leads the down switch's gate (y, two inverters) by about 200 ps at both edges, so either source alone drives the output for about that time (pump bench deck at zero offset, build/lvl/runs_typ). PFD up and down rise about 0.35 ns after their edges and reset at about 1.6 ns, and the shifters stretch the pulse at the pump to about 1.7 ns, because their falling edge takes 1.1 ns against 0.6 ns for the rising one.
+
+The net charge of a cycle is the small difference of those pulses and of the phase error's own charge, and it depends on the cycle's history. Under the settled modulator's pattern (pump.fractional_deck, 40 cycles at offsets of -60, 0 and +60 ps, build/lvl/runs_frac), the charge against the error has a line-fit residual of 14.1 fC rms and 34.9 fC at most, and the same place in the five-cycle pattern gave -0.4 fC early in the run and -16 to -23 fC later. With a constant error of +190 ps the charge a cycle went from 42 to 98 fC and back to 38 fC over 40 cycles while the output rose 140 mV and fell again (build/lvl/runs_drift). The replica servo's node followed the output about 10 cycles late, and the idle buffer 5 to 10 cycles late. At the pump's 0.4 fC/ps a residual of 14 fC is about 35 ps of phase, which is the 34 to 64 ps by which the wrong-sign cycles lay late of the detector's zero. A transmission-gate splitter in level_up that brought the switch skew within 2 to 30 ps at every corner left the residual at 15.1 fC, so the skew is not the main cause. The pump's output-voltage dependence with its slow tracking is, and that is mended in the pump itself (doc/notes/pump.md).
