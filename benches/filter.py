@@ -25,6 +25,8 @@ F_STOP        = 1e8
 POINTS_DEC    = 40
 SWEEP_STEP    = 0.05
 ICP_RANGE     = (0.2e-3, 0.8e-3)      # outside this the pump deck is taken as broken
+GAIN_SPAN     = 100e-12               # phase points about the zero for the pump's gain
+GAIN_POINTS   = 5
 HOLD_HENRY    = 1e6                   # DC path onto the filter input
 
 # Drawn elements of loop_filter, measured alone in the same run
@@ -340,6 +342,25 @@ def band_gains(entry, vtunes):
 # Bench
 # ----------------------------------------------------------------------------
 
+def phase_gain(entry):
+    """Net pump charge per second of phase error about the zero (A), from the
+    PFD, shifters and pump of the pump bench's phase decks at vdd/2.
+
+    Charge sharing on the source nodes makes this less than the static
+    current, and it is this gain that the loop sees."""
+    from benches import pump
+
+    vmid = entry["vdd"] / 2
+    guess = pump.operating_point(entry, vmid)
+    shift = pump.calibrate(entry, vmid, guess)
+    offsets = shift + np.linspace(-GAIN_SPAN, GAIN_SPAN, GAIN_POINTS)
+    phase, charge, _ = pump.sweep(entry, offsets, vmid, "gain", guess)
+    slope = float(np.polyfit(phase, charge, 1)[0])
+    if not slope > 0:
+        raise MeasureError(f"pump charge does not rise with phase error ({slope:.3g} A)")
+    return slope
+
+
 def third_order(f, r1, c1, c2, r3, c3):
     """Transimpedance v(vtune)/i(in) of R1-C1 with C2, then R3 into C3."""
     s = 2j * np.pi * f
@@ -382,16 +403,23 @@ def main():
             f"down {i_dn[k] * 1e6:.1f} uA, loads move |Z| at 1.5 MHz by "
             f"{(np.interp(1.5e6, f, np.abs(z)) / np.interp(1.5e6, f, np.abs(z_bare)) - 1) * 100:+.1f}%")
 
+    # pump gain against phase as a share of the static current at vdd/2,
+    # carried to every vtune
+    kpd = phase_gain(entry)
+    ratio = kpd / float(np.interp(entry["vdd"] / 2, vtunes, i_up))
+    log(f"pump phase gain {kpd * 1e6:.1f} uA, {ratio * 100:.1f}% of the static up current at vdd/2")
+
     # margin at every vtune and both ends of 2N
     gains = band_gains(entry, vtunes)
-    points = []
+    points, static = [], []
     for division, (code, kvco) in gains.items():
         for k, vtune in enumerate(vtunes):
-            cross, pm = margin(*loaded[k], i_up[k], kvco[k], division)
+            cross, pm = margin(*loaded[k], i_up[k] * ratio, kvco[k], division)
+            static.append(margin(*loaded[k], i_up[k], kvco[k], division)[1])
             points.append({"pm": pm, "cross": cross, "vtune": vtune, "division": division,
-                           "code": code, "kvco": kvco[k], "icp": i_up[k]})
+                           "code": code, "kvco": kvco[k], "icp": i_up[k] * ratio})
             log(f"2N {division:5.2f} band {code:2d} vtune {vtune:.3f} V: K {kvco[k] / 1e6:5.1f} MHz/V, "
-                f"I_cp {i_up[k] * 1e6:5.1f} uA, crossover {cross / 1e6:.3f} MHz, margin {pm:.2f} deg")
+                f"gain {i_up[k] * ratio * 1e6:5.1f} uA, crossover {cross / 1e6:.3f} MHz, margin {pm:.2f} deg")
     worst = least_margin(points)
     crossovers = [point["cross"] for point in points]
     all_gains = np.concatenate([kvco for _, kvco in gains.values()])
@@ -402,6 +430,9 @@ def main():
         "cvar_max_ff":    max(c_var) * 1e15,
         "icp_min_ua":     float(i_up.min()) * 1e6,
         "icp_max_ua":     float(i_up.max()) * 1e6,
+        "kpd_ua":         kpd * 1e6,
+        "kpd_share_pct":  ratio * 100,
+        "pm_static_deg":  min(static),
         "kvco_min_mhz":   float(all_gains.min()) / 1e6,
         "kvco_max_mhz":   float(all_gains.max()) / 1e6,
         "pm_deg":         worst["pm"],
