@@ -159,3 +159,33 @@ This form was not adopted. With the pump tri-stated, the node between each open 
 ## 21. Charge window
 
 The fractional case read a cycle's charge from half a period before to half a period after its edges. At slow the late side's turn-off ends more than half a period after the edges once the error passes about 370 ps, so about 70 fC of the turn-off glitch was counted in the next cycle, and the departure at slow read 165 ps instead of 6.53 ps (runs_c7s). Both the fractional case and the sign-off bench's phase points now read from 2 ns before to 6 ns after the edges, and their decks run 2 ns longer.
+
+## 22. Figures after the change
+
+The adopted pump has the cascodes of section 18 and the servo of section 19. The sign-off bench was run at each corner with three jobs (`python3 -m benches.pump --corner CORNER`, run folders build/runs_sign_typ, runs_sign_slow and runs_sign_fast). Table 4 gives its figures, with those of section 15 in brackets where they moved.
+
+Table 4 lists the pump bench figures at each corner after the change.
+
+| Figure | typ | slow | fast | Row limit |
+|--------|-----|------|------|-----------|
+| pfd_pulse_ps | 1249 | 1693 | 930.1 | |
+| reset_pulse_ps (at the pump) | 1660 | 2258 | 1244 | |
+| shifter_delay_ps | 704.2 | 1071 | 488.8 | |
+| turn_on_ps | 110.9 (157.0) | 156.4 (185.4) | 85.3 (312.3) | |
+| pulse_margin_ps | 363.8 (288.4) | 406.8 (363.4) | 280.8 (28.8) | at least 0, met |
+| flat_steps | 0 | 0 | 0 | 0, met |
+| gain_error_pct | 2.57 | 3.72 | 2.42 | at most 5, met |
+| zero_offset_ps | 59.2 (64.3) | 91.7 (96.3) | 42.0 (44.9) | |
+| kpd_ua | 406.6 (330.1) | 350.8 (294.7) | 472.5 (375.6) | |
+| icp_up_ua | 428.2 (447.3) | 363.1 (374.9) | 505.7 (532.7) | |
+| icp_dn_ua | 429.9 (448.0) | 366.0 (377.3) | 505.5 (530.7) | |
+| mismatch_max_pct | 0.40 | 0.84 | 0.42 | at most 2, met |
+| leakage_na | 0.046 | 0.773 | 0.049 | at most 1, met |
+| lv_max_v | 1.224 | 1.162 | 1.284 | |
+| hv_max_v | 2.621 | 2.484 | 2.749 | |
+| wall_time_s | 200 | 236 | 211 | |
+| core_time_s | 539 | 651 | 570 | |
+
+The detector gain is now 95% of the static current at typical, against 74% before, because the source drains no longer share charge with the output. The static current is about 4% lower, since each source now sits about 0.4 V above its rail instead of near the output. The turn-on is shorter and the fast corner's pulse margin grew from 29 to 281 ps, so the reset resistor of section 12 was left as it was. The decks of the phase points run 2 ns longer for the window of section 21, which adds about a minute a corner.
+
+The fractional case was run once at typical (`python3 -m benches.pump --fractional --corner typ`, run folder build/runs_frac_typ, 910 s wall and 2263 s core). It printed int_zero_ps 61.19, frac_zero_ps 64.51, frac_shift_ps 3.33, frac_slope_ua 401.6, frac_residual_ps 19.93 and frac_wrong_sign 0. Its offsets reach ±150 ps, so the output drifts further in the outer runs than in the ±60 ps runs of Table 3, and the level dependence of section 19 gives about twice the departure. The row of at most 5 ps is not met after four attempts and is listed as pending. The fractional case was not run at slow or fast, the hold and start-up cases were not rerun, and neither the filter bench nor the loop has been run on the new pump.
