@@ -661,7 +661,8 @@ def main():
         raise spice.SimulationError("reference edges without a divider edge")
     counts, periods = measure.count_errors(found["osc"], found["div"], twin[:found["div"].size],
                                            plan["latency"])
-    charge = measure.cycle_charge(wave["time"], wave["icp"], ref_paired, T_REF)
+    # the pump bench's window: the late side's turn-off can end past half a period
+    charge = measure.cycle_charge(wave["time"], wave["icp"], ref_paired, T_REF, pump.OPEN_BEFORE)
     signs, judged = measure.sign_errors(charge, raw - plan["zero"], plan["gain_sign"], SIGN_FLOOR)
     # where the run's own charges balance, against the pump bench's zero
     slope, offset = np.polyfit(raw, charge, 1)

@@ -151,8 +151,9 @@ def mean_frequency(osc_edges, start, stop):
 # Pump charge sign
 # ----------------------------------------------------------------------------
 
-def cycle_charge(time, current, centres, period):
-    """Net charge of current over one period centred on each time."""
+def cycle_charge(time, current, centres, period, before=None):
+    """Net charge of current over one period about each time, opening
+    `before` ahead of it (half a period when not given)."""
     t = _series("time", time)
     i = _series("current", current)
     if t.size != i.size:
@@ -160,7 +161,10 @@ def cycle_charge(time, current, centres, period):
     _increasing("time", t)
     cumulative = np.concatenate([[0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))])
     centres = _series("centres", centres, least=1)
-    low, high = centres - period / 2, centres + period / 2
+    before = period / 2 if before is None else float(before)
+    if not 0 <= before <= period:
+        raise MeasureError("the window must open within a period before the edge")
+    low, high = centres - before, centres - before + period
     if low[0] < t[0] or high[-1] > t[-1]:
         raise MeasureError("a charge window lies outside the record")
     return np.interp(high, t, cumulative) - np.interp(low, t, cumulative)

@@ -147,6 +147,23 @@ def test_charge_and_sign():
     assert measure.sign_errors(-charge, errors, 1, 5e-12)[0] == 8
 
 
+def test_charge_window_opens_before_the_edge():
+    # a turn-off glitch 4.6 ns after the edge belongs to that cycle only
+    # when the window opens a quarter period before it
+    time = np.linspace(0, 40e-9, 40001)
+    centres = 6e-9 + T_REF * np.arange(3)
+    current = np.zeros_like(time)
+    for centre in centres:
+        current[(time >= centre) & (time < centre + 100e-12)] = 0.44e-3
+        current[(time >= centre + 4.6e-9) & (time < centre + 4.7e-9)] = -0.2e-3
+    late = measure.cycle_charge(time, current, centres, T_REF, before=2e-9)
+    assert late == pytest.approx(np.full(3, 0.24e-3 * 100e-12), abs=0.1e-15)
+    centred = measure.cycle_charge(time, current, centres, T_REF)
+    assert centred[0] == pytest.approx(0.44e-3 * 100e-12, abs=0.1e-15)
+    with pytest.raises(MeasureError):
+        measure.cycle_charge(time, current, centres, T_REF, before=9e-9)
+
+
 def test_charge_refuses_window_outside_record():
     time = np.linspace(0, 10e-9, 101)
     with pytest.raises(MeasureError):
