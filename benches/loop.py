@@ -33,6 +33,7 @@ STEP       = 50e-12                 # reference placed this late against its loc
 REF_EDGE   = 100e-12
 CYCLES     = {"typ": 40}            # 10 elsewhere, started in lock
 SIGN_FLOOR = 5e-12                  # cycles with smaller phase error are not judged
+CHARGE_OPENS = 2e-9                 # a cycle's charge from this far before its edge, so a late turn-off stays in it
 STEPS      = 50                     # time steps a carrier cycle
 PROBE      = 2e-9                   # single reference pulse that times the source's crossing
 
@@ -661,8 +662,7 @@ def main():
         raise spice.SimulationError("reference edges without a divider edge")
     counts, periods = measure.count_errors(found["osc"], found["div"], twin[:found["div"].size],
                                            plan["latency"])
-    # the pump bench's window: the late side's turn-off can end past half a period
-    charge = measure.cycle_charge(wave["time"], wave["icp"], ref_paired, T_REF, pump.OPEN_BEFORE)
+    charge = measure.cycle_charge(wave["time"], wave["icp"], ref_paired, T_REF, CHARGE_OPENS)
     signs, judged = measure.sign_errors(charge, raw - plan["zero"], plan["gain_sign"], SIGN_FLOOR)
     # where the run's own charges balance, against the pump bench's zero
     slope, offset = np.polyfit(raw, charge, 1)

@@ -21,10 +21,6 @@ CYCLES       = 2         # the first cycle from the operating point is not read
 EDGE         = 100e-12   # source rise and fall
 SOURCE_OHMS  = 50
 MAX_STEP     = 20e-12
-# A cycle's charge is read from a quarter period before its edges, because
-# at slow the late side's turn-off ends up to 4.6 ns after them.
-OPEN_BEFORE  = 2e-9
-CLOSE_AFTER  = 6e-9
 PRESET_UNTIL = 0.5e-9
 ENABLE_AT    = 0.5e-9
 
@@ -45,7 +41,6 @@ FRAC_CYCLES  = 40        # as many reference cycles as the typical loop run
 FRAC_POINTS  = 5         # offsets of the pattern against the static zero
 FRAC_SPAN    = 150e-12   # offsets from -FRAC_SPAN to +FRAC_SPAN
 FRAC_SKIP    = 2         # the first cycles only clear the flops
-WRONG_FLOOR  = 5e-12     # errors this close to the zero are not judged for sign
 N_INT        = 19
 FRAC         = 39322     # N = 19.6, the loop's fraction
 MASH_WARM    = 64        # moduli dropped so the pattern is the settled one
@@ -119,7 +114,7 @@ def transient_deck(entry, offset, vmid, boost=False, guess=""):
     for every offset."""
     vddl = entry["vddl"]
     vdd = entry["vdd"]
-    stop = FIRST_EDGE + (CYCLES - 1) * PERIOD + CLOSE_AFTER
+    stop = FIRST_EDGE + (CYCLES - 0.5) * PERIOD
     div_at = FIRST_EDGE + offset
     width = PERIOD / 2 - EDGE
     return f"""* pump phase point
@@ -160,7 +155,7 @@ def fractional_deck(entry, offset, vmid, pattern, probes=("v(ref)", "v(div_clk)"
     the steps of a phase sweep."""
     vddl = entry["vddl"]
     vdd = entry["vdd"]
-    stop = FIRST_EDGE + (len(pattern) - 1) * PERIOD + CLOSE_AFTER
+    stop = FIRST_EDGE + len(pattern) * PERIOD - PERIOD / 2
     width = PERIOD / 2 - EDGE
     points = [(0.0, vddl)]
     for k, shift in enumerate(pattern):
@@ -219,54 +214,17 @@ def cycle_charges(folder, entry, columns=3):
     div = spice.crossings(t, wave[:, 2], half, True)
     phases, charges = [], []
     cycle = 0
-    while FIRST_EDGE + cycle * PERIOD + CLOSE_AFTER <= t[-1] + 1e-15:
+    while FIRST_EDGE + (cycle + 0.5) * PERIOD <= t[-1] + 1e-15:
         centre = FIRST_EDGE + cycle * PERIOD
         ref_edge = ref[np.abs(ref - centre) < PERIOD / 4]
         div_edge = div[np.abs(div - centre) < PERIOD / 4]
         if ref_edge.size != 1 or div_edge.size != 1:
             raise spice.SimulationError(f"{folder}: cycle {cycle} edges not found")
-        window = (t >= centre - OPEN_BEFORE) & (t <= centre + CLOSE_AFTER)
+        window = (t >= centre - PERIOD / 2) & (t <= centre + PERIOD / 2)
         phases.append(div_edge[0] - ref_edge[0])
         charges.append(np.trapezoid(wave[window, 3], t[window]))
         cycle += 1
     return np.array(phases), np.array(charges)
-
-
-def line_departure(errors, charges, floor=WRONG_FLOOR):
-    """Straight line through charge against phase error, and how far the
-    cycles depart from it.
-
-    Returns the largest departure as phase at the fitted slope, the count of
-    cycles whose charge has the wrong sign for their error from the fitted
-    zero (errors within floor of the zero are not judged), the slope and the
-    zero."""
-    errors = _cycle_series("phase errors", errors)
-    charges = _cycle_series("charges", charges)
-    if errors.size != charges.size:
-        raise MeasureError(f"{errors.size} phase errors against {charges.size} charges")
-    if np.ptp(errors) <= 0:
-        raise MeasureError("phase errors do not vary, so no slope can be fitted")
-    slope, intercept = np.polyfit(errors, charges, 1)
-    if slope <= 0:
-        raise MeasureError("net charge does not rise with phase error")
-    zero = -intercept / slope
-    departure = np.max(np.abs(charges - (slope * errors + intercept))) / slope
-    offset = errors - zero
-    judged = np.abs(offset) >= floor
-    wrong = int(np.count_nonzero(judged & (np.sign(charges) != np.sign(offset))))
-    return float(departure), wrong, float(slope), float(zero)
-
-
-def _cycle_series(label, values):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"{label}: not numbers ({error})") from error
-    if array.ndim != 1 or array.size < 3:
-        raise MeasureError(f"{label}: need at least 3 cycles, got shape {array.shape}")
-    if not np.all(np.isfinite(array)):
-        raise MeasureError(f"{label}: values are not all finite")
-    return array
 
 
 def fractional(entry):
@@ -284,15 +242,11 @@ def fractional(entry):
         decks[f"pump_{entry['name']}_int_{k:02d}"] = fractional_deck(entry, shift + offset, vmid, 0 * pattern)
     done = spice.run_many(decks)
     result = {}
-    cycle_errors, cycle_charge = [], []
     for tag in ("int", "frac"):
         means, nets = [], []
         for k in range(FRAC_POINTS):
             phase, charge = cycle_charges(done[f"pump_{entry['name']}_{tag}_{k:02d}"][0], entry)
             used = slice(FRAC_SKIP, None)
-            if tag == "frac":
-                cycle_errors.append(phase[used])
-                cycle_charge.append(charge[used])
             means.append(np.mean(phase[used] - (pattern[used] if tag == "frac" else 0.0)))
             nets.append(np.mean(charge[used]))
             log(f"  {tag} offset {means[-1] * 1e12:8.2f} ps  mean charge {nets[-1] * 1e15:8.3f} fC")
@@ -300,15 +254,8 @@ def fractional(entry):
                 for p, q in zip(phase[used], charge[used]):
                     log(f"    cycle error {p * 1e12:8.2f} ps  charge {q * 1e15:8.3f} fC")
         result[tag] = zero_crossing(np.array(means), np.array(nets))
-
-    # every cycle of every offset against one line
-    departure, wrong, slope, zero = line_departure(np.concatenate(cycle_errors), np.concatenate(cycle_charge))
     spice.report({"int_zero_ps": result["int"] * 1e12, "frac_zero_ps": result["frac"] * 1e12,
                   "frac_shift_ps": (result["frac"] - result["int"]) * 1e12,
-                  "frac_slope_ua": slope * 1e6,
-                  "frac_line_zero_ps": zero * 1e12,
-                  "frac_residual_ps": departure * 1e12,
-                  "frac_wrong_sign": wrong,
                   "wall_time_s": time.time() - start,
                   "core_time_s": round(spice.core_seconds())})
     return 0
@@ -411,8 +358,7 @@ Xlf     pump_out vtune vmid preset boost vdd 0 loop_filter
 Vforce  pump_out 0 {vdd / 2}
 * The tri-stated pump leaves its inner nodes floating, and at fast the
 * operating point then fails unless they and the bias core get a guess.
-.nodeset v(xcp.idle)={vdd / 2} v(xcp.rep)={vdd / 2} v(xcp.out_f)={vdd / 2} v(xcp.vcp)={vdd} v(xcp.vcn)=0
-.nodeset v(xcp.pu_src)={vdd / 2 + 0.3} v(xcp.rpu)={vdd / 2 + 0.3} v(xcp.pd_src)={vdd / 2 - 0.3} v(xcp.rpd)={vdd / 2 - 0.3}
+.nodeset v(xcp.idle)={vdd / 2} v(xcp.rep)={vdd / 2} v(xcp.out_f)={vdd / 2} v(xcp.pu)={vdd / 2 + 0.3} v(xcp.pd)={vdd / 2 - 0.3}
 .nodeset v(xbias_beta.ng)=0.9 v(xbias_beta.pg)={vdd - 1}
 .control
 dc Vforce 0.3 {vdd - 0.3} 0.025
@@ -441,7 +387,7 @@ def phase_charge(folder, entry):
         div_edge = div[np.abs(div - centre) < PERIOD / 4]
         if ref_edge.size != 1 or div_edge.size != 1:
             raise spice.SimulationError(f"{folder}: cycle {cycle} edges not found")
-        window = (t >= centre - OPEN_BEFORE) & (t <= centre + CLOSE_AFTER)
+        window = (t >= centre - PERIOD / 2) & (t <= centre + PERIOD / 2)
         if np.count_nonzero(window) < 50:
             raise spice.SimulationError(f"{folder}: cycle {cycle} holds too few points")
         phases.append(div_edge[0] - ref_edge[0])

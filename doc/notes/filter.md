@@ -73,21 +73,8 @@ z_error_pct is largest at 100 MHz at the low end of vtune, where the varactor no
 
 ## 5. Margin with the pump's measured gain
 
-The loop sees the pump's net charge per second of phase error, not its static current. The bench now measures that gain itself at vdd/2 with the pump bench's phase decks (PFD, shifters and pump on the tracking bias, five points over ±100 ps about the zero) and scales the static up current at every vtune by its share there. pm_deg is the least margin with that gain, and pm_static_deg the least margin with the static current, as before. The runs below are on the cascoded pump (doc/notes/pump.md, section 19), from the tree of commit 621b8a8 (`python3 -m benches.filter --corner CORNER` with ECHOLOCK_JOBS=2, run folders build/filt2_CORNER, the three corners at once beside a loop run). Table 2 gives the figures.
+The loop sees the pump's net charge per second of phase error, not its static current. The bench now measures that gain itself at vdd/2 with the pump bench's phase decks (PFD, shifters and pump on the tracking bias, five points over ±100 ps about the zero) and scales the static up current at every vtune by its share there. pm_deg is the least margin with that gain, and pm_static_deg the least margin with the static current, as before.
 
-Table 2 lists the filter bench figures with the measured pump gain.
+At typical (`python3 -m benches.filter --corner typ` with ECHOLOCK_JOBS=2, from the tree of commit 4864c52, run folder build/filt_typ) the gain was 329.6 µA, 73.7% of the static up current, and the least margin rose from 56.09 deg with the static current to 59.2 deg with the measured gain, at vtune 0.75 V and 2N 40.32, because the lower gain moves the crossover towards the zero. The crossover then lies at 0.86 to 1.03 MHz over the range, below the 1.5 MHz of the frequency plan. The bench took 236 s of wall time and 279 core seconds. Slow and fast were not run with this change on the pump in the tree.
 
-| Figure | typ | slow | fast |
-|--------|-----|------|------|
-| kpd_ua (phase gain as a current) | 405.5 | 348.4 | 469.8 |
-| kpd_share_pct (of the static up current) | 94.7 | 95.95 | 92.91 |
-| pm_deg (least margin, measured gain) | 61.02 | 59.58 | 61.65 |
-| pm_static_deg (least margin, static current) | 60.43 | 59.02 | 61.11 |
-| pm_vtune_v (V) | 0.75 | 0.50 | 0.77 |
-| pm_division | 40.32 | 40.32 | 40.32 |
-| pm_cross_mhz | 1.282 | 1.236 | 1.287 |
-| bw_min_mhz to bw_max_mhz | 1.047 to 1.282 | 0.932 to 1.236 | 1.112 to 1.322 |
-| icp_min_ua to icp_max_ua | 426.5 to 429.5 | 360.6 to 363.5 | 503.8 to 507.8 |
-| wall_time_s, core_time_s | 281, 339 | 320, 388 | 345, 422 |
-
-On the pump before the cascodes (run build/filt_typ) the gain was 73.7% of the static current at typical and the least margin 59.2 deg against 56.09 deg with the static current, because a lower gain moves the crossover towards the zero. With the cascodes the source drains no longer share charge with the output, so the gain is within 5 to 7% of the static current. The margin at the static current also rose by about 4 deg at typical against the same bench before the change. The idle pump on the filter's input is the only part of the AC deck that changed, and its effect on the impedance was not examined separately. The crossover lies at 0.93 to 1.32 MHz over the range, below the 1.5 MHz of the frequency plan.
+A cascoded pump with a slow replica servo (doc/notes/pump.md, section 17) raised the gain to 93 to 96% of the static current, and with it the bench gave 61.02, 59.58 and 61.65 deg (build/filt2_CORNER). That pump is not in the tree, for the reason given there.
