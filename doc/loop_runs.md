@@ -158,6 +158,6 @@ A 40-cycle typical run therefore still takes about an hour on one core beside ot
 
 The pump current of attempt 10 (build/runs_a10, loop_tr_main) was integrated in 0.5 ns slices of each reference cycle. Every cycle carries two large pulses of opposite sign, about +50 to +200 fC 0.5 to 1.0 ns after the reference edge and about -65 to -90 fC 2.5 to 3.0 ns after it, whatever the phase error. They are the turn-on and turn-off of the steering switches. The up switch's gate (y_b of level_up, one inverter after the driver) leads the down switch's gate (y, two inverters) by about 200 ps at both edges, so either source alone drives the output for about that time (pump bench deck at zero offset, build/lvl/runs_typ). PFD up and down rise about 0.35 ns after their edges and reset at about 1.6 ns, and the shifters stretch the pulse at the pump to about 1.7 ns, because their falling edge takes 1.1 ns against 0.6 ns for the rising one.
 
-The net charge of a cycle is the small difference of those pulses and of the phase error's own charge, and it depends on the cycle's history. Under the settled modulator's pattern (pump.fractional_deck, 40 cycles at offsets of -60, 0 and +60 ps, build/lvl/runs_frac), the charge against the error has a line-fit residual of 14.1 fC rms and 34.9 fC at most, and the same place in the five-cycle pattern gave -0.4 fC early in the run and -16 to -23 fC later. With a constant error of +190 ps the charge a cycle went from 42 to 98 fC and back to 38 fC over 40 cycles while the output rose 140 mV and fell again (build/lvl/runs_drift). The replica servo's node followed the output about 10 cycles late, and the idle buffer 5 to 10 cycles late. At the pump's 0.4 fC/ps a residual of 14 fC is about 35 ps of phase, which is the 34 to 64 ps by which the wrong-sign cycles lay late of the detector's zero. A transmission-gate splitter in level_up that brought the switch skew within 2 to 30 ps at every corner left the residual at 15.1 fC, so the skew is not the main cause. The pump's output-voltage dependence with its slow tracking is, and that is mended in the pump itself (doc/notes/pump.md).
+The net charge of a cycle is the small difference of those pulses and of the phase error's own charge, and it depends on the cycle's history. Under the settled modulator's pattern (pump.fractional_deck, 40 cycles at offsets of -60, 0 and +60 ps, build/lvl/runs_frac), the charge against the error has a line-fit residual of 14.1 fC rms and 34.9 fC at most, and the same place in the five-cycle pattern gave -0.4 fC early in the run and -16 to -23 fC later. With a constant error of +190 ps the charge a cycle went from 42 to 98 fC and back to 38 fC over 40 cycles while the output rose 140 mV and fell again (build/lvl/runs_drift). The replica servo's node followed the output about 10 cycles late, and the idle buffer 5 to 10 cycles late. At the pump's 0.4 fC/ps a residual of 14 fC is about 35 ps of phase, which is the 34 to 64 ps by which the wrong-sign cycles lay late of the detector's zero. A transmission-gate splitter in level_up that brought the switch skew within 2 to 30 ps at every corner left the residual at 15.1 fC, so the skew is not the main cause. The pump's output-voltage dependence with its slow tracking is. A cascoded pump that cuts the departure to 10 to 20 ps is recorded in doc/notes/pump.md, section 17, and is not in the tree yet.
 
 Once the oscillator bench read its frequencies through the trapezoidal warp at 30 steps a cycle, the loop's preset aims at the tank frequency that trap shows as the target at the loop's own 50 steps. A 10-cycle typical run on that tree (commit 53152e6, `python3 -m benches.loop --corner typ --cycles 10`, run folder build/l2, beside other simulations) started 95.3 ppm from the target against 56.7 ppm in the 50-step run of Table 3, with a start phase of -51.07 ps, no count error in 13 periods, 2 wrong-sign cycles of 10 (cycles 3 and 8 again, at 99.0 and 108.9 ps raw), 56.55 mW, 1541 s of wall time and 1620 core seconds.
