@@ -161,3 +161,20 @@ The pump current of attempt 10 (build/runs_a10, loop_tr_main) was integrated in 
 The net charge of a cycle is the small difference of those pulses and of the phase error's own charge, and it depends on the cycle's history. Under the settled modulator's pattern (pump.fractional_deck, 40 cycles at offsets of -60, 0 and +60 ps, build/lvl/runs_frac), the charge against the error has a line-fit residual of 14.1 fC rms and 34.9 fC at most, and the same place in the five-cycle pattern gave -0.4 fC early in the run and -16 to -23 fC later. With a constant error of +190 ps the charge a cycle went from 42 to 98 fC and back to 38 fC over 40 cycles while the output rose 140 mV and fell again (build/lvl/runs_drift). The replica servo's node followed the output about 10 cycles late, and the idle buffer 5 to 10 cycles late. At the pump's 0.4 fC/ps a residual of 14 fC is about 35 ps of phase, which is the 34 to 64 ps by which the wrong-sign cycles lay late of the detector's zero. A transmission-gate splitter in level_up that brought the switch skew within 2 to 30 ps at every corner left the residual at 15.1 fC, so the skew is not the main cause. The pump's output-voltage dependence with its slow tracking is. A cascoded pump that cuts the departure to 10 to 20 ps is recorded in doc/notes/pump.md, section 17, and is not in the tree yet.
 
 Once the oscillator bench read its frequencies through the trapezoidal warp at 30 steps a cycle, the loop's preset aims at the tank frequency that trap shows as the target at the loop's own 50 steps. A 10-cycle typical run on that tree (commit 53152e6, `python3 -m benches.loop --corner typ --cycles 10`, run folder build/l2, beside other simulations) started 95.3 ppm from the target against 56.7 ppm in the 50-step run of Table 3, with a start phase of -51.07 ps, no count error in 13 periods, 2 wrong-sign cycles of 10 (cycles 3 and 8 again, at 99.0 and 108.9 ps raw), 56.55 mW, 1541 s of wall time and 1620 core seconds.
+
+## 5. Attempt 12: the cascoded pump in the loop
+
+Attempt 12 ran the typical loop for 10 cycles on the tree with the cascoded pump of doc/notes/pump.md, section 17, and the loop's charge window from 2 ns before each edge (`python3 -m benches.loop --corner typ --cycles 10` from a clean export of commit 621b8a8, run folder build/runs of that export, beside a sign-off run). That pump is not in the tree now. Table 4 compares it with the 10-cycle run on the pump in the tree (run build/l2).
+
+| Figure | pump in the tree (build/l2) | cascoded pump (attempt 12) |
+|--------|-----------------------------|----------------------------|
+| start_phase_error_ps | -51.07 | -50.77 |
+| start_freq_error_ppm | 95.3 | 83.0 |
+| count_errors (periods) | 0 (13) | 0 (13) |
+| sign_errors (judged) | 2 (10) | 0 (10) |
+| detector zero from the pump bench (ps) | 66.18 | 60.67 |
+| charge_zero_ps | 91.26 | 77.69 |
+| power_mw | 56.55 | 56.54 |
+| wall_time_s, core_time_s | 1541, 1620 | 2830, 1978 |
+
+The cycles 3 and 8 that had the wrong sign on every earlier run now have the right sign. Ten cycles are too few for the hold rows, which are judged at typical over 40 cycles.

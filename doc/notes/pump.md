@@ -125,3 +125,5 @@ On the tracking bias, the static deck with the pump tri-stated failed its operat
 The loop's wrong-sign cycles were traced to this pump's memory of the output voltage (doc/loop_runs.md, section 4): under the settled modulator's pattern a cycle's charge departs from one line through charge against error by up to 91.4 ps of phase at typical. A pump with a cascode between each source and its switch pair, and a replica servo that sees the output through 500 kΩ and 2 pF, cut that to 10.25 ps over offsets of ±60 ps and 19.93 ps over ±150 ps, with no wrong-sign cycle and every row of this bench met when the bench was run on its own (branch pump-memory, commits d828586 and 7c7c92c, whose notes give every attempt). Its phase gain was 93 to 96% of the static current.
 
 In the clean-clone sign-off run of the merged tree (commit c1953cf) the tri-stated static deck gave pump_leakage 52880 nA at typical. Under the sign-off's reltol of 1e-4 the deck's DC sweep fails gmin and source stepping at every point and alternates by about ±1 µA from point to point (the same deck at ngspice's default reltol reads under 20 pA), because with the pump tri-stated the node between each source and its cascode and the node between the cascode and the switches are held only by off devices. The pump was therefore taken back out of the tree. Before it returns, those nodes need a DC path in tri-state that does not leak into the output, and its leakage must hold under the sign-off's own options at every corner.
+
+In a 10-cycle typical run of the whole transistor loop on that pump, the two cycles that had the wrong sign on the pump in the tree had the right sign, with no wrong-sign cycle in 10 (doc/loop_runs.md, section 5).
