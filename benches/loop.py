@@ -470,11 +470,10 @@ def plan_for(entry, folder, behavioural):
                                     "all-behavioural plan and the transistor plan exist")
     image = compile_behavioural(folder)
     kvco = 65e6
-    # Trap at a fixed step turns by 2 atan(w h / 2) a step, so the harmonic
-    # oscillator is pre-warped to run at the target in the run.
-    half_turn = np.pi / STEPS
+    # the harmonic oscillator is pre-warped to run at the target under trap
+    # at the run's fixed step
     lines = [
-        behavioural_tank(F_TARGET * half_turn / np.arctan(half_turn), kvco, 1.2),
+        behavioural_tank(measure.trap_unwarp(F_TARGET, 1 / (STEPS * F_TARGET)), kvco, 1.2),
         behavioural_divider(image, entry).replace(
             f"Vrst rst_n 0 {entry['vddl']}",
             f"Vrst rst_n 0 pwl(0 0 0.5n 0 0.6n {entry['vddl']})"),

@@ -178,3 +178,5 @@ Attempt 12 ran the typical loop for 10 cycles on the tree with the cascoded pump
 | wall_time_s, core_time_s | 1541, 1620 | 2830, 1978 |
 
 The cycles 3 and 8 that had the wrong sign on every earlier run now have the right sign. Ten cycles are too few for the hold rows, which are judged at typical over 40 cycles.
+
+The behavioural plan's pre-warp of the harmonic oscillator now uses the same trapezoidal warp function as the oscillator bench, tan(πfh)/(πh), in place of its own (πfh)/atan(πfh), which differed by about 4 ppm at 50 steps. The behavioural typical run afterwards (`python3 -m benches.loop --corner typ --behavioural bias,tank,divider,pump`, run folder build/lbeh2) gave a start frequency error of -119.7 ppm against -124.1 ppm before (build/lbeh). The other figures were a hold frequency error of 43.4 ppm, a hold phase error of 27.19 ps, no count errors and 1 wrong-sign cycle. These are behavioural figures, not the transistor rows.
