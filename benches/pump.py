@@ -21,6 +21,10 @@ CYCLES       = 2         # the first cycle from the operating point is not read
 EDGE         = 100e-12   # source rise and fall
 SOURCE_OHMS  = 50
 MAX_STEP     = 20e-12
+# A cycle's charge is read from a quarter period before its edges, because
+# at slow the late side's turn-off ends up to 4.6 ns after them.
+OPEN_BEFORE  = 2e-9
+CLOSE_AFTER  = 6e-9
 PRESET_UNTIL = 0.5e-9
 ENABLE_AT    = 0.5e-9
 
@@ -37,10 +41,16 @@ STARTUP_STEP = 50e-12
 MATCH        = 0.02
 HOLD_CYCLES  = 25        # least run of matched cycles at the end of the record
 
-FRAC_CYCLES  = 40        # as many reference cycles as the typical loop run
-FRAC_POINTS  = 5         # offsets of the pattern against the static zero
-FRAC_SPAN    = 150e-12   # offsets from -FRAC_SPAN to +FRAC_SPAN
-FRAC_SKIP    = 2         # the first cycles only clear the flops
+# The fractional case runs the settled pattern at each offset from the
+# detector zero in turn, in one transient, after two cycles that only clear
+# the flops. The row is judged on the offsets within the loop's range in lock.
+FRAC_OFFSETS = [-60e-12, 0.0, 60e-12, -150e-12, 150e-12]
+FRAC_RANGE   = 60e-12
+FRAC_RUN     = 8         # cycles at each offset, more than the pattern's period of 5
+FRAC_SKIP    = 2
+FRAC_CORNERS = ("typ", "slow")
+HOLD_RUN     = 40
+WRONG_FLOOR  = 5e-12     # errors this close to the zero are not judged for sign
 N_INT        = 19
 FRAC         = 39322     # N = 19.6, the loop's fraction
 MASH_WARM    = 64        # moduli dropped so the pattern is the settled one
@@ -107,63 +117,25 @@ def pump_bias(vdd="vdd", vss="0"):
     ])
 
 
-def transient_deck(entry, offset, vmid, boost=False, guess=""):
-    """One phase point: ref and div sources, divider edge late by offset.
+def phase_deck(entry, shifts, vmid, held=False, guess="", probes=PROBES, title="pump phase points"):
+    """Reference and divider sources for len(shifts) cycles, the divider
+    edge of cycle k late by shifts[k] at its source.
 
-    guess holds .nodeset lines of the operating point, which is the same
-    for every offset."""
+    held puts a source on the pump output at vmid, so every cycle sees the
+    same output and its charge is read from the current into that source.
+    guess holds .nodeset lines of the operating point."""
     vddl = entry["vddl"]
     vdd = entry["vdd"]
-    stop = FIRST_EDGE + (CYCLES - 0.5) * PERIOD
-    div_at = FIRST_EDGE + offset
-    width = PERIOD / 2 - EDGE
-    return f"""* pump phase point
-{spice.header(entry)}
-{spice.cells(SUBCELLS)}
-.option method=trap reltol=1e-4
-{supplies(entry)}
-* reference behind 50 ohm
-Vref    ref_src 0 pulse(0 {vddl} {FIRST_EDGE - EDGE / 2} {EDGE} {EDGE} {width} {PERIOD})
-Rref    ref_src ref {SOURCE_OHMS}
-
-* divider edge through a kit inverter, so the source falls
-Vdiv    div_src 0 pulse({vddl} 0 {div_at - EDGE / 2} {EDGE} {EDGE} {width} {PERIOD})
-Rdiv    div_src div_in {SOURCE_OHMS}
-Xdivinv div_clk div_in vddl 0 sg13g2_inv_1
-
-* controls
-Vpfden  pfd_en 0 pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + EDGE} {vddl})
-Vcpen   cp_en  0 {vdd}
-Vboost  boost  0 {vdd if boost else 0}
-Vpreset preset 0 pwl(0 {vdd} {PRESET_UNTIL} {vdd} {PRESET_UNTIL + EDGE} 0)
-Vmid    vmid   0 {vmid}
-{pump_bias()}
-
-{pump_lines(vdd=vdd)}
-{guess}
-.control
-tran 2p {stop} 0 {MAX_STEP}
-wrdata wave.txt {' '.join(PROBES)}
-.endc
-.end
-"""
-
-
-def fractional_deck(entry, offset, vmid, pattern, probes=("v(ref)", "v(div_clk)", "i(Vicp)")):
-    """As transient_deck, for len(pattern) cycles, with divider edge k late
-    by offset + pattern[k]: the modulator's accumulated quantisation, or
-    the steps of a phase sweep."""
-    vddl = entry["vddl"]
-    vdd = entry["vdd"]
-    stop = FIRST_EDGE + len(pattern) * PERIOD - PERIOD / 2
+    stop = FIRST_EDGE + (len(shifts) - 1) * PERIOD + CLOSE_AFTER
     width = PERIOD / 2 - EDGE
     points = [(0.0, vddl)]
-    for k, shift in enumerate(pattern):
-        fall = FIRST_EDGE + k * PERIOD + offset + shift - EDGE / 2
+    for k, shift in enumerate(shifts):
+        fall = FIRST_EDGE + k * PERIOD + shift - EDGE / 2
         points += [(fall, vddl), (fall + EDGE, 0.0), (fall + EDGE + width, 0.0),
                    (fall + 2 * EDGE + width, vddl)]
     pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
-    return f"""* pump under the modulator's pattern
+    hold_line = f"Vhold   pump_out 0 {vmid}" if held else ""
+    return f"""* {title}
 {spice.header(entry)}
 {spice.cells(SUBCELLS)}
 .option method=trap reltol=1e-4
@@ -186,6 +158,8 @@ Vmid    vmid   0 {vmid}
 {pump_bias()}
 
 {pump_lines(vdd=vdd)}
+{hold_line}
+{guess}
 .save {' '.join(probes)}
 .control
 tran 2p {stop} 0 {MAX_STEP}
@@ -205,60 +179,102 @@ def mash_pattern(cycles):
     return (excess - np.mean(excess)) * PERIOD / n_mean
 
 
-def cycle_charges(folder, entry, columns=3):
-    """Phase error at the PFD pins and net charge of every cycle."""
-    wave = spice.wrdata(folder / "wave.txt", columns)
+def cycle_charges(wave, entry):
+    """Phase error at the PFD pins and net charge of every whole cycle of a
+    record laid out as PROBES (time, ref, div_clk, pump current first)."""
     t = wave[:, 0]
     half = entry["vddl"] / 2
     ref = spice.crossings(t, wave[:, 1], half, True)
     div = spice.crossings(t, wave[:, 2], half, True)
     phases, charges = [], []
     cycle = 0
-    while FIRST_EDGE + (cycle + 0.5) * PERIOD <= t[-1] + 1e-15:
+    while FIRST_EDGE + cycle * PERIOD + CLOSE_AFTER <= t[-1] + 1e-15:
         centre = FIRST_EDGE + cycle * PERIOD
         ref_edge = ref[np.abs(ref - centre) < PERIOD / 4]
         div_edge = div[np.abs(div - centre) < PERIOD / 4]
         if ref_edge.size != 1 or div_edge.size != 1:
-            raise spice.SimulationError(f"{folder}: cycle {cycle} edges not found")
-        window = (t >= centre - PERIOD / 2) & (t <= centre + PERIOD / 2)
+            raise spice.SimulationError(f"cycle {cycle}: reference or divider edge not found")
+        window = (t >= centre - OPEN_BEFORE) & (t <= centre + CLOSE_AFTER)
+        if np.count_nonzero(window) < 50:
+            raise spice.SimulationError(f"cycle {cycle} holds too few points")
         phases.append(div_edge[0] - ref_edge[0])
         charges.append(np.trapezoid(wave[window, 3], t[window]))
         cycle += 1
+    if cycle == 0:
+        raise spice.SimulationError("the record holds no whole cycle")
     return np.array(phases), np.array(charges)
 
 
-def fractional(entry):
-    """Balance of the pump under the modulator's pattern against the same
-    run with no pattern: the phase error that the loop settles about in
-    fractional mode, against its zero in integer mode."""
-    start = time.time()
+def line_departure(errors, charges, floor=WRONG_FLOOR):
+    """Straight line through charge against phase error, and how far the
+    cycles depart from it.
+
+    Returns the rms and the largest departure as phase at the fitted slope,
+    the count of cycles whose charge has the wrong sign for their error from
+    the fitted zero (errors within floor of the zero are not judged), the
+    slope and the zero."""
+    errors = _cycle_series("phase errors", errors)
+    charges = _cycle_series("charges", charges)
+    if errors.size != charges.size:
+        raise MeasureError(f"{errors.size} phase errors against {charges.size} charges")
+    if np.ptp(errors) <= 0:
+        raise MeasureError("phase errors do not vary, so no slope can be fitted")
+    slope, intercept = np.polyfit(errors, charges, 1)
+    if slope <= 0:
+        raise MeasureError("net charge does not rise with phase error")
+    zero = -intercept / slope
+    residual = (charges - (slope * errors + intercept)) / slope
+    offset = errors - zero
+    judged = np.abs(offset) >= floor
+    wrong = int(np.count_nonzero(judged & (np.sign(charges) != np.sign(offset))))
+    return (float(np.sqrt(np.mean(residual ** 2))), float(np.max(np.abs(residual))),
+            wrong, float(slope), float(zero))
+
+
+def _cycle_series(label, values):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{label}: not numbers ({error})") from error
+    if array.ndim != 1 or array.size < 3:
+        raise MeasureError(f"{label}: need at least 3 cycles, got shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{label}: values are not all finite")
+    return array
+
+
+def fractional(entry, shift, zero):
+    """Charge of every cycle under the settled modulator's pattern against
+    its phase error, at offsets about the detector zero, and its departure
+    from one line: within the loop's range in lock, and over all offsets.
+
+    shift puts the divider edge on the reference edge at the PFD pins and
+    zero is the detector zero there."""
     vmid = entry["vdd"] / 2
-    shift = calibrate(entry, vmid)
-    pattern = mash_pattern(FRAC_CYCLES)
-    offsets = np.linspace(-FRAC_SPAN, FRAC_SPAN, FRAC_POINTS)
-    decks = {}
-    for k, offset in enumerate(offsets):
-        decks[f"pump_{entry['name']}_frac_{k:02d}"] = fractional_deck(entry, shift + offset, vmid, pattern)
-        decks[f"pump_{entry['name']}_int_{k:02d}"] = fractional_deck(entry, shift + offset, vmid, 0 * pattern)
-    done = spice.run_many(decks)
-    result = {}
-    for tag in ("int", "frac"):
-        means, nets = [], []
-        for k in range(FRAC_POINTS):
-            phase, charge = cycle_charges(done[f"pump_{entry['name']}_{tag}_{k:02d}"][0], entry)
-            used = slice(FRAC_SKIP, None)
-            means.append(np.mean(phase[used] - (pattern[used] if tag == "frac" else 0.0)))
-            nets.append(np.mean(charge[used]))
-            log(f"  {tag} offset {means[-1] * 1e12:8.2f} ps  mean charge {nets[-1] * 1e15:8.3f} fC")
-            if tag == "frac" and k == FRAC_POINTS // 2:
-                for p, q in zip(phase[used], charge[used]):
-                    log(f"    cycle error {p * 1e12:8.2f} ps  charge {q * 1e15:8.3f} fC")
-        result[tag] = zero_crossing(np.array(means), np.array(nets))
-    spice.report({"int_zero_ps": result["int"] * 1e12, "frac_zero_ps": result["frac"] * 1e12,
-                  "frac_shift_ps": (result["frac"] - result["int"]) * 1e12,
-                  "wall_time_s": time.time() - start,
-                  "core_time_s": round(spice.core_seconds())})
-    return 0
+    offsets = np.concatenate([np.zeros(FRAC_SKIP)] + [np.full(FRAC_RUN, offset) for offset in FRAC_OFFSETS])
+    pattern = mash_pattern(offsets.size)
+    deck = phase_deck(entry, shift + zero + offsets + pattern, vmid, probes=PROBES[:3],
+                      title="pump under the modulator's pattern")
+    folder, _ = spice.run(deck, f"pump_{entry['name']}_frac")
+    phase, charge = cycle_charges(spice.wrdata(folder / "wave.txt", 3), entry)
+    if phase.size != offsets.size:
+        raise spice.SimulationError(f"{folder}: {phase.size} cycles read against {offsets.size} run")
+    phase, charge, offsets = phase[FRAC_SKIP:], charge[FRAC_SKIP:], offsets[FRAC_SKIP:]
+    for k in range(phase.size):
+        log(f"  offset {offsets[k] * 1e12:6.0f} ps  error {(phase[k] - zero) * 1e12:8.2f} ps"
+            f"  charge {charge[k] * 1e15:8.3f} fC")
+    inside = np.abs(offsets) <= FRAC_RANGE + 1e-15
+    rms, largest, wrong, slope, line_zero = line_departure(phase[inside], charge[inside])
+    rms_all, largest_all, wrong_all, _, _ = line_departure(phase, charge)
+    return {
+        "frac_departure_rms_ps":      rms * 1e12,
+        "frac_departure_max_ps":      largest * 1e12,
+        "frac_departure_rms_wide_ps": rms_all * 1e12,
+        "frac_departure_max_wide_ps": largest_all * 1e12,
+        "frac_slope_ua":              slope * 1e6,
+        "frac_line_zero_ps":          line_zero * 1e12,
+        "frac_wrong_sign":            wrong_all,
+    }
 
 
 HOLD_PROBES = ["v(xcp.rep)", "v(xcp.out_f)", "v(xcp.idle)", "v(pump_out)", "v(xcp.vbp)"]
@@ -271,21 +287,20 @@ def hold(entry, offset):
     start = time.time()
     vmid = entry["vdd"] / 2
     shift = calibrate(entry, vmid)
-    probes = " ".join(HOLD_PROBES)
-    deck = fractional_deck(entry, shift + offset, vmid, np.zeros(FRAC_CYCLES))
-    deck = deck.replace(".save v(ref) v(div_clk) i(Vicp)", f".save v(ref) v(div_clk) i(Vicp) {probes}")
-    deck = deck.replace(".endc", f"wrdata probes.txt {probes}\n.endc")
+    probes = PROBES[:3] + HOLD_PROBES
+    deck = phase_deck(entry, np.full(HOLD_RUN, shift + offset), vmid, probes=probes,
+                      title="pump held at one phase error")
     folder, _ = spice.run(deck, f"pump_{entry['name']}_hold")
-    phase, charge = cycle_charges(folder, entry)
-    wave = spice.wrdata(folder / "probes.txt", len(HOLD_PROBES))
+    wave = spice.wrdata(folder / "wave.txt", len(probes))
+    phase, charge = cycle_charges(wave, entry)
     t = wave[:, 0]
     for k in range(phase.size):
         at = FIRST_EDGE + k * PERIOD - PERIOD / 2
-        values = "  ".join(f"{name} {np.interp(at, t, wave[:, j + 1]):.4f}"
+        values = "  ".join(f"{name} {np.interp(at, t, wave[:, j + 4]):.4f}"
                            for j, name in enumerate(HOLD_PROBES))
         log(f"  cycle {k:2d}  error {phase[k] * 1e12:7.2f} ps  charge {charge[k] * 1e15:8.3f} fC  {values}")
     end = FIRST_EDGE + (phase.size - 1) * PERIOD - PERIOD / 2
-    gap = np.interp(end, t, wave[:, 1]) - np.interp(end, t, wave[:, 2])
+    gap = np.interp(end, t, wave[:, 4]) - np.interp(end, t, wave[:, 5])
     spice.report({"hold_charge_first_fc": charge[FRAC_SKIP] * 1e15,
                   "hold_charge_last_fc": charge[-1] * 1e15,
                   "hold_servo_gap_mv": gap * 1e3,
@@ -335,10 +350,19 @@ wrdata startup.txt {' '.join(STARTUP_PROBES)}
 """
 
 
+STATIC_MODES = {
+    "up":        (1, 0, 1),
+    "dn":        (0, 1, 1),
+    "standby":   (0, 0, 1),   # steering switches open, mirrors and servo biased
+    "powerdown": (0, 0, 0),   # en low
+}
+
+
 def static_deck(entry, mode):
-    """DC sweep of the pump output with the pump held up, down or off."""
+    """DC sweep of the pump output with the pump held up, down, in standby
+    or powered down."""
     vdd = entry["vdd"]
-    up, dn, enable = {"up": (1, 0, 1), "dn": (0, 1, 1), "off": (0, 0, 0)}[mode]
+    up, dn, enable = STATIC_MODES[mode]
     return f"""* pump static {mode}
 {spice.header(entry)}
 {spice.cells(SUBCELLS)}
@@ -356,10 +380,6 @@ Xcp     cp_up cp_up_b cp_dn cp_dn_b cp_en boost cp_out ib_cp vdd 0 charge_pump
 Vicp    cp_out pump_out 0
 Xlf     pump_out vtune vmid preset boost vdd 0 loop_filter
 Vforce  pump_out 0 {vdd / 2}
-* The tri-stated pump leaves its inner nodes floating, and at fast the
-* operating point then fails unless they and the bias core get a guess.
-.nodeset v(xcp.idle)={vdd / 2} v(xcp.rep)={vdd / 2} v(xcp.out_f)={vdd / 2} v(xcp.pu)={vdd / 2 + 0.3} v(xcp.pd)={vdd / 2 - 0.3}
-.nodeset v(xbias_beta.ng)=0.9 v(xbias_beta.pg)={vdd - 1}
 .control
 dc Vforce 0.3 {vdd - 0.3} 0.025
 wrdata static.txt i(Vicp) i(Vforce) v(ib_cp)
@@ -371,29 +391,6 @@ wrdata static.txt i(Vicp) i(Vforce) v(ib_cp)
 # ----------------------------------------------------------------------------
 # Measurement
 # ----------------------------------------------------------------------------
-
-def phase_charge(folder, entry):
-    """Measured phase error at the PFD pins and net charge, per cycle."""
-    wave = spice.wrdata(folder / "wave.txt", len(PROBES))
-    t = wave[:, 0]
-    half = entry["vddl"] / 2
-    ref = spice.crossings(t, wave[:, 1], half, True)
-    div = spice.crossings(t, wave[:, 2], half, True)
-    current = wave[:, 3]
-    phases, charges = [], []
-    for cycle in range(1, CYCLES):
-        centre = FIRST_EDGE + cycle * PERIOD
-        ref_edge = ref[np.abs(ref - centre) < PERIOD / 4]
-        div_edge = div[np.abs(div - centre) < PERIOD / 4]
-        if ref_edge.size != 1 or div_edge.size != 1:
-            raise spice.SimulationError(f"{folder}: cycle {cycle} edges not found")
-        window = (t >= centre - PERIOD / 2) & (t <= centre + PERIOD / 2)
-        if np.count_nonzero(window) < 50:
-            raise spice.SimulationError(f"{folder}: cycle {cycle} holds too few points")
-        phases.append(div_edge[0] - ref_edge[0])
-        charges.append(np.trapezoid(current[window], t[window]))
-    return float(np.mean(phases)), float(np.mean(charges)), wave
-
 
 def match_settling(times, up, down, tolerance=MATCH, hold=HOLD_CYCLES):
     """Time of the first cycle from which up and down stay within tolerance
@@ -470,7 +467,7 @@ def startup_currents(folder, entry):
     return np.array(times), np.array(i_up), np.array(i_dn)
 
 
-def pulse_widths(wave, entry, cycle=CYCLES - 1):
+def pulse_widths(wave, entry, cycle=1):
     """Overlap of up and dn at the PFD and at the pump in one cycle."""
     t = wave[:, 0]
     centre = FIRST_EDGE + cycle * PERIOD
@@ -487,14 +484,14 @@ def pulse_widths(wave, entry, cycle=CYCLES - 1):
     return result
 
 
-def shifter_timing(wave, entry, icp, side):
-    """Level shifter delay and pump turn-on of one side, from a run where
+def shifter_timing(wave, entry, icp, side, cycle=1):
+    """Level shifter delay and pump turn-on of one side, from a cycle where
     that side switches on alone first.
 
     The up output switch is driven by up_b and the down switch by dn, so the
     shifter delay runs to those edges."""
     t = wave[:, 0]
-    centre = FIRST_EDGE + (CYCLES - 1) * PERIOD
+    centre = FIRST_EDGE + cycle * PERIOD
     window = (t >= centre - PERIOD / 4) & (t <= centre + PERIOD / 4)
     t = t[window]
     if side == "up":
@@ -510,9 +507,12 @@ def shifter_timing(wave, entry, icp, side):
     return switch[0] - start[0], current[0] - switch[0]
 
 
-def stress(wave, entry):
-    """Largest terminal pair on thin devices and largest node span on thick."""
+def stress(wave, entry, cycle=1):
+    """Largest terminal pair on thin devices and largest node span on thick,
+    over one cycle."""
     vddl = entry["vddl"]
+    centre = FIRST_EDGE + cycle * PERIOD
+    wave = wave[(wave[:, 0] >= centre - PERIOD / 2) & (wave[:, 0] <= centre + PERIOD / 2)]
     thin = 0.0
     for column in (13, 14):
         node = wave[:, column + 1]
@@ -541,17 +541,18 @@ def source_shift(offsets, phases):
 
 def calibrate(entry, vmid, guess=""):
     """Source offset that puts the divider edge on the reference edge."""
-    folder, _ = spice.run(transient_deck(entry, 0.0, vmid, guess=guess), f"pump_{entry['name']}_cal")
-    phase, _, _ = phase_charge(folder, entry)
-    return source_shift([0.0], [phase])
+    deck = phase_deck(entry, np.zeros(CYCLES), vmid, guess=guess, probes=PROBES[:3])
+    folder, _ = spice.run(deck, f"pump_{entry['name']}_cal")
+    phase, _ = cycle_charges(spice.wrdata(folder / "wave.txt", 3), entry)
+    return source_shift([0.0], [np.mean(phase[1:])])
 
 
 def operating_point(entry, vmid):
     """Every node of the phase decks at their operating point, as .nodeset
     lines, so that each deck's own operating point needs a few iterations
     instead of gmin stepping."""
-    deck = transient_deck(entry, 0.0, vmid)
-    control = deck[deck.index(".control"):deck.index(".endc")]
+    deck = phase_deck(entry, np.zeros(CYCLES), vmid)
+    control = deck[deck.index(".save"):deck.index(".endc")]
     deck = deck.replace(control, ".control\nop\nprint all\n")
     _, text = spice.run(deck, f"pump_{entry['name']}_op")
     nodes = spice.measures(text)
@@ -562,19 +563,30 @@ def operating_point(entry, vmid):
                      for k in range(0, len(names), 8))
 
 
-def phase_decks(entry, offsets, vmid, tag, guess=""):
-    return {f"pump_{entry['name']}_{tag}_{k:02d}": transient_deck(entry, offset, vmid, guess=guess)
-            for k, offset in enumerate(offsets)}
-
-
-def phase_points(done, names, entry):
-    points = [phase_charge(done[name][0], entry) for name in names]
-    return np.array([p[0] for p in points]), np.array([p[1] for p in points]), points
-
-
 def sweep(entry, offsets, vmid, tag, guess=""):
-    decks = phase_decks(entry, offsets, vmid, tag, guess)
-    return phase_points(spice.run_many(decks), decks, entry)
+    """Phase error and charge at each source offset, one cycle an offset in
+    one transient with the output held at vmid, and the record.
+
+    The first cycle repeats the first offset and is not read, so offset k
+    is cycle k + 1 of the record."""
+    shifts = np.concatenate([[offsets[0]], offsets])
+    folder, _ = spice.run(phase_deck(entry, shifts, vmid, held=True, guess=guess), f"pump_{entry['name']}_{tag}")
+    wave = spice.wrdata(folder / "wave.txt", len(PROBES))
+    phase, charge = cycle_charges(wave, entry)
+    if phase.size != shifts.size:
+        raise spice.SimulationError(f"{folder}: {phase.size} cycles read against {shifts.size} run")
+    return phase[1:], charge[1:], wave
+
+
+def separate_sweep(entry, offsets, vmid, tag, guess=""):
+    """The same points as separate two-cycle decks with the output on the
+    filter, each read in its second cycle, to check the stepped sweep."""
+    decks = {f"pump_{entry['name']}_{tag}_{k:02d}": phase_deck(entry, np.full(CYCLES, offset), vmid,
+                                                               guess=guess, probes=PROBES[:3])
+             for k, offset in enumerate(offsets)}
+    done = spice.run_many(decks)
+    points = [cycle_charges(spice.wrdata(done[name][0] / "wave.txt", 3), entry) for name in decks]
+    return np.array([p[0][1] for p in points]), np.array([p[1][1] for p in points])
 
 
 def zero_crossing(phase, charge):
@@ -611,94 +623,111 @@ def zero_offset_ps(corner=None):
 # Bench
 # ----------------------------------------------------------------------------
 
+def static_figures(entry):
+    """Currents, match and leakage from the DC sweeps of the output."""
+    vdd = entry["vdd"]
+    vmid = vdd / 2
+    static = spice.run_many({f"pump_{entry['name']}_{mode}": static_deck(entry, mode)
+                             for mode in STATIC_MODES})
+    data = {mode: spice.wrdata(static[f"pump_{entry['name']}_{mode}"][0] / "static.txt", 3)
+            for mode in STATIC_MODES}
+    vout = data["up"][:, 0]
+    i_up = data["up"][:, 1]
+    i_dn = -data["dn"][:, 1]
+    inside = (vout >= 0.5 - 1e-6) & (vout <= vdd - 0.5 + 1e-6)
+    if np.any(i_up[inside] <= 0) or np.any(i_dn[inside] <= 0):
+        raise spice.SimulationError("pump current has the wrong sign inside the output range")
+    mismatch = 200 * (i_up - i_dn) / (i_up + i_dn)
+    return {
+        "icp_up_ua":        np.interp(vmid, vout, i_up) * 1e6,
+        "icp_dn_ua":        np.interp(vmid, vout, i_dn) * 1e6,
+        "mismatch_max_pct": np.max(np.abs(mismatch[inside])),
+        "leakage_na":       np.max(np.abs(data["standby"][inside, 2])) * 1e9,
+        "leakage_off_na":   np.max(np.abs(data["powerdown"][inside, 2])) * 1e9,
+        "ib_pin_v":         np.interp(vmid, vout, data["up"][:, 3]),
+    }
+
+
+def charge_figures(phase, charge, wide_phase, wide_charge):
+    """Flat steps, gain through zero against the wide slope, zero and gain."""
+    order = np.argsort(phase)
+    phase, charge = phase[order], charge[order]
+    for p, q in zip(phase, charge):
+        log(f"  phase {p * 1e12:8.2f} ps  charge {q * 1e15:9.3f} fC")
+    log(f"  wide: {wide_phase * 1e12} ps -> {wide_charge * 1e15} fC")
+    flat = int(np.count_nonzero(np.diff(charge) < 0.5 * ICP_NOMINAL * SWEEP_STEP))
+    slope_zero = np.polyfit(phase, charge, 1)[0]
+    slope_wide = (wide_charge[1] - wide_charge[0]) / (wide_phase[1] - wide_phase[0])
+    return {
+        "flat_steps":     flat,
+        "gain_error_pct": 100 * (slope_zero / slope_wide - 1),
+        "zero_offset_ps": zero_crossing(phase, charge) * 1e12,
+        "kpd_ua":         slope_zero * 1e6,
+    }
+
+
 def main():
     parser = argparse.ArgumentParser(description="PFD and charge pump bench")
     parser.add_argument("--corner", default=None)
     parser.add_argument("--startup", action="store_true",
                         help="run only the start-up case from the supply ramp")
     parser.add_argument("--fractional", action="store_true",
-                        help="run only the balance under the modulator's pattern")
+                        help="run only the phase sweep and the case under the modulator's pattern")
+    parser.add_argument("--separate", action="store_true",
+                        help="also run the phase points as separate decks on the filter, for comparison")
     parser.add_argument("--hold", type=float, default=None, metavar="PS",
                         help="run only the cycles held at this error from the calibrated edge")
     args = parser.parse_args()
-    if args.hold is not None:
-        return hold(spice.corner(args.corner), args.hold * 1e-12)
-    if args.fractional:
-        return fractional(spice.corner(args.corner))
-    if args.startup:
-        return startup(spice.corner(args.corner))
-    start = time.time()
     entry = spice.corner(args.corner)
-    vdd = entry["vdd"]
-    vmid = vdd / 2
-    log(f"pump bench at {entry['name']}: vdd {vdd} V, vddl {entry['vddl']} V, {entry['temp']} C")
+    if args.hold is not None:
+        return hold(entry, args.hold * 1e-12)
+    if args.startup:
+        return startup(entry)
+    start = time.time()
+    vmid = entry["vdd"] / 2
+    log(f"pump bench at {entry['name']}: vdd {entry['vdd']} V, vddl {entry['vddl']} V, {entry['temp']} C")
+    figures = {} if args.fractional else static_figures(entry)
 
-    # static currents
-    static = spice.run_many({f"pump_{entry['name']}_{mode}": static_deck(entry, mode)
-                             for mode in ("up", "dn", "off")})
-    data = {mode: spice.wrdata(static[f"pump_{entry['name']}_{mode}"][0] / "static.txt", 3)
-            for mode in ("up", "dn", "off")}
-    vout = data["up"][:, 0]
-    i_up = data["up"][:, 1]
-    i_dn = -data["dn"][:, 1]
-    leak_total = np.abs(data["off"][:, 2])
-    inside = (vout >= 0.5 - 1e-6) & (vout <= vdd - 0.5 + 1e-6)
-    if np.any(i_up[inside] <= 0) or np.any(i_dn[inside] <= 0):
-        raise spice.SimulationError("pump current has the wrong sign inside the output range")
-    mismatch = 200 * (i_up - i_dn) / (i_up + i_dn)
-    icp_up = np.interp(vmid, vout, i_up)
-    icp_dn = np.interp(vmid, vout, i_dn)
-    ib_pin = np.interp(vmid, vout, data["up"][:, 3])
-
-    # phase sweeps
+    # phase sweep: 41 fine points, then the two wide ones
     guess = operating_point(entry, vmid)
     shift = calibrate(entry, vmid, guess)
     log(f"divider source offset for zero phase: {shift * 1e12:.1f} ps")
     half = (SWEEP_POINTS - 1) // 2
-    offsets = shift + SWEEP_STEP * np.arange(-half, half + 1)
-    phase, charge, points = sweep(entry, offsets, vmid, "fine", guess)
-    wide_phase, wide_charge, wide_points = sweep(entry, shift + np.array([-WIDE_PHASE, WIDE_PHASE]), vmid, "wide", guess)
-    early_wave, late_wave = wide_points[0][2], wide_points[1][2]
-    order = np.argsort(phase)
-    phase, charge = phase[order], charge[order]
-    for p, q in zip(phase, charge):
-        log(f"  phase {p * 1e12:8.2f} ps  charge {q * 1e15:9.3f} fC")
-    log(f"  wide: {wide_phase * 1e12} ps -> {wide_charge * 1e15} fC")
-    steps = np.diff(charge)
-    flat = int(np.count_nonzero(steps < 0.5 * ICP_NOMINAL * SWEEP_STEP))
-    slope_zero = np.polyfit(phase, charge, 1)[0]
-    slope_wide = (wide_charge[1] - wide_charge[0]) / (wide_phase[1] - wide_phase[0])
-    zero = zero_crossing(phase, charge)
+    fine = shift + SWEEP_STEP * np.arange(-half, half + 1)
+    wide = shift + np.array([-WIDE_PHASE, WIDE_PHASE])
+    phase, charge, wave = sweep(entry, np.concatenate([fine, wide]), vmid, "sweep", guess)
+    figures.update(charge_figures(phase[:SWEEP_POINTS], charge[:SWEEP_POINTS],
+                                  phase[SWEEP_POINTS:], charge[SWEEP_POINTS:]))
+    zero = figures["zero_offset_ps"] * 1e-12
 
-    centre = points[half][2]
-    widths = pulse_widths(centre, entry)
-    thin, thick = stress(centre, entry)
-    timing = [shifter_timing(late_wave, entry, icp_up, "up"),
-              shifter_timing(early_wave, entry, icp_dn, "dn")]
-    delay = max(row[0] for row in timing)
-    turn_on = max(row[1] for row in timing)
-    required = max(row[0] + row[1] for row in timing) + 100e-12
+    if not args.fractional:
+        centre, early, late = half + 1, SWEEP_POINTS + 1, SWEEP_POINTS + 2
+        icp = {"up": figures["icp_up_ua"] * 1e-6, "dn": figures["icp_dn_ua"] * 1e-6}
+        widths = pulse_widths(wave, entry, centre)
+        thin, thick = stress(wave, entry, centre)
+        timing = [shifter_timing(wave, entry, icp["up"], "up", late),
+                  shifter_timing(wave, entry, icp["dn"], "dn", early)]
+        required = max(row[0] + row[1] for row in timing) + 100e-12
+        figures.update({
+            "reset_pulse_ps":   widths["pump"] * 1e12,
+            "pfd_pulse_ps":     widths["pfd"] * 1e12,
+            "shifter_delay_ps": max(row[0] for row in timing) * 1e12,
+            "turn_on_ps":       max(row[1] for row in timing) * 1e12,
+            "pulse_margin_ps":  (widths["pfd"] - required) * 1e12,
+            "lv_max_v":         thin,
+            "hv_max_v":         thick,
+        })
 
-    figures = {
-        "reset_pulse_ps":   widths["pump"] * 1e12,
-        "pfd_pulse_ps":     widths["pfd"] * 1e12,
-        "shifter_delay_ps": delay * 1e12,
-        "turn_on_ps":       turn_on * 1e12,
-        "pulse_margin_ps":  (widths["pfd"] - required) * 1e12,
-        "flat_steps":       flat,
-        "gain_error_pct":   100 * (slope_zero / slope_wide - 1),
-        "zero_offset_ps":   zero * 1e12,
-        "kpd_ua":           slope_zero * 1e6,
-        "icp_up_ua":        icp_up * 1e6,
-        "icp_dn_ua":        icp_dn * 1e6,
-        "mismatch_max_pct": np.max(np.abs(mismatch[inside])),
-        "leakage_na":       np.max(leak_total[inside]) * 1e9,
-        "ib_pin_v":         ib_pin,
-        "lv_max_v":         thin,
-        "hv_max_v":         thick,
-        "wall_time_s":      time.time() - start,
-        "core_time_s":      round(spice.core_seconds()),
-    }
+    if args.separate:
+        phase, charge = separate_sweep(entry, np.concatenate([fine, wide]), vmid, "point", guess)
+        separate = charge_figures(phase[:SWEEP_POINTS], charge[:SWEEP_POINTS],
+                                  phase[SWEEP_POINTS:], charge[SWEEP_POINTS:])
+        figures.update({f"separate_{name}": value for name, value in separate.items()})
+
+    if args.fractional or entry["name"] in FRAC_CORNERS:
+        figures.update(fractional(entry, shift, zero))
+
+    figures.update({"wall_time_s": time.time() - start, "core_time_s": round(spice.core_seconds())})
     spice.report(figures)
     return 0
 

@@ -61,6 +61,13 @@ def corner(name=None):
     return entry
 
 
+def sign_off_options():
+    """The [spice] options that signoff puts in every deck, so that a bench
+    run by hand solves to the same tolerance."""
+    with open(ROOT / "signoff" / "echolock.toml", "rb") as handle:
+        return tomllib.load(handle)["spice"]["options"]
+
+
 def header(entry):
     """Model cards and corner parameters at the top of every deck."""
     given = os.environ.get("SIGNOFF_HEADER")
@@ -76,6 +83,7 @@ def header(entry):
             f".lib {MODELS}/cornerCAP.lib cap_{entry['cap']}",
             f".lib {MODELS}/cornerHBT.lib hbt_{entry['hbt']}",
             f".lib {MODELS}/cornerDIO.lib dio_{process}",
+            f".option {sign_off_options()}",
             f".temp {entry['temp']}",
             f".param vdd={entry['vdd']}",
             f".param vddl={entry['vddl']}",
@@ -195,7 +203,10 @@ def run(deck, name, timeout=3600, allow=()):
 
 
 def jobs():
-    return max(1, int(os.environ.get("ECHOLOCK_JOBS", "4")))
+    """ngspice processes a bench runs at once. One by default, because
+    signoff already runs one bench and corner on every core; ECHOLOCK_JOBS
+    raises it for a bench run by hand."""
+    return max(1, int(os.environ.get("ECHOLOCK_JOBS", "1")))
 
 
 def run_many(decks, timeout=3600):

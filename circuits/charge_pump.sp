@@ -31,21 +31,35 @@ Xpbd   vpb    vpb    vdd    vdd  sg13_hv_pmos w=5u    l=1u    ng=1   ; diode
 Xpbof  vpb    en     vdd    vdd  sg13_hv_pmos w=1u    l=0.45u ng=1   ; off when en low
 
 * ----------------------------------------------------------------------------
+* Cascode gates
+* ----------------------------------------------------------------------------
+* The long diodes put each gate a cascode's gate voltage plus about 0.4 V
+* from its rail, so each source keeps just over its saturation voltage.
+Xcnp   vcn    vpb    vdd    vdd  sg13_hv_pmos w=5u    l=1u    ng=1   ; 5 uA
+Xcnd   vcn    vcn    vss    vss  sg13_hv_nmos w=1u    l=4.5u  ng=1   ; near 1.3 V, pd_src near 0.4 V
+XCvcn  vcn    vss           cap_cmim     w=25.8u l=25.8u                ; 1 pF against the cascode's source steps
+Xcpn   vcp    vbn    vss    vss  sg13_hv_nmos w=5u    l=2u    ng=1   ; 5 uA
+Xcpd   vcp    vcp    vdd    vdd  sg13_hv_pmos w=1u    l=2u    ng=1   ; near 1.0 V, pu_src near vdd - 0.4 V
+XCvcp  vdd    vcp           cap_cmim     w=25.8u l=25.8u                ; 1 pF against the cascode's source steps
+
+* ----------------------------------------------------------------------------
 * Down current sources
 * ----------------------------------------------------------------------------
-Xdn1   pd     vbn    vss    vss  sg13_hv_nmos w=440u  l=2u    ng=44  ; 0.44 mA, 8.8 x the diode
+Xdn1   pd_src vbn    vss    vss  sg13_hv_nmos w=440u  l=2u    ng=44  ; 0.44 mA, 8.8 x the diode
 Xdn3   pd_x   vbn_x  vss    vss  sg13_hv_nmos w=1320u l=2u    ng=132 ; 1.32 mA more in boost
-* The boost sources hang on pd only in boost, so their drains do not add to
-* the charge pd shares with the output after a one-sided pulse.
-Xdnx   pd     bst    pd_x   vss  sg13_hv_nmos w=64u   l=0.45u ng=4   ; about 0.15 V at 1.32 mA
+Xdc    pd     vcn    pd_src vss  sg13_hv_nmos w=64u   l=0.45u ng=8   ; cascode, hides the source drains from pd
+* The boost sources hang on pd_src only in boost, so their drains do not
+* load it otherwise.
+Xdnx   pd_src bst    pd_x   vss  sg13_hv_nmos w=64u   l=0.45u ng=4   ; about 0.15 V at 1.32 mA
 Xdnxc  pd_x   bst_n  vss    vss  sg13_hv_nmos w=1u    l=0.45u ng=1   ; holds pd_x when boost is off
 
 * ----------------------------------------------------------------------------
 * Up current sources
 * ----------------------------------------------------------------------------
-Xup1   pu     vbp    vdd    vdd  sg13_hv_pmos w=320u  l=0.5u  ng=32  ; 0.44 mA, 8 x the servo diode
+Xup1   pu_src vbp    vdd    vdd  sg13_hv_pmos w=320u  l=0.5u  ng=32  ; 0.44 mA, 8 x the servo diode
 Xup3   pu_x   vbp_x  vdd    vdd  sg13_hv_pmos w=960u  l=0.5u  ng=96  ; 1.32 mA more in boost
-Xupx   pu     bst_n  pu_x   vdd  sg13_hv_pmos w=128u  l=0.45u ng=8   ; about 0.15 V at 1.32 mA
+Xuc    pu     vcp    pu_src vdd  sg13_hv_pmos w=128u  l=0.45u ng=16  ; cascode, 0.38 V to saturate at 0.44 mA
+Xupx   pu_src bst_n  pu_x   vdd  sg13_hv_pmos w=128u  l=0.45u ng=8   ; about 0.15 V at 1.32 mA
 Xupxc  pu_x   bst    vdd    vdd  sg13_hv_pmos w=1u    l=0.45u ng=1   ; holds pu_x when boost is off
 Xvbpof vbp    en     vdd    vdd  sg13_hv_pmos w=1u    l=0.45u ng=1   ; off when en low
 
@@ -88,17 +102,21 @@ Xdbp   vdd    dn_b   vdd    vdd  sg13_hv_pmos w=12u   l=0.45u ng=2   ; gate load
 * ----------------------------------------------------------------------------
 * Replica branch
 * ----------------------------------------------------------------------------
-Xrup   rpu    vbp    vdd    vdd  sg13_hv_pmos w=40u   l=0.5u  ng=4   ; eighth of the up source
+Xrup   rpu_s  vbp    vdd    vdd  sg13_hv_pmos w=40u   l=0.5u  ng=4   ; eighth of the up source
+Xruc   rpu    vcp    rpu_s  vdd  sg13_hv_pmos w=16u   l=0.45u ng=2   ; eighth of the cascode
 Xrus   rep    en_b   rpu    vdd  sg13_hv_pmos w=4u    l=0.45u ng=1   ; eighth of a closed switch
 Xrds   rep    en     rpd    vss  sg13_hv_nmos w=2u    l=0.45u ng=1   ; eighth of a closed switch
-Xrdn   rpd    vbn    vss    vss  sg13_hv_nmos w=55u   l=2u    ng=11  ; eighth of the down source
-XCrep  rep    vss           cap_cmim     w=44.7u l=44.7u                ; 3 pF dominant pole, servo tracks the output within a few cycles
+Xrdc   rpd    vcn    rpd_s  vss  sg13_hv_nmos w=8u    l=0.45u ng=1   ; eighth of the cascode
+Xrdn   rpd_s  vbn    vss    vss  sg13_hv_nmos w=55u   l=2u    ng=11  ; eighth of the down source
+* The replica's mismatch current is what moves rep, and the main sources
+* carry eight times it, so rep carries little more than its devices.
+XCrep  rep    vss           cap_cmim     w=18.3u l=18.3u                ; 0.5 pF, settles without ringing with 1 pF on vbp
 
-* The servo sees the output through a 20 ns low-pass, so a pulse's step
-* on C2 reaches vbp only a few percent, while the level that the
-* proportional path sets on the output is followed within a few cycles.
-XRflt  out    out_f  vss    rppd  w=0.5u l=39.2u b=0                  ; 20 kohm, gate load only
-XCflt  out_f  vss           cap_cmim     w=25.8u l=25.8u                ; 1 pF
+* The servo follows the output through a 1 us low-pass. A faster servo
+* moved vbp with every kick of the modulator's pattern, and the charge of
+* the next cycles with it. The cascodes make the slow servo enough.
+XRflt  out    out_f  vss    rppd  w=0.5u l=980u b=0                   ; 500 kohm, gate load only
+XCflt  out_f  vss           cap_cmim     w=36.5u l=36.5u                ; 2 pF
 
 * ----------------------------------------------------------------------------
 * Replica servo amplifier
@@ -106,7 +124,7 @@ XCflt  out_f  vss           cap_cmim     w=25.8u l=25.8u                ; 1 pF
 * NMOS and PMOS pairs in parallel cover the output range. Each pair adds
 * no current to the diode at balance, so the crossover leaves no offset.
 Xsd    vbp    vbp    vdd    vdd  sg13_hv_pmos w=40u   l=0.5u  ng=4   ; eighth of the up source
-XCvbp  vdd    vbp           cap_cmim     w=57.7u l=57.7u                ; 5 pF holds vbp against switch kicks
+XCvbp  vdd    vbp           cap_cmim     w=25.8u l=25.8u                ; 1 pF, the cascodes keep switch kicks off vbp
 Xsfix  vbp    vbn    vss    vss  sg13_hv_nmos w=55u   l=2u    ng=11  ; 55 uA nominal diode current
 Xsnt   sn_t   vbn    vss    vss  sg13_hv_nmos w=5u    l=2u    ng=1   ; 5 uA tail sets the servo bandwidth and range
 Xsn1   sn_1   rep    sn_t   vss  sg13_hv_nmos w=10u   l=1u    ng=2   ; weak inversion pair
@@ -139,10 +157,46 @@ Xbpm2  idle   bp_1   vss    vss  sg13_hv_nmos w=5u    l=1u    ng=1
 XCidle idle   vss           cap_cmim     w=81.6u l=81.6u                ; 10 pF absorbs one-sided pulses
 
 * ----------------------------------------------------------------------------
+* Power-down keepers
+* ----------------------------------------------------------------------------
+* With en low every source, cascode and replica node is held by off devices
+* alone, and the operating point then fails under a tight reltol. Each
+* keeper puts its node on the rail of its source. They are off with en high,
+* so standby, with only the steering switches open, does not see them.
+Xkvcn  vcn    en_b   vss    vss  sg13_hv_nmos w=1u    l=0.45u ng=1   ; cascodes off
+Xkvcp  vcp    en     vdd    vdd  sg13_hv_pmos w=1u    l=0.45u ng=1
+Xkpds  pd_src en_b   vss    vss  sg13_hv_nmos w=1u    l=0.45u ng=1   ; source nodes on their rails
+Xkpus  pu_src en     vdd    vdd  sg13_hv_pmos w=1u    l=0.45u ng=1
+Xkrds  rpd_s  en_b   vss    vss  sg13_hv_nmos w=1u    l=0.45u ng=1
+Xkrus  rpu_s  en     vdd    vdd  sg13_hv_pmos w=1u    l=0.45u ng=1
+Xkrd   rpd    en_b   vss    vss  sg13_hv_nmos w=1u    l=0.45u ng=1   ; replica switch nodes
+Xkru   rpu    en     vdd    vdd  sg13_hv_pmos w=1u    l=0.45u ng=1
+Xkrep  rep    en_b   vss    vss  sg13_hv_nmos w=1u    l=0.45u ng=1   ; servo input low, pairs off
+Xkidle idle   en     vdd    vdd  sg13_hv_pmos w=1u    l=0.45u ng=1   ; idle, pu and pd high, down switch reverse biased
+Xkpd   pd     en     vdd    vdd  sg13_hv_pmos w=1u    l=0.45u ng=1   ; the idle switch passes pd only to a threshold below
+Xksnt  sn_t   en     vdd    vdd  sg13_hv_pmos w=1u    l=0.45u ng=1   ; amplifier tails on the far rail, pairs off
+Xkbnt  bn_t   en     vdd    vdd  sg13_hv_pmos w=1u    l=0.45u ng=1
+Xkspt  sp_t   en_b   vss    vss  sg13_hv_nmos w=1u    l=0.45u ng=1
+Xkbpt  bp_t   en_b   vss    vss  sg13_hv_nmos w=1u    l=0.45u ng=1
+Xksn1  sn_1   en     vdd    vdd  sg13_hv_pmos w=1u    l=0.45u ng=1   ; mirror gates on their rails
+Xkspq  sp_q   en     vdd    vdd  sg13_hv_pmos w=1u    l=0.45u ng=1
+Xkbn1  bn_1   en     vdd    vdd  sg13_hv_pmos w=1u    l=0.45u ng=1
+Xksp1  sp_1   en_b   vss    vss  sg13_hv_nmos w=1u    l=0.45u ng=1
+Xksp2  sp_2   en_b   vss    vss  sg13_hv_nmos w=1u    l=0.45u ng=1
+Xkbp1  bp_1   en_b   vss    vss  sg13_hv_nmos w=1u    l=0.45u ng=1
+Xkbst  bst_s  en_b   vss    vss  sg13_hv_nmos w=1u    l=0.45u ng=1   ; nand stack node
+
+* ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
-Cw_pu    pu     vss  30f
-Cw_pd    pd     vss  30f
+Cw_pu    pu     vss  10f
+Cw_pus   pu_src vss  30f
+Cw_pds   pd_src vss  30f
+Cw_vcp   vcp    vss  5f
+Cw_vcn   vcn    vss  5f
+Cw_rpus  rpu_s  vss  2f
+Cw_rpds  rpd_s  vss  2f
+Cw_pd    pd     vss  10f
 Cw_pux   pu_x   vss  10f
 Cw_pdx   pd_x   vss  10f
 Cw_upi   up_i   vss  3f
