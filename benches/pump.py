@@ -32,7 +32,6 @@ ICP_NOMINAL  = 0.44e-3
 SWEEP_STEP   = 5e-12
 SWEEP_POINTS = 41        # -100 ps to +100 ps
 WIDE_PHASE   = 500e-12
-ZERO_POINTS  = 9         # -20 ps to +20 ps for zero_offset_ps
 
 RAMP         = 100e-9    # supplies from zero, as in the loop
 LEAD         = 500e-12   # reference ahead of the divider at the PFD pins
@@ -607,16 +606,23 @@ def zero_crossing(phase, charge):
     return phase[k] - charge[k] * (phase[k + 1] - phase[k]) / (charge[k + 1] - charge[k])
 
 
+def phase_sweep(entry, vmid, shift, guess=""):
+    """The 41 fine points about the calibrated edge, then the two wide
+    ones, as phase errors, charges and the record (see sweep)."""
+    half = (SWEEP_POINTS - 1) // 2
+    fine = shift + SWEEP_STEP * np.arange(-half, half + 1)
+    wide = shift + np.array([-WIDE_PHASE, WIDE_PHASE])
+    return sweep(entry, np.concatenate([fine, wide]), vmid, "sweep", guess)
+
+
 def zero_offset_ps(corner=None):
     """Detector zero at a corner (name or entry): the phase error in ps with
-    no net pump charge."""
+    no net pump charge, from the same sweep as the bench's zero_offset_ps."""
     entry = corner if isinstance(corner, dict) else spice.corner(corner)
     vmid = entry["vdd"] / 2
-    shift = calibrate(entry, vmid)
-    half = (ZERO_POINTS - 1) // 2
-    offsets = shift + SWEEP_STEP * np.arange(-half, half + 1)
-    phase, charge, _ = sweep(entry, offsets, vmid, "zero")
-    return zero_crossing(phase, charge) * 1e12
+    guess = operating_point(entry, vmid)
+    phase, charge, _ = phase_sweep(entry, vmid, calibrate(entry, vmid, guess), guess)
+    return zero_crossing(phase[:SWEEP_POINTS], charge[:SWEEP_POINTS]) * 1e12
 
 
 # ----------------------------------------------------------------------------
@@ -692,16 +698,13 @@ def main():
     guess = operating_point(entry, vmid)
     shift = calibrate(entry, vmid, guess)
     log(f"divider source offset for zero phase: {shift * 1e12:.1f} ps")
-    half = (SWEEP_POINTS - 1) // 2
-    fine = shift + SWEEP_STEP * np.arange(-half, half + 1)
-    wide = shift + np.array([-WIDE_PHASE, WIDE_PHASE])
-    phase, charge, wave = sweep(entry, np.concatenate([fine, wide]), vmid, "sweep", guess)
+    phase, charge, wave = phase_sweep(entry, vmid, shift, guess)
     figures.update(charge_figures(phase[:SWEEP_POINTS], charge[:SWEEP_POINTS],
                                   phase[SWEEP_POINTS:], charge[SWEEP_POINTS:]))
     zero = figures["zero_offset_ps"] * 1e-12
 
     if not args.fractional:
-        centre, early, late = half + 1, SWEEP_POINTS + 1, SWEEP_POINTS + 2
+        centre, early, late = SWEEP_POINTS // 2 + 1, SWEEP_POINTS + 1, SWEEP_POINTS + 2
         icp = {"up": figures["icp_up_ua"] * 1e-6, "dn": figures["icp_dn_ua"] * 1e-6}
         widths = pulse_widths(wave, entry, centre)
         thin, thick = stress(wave, entry, centre)
@@ -719,7 +722,9 @@ def main():
         })
 
     if args.separate:
-        phase, charge = separate_sweep(entry, np.concatenate([fine, wide]), vmid, "point", guess)
+        half = (SWEEP_POINTS - 1) // 2
+        offsets = shift + np.concatenate([SWEEP_STEP * np.arange(-half, half + 1), [-WIDE_PHASE, WIDE_PHASE]])
+        phase, charge = separate_sweep(entry, offsets, vmid, "point", guess)
         separate = charge_figures(phase[:SWEEP_POINTS], charge[:SWEEP_POINTS],
                                   phase[SWEEP_POINTS:], charge[SWEEP_POINTS:])
         figures.update({f"separate_{name}": value for name, value in separate.items()})

@@ -307,3 +307,40 @@ keeps each finding with the repair taken and the run that covers it.
      - doc/loop_runs.md, attempt 6: right-sign correction from the first
        cycle. ``make pump-startup``: up and down did not match within 2% in
        4 us (doc/notes/pump.md, section 10), listed in ``signoff/pending``.
+
+4. Findings from the review of the transistor loop and the CI budget
+====================================================================
+
+The transistor loop, the sign-off configuration and the benches' budget were
+read again as a design review. The table keeps each finding that has been
+taken up with its repair and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-15
+     - Under the settled modulator's pattern at N 19.6 the pump's charge a
+       cycle departed from one line through charge against error by 14 fC
+       rms at typical, 35 to 43 ps rms of phase, because its replica servo
+       and idle node followed the output over 5 to 10 cycles. Folded into
+       the loop's band that alone gives 6.5 to 8.3 ps rms of jitter against
+       the 2.0 ps row, and it gave wrong-sign cycles in the loop. The
+       cascoded pump that mended it lost its operating point with en low
+       under the sign-off's reltol of 1e-4.
+     - High
+     - Cascodes between each source and its switch pair, and a servo that
+       sees the output through 1 us. Leakage is judged in standby (steering
+       switches open, mirrors and servo biased), and power-down has its own
+       case, with a keeper on every node that en low leaves open
+       (doc/notes/pump.md, sections 17 to 26).
+     - Project row pump_frac_departure (at most 5 ps rms over +-60 ps) at
+       typ and slow: 1.91 and 2.35 ps in the pump bench runs. Every pump
+       row met at every corner, and the filter margin rerun on the new gain
+       (58.5 deg least, doc/notes/filter.md, section 6). The loop has not
+       been rerun on this pump.

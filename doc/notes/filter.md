@@ -78,3 +78,20 @@ The loop sees the pump's net charge per second of phase error, not its static cu
 At typical (`python3 -m benches.filter --corner typ` with ECHOLOCK_JOBS=2, from the tree of commit 4864c52, run folder build/filt_typ) the gain was 329.6 µA, 73.7% of the static up current, and the least margin rose from 56.09 deg with the static current to 59.2 deg with the measured gain, at vtune 0.75 V and 2N 40.32, because the lower gain moves the crossover towards the zero. The crossover then lies at 0.86 to 1.03 MHz over the range, below the 1.5 MHz of the frequency plan. The bench took 236 s of wall time and 279 core seconds. Slow and fast were not run with this change on the pump in the tree.
 
 A cascoded pump with a slow replica servo (doc/notes/pump.md, section 17) raised the gain to 93 to 96% of the static current, and with it the bench gave 61.02, 59.58 and 61.65 deg (build/filt2_CORNER). That pump is not in the tree, for the reason given there.
+
+## 6. Margin on the cascoded pump
+
+The cascoded pump with its slow servo is now in the tree (doc/notes/pump.md, sections 23 to 26), and the gain is measured on the pump bench's stepped sweep with the output held, which reads the charge that the filter's impedance, measured with the idle pump attached, should be given. The bench was run at every corner on the tree of that change (`python3 -m benches.filter --corner CORNER` with ECHOLOCK_JOBS=2, three corners side by side).
+
+| Figure | typ | slow | fast |
+|--------|-----|------|------|
+| kpd_ua (gain at vdd/2) | 440.3 | 379.4 | 512.9 |
+| kpd_share_pct (of the static up current) | 102.8 | 104.5 | 101.4 |
+| pm_deg (least margin, measured gain) | 60.09 | 58.50 | 60.98 |
+| pm_static_deg (least margin, static current) | 60.41 | 59.13 | 61.09 |
+| pm_vtune_v, pm_division | 0.75, 40.32 | 0.50, 40.32 | 0.77, 40.32 |
+| bw_min_mhz to bw_max_mhz | 1.130 to 1.382 | 1.002 to 1.323 | 1.188 to 1.429 |
+| kvco_min_mhz to kvco_max_mhz | 55.70 to 73.87 | 51.36 to 74.91 | 55.42 to 71.66 |
+| wall_time_s, core_time_s | 185, 178 | 173, 164 | 227, 230 |
+
+The gain is now about the static current, against 74% on the pump of section 5, so the crossover is back at 1.0 to 1.4 MHz, near the 1.5 MHz of the frequency plan, and the least margin is 58.5 deg at slow. The static-current margin moved from 56.09, 54.46 and 57.16 deg to 60.41, 59.13 and 61.09 deg which points to the pump's output load: the servo's low-pass is now 500 kΩ with 2 pF in place of 20 kΩ with 1 pF, so it should no longer act as extra C2 near crossover (section 3). No run separated that from the other changes of the tree. The bench still spends most of its time in the oscillator's band search and tuning curves.
