@@ -608,9 +608,14 @@ def zero_crossing(phase, charge):
 
 def phase_sweep(entry, vmid, shift, guess=""):
     """The 41 fine points about the calibrated edge, then the two wide
-    ones, as phase errors, charges and the record (see sweep)."""
+    ones, as phase errors, charges and the record (see sweep).
+
+    The fine points run from late to early. The pump remembers the charge
+    of the last tens of cycles, and the detector zero lies 40 to 90 ps late
+    of the calibrated edge, so this order reaches the zero after the fewest
+    and smallest charges."""
     half = (SWEEP_POINTS - 1) // 2
-    fine = shift + SWEEP_STEP * np.arange(-half, half + 1)
+    fine = shift + SWEEP_STEP * np.arange(half, -half - 1, -1)
     wide = shift + np.array([-WIDE_PHASE, WIDE_PHASE])
     return sweep(entry, np.concatenate([fine, wide]), vmid, "sweep", guess)
 
@@ -635,6 +640,11 @@ def static_figures(entry):
     vmid = vdd / 2
     static = spice.run_many({f"pump_{entry['name']}_{mode}": static_deck(entry, mode)
                              for mode in STATIC_MODES})
+    for name, (folder, text) in static.items():
+        # ngspice falls back to a pseudo-transient when gmin and source
+        # stepping fail, and the sweep point it then returns can be far off.
+        if "Transient op started" in text:
+            raise spice.SimulationError(f"{name}: the DC sweep lost its operating point (see {folder}/ngspice.log)")
     data = {mode: spice.wrdata(static[f"pump_{entry['name']}_{mode}"][0] / "static.txt", 3)
             for mode in STATIC_MODES}
     vout = data["up"][:, 0]

@@ -206,24 +206,27 @@ The `.nodeset` lines of section 16 are no longer needed and were removed from th
 
 ## 24. Phase sweep stepped in one transient
 
-The 41 fine points and the two wide points were separate two-cycle decks, about 7 s each at typical, so the sweep alone took about 5 core-minutes a corner. They now run as one transient of 44 cycles, one offset a cycle in ascending order after one unread cycle, with a source holding the pump output at vdd/2 so that every cycle sees the same output. The pump current into that source is read as before. The stepped deck took 126 s at typical and 113 s at slow beside five other simulations.
-
-The stepped figures were compared with the separate decks of section 22 (output on the filter) and with separate decks that hold the output as the stepped one does. The runs were `python3 -m benches.pump --corner CORNER --separate` on the tree of commit e346ca8 and the same points as separate held decks from a short script, not kept.
-
-| Figure | Stepped, held | Separate, held | Separate, on the filter |
-|--------|---------------|----------------|-------------------------|
-| kpd_ua, typ | 432.3 | 437.5 | 406.6 |
-| zero_offset_ps, typ | 56.52 | 57.61 | 59.08 |
-| gain_error_pct, typ | 0.34 | 2.58 | 2.59 |
-| flat_steps, typ | 0 | 0 | 0 |
-| kpd_ua, slow | 376.0 | 377.3 | 350.7 |
-| zero_offset_ps, slow | 86.72 | 89.22 | 91.52 |
-| gain_error_pct, slow | 2.39 | 3.62 | 3.72 |
-| flat_steps, slow | 0 | 0 | 0 |
+The 41 fine points and the two wide points were separate two-cycle decks, about 7 s each at typical, so the sweep alone took about 5 core-minutes a corner. They now run as one transient of 44 cycles, one offset a cycle after one unread cycle, with a source holding the pump output at vdd/2 so that every cycle sees the same output. The pump current into that source is read as before. The stepped deck took 105 to 126 s at typical and 113 s at slow beside other simulations.
 
 Held and free outputs differ in the gain by about 6%. On the filter, each cycle's charge steps the output on C2 by up to 100 mV, and the share of it that sits on the pump's own output capacitance when the window closes, 6 ns later, is not counted. The filter bench measures its impedance with the idle pump attached, so the held gain is the one that belongs with it.
 
-Stepping against separate held decks moves the gain at zero by 1.2% and 0.3%, the zero by 1.1 and 2.5 ps, and the gain error by 2.2 and 1.2 points, all rows still met. The cause is the pump's memory over tens of cycles. Held at one error for eight cycles (a constant error of ±20 ps about the zero at typical), a cycle's charge shrinks towards zero by about 0.5% a cycle, so in the ascending sweep the cycles near the zero follow about 20 cycles of down charge and read a zero 1 to 2.5 ps early. Pairs of cycles at each offset (86 cycles, read on the second) gave 427.6 µA, 57.05 ps and −0.33%, and an order that alternates about the centre gave 441.4 µA, 55.39 ps and 2.50%, so neither order removes the memory, and both cost more or move the zero further. The single ascending order was kept. Eight cycles held at constant errors of −20 to +20 ps about 57 ps put the steady zero at about 57.5 ps at typical, which is the figure the loop needs, so the stepped zero reads about 1 ps low there. The loop's own zero (zero_offset_ps in benches/pump.py) is now taken from the same 43-cycle sweep, in place of a nine-point sweep about the calibrated edge whose zero lay outside it and came from a line fit.
+The pump remembers the charge of the last tens of cycles. Held at one error for eight cycles, a cycle's charge shrinks towards zero by about 0.5% a cycle, so a stepped sweep reads each point with the charges of the points before it in its history, and the order of the points matters. Table 4a compares the orders that were tried with separate decks and with the steady state. The separate decks are two-cycle decks read in their second cycle, with the output on the filter as in section 22 or held as in the stepped deck. The steady state is eight cycles held at each of five errors, 10 ps apart about the zero, read in the last cycle. The stepped and separate runs were `python3 -m benches.pump --corner CORNER --separate` on the tree of commit e346ca8 and short scripts on the same tree for the other orders, the held separate decks and the steady state, which were not kept.
+
+Table 4a lists the phase sweep's figures by method and order.
+
+| Method | kpd_ua typ | zero_offset_ps typ | gain_error_pct typ | kpd_ua slow | zero_offset_ps slow | gain_error_pct slow |
+|--------|------------|--------------------|--------------------|-------------|---------------------|---------------------|
+| Separate, on the filter | 406.6 | 59.08 | 2.59 | 350.7 | 91.52 | 3.72 |
+| Separate, held | 437.5 | 57.61 | 2.58 | 377.3 | 89.22 | 3.62 |
+| Stepped, held, early to late | 432.3 | 56.52 | 0.34 | 376.0 | 86.72 | 2.39 |
+| Stepped, held, pairs early to late | 427.6 | 57.05 | −0.33 | | | |
+| Stepped, held, alternating about the centre | 441.4 | 55.39 | 2.50 | | | |
+| Stepped, held, late to early | 426.6 | 58.22 | −0.90 | 365.0 | 89.00 | −0.56 |
+| Steady state, held (over ±20 ps) | 421 | 57.5 | | 348.5 | 89.2 | |
+
+Early to late, the cycles near the zero follow about 20 cycles of down charge and read the zero 1.1 and 2.5 ps early. Late to early, they follow fewer and smaller up charges, because the zero lies 40 to 90 ps late of the calibrated edge, and the zero agrees with the separate decks and the steady state within 0.7 ps at both corners. Its gain at zero lies 1.3% and 4.7% above the steady slope, against 3.9% and 8.3% for the separate decks, which read the second cycle after the operating point. The bench takes the late-to-early order, because the zero is what the loop's phase rows are measured from.
+
+The gain error is where the methods disagree most. Late to early it reads −0.90 and −0.56%, against 2.58 and 3.62% from the separate decks, since in the stepped deck the wide points follow 41 cycles of other errors and in a separate deck one cycle at their own. Both are within the 5% row with at least 1.4 points to spare. The loop's own zero (zero_offset_ps in benches/pump.py) is now taken from the same 43-cycle sweep, in place of a nine-point sweep about the calibrated edge whose zero lay outside it and came from a line fit.
 
 ## 25. Departure under the modulator's pattern in the sign-off bench
 
