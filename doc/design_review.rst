@@ -340,7 +340,7 @@ taken up with its repair and the run that covers it.
        case, with a keeper on every node that en low leaves open
        (doc/notes/pump.md, sections 17 to 26).
      - Project row pump_frac_departure (at most 5 ps rms over +-60 ps) at
-       typ and slow: 1.91 and 2.35 ps in the pump bench runs. Every pump
+       typ and slow: 1.89 and 2.33 ps in the pump bench runs. Every pump
        row met at every corner, and the filter margin rerun on the new gain
        (58.5 deg least, doc/notes/filter.md, section 6). The loop has not
        been rerun on this pump.

@@ -232,42 +232,42 @@ The gain error is where the methods disagree most. Late to early it reads −0.9
 
 The fractional case of section 22 ran five offsets of 40 cycles each, with and without the pattern, in ten decks (about 31 core-minutes at typical). It is now part of the sign-off bench at typical and slow, in one transient: two cycles that only clear the flops, then eight cycles at each offset from the detector zero that the sweep has just measured, in the order −60, 0, +60, −150 and +150 ps. The settled pattern at N 19.6 repeats every five cycles, so each offset sees every step of it at least once. The transient runs on the real filter, because the output's movement under the pattern is part of what the pump remembers. The bench fits one line through charge against error for the 24 cycles within ±60 ps, the loop's range in lock, and another through all 40, and prints each cycle's departure from its line as phase at the line's slope, rms and largest.
 
-Table 5 lists the figures of the first run of the case (commit e346ca8, `python3 -m benches.pump --corner CORNER --separate`). The row holds the rms over ±60 ps at 5 ps at most at typical and slow, and this first attempt met it.
+Table 5 lists the figures of the case in the sign-off bench, with the sweep from late to early (`python3 -m benches.pump --corner CORNER`, one simulation at a time, on the tree of commit 1fac742). The row holds the rms over ±60 ps at 5 ps at most at typical and slow, and this first attempt met it. The first run of the case, centred on the zero of the early-to-late sweep, gave 1.911 and 2.347 ps rms.
 
 | Figure | typ | slow |
 |--------|-----|------|
-| frac_departure_rms_ps | 1.911 | 2.347 |
-| frac_departure_max_ps | 3.725 | 4.619 |
-| frac_departure_rms_wide_ps (±150 ps) | 2.686 | 3.385 |
-| frac_departure_max_wide_ps (±150 ps) | 7.278 | 9.537 |
-| frac_slope_ua | 398.7 | 341.8 |
-| frac_line_zero_ps | 63.63 | 94.80 |
+| frac_departure_rms_ps | 1.892 | 2.327 |
+| frac_departure_max_ps | 3.941 | 4.449 |
+| frac_departure_rms_wide_ps (±150 ps) | 2.737 | 3.345 |
+| frac_departure_max_wide_ps (±150 ps) | 7.500 | 9.487 |
+| frac_slope_ua | 398.6 | 341.9 |
+| frac_line_zero_ps | 63.53 | 94.78 |
 | frac_wrong_sign | 0 | 0 |
-| time of the transient (s) | 125 | 103 |
 
 The departures are below the 10.25 ps and 19.93 ps of section 22, which were largest departures over 114 cycles and over offsets of ±150 ps each run from its own operating point. The line's zero lies 7 to 8 ps later than the sweep's zero, since the pattern's largest errors reach 320 ps and the fit leans on them.
 
 ## 26. Figures after the change
 
-The pump is the form of section 19 with the keepers of section 23. Table 6 gives the sign-off bench's figures at each corner: typical and slow from the runs of Table 5 and fast from `signoff sim signoff/echolock.toml pump --corner fast` on the same tree.
+The pump is the form of section 19 with the keepers of section 23. Table 6 gives the sign-off bench's figures at each corner from the runs of Table 5 and the same command at fast, three corners side by side with other simulations.
 
 | Figure | typ | slow | fast | Row limit |
 |--------|-----|------|------|-----------|
-| pulse_margin_ps | 371.6 | 413.8 | 286.8 | at least 0, met |
+| pulse_margin_ps | 369.1 | 412.7 | 285.4 | at least 0, met |
 | flat_steps | 0 | 0 | 0 | 0, met |
-| gain_error_pct | 0.34 | 2.39 | −0.42 | at most 5, met |
-| zero_offset_ps | 56.52 | 86.72 | 39.32 | |
-| kpd_ua | 432.3 | 376.0 | 503.4 | |
+| gain_error_pct | −0.90 | −0.56 | −0.80 | at most 5, met |
+| zero_offset_ps | 58.22 | 89.00 | 40.81 | |
+| kpd_ua | 426.6 | 365.0 | 500.7 | |
 | icp_up_ua | 428.2 | 363.1 | 505.7 | |
 | icp_dn_ua | 429.9 | 366.0 | 505.5 | |
 | mismatch_max_pct | 0.40 | 0.88 | 0.41 | at most 2, met |
 | leakage_na (standby) | 0.0002 | 0.671 | 0.0042 | at most 1, met |
 | leakage_off_na (power-down) | 0.0017 | 0.981 | 0.0042 | |
-| frac_departure_rms_ps | 1.911 | 2.347 | not run | at most 5, met |
-| turn_on_ps | 99.2 | 142.4 | 74.8 | |
+| frac_departure_rms_ps | 1.892 | 2.327 | not run | at most 5, met |
+| turn_on_ps | 98.8 | 140.7 | 74.0 | |
 | lv_max_v | 1.224 | 1.162 | 1.284 | |
 | hv_max_v | 2.621 | 2.484 | 2.749 | |
+| wall_time_s, core_time_s | 247, 248 | 217, 217 | 149, 149 | |
 
-Without the separate decks the bench is the four static sweeps, the operating point, the calibration deck and the 44-cycle sweep (about 145 s at typical), and at typical and slow the 42-cycle fractional transient (about 110 to 125 s). The fast run, alone on a core under signoff, took 145 core seconds.
+At typical the four static sweeps, the operating point and the calibration take about 20 s, the 44-cycle sweep about 120 s and the 42-cycle fractional transient about 110 s.
 
 The hold case was rerun on the new pump at typical (`python3 -m benches.pump --hold -40 --corner typ`, on the tree of this section, 112 s). At −40 ps from the calibrated edge, about −97 ps from the detector zero, the charge went from −41.22 fC in the third cycle to −44.86 fC in the last while the output fell about 100 mV, and rep ended 25.2 mV from out_f. That gap was already 24.9 mV at the operating point, so it is the servo's own offset and not a lag, and the static match row, which includes it, is met. The start-up case was not rerun.
