@@ -9,8 +9,11 @@ class MeasureError(ValueError):
     pass
 
 
-def _series(name, values, least=2):
-    array = np.asarray(values, dtype=float)
+def series(name, values, least=2):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name}: not numbers ({error})") from error
     if array.ndim != 1 or array.size < least:
         raise MeasureError(f"{name}: need at least {least} values, got {array.shape}")
     if not np.all(np.isfinite(array)):
@@ -37,8 +40,8 @@ def cycle_positions(osc_edges, div_edges):
     its place between the two around it. Periods are taken between these
     places rather than by counting edges, because an edge within a hair of
     an oscillator crossing would move one cycle between neighbouring periods."""
-    osc = _series("oscillator edges", osc_edges, least=2)
-    div = _series("divider edges", div_edges, least=0)
+    osc = series("oscillator edges", osc_edges, least=2)
+    div = series("divider edges", div_edges, least=0)
     _increasing("oscillator edges", osc)
     _increasing("divider edges", div)
     index = np.searchsorted(osc, div, side="right") - 1
@@ -53,9 +56,9 @@ def count_errors(osc_edges, div_edges, moduli, latency):
     moduli[i] is the modulus sent after divider edge i; it governs the
     period from edge i + latency to edge i + latency + 1. Returns
     (errors, periods judged)."""
-    osc = _series("oscillator edges", osc_edges)
-    div = _series("divider edges", div_edges)
-    sent = _series("moduli", moduli, least=1)
+    osc = series("oscillator edges", osc_edges)
+    div = series("divider edges", div_edges)
+    sent = series("moduli", moduli, least=1)
     _increasing("oscillator edges", osc)
     _increasing("divider edges", div)
     if latency < 0:
@@ -79,8 +82,8 @@ def count_errors(osc_edges, div_edges, moduli, latency):
 
 def pair_edges(ref_edges, div_edges):
     """For each reference edge, the nearest divider edge within half a period."""
-    ref = _series("reference edges", ref_edges)
-    div = _series("divider edges", div_edges)
+    ref = series("reference edges", ref_edges)
+    div = series("divider edges", div_edges)
     _increasing("reference edges", ref)
     _increasing("divider edges", div)
     period = np.median(np.diff(ref))
@@ -99,7 +102,7 @@ def mean_excess(moduli, n_mean):
     accumulated excess of a settled modulator sits about a constant rather
     than about zero. A locked loop centres the raw phase error, so this
     constant is removed from the quantisation."""
-    sent = _series("moduli", moduli, least=64)
+    sent = series("moduli", moduli, least=64)
     return float(np.mean(np.cumsum(sent - n_mean)))
 
 
@@ -110,7 +113,7 @@ def quantisation(moduli, n_mean, t_in, latency, boundaries, centre=0.0):
     accumulated at edge k is t_in x sum of (modulus - N) over the moduli
     sent at edges 0 .. k - latency - 1. Edges before the first governed
     period have no modulator history and come back as NaN."""
-    sent = _series("moduli", moduli, least=1)
+    sent = series("moduli", moduli, least=1)
     excess = np.concatenate([[0.0], np.cumsum(sent - n_mean)])
     steps = np.asarray(boundaries) - latency
     if np.any(steps >= excess.size):
@@ -139,7 +142,7 @@ def phase_errors(ref_edges, div_edges, moduli, n_mean, latency, zero=0.0, centre
 
 def mean_frequency(osc_edges, start, stop):
     """Mean frequency of the oscillator edges inside [start, stop]."""
-    osc = _series("oscillator edges", osc_edges)
+    osc = series("oscillator edges", osc_edges)
     _increasing("oscillator edges", osc)
     inside = osc[(osc >= start) & (osc <= stop)]
     if inside.size < 3:
@@ -154,13 +157,13 @@ def mean_frequency(osc_edges, start, stop):
 def cycle_charge(time, current, centres, period, before=None):
     """Net charge of current over one period about each time, opening
     `before` ahead of it (half a period when not given)."""
-    t = _series("time", time)
-    i = _series("current", current)
+    t = series("time", time)
+    i = series("current", current)
     if t.size != i.size:
         raise MeasureError("time and current differ in length")
     _increasing("time", t)
     cumulative = np.concatenate([[0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))])
-    centres = _series("centres", centres, least=1)
+    centres = series("centres", centres, least=1)
     before = period / 2 if before is None else float(before)
     if not 0 <= before <= period:
         raise MeasureError("the window must open within a period before the edge")
@@ -176,8 +179,8 @@ def sign_errors(charges, errors, gain_sign, threshold):
     A late divider edge (positive error) needs the oscillator faster, so the
     charge into the filter must have the sign of the tuning gain. Cycles with
     |error| under threshold are not judged. Returns (errors, cycles judged)."""
-    charge = _series("charges", charges, least=1)
-    error = _series("errors", errors, least=1)
+    charge = series("charges", charges, least=1)
+    error = series("errors", errors, least=1)
     if charge.size != error.size:
         raise MeasureError("charges and errors differ in length")
     if gain_sign not in (-1, 1):

@@ -10,6 +10,7 @@ import numpy as np
 
 from benches import bias, spice
 from benches.measure import MeasureError
+from benches.measure import series
 
 # ----------------------------------------------------------------------------
 # Stimulus and measurement settings
@@ -212,8 +213,8 @@ def line_departure(errors, charges, floor=WRONG_FLOOR):
     the count of cycles whose charge has the wrong sign for their error from
     the fitted zero (errors within floor of the zero are not judged), the
     slope and the zero."""
-    errors = _cycle_series("phase errors", errors)
-    charges = _cycle_series("charges", charges)
+    errors = series("phase errors", errors, least=3)
+    charges = series("charges", charges, least=3)
     if errors.size != charges.size:
         raise MeasureError(f"{errors.size} phase errors against {charges.size} charges")
     if np.ptp(errors) <= 0:
@@ -228,18 +229,6 @@ def line_departure(errors, charges, floor=WRONG_FLOOR):
     wrong = int(np.count_nonzero(judged & (np.sign(charges) != np.sign(offset))))
     return (float(np.sqrt(np.mean(residual ** 2))), float(np.max(np.abs(residual))),
             wrong, float(slope), float(zero))
-
-
-def _cycle_series(label, values):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"{label}: not numbers ({error})") from error
-    if array.ndim != 1 or array.size < 3:
-        raise MeasureError(f"{label}: need at least 3 cycles, got shape {array.shape}")
-    if not np.all(np.isfinite(array)):
-        raise MeasureError(f"{label}: values are not all finite")
-    return array
 
 
 def fractional(entry, shift, zero):
@@ -398,18 +387,8 @@ def match_settling(times, up, down, tolerance=MATCH, hold=HOLD_CYCLES):
     A cycle whose mean current is not positive counts as unmatched. The
     record must end in at least hold matched cycles, or the currents are
     taken as not settled."""
-    series = []
-    for label, values in (("times", times), ("up current", up), ("down current", down)):
-        try:
-            array = np.asarray(values, dtype=float)
-        except (TypeError, ValueError) as error:
-            raise MeasureError(f"{label}: not numbers ({error})") from error
-        if array.ndim != 1 or array.size < hold:
-            raise MeasureError(f"{label}: need at least {hold} cycles, got shape {array.shape}")
-        if not np.all(np.isfinite(array)):
-            raise MeasureError(f"{label}: values are not all finite")
-        series.append(array)
-    t, i_up, i_dn = series
+    t, i_up, i_dn = (series(label, values, least=hold) for label, values in
+                     (("times", times), ("up current", up), ("down current", down)))
     if not t.size == i_up.size == i_dn.size:
         raise MeasureError("times and currents differ in length")
     if np.any(np.diff(t) <= 0):
