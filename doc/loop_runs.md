@@ -180,3 +180,26 @@ Attempt 12 ran the typical loop for 10 cycles on the tree with the cascoded pump
 The cycles 3 and 8 that had the wrong sign on every earlier run now have the right sign. Ten cycles are too few for the hold rows, which are judged at typical over 40 cycles.
 
 The behavioural plan's pre-warp of the harmonic oscillator now uses the same trapezoidal warp function as the oscillator bench, tan(πfh)/(πh), in place of its own (πfh)/atan(πfh), which differed by about 4 ppm at 50 steps. The behavioural typical run afterwards (`python3 -m benches.loop --corner typ --behavioural bias,tank,divider,pump`, run folder build/lbeh2) gave a start frequency error of -119.7 ppm against -124.1 ppm before (build/lbeh). The other figures were a hold frequency error of 43.4 ppm, a hold phase error of 27.19 ps, no count errors and 1 wrong-sign cycle. These are behavioural figures, not the transistor rows.
+
+## 6. Attempt 13: the cascoded pump with its keepers at every corner
+
+Attempt 13 ran the loop for 10 cycles at each corner on the pump of doc/notes/pump.md, sections 23 to 26 (`python3 -m benches.loop --corner CORNER --cycles 10` on the tree of commit 3e6e5ab, three corners side by side with other simulations, run folders outside the tree, not kept). The run is the existing method, with its planted step of about 50 ps and its pre-run, not the ten cycles started in lock on which the typical hold rows are now judged. The detector zero came from the pump's stepped sweep from early to late, which reads 1 to 2.5 ps early (doc/notes/pump.md, section 24).
+
+Table 5 lists the figures of attempt 13.
+
+| Figure | typ | slow | fast |
+|--------|-----|------|------|
+| start_phase_error_ps | −35.42 | −45.56 | −29.46 |
+| start_freq_error_ppm | −708.9 | −162.7 | −1006.8 |
+| hold_freq_error_ppm (last 8 cycles) | 932.9 | 490.1 | 1125.3 |
+| hold_phase_error_ps | 4.41 | 28.54 | 21.68 |
+| count_errors (periods) | 0 (13) | 0 (13) | 0 (13) |
+| sign_errors (judged) | 0 (9) | 0 (10) | 0 (10) |
+| detector zero (ps) | 56.52 | 86.72 | 39.32 |
+| charge_zero_ps | 82.66 | 127.92 | 40.41 |
+| power_mw | 56.54 | 45.34 | 70.78 |
+| wall_time_s, core_time_s | 901, 971 | 906, 968 | 1097, 1187 |
+
+No cycle had the wrong sign at any corner, against 2 in 10 at slow and at fast on the pump before the cascodes (attempt 11), and no divider period was miscounted.
+
+The start frequency errors are 700 to 1000 ppm larger than in attempt 12 (+83 ppm at typical), and that is not the pump. A bench run by hand now puts the sign-off's reltol of 1e-4 in its decks, as signoff always has. The oscillator decks from which the loop takes its preset then take about 37 steps a cycle instead of the 30 that their frequency is unwarped for, because the step control shortens the step below its maximum. The band 14 deck of this run read 4.895725 GHz at reltol 1e-4 and 4.891621 GHz at 1e-3 (839 ppm apart), while the loop's own decks set reltol 1e-3. The preset therefore aims at the wrong tank, and the same skew is in the oscillator bench's figures under every sign-off run (doc/notes/tank.md, section 8).

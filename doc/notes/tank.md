@@ -148,3 +148,7 @@ The frequency rises by 0.02 to 0.04%, the swing falls by about 1.2% and the core
 The API in benches/vco.py places the tank on nets tank_p, tank_n, out_p, out_n, vtune, ib_vco, ib_amp and amp_ok, with en on vdd unless the caller names another net. `tank_lines` and `bias_lines` keep their stand-in defaults for callers that name no loads, and `tank_lines(code, loads="blocks")` with `bias_lines("track", loads="blocks")` gives the real loads and bias. `simulate`, `tuning_curve`, `code_for` and `frequency` now default to the real loads and bias (`loads="blocks"`, `bias="track"`), and both remain optional arguments.
 
 The bench took 1408, 1289 and 1885 core seconds at typical, slow and fast (104 points at typical in 32 ngspice sessions, with the restart and base path decks). That is far more than the 5 core-minutes a corner that CI can give this bench. A point costs 12 to 19 s, of which bias_track and the loading blocks take about half, so seven points on each of the 11 to 15 bands in range cannot fit. The cost is recorded here, and the points were not cut below seven a band.
+
+## 8. Step control at the sign-off's tolerance
+
+The oscillator bench reads each frequency through the trapezoidal warp for a step of 1/(30 f), its maximum step. Under the sign-off's reltol of 1e-4, which signoff puts in every deck and a bench run by hand now also takes, the step control shortens the step below that maximum. The band 14 deck at typical and vtune 1.25 V (from the loop run of doc/loop_runs.md, attempt 13) took a median of 36.7 steps a cycle and read 4.895725 GHz, against 30.1 steps and 4.891621 GHz at reltol 1e-3, 839 ppm apart. The unwarp for 30 steps then over-corrects, so every oscillator figure of the sign-off runs is high by several hundred ppm, and a loop preset taken from these decks at reltol 1e-4 misses by 700 to 1000 ppm. In the check against 100 steps (section 3) the shown frequencies follow the warp of the maximum step at every step count, so the step control did not act in those decks. The fix is to fix the step: the oscillator decks set their own reltol, as the loop's decks do, or take the unwarp from the steps actually taken. It is not made yet, and is listed in signoff/pending (vco_step_control).
