@@ -342,5 +342,6 @@ taken up with its repair and the run that covers it.
      - Project row pump_frac_departure (at most 5 ps rms over +-60 ps) at
        typ and slow: 1.89 and 2.33 ps in the pump bench runs. Every pump
        row met at every corner, and the filter margin rerun on the new gain
-       (58.5 deg least, doc/notes/filter.md, section 6). The loop has not
-       been rerun on this pump.
+       (58.5 deg least, doc/notes/filter.md, section 6). Ten-cycle loop
+       runs at every corner had no wrong-sign cycle (doc/loop_runs.md,
+       attempt 13).
