@@ -270,4 +270,8 @@ The pump is the form of section 19 with the keepers of section 23. Table 6 gives
 
 At typical the four static sweeps, the operating point and the calibration take about 20 s, the 44-cycle sweep about 120 s and the 42-cycle fractional transient about 110 s.
 
-The hold case was rerun on the new pump at typical (`python3 -m benches.pump --hold -40 --corner typ`, on the tree of this section, 112 s). At −40 ps from the calibrated edge, about −97 ps from the detector zero, the charge went from −41.22 fC in the third cycle to −44.86 fC in the last while the output fell about 100 mV, and rep ended 25.2 mV from out_f. That gap was already 24.9 mV at the operating point, so it is the servo's own offset and not a lag, and the static match row, which includes it, is met. The start-up case was not rerun.
+The hold case was rerun on the new pump at typical (`python3 -m benches.pump --hold -40 --corner typ`, on the tree of this section, 112 s). At −40 ps from the calibrated edge, about −97 ps from the detector zero, the charge went from −41.22 fC in the third cycle to −44.86 fC in the last while the output fell about 100 mV, and rep ended 25.2 mV from out_f. That gap was already 24.9 mV at the operating point, so it is the servo's own offset and not a lag, and the static match row, which includes it, is met.
+
+The start-up case was rerun at typical (`python3 -m benches.pump --startup --corner typ`, on the tree of commit 3e6e5ab, 1288 core seconds). Up and down stay within 2% of each other from 844 ns after the supply ramp to the end of the record, and after 4 µs the pump delivered 395.8 µA up and 393.9 µA down, against 420.0 and 451.8 µA, 7.0% apart, on the pump of section 15 (section 10). Slow and fast were not run.
+
+In the clean-clone sign-off run of commit 71d4c0a (`bash .ci/run`, one simulation at a time) the pump bench took 216, 198 and 129 core seconds at typ, slow and fast, the fractional case included at typ and slow, and printed the figures of Table 6.

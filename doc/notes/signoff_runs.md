@@ -9,3 +9,20 @@ Three sign-off runs of clean clones failed for the project's own reasons. The ta
 | 6396639 | divider bench stopped at every corner | its decks use bias_beta and bias_track, which its cell list in the sign-off configuration did not name, so ngspice met an unknown subcircuit | the cell list names both, and `spice.cells` now stops a bench with the names of the blocks missing from its sign-off netlist |
 | 8b867c8 | divider bench timed out at fast | its 16-minute limit was three times its time alone (310 s), but the loaded run took 973 s | every bench's `minutes` is three times its time in a loaded sign-off run |
 | 43745a6 | isf bench stopped at every corner | the new check took the empty cell list of the isf coil deck for every block | an empty list means no block, and only a missing list means all blocks; `signoff sim ... isf --corner typ` then met both phase-noise rows |
+
+## 2. Run time with one simulation a bench
+
+Until commit e346ca8 every bench started four ngspice processes of its own while signoff ran one bench and corner on every core, so 20 to 30 simulations shared 8 cores. The clean clone of 77b151b took 32.6 minutes and 214 core-minutes. Benches now run one simulation at a time. The clean clone of 71d4c0a (`bash .ci/run` with an empty HOME, on 8 cores, with one other simulation running beside it) took 17.1 minutes of wall time and 71.9 core-minutes, of which the benches took 70.9. The core time fell with the wall time, so most of the earlier core time was contention of the oversubscribed host, not simulation. Table 1 lists the benches' core seconds a corner in that run.
+
+| Bench | typ | slow | fast |
+|-------|-----|------|------|
+| vco | 671 | 460 | 942 |
+| pump | 216 | 197 | 129 |
+| filter | 160 | 147 | 207 |
+| isf | 137 | 149 | 171 |
+| divider | 84 | 116 | 100 |
+| amp | 81 | 85 | 91 |
+| monitor | 21 | 20 | 21 |
+| bias | 16 | 17 | 17 |
+
+The vco bench at fast (943 s of wall time) now sets the run's wall time. Its limit is 140 minutes and the pump's 20 minutes, each over three times the longest corner here.
