@@ -12,7 +12,7 @@ Three sign-off runs of clean clones failed for the project's own reasons. The ta
 
 ## 2. Run time with one simulation a bench
 
-Until commit e346ca8 every bench started four ngspice processes of its own while signoff ran one bench and corner on every core, so 20 to 30 simulations shared 8 cores. The clean clone of 77b151b took 32.6 minutes and 214 core-minutes. Benches now run one simulation at a time. The clean clone of 71d4c0a (`bash .ci/run` with an empty HOME, on 8 cores, with one other simulation running beside it) took 17.1 minutes of wall time and 71.9 core-minutes, of which the benches took 70.9. The core time fell with the wall time, so most of the earlier core time was contention of the oversubscribed host, not simulation. Table 1 lists the benches' core seconds a corner in that run.
+Until commit e346ca8 every bench started four ngspice processes of its own while signoff ran one bench and corner on every core, so 20 to 30 simulations shared 8 cores. The clean clone of 77b151b took 32.6 minutes and 214 core-minutes. Benches now run one simulation at a time. The clean clone of 71d4c0a (`bash .ci/run` with an empty HOME, on 8 cores, with nothing else running) took 17.1 minutes of wall time and 71.9 core-minutes, of which the benches took 70.9. The core time fell with the wall time, so most of the earlier core time was contention of the oversubscribed host, not simulation. Table 1 lists the benches' core seconds a corner in that run.
 
 | Bench | typ | slow | fast |
 |-------|-----|------|------|
