@@ -329,7 +329,8 @@ taken up with its repair and the run that covers it.
        cycle departed from one line through charge against error by 14 fC
        rms at typical, 35 to 43 ps rms of phase, because its replica servo
        and idle node followed the output over 5 to 10 cycles. Folded into
-       the loop's band that alone gives 6.5 to 8.3 ps rms of jitter against
+       the loop's band that alone gives an estimated 6.5 to 8.3 ps rms of
+       jitter (linear loop model, white error at the reference rate) against
        the 2.0 ps row, and it gave wrong-sign cycles in the loop. The
        cascoded pump that mended it lost its operating point with en low
        under the sign-off's reltol of 1e-4.

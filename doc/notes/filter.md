@@ -81,7 +81,7 @@ A cascoded pump with a slow replica servo (doc/notes/pump.md, section 17) raised
 
 ## 6. Margin on the cascoded pump
 
-The cascoded pump with its slow servo is now in the tree (doc/notes/pump.md, sections 23 to 26), and the gain is measured on the pump bench's stepped sweep with the output held, which reads the charge that the filter's impedance, measured with the idle pump attached, should be given. The bench was run at every corner on the tree of that change (`python3 -m benches.filter --corner CORNER` with ECHOLOCK_JOBS=2, three corners side by side).
+The cascoded pump with its slow servo is now in the tree (doc/notes/pump.md, sections 23 to 26), and the gain is measured on the pump bench's stepped sweep with the output held, which reads the charge that the filter's impedance, measured with the idle pump attached, should be given. The bench was run at every corner on the tree of commit e346ca8 with the hand-run header of commit 3e6e5ab (`python3 -m benches.filter --corner CORNER` with ECHOLOCK_JOBS=2, three corners side by side), and the clean-clone sign-off run of commit 71d4c0a printed the same margins, gains and bandwidths (its times are in doc/notes/signoff_runs.md, section 2).
 
 | Figure | typ | slow | fast |
 |--------|-----|------|------|

@@ -194,7 +194,7 @@ The fractional case was run once at typical (`python3 -m benches.pump --fraction
 
 The pump of section 22 was merged and then taken back out, because the clean-clone sign-off run of commit c1953cf gave pump_leakage 52880 nA at typical. The leakage deck held the pump with en low, and under the sign-off's reltol of 1e-4 its DC sweep failed gmin and source stepping at every point and swung by about ±1 µA from point to point. With en low the source nodes, the cascode gates, the replica branch, the idle node and the servo and follower amplifiers' tails and mirror gates are held by off devices alone. The same deck at ngspice's default reltol read under 20 pA.
 
-Two changes fixed it. The leakage row is now judged in standby, as the modes of the architecture define it: en high, both steering switches open, mirrors and servo biased. In that state every inner node has a DC path, because the sources run into the idle node through the idle switches. Power-down (en low) has its own case, and every node that en low leaves open has a keeper to the rail of its own source or of its amplifier's far side: the cascode gates (cascodes off), the source and replica nodes, rep, the idle node with pd, the four amplifier tails, the six mirror gates and the stack node of the boost gate. Each keeper is a 1 µm by 0.45 µm device that is off with en high. Keepers were added in three steps, with the decks run without any `.nodeset` at each corner under reltol 1e-4 (scratch runs of the static decks, recorded here by their outcome).
+Two changes fixed it. The leakage row is now judged in standby, as the modes of the architecture define it: en high, both steering switches open, mirrors and servo biased. In that state every inner node has a DC path, because the sources run into the idle node through the idle switches. Power-down (en low) has its own case, and every node that en low leaves open has a keeper to the rail of its own source or of its amplifier's far side: the cascode gates (cascodes off), the source and replica nodes, rep, the idle node with pd, the four amplifier tails, the six mirror gates and the stack node of the boost gate. Each keeper is a 1 µm by 0.45 µm device that is off with en high. Keepers were added in three steps, with the decks run without any `.nodeset` at each corner under reltol 1e-4 (the standby and power-down static decks of benches/pump.py run alone at each corner with their `.nodeset` lines removed, on the tree just before commit e346ca8; the run folders were not kept, so only their outcome is recorded).
 
 | Step | Keepers | Outcome |
 |------|---------|---------|
