@@ -25,4 +25,4 @@ Until commit e346ca8 every bench started four ngspice processes of its own while
 | monitor | 21 | 20 | 21 |
 | bias | 16 | 17 | 17 |
 
-The vco bench at fast (943 s of wall time) now sets the run's wall time. Its limit is 140 minutes and the pump's 20 minutes, each over three times the longest corner here.
+The vco bench at fast (943 s of wall time) now sets the run's wall time. Its limit is 60 minutes and the pump's 20 minutes, each over three times the longest corner here (1008 s and 232 s in the clean-clone run of commit 7e924e1).
