@@ -218,3 +218,46 @@ def trap_unwarp(frequency, step):
     """Tank frequency from the rate that trap at a fixed step showed."""
     f, h = _warp_args(frequency, step)
     return float(np.tan(np.pi * f * h) / (np.pi * h))
+
+
+def trap_unwarp_steps(times, start, stop, cycles):
+    """Tank frequency from whole cycles between start and stop, read from
+    the time points that trap actually took.
+
+    Each step h turns the tank by 2 atan(pi f h) instead of 2 pi f h. The
+    frequency is the f whose turns over the steps inside the window, with
+    the steps at its ends counted by the share that lies inside, add up to
+    2 pi a cycle. At a fixed step this is trap_unwarp."""
+    t = series("time points", times, least=3)
+    _increasing("time points", t)
+    start, stop = float(start), float(stop)
+    if not (np.isfinite(start) and np.isfinite(stop)) or not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the time points")
+    if not (float(cycles) > 0 and np.isfinite(float(cycles))):
+        raise MeasureError("cycles must be positive")
+    h = np.diff(t)
+    inside = np.clip(np.minimum(t[1:], stop) - np.maximum(t[:-1], start), 0.0, None) / h
+    used = inside > 0
+    h, inside = h[used], inside[used]
+    shown = float(cycles) / (stop - start)
+    if shown * h.max() >= 0.5:
+        raise MeasureError(f"{shown * h.max():.3g} cycles a step: under two steps a cycle")
+
+    def turns(f):
+        return np.sum(inside * 2 * np.arctan(np.pi * f * h)) / (2 * np.pi) - float(cycles)
+
+    # turns() rises with f; the tank runs at least as fast as trap shows it
+    low, high = shown, shown
+    while turns(high) < 0:
+        high *= 1.01
+        if np.pi * high * h.max() >= 0.5 * np.pi - 1e-9:
+            raise MeasureError("steps too long for the shown frequency")
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if turns(middle) < 0:
+            low = middle
+        else:
+            high = middle
+        if high - low <= 1e-13 * high:
+            break
+    return 0.5 * (low + high)

@@ -22,10 +22,11 @@ DEFAULT_TRIM = 3                 # ISF optimum: codes 1 to 3 tie on Gamma_rms, 3
 CORE_NX = 5                      # emitter units of each core transistor
 COIL_L = 0.6e-9                  # differential inductance of coil_pi
 COIL_R_HALF = 0.9274             # series resistance of each half winding
-SETTLE_CYCLES = 8
-MEASURE_CYCLES = 30
-STEPS_PER_CYCLE = 30             # read through the trapezoidal warp; 25 failed to start a fast band
-CURVE_POINTS = 7                 # vtune points on a band that reaches into the output range
+SETTLE_CYCLES = 6                # 6 and 10 read within 40 ppm of 8 and 30 (doc/notes/tank.md)
+MEASURE_CYCLES = 10
+STEPS_PER_CYCLE = 30             # longest step; 25 failed to start a fast band
+CURVE_POINTS = 7
+CURVE_TARGETS = (4.8e9, 4.92e9, 5.04e9)   # bands with seven vtune points, nearest at vdd/2
 BAND_LOW, BAND_HIGH = 4.8e9, 5.04e9
 DEFAULT_LOADS = "blocks"
 DEFAULT_BIAS = "track"
@@ -37,10 +38,17 @@ AMPLITUDE_GUESS = {"typ": 0.56, "slow": 0.50, "fast": 0.62}
 AMPLITUDE_SLOPE = 2.5
 
 # Frequency guess for step size and start state, f = F_TOP / sqrt(1 + code * C_STEP + var)
-F_TOP = 5.33e9
-C_STEP = 0.0113
+F_TOP = 5.40e9
+C_STEP = 0.0142
 C_VARACTOR = 0.046
-CORNER_SHIFT = {"typ": 1.0, "slow": 0.957, "fast": 1.05}
+CORNER_SHIFT = {"typ": 1.0, "slow": 0.958, "fast": 1.045}
+
+# Frequency response to a vtune step, from its own operating point
+STEP_SOURCE_OHM = 100
+STEP_EDGE = 50e-12
+STEP_AFTER = 52.5e-9
+STEP_WINDOWS = {"2ns": (1.5e-9, 2.5e-9), "50ns": (47.5e-9, 52.5e-9)}
+STEP_LOG_TIMES = (1e-9, 5e-9, 15e-9, 25e-9, 35e-9)
 
 # Restart from enable
 ENABLE_AT = 2e-9
@@ -291,6 +299,60 @@ def restart_deck(entry, code, vtune, trim=None, loads=DEFAULT_LOADS, bias=DEFAUL
     return text, nodes
 
 
+def step_deck(entry, code, v_from, v_to, after=STEP_AFTER, trim=None, loads=DEFAULT_LOADS,
+              bias=DEFAULT_BIAS):
+    """The static point at v_to, then a run from v_from whose vtune steps to
+    v_to and stays there for after, both through the same low source
+    impedance, each from its own operating point."""
+    frequency = _frequency_guess(entry, code, v_from)
+    step = point_step(entry, code, v_from)
+    at = step_time(entry, code, v_from, v_to)
+    stop = at + STEP_EDGE + after + 2 / frequency
+    nodes = ["tank_p", "tank_n", "vtune", "xvar.well_p1", "xvar.well_p4"]
+    saves = _vectors(nodes)
+    drive = [0, 0, at, 0, at + STEP_EDGE, v_to - v_from]
+    text = "\n".join([
+        f"* vco band {code}, vtune stepped from {v_from:.3f} to {v_to:.3f} V",
+        spice.header(entry),
+        _cells(loads, bias),
+        "Vdd  vdd  0 {vdd}",
+        "Vddl vddl 0 {vddl}",
+        "Vss  vss  0 0",
+        f"Vtune_base vtune_base 0 {v_to:.4f}",
+        "Vtune_step vtune_drive vtune_base PWL(" + " ".join(f"{value:.6e}" for value in drive) + ")",
+        f"Rtune_source vtune_drive vtune {STEP_SOURCE_OHM}",
+        "Cfilter_c3 vtune vss 0.2p",
+        tank_lines(code, trim, loads),
+        bias_lines(bias, loads),
+        "* start current, off after the first step",
+        f"Vstart_level start_level 0 {start_current(entry, code, v_to):.6e}",
+        f"Bstart tank_n tank_p I = v(start_level) * max(0, 1 - time / {step / 4:.4e})",
+        ".option method=trap",
+        ".control",
+        f"save {saves}",
+        "* static point at v_to, ended before the step",
+        f"tran {step:.4e} {at:.4e} 0 {step:.4e}",
+        f"wrdata static.txt {saves}",
+        "destroy all",
+        "reset",
+        "* the step from v_from",
+        f"alter vtune_base dc = {v_from:.4f}",
+        f"alter vstart_level dc = {start_current(entry, code, v_from):.6e}",
+        f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+        f"wrdata step.txt {saves}",
+        ".endc",
+        ".end",
+        "",
+    ])
+    return text, nodes
+
+
+def step_time(entry, code, v_from, v_to):
+    """The step comes after the cycles that a band deck reads, at either vtune."""
+    slowest = min(_frequency_guess(entry, code, v) for v in (v_from, v_to))
+    return (SETTLE_CYCLES + MEASURE_CYCLES + 2) / (0.97 * slowest)
+
+
 def base_path_deck(entry, code, vtune, trim=None, loads=DEFAULT_LOADS, bias=DEFAULT_BIAS):
     """Operating point with a test current drawn out of one core base."""
     probes = ["v(xcore.base_p)", "@q.xcore.xqp.qnpn13g2[ib]"]
@@ -318,7 +380,7 @@ def base_path_deck(entry, code, vtune, trim=None, loads=DEFAULT_LOADS, bias=DEFA
 # ----------------------------------------------------------------------------
 
 class Point:
-    def __init__(self, path, nodes, cycles, step):
+    def __init__(self, path, nodes, cycles):
         data = spice.wrdata(path, len(nodes))
         self.time = data[:, 0]
         self.wave = {name: data[:, index + 1] for index, name in enumerate(nodes)}
@@ -327,9 +389,11 @@ class Point:
         if len(edges) < SETTLE_CYCLES + cycles + 1:
             raise spice.SimulationError(f"{path}: {len(edges)} cycles, short of the window")
         window = edges[SETTLE_CYCLES:SETTLE_CYCLES + cycles + 1]
-        # the tank's own frequency, with trap's slowing at this step taken out
+        # the tank's own frequency, with trap's slowing taken out step by
+        # step: under the sign-off's reltol the step control takes more
+        # steps a cycle than the longest step allows (doc/notes/tank.md)
         self.simulated_frequency = (len(window) - 1) / (window[-1] - window[0])
-        self.frequency = measure.trap_unwarp(self.simulated_frequency, step)
+        self.frequency = measure.trap_unwarp_steps(self.time, window[0], window[-1], len(window) - 1)
         inside = (self.time >= window[0]) & (self.time <= window[-1])
         self.inside = inside
         self.amplitude = 0.5 * (differential[inside].max() - differential[inside].min())
@@ -387,6 +451,32 @@ def restart_time(time_axis, enable, amp_ok, vdd, vddl):
     return float(ready[0] - enabled[0])
 
 
+def window_frequency(time_axis, differential, start, stop):
+    """Tank frequency over the whole cycles between start and stop."""
+    edges = spice.crossings(time_axis, differential, 0.0, rising=True)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 3:
+        raise spice.SimulationError(f"{len(edges)} tank edges between {start * 1e9:.2f} and "
+                                    f"{stop * 1e9:.2f} ns")
+    return measure.trap_unwarp_steps(time_axis, edges[0], edges[-1], len(edges) - 1)
+
+
+def step_shares(time_axis, differential, at, before, after, windows):
+    """Share of the static step reached in each window after the step.
+
+    before and after are the static frequencies at the two vtunes, each from
+    its own operating point."""
+    if not (np.isfinite(before) and np.isfinite(after)) or after == before:
+        raise spice.SimulationError("static frequencies give no step")
+    shares = {}
+    for name, (start, stop) in windows.items():
+        if at + stop > time_axis[-1]:
+            raise spice.SimulationError(f"step window {name} ends after the run")
+        reached = window_frequency(time_axis, differential, at + start, at + stop)
+        shares[name] = (reached - before) / (after - before)
+    return shares
+
+
 def base_path(voltages, base_currents, test_currents):
     """Incremental DC resistance from a core base into its bias network.
 
@@ -404,6 +494,15 @@ def base_path(voltages, base_currents, test_currents):
     if np.any(np.diff(network) <= 0):
         raise spice.SimulationError("base path: network current does not grow with the test current")
     return float(-np.polyfit(network, voltages, 1)[0])
+
+
+def tank_capacitance(frequency):
+    """Differential capacitance that resonates coil_pi at this frequency,
+    counting the winding resistance and the coil's own capacitance to the
+    substrate."""
+    omega = 2 * np.pi * float(frequency)
+    resistance = 2 * COIL_R_HALF
+    return 1.0 / (COIL_L * (omega ** 2 + (resistance / COIL_L) ** 2))
 
 
 # ----------------------------------------------------------------------------
@@ -432,8 +531,7 @@ def simulate(entry, points, trim=None, loads=DEFAULT_LOADS, bias=DEFAULT_BIAS, c
     for (code, vtunes), name in zip(bands.items(), list(decks)[:len(bands)]):
         folder, _ = done[name]
         for index, vtune in enumerate(vtunes):
-            results[(code, vtune)] = Point(folder / f"waves_{index}.txt", nodes[name], cycles,
-                                           point_step(entry, code, vtune))
+            results[(code, vtune)] = Point(folder / f"waves_{index}.txt", nodes[name], cycles)
     for name, (_, reader) in (extra or {}).items():
         results[name] = reader(done[name][0])
     return results
@@ -474,6 +572,25 @@ def read_restart(entry, nodes):
     return reader
 
 
+def read_step(nodes):
+    def reader(folder):
+        records = []
+        for name in ("static", "step"):
+            data = spice.wrdata(folder / f"{name}.txt", len(nodes))
+            records.append((data[:, 0], data[:, 1] - data[:, 2]))
+        return records
+    return reader
+
+
+def read_frequency(time_axis, differential):
+    """Frequency over the cycles that a band deck reads."""
+    edges = spice.crossings(time_axis, differential, 0.0, rising=True)
+    read = edges[SETTLE_CYCLES:SETTLE_CYCLES + MEASURE_CYCLES + 1]
+    if len(read) < MEASURE_CYCLES + 1:
+        raise spice.SimulationError(f"{len(edges)} cycles, short of the read")
+    return window_frequency(time_axis, differential, read[0], read[-1]), read[-1]
+
+
 def read_base_path(probes):
     def reader(folder):
         data = spice.wrdata(folder / "basepath.txt", len(probes))
@@ -506,11 +623,23 @@ def candidates(entry, codes, margin=0.0):
     return near
 
 
+def nearest(frequencies, targets, vtune):
+    """For each target, the code whose frequency at vtune is nearest, once each."""
+    chosen = []
+    for target in targets:
+        code = min(frequencies, key=lambda code: abs(frequencies[code](vtune) - target))
+        if code not in chosen:
+            chosen.append(code)
+    return chosen
+
+
 def sweep(entry, codes, trim=None, loads=DEFAULT_LOADS, bias=DEFAULT_BIAS):
-    """Band ends near the output range and at both end codes, then the inside
-    points of every band in range, the restart and the base path."""
+    """Band ends near the output range and at both end codes, then seven
+    points on the bands nearest the three rates, the vtune step, the
+    restart and the base path."""
     vtunes = curve_vtunes(entry)
     ends = [vtunes[0], vtunes[-1]]
+    middle = vtunes[CURVE_POINTS // 2]
     points = [(min(codes), ends[1]), (max(codes), ends[0])]
     window = candidates(entry, codes)
     results = {}
@@ -529,30 +658,58 @@ def sweep(entry, codes, trim=None, loads=DEFAULT_LOADS, bias=DEFAULT_BIAS):
         window = sorted(window + wider)
     log(f"bands reaching into the output range: {used}")
 
+    # Seven points on the bands nearest the rates, placed by their ends
+    by_ends = {code: (lambda v, code=code: np.mean([results[(code, end)].frequency for end in ends]))
+               for code in used}
+    curves = nearest(by_ends, CURVE_TARGETS, middle)
+    centre = nearest(by_ends, [CURVE_TARGETS[1]], middle)[0]
+    log(f"bands with seven points: {curves}, vtune step on band {centre}")
+
     # Restart on the weakest swing among the band ends in range
     weakest = min(((code, v) for code in used for v in ends),
                   key=lambda point: results[point].amplitude)
     restart_text, restart_nodes = restart_deck(entry, *weakest, trim, loads, bias)
-    middle = min(used, key=lambda code: abs(np.mean([results[(code, v)].frequency for v in ends])
-                                             - 0.5 * (BAND_LOW + BAND_HIGH)))
-    path_text, path_probes = base_path_deck(entry, middle, entry["vdd"] / 2, trim, loads, bias)
+    path_text, path_probes = base_path_deck(entry, centre, middle, trim, loads, bias)
+    v_from, v_to = vtunes[2], vtunes[4]
+    step_text, step_nodes = step_deck(entry, centre, v_from, v_to, trim=trim, loads=loads, bias=bias)
     extra = {
         f"vco_{entry['name']}_restart": (restart_text, read_restart(entry, restart_nodes)),
         f"vco_{entry['name']}_basepath": (path_text, read_base_path(path_probes)),
+        f"vco_{entry['name']}_step": (step_text, read_step(step_nodes)),
     }
-    inside = [(code, v) for code in used for v in vtunes[1:-1]]
+    inside = [(code, v) for code in curves for v in vtunes[1:-1]]
     more = simulate(entry, inside, trim, loads, bias, extra=extra)
     restart = more.pop(f"vco_{entry['name']}_restart")
     path = more.pop(f"vco_{entry['name']}_basepath")
+    record = more.pop(f"vco_{entry['name']}_step")
     results.update(more)
-    return results, used, {"restart_s": restart, "restart_point": weakest, "base_path_ohm": path}
+
+    # shares against the static points behind the same source impedance
+    static, record = record
+    at = step_time(entry, centre, v_from, v_to)
+    after, _ = read_frequency(*static)
+    before, last = read_frequency(*record)
+    if last > at:
+        raise spice.SimulationError("vtune step deck: too few cycles before the step")
+    shares = step_shares(*record, at, before, after, STEP_WINDOWS)
+    for moment in STEP_LOG_TIMES:
+        window = {"": (moment - 0.5e-9, moment + 0.5e-9)}
+        log(f"vtune step, {moment * 1e9:.0f} ns after: {step_shares(*record, at, before, after, window)[''] * 100:.2f}% "
+            "of the static step")
+    for vtune, value in ((v_from, before), (v_to, after)):
+        log(f"vtune {vtune:.3f} V through {STEP_SOURCE_OHM} ohm: "
+            f"{(value / results[(centre, vtune)].frequency - 1) * 1e6:+.1f} ppm from the band deck's point")
+    return results, used, {"restart_s": restart, "restart_point": weakest, "base_path_ohm": path,
+                           "curves": curves, "centre": centre, "step_shares": shares,
+                           "step_vtunes": (v_from, v_to)}
 
 
 def figures(frequencies, used):
     """Range, overlap, band step and K_vco from {code: {vtune: Hz}}.
 
     The range takes every point. Overlap and step take adjacent pairs of the
-    bands in used, the bands that reach into the output range."""
+    bands in used, the bands that reach into the output range, and K_vco
+    the bands among them with three or more points."""
     every = [f for code in frequencies for f in frequencies[code].values()]
     if not every:
         raise spice.SimulationError("no tuning points")
@@ -581,10 +738,14 @@ def figures(frequencies, used):
 
     by_band = {}
     for code in used:
+        if len(frequencies[code]) < 3:
+            continue
         vtunes = sorted(frequencies[code])
         f = np.array([frequencies[code][v] for v in vtunes])
         slopes = np.diff(f) / np.diff(vtunes) / 1e6
         by_band[code] = (float(slopes.min()), float(slopes.max()))
+    if not by_band:
+        raise spice.SimulationError("no band in range has a tuning curve")
     out["kvco_min_mhz_v"] = min(low for low, _ in by_band.values())
     out["kvco_max_mhz_v"] = max(high for _, high in by_band.values())
     for code, (low, high) in sorted(by_band.items()):
@@ -645,10 +806,17 @@ def main():
         for key, value in point.stress().items():
             worst[key] = max(worst.get(key, value), value)
 
-    # Swing and current at the band nearest the 4.92 GHz centre of the plan
+    # Tank, swing and current at the band with seven points nearest 4.92 GHz
     middle = curve_vtunes(entry)[CURVE_POINTS // 2]
-    centre = min((results[(code, middle)] for code in used),
-                 key=lambda point: abs(point.frequency - 4.92e9))
+    centre = min((results[(code, middle)] for code in extra["curves"]),
+                 key=lambda point: abs(point.frequency - CURVE_TARGETS[1]))
+    top = max(results.values(), key=lambda point: point.frequency)
+    out["tank_cap_ff"] = tank_capacitance(centre.frequency) * 1e15
+    out["tank_cap_top_ff"] = tank_capacitance(top.frequency) * 1e15
+    # differential capacitance the top of the range can take before it falls to the output range's top
+    out["tank_room_ff"] = out["tank_cap_top_ff"] * ((top.frequency / BAND_HIGH) ** 2 - 1)
+    out["kvco_share_2ns"] = extra["step_shares"]["2ns"]
+    out["kvco_share_50ns"] = extra["step_shares"]["50ns"]
     out["amplitude_v"] = centre.amplitude
     out["core_current_ma"] = centre.core_current * 1e3
     out["tap_dc_below_vdd_v"] = entry["vdd"] - centre.tap_dc
@@ -670,6 +838,8 @@ def main():
     out["restart_ns"] = extra["restart_s"] * 1e9
     code, vtune = extra["restart_point"]
     log(f"restart timed on band {code} at vtune {vtune:.3f} V")
+    log(f"vtune step on band {extra['centre']} from {extra['step_vtunes'][0]:.3f} to "
+        f"{extra['step_vtunes'][1]:.3f} V")
 
     folder = Path(spice.workdir(f"vco_{entry['name']}_table"))
     with open(folder / "tuning.csv", "w", newline="") as handle:

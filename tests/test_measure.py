@@ -211,3 +211,37 @@ def test_trap_warp_rejects_bad_input(frequency, step):
         measure.trap_unwarp(frequency, step)
     with pytest.raises((MeasureError, ValueError)):
         measure.trap_warp(frequency, step)
+
+
+def test_trap_unwarp_steps_matches_fixed_step():
+    # at a fixed step the turns-by-step reading is the closed form
+    f, step = 4.9e9, 1 / (30 * 4.9e9)
+    shown = measure.trap_warp(f, step)
+    times = np.arange(0, 400) * step
+    start, stop = 10 * step + 0.3 * step, 10 * step + 0.3 * step + 8 / shown
+    assert measure.trap_unwarp_steps(times, start, stop, 8) == pytest.approx(f, rel=1e-9)
+
+
+def test_trap_unwarp_steps_mixed_steps():
+    # a tank turned by trap over steps of two lengths, read back exactly
+    f = 5.1e9
+    steps = np.where(np.arange(600) % 3 == 0, 1 / (25 * f), 1 / (40 * f))
+    times = np.concatenate([[0.0], np.cumsum(steps)])
+    turn = np.concatenate([[0.0], np.cumsum(2 * np.arctan(np.pi * f * steps))]) / (2 * np.pi)
+    # crossings of whole turns, placed linearly inside their step as a reader would
+    first, last = np.interp([3.0, 13.0], turn, times)
+    assert measure.trap_unwarp_steps(times, first, last, 10) == pytest.approx(f, rel=1e-9)
+    # the fixed-step unwarp at the longest step reads it differently
+    shown = 10 / (last - first)
+    assert abs(measure.trap_unwarp(shown, steps.max()) / f - 1) > 1e-4
+
+
+@pytest.mark.parametrize("times, start, stop, cycles", [
+    ([0, 1e-12, 2e-12], 0, 3e-12, 1),          # window past the points
+    ([0, 2e-12, 1e-12], 0, 1e-12, 1),          # points out of order
+    ([0, 1e-11, 2e-11, 3e-11], 0, 3e-11, 0),   # no cycles
+    ([0, 1e-10, 2e-10], 0, 2e-10, 1),          # a cycle in two steps
+])
+def test_trap_unwarp_steps_rejects(times, start, stop, cycles):
+    with pytest.raises(MeasureError):
+        measure.trap_unwarp_steps(times, start, stop, cycles)

@@ -218,19 +218,70 @@ def write_waves(path, frequency, amplitude, cycles):
 
 def test_point_reads_frequency_and_swing(tmp_path):
     nodes = write_waves(tmp_path / "waves.txt", 4.9e9, 0.5, 45)
-    step = 1 / (4.9e9 * 25)
-    point = vco.Point(tmp_path / "waves.txt", nodes, vco.MEASURE_CYCLES, step)
+    point = vco.Point(tmp_path / "waves.txt", nodes, vco.MEASURE_CYCLES)
     assert point.simulated_frequency == pytest.approx(4.9e9, rel=1e-5)
-    # a tank that trap shows at 4.9 GHz at 25 steps a cycle runs about 0.53% faster
-    assert point.frequency / 4.9e9 - 1 == pytest.approx(np.pi ** 2 / 3 / 625, rel=0.02)
+    # a tank that trap shows at 4.9 GHz at 50 steps a cycle runs about 0.13% faster
+    assert point.frequency / 4.9e9 - 1 == pytest.approx(np.pi ** 2 / 3 / 2500, rel=0.02)
     assert point.amplitude == pytest.approx(0.5, rel=2e-3)
 
 
 def test_point_refuses_short_garbled_or_missing_waves(tmp_path):
-    nodes = write_waves(tmp_path / "short.txt", 4.9e9, 0.5, 20)
+    nodes = write_waves(tmp_path / "short.txt", 4.9e9, 0.5, vco.SETTLE_CYCLES + vco.MEASURE_CYCLES - 1)
     with pytest.raises(spice.SimulationError):
-        vco.Point(tmp_path / "short.txt", nodes, vco.MEASURE_CYCLES, 1e-11)
+        vco.Point(tmp_path / "short.txt", nodes, vco.MEASURE_CYCLES)
     with pytest.raises((spice.SimulationError, ValueError)):
-        vco.Point(CASES / "vco_waves_garbled.txt", nodes, vco.MEASURE_CYCLES, 1e-11)
+        vco.Point(CASES / "vco_waves_garbled.txt", nodes, vco.MEASURE_CYCLES)
     with pytest.raises(OSError):
-        vco.Point(tmp_path / "absent.txt", nodes, vco.MEASURE_CYCLES, 1e-11)
+        vco.Point(tmp_path / "absent.txt", nodes, vco.MEASURE_CYCLES)
+
+
+# ----------------------------------------------------------------------------
+# Tank capacitance and vtune step
+# ----------------------------------------------------------------------------
+
+def test_tank_capacitance_resonates_the_coil():
+    c = vco.tank_capacitance(4.92e9)
+    omega = 2 * np.pi * 4.92e9
+    r = 2 * vco.COIL_R_HALF
+    # admittance of C across the series R-L is real at the frequency
+    y = 1j * omega * c + 1 / (r + 1j * omega * vco.COIL_L)
+    assert abs(y.imag) < 1e-9 * abs(1j * omega * c)
+    assert 1.7e-12 < c < 1.8e-12
+    assert vco.tank_capacitance(5.0e9) < c
+
+
+def stepped_tank(before, after, lag, tau, at=5e-9, stop=70e-9, per_cycle=60):
+    """Tank whose frequency steps at `at`, a share `lag` of it arriving with time constant tau."""
+    step = 1 / (per_cycle * after)
+    time = np.arange(0, stop, step)
+    frequency = np.where(time < at, before,
+                         before + (after - before) * (1 - lag * np.exp(-(time - at) / tau)))
+    # trap turns the tank by 2 atan(pi f h) a step
+    turn = np.concatenate([[0.0], np.cumsum(2 * np.arctan(np.pi * frequency[:-1] * step))])
+    return time, np.sin(turn)
+
+
+def test_step_shares_known_answer():
+    before, after, lag, tau = 4.90e9, 4.93e9, 0.12, 30e-9
+    time, wave = stepped_tank(before, after, lag, tau)
+    windows = {"2ns": (1.5e-9, 2.5e-9), "50ns": (47.5e-9, 52.5e-9)}
+    shares = vco.step_shares(time, wave, 5e-9, before, after, windows)
+    assert shares["2ns"] == pytest.approx(1 - lag * np.exp(-2 / 30), abs=2e-3)
+    assert shares["50ns"] == pytest.approx(1 - lag * np.exp(-50 / 30), abs=2e-3)
+
+
+def test_step_shares_refuse_short_runs_and_no_step():
+    time, wave = stepped_tank(4.90e9, 4.93e9, 0.1, 30e-9, stop=40e-9)
+    with pytest.raises(spice.SimulationError):
+        vco.step_shares(time, wave, 5e-9, 4.90e9, 4.93e9, {"50ns": (47.5e-9, 52.5e-9)})
+    with pytest.raises(spice.SimulationError):
+        vco.step_shares(time, wave, 5e-9, 4.90e9, 4.90e9, {"2ns": (1.5e-9, 2.5e-9)})
+    with pytest.raises(spice.SimulationError):
+        vco.window_frequency(time, wave, 10e-9, 10.3e-9)
+
+
+def test_nearest_takes_each_code_once():
+    bands = {code: (lambda v, code=code: 5.0e9 * (1 - 0.006 * code) + 60e6 * v) for code in range(20)}
+    chosen = vco.nearest(bands, (4.8e9, 4.92e9, 5.04e9), 1.25)
+    assert [round(bands[code](1.25) / 1e6) for code in chosen] == [4805, 4925, 5045]
+    assert vco.nearest(bands, (4.92e9, 4.921e9), 1.25) == [chosen[1]]
