@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := bias divider pump filter monitor amp vco isf
 CORNER  ?= typ
 
-.PHONY: all run check test signoff pending bench decks results loop40 loop10 loop-prerun loop-behavioural pump-startup pump-fractional lock plots clean
+.PHONY: all run check test signoff pending bench decks results loop40 loop10 loop-prerun loop-behavioural pump-startup pump-fractional vco-read-check lock plots clean
 
 all: run
 
@@ -89,6 +89,10 @@ pump-startup:
 
 pump-fractional:
 	$(PYTHON) -m benches.pump --fractional --corner $(CORNER)
+
+# The oscillator bench's short read against 30 cycles and 100 steps a cycle
+vco-read-check:
+	$(PYTHON) -m benches.vco --corner $(CORNER) --read-check $(CODE)
 
 loop-behavioural:
 	$(PYTHON) -m benches.loop --corner typ --behavioural bias,tank,divider,pump

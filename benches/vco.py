@@ -218,7 +218,7 @@ def _vectors(nodes):
 
 
 def band_deck(entry, code, vtunes, trim=None, loads=DEFAULT_LOADS, bias=DEFAULT_BIAS,
-              cycles=MEASURE_CYCLES):
+              cycles=MEASURE_CYCLES, settle=SETTLE_CYCLES, per_cycle=STEPS_PER_CYCLE):
     """One ngspice session that runs every vtune point of a band in turn.
 
     Each point gets its own operating point, so the varactor wells start
@@ -229,9 +229,9 @@ def band_deck(entry, code, vtunes, trim=None, loads=DEFAULT_LOADS, bias=DEFAULT_
     control = [".control", f"save {saves}"]
     for index, vtune in enumerate(vtunes):
         frequency = _frequency_guess(entry, code, vtune)
-        step = point_step(entry, code, vtune)
+        step = point_step(entry, code, vtune, per_cycle)
         # Two spare cycles and 3% of margin on the guess
-        stop = (SETTLE_CYCLES + cycles + 2) / (0.97 * frequency)
+        stop = (settle + cycles + 2) / (0.97 * frequency)
         control += [
             f"alter vtune_source dc = {vtune:.4f}",
             f"alter vstart_level dc = {start_current(entry, code, vtune):.6e}",
@@ -240,7 +240,7 @@ def band_deck(entry, code, vtunes, trim=None, loads=DEFAULT_LOADS, bias=DEFAULT_
             "destroy all",
             "reset",
         ]
-    first_step = point_step(entry, code, vtunes[0])
+    first_step = point_step(entry, code, vtunes[0], per_cycle)
     text = "\n".join([
         f"* vco band {code}, vtune {' '.join(f'{v:.3f}' for v in vtunes)}",
         spice.header(entry),
@@ -260,8 +260,8 @@ def band_deck(entry, code, vtunes, trim=None, loads=DEFAULT_LOADS, bias=DEFAULT_
     return text, nodes
 
 
-def point_step(entry, code, vtune):
-    return 1.0 / (_frequency_guess(entry, code, vtune) * STEPS_PER_CYCLE)
+def point_step(entry, code, vtune, per_cycle=STEPS_PER_CYCLE):
+    return 1.0 / (_frequency_guess(entry, code, vtune) * per_cycle)
 
 
 def restart_deck(entry, code, vtune, trim=None, loads=DEFAULT_LOADS, bias=DEFAULT_BIAS):
@@ -380,15 +380,15 @@ def base_path_deck(entry, code, vtune, trim=None, loads=DEFAULT_LOADS, bias=DEFA
 # ----------------------------------------------------------------------------
 
 class Point:
-    def __init__(self, path, nodes, cycles):
+    def __init__(self, path, nodes, cycles, settle=SETTLE_CYCLES):
         data = spice.wrdata(path, len(nodes))
         self.time = data[:, 0]
         self.wave = {name: data[:, index + 1] for index, name in enumerate(nodes)}
         differential = self.wave["tank_p"] - self.wave["tank_n"]
         edges = spice.crossings(self.time, differential, 0.0, rising=True)
-        if len(edges) < SETTLE_CYCLES + cycles + 1:
+        if len(edges) < settle + cycles + 1:
             raise spice.SimulationError(f"{path}: {len(edges)} cycles, short of the window")
-        window = edges[SETTLE_CYCLES:SETTLE_CYCLES + cycles + 1]
+        window = edges[settle:settle + cycles + 1]
         # the tank's own frequency, with trap's slowing taken out step by
         # step: under the sign-off's reltol the step control takes more
         # steps a cycle than the longest step allows (doc/notes/tank.md)
@@ -510,7 +510,7 @@ def tank_capacitance(frequency):
 # ----------------------------------------------------------------------------
 
 def simulate(entry, points, trim=None, loads=DEFAULT_LOADS, bias=DEFAULT_BIAS, cycles=MEASURE_CYCLES,
-             extra=None):
+             extra=None, settle=SETTLE_CYCLES, per_cycle=STEPS_PER_CYCLE, tag=""):
     """Run (code, vtune) points, one ngspice session a band; {point: Point}.
 
     extra maps further run names to (deck, reader), run in the same batch;
@@ -522,8 +522,9 @@ def simulate(entry, points, trim=None, loads=DEFAULT_LOADS, bias=DEFAULT_BIAS, c
             bands[code].append(vtune)
     decks, nodes = {}, {}
     for code, vtunes in bands.items():
-        name = f"vco_{entry['name']}_c{code:02d}_{len(vtunes)}p_{vtunes[0]:.3f}"
-        decks[name], nodes[name] = band_deck(entry, code, vtunes, trim, loads, bias, cycles)
+        name = f"vco_{entry['name']}{tag}_c{code:02d}_{len(vtunes)}p_{vtunes[0]:.3f}"
+        decks[name], nodes[name] = band_deck(entry, code, vtunes, trim, loads, bias, cycles,
+                                             settle, per_cycle)
     for name, (text, _) in (extra or {}).items():
         decks[name] = text
     done = spice.run_many(decks)
@@ -531,13 +532,13 @@ def simulate(entry, points, trim=None, loads=DEFAULT_LOADS, bias=DEFAULT_BIAS, c
     for (code, vtunes), name in zip(bands.items(), list(decks)[:len(bands)]):
         folder, _ = done[name]
         for index, vtune in enumerate(vtunes):
-            results[(code, vtune)] = Point(folder / f"waves_{index}.txt", nodes[name], cycles)
+            results[(code, vtune)] = Point(folder / f"waves_{index}.txt", nodes[name], cycles, settle)
     for name, (_, reader) in (extra or {}).items():
         results[name] = reader(done[name][0])
     return results
 
 
-def frequency(entry, code, vtune, cycles=30, loads=DEFAULT_LOADS, bias=DEFAULT_BIAS):
+def frequency(entry, code, vtune, cycles=MEASURE_CYCLES, loads=DEFAULT_LOADS, bias=DEFAULT_BIAS):
     """Oscillation frequency in GHz at one band code and tuning voltage."""
     if isinstance(entry, str):
         entry = spice.corner(entry)
@@ -562,6 +563,21 @@ def code_for(entry, f_ghz, loads=DEFAULT_LOADS, bias=DEFAULT_BIAS):
     near = sorted(range(CODES), key=lambda code: abs(guesses[code] - f_ghz))[:3]
     measured = simulate(entry, [(code, middle) for code in near], loads=loads, bias=bias)
     return min(near, key=lambda code: abs(measured[(code, middle)].frequency / 1e9 - f_ghz))
+
+
+def read_check(entry, code, trim=None, loads=DEFAULT_LOADS, bias=DEFAULT_BIAS):
+    """One band's seven points read as the bench reads them, over 8 and 30
+    cycles, and over 8 and 30 cycles at 100 steps a cycle; ppm against the
+    last, the finest."""
+    vtunes = curve_vtunes(entry)
+    reads = {"bench": (MEASURE_CYCLES, SETTLE_CYCLES, STEPS_PER_CYCLE),
+             "long": (30, 8, STEPS_PER_CYCLE), "fine": (30, 8, 100)}
+    found = {}
+    for name, (cycles, settle, per_cycle) in reads.items():
+        points = simulate(entry, [(code, v) for v in vtunes], trim, loads, bias, cycles,
+                          settle=settle, per_cycle=per_cycle, tag=f"_{name}")
+        found[name] = np.array([points[(code, v)].frequency for v in vtunes])
+    return vtunes, {name: (values / found["fine"] - 1) * 1e6 for name, values in found.items()}, found
 
 
 def read_restart(entry, nodes):
@@ -785,10 +801,23 @@ def main():
     parser.add_argument("--loads", default=DEFAULT_LOADS, choices=["stand-in", "blocks"])
     parser.add_argument("--bias", default=DEFAULT_BIAS, choices=["bench", "track"])
     parser.add_argument("--plot", action="store_true")
+    parser.add_argument("--read-check", type=int, metavar="CODE",
+                        help="compare the bench's read with longer and finer ones on one band, and stop")
     args = parser.parse_args()
 
     start = time.time()
     entry = spice.corner(args.corner)
+    if args.read_check is not None:
+        vtunes, ppm, found = read_check(entry, args.read_check, args.trim, args.loads, args.bias)
+        for index, vtune in enumerate(vtunes):
+            print(f"vtune {vtune:.4f} V: {found['fine'][index] / 1e9:.6f} GHz at 100 steps a cycle, "
+                  + ", ".join(f"{name} {ppm[name][index]:+.1f} ppm" for name in ("bench", "long")))
+        for name in ("bench", "long"):
+            print(f"{name}_worst_ppm = {np.max(np.abs(ppm[name])):.4g}")
+        slopes = {name: np.diff(found[name]) / np.diff(vtunes) for name in found}
+        print(f"bench_kvco_worst_pct = {np.max(np.abs(slopes['bench'] / slopes['fine'] - 1)) * 100:.4g}")
+        print(f"core_time_s = {spice.core_seconds():.0f}")
+        return 0
     codes = list(range(CODES)) if args.codes == "all" else [int(c) for c in args.codes.split(",")]
     try:
         results, used, extra = sweep(entry, codes, args.trim, args.loads, args.bias)

@@ -140,3 +140,21 @@ The first extractor judged steady state against an absolute residual of 10⁻⁴
 A run of the bench refused its kicked record with "no steady state, crossings stray 4.3e-2 T" at the first kick. The kicked and reference runs differed by 1.15 ps a cycle from the start, because the bank and varactor netlists had been edited between the two runs and each deck includes the circuit files when it starts. Every run of one figure must come from the same netlists, so the runs recorded here were made with the leaf netlists of one commit copied into one file and passed as $SIGNOFF_NETLIST, which the bench reads like the signoff netlist.
 
 Kicks of opposite sign were tried as each other's reference, which would also cancel the even-order response. It failed because the phase that each kick leaves behind accumulates with opposite sign in the two runs, so the same kick time falls up to about 7° apart in phase and the difference mixes Γ at two phases (c0 of +0.09 against −0.008). The zero-charge reference has no such offset.
+
+## 8. Widened bank
+
+The bank was made 20% larger with a 12% smaller fixed capacitor, to give the range 2% of margin at both ends (doc/notes/tank.md, section 9). The bench was run again at every corner on that bank with `python3 -m benches.isf --corner C` and SIGNOFF_DIR=/work/scratch/isf/C, one ngspice process at a time, the three corners at the same time beside other simulations. The oscillator bench now reads frequency through the steps that trap took, so the band that `vco.code_for` picks moved at slow and fast. Table 8 gives what moved against section 4. Every phase-noise figure is an estimate.
+
+| Figure | typ | slow | fast |
+|--------|-----|------|------|
+| code | 13 | 6 | 22 |
+| f_ghz | 4.908 | 4.904 | 4.910 |
+| amplitude_v (differential peak) | 0.514 | 0.414 | 0.622 |
+| gamma_rms | 0.7022 | 0.7120 | 0.6928 |
+| c0 | −0.0065 | +0.0004 | −0.0048 |
+| corner_1f3_khz, estimate | 356 | 269 | 316 |
+| pn_1mhz_est_dbc | −114.9 | −112.2 | −117.7 |
+| vbc_fwd_max_v | 0.07 | 0.01 | 0.13 |
+| core_time_s | 167 | 180 | 205 |
+
+The swing fell by about 1%, because the larger switches load the tank a little more, and the ISF and the phase-noise estimate moved by under 0.1 dB. The row at −106 dBc/Hz is met with 6.2 dB to spare at slow.

@@ -14,7 +14,7 @@ The tail is an sg13_hv_nmos mirror of the 50 µA drawn at ib, with a 3-bit trim.
 | 011 | 4.62 | default, the ISF optimum at typical |
 | 111 | 6.1 | highest |
 
-cap_bank holds five binary pairs of cap_cmim (60 fF a side for bit 0) with an sg13_hv_nmos switch between the two capacitors of a pair. The switch nodes are biased through 60 kΩ from the inverted bit, so an on switch has its source and drain at vss and an off switch sits at vdd with its junctions reverse biased. The switches are wide enough that the off capacitance about equals the bit capacitor, which keeps the branch Q near 80. A fixed differential MIM capacitor of 0.94 pF sets the top of the range.
+cap_bank holds five binary pairs of cap_cmim (71 fF a side for bit 0) with an sg13_hv_nmos switch between the two capacitors of a pair. The switch nodes are biased through 60 kΩ from the inverted bit, so an on switch has its source and drain at vss and an off switch sits at vdd with its junctions reverse biased. The switches are wide enough that the off capacitance about equals the bit capacitor, which keeps the branch Q near 80. A fixed differential MIM capacitor of 0.83 pF sets the top of the range. The bank and the fixed capacitor were sized for 2% of margin beyond both ends of the output range at every corner (section 9).
 
 varactor holds four pairs of sg13_hv_pmos in inversion mode. Their gates are tied to vtune, which is the differential virtual ground of every pair, and each well is coupled to one side of the tank through 0.56 pF and biased from its own stagger node at 0.48, 0.65, 0.83 and 1.00 vdd. A pair loses capacitance once vtune rises above its stagger voltage less about 0.6 V, so the frequency rises with vtune. The tank swing on the wells smooths the steps between pairs. Only the varactor capacitance loads vtune (0.40 pF at vtune 2.0 V to 0.71 pF at 0.5 V, typical), with no DC path from vtune.
 
@@ -22,49 +22,54 @@ amp_detect compares the peak of the tank, taken by two AC-coupled emitter follow
 
 ## 2. Results
 
-The figures come from `python3 -m benches.vco --corner C` with two ngspice processes (ECHOLOCK_JOBS=2) and SIGNOFF_DIR=build/vco30_C, run at typ, slow and fast at the same time beside other simulations, at 30 steps a cycle with the frequency read through the trapezoidal warp (section 3). Their wall and core seconds include that load. doc/plots/tuning_typ.png is drawn from the typical run's tuning.csv by the bench's own `write_plot`. Every point is biased by bias_beta and bias_track and loaded by div2_quad and out_buffer on the taps, with 200 fF on each clk_p/n and 100 fF on each clk_i and clk_q output. vtune is driven through 10 kΩ and 0.2 pF, and the trim is the default (011).
+The figures come from `python3 -m benches.vco --corner C` with SIGNOFF_DIR=/work/scratch/v2/C, one ngspice process at a time (the default), the typical run alone and the slow and fast runs at the same time on an otherwise idle 8-core machine, on the tree of commit c4b4e12 (the widened bank of section 9). doc/plots/tuning_typ.png is drawn from a typical run's tuning.csv by the bench's own `write_plot`. Every point is biased by bias_beta and bias_track and loaded by div2_quad and out_buffer on the taps, with 200 fF on each clk_p/n and 100 fF on each clk_i and clk_q output. vtune is driven through 10 kΩ and 0.2 pF, and the trim is the default (011).
 
-The bench first measures both vtune ends (0.5 V and vdd − 0.5 V) of the bands that the frequency guess places in the output range, and widens that window while a band at its edge still reaches into 4.8 to 5.04 GHz. Code 0 at vdd − 0.5 V and code 31 at 0.5 V are measured for the range figures. Every band that reaches into the output range then gets five more points, seven in all, evenly spaced from 0.5 V to vdd − 0.5 V. The overlap and the band steps are taken over adjacent bands that reach into the output range, and K_vco is the slope between neighbouring points of those bands. The stress figures are the worst over every point, V_CE included, and cover the core pair, the tap followers and the detector devices. The table lists the results at the three corners.
+The bench first measures both vtune ends (0.5 V and vdd − 0.5 V) of the bands that the frequency guess places in the output range, and widens that window while a band at its edge still reaches into 4.8 to 5.04 GHz. Code 0 at vdd − 0.5 V and code 31 at 0.5 V are measured for the range figures. The overlap and the band steps are taken from the ends of adjacent bands that reach into the output range. The bands nearest 4.8, 4.92 and 5.04 GHz at vdd/2, placed by the mean of their ends, then get five more points, seven in all, evenly spaced from 0.5 V to vdd − 0.5 V. These are the bands of the three line rates, and K_vco is the slope between neighbouring points of these bands only. The band nearest 4.92 GHz among them gives the swing, the current, the tank capacitance and the vtune step (section 10). The stress figures are the worst over every point, V_CE included, and cover the core pair, the tap followers and the detector devices. Each point is read over 10 cycles after 6 settling cycles, through the steps that trap took (sections 3 and 8). The table lists the results at the three corners.
 
 | Figure | typ | slow | fast |
 |--------|-----|------|------|
-| fmin_ghz | 4.507 | 4.293 | 4.744 |
-| fmax_ghz | 5.34 | 5.108 | 5.586 |
-| overlap_min_pct | 74.72 | 67.85 | 79.82 |
-| band_step_max_pct | 0.5371 | 0.5949 | 0.4553 |
-| band_step_min_pct | 0.4509 | 0.5204 | 0.3866 |
-| kvco_min_mhz_v | 53.72 | 52.41 | 56.72 |
-| kvco_max_mhz_v | 78.35 | 75.85 | 78.17 |
-| amplitude_v | 0.5329 | 0.4318 | 0.6465 |
-| core_current_ma | 4.647 | 3.84 | 5.606 |
-| tap_dc_below_vdd_v | 1.011 | 0.9523 | 1.053 |
-| tap_swing_v | 0.3786 | 0.2813 | 0.4908 |
-| amplitude_min_v | 0.4432 | 0.3047 | 0.5861 |
-| amplitude_max_v | 0.6061 | 0.4792 | 0.8103 |
+| fmin_ghz | 4.428 | 4.217 | 4.663 |
+| fmax_ghz | 5.397 | 5.169 | 5.637 |
+| overlap_min_pct | 70.45 | 62.1 | 75.95 |
+| band_step_max_pct | 0.6165 | 0.7181 | 0.5324 |
+| band_step_min_pct | 0.5475 | 0.6303 | 0.4599 |
+| kvco_min_mhz_v | 55.3 | 53.62 | 56.59 |
+| kvco_max_mhz_v | 75.77 | 75.43 | 76.18 |
+| tank_cap_ff | 1730 | 1733 | 1728 |
+| tank_cap_top_ff | 1438 | 1566 | 1318 |
+| tank_room_ff | 210.6 | 81.11 | 331 |
+| kvco_share_2ns | 0.8735 | 0.879 | 0.8635 |
+| kvco_share_50ns | 0.9237 | 0.9155 | 0.9244 |
+| amplitude_v | 0.5363 | 0.4326 | 0.6484 |
+| core_current_ma | 4.777 | 3.835 | 5.909 |
+| tap_dc_below_vdd_v | 1.012 | 0.954 | 1.052 |
+| tap_swing_v | 0.3809 | 0.2809 | 0.4908 |
+| amplitude_min_v | 0.4256 | 0.2923 | 0.5688 |
+| amplitude_max_v | 0.628 | 0.4975 | 0.8359 |
 | amp_ok_end_min_v | 1.2 | 1.14 | 1.26 |
-| ib_pin_min_v | 0.8358 | 0.8144 | 0.8279 |
-| ib_pin_max_v | 0.8472 | 0.8265 | 0.8405 |
-| vce_max_v | 1.452 | 1.393 | 1.516 |
-| vbc_fwd_max_v | 0.1231 | 0.04815 | 0.2528 |
-| vcb_max_v | 1.074 | 0.9782 | 1.272 |
-| vbe_rev_max_v | −0.2214 | −0.2495 | −0.08921 |
+| ib_pin_min_v | 0.8359 | 0.8145 | 0.8281 |
+| ib_pin_max_v | 0.8479 | 0.8271 | 0.8414 |
+| vce_max_v | 1.453 | 1.392 | 1.517 |
+| vbc_fwd_max_v | 0.133 | 0.05781 | 0.277 |
+| vcb_max_v | 1.095 | 0.9955 | 1.295 |
+| vbe_rev_max_v | −0.2033 | −0.239 | −0.06716 |
 | base_path_ohm | 4983 | 5742 | 4379 |
-| lv_pair_max_v | 1.2 | 1.253 | 1.26 |
-| hv_pair_max_v | 2.709 | 2.541 | 2.898 |
-| emitter_peak_ma_per_nx | 1.642 | 1.217 | 2.225 |
-| restart_ns | 8.518 | 13.28 | 6.473 |
-| wall_time_s | 537 | 483 | 771 |
-| core_time_s | 981 | 857 | 1397 |
+| lv_pair_max_v | 1.2 | 1.288 | 1.26 |
+| hv_pair_max_v | 2.715 | 2.547 | 2.905 |
+| emitter_peak_ma_per_nx | 1.665 | 1.236 | 2.258 |
+| restart_ns | 8.52 | 13.37 | 6.606 |
+| wall_time_s | 201 | 186 | 314 |
+| core_time_s | 202 | 187 | 314 |
 
-K_vco falls with vtune inside a band, by about 15% from the lowest segment to the segment from 1.5 V to 1.75 V, with a ripple of a few percent where the stagger pairs hand over. It falls from the top band in range to the bottom one by about 17% at typical. The figures of every band are printed as kvco_bandNN_min_mhz_v and kvco_bandNN_max_mhz_v, and the points are in tuning.csv in the run's vco_C_table folder.
+The bands in range were 8 to 18 at typical, 1 to 10 at slow and 15 to 29 at fast, and the bands with seven points 17, 13 and 9, then 9, 6 and 2, then 27, 22 and 17. K_vco falls with vtune inside a band, with a ripple of a few percent where the stagger pairs hand over, and it falls from the band at 5.04 GHz to the band at 4.8 GHz. The figures of each band with seven points are printed as kvco_bandNN_min_mhz_v and kvco_bandNN_max_mhz_v, and the points are in tuning.csv in the run's vco_C_table folder.
 
 ## 3. Start at amplitude
 
-The tank starts at a zero crossing with the coil at its peak current. During the operating point a current source across the tank drives the peak winding current I = A/(ω·L) through the coil, where A is the guessed differential peak, and the source ramps to zero over a quarter of the first time step. Every capacitor starts at its balanced value, so the coil current then charges the tank as it would at a zero crossing. The amplitude settles within the 8 settling cycles, because the tank time constant is about 3 cycles. `initial_conditions` keeps the older form for other benches, which holds tank_p and tank_n at vdd ± I·R through .ic, where R is the series resistance of one half winding.
+The tank starts at a zero crossing with the coil at its peak current. During the operating point a current source across the tank drives the peak winding current I = A/(ω·L) through the coil, where A is the guessed differential peak, and the source ramps to zero over a quarter of the first time step. Every capacitor starts at its balanced value, so the coil current then charges the tank as it would at a zero crossing. The amplitude settles within the 6 settling cycles to within about 1%, because the tank time constant is about 3 cycles. `initial_conditions` keeps the older form for other benches, which holds tank_p and tank_n at vdd ± I·R through .ic, where R is the series resistance of one half winding.
 
 All points of a band run in one ngspice session. Each point is run after `reset` and `alter` of the vtune and start sources, so every point gets its own operating point with the varactor wells settled. Without the reset, the operating point of the second point started from the end of the first transient and needed source stepping. The sessions use the sparse solver, because with KLU the first operating point of band 10 at slow failed after gmin and source stepping (vco_slow_c10_2p_0.500), while the sparse solver converges there. The typical run of section 2 was made with KLU before that change, which moves a transient by well under 1 ppm.
 
-The band decks run under trap at a fixed step of 1/30 of the guessed period. The trapezoidal rule turns a harmonic oscillator by 2·atan(ωh/2) a step instead of ωh, so the rate it shows is slow by about 3.3/n² at n steps a cycle (0.37% at 30 steps, 0.13% at 50). The bench takes the tank's own frequency back through f = tan(π·f_shown·h)/(π·h). Table 1 gives the same three points of band 14 at typical at several step counts (build/vt2 and build/vt2b, `vco.simulate` with the step count set in the module, beside other runs). Runs before this change, the table of section 2 among them, printed the rate as shown at 50 steps, which reads every frequency about 0.13% low. At 25 steps the fifth point of band 20 at fast (vtune 1.854 V) stopped with a time step too small 61 ps into its transient (build/vco25_fast), while 30 and 35 steps ran it, so the bench uses 30.
+The band decks run under trap with a longest step of 1/30 of the guessed period. The trapezoidal rule turns a harmonic oscillator by 2·atan(ωh/2) a step instead of ωh, so the rate it shows is slow by about 3.3/n² at n steps a cycle (0.37% at 30 steps, 0.13% at 50). At a fixed step the tank's own frequency comes back through f = tan(π·f_shown·h)/(π·h). Under the sign-off's reltol the step control takes shorter steps than the longest (section 8), so the bench now finds the f whose turns 2·atan(π·f·h) over the steps actually taken add up to a whole turn a cycle, which is the same formula at a fixed step. Table 1 gives the same three points of band 14 at typical at several step counts (build/vt2 and build/vt2b, `vco.simulate` with the step count set in the module, beside other runs). Runs before this change, the table of section 2 among them, printed the rate as shown at 50 steps, which reads every frequency about 0.13% low. At 25 steps the fifth point of band 20 at fast (vtune 1.854 V) stopped with a time step too small 61 ps into its transient (build/vco25_fast), while 30 and 35 steps ran it, so the bench uses 30.
 
 Table 1 lists the frequency in GHz of band 14 at typical as shown and after the correction, with the core seconds of the three points.
 
@@ -76,7 +81,17 @@ Table 1 lists the frequency in GHz of band 14 at typical as shown and after the 
 | 50            | 4.85254           | 4.85892   | 4.90327            | 4.90973   | 4.95043           | 4.95695   | 47     |
 | 100           | 4.85739           | 4.85899   | 4.90820            | 4.90981   | 4.95539           | 4.95703   | 80     |
 
-At 30 steps the corrected frequencies are within 55 ppm of the corrected figures at 100 steps, the slope within 0.05%, and the swing and V_CE within 0.3%. The 30-step row was run after the correction moved into the bench, which prints only the corrected figure.
+At 30 steps the corrected frequencies are within 55 ppm of the corrected figures at 100 steps, the slope within 0.05%, and the swing and V_CE within 0.3%. The 30-step row was run after the correction moved into the bench, which prints only the corrected figure. Table 1 was run before the bench read 6 and 10 cycles and before the bank of section 9.
+
+The bench's read of 10 cycles after 6 settling cycles was compared with a read of 30 cycles after 8 and with 30 after 8 at 100 steps a cycle, all under reltol 1e-4 and through the steps taken, on the seven points of the band nearest 4.92 GHz (`make vco-read-check CORNER=C CODE=N`, run folders /work/scratch/rc/C, on the tree of section 2). Table 2 gives the worst departure from the 100-step read.
+
+| Corner, band | Bench read (ppm) | 30 cycles (ppm) | Bench K_vco between points (%) | Core s |
+|--------------|------------------|-----------------|--------------------------------|--------|
+| typ, 13 | 18.3 | 27.6 | 0.62 | 171 |
+| slow, 6 | 46.7 | 31.5 | 0.39 | 167 |
+| fast, 22 | 67.5 | 74.3 | 0.85 | 221 |
+
+The short read is as close to the fine read as the long one, within 70 ppm, against a band step of 4600 to 7200 ppm and a range margin of 20,000 ppm, so the bench uses it.
 
 ## 4. Restart
 
@@ -147,8 +162,36 @@ The frequency rises by 0.02 to 0.04%, the swing falls by about 1.2% and the core
 
 The API in benches/vco.py places the tank on nets tank_p, tank_n, out_p, out_n, vtune, ib_vco, ib_amp and amp_ok, with en on vdd unless the caller names another net. `tank_lines` and `bias_lines` keep their stand-in defaults for callers that name no loads, and `tank_lines(code, loads="blocks")` with `bias_lines("track", loads="blocks")` gives the real loads and bias. `simulate`, `tuning_curve`, `code_for` and `frequency` now default to the real loads and bias (`loads="blocks"`, `bias="track"`), and both remain optional arguments.
 
-The bench took 1408, 1289 and 1885 core seconds at typical, slow and fast (104 points at typical in 32 ngspice sessions, with the restart and base path decks). That is far more than the 5 core-minutes a corner that CI can give this bench. A point costs 12 to 19 s, of which bias_track and the loading blocks take about half, so seven points on each of the 11 to 15 bands in range cannot fit. The cost is recorded here, and the points were not cut below seven a band.
+A point costs about 4.5 core seconds at 16 cycles and 9 to 12 s at 38 cycles, of which bias_track and the loading blocks take about half. Seven points on each of the 10 to 15 bands in range took 12 to 18 core-minutes a corner, against the 6 that the CI budget gives this bench. The bench now puts seven points only on the bands of the three line rates and reads 16 cycles a point (section 3), so the runs of section 2 took 202, 187 and 314 core seconds at typical, slow and fast. At fast the 17 bands' ends took about 160 s, the 15 inner points 68 s, the vtune step 59 s and the restart 13 s.
 
 ## 8. Step control at the sign-off's tolerance
 
-The oscillator bench reads each frequency through the trapezoidal warp for a step of 1/(30 f), its maximum step. Under the sign-off's reltol of 1e-4, which signoff puts in every deck and a bench run by hand now also takes, the step control shortens the step below that maximum. The band 14 deck at typical and vtune 1.25 V (from the loop run of doc/loop_runs.md, attempt 13) took a median of 36.7 steps a cycle and read 4.895725 GHz, against 30.1 steps and 4.891621 GHz at reltol 1e-3, 839 ppm apart. The unwarp for 30 steps then over-corrects, so every oscillator figure of the sign-off runs is high by several hundred ppm, and a loop preset taken from these decks at reltol 1e-4 misses by 700 to 1000 ppm. In the check against 100 steps (section 3) the shown frequencies follow the warp of the maximum step at every step count, so the step control did not act in those decks. The fix is to fix the step: the oscillator decks set their own reltol, as the loop's decks do, or take the unwarp from the steps actually taken. It is not made yet, and is listed in signoff/pending (vco_step_control).
+The oscillator bench read each frequency through the trapezoidal warp for a step of 1/(30 f), its longest step. Under the sign-off's reltol of 1e-4, which signoff puts in every deck and a bench run by hand also takes, the step control shortens the step below that longest. The band 14 deck at typical and vtune 1.25 V took a median of 36.7 steps a cycle and read 4.895725 GHz, against 30.1 steps and 4.891621 GHz at reltol 1e-3, 839 ppm apart. The unwarp for 30 steps then over-corrected, so the oscillator figures of the earlier sign-off runs were high by up to several hundred ppm, most at fast, where the decks take about 40 steps a cycle, and a loop preset taken from these decks at reltol 1e-4 missed by 700 to 1000 ppm.
+
+The fix is in the read. The bench takes the tank's frequency from the steps actually taken in the measured window (section 3), and keeps the sign-off's reltol. On the old bank, band 14 at typical read 4.858880, 4.909682 and 4.956901 GHz at vtune 0.5, 1.25 and 2.0 V this way at 30 steps, against 4.858991, 4.909812 and 4.957027 GHz at 100 steps, within 26 ppm, where the fixed-step unwarp read 4.862964, 4.913682 and 4.960370 GHz (run folders /work/scratch/exp_30_8_30 and exp_100_8_30).
+
+## 9. Range margin and room for the bank's wiring
+
+On the earlier bank the top of the range at slow was 5.108 GHz, 1.3% above 5.04 GHz, and the bottom at fast 4.744 GHz, 1.2% below 4.8 GHz. The drawn bank's wiring adds capacitance on the tank and lowers every band, so the top at slow had almost no room. Every bit's capacitors and switch were made 20% larger and the fixed capacitor 12% smaller (25 µm to 23.5 µm square). Two project rows now hold the schematic 2% beyond both ends at every corner, tuning_low_margin (at most 4.704 GHz) and tuning_high_margin (at least 5.141 GHz). Table 3 gives the ends before and after, with the earlier bank read through the steps taken (run folders /work/scratch/ends_C and endsA_C).
+
+| Corner | Earlier top (GHz) | Top (GHz) | Earlier bottom (GHz) | Bottom (GHz) |
+|--------|-------------------|-----------|----------------------|--------------|
+| typ | 5.3401 | 5.3965 | 4.5068 | 4.4276 |
+| slow | 5.1080 | 5.1689 | 4.2933 | 4.2167 |
+| fast | 5.5867 | 5.6372 | 4.7445 | 4.6629 |
+
+The band step grew from 0.39 to 0.59% to 0.46 to 0.72%, and the least overlap fell from 67.9 to 62.1% at slow, still twice the 30% row.
+
+The tank's differential capacitance is the capacitance that resonates coil_pi at the measured frequency, counting the winding resistance and the coil's own capacitance to the substrate. It is 1.73 pF on the band nearest 4.92 GHz at vdd/2 at every corner and 1.32 to 1.57 pF at the top of the range (tank_cap_ff and tank_cap_top_ff in section 2). Added differential capacitance C_w lowers the top of the range to f_top·(C_top/(C_top + C_w))^½. The bench prints the room before the top falls to 5.04 GHz as tank_room_ff, which is 81 fF at slow, 211 fF at typical and 331 fF at fast. The drawn bank may therefore add at most 81 fF of differential capacitance on the tank (162 fF from each tank node to ground) while the tuning_high row holds at slow, and its budget is set at 60 fF differential, which keeps the slow top at about 5.07 GHz. Wiring capacitance only widens the bottom of the range, so tuning_low holds with any wiring. The 2% project row on the schematic leaves room for only 17 fF, so it is judged on the schematic bank alone, and the drawn bank is judged against the specification's rows. Capacitance on a bit's switch nodes raises the off state of that bit and counts against the same budget.
+
+## 10. Frequency response to a vtune step
+
+The varactor's gates sit on vtune and its wells are coupled to the tank and biased through 40 kΩ from the stagger ladder, so a step on vtune is coupled onto the wells and relaxes back through the bias network. Part of the frequency step therefore arrives late. The bench measures this on the band nearest 4.92 GHz at vdd/2 at every corner. One deck runs the static point at the upper vtune, then a second run from its own operating point at the lower vtune, which steps to the upper one with a 50 ps edge through 100 Ω and runs on for 52.5 ns. The steps span two of the seven vtune points (1.0 to 1.5 V at typical). The share of the static step is taken from the frequency over a 1 ns window centred 2 ns after the step (kvco_share_2ns) and over a 5 ns window centred 50 ns after it (kvco_share_50ns). Both references are read behind the same 100 Ω, because the lower source impedance alone moves the read by −60 to −144 ppm against the band deck's 10 kΩ, about a quarter of the lag at 50 ns. Table 4 gives the shares of the runs of section 2, with the 1 ns windows at the other times from the bench's log.
+
+| Time after the step | 1 ns | 2 ns | 5 ns | 15 ns | 25 ns | 35 ns | 50 ns |
+|---------------------|------|------|------|-------|-------|-------|-------|
+| typ, band 13 (%) | 86.9 | 87.4 | 88.0 | 89.2 | 90.4 | 91.4 | 92.4 |
+| slow, band 6 (%) | 88.1 | 87.9 | 87.9 | 89.1 | 89.7 | 90.6 | 91.6 |
+| fast, band 22 (%) | 85.6 | 86.4 | 87.2 | 88.8 | 90.1 | 91.2 | 92.4 |
+
+About 12 to 14% of K_vco arrives late, and the step is still 8% short after 50 ns, so the tail holds more than one time constant. A stiffer well bias would cost tank Q, because the bias resistors load the tank through the coupling capacitors, so the lag is kept and modelled. The filter bench measures the lagging share on its own bands and takes its phase margin with the lag at the time constant that gives the least margin (doc/notes/filter.md).
