@@ -143,7 +143,7 @@ Kicks of opposite sign were tried as each other's reference, which would also ca
 
 ## 8. Widened bank
 
-The bank was made 20% larger with a 12% smaller fixed capacitor, to give the range 2% of margin at both ends (doc/notes/tank.md, section 9). The bench was run again at every corner on that bank with `python3 -m benches.isf --corner C` and SIGNOFF_DIR=/work/scratch/isf/C, one ngspice process at a time, the three corners at the same time beside other simulations. The oscillator bench now reads frequency through the steps that trap took, so the band that `vco.code_for` picks moved at slow and fast. Table 8 gives what moved against section 4. Every phase-noise figure is an estimate.
+The bank was made 20% larger with a 12% smaller fixed capacitor, to give the range 2% of margin at both ends (doc/notes/tank.md, section 9). The bench was run again at every corner on that bank with `python3 -m benches.isf --corner C` and SIGNOFF_DIR=/work/scratch/isf/C, one ngspice process at a time, the three corners at the same time beside other simulations. The band that `vco.code_for` picks moved with the bank at slow and fast. Table 8 gives what moved against section 4. Every phase-noise figure is an estimate.
 
 | Figure | typ | slow | fast |
 |--------|-----|------|------|
@@ -157,4 +157,4 @@ The bank was made 20% larger with a 12% smaller fixed capacitor, to give the ran
 | vbc_fwd_max_v | 0.07 | 0.01 | 0.13 |
 | core_time_s | 167 | 180 | 205 |
 
-The swing fell by about 1%, because the larger switches load the tank a little more, and the ISF and the phase-noise estimate moved by under 0.1 dB. The row at −106 dBc/Hz is met with 6.2 dB to spare at slow.
+The swing fell by about 1%, and the ISF and the phase-noise estimate moved by under 0.1 dB. The row at −106 dBc/Hz is met with 6.2 dB to spare at slow.
