@@ -130,10 +130,14 @@ def build_table(run_folder, config=CONFIG, pending_path=PENDING):
 
 # Figures that no row holds, printed by the benches in the same run
 FIGURES = [
-    ("vco",     "kvco_min_mhz_v",   "K_vco over the bands in range, least (MHz/V)"),
-    ("vco",     "kvco_max_mhz_v",   "K_vco over the bands in range, greatest (MHz/V)"),
+    ("vco",     "kvco_min_mhz_v",   "K_vco on the bands of the three rates, least (MHz/V)"),
+    ("vco",     "kvco_max_mhz_v",   "K_vco on the bands of the three rates, greatest (MHz/V)"),
     ("vco",     "core_current_ma",  "Oscillator core current (mA)"),
     ("vco",     "amplitude_v",      "Tank peak on the band nearest 4.92 GHz (V)"),
+    ("vco",     "tank_cap_ff",      "Tank capacitance on the band nearest 4.92 GHz (fF)"),
+    ("vco",     "tank_room_ff",     "Tank capacitance the range top can take to 5.04 GHz (fF)"),
+    ("vco",     "kvco_share_2ns",   "Share of a vtune step's frequency step after 2 ns"),
+    ("vco",     "kvco_share_50ns",  "Share of a vtune step's frequency step after 50 ns"),
     ("isf",     "gamma_rms",        "Gamma_rms of the extracted ISF"),
     ("isf",     "c0",               "c0 of the extracted ISF"),
     ("isf",     "corner_1f3_khz",   "1/f^3 corner, estimate (kHz)"),

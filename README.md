@@ -103,7 +103,7 @@ The benches of the same run also printed the figures below, which no row holds.
 
 The rows of the whole transistor loop (power, lock_typical_frequency, lock_typical_phase, lock_count and lock_correction) are not judged by the sign-off run. The loop bench instantiates the IP's netlist with every block as transistors and the modulator in d_cosim, in two ngspice sessions: a 3 us power-up from zero supplies that lets the bias and the pump's replica servo settle, then the oscillating part from its end state at a fixed step of 1/(50 f). Its 40-cycle typical run takes about an hour on one core, longer than the 30 minutes CI allows one bench, so it is the make target `loop40` (and `loop10` for 10 cycles at slow and fast), recorded in doc/loop_runs.md. The latest typical run (attempt 10 there, 3403 s beside other simulations, on the pump before its cascodes) counted no divider error, drew 56.54 mW, and held 9.6 ppm and 30.91 ps, but 4 of its 40 cycles delivered charge of the wrong sign. That came from the pump's memory of its output voltage. The pump now has cascoded sources and a slow replica servo, and under the modulator's pattern its charge a cycle departs from one line through charge against error by 1.9 ps rms at typical and 2.3 ps rms at slow (doc/notes/pump.md, sections 23 to 26). Ten-cycle runs of the loop on it (attempt 13, with the old planted step) had no wrong-sign cycle and no divider count error at any corner. The typical hold rows are now judged on ten transistor cycles started in lock, which is how the loop will join the sign-off run. The model, the logic, the flow and the bank layout are not built yet. Every open row is listed in signoff/pending with its reason.
 
-The plots in doc/plots are the typical tuning curves of the bands that reach into 4.8 to 5.04 GHz, seven vtune points each (`python3 -m benches.vco --corner typ --plot`), the extracted ISF with the van der Pol shapes (`python3 -m benches.isf --corner typ --plot`), the lock transient of the behavioural loop (`python3 -m benches.loop --behavioural bias,tank,divider,pump --plot`) and that of the transistor loop (attempt 10 of doc/loop_runs.md). The oscillator's default trim is code 3. After the core's base bias changed, Γrms falls steadily with the trim code at typical (0.7144 at code 0, 0.7022 at code 3 and 0.6944 at code 7, from `python3 -m benches.isf --corner typ --trims all`), but code 7 at fast and code 0 gives 0.58 V of forward V_BC, so the default stays at 3 until the upper codes are checked at every band (doc/notes/isf.md, doc/notes/tank.md).
+The plots in doc/plots are the typical tuning curves of the bands that reach into 4.8 to 5.04 GHz, with seven vtune points on the bands nearest the three line rates and both ends on the others (`python3 -m benches.vco --corner typ --plot`), the extracted ISF with the van der Pol shapes (`python3 -m benches.isf --corner typ --plot`), the lock transient of the behavioural loop (`python3 -m benches.loop --behavioural bias,tank,divider,pump --plot`) and that of the transistor loop (attempt 10 of doc/loop_runs.md). The oscillator's default trim is code 3. After the core's base bias changed, Γrms falls steadily with the trim code at typical (0.7144 at code 0, 0.7022 at code 3 and 0.6944 at code 7, from `python3 -m benches.isf --corner typ --trims all`), but code 7 at fast and code 0 gives 0.58 V of forward V_BC, so the default stays at 3 until the upper codes are checked at every band (doc/notes/isf.md, doc/notes/tank.md).
 
 ### 2.1 Ports
 
@@ -146,6 +146,7 @@ The project is judged by `signoff`, the sign-off command installed on the design
 | `make pump-startup CORNER=typ` | the pump's start-up from the supply ramp with PFD pulses from the first cycle |
 | `make pump-fractional CORNER=typ` | the pump's phase sweep and its charge against error under the modulator's pattern at N 19.6, which the sign-off bench runs at typical and slow |
 | `python3 -m benches.pump --hold -40` | 40 cycles at one phase error with the servo's nodes probed |
+| `make vco-read-check CORNER=typ CODE=13` | the oscillator bench's 16-cycle read of one band against 38 cycles and against 100 steps a cycle |
 
 A bench runs its ngspice simulations one at a time, because `signoff run` already runs one bench and corner on every core. ECHOLOCK_JOBS=N lets a bench run by hand start N at once. A bench run by hand puts the sign-off's [spice] options (reltol=1e-4) in its decks, as signoff does.
 
