@@ -28,6 +28,10 @@ ICP_RANGE     = (0.2e-3, 0.8e-3)      # outside this the pump deck is taken as b
 GAIN_SPAN     = 100e-12               # phase points about the zero for the pump's gain
 GAIN_POINTS   = 5
 HOLD_HENRY    = 1e6                   # DC path onto the filter input
+PLACE_TRIES   = 6                     # vdd/2 points a band may take to place
+STEP_AFTER    = 3e-9                  # read time after the vtune step
+STEP_WINDOW   = {"2ns": (1.5e-9, 2.5e-9)}
+LAG_TAUS      = np.logspace(np.log10(3e-9), np.log10(3e-6), 76)
 
 # Drawn elements of loop_filter, measured alone in the same run
 ELEMENT_DEVICES = {
@@ -104,6 +108,43 @@ def margin(f, z, icp, kvco, division, delay=HOLD_DELAY):
     phase = np.angle(gain[k]) + ratio * step
     pm = (180.0 + np.degrees(phase) + 180.0) % 360.0 - 180.0
     return float(f_cross), float(pm)
+
+
+def lag_response(f, share, tau):
+    """K_vco(s)/K_vco when a share of the frequency step lags by one pole."""
+    share = lag_share(share)
+    tau = _positive("lag time constant", tau)
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    return 1.0 - share + share / (1.0 + s * tau)
+
+
+def lag_share(share):
+    """The lagging share of a step, checked to lie in [0, 1)."""
+    try:
+        share = float(share)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"lag share is not a number ({error})") from error
+    if not np.isfinite(share) or not 0.0 <= share < 1.0:
+        raise MeasureError(f"lag share must lie in [0, 1), got {share}")
+    return share
+
+
+def lag_margin(f, z, icp, kvco, division, share, taus=LAG_TAUS, delay=HOLD_DELAY):
+    """Crossover (Hz), margin (deg) and tau (s) of the least margin over the
+    lag time constants in taus.
+
+    The tail of the step response is not one pole, so the least margin over
+    a wide span of tau bounds the margin of the real response."""
+    freq, imp = _sweep(f, z)
+    taus = np.asarray(taus, dtype=float)
+    if taus.ndim != 1 or taus.size == 0:
+        raise MeasureError("no lag time constants")
+    worst = None
+    for tau in taus:
+        cross, pm = margin(freq, imp * lag_response(freq, share, tau), icp, kvco, division, delay)
+        if worst is None or pm < worst[1]:
+            worst = (cross, pm, float(tau))
+    return worst
 
 
 def least_margin(points):
@@ -321,20 +362,114 @@ wrdata pump_dn.txt i(vicp)
 
 
 # ----------------------------------------------------------------------------
-# Oscillator gain
+# Oscillator gain and lag
 # ----------------------------------------------------------------------------
 
+def place_band(target, guess, measure, codes=vco.CODES, tries=PLACE_TRIES):
+    """Code whose measured frequency is nearest target, and {code: Hz} measured.
+
+    guess(code) and measure(code) give the frequency at vdd/2, which falls
+    as the code rises. The search starts at the guess and moves by the
+    number of band steps the guess puts between the reading and the target.
+    It ends on a reading within a quarter of the guessed step of the target,
+    or when the neighbour on the target's side is no nearer."""
+    measured = {}
+
+    def read(code):
+        if code not in measured:
+            if len(measured) >= tries:
+                raise MeasureError(f"band for {target / 1e9:.4f} GHz not placed in {tries} points "
+                                   f"({', '.join(f'{c}: {v / 1e9:.4f}' for c, v in sorted(measured.items()))} GHz)")
+            value = float(measure(code))
+            if not np.isfinite(value) or value <= 0:
+                raise MeasureError(f"band {code}: frequency {value} is not a positive number")
+            measured[code] = value
+        return measured[code]
+
+    code = min(range(codes), key=lambda c: abs(guess(c) - target))
+    for _ in range(2 * tries):
+        found = read(code)
+        upper = code if code + 1 < codes else code - 1
+        step = np.log(guess(upper) / guess(upper + 1))
+        moved = min(max(code + int(np.round(np.log(found / target) / step)), 0), codes - 1)
+        if moved != code and moved not in measured:
+            code = moved
+            continue
+
+        # a neighbour could only be nearer with a step under half the guessed one
+        if abs(np.log(found / target)) <= step / 4:
+            return code, measured
+
+        # neighbour on the target's side
+        side = code + 1 if found > target else code - 1
+        ending = not 0 <= side < codes
+        if ending:
+            # at the end of the bank, check the order on the inner side
+            if abs(np.log(found / target)) > step:
+                raise MeasureError(f"{target / 1e9:.4f} GHz lies beyond band {code} at "
+                                   f"{found / 1e9:.4f} GHz, the end of the bank")
+            side = 2 * code - side
+        near = read(side)
+        if (near - found) * (side - code) >= 0:
+            raise MeasureError(f"bands {code} and {side} are out of order: "
+                               f"{found / 1e9:.4f} and {near / 1e9:.4f} GHz")
+        if ending or abs(near - target) >= abs(found - target):
+            return code, measured
+        code = side
+    raise MeasureError(f"band for {target / 1e9:.4f} GHz did not settle")
+
+
 def band_gains(entry, vtunes):
-    """Band and local gain at every vtune for each end of 2N."""
-    found = {}
+    """Band, local gain at every vtune and lagging share of a vtune step
+    for each end of 2N."""
+    vmid = float(vtunes[VTUNE_POINTS // 2])
+    points, codes = {}, {}
+
+    def at_middle(code):
+        points[code] = vco.simulate(entry, [(code, vmid)])[(code, vmid)]
+        return points[code].frequency
+
+    # the second band starts from the guess scaled to the first band's reading
+    scale = 1.0
     for division in DIVISION:
-        target = division / T_REF / 1e9
-        code = vco.code_for(entry, target)
-        curve = vco.tuning_curve(entry, code, list(vtunes))
+        target = division / T_REF
+        codes[division], measured = place_band(
+            target, lambda code: scale * vco._frequency_guess(entry, code, vmid), at_middle)
+        code = codes[division]
+        scale = measured[code] / vco._frequency_guess(entry, code, vmid)
+        log(f"2N {division}: band {code} placed from "
+            + ", ".join(f"{c} {value / 1e9:.4f}" for c, value in measured.items())
+            + f" GHz at vdd/2, {(scale - 1) * 100:+.2f}% from the guess")
+    if len(set(codes.values())) != len(codes):
+        raise MeasureError(f"both ends of 2N placed on band {codes[DIVISION[0]]}")
+
+    # six more points and the vtune step on each band, in one batch
+    v_from, v_to = float(vtunes[2]), float(vtunes[4])
+    others = [float(v) for v in vtunes if float(v) != vmid]
+    steps = {}
+    for code in codes.values():
+        text, nodes = vco.step_deck(entry, code, v_from, v_to, after=STEP_AFTER)
+        steps[f"filter_{entry['name']}_step_c{code:02d}"] = (text, vco.read_step(nodes))
+    results = vco.simulate(entry, [(code, v) for code in codes.values() for v in others], extra=steps)
+
+    found = {}
+    for division, code in codes.items():
+        curve = np.array([(points[code] if float(v) == vmid else results[(code, float(v))]).frequency
+                          for v in vtunes]) / 1e9
         gains = oscillator_gains(vtunes, curve)
+        static, record = results[f"filter_{entry['name']}_step_c{code:02d}"]
+        at = vco.step_time(entry, code, v_from, v_to)
+        after, _ = vco.read_frequency(*static)
+        before, last = vco.read_frequency(*record)
+        if last > at:
+            raise MeasureError(f"band {code} step deck: too few cycles before the step")
+        share = lag_share(1.0 - vco.step_shares(*record, at, before, after, STEP_WINDOW)["2ns"])
         log(f"2N {division}: band {code}, " + ", ".join(f"{f:.4f}" for f in curve) + " GHz, "
             + ", ".join(f"{g / 1e6:.1f}" for g in gains) + " MHz/V")
-        found[division] = (code, gains)
+        log(f"2N {division}: step {v_from:.3f} to {v_to:.3f} V, {(1 - share) * 100:.2f}% at 2 ns, "
+            f"static points {(before / (curve[2] * 1e9) - 1) * 1e6:+.0f} and "
+            f"{(after / (curve[4] * 1e9) - 1) * 1e6:+.0f} ppm from the band deck")
+        found[division] = (code, gains, share)
     return found
 
 
@@ -409,38 +544,49 @@ def main():
     ratio = kpd / float(np.interp(entry["vdd"] / 2, vtunes, i_up))
     log(f"pump phase gain {kpd * 1e6:.1f} uA, {ratio * 100:.1f}% of the static up current at vdd/2")
 
-    # margin at every vtune and both ends of 2N
+    # margin at every vtune and both ends of 2N, with and without the lag
     gains = band_gains(entry, vtunes)
-    points, static = [], []
-    for division, (code, kvco) in gains.items():
+    points, lag_free, static = [], [], []
+    for division, (code, kvco, share) in gains.items():
         for k, vtune in enumerate(vtunes):
-            cross, pm = margin(*loaded[k], i_up[k] * ratio, kvco[k], division)
+            icp = i_up[k] * ratio
+            cross, pm, tau = lag_margin(*loaded[k], icp, kvco[k], division, share)
+            free_cross, free_pm = margin(*loaded[k], icp, kvco[k], division)
             static.append(margin(*loaded[k], i_up[k], kvco[k], division)[1])
-            points.append({"pm": pm, "cross": cross, "vtune": vtune, "division": division,
-                           "code": code, "kvco": kvco[k], "icp": i_up[k] * ratio})
+            lag_free.append({"pm": free_pm, "cross": free_cross})
+            points.append({"pm": pm, "cross": cross, "tau": tau, "vtune": vtune, "division": division,
+                           "code": code, "kvco": kvco[k], "icp": icp})
             log(f"2N {division:5.2f} band {code:2d} vtune {vtune:.3f} V: K {kvco[k] / 1e6:5.1f} MHz/V, "
-                f"gain {i_up[k] * ratio * 1e6:5.1f} uA, crossover {cross / 1e6:.3f} MHz, margin {pm:.2f} deg")
+                f"gain {icp * 1e6:5.1f} uA, crossover {free_cross / 1e6:.3f} MHz, margin {free_pm:.2f} deg, "
+                f"with lag {pm:.2f} deg at tau {tau * 1e9:.0f} ns")
     worst = least_margin(points)
-    crossovers = [point["cross"] for point in points]
-    all_gains = np.concatenate([kvco for _, kvco in gains.values()])
+    crossovers = [point["cross"] for point in lag_free]
+    all_gains = np.concatenate([kvco for _, kvco, _ in gains.values()])
+    bands = {division: (code, share) for division, (code, _, share) in gains.items()}
 
     spice.report({
-        "z_error_pct":    z_error,
-        "cvar_min_ff":    min(c_var) * 1e15,
-        "cvar_max_ff":    max(c_var) * 1e15,
-        "icp_min_ua":     float(i_up.min()) * 1e6,
-        "icp_max_ua":     float(i_up.max()) * 1e6,
-        "kpd_ua":         kpd * 1e6,
-        "kpd_share_pct":  ratio * 100,
-        "pm_static_deg":  min(static),
-        "kvco_min_mhz":   float(all_gains.min()) / 1e6,
-        "kvco_max_mhz":   float(all_gains.max()) / 1e6,
-        "pm_deg":         worst["pm"],
-        "pm_vtune_v":     float(worst["vtune"]),
-        "pm_division":    float(worst["division"]),
-        "pm_cross_mhz":   worst["cross"] / 1e6,
-        "bw_min_mhz":     min(crossovers) / 1e6,
-        "bw_max_mhz":     max(crossovers) / 1e6,
+        "z_error_pct":        z_error,
+        "cvar_min_ff":        min(c_var) * 1e15,
+        "cvar_max_ff":        max(c_var) * 1e15,
+        "icp_min_ua":         float(i_up.min()) * 1e6,
+        "icp_max_ua":         float(i_up.max()) * 1e6,
+        "kpd_ua":             kpd * 1e6,
+        "kpd_share_pct":      ratio * 100,
+        "pm_static_deg":      min(static),
+        "pm_lag_free_deg":    least_margin(lag_free)["pm"],
+        "band_38":            bands[DIVISION[0]][0],
+        "band_40":            bands[DIVISION[1]][0],
+        "lag_share_pct_38":   bands[DIVISION[0]][1] * 100,
+        "lag_share_pct_40":   bands[DIVISION[1]][1] * 100,
+        "kvco_min_mhz":       float(all_gains.min()) / 1e6,
+        "kvco_max_mhz":       float(all_gains.max()) / 1e6,
+        "pm_deg":             worst["pm"],
+        "pm_tau_ns":          worst["tau"] * 1e9,
+        "pm_vtune_v":         float(worst["vtune"]),
+        "pm_division":        float(worst["division"]),
+        "pm_cross_mhz":       worst["cross"] / 1e6,
+        "bw_min_mhz":         min(crossovers) / 1e6,
+        "bw_max_mhz":         max(crossovers) / 1e6,
     })
     print(f"wall_time_s = {time.time() - start:.0f}")
     print(f"core_time_s = {spice.core_seconds():.0f}")

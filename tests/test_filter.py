@@ -211,3 +211,161 @@ def test_pump_currents_refuse_swapped_sign_and_short_sweep(tmp_path):
     (tmp_path / "pump_dn.txt").write_text("0.5 garbled\n")
     with pytest.raises(MeasureError):
         bench.pump_currents(tmp_path, vtunes)
+
+
+# ----------------------------------------------------------------------------
+# Oscillator lag
+# ----------------------------------------------------------------------------
+
+def lag_known_answer(share, tau, delay=DELAY):
+    """Crossover and margin of the second-order loop with K_vco scaled by
+    1 - a + a / (1 + s tau), by bisection on |G| = 1."""
+    gain = ICP * KVCO / DIVISION
+
+    def loop(omega):
+        s = 1j * omega
+        lag = 1 - share + share / (1 + s * tau)
+        return gain * (R_ZERO + 1 / (s * C_ZERO)) * lag / s * np.exp(-s * delay)
+
+    low, high = 2 * np.pi * 1e4, 2 * np.pi * 1e8
+    for _ in range(200):
+        middle = np.sqrt(low * high)
+        low, high = (middle, high) if abs(loop(middle)) > 1 else (low, middle)
+    omega = np.sqrt(low * high)
+    return omega / (2 * np.pi), 180.0 + np.degrees(np.angle(loop(omega)))
+
+
+def third_order_loop():
+    f = np.logspace(4, 8, 4 * bench.POINTS_DEC + 1)
+    return f, bench.third_order(f, 12e3, 70e-12, 2e-12, 10e3, 0.6e-12)
+
+
+def test_lag_margin_without_lag_is_the_margin():
+    f, z = third_order_loop()
+    cross, pm = bench.margin(f, z, ICP, KVCO, DIVISION)
+    lag_cross, lag_pm, tau = bench.lag_margin(f, z, ICP, KVCO, DIVISION, 0.0)
+    assert (lag_cross, lag_pm) == (cross, pm)
+    assert tau in bench.LAG_TAUS
+
+
+def test_lag_margin_matches_known_answer_at_one_tau():
+    f, z = simple_loop(400)
+    for share, tau in ((0.13, 150e-9), (0.13, 10e-9), (0.3, 1e-6)):
+        cross, pm, found = bench.lag_margin(f, z, ICP, KVCO, DIVISION, share, [tau], DELAY)
+        f_expected, pm_expected = lag_known_answer(share, tau)
+        assert found == tau
+        assert cross == pytest.approx(f_expected, rel=1e-3)
+        assert pm == pytest.approx(pm_expected, abs=0.02)
+
+
+def test_lag_lowers_the_margin_of_a_type_two_loop_near_its_peak():
+    f, z = third_order_loop()
+    scales = np.linspace(0.4, 1.2, 81)
+    icp = ICP * max(scales, key=lambda scale: bench.margin(f, z, ICP * scale, KVCO, DIVISION)[1])
+    pm = bench.margin(f, z, icp, KVCO, DIVISION)[1]
+    for share in (0.02, 0.13, 0.3):
+        at_each = [bench.lag_margin(f, z, icp, KVCO, DIVISION, share, [tau])[1] for tau in bench.LAG_TAUS]
+        assert max(at_each) < pm
+        _, least, tau = bench.lag_margin(f, z, icp, KVCO, DIVISION, share)
+        assert least == min(at_each)
+        assert at_each[list(bench.LAG_TAUS).index(tau)] == least
+        # the worst pole sits near the crossover, not at an end of the grid
+        assert bench.LAG_TAUS[0] < tau < bench.LAG_TAUS[-1]
+
+
+def test_more_lag_gives_less_margin():
+    f, z = third_order_loop()
+    margins = [bench.lag_margin(f, z, ICP, KVCO, DIVISION, share)[1] for share in (0.0, 0.05, 0.13, 0.3)]
+    assert margins == sorted(margins, reverse=True)
+    assert margins[0] - margins[2] > 1.0
+
+
+def test_lag_refuses_garbled_or_out_of_range_share():
+    f, z = third_order_loop()
+    for share in (-0.01, 1.0, 1.3, float("nan"), float("inf"), "x", None):
+        with pytest.raises(MeasureError):
+            bench.lag_margin(f, z, ICP, KVCO, DIVISION, share)
+    with pytest.raises(MeasureError):
+        bench.lag_share("0.1.2")
+    assert bench.lag_share("0.125") == 0.125
+
+
+def test_lag_refuses_bad_time_constants():
+    f, z = third_order_loop()
+    for taus in ([], [0.0], [-1e-9], [np.nan], [[1e-9, 2e-9]]):
+        with pytest.raises(MeasureError):
+            bench.lag_margin(f, z, ICP, KVCO, DIVISION, 0.13, taus)
+
+
+# ----------------------------------------------------------------------------
+# Band placement
+# ----------------------------------------------------------------------------
+
+def bank(code, top=5.40e9, step=0.0142, var=0.023):
+    return top / np.sqrt(1 + step * code + var)
+
+
+def counted(frequency):
+    calls = []
+
+    def measure(code):
+        calls.append(code)
+        return frequency(code)
+    return measure, calls
+
+
+def test_place_band_on_an_exact_guess():
+    for code in (9, 17):
+        for offset, points in ((0.001, 1), (-0.001, 1), (0.002, 2), (-0.0025, 2)):
+            target = bank(code) * (1 + offset)
+            measure, calls = counted(bank)
+            found, measured = bench.place_band(target, bank, measure)
+            assert found == code
+            assert len(calls) == points and len(set(calls)) == points
+            assert measured == {c: bank(c) for c in calls}
+
+
+def test_place_band_moves_from_a_wrong_guess():
+    # the bank runs 2.5% above its guess, about four band steps
+    def fast(code):
+        return 1.025 * bank(code)
+
+    for target in (4.8e9, 4.92e9, 5.04e9):
+        measure, calls = counted(fast)
+        code, _ = bench.place_band(target, bank, measure)
+        assert code == min(range(32), key=lambda c: abs(fast(c) - target))
+        assert len(calls) <= 4
+
+
+def test_place_band_takes_the_nearest_when_the_steps_are_uneven():
+    # bits 3 and 4 half again as large as the guess
+    def uneven(code):
+        return bank(code + 0.5 * (code & 8) / 8 * 4 + 0.5 * (code & 16) / 16 * 8)
+
+    for target in np.linspace(4.75e9, 5.1e9, 15):
+        code, _ = bench.place_band(target, bank, uneven)
+        assert code == min(range(32), key=lambda c: abs(uneven(c) - target))
+
+
+def test_place_band_stops_at_the_end_of_the_bank():
+    code, _ = bench.place_band(1.002 * bank(0), bank, bank)
+    assert code == 0
+    code, _ = bench.place_band(0.998 * bank(31), bank, bank)
+    assert code == 31
+    with pytest.raises(MeasureError):
+        bench.place_band(6e9, bank, bank)
+    with pytest.raises(MeasureError):
+        bench.place_band(4e9, bank, bank)
+
+
+def test_place_band_fails_when_it_cannot_settle():
+    with pytest.raises(MeasureError):
+        bench.place_band(4.92e9, bank, lambda code: bank(31 - code))
+    with pytest.raises(MeasureError):
+        bench.place_band(4.92e9, bank, lambda code: 1.3 * bank(code))
+    with pytest.raises(MeasureError):
+        bench.place_band(4.92e9, bank, lambda code: 1.01 * bank(code), tries=1)
+    with pytest.raises(MeasureError):
+        bench.place_band(4.92e9, bank, lambda code: float("nan"))
+    with pytest.raises(MeasureError):
+        bench.place_band(4.92e9, bank, lambda code: -bank(code))

@@ -18,7 +18,7 @@ The drawn values are listed below with the values that the filter bench measures
 
 The bench measures the transimpedance from in to vtune by AC analysis with the filter in its place in the IP: an idle charge pump on in, and the varactor and vtune_monitor on vtune, all biased from bias_beta and bias_track. A second copy with the varactor alone is compared with the exact third-order impedance of the measured elements (z_error_pct). The sweep is repeated at seven vtune points from 0.5 V to vdd − 0.5 V, and each point keeps its own varactor capacitance.
 
-The up current of the pump is taken from a DC sweep of charge_pump on bias_track with the up switch held on, at each vtune. K_vco at each vtune is the local slope of a seven-point tuning curve on the band that the loop uses at each end of 2N (38.4 and 40.32), from the oscillator bench's own functions. The open-loop gain is I_cp·Z·K_vco/(s·2N) with a delay of half a reference period for the hold. The bench prints the least margin of the fourteen points (pm_deg), where it falls (pm_vtune_v, pm_division) and the crossover there (pm_cross_mhz).
+The up current of the pump is taken from a DC sweep of charge_pump on bias_track with the up switch held on, at each vtune. K_vco at each vtune is the local slope of a seven-point tuning curve on the band that the loop uses at each end of 2N (38.4 and 40.32), placed and read by the bench with the oscillator bench's decks (section 7). The open-loop gain is I_cp·Z·K_vco/(s·2N) with a delay of half a reference period for the hold. The bench prints the least margin of the fourteen points (pm_deg), where it falls (pm_vtune_v, pm_division) and the crossover there (pm_cross_mhz). Since section 7 this margin includes the oscillator's frequency lag.
 
 Only the two ends of 2N are evaluated. A band between them has a gain K_vco/2N between those of the ends, because K_vco grows with the cube of the frequency on the same varactor while 2N grows with its first power.
 
@@ -95,3 +95,44 @@ The cascoded pump with its slow servo is now in the tree (doc/notes/pump.md, sec
 | wall_time_s, core_time_s | 185, 178 | 173, 164 | 227, 230 |
 
 The gain is now about the static current, against 74% on the pump of section 5, so the crossover is back at 1.0 to 1.4 MHz, near the 1.5 MHz of the frequency plan, and the least margin is 58.5 deg at slow. The static-current margin moved from 56.09, 54.46 and 57.16 deg to 60.41, 59.13 and 61.09 deg which points to the pump's output load: the servo's low-pass is now 500 kΩ with 2 pF in place of 20 kΩ with 1 pF, so it should no longer act as extra C2 near crossover (section 3). No run separated that from the other changes of the tree. The bench still spends most of its time in the oscillator's band search and tuning curves.
+
+## 7. Margin with the oscillator's frequency lag
+
+Every bit of the bank was made 20% larger and its fixed capacitor smaller (Tank design notes, section 9), so the bands of the two ends of 2N moved. The bench no longer runs the oscillator bench's code search. For each end of 2N it places the band whose frequency at vdd/2 is nearest 2N × 125 MHz (4.8 and 5.04 GHz). The search starts at the oscillator bench's frequency guess, reads the vdd/2 point of that band in the oscillator bench's band deck, and moves by the number of band steps that the guess puts between the reading and the target. A reading within a quarter of the guessed band step (about 0.15%) is taken as the nearest, because a neighbour could then be nearer only with a step under half the guessed one. Otherwise the neighbour on the target's side is read, and the search ends when that neighbour is no nearer. The search fails after six readings, on two bands out of order, or on a target more than one band step beyond the end of the bank. The second band starts from the guess scaled by the first band's reading. The other six vtune points of both bands are then read in one batch, and the vdd/2 reading is reused as the middle point of the curve.
+
+The frequency follows a vtune step only in part at once, because the varactor's wells are coupled to the tank and biased through 40 kΩ (Tank design notes, section 10). The bench runs the oscillator bench's step deck on each of its two bands, from the third to the fifth vtune point (1.0 to 1.5 V at typical) with 3 ns read after the step. The share of the static step reached over the 1 ns window centred 2 ns after the step is read against both static frequencies behind the same 100 Ω, and the lagging share a is one less that share. The tail of the response holds several time constants, so K_vco is modelled as K_vco·(1 − a + a/(1 + sτ)) and the margin at each point is the least over 76 values of τ spaced evenly in log from 3 ns to 3 µs. Each band's share is applied at all seven of its vtune points. The bench prints this least margin as pm_deg, with τ there as pm_tau_ns, and the least margin without the lag as pm_lag_free_deg (the pm_deg of section 6). pm_static_deg is still the margin with the static up current and no lag. bw_min_mhz and bw_max_mhz are the crossovers without the lag, while pm_cross_mhz is the crossover at the point of least margin with the lag at its τ. A lagging share outside 0 to 1 stops the bench.
+
+The figures below are from `SIGNOFF_DIR=/work/scratch/filter_CORNER python3 -m benches.filter --corner CORNER`, one ngspice process at a time (the default), the three corners run one after another, on commit f67b024 with the filter bench of this section (run folders /work/scratch/filter_typ, /work/scratch/filter_slow and /work/scratch/filter_fast).
+
+| Figure | typ | slow | fast |
+|--------|-----|------|------|
+| band_38, band_40 | 17, 9 | 10, 2 | 27, 17 |
+| lag_share_pct_38, lag_share_pct_40 | 12.85, 12.31 | 12.26, 11.79 | 14.31, 13.25 |
+| pm_deg (least margin with the lag, deg) | 56.98 | 55.54 | 57.28 |
+| pm_tau_ns | 119.4 | 99.34 | 131.0 |
+| pm_vtune_v, pm_division | 0.50, 38.4 | 0.50, 40.32 | 0.50, 38.4 |
+| pm_cross_mhz | 1.237 | 1.284 | 1.165 |
+| pm_lag_free_deg | 60.09 | 58.34 | 60.97 |
+| pm_static_deg | 60.42 | 58.97 | 61.08 |
+| bw_min_mhz to bw_max_mhz | 1.136 to 1.382 | 0.989 to 1.338 | 1.200 to 1.441 |
+| kvco_min_mhz to kvco_max_mhz | 56.01 to 73.84 | 50.64 to 75.76 | 56.85 to 72.31 |
+| kpd_ua, kpd_share_pct | 440.3, 102.8 | 379.4, 104.5 | 512.9, 101.4 |
+| icp_min_ua to icp_max_ua | 426.5 to 429.5 | 360.6 to 363.5 | 503.8 to 507.8 |
+| core_time_s | 107 | 113 | 146 |
+
+The lag lowers the least margin by 3.1, 2.8 and 3.7 deg at typical, slow and fast (2.8 to 4.2 deg at single points), and the least margin is 55.5 deg at slow, above the 50 deg of filter_phase_margin at every corner. The τ of least margin, 99 to 131 ns, lies near 1/(2π·f_c), where the lag's phase at crossover is largest. At typical and fast the least point moves from 2N 40.32 to 38.4 at vtune 0.5 V, where the band has the larger lagging share. At typical the two ends of 2N are 0.03 deg apart.
+
+Without the lag, the margins moved by at most 0.16 deg against section 6 (60.09, 58.50 and 60.98 deg) and fall at the same points, 0.75, 0.50 and 0.77 V at 2N 40.32. K_vco on the new bands moved by at most 1.4 MHz/V (the lower end at fast, from 55.42 to 56.85 MHz/V), and the crossovers by at most 0.015 MHz. This is expected with the same varactor at the same frequencies, because the tank capacitance at a given frequency is set by the coil, although the bands now have other codes. Section 6 did not print its bands. The pump gain is the same as in section 6, as expected with the pump unchanged.
+
+Each static point of the step deck reads 60 to 152 ppm below the band deck's point at the same vtune, because of the lower source impedance. Both references of the share are therefore taken from the step deck, as the oscillator bench does.
+
+The run times of the decks, from the file times in the run folders, are given in the next table. The filter's own decks are the impedance deck, the pump's DC sweep and the three phase decks of the pump's gain.
+
+| Decks (s) | typ | slow | fast |
+|-----------|-----|------|------|
+| Filter impedance, pump sweep and pump gain | 33 | 42 | 41 |
+| Band placement (vdd/2 points read) | 8 (2) | 12 (3) | 24 (4) |
+| Six more points on each band | 43 | 40 | 56 |
+| vtune step on each band | 22 | 18 | 24 |
+
+The bench fits the 2 core-minutes planned at typical and slow, and takes 146 s at fast. At fast a point costs about 4.6 s against 3.6 s at typical, and the frequency guess lies 0.5 to 0.9% low, so each band took two vdd/2 readings. With one reading a band the fast run would still take about 134 s, because the fourteen curve points and the two step decks take about 90 s and the filter's own decks about 40 s. An earlier set of the three runs, made at the same time beside other simulations with the same decks except where the second band's search started, printed the same figures and took 115, 128 and 165 core seconds (printed output in /work/scratch/filter_logs_parallel).
