@@ -37,9 +37,10 @@ DEFAULT_BIAS = "track"
 AMPLITUDE_GUESS = {"typ": 0.56, "slow": 0.50, "fast": 0.62}
 AMPLITUDE_SLOPE = 2.5
 
-# Frequency guess for step size and start state, f = F_TOP / sqrt(1 + code * C_STEP + var)
+# Frequency guess for step size and start state, f = F_TOP / sqrt(1 + code * C_STEP + var),
+# fitted to both ends of the range at each corner
 F_TOP = 5.40e9
-C_STEP = 0.0142
+C_STEP = {"typ": 0.0142, "slow": 0.0147, "fast": 0.0134}
 C_VARACTOR = 0.046
 CORNER_SHIFT = {"typ": 1.0, "slow": 0.958, "fast": 1.045}
 
@@ -166,7 +167,8 @@ def bias_lines(source="bench", loads="stand-in"):
 def _frequency_guess(entry, code, vtune):
     share = min(max((vtune - 0.5) / max(entry["vdd"] - 1.0, 0.1), 0.0), 1.0)
     shift = CORNER_SHIFT.get(entry["name"], 1.0)
-    return shift * F_TOP / math.sqrt(1.0 + code * C_STEP + C_VARACTOR * (1.0 - share))
+    step = C_STEP.get(entry["name"], C_STEP["typ"])
+    return shift * F_TOP / math.sqrt(1.0 + code * step + C_VARACTOR * (1.0 - share))
 
 
 def start_current(entry, code, vtune):
@@ -300,10 +302,11 @@ def restart_deck(entry, code, vtune, trim=None, loads=DEFAULT_LOADS, bias=DEFAUL
 
 
 def step_deck(entry, code, v_from, v_to, after=STEP_AFTER, trim=None, loads=DEFAULT_LOADS,
-              bias=DEFAULT_BIAS):
+              bias=DEFAULT_BIAS, static=True):
     """The static point at v_to, then a run from v_from whose vtune steps to
     v_to and stays there for after, both through the same low source
-    impedance, each from its own operating point."""
+    impedance, each from its own operating point. static=False leaves out
+    the static point."""
     frequency = _frequency_guess(entry, code, v_from)
     step = point_step(entry, code, v_from)
     at = step_time(entry, code, v_from, v_to)
@@ -330,11 +333,13 @@ def step_deck(entry, code, v_from, v_to, after=STEP_AFTER, trim=None, loads=DEFA
         ".option method=trap",
         ".control",
         f"save {saves}",
-        "* static point at v_to, ended before the step",
-        f"tran {step:.4e} {at:.4e} 0 {step:.4e}",
-        f"wrdata static.txt {saves}",
-        "destroy all",
-        "reset",
+        *([
+            "* static point at v_to, ended before the step",
+            f"tran {step:.4e} {at:.4e} 0 {step:.4e}",
+            f"wrdata static.txt {saves}",
+            "destroy all",
+            "reset",
+        ] if static else []),
         "* the step from v_from",
         f"alter vtune_base dc = {v_from:.4f}",
         f"alter vstart_level dc = {start_current(entry, code, v_from):.6e}",
@@ -588,10 +593,10 @@ def read_restart(entry, nodes):
     return reader
 
 
-def read_step(nodes):
+def read_step(nodes, static=True):
     def reader(folder):
         records = []
-        for name in ("static", "step"):
+        for name in ("static", "step") if static else ("step",):
             data = spice.wrdata(folder / f"{name}.txt", len(nodes))
             records.append((data[:, 0], data[:, 1] - data[:, 2]))
         return records

@@ -100,39 +100,30 @@ The gain is now about the static current, against 74% on the pump of section 5, 
 
 Every bit of the bank was made 20% larger and its fixed capacitor smaller (Tank design notes, section 9), so the bands of the two ends of 2N moved. The bench no longer runs the oscillator bench's code search. For each end of 2N it places the band whose frequency at vdd/2 is nearest 2N × 125 MHz (4.8 and 5.04 GHz). The search starts at the oscillator bench's frequency guess, reads the vdd/2 point of that band in the oscillator bench's band deck, and moves by the number of band steps that the guess puts between the reading and the target. A reading within a quarter of the guessed band step (about 0.15%) is taken as the nearest, because a neighbour could then be nearer only with a step under half the guessed one. Otherwise the neighbour on the target's side is read, and the search ends when that neighbour is no nearer. The search fails after six readings, on two bands out of order, or on a target more than one band step beyond the end of the bank. The second band starts from the guess scaled by the first band's reading. The other six vtune points of both bands are then read in one batch, and the vdd/2 reading is reused as the middle point of the curve.
 
-The frequency follows a vtune step only in part at once, because the varactor's wells are coupled to the tank and biased through 40 kΩ (Tank design notes, section 10). The bench runs the oscillator bench's step deck on each of its two bands, from the third to the fifth vtune point (1.0 to 1.5 V at typical) with 3 ns read after the step. The share of the static step reached over the 1 ns window centred 2 ns after the step is read against both static frequencies behind the same 100 Ω, and the lagging share a is one less that share. The tail of the response holds several time constants, so K_vco is modelled as K_vco·(1 − a + a/(1 + sτ)) and the margin at each point is the least over 76 values of τ spaced evenly in log from 3 ns to 3 µs. Each band's share is applied at all seven of its vtune points. The bench prints this least margin as pm_deg, with τ there as pm_tau_ns, and the least margin without the lag as pm_lag_free_deg (the pm_deg of section 6). pm_static_deg is still the margin with the static up current and no lag. bw_min_mhz and bw_max_mhz are the crossovers without the lag, while pm_cross_mhz is the crossover at the point of least margin with the lag at its τ. A lagging share outside 0 to 1 stops the bench.
+The frequency follows a vtune step only in part at once, because the varactor's wells are coupled to the tank and biased through 40 kΩ (Tank design notes, section 10). The bench runs the oscillator bench's step deck on each of its two bands, from the third to the fifth vtune point (1.0 to 1.5 V at typical) with 3 ns read after the step. The share of the static step reached over the 1 ns window centred 2 ns after the step is read against the frequency before the step and the static frequency at the upper vtune, and the lagging share a is one less that share. The step deck drives vtune through 100 Ω, which reads 60 to 150 ppm below the band deck's 10 kΩ, so the static frequency at the upper vtune is the band deck's point there moved by the offset that the step deck reads before its step. Against a static run of its own behind 100 Ω (the runs in /work/scratch/filter_C, which had one), this moves the lagging share by 0.06, 0.51 and 0.03 points on the 38.4 band and 0.01, 0.07 and 0 on the 40.32 band at typical, slow and fast, and saves a static run of about 4 s a band. The tail of the response holds several time constants, so K_vco is modelled as K_vco·(1 − a + a/(1 + sτ)) and the margin at each point is the least over 76 values of τ spaced evenly in log from 3 ns to 3 µs. Each band's share is applied at all seven of its vtune points. The bench prints this least margin as pm_deg, with τ there as pm_tau_ns, and the least margin without the lag as pm_lag_free_deg (the pm_deg of section 6). pm_static_deg is still the margin with the static up current and no lag. bw_min_mhz and bw_max_mhz are the crossovers without the lag, while pm_cross_mhz is the crossover at the point of least margin with the lag at its τ. A lagging share outside 0 to 1 stops the bench.
 
-The figures below are from `SIGNOFF_DIR=/work/scratch/filter_CORNER python3 -m benches.filter --corner CORNER`, one ngspice process at a time (the default), the three corners run one after another, on commit f67b024 with the filter bench of this section (run folders /work/scratch/filter_typ, /work/scratch/filter_slow and /work/scratch/filter_fast).
+The figures below are from `SIGNOFF_DIR=/work/scratch/filter3_CORNER python3 -m benches.filter --corner CORNER`, one ngspice process at a time (the default), the three corners run at the same time on an otherwise idle machine, with the filter bench of this section, three points in the pump's gain sweep, and the oscillator bench's frequency guess fitted at each corner (run folders /work/scratch/filter3_typ, filter3_slow and filter3_fast).
 
 | Figure | typ | slow | fast |
 |--------|-----|------|------|
 | band_38, band_40 | 17, 9 | 10, 2 | 27, 17 |
-| lag_share_pct_38, lag_share_pct_40 | 12.85, 12.31 | 12.26, 11.79 | 14.31, 13.25 |
-| pm_deg (least margin with the lag, deg) | 56.98 | 55.54 | 57.28 |
+| lag_share_pct_38, lag_share_pct_40 | 12.79, 12.32 | 12.77, 11.72 | 14.34, 13.25 |
+| pm_deg (least margin with the lag, deg) | 57.04 | 55.62 | 57.27 |
 | pm_tau_ns | 119.4 | 99.34 | 131.0 |
 | pm_vtune_v, pm_division | 0.50, 38.4 | 0.50, 40.32 | 0.50, 38.4 |
-| pm_cross_mhz | 1.237 | 1.284 | 1.165 |
-| pm_lag_free_deg | 60.09 | 58.34 | 60.97 |
-| pm_static_deg | 60.42 | 58.97 | 61.08 |
-| bw_min_mhz to bw_max_mhz | 1.136 to 1.382 | 0.989 to 1.338 | 1.200 to 1.441 |
-| kvco_min_mhz to kvco_max_mhz | 56.01 to 73.84 | 50.64 to 75.76 | 56.85 to 72.31 |
-| kpd_ua, kpd_share_pct | 440.3, 102.8 | 379.4, 104.5 | 512.9, 101.4 |
+| pm_cross_mhz | 1.232 | 1.279 | 1.164 |
+| pm_lag_free_deg | 60.16 | 58.41 | 60.98 |
+| pm_static_deg | 60.42 | 58.98 | 61.08 |
+| bw_min_mhz to bw_max_mhz | 1.130 to 1.375 | 0.992 to 1.333 | 1.199 to 1.440 |
+| kvco_min_mhz to kvco_max_mhz | 56.01 to 73.84 | 51.05 to 75.71 | 56.85 to 72.32 |
+| kpd_ua, kpd_share_pct | 437.9, 102.3 | 377.8, 104.1 | 512.4, 101.3 |
 | icp_min_ua to icp_max_ua | 426.5 to 429.5 | 360.6 to 363.5 | 503.8 to 507.8 |
-| core_time_s | 107 | 113 | 146 |
+| core_time_s | 95 | 104 | 120 |
 
-The lag lowers the least margin by 3.1, 2.8 and 3.7 deg at typical, slow and fast (2.8 to 4.2 deg at single points), and the least margin is 55.5 deg at slow, above the 50 deg of filter_phase_margin at every corner. The τ of least margin, 99 to 131 ns, lies near 1/(2π·f_c), where the lag's phase at crossover is largest. At typical and fast the least point moves from 2N 40.32 to 38.4 at vtune 0.5 V, where the band has the larger lagging share. At typical the two ends of 2N are 0.03 deg apart.
+The pump's gain from three points of its sweep (−100, 0 and +100 ps about the zero) is 0.26 to 0.55% below the five-point fit of the earlier runs, read from the same records, and moves the margin by under 0.1 deg.
+
+The lag lowers the least margin by 3.1, 2.8 and 3.7 deg at typical, slow and fast, and the least margin is 55.6 deg at slow, above the 50 deg of filter_phase_margin at every corner. The τ of least margin, 99 to 131 ns, lies near 1/(2π·f_c), where the lag's phase at crossover is largest. At typical and fast the least point moves from 2N 40.32 to 38.4 at vtune 0.5 V, where the band has the larger lagging share. At typical the two ends of 2N are 0.03 deg apart.
 
 Without the lag, the margins moved by at most 0.16 deg against section 6 (60.09, 58.50 and 60.98 deg) and fall at the same points, 0.75, 0.50 and 0.77 V at 2N 40.32. K_vco on the new bands moved by at most 1.4 MHz/V (the lower end at fast, from 55.42 to 56.85 MHz/V), and the crossovers by at most 0.015 MHz. This is expected with the same varactor at the same frequencies, because the tank capacitance at a given frequency is set by the coil, although the bands now have other codes. Section 6 did not print its bands. The pump gain is the same as in section 6, as expected with the pump unchanged.
 
-Each static point of the step deck reads 60 to 152 ppm below the band deck's point at the same vtune, because of the lower source impedance. Both references of the share are therefore taken from the step deck, as the oscillator bench does.
-
-The run times of the decks, from the file times in the run folders, are given in the next table. The filter's own decks are the impedance deck, the pump's DC sweep and the three phase decks of the pump's gain.
-
-| Decks (s) | typ | slow | fast |
-|-----------|-----|------|------|
-| Filter impedance, pump sweep and pump gain | 33 | 42 | 41 |
-| Band placement (vdd/2 points read) | 8 (2) | 12 (3) | 24 (4) |
-| Six more points on each band | 43 | 40 | 56 |
-| vtune step on each band | 22 | 18 | 24 |
-
-The bench fits the 2 core-minutes planned at typical and slow, and takes 146 s at fast. At fast a point costs about 4.6 s against 3.6 s at typical, and the frequency guess lies 0.5 to 0.9% low, so each band took two vdd/2 readings. With one reading a band the fast run would still take about 134 s, because the fourteen curve points and the two step decks take about 90 s and the filter's own decks about 40 s. An earlier set of the three runs, made at the same time beside other simulations with the same decks except where the second band's search started, printed the same figures and took 115, 128 and 165 core seconds (printed output in /work/scratch/filter_logs_parallel).
+The run times of the decks at fast, from the file times in the run folders, were 41 s for the filter's own decks (impedance, pump sweep and the pump's three gain decks), 10 s for the two vdd/2 readings, 56 s for the six more points on each band and 17 s for the two vtune steps. The first runs of this section, with two vdd/2 readings a band at fast, a static run in each step deck and five gain points, took 107, 113 and 146 core seconds.
