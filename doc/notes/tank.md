@@ -194,4 +194,4 @@ The varactor's gates sit on vtune and its wells are coupled to the tank and bias
 | slow, band 6 (%) | 88.1 | 87.9 | 87.9 | 89.1 | 89.7 | 90.6 | 91.6 |
 | fast, band 22 (%) | 85.6 | 86.4 | 87.2 | 88.8 | 90.1 | 91.2 | 92.4 |
 
-About 12 to 14% of K_vco arrives late, and the step is still 8% short after 50 ns, so the tail holds more than one time constant. A stiffer well bias would cost tank Q, because the bias resistors load the tank through the coupling capacitors, so the lag is kept and modelled. The filter bench measures the lagging share on its own bands and takes its phase margin with the lag at the time constant that gives the least margin (doc/notes/filter.md).
+About 12 to 14% of K_vco arrives late, and the step is still 8% short after 50 ns, so the tail holds more than one time constant. A stiffer well bias would cost tank Q, because the bias resistors load the tank through the coupling capacitors, so the lag is kept and modelled. The filter bench measures the lagging share on its own bands and takes its phase margin with the lag at the time constant that gives the least margin (Loop filter design notes, section 7).
