@@ -346,3 +346,40 @@ taken up with its repair and the run that covers it.
        (58.5 deg least, doc/notes/filter.md, section 6). Ten-cycle loop
        runs at every corner had no wrong-sign cycle (doc/loop_runs.md,
        attempt 13).
+   * - R-17
+     - The range had little margin before the bank is drawn. On the
+       schematic the top of the range at slow was 5.108 GHz, 1.3% above
+       5.04 GHz, and the bottom at fast 4.744 GHz, 1.2% below 4.8 GHz. The
+       drawn bank's wiring lowers every band, and a few tens of fF on the
+       tank would have moved the slow top below 5.04 GHz, with no budget
+       stated for it.
+     - Medium
+     - Every bit of the bank 20% larger and the fixed capacitor 12%
+       smaller, for 2% beyond both ends at every corner. The oscillator
+       bench prints the tank capacitance on the band nearest 4.92 GHz and
+       the room at the top of the range, and the drawn bank gets a budget
+       of 60 fF differential on the tank, against 81 fF of room at slow
+       (doc/notes/tank.md, section 9).
+     - Project rows tuning_low_margin (at most 4.704 GHz) and
+       tuning_high_margin (at least 5.141 GHz) at every corner: 4.663 GHz
+       at fast and 5.169 GHz at slow in the oscillator bench runs of
+       doc/notes/tank.md, section 2. ISF and filter benches rerun on the
+       new bank (doc/notes/isf.md, section 8, doc/notes/filter.md,
+       section 7).
+   * - R-21
+     - The frequency followed a vtune step only in part. About 12% of
+       K_vco arrived over tens to over 100 ns, because the varactor's wells
+       are coupled to the tank and biased through 40 kohm, and a margin
+       from static tuning curves did not contain it.
+     - Medium
+     - The oscillator bench measures the step response on the band nearest
+       4.92 GHz at every corner, each reference behind the same source
+       impedance. The filter bench measures the lagging share on its own
+       two bands and takes its margin with the lag at the time constant,
+       from 3 ns to 3 us, that gives the least margin. A stiffer well bias
+       would cost tank Q, so the lag is kept and modelled.
+     - vco.kvco_share_2ns 0.864 to 0.879 and vco.kvco_share_50ns 0.916 to
+       0.924 (doc/notes/tank.md, section 10). Row filter_phase_margin with
+       the lag: 57.0, 55.6 and 57.3 deg at typ, slow and fast, 2.8 to
+       3.7 deg below the margin without it (doc/notes/filter.md,
+       section 7).

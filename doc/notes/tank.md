@@ -145,6 +145,14 @@ With the gate biased and the drains open, the legs sit in triode with their full
 
 With the switch in the common source and no charge returned, the channels formed when en rose and drew their charge from the gate. At typical, code 16, vtune 2.0 V, the tail current fell to 0.24 mA and then grew by only about 60 µA/ns while 50 µA refilled the gate, and the tank started about 36 ns after enable (restart deck run for 40 ns without the amp_ok stop). A capacitor from en to the gate now returns the charge from the en edge. 1.0 pF overshot the settled current by about 30% (5.8 mA against 4.5 mA), and 0.73 pF gives a monotonic rise to the settled current within about 20 ns at typical and fast.
 
+### 5.12 Range with no room for the drawn bank
+
+The first bank reached 5.108 GHz at slow and 4.744 GHz at fast, 1.3% and 1.2% beyond the output range, so a few tens of fF of wiring on the tank would have lost the top of the range at slow. The bank's bits were made 20% larger and the fixed capacitor 12% smaller (section 9).
+
+### 5.13 Frequencies read high under the sign-off's tolerance
+
+The bench unwarped every frequency for its longest step while the step control took shorter ones, and read up to several hundred ppm high. It now reads through the steps taken (section 8).
+
 ## 6. What moved
 
 The core change moves the oscillator's operating point, so the trim optimum from the ISF bench must be taken again. The table compares the core before these changes (base bias at 0.70 vdd, gate-switched mirror) with the present one at one point a corner, the band nearest 4.92 GHz at the middle vtune, with bias_track and the real loads. Each pair comes from one point of the vco bench's band deck with the earlier and the present vco_core included in turn (run folders cmp_C_before and cmp_C_after under build/h_vco).
