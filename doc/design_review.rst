@@ -366,6 +366,24 @@ taken up with its repair and the run that covers it.
        doc/notes/tank.md, section 2. ISF and filter benches rerun on the
        new bank (doc/notes/isf.md, section 8, doc/notes/filter.md,
        section 7).
+   * - R-18
+     - CI had no room for the loop, the model and the corners. A clean
+       clone took 32.6 minutes and 214 core-minutes on 8 cores, because
+       every bench started four simulations of its own while signoff ran
+       one bench and corner on every core, and the oscillator bench ran
+       seven vtune points at 38 cycles on every band in range (14 to 23
+       core-minutes a corner). The filter bench repeated that band search.
+     - High
+     - Benches run one simulation at a time. The oscillator bench puts
+       seven points only on the bands of the three line rates and the two
+       ends on the others, and reads 16 cycles a point, shown within
+       70 ppm of a 38-cycle read at 100 steps a cycle. The filter bench
+       places its own two bands from a fitted guess. Each bench's
+       ``minutes`` is over three times its longest corner.
+     - Clean clone of 75f480a: 9.3 minutes and about 50 core-minutes
+       (48.6 of benches), with every bench inside its budget a corner
+       (doc/notes/signoff_runs.md, section 3). ``make vco-read-check`` at
+       every corner (doc/notes/tank.md, section 3).
    * - R-21
      - The frequency followed a vtune step only in part. About 12% of
        K_vco arrived over tens to over 100 ns, because the varactor's wells

@@ -26,3 +26,21 @@ Until commit e346ca8 every bench started four ngspice processes of its own while
 | bias | 16 | 17 | 17 |
 
 The vco bench at fast (943 s of wall time) now sets the run's wall time. Its limit is 60 minutes and the pump's 20 minutes, each over three times the longest corner here (1008 s and 232 s in the clean-clone run of commit 7e924e1).
+
+## 3. Run time inside the CI budget
+
+The oscillator bench now puts seven vtune points only on the bands of the three line rates and reads 16 cycles a point, and the filter bench places its own two bands instead of running the oscillator's band search (Tank design notes, sections 2 and 7; Loop filter design notes, section 7). The clean clone of 75f480a (`bash .ci/run` with an empty HOME, on 8 cores, with nothing else running) took 9.3 minutes of wall time, from 16:35:20 to 16:44:39. signoff's walltime report gave 48.6 core-minutes of benches, and the tests took 85 s, so the run took about 50 core-minutes against the 95 of the budget. Table 2 lists the benches' core seconds a corner in that run.
+
+| Bench | typ | slow | fast |
+|-------|-----|------|------|
+| vco | 224 | 198 | 334 |
+| pump | 242 | 208 | 147 |
+| filter | 98 | 99 | 120 |
+| isf | 152 | 166 | 178 |
+| divider | 105 | 134 | 118 |
+| amp | 86 | 90 | 95 |
+| monitor | 23 | 26 | 22 |
+| bias | 16 | 18 | 16 |
+
+Every bench fits its budget a corner: vco 6 core-minutes (5.6 at fast), isf 7, pump 4 and about 4 more for its fractional case at typical and slow (4.0 in all at typical), divider 3, amp 2, filter 2 (2.0 at fast), bias and monitor 1. The vco bench at fast sets the run's wall time. Its limit is 20 minutes and the filter's 10, each over three times the longest corner here.
+
