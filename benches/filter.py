@@ -133,8 +133,10 @@ def lag_margin(f, z, icp, kvco, division, share, taus=LAG_TAUS, delay=HOLD_DELAY
     """Crossover (Hz), margin (deg) and tau (s) of the least margin over the
     lag time constants in taus.
 
-    The tail of the step response is not one pole, so the least margin over
-    a wide span of tau bounds the margin of the real response."""
+    The tail of the step response is not one pole. A mix of poles with the
+    same total share lags less in phase, to first order in the share, than
+    one pole at the worst tau, so the least margin over a wide span of tau
+    stands below the margin of the real response."""
     freq, imp = _sweep(f, z)
     taus = np.asarray(taus, dtype=float)
     if taus.ndim != 1 or taus.size == 0:
