@@ -460,10 +460,7 @@ def band_gains(entry, vtunes):
                           for v in vtunes]) / 1e9
         gains = oscillator_gains(vtunes, curve)
         (record,) = results[f"filter_{entry['name']}_step_c{code:02d}"]
-        at = vco.step_time(entry, code, v_from, v_to)
-        before, last = vco.read_frequency(*record)
-        if last > at:
-            raise MeasureError(f"band {code} step deck: too few cycles before the step")
+        before, at = vco.read_before_step(entry, code, v_from, v_to, record)
 
         # The step deck's 100 ohm source reads 60 to 150 ppm below the band
         # deck's 10 kohm. The static point at v_to takes the offset read at

@@ -22,7 +22,7 @@ DEFAULT_TRIM = 3                 # ISF optimum: codes 1 to 3 tie on Gamma_rms, 3
 CORE_NX = 5                      # emitter units of each core transistor
 COIL_L = 0.6e-9                  # differential inductance of coil_pi
 COIL_R_HALF = 0.9274             # series resistance of each half winding
-SETTLE_CYCLES = 6                # 6 and 10 read within 40 ppm of 8 and 30 (doc/notes/tank.md)
+SETTLE_CYCLES = 6                # 6 and 10 read within 70 ppm of 100 steps a cycle (doc/notes/tank.md)
 MEASURE_CYCLES = 10
 STEPS_PER_CYCLE = 30             # longest step; 25 failed to start a fast band
 CURVE_POINTS = 7
@@ -390,15 +390,11 @@ class Point:
         self.time = data[:, 0]
         self.wave = {name: data[:, index + 1] for index, name in enumerate(nodes)}
         differential = self.wave["tank_p"] - self.wave["tank_n"]
-        edges = spice.crossings(self.time, differential, 0.0, rising=True)
-        if len(edges) < settle + cycles + 1:
-            raise spice.SimulationError(f"{path}: {len(edges)} cycles, short of the window")
-        window = edges[settle:settle + cycles + 1]
-        # the tank's own frequency, with trap's slowing taken out step by
-        # step: under the sign-off's reltol the step control takes more
-        # steps a cycle than the longest step allows (doc/notes/tank.md)
+        try:
+            self.frequency, window = read_frequency(self.time, differential, settle, cycles)
+        except spice.SimulationError as error:
+            raise spice.SimulationError(f"{path}: {error}") from error
         self.simulated_frequency = (len(window) - 1) / (window[-1] - window[0])
-        self.frequency = measure.trap_unwarp_steps(self.time, window[0], window[-1], len(window) - 1)
         inside = (self.time >= window[0]) & (self.time <= window[-1])
         self.inside = inside
         self.amplitude = 0.5 * (differential[inside].max() - differential[inside].min())
@@ -603,13 +599,27 @@ def read_step(nodes, static=True):
     return reader
 
 
-def read_frequency(time_axis, differential):
-    """Frequency over the cycles that a band deck reads."""
+def read_frequency(time_axis, differential, settle=SETTLE_CYCLES, cycles=MEASURE_CYCLES):
+    """Frequency over the cycles that a band deck reads, and their edges.
+
+    Trap's slowing is taken out step by step, because under the sign-off's
+    reltol the step control takes shorter steps than the longest
+    (doc/notes/tank.md, section 8)."""
     edges = spice.crossings(time_axis, differential, 0.0, rising=True)
-    read = edges[SETTLE_CYCLES:SETTLE_CYCLES + MEASURE_CYCLES + 1]
-    if len(read) < MEASURE_CYCLES + 1:
+    read = edges[settle:settle + cycles + 1]
+    if len(read) < cycles + 1:
         raise spice.SimulationError(f"{len(edges)} cycles, short of the read")
-    return window_frequency(time_axis, differential, read[0], read[-1]), read[-1]
+    return measure.trap_unwarp_steps(time_axis, read[0], read[-1], cycles), read
+
+
+def read_before_step(entry, code, v_from, v_to, record):
+    """Frequency of a step deck's run before its step, read as a band deck
+    reads its point, and the time of the step."""
+    at = step_time(entry, code, v_from, v_to)
+    before, read = read_frequency(*record)
+    if read[-1] > at:
+        raise spice.SimulationError(f"band {code} step deck: too few cycles before the step")
+    return before, at
 
 
 def read_base_path(probes):
@@ -644,11 +654,11 @@ def candidates(entry, codes, margin=0.0):
     return near
 
 
-def nearest(frequencies, targets, vtune):
-    """For each target, the code whose frequency at vtune is nearest, once each."""
+def nearest(frequencies, targets):
+    """For each target, the code of {code: Hz} nearest to it, once each."""
     chosen = []
     for target in targets:
-        code = min(frequencies, key=lambda code: abs(frequencies[code](vtune) - target))
+        code = min(frequencies, key=lambda code: abs(frequencies[code] - target))
         if code not in chosen:
             chosen.append(code)
     return chosen
@@ -680,10 +690,9 @@ def sweep(entry, codes, trim=None, loads=DEFAULT_LOADS, bias=DEFAULT_BIAS):
     log(f"bands reaching into the output range: {used}")
 
     # Seven points on the bands nearest the rates, placed by their ends
-    by_ends = {code: (lambda v, code=code: np.mean([results[(code, end)].frequency for end in ends]))
-               for code in used}
-    curves = nearest(by_ends, CURVE_TARGETS, middle)
-    centre = nearest(by_ends, [CURVE_TARGETS[1]], middle)[0]
+    by_ends = {code: np.mean([results[(code, end)].frequency for end in ends]) for code in used}
+    curves = nearest(by_ends, CURVE_TARGETS)
+    centre = nearest(by_ends, [CURVE_TARGETS[1]])[0]
     log(f"bands with seven points: {curves}, vtune step on band {centre}")
 
     # Restart on the weakest swing among the band ends in range
@@ -707,11 +716,8 @@ def sweep(entry, codes, trim=None, loads=DEFAULT_LOADS, bias=DEFAULT_BIAS):
 
     # shares against the static points behind the same source impedance
     static, record = record
-    at = step_time(entry, centre, v_from, v_to)
     after, _ = read_frequency(*static)
-    before, last = read_frequency(*record)
-    if last > at:
-        raise spice.SimulationError("vtune step deck: too few cycles before the step")
+    before, at = read_before_step(entry, centre, v_from, v_to, record)
     shares = step_shares(*record, at, before, after, STEP_WINDOWS)
     for moment in STEP_LOG_TIMES:
         window = {"": (moment - 0.5e-9, moment + 0.5e-9)}

@@ -281,7 +281,7 @@ def test_step_shares_refuse_short_runs_and_no_step():
 
 
 def test_nearest_takes_each_code_once():
-    bands = {code: (lambda v, code=code: 5.0e9 * (1 - 0.006 * code) + 60e6 * v) for code in range(20)}
-    chosen = vco.nearest(bands, (4.8e9, 4.92e9, 5.04e9), 1.25)
-    assert [round(bands[code](1.25) / 1e6) for code in chosen] == [4805, 4925, 5045]
-    assert vco.nearest(bands, (4.92e9, 4.921e9), 1.25) == [chosen[1]]
+    bands = {code: 5.075e9 - 30e6 * code for code in range(20)}
+    chosen = vco.nearest(bands, (4.8e9, 4.92e9, 5.04e9))
+    assert [round(bands[code] / 1e6) for code in chosen] == [4805, 4925, 5045]
+    assert vco.nearest(bands, (4.92e9, 4.921e9)) == [chosen[1]]
