@@ -8,12 +8,12 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := bias divider pump filter monitor amp vco isf
 CORNER  ?= typ
 
-.PHONY: all run check test signoff pending bench decks results loop40 loop10 loop-prerun loop-behavioural pump-startup pump-fractional vco-read-check lock plots clean
+.PHONY: all run check test signoff pending bench decks results loop40 loop10 settle pump-startup pump-fractional vco-read-check lock plots clean
 
 all: run
 
 # ----------------------------------------------------------------------------
-# Main job: every bench at typical, the behavioural loop and the plots
+# Main job: every block bench at typical and the plots
 # ----------------------------------------------------------------------------
 
 run:
@@ -26,7 +26,7 @@ run:
 plots:
 	$(PYTHON) -m benches.vco --corner typ --plot
 	$(PYTHON) -m benches.isf --corner typ --plot
-	$(PYTHON) -m benches.loop --corner typ --behavioural bias,tank,divider,pump --plot
+	$(PYTHON) -m benches.settle --corner typ --plot
 
 # Plain ngspice decks of every bench, written and not run
 decks:
@@ -72,17 +72,16 @@ clean:
 # Long runs, recorded in doc/loop_runs.md and doc/notes
 # ----------------------------------------------------------------------------
 
+# The transistor loop started in lock for 40 cycles at typical, with its plot
 loop40:
-	$(PYTHON) -m benches.loop --corner typ --plot
+	$(PYTHON) -m benches.loop --corner typ --cycles 40 --no-settle --plot
 
+# The loop bench as the sign-off runs it, at one corner
 loop10:
-	@for corner in slow fast; do \
-	    mkdir -p build/runs/$$corner; \
-	    SIGNOFF_DIR=$(CURDIR)/build/runs/$$corner $(PYTHON) -m benches.loop --corner $$corner || exit 1; \
-	done
+	$(PYTHON) -m benches.loop --corner $(CORNER)
 
-loop-prerun:
-	$(PYTHON) -m benches.loop --corner $(CORNER) --prerun-only
+settle:
+	$(PYTHON) -m benches.settle --corner $(CORNER)
 
 pump-startup:
 	$(PYTHON) -m benches.pump --startup --corner $(CORNER)
@@ -93,6 +92,3 @@ pump-fractional:
 # The oscillator bench's short read against 30 cycles and 100 steps a cycle
 vco-read-check:
 	$(PYTHON) -m benches.vco --corner $(CORNER) --read-check $(CODE)
-
-loop-behavioural:
-	$(PYTHON) -m benches.loop --corner typ --behavioural bias,tank,divider,pump

@@ -1,5 +1,5 @@
 # ============================================================================
-# loop.py    whole loop on transistors, held near lock
+# loop.py    whole loop on transistors, started in lock
 # ============================================================================
 
 import argparse
@@ -7,7 +7,6 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -29,13 +28,14 @@ N_INT      = 19
 FRAC       = 39322                  # N = 19.6, f_vco = 4.9 GHz
 N_MEAN     = N_INT + FRAC / 65536
 F_TARGET   = 2 * N_MEAN * F_REF
-STEP       = 50e-12                 # reference placed this late against its lock position
 REF_EDGE   = 100e-12
-CYCLES     = {"typ": 40}            # 10 elsewhere, started in lock
+CYCLES     = 10                     # reference cycles after the loop closes
+HOLD_FREQ  = 8                      # last cycles of the frequency and power window
+HOLD_PHASE = 4                      # last cycles of the phase window
 SIGN_FLOOR = 5e-12                  # cycles with smaller phase error are not judged
 CHARGE_OPENS = 2e-9                 # a cycle's charge from this far before its edge, so a late turn-off stays in it
 STEPS      = 50                     # time steps a carrier cycle
-PROBE      = 2e-9                   # single reference pulse that times the source's crossing
+PROBE      = 2.00017e-9             # single reference pulse that times the source's path to the pin
 
 # Transistor runs come in two ngspice sessions, because the whole loop has no
 # operating point and ngspice keeps a transient's method and step limit
@@ -51,6 +51,7 @@ KICK_AT    = 0.2e-9                 # run-session times from here on
 KICK       = 1.0e-12                # tank charge of the starting kick, about qmax
 RELEASE    = 6e-9                   # preset, MMD and modulator released after the kick
 AMPLITUDE_SETTLE = 4e-9             # free-running rate measured from this long after the kick
+FIRST_EDGE_BOUND = 2 * T_REF        # first divider edge after the MMD's release, with room
 
 # Nodes left free in the run session's operating point: the coil joins the
 # tank nodes at DC, and the core's emitters follow them.
@@ -58,8 +59,6 @@ FREE_NODES = ("xip.tank_p", "xip.tank_n", "xip.out_p", "xip.out_n", "xip.xcoil."
 
 # IP inputs held low through every session: no standby, bus idle
 IDLE_INPUTS = ("standby", "paddr", "psel", "penable", "pwrite", "pwdata")
-
-BLOCKS = ("bias", "tank", "divider", "pump")
 
 
 def log(text):
@@ -84,103 +83,89 @@ Vvss  vss  0 0
 """
 
 
-def reference(entry, delay=None):
-    """125 MHz reference from a 50 ohm source with 100 ps edges.
+def compile_placer(folder):
+    """The modulator and the reference placer in one image, because Icarus
+    runs one simulation a process."""
+    from benches import cosim
 
-    One probe pulse at PROBE times the crossing after its source edge. The
-    running clock, in series with it, starts at delay once the pre-run has
-    placed it; without a delay it stays low."""
-    vddl = entry["vddl"]
-    high = T_REF / 2 - REF_EDGE
-    clock = (f"pulse(0 {vddl} {delay:.9g} {REF_EDGE:.3g} {REF_EDGE:.3g} {high:.6g} {T_REF:.9g})"
-             if delay is not None else "0")
-    return f"""* reference
-Vprobe ref_source ref_clock pulse(0 {vddl} {PROBE:.6g} {REF_EDGE:.3g} {REF_EDGE:.3g} {high:.6g} 1)
-Vref ref_clock 0 {clock}
-Rref ref_source ref 50
-"""
-
-
-def behavioural_tank(f0, kvco, v0):
-    return f"""* behavioural oscillator
-.include {BEHAVIOURAL / 'vco_beh.sp'}
-Xvco vtune out_p out_n vdd vss vco_beh f0={f0:.6g} kvco={kvco:.6g} v0={v0:.6g}
-Etank_p tank_p vss out_p vss 1
-Etank_n tank_n vss out_n vss 1
-"""
-
-
-def behavioural_divider(image, entry):
-    vddl = entry["vddl"]
-    return f"""* behavioural divider chain and modulator
-Adiv_in [out_p] [vco_d] div_adc
-.model div_adc adc_bridge in_low=1.55 in_high=1.55 rise_delay=1p fall_delay=1p
-Arst_in [rst_n] [rst_d] rst_adc
-.model rst_adc adc_bridge in_low={vddl / 2} in_high={vddl / 2} rise_delay=1p fall_delay=1p
-Adiv [rst_d vco_d] [div_d p3_d p2_d p1_d p0_d] div_logic
-.model div_logic d_cosim simulation="ivlng" sim_args=["{image}" "+nint={N_INT}" "+frac={FRAC}"] delay=100p
-Adiv_out [div_d p3_d p2_d p1_d p0_d] [div_raw p_raw3 p_raw2 p_raw1 p_raw0] div_dac
-.model div_dac dac_bridge out_low=0 out_high={vddl} out_undef={vddl / 2} t_rise=50p t_fall=50p
-Xdiv_buf div_clk div_raw vddl vss sg13g2_buf_2
-Vrst rst_n 0 {vddl}
-"""
-
-
-def behavioural_pump():
-    return f"""* behavioural pump and filter
-.include {BEHAVIOURAL / 'pump_beh.sp'}
-.include {BEHAVIOURAL / 'filter_beh.sp'}
-Xpfd ref div_clk pfd_en up dn vddl vss pfd
-Xcp up dn cp_out vddl vss pump_beh
-Vicp cp_out lf_in 0
-Xlf lf_in vtune vss filter_beh
-"""
-
-
-def compile_behavioural(folder):
-    image = Path(folder) / "divider_beh.vvp"
-    command = ["iverilog", "-g2012", "-s", "divider_beh", "-o", str(image),
-               str(BEHAVIOURAL / "divider_beh.sv"), str(ROOT / "rtl" / "mash111.sv")]
-    done = subprocess.run(command, capture_output=True, text=True)
+    image = Path(folder) / "loop_cosim.vvp"
+    sources = [BEHAVIOURAL / "loop_cosim.sv", BEHAVIOURAL / "ref_place.sv", *cosim.SOURCES]
+    done = subprocess.run(["iverilog", "-g2012", "-s", "loop_cosim", "-o", str(image),
+                           *map(str, sources)], capture_output=True, text=True)
     if done.returncode != 0 or not image.exists():
         raise spice.SimulationError(f"iverilog failed: {done.stdout}{done.stderr}")
     return image
 
 
-# ----------------------------------------------------------------------------
-# Deck
-# ----------------------------------------------------------------------------
-
-def pfd_enable(entry, placed):
-    if placed is None:
-        return "Vpfd_en pfd_en 0 0"
-    at, vddl = placed["enable_at"], entry["vddl"]
-    return f"Vpfd_en pfd_en 0 pwl(0 0 {at:.9g} 0 {at + 100e-12:.9g} {vddl})"
+P_RAW = ["xip.xctrl.p_raw3", "xip.xctrl.p_raw2", "xip.xctrl.p_raw1", "xip.xctrl.p_raw0"]
 
 
-def deck(entry, plan, control, placed=None):
-    """Behavioural loop deck, started at amplitude with the filter preset."""
-    pieces = [f"* echolock loop ({entry['name']})", spice.header(entry), spice.cells(plan["cells"]),
-              supplies(entry), reference(entry, placed and placed["ref_delay"]),
-              pfd_enable(entry, placed)]
-    pieces += plan["lines"]
-    ics = " ".join(f"v({node})={plan['vtune']:.6g}" for node in plan["tune_nodes"])
-    pieces.append(f"""
-.ic {ics}
-.option method=trap
-.control
-{control}
-.endc
-.end
-""")
-    return "\n".join(pieces)
+def cosim_lines(entry, plan, placement=None, ref="ref", div="xip.div_clk", pfd_en="xip.pfd_en"):
+    """mash111 in d_cosim onto the stand-in's p_raw nodes and, with a
+    placement, ref_place in the same image: the reference from a 50 ohm
+    source with 100 ps edges started from the first governed divider edges,
+    and the PFD enable."""
+    from benches import cosim
+
+    vddl = entry["vddl"]
+    rate = f'"+nint={N_INT}" "+frac={FRAC}" "+frac_mode=1"'
+    bridges = f"""* modulator{" and reference placer" if placement else ""} in d_cosim
+.model cos_adc adc_bridge in_low={vddl / 2} in_high={vddl / 2} rise_delay={cosim.ADC_DELAY:.6g} fall_delay={cosim.ADC_DELAY:.6g}
+.model cos_dac dac_bridge out_low=0 out_high={vddl} out_undef={vddl / 2} t_rise={cosim.DAC_EDGE:.6g} t_fall={cosim.DAC_EDGE:.6g}
+Acos_p [cos_p3_d cos_p2_d cos_p1_d cos_p0_d] [{" ".join(P_RAW)}] cos_dac
+"""
+    if placement is None:
+        return bridges + f"""Acos_in [rst_n {div}] [cos_rst_d cos_div_d] cos_adc
+Acos [cos_rst_d cos_div_d] [cos_p3_d cos_p2_d cos_p1_d cos_p0_d] cos_logic
+.model cos_logic d_cosim simulation="ivlng" sim_args=["{plan['image']}" {rate}] delay={cosim.LOGIC_DELAY:.6g}
+"""
+    arguments = " ".join(f'"+{name}={value}"' for name, value in placement.items())
+    return bridges + f"""Acos_in [{ref} rst_n {div}] [cos_ref_d cos_rst_d cos_div_d] cos_adc
+Acos [cos_ref_d cos_rst_d cos_div_d] [place_done_d place_en_d place_src_d cos_p3_d cos_p2_d cos_p1_d cos_p0_d] cos_logic
+.model cos_logic d_cosim simulation="ivlng" sim_args=["{plan['placer']}" {rate} {arguments}] delay={cosim.LOGIC_DELAY:.6g}
+.model place_dac dac_bridge out_low=0 out_high={vddl} out_undef={vddl / 2} t_rise={REF_EDGE:.6g} t_fall={REF_EDGE:.6g}
+Aplace_out [place_done_d place_en_d place_src_d] [place_done {pfd_en} ref_source] place_dac
+Rref ref_source {ref} 50
+"""
 
 
+def placement(plan, twin, centre, close, cycles, offset):
+    """Plusargs of ref_place: the first two governed divider edges with their
+    quantisation, and the reference crossing offset from lock (positive
+    late), where lock puts the divider edge the detector's zero after it."""
+    latency = plan["latency"]
+    index = np.arange(close + 1)
+    q = measure.quantisation(twin, N_MEAN, T_REF / N_MEAN, latency, index, centre)
+    first, second = (int(k) for k in index[np.isfinite(q)][:2])
+    return {
+        "after": f"{plan['release'] * 1e12:.4f}",
+        "probe": f"{PROBE * 1e12:.4f}",
+        "period": f"{T_REF * 1e12:.4f}",
+        "first": first,
+        "second": second,
+        "q_first": f"{q[first] * 1e12:.4f}",
+        "q_second": f"{q[second] * 1e12:.4f}",
+        "offset": f"{(offset - plan['zero']) * 1e12:.4f}",
+        "close": int(close),
+        "cycles": int(cycles),
+    }
+
+
+def placed(log_text):
+    """The placement ref_place printed: path, origin and enable in seconds."""
+    for pattern in ("ref_place: +", "ref_place: needs", "ref_place: the"):
+        if pattern in log_text:
+            raise spice.SimulationError(log_text[log_text.index(pattern):].splitlines()[0])
+    found = re.search(r"ref_place: path ([-0-9.]+) ps origin ([-0-9.]+) ps first reference (\d+) "
+                      r"enable ([-0-9.]+) ps", log_text)
+    if not found:
+        raise spice.SimulationError("ref_place printed no placement")
+    return {"path": float(found.group(1)) * 1e-12, "origin": float(found.group(2)) * 1e-12,
+            "first_reference": int(found.group(3)), "enable_at": float(found.group(4)) * 1e-12}
+
+
+# Waveform columns, probed inside Xip and its logic stand-in
 COLUMNS = ["tank", "div", "ref", "icp", "p3", "p2", "p1", "p0", "ivdd", "ivddl", "vtune"]
-WAVES   = ["v(tank_p,tank_n)", "v(div_clk)", "v(ref)", "i(Vicp)", "v(p_raw3)", "v(p_raw2)",
-           "v(p_raw1)", "v(p_raw0)", "i(Vvdd)", "i(Vvddl)", "v(vtune)"]
-
-# The same columns in the transistor decks, inside Xip and its logic stand-in
 IP_WAVES = ["v(xip.tank_p,xip.tank_n)", "v(xip.div_clk)", "v(ref)", "i(v.xip.vicp)",
             "v(xip.xctrl.p_raw3)", "v(xip.xctrl.p_raw2)", "v(xip.xctrl.p_raw1)",
             "v(xip.xctrl.p_raw0)", "i(Vvdd)", "i(Vvddl)", "v(xip.vtune)"]
@@ -208,30 +193,33 @@ def moduli_sent(wave, div_edges, entry, settle=2e-9):
 
 
 # ----------------------------------------------------------------------------
-# Plans: which blocks are behavioural
+# Tuning preset and plan
 # ----------------------------------------------------------------------------
 
 def tuning_preset(entry):
     """Band code and vtune for the target, from the oscillator with its real
-    loads and bias; returns (code, vtune, K_vco in Hz/V)."""
+    loads and bias; returns (code, vtune, K_vco in Hz/V at vtune)."""
     from benches import vco
 
     # the tank that trap shows at the target at the run's step
     target = measure.trap_unwarp(F_TARGET, 1 / (STEPS * F_TARGET))
     code = vco.code_for(entry, target / 1e9)
-    low, high = 0.8, entry["vdd"] - 0.8
+    vtunes = np.array([0.8, entry["vdd"] / 2, entry["vdd"] - 0.8])
     for attempt in range(4):
-        points = [(code, low), (code, high)]
-        result = vco.simulate(entry, points, loads="blocks", bias="track")
-        f_low, f_high = (result[point].frequency for point in points)
-        log(f"code {code}: {f_low / 1e9:.4f} GHz at {low} V, {f_high / 1e9:.4f} GHz at {high:.3f} V")
-        gain = (f_high - f_low) / (high - low)
-        vtune = low + (target - f_low) / gain
-        if low <= vtune <= high:
-            return code, vtune, gain
+        result = vco.simulate(entry, [(code, v) for v in vtunes], loads="blocks", bias="track")
+        f = np.array([result[(code, v)].frequency for v in vtunes])
+        log(f"code {code}: " + ", ".join(f"{value / 1e9:.5f} GHz at {v:.3f} V" for v, value in zip(vtunes, f)))
+        if f.min() <= target <= f.max():
+            # the curve bends, so a quadratic through the three points
+            curve = np.polyfit(vtunes, f - target, 2)
+            roots = [r.real for r in np.roots(curve) if abs(r.imag) < 1e-9 and vtunes[0] <= r.real <= vtunes[-1]]
+            if len(roots) != 1:
+                raise spice.SimulationError(f"band {code}: no single vtune for the target on its curve")
+            vtune = roots[0]
+            gain = np.polyval(np.polyder(curve), vtune)
+            return code, float(vtune), float(gain)
         # more bank capacitance lowers the frequency
-        lower = (target < min(f_low, f_high))
-        code = code + 1 if lower else code - 1
+        code = code + 1 if target < f.min() else code - 1
         if not 0 <= code < vco.CODES:
             break
     raise spice.SimulationError(f"no band code reaches {F_TARGET / 1e9:.4f} GHz inside the vtune window")
@@ -241,26 +229,21 @@ def transistor_plan(entry, folder):
     from benches import cosim, vco
 
     code, vtune, gain = tuning_preset(entry)
-    vvp = cosim.build(Path(folder))
-    log(f"K_vco {gain / 1e6:.1f} MHz/V")
+    log(f"preset: band {code}, vtune {vtune:.4f} V, K_vco {gain / 1e6:.1f} MHz/V")
     log("stand-in logic: echolock_ctrl is ideal sources for the settings, release times and vmid, with mash111 in d_cosim")
     return {
         "cells": spice.LEAF_CELLS,
         "latency": 1,
         "gain_sign": 1 if gain > 0 else -1,
         "kvco": gain,
-        "zero": None,                   # from the pump bench's sweep, beside the run
+        "zero": None,
         "vtune": vtune,
         "code": code,
         "trim": vco.DEFAULT_TRIM,
-        "image": vvp,
-        "cosim": True,
-        "sessions": True,
+        "image": cosim.build(Path(folder)),
+        "placer": compile_placer(folder),
         "start": KICK_AT + AMPLITUDE_SETTLE,
         "release": RELEASE,
-        "waves": IP_WAVES,
-        "saved": ["xip.tank_p", "xip.tank_n"] + IP_WAVES[1:],
-        "div": "xip.div_clk",
     }
 
 
@@ -317,10 +300,9 @@ def ip_lines(text):
 
 def logic_standin(entry, plan, text, timing):
     """echolock_ctrl for one session: fixed settings, release sources and the
-    modulator. The bus, lock, fault, standby, amp_ok and vtune_hi/lo pins are
-    left open, because no logic reads or drives them yet."""
-    from benches import cosim
-
+    modulator's output buffers. The bus, lock, fault, standby, amp_ok and
+    vtune_hi/lo pins are left open, because no logic reads or drives them
+    yet."""
     pins = instance_pins(text, "Xctrl")
     ties = {"bias_en": "vdd", "vco_en": "vdd", "div_en": "vdd", "buf_en": "vdd",
             "cp_en": "vdd", "boost": "vss"}
@@ -337,9 +319,10 @@ def logic_standin(entry, plan, text, timing):
     lines += ["* release times", *timing,
               "Rmmd_rst mmd_rst_source mmd_rst 1k",
               "Rpreset preset_source preset 1k",
-              cosim.mash_lines(plan["image"], "div_clk", "rst_n", ["p3", "p2", "p1", "p0"],
-                               N_INT, FRAC),
-              ".ends echolock_ctrl"]
+              "* modulus bits from the modulator in d_cosim, outside this cell"]
+    for bit in (3, 2, 1, 0):
+        lines += [f"Xmash_p{bit} p{bit} p_raw{bit} vddl vss sg13g2_buf_2", f"Cw_mash_p{bit} p_raw{bit} 0 2f"]
+    lines.append(".ends echolock_ctrl")
     return "\n".join(lines)
 
 
@@ -367,7 +350,8 @@ def power_deck(entry, plan):
         f"Vpreset preset_source 0 pwl(0 0 {RAMP:.6g} {vdd})",
     ]
     pieces = [f"* echolock loop power-up ({entry['name']})", spice.header(entry),
-              top_netlist(plan), logic_standin(entry, plan, text, timing), supplies(entry, RAMP)]
+              top_netlist(plan), logic_standin(entry, plan, text, timing), supplies(entry, RAMP),
+              cosim_lines(entry, plan)]
     # A running reference would cut the long step at every edge.
     pieces += [
         "* reference held low",
@@ -416,23 +400,24 @@ def end_state(folder):
     return state
 
 
-def run_deck(entry, plan, state, control, placed=None):
+def run_deck(entry, plan, state, control, placement):
     """The oscillating part from the power-up's end state: kick, then the
-    preset, MMD and modulator released at RELEASE."""
+    preset, MMD and modulator released at RELEASE, and the reference and
+    PFD enable from ref_place."""
     vdd, vddl = entry["vdd"], entry["vddl"]
     edge = 100e-12
     release = plan["release"]
     kick = KICK / 80e-12
     text = TOP.read_text()
+    # pfd_en is driven from the bench's placer, at xip.pfd_en
     timing = [
-        pfd_enable(entry, placed),
         f"Vmmd_rst mmd_rst_source 0 pwl(0 {vdd} {release + 1e-9:.6g} {vdd} {release + 1e-9 + edge:.6g} 0)",
         f"Vvmid vmid 0 {plan['vtune']:.5f}",
         f"Vpreset preset_source 0 pwl(0 {vdd} {release:.6g} {vdd} {release + edge:.6g} 0)",
     ]
     pieces = [f"* echolock loop run ({entry['name']})", spice.header(entry),
               top_netlist(plan), logic_standin(entry, plan, text, timing), supplies(entry),
-              reference(entry, placed and placed["ref_delay"])]
+              cosim_lines(entry, plan, placement)]
     pieces += [
         # one charge of about qmax puts the tank at its peak with no coil current
         f"Ikick xip.tank_p xip.tank_n pwl(0 0 {KICK_AT:.6g} 0 {KICK_AT + 10e-12:.6g} {kick:.4g}"
@@ -461,37 +446,6 @@ def power_up(entry, plan, name):
     return end_state(folder)
 
 
-def plan_for(entry, folder, behavioural):
-    """Deck lines, initial conditions, modulus latency and tuning gain sign."""
-    if not behavioural:
-        return transistor_plan(entry, folder)
-    if set(behavioural) != set(BLOCKS):
-        raise spice.SimulationError("mixed plans are added block by block; only the "
-                                    "all-behavioural plan and the transistor plan exist")
-    image = compile_behavioural(folder)
-    kvco = 65e6
-    # the harmonic oscillator is pre-warped to run at the target under trap
-    # at the run's fixed step
-    lines = [
-        behavioural_tank(measure.trap_unwarp(F_TARGET, 1 / (STEPS * F_TARGET)), kvco, 1.2),
-        behavioural_divider(image, entry).replace(
-            f"Vrst rst_n 0 {entry['vddl']}",
-            f"Vrst rst_n 0 pwl(0 0 0.5n 0 0.6n {entry['vddl']})"),
-        behavioural_pump(),
-    ]
-    return {
-        "lines": lines,
-        "cells": ["pfd"],
-        "tune_nodes": ["vtune", "lf_in", "xlf.mid"],
-        "latency": 1,
-        "gain_sign": 1,
-        "kvco": kvco,
-        "zero": 0.0,
-        "vtune": 1.2,
-        "release": 0.5e-9,
-    }
-
-
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
@@ -502,53 +456,22 @@ RUN_TIMEOUT = 4 * 3600
 
 
 def simulate(entry, plan, text, name):
+    from benches import cosim
+
     folder, log_text = spice.run(text, name, timeout=RUN_TIMEOUT)
-    if plan.get("cosim"):
-        from benches import cosim
-        cosim.check_log(log_text, N_INT, FRAC)
+    cosim.check_log(log_text, N_INT, FRAC)
     return folder
 
-def placement(entry, plan, twin, centre, close, cycles):
-    """Control lines of the pre-run, which places the reference.
 
-    The pre-run ends once the first governed divider edges are known. It
-    prints the reference delay that puts the reference STEP after its lock
-    position, where the divider edge lags the reference by the detector's
-    zero, the PFD enable half a period before divider edge close, and the
-    end of the main run. The main run repeats the pre-run exactly up to its
-    end, so the divider edges it measured hold there too."""
-    vddl, latency = entry["vddl"], plan["latency"]
-    release = plan["release"]
-    div = plan.get("div", "div_clk")
-    index = np.arange(close + 1)
-    q = measure.quantisation(twin, N_MEAN, T_REF / N_MEAN, latency, index, centre)
-    first, second = index[np.isfinite(q)][:2]
-    stop = release + 1e-9 + (second + 1.5) * T_REF
+def run_control(entry, placement):
+    """Transient at the fixed step, ended by the placer's done flag."""
     step = 1 / (STEPS * F_TARGET)
-    level = vddl / 2
-    # lock puts the divider edge the detector's zero after the reference
-    late = STEP - plan["zero"]
-    return f"""save v(ref) v({div})
+    stop = RELEASE + 1e-9 + FIRST_EDGE_BOUND + (placement["close"] + placement["cycles"] + 2) * T_REF
+    saved = ["xip.tank_p", "xip.tank_n"] + IP_WAVES[1:]
+    return f"""save {" ".join(saved)}
+stop when v(place_done) > {entry['vddl'] / 2:.4g}
 tran {step:.4g} {stop:.6g} 0 {step:.4g}
-meas tran ref_cross when v(ref)={level:.6g} rise=1
-meas tran div_first when v({div})={level:.6g} rise={first + 1} td={release:.6g}
-meas tran div_second when v({div})={level:.6g} rise={second + 1} td={release:.6g}
-let ref_offset = ref_cross - {PROBE:.6g}
-let origin = (div_first - {q[first]:.9g} - {first * T_REF:.9g} + div_second - {q[second]:.9g} - {second * T_REF:.9g}) / 2
-let ref_index = ceil(({stop:.9g} - origin - {late:.9g} + ref_offset) / {T_REF:.9g})
-let ref_delay = origin + ref_index * {T_REF:.9g} + {late:.9g} - ref_offset
-let enable_at = origin + {close * T_REF - T_REF / 2:.9g}
-let run_end = enable_at + {(cycles + 1) * T_REF:.9g}
-print ref_offset origin ref_index ref_delay enable_at run_end"""
-
-
-def main_control(plan, placed):
-    step = 1 / (STEPS * F_TARGET)
-    waves = " ".join(plan.get("waves", WAVES))
-    saved = " ".join(plan.get("saved", ["tank_p", "tank_n"] + WAVES[1:]))
-    return f"""save {saved}
-tran {step:.4g} {placed["run_end"]:.9g} 0 {step:.4g}
-wrdata waves.txt {waves}"""
+wrdata waves.txt {" ".join(IP_WAVES)}"""
 
 
 def closing_edge(moduli, latency, centre, earliest, window=64):
@@ -557,7 +480,7 @@ def closing_edge(moduli, latency, centre, earliest, window=64):
     From that edge on, the pump integrates the modulator's quantisation. The
     edge is chosen after the modulator's start-up where the integrated
     quantisation equals its mean over the following cycles, so the loop
-    starts in its fractional steady state and sees only the planted step."""
+    starts in its fractional steady state."""
     index = np.arange(latency, moduli.size)
     q = measure.quantisation(moduli, N_MEAN, 1.0, latency, index, centre)
     integral = np.cumsum(q)
@@ -570,82 +493,50 @@ def closing_edge(moduli, latency, centre, earliest, window=64):
     return choice, best
 
 
-def plot(wave, ref, net, enable_at, tag, entry):
+def plot(wave, ref, net, enable_at, entry):
     """Lock transient: phase error net of quantisation, and vtune."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    kind = "behavioural blocks" if tag == "beh" else "transistors"
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
     upper.plot((ref - enable_at) * 1e9, net * 1e12, "o-", markersize=3)
     upper.axhline(0, color="grey", linewidth=0.5)
     upper.set_ylabel("phase error (ps)")
-    upper.set_title(f"Lock transient from a 50 ps step, {kind}, {entry['name']}")
+    upper.set_title(f"Loop started in lock, transistors, {entry['name']}")
     inside = wave["time"] >= enable_at
     lower.plot((wave["time"][inside] - enable_at) * 1e9, wave["vtune"][inside], linewidth=0.6)
     lower.set_ylabel("vtune (V)")
     lower.set_xlabel("time after the loop closes (ns)")
     figure.tight_layout()
-    path = ROOT / "doc" / "plots" / f"lock_{tag}_{entry['name']}.png"
+    path = ROOT / "doc" / "plots" / f"lock_tr_{entry['name']}.png"
     figure.savefig(path, dpi=90)
     log(f"wrote {path}")
 
 
-def main():
-    parser = argparse.ArgumentParser(description="whole loop held near lock")
-    parser.add_argument("--corner", default=None)
-    parser.add_argument("--cycles", type=int, default=None)
-    parser.add_argument("--behavioural", default="",
-                        help="comma-separated blocks to run behavioural: " + ",".join(BLOCKS))
-    parser.add_argument("--plot", action="store_true")
-    parser.add_argument("--prerun-only", action="store_true",
-                        help="stop after the pre-run and print the reference placement")
-    args = parser.parse_args()
-    started = time.time()
-    entry = spice.corner(args.corner)
-    cycles = args.cycles or CYCLES.get(entry["name"], 10)
-    behavioural = [block for block in args.behavioural.split(",") if block]
-    tag = "beh" if behavioural else "tr"
-
-    scratch = spice.workdir(f"loop_{tag}_image")
-    twin = mash111(FRAC, N_INT, 4 * cycles + 16)
+def held_in_lock(entry, cycles, plot_it=False):
+    """Power-up, then the oscillating session started in lock; returns
+    (figures, plan)."""
+    scratch = spice.workdir("loop_tr_image")
+    twin = mash111(FRAC, N_INT, 4 * cycles + 64)
     centre = measure.mean_excess(mash111(FRAC, N_INT, 1 << 16), N_MEAN)
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        # the detector zero comes from the pump bench's sweep, beside the preset
-        zero = None if behavioural else pool.submit(pump.zero_offset_ps, entry)
-        plan = plan_for(entry, scratch, behavioural)
-        if plan.get("sessions"):
-            state = power_up(entry, plan, f"loop_{tag}_power")
-        if zero is not None:
-            plan["zero"] = zero.result() * 1e-12
+    plan = transistor_plan(entry, scratch)
+    state = power_up(entry, plan, "loop_tr_power")
+    plan["zero"] = pump.zero_offset_ps(entry) * 1e-12
     log(f"detector zero {plan['zero'] * 1e12:.2f} ps")
-
-    def write(control, placed=None):
-        if plan.get("sessions"):
-            return run_deck(entry, plan, state, control, placed)
-        return deck(entry, plan, control, placed)
 
     close, residue = closing_edge(twin, plan["latency"], centre, plan["latency"])
     log(f"PFD enabled before divider edge {close}, integrated quantisation {residue:.3f} input cycles off its mean")
-    folder = simulate(entry, plan, write(placement(entry, plan, twin, centre, close, cycles)),
-                      f"loop_{tag}_pre")
-    placed = spice.measures((folder / "ngspice.log").read_text())
-    missing = [name for name in ("ref_delay", "enable_at", "ref_offset", "run_end") if name not in placed]
-    if missing:
-        raise spice.SimulationError(f"the pre-run did not place the reference: no {', '.join(missing)}")
-    log(f"reference placed at {placed['ref_delay'] * 1e9:.4f} ns, crossing offset "
-        f"{placed['ref_offset'] * 1e12:.2f} ps, PFD enabled at {placed['enable_at'] * 1e9:.4f} ns")
-    if args.prerun_only:
-        for name in ("ref_offset", "origin", "ref_index", "ref_delay", "enable_at", "run_end"):
-            if name not in placed:
-                raise spice.SimulationError(f"the pre-run printed no {name}")
-            print(f"{name} = {placed[name]:.12g}")
-        print(f"wall_time_s = {time.time() - started:.0f}")
-        print(f"core_time_s = {spice.core_seconds():.0f}")
-        return 0
-    folder = simulate(entry, plan, write(main_control(plan, placed), placed), f"loop_{tag}_main")
-    enable_at = placed["enable_at"]
+    where = placement(plan, twin, centre, close, cycles, 0.0)
+    folder = simulate(entry, plan, run_deck(entry, plan, state, run_control(entry, where), where), "loop_tr_run")
+    log_text = (folder / "ngspice.log").read_text()
+    found_place = placed(log_text)
+    if "condition met: stop" not in log_text:
+        raise spice.SimulationError("the run ended before the placer's done flag")
+    enable_at = found_place["enable_at"]
+    log(f"reference path {found_place['path'] * 1e12:.2f} ps, origin {found_place['origin'] * 1e9:.4f} ns, "
+        f"PFD enabled at {enable_at * 1e9:.4f} ns")
+
     wave = waves(folder)
     found = edges(wave, entry)
     sent = moduli_sent(wave, found["div"], entry)
@@ -657,47 +548,70 @@ def main():
         raise spice.SimulationError(f"only {ref.size} reference edges in the run")
     ref_paired, raw, net = measure.phase_errors(ref, found["div"], twin, N_MEAN,
                                                 plan["latency"], plan["zero"], centre)
-    if ref_paired.size < cycles - 1:
+    if ref_paired.size < cycles:
         raise spice.SimulationError("reference edges without a divider edge")
     counts, periods = measure.count_errors(found["osc"], found["div"], twin[:found["div"].size],
                                            plan["latency"])
     charge = measure.cycle_charge(wave["time"], wave["icp"], ref_paired, T_REF, CHARGE_OPENS)
     signs, judged = measure.sign_errors(charge, raw - plan["zero"], plan["gain_sign"], SIGN_FLOOR)
-    # where the run's own charges balance, against the pump bench's zero
     slope, offset = np.polyfit(raw, charge, 1)
-    charge_zero = -offset / slope
-    for k in np.nonzero((np.abs(raw - plan["zero"]) >= SIGN_FLOOR)
-                        & (np.sign(charge) != plan["gain_sign"] * np.sign(raw - plan["zero"])))[0]:
-        log(f"wrong sign at cycle {k}: raw error {raw[k] * 1e12:.1f} ps, charge {charge[k] * 1e15:.2f} fC")
+    for k in range(raw.size):
+        wrong = (abs(raw[k] - plan["zero"]) >= SIGN_FLOOR
+                 and np.sign(charge[k]) != plan["gain_sign"] * np.sign(raw[k] - plan["zero"]))
+        log(f"cycle {k}: raw {raw[k] * 1e12:7.1f} ps, net {net[k] * 1e12:6.2f} ps, "
+            f"charge {charge[k] * 1e15:7.2f} fC{'  wrong sign' if wrong else ''}")
 
     # free-running rate between the release and the first PFD action
-    settled = plan.get("start", 0.0) + 4e-9
-    error_ppm = (measure.mean_frequency(found["osc"], settled, enable_at) / F_TARGET - 1) * 1e6
+    settled = plan["start"] + 4e-9
+    start_ppm = (measure.mean_frequency(found["osc"], settled, enable_at) / F_TARGET - 1) * 1e6
 
-    # last 16 cycles: frequency and power; last 8: phase
-    window = (ref[-min(17, ref.size)], ref[-1])
+    # last cycles: frequency and power, then phase
+    window = (ref[-HOLD_FREQ - 1], ref[-1])
     frequency = measure.mean_frequency(found["osc"], *window)
     inside = (wave["time"] >= window[0]) & (wave["time"] <= window[1])
     power = -np.mean(wave["ivdd"][inside]) * entry["vdd"] - np.mean(wave["ivddl"][inside]) * entry["vddl"]
+    if plot_it:
+        plot(wave, ref_paired, net, enable_at, entry)
 
-    print(f"start_phase_error_ps = {net[0] * 1e12:.2f}")
-    print(f"start_freq_error_ppm = {error_ppm:.1f}")
-    print(f"hold_freq_error_ppm = {abs(frequency / F_TARGET - 1) * 1e6:.1f}")
-    print(f"hold_phase_error_ps = {abs(np.mean(net[-8:])) * 1e12:.2f}")
-    print(f"count_errors = {counts}")
-    print(f"counted_periods = {periods}")
-    print(f"sign_errors = {signs}")
-    print(f"judged_cycles = {judged}")
-    print(f"moduli_mismatches = {mismatches}")
-    print(f"charge_zero_ps = {charge_zero * 1e12:.2f}")
-    print(f"power_mw = {power * 1e3:.2f}")
+    figures = {
+        "start_phase_error_ps": net[0] * 1e12,
+        "start_freq_error_ppm": start_ppm,
+        "hold_freq_error_ppm": abs(frequency / F_TARGET - 1) * 1e6,
+        "hold_phase_error_ps": abs(np.mean(net[-HOLD_PHASE:])) * 1e12,
+        "count_errors": counts,
+        "counted_periods": periods,
+        "sign_errors": signs,
+        "judged_cycles": judged,
+        "moduli_mismatches": mismatches,
+        "charge_zero_ps": -offset / slope * 1e12,
+        "detector_zero_ps": plan["zero"] * 1e12,
+        "preset_vtune_v": plan["vtune"],
+        "kvco_mhz_per_v": plan["kvco"] / 1e6,
+        "band_code": plan["code"],
+        "power_mw": power * 1e3,
+    }
+    return figures, plan
+
+
+def main():
+    parser = argparse.ArgumentParser(description="whole loop started in lock, and the settling run")
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--cycles", type=int, default=CYCLES)
+    parser.add_argument("--plot", action="store_true")
+    parser.add_argument("--no-settle", action="store_true", help="transistor run only")
+    args = parser.parse_args()
+    started = time.time()
+    entry = spice.corner(args.corner)
+
+    figures, plan = held_in_lock(entry, args.cycles, args.plot)
+    log(f"transistor run: {spice.core_seconds():.0f} core seconds")
+    if not args.no_settle:
+        from benches import settle
+        figures.update(settle.run(entry, plan["code"], plan["zero"]))
+    spice.report(figures)
     print(f"wall_time_s = {time.time() - started:.0f}")
     print(f"core_time_s = {spice.core_seconds():.0f}")
-    log("net phase error (ps): " + " ".join(f"{value * 1e12:.1f}" for value in net))
-    if args.plot:
-        plot(wave, ref_paired, net, enable_at, tag, entry)
-    failed = mismatches != 0
-    return 1 if failed else 0
+    return 1 if figures["moduli_mismatches"] else 0
 
 
 if __name__ == "__main__":

@@ -38,7 +38,8 @@ def netlist_cells():
 
 def plan(code=14, trim=3):
     return {"cells": spice.LEAF_CELLS, "vtune": 1.2, "code": code, "trim": trim,
-            "image": Path("/nonexistent/mash111_cosim.vvp"), "release": loop.RELEASE}
+            "image": Path("/nonexistent/mash111_cosim.vvp"), "release": loop.RELEASE,
+            "placer": Path("/nonexistent/ref_place.vvp"), "latency": 1, "zero": 50e-12}
 
 
 def ties(text):
@@ -152,7 +153,8 @@ def test_run_deck_holds_every_node_but_the_tank():
     state = {"xip.vtune": 1.23, "xip.tank_p": 2.5, "xip.xcore.tail": 0.4,
              "xip.xcoil.mp": 2.5, "xip.out_n": 1.6, "xip.xctrl.mmd_rst_source": 2.5,
              "vdd": 2.5, "ref": 0.0}
-    deck = loop.run_deck(spice.corner("typ"), plan(), state, "tran 4p 1n")
+    where = {"first": 1, "second": 2, "close": 5, "cycles": 10}
+    deck = loop.run_deck(spice.corner("typ"), plan(), state, "tran 4p 1n", where)
     held = " ".join(line for line in deck.splitlines() if line.startswith(".ic"))
     assert "v(xip.vtune)=1.23" in held
     assert "v(xip.xctrl.mmd_rst_source)=2.5" in held
@@ -161,3 +163,61 @@ def test_run_deck_holds_every_node_but_the_tank():
         assert free not in held
     assert re.search(r"^Ikick xip\.tank_p xip\.tank_n ", deck, re.M)
     assert re.search(r"^Xip ref rst_n ", deck, re.M)
+
+
+# ----------------------------------------------------------------------------
+# Reference placement
+# ----------------------------------------------------------------------------
+
+def test_placement_names_the_first_governed_edges():
+    from benches import measure
+    from model.mash111 import mash111
+
+    twin = mash111(loop.FRAC, loop.N_INT, 80)
+    centre = measure.mean_excess(mash111(loop.FRAC, loop.N_INT, 1 << 12), loop.N_MEAN)
+    where = loop.placement(plan(), twin, centre, close=6, cycles=10, offset=0.0)
+    assert (where["first"], where["second"], where["close"]) == (1, 2, 6)
+    q = measure.quantisation(twin, loop.N_MEAN, loop.T_REF / loop.N_MEAN, 1, [1, 2], centre)
+    assert float(where["q_first"]) == pytest.approx(q[0] * 1e12, abs=1e-4)
+    assert float(where["q_second"]) == pytest.approx(q[1] * 1e12, abs=1e-4)
+    # started in lock: the reference leads the divider edge by the zero
+    assert float(where["offset"]) == pytest.approx(-50.0)
+    assert float(where["after"]) == pytest.approx(loop.RELEASE * 1e12)
+
+
+def test_one_cosim_image_carries_the_modulator_and_the_placer():
+    where = {"first": 1, "second": 2, "close": 6, "cycles": 10}
+    text = loop.cosim_lines(spice.corner("typ"), plan(), where)
+    assert len(re.findall(r"^\.model \w+ d_cosim ", text, re.M)) == 1
+    assert "/nonexistent/ref_place.vvp" in text and "+nint=19" in text
+    assert re.search(r"^Rref ref_source ref 50$", text, re.M)
+    assert re.search(r"^\.model place_dac .* t_rise=1e-10 t_fall=1e-10$", text, re.M)
+    assert '"+close=6"' in text and '"+cycles=10"' in text
+    assert re.search(r"^Aplace_out \[.*\] \[place_done xip\.pfd_en ref_source\]", text, re.M)
+    assert re.search(r"^Acos_p .* \[xip\.xctrl\.p_raw3 xip\.xctrl\.p_raw2 xip\.xctrl\.p_raw1 "
+                     r"xip\.xctrl\.p_raw0\]", text, re.M)
+
+
+def test_power_up_has_the_modulator_alone():
+    text = loop.cosim_lines(spice.corner("typ"), plan())
+    assert "mash111_cosim.vvp" in text and "Rref" not in text and "place" not in text
+
+
+def test_placed_reads_the_placement():
+    text = ("ref_place: first 1 second 2 close 6 offset -50.000 ps\n"
+            "ref_place: path 63.0700 ps origin 12236.1000 ps first reference 3 enable 56236.1000 ps\n")
+    found = loop.placed(text)
+    assert found["path"] == pytest.approx(63.07e-12)
+    assert found["enable_at"] == pytest.approx(56.2361e-9)
+    assert found["first_reference"] == 3
+
+
+@pytest.mark.parametrize("text", [
+    "ref_place: first 1 second 2 close 6 offset -50.000 ps\n",
+    "ref_place: +q_first missing\n",
+    "ref_place: path 63.07 ps origin 1.0 ps first reference 3 enable 2.0 ps\n"
+    "ref_place: the probe never reached the reference pin\n",
+])
+def test_placed_refuses_a_missing_or_failed_placement(text):
+    with pytest.raises(spice.SimulationError):
+        loop.placed(text)

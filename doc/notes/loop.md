@@ -86,3 +86,11 @@ Both benches were run at typical up to the end of the pre-run, with ECHOLOCK_JOB
 The divider edges, and with them the placement, moved by 10 fs. The bench's wall and core times to the end of the pre-run were 507 s and 606 s for the previous deck and 555 s and 636 s for the new one, on a host shared with other runs. A 20 ns oscillating run from the new pre-run deck with the main run's saves (run folder build/h_top/short_main, 272 s) wrote every column of the waveform file, and the tank ran at 4.9001 GHz with a 0.528 V peak.
 
 The new power-up log carries six OSDI debug warnings (V(i2,c) above vmax) on rppd segments inside the MMD cells, which the previous log does not have. They appear at the top of the log, and the end states agree, so they were not traced further.
+
+## 14. Reference placed inside the run session
+
+The separate pre-run repeated the first 40 ns of every run, about 6.7 of the 30 core-minutes of a 10-cycle typical run, because stop and resume fails in the loop deck (section 10). The run session now places the reference itself. ref_place (circuits/behavioural/ref_place.sv), a small module in d_cosim, sends one probe pulse at 2 ns to time its own path to the reference pin, watches the first two governed divider edges at the PFD pin after the release, takes the origin of the divider's edge grid from them net of the modulator's quantisation, and starts the reference clock so that every reference crossing leads its divider edge by the detector's zero. It enables the PFD half a reference period before the closing edge and raises a done flag after the cycles asked for, which the deck's `stop when` watches, so the session needs no predicted stop time. The bridges' delays and the module's own output delay lie in the probe's path and in the divider edges alike, so they cancel. A check deck with a pulse source for the divider and a kit buffer on it put the reference 0.45 to 0.94 ps from the offset asked for, about the adc_bridge's resolution of one time step at a 4 ps step.
+
+Icarus runs one simulation a process. With ref_place as a second ivlng d_cosim instance beside the modulator, ngspice printed "This VVP simulation has already run and can not be reused" and one of them never ran, and a small deck with both ended in a segmentation fault. The modulator and the placer are therefore one image (circuits/behavioural/loop_cosim.sv), instantiated at the top of the deck with its outputs on the stand-in's p_raw nodes and on xip.pfd_en. The stand-in keeps the modulus bits' kit buffers. The power-up session carries the modulator alone, with the reference held low.
+
+The tuning preset takes three points on the band (0.8 V, vdd/2 and vdd − 0.8 V) and a quadratic through them. On band 13 at typical the curve's two halves differ by 4.5% in slope (30.61 and 29.26 MHz), which a straight line between the ends would turn into about 0.7 MHz (140 ppm) of preset error.
