@@ -467,7 +467,8 @@ def run_control(entry, placement):
     """Transient at the fixed step, ended by the placer's done flag."""
     step = 1 / (STEPS * F_TARGET)
     stop = RELEASE + 1e-9 + FIRST_EDGE_BOUND + (placement["close"] + placement["cycles"] + 2) * T_REF
-    saved = ["xip.tank_p", "xip.tank_n"] + IP_WAVES[1:]
+    # the stop condition reads place_done, so it is saved with the waves
+    saved = ["xip.tank_p", "xip.tank_n"] + IP_WAVES[1:] + ["v(place_done)"]
     return f"""save {" ".join(saved)}
 stop when v(place_done) > {entry['vddl'] / 2:.4g}
 tran {step:.4g} {stop:.6g} 0 {step:.4g}
@@ -522,8 +523,10 @@ def held_in_lock(entry, cycles, plot_it=False):
     centre = measure.mean_excess(mash111(FRAC, N_INT, 1 << 16), N_MEAN)
     plan = transistor_plan(entry, scratch)
     state = power_up(entry, plan, "loop_tr_power")
-    plan["zero"] = pump.zero_offset_ps(entry) * 1e-12
-    log(f"detector zero {plan['zero'] * 1e12:.2f} ps")
+    # the zero moves by about -100 ps/V with the output's level, so it is
+    # measured with the output at the preset
+    plan["zero"] = pump.zero_offset_ps(entry, plan["vtune"]) * 1e-12
+    log(f"detector zero {plan['zero'] * 1e12:.2f} ps with the output at {plan['vtune']:.4f} V")
 
     close, residue = closing_edge(twin, plan["latency"], centre, plan["latency"])
     log(f"PFD enabled before divider edge {close}, integrated quantisation {residue:.3f} input cycles off its mean")
@@ -607,7 +610,7 @@ def main():
     log(f"transistor run: {spice.core_seconds():.0f} core seconds")
     if not args.no_settle:
         from benches import settle
-        figures.update(settle.run(entry, plan["code"], plan["zero"]))
+        figures.update(settle.run(entry, plan["code"]))
     spice.report(figures)
     print(f"wall_time_s = {time.time() - started:.0f}")
     print(f"core_time_s = {spice.core_seconds():.0f}")

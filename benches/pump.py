@@ -599,11 +599,12 @@ def phase_sweep(entry, vmid, shift, guess=""):
     return sweep(entry, np.concatenate([fine, wide]), vmid, "sweep", guess)
 
 
-def zero_offset_ps(corner=None):
+def zero_offset_ps(corner=None, vmid=None):
     """Detector zero at a corner (name or entry): the phase error in ps with
-    no net pump charge, from the same sweep as the bench's zero_offset_ps."""
+    no net pump charge, from the same sweep as the bench's zero_offset_ps,
+    with the output held at vmid (vdd/2 by default)."""
     entry = corner if isinstance(corner, dict) else spice.corner(corner)
-    vmid = entry["vdd"] / 2
+    vmid = entry["vdd"] / 2 if vmid is None else vmid
     guess = operating_point(entry, vmid)
     phase, charge, _ = phase_sweep(entry, vmid, calibrate(entry, vmid, guess), guess)
     return zero_crossing(phase[:SWEEP_POINTS], charge[:SWEEP_POINTS]) * 1e12

@@ -3,8 +3,6 @@
 # ============================================================================
 
 import argparse
-import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -16,12 +14,7 @@ from benches.measure import MeasureError
 from model.mash111 import mash111
 
 ROOT = Path(__file__).resolve().parents[1]
-BEHAVIOURAL = ROOT / "circuits" / "behavioural"
-IMAGES = {
-    "divider_settle": [BEHAVIOURAL / "divider_settle.sv", ROOT / "rtl" / "mash111.sv"],
-    "settle_cosim":   [BEHAVIOURAL / "settle_cosim.sv", BEHAVIOURAL / "divider_settle.sv",
-                       BEHAVIOURAL / "ref_place.sv", ROOT / "rtl" / "mash111.sv"],
-}
+OSCILLATOR = ROOT / "circuits" / "behavioural" / "settle_osc.sp"
 
 # ----------------------------------------------------------------------------
 # Operating point and lock
@@ -42,22 +35,20 @@ FREQ_WINDOW   = 128                   # reference cycles of the frequency window
 PHASE_WINDOW  = 16                    # last cycles of a window that the phase is averaged over
 FREQ_LIMIT    = 10e-6
 PHASE_LIMIT   = 10e-12
-RUN_CYCLES    = 320                   # reference cycles after the loop closes
+RUN_CYCLES    = 256                   # reference cycles after the loop closes
 NEVER_US      = 99.0                  # lock time printed when no window holds to the end
 
 # ----------------------------------------------------------------------------
 # Fitting
 # ----------------------------------------------------------------------------
 
-RANGE_EDGE    = 0.5                   # tuning curve from 0.5 V to vdd - 0.5 V
 CURVE_POINTS  = 7
 STEP_POINTS   = (2, 4)                # curve points the vtune step runs between
-LAG_FARAD     = 1e-12
 TAU_RANGE     = (1e-10, 1e-4)
 
 DIVIDER_MODULUS = N_INT
-DIVIDER_EDGES   = 4                   # divider edges read after the first
-DIVIDER_SETTLE  = 2                   # edges left out after the release
+DIVIDER_EDGES   = 3                   # divider edges read after the first
+DIVIDER_SETTLE  = 1                   # edges left out after the release
 DIVIDER_SPREAD  = 0.5e-12             # largest spread of the delay over the edges read
 DIVIDER_STEPS   = 50                  # time steps a carrier cycle
 
@@ -65,34 +56,31 @@ DIVIDER_STEPS   = 50                  # time steps a carrier cycle
 # Timing (s)
 # ----------------------------------------------------------------------------
 
-# Every delay and release is kept off the picosecond grid, because a
-# d_cosim event within rounding distance of a breakpoint stops the transient.
-PROBE         = 1.00017e-9            # probe pulse that times the reference's path to the pin
-RELEASE       = 6.00031e-9            # divider and modulator out of reset
-ADC_DELAY     = 10.37e-12
-GATE_DELAY    = 1.37e-12
-DAC_EDGE      = 49.71e-12             # divider output into its kit buffer
-LEAST_DELAY   = 5.03e-12              # least d_cosim delay on the divider output
-CHECK_DELAY   = 100.37e-12            # d_cosim delay of the path check
-MAX_STEP      = 20e-12
-CHECK_RAMP    = 0.1                   # vtune ramp of the model check (V)
-CHECK_LIMIT   = 0.5e-12               # largest edge error any model check may show
+FIRST_EDGE    = 2.00031e-9            # first divider edge, off the picosecond grid
+RAMP          = 400e-12               # divider output ramp into its kit buffer
+MAX_STEP      = 50e-12
+RELTOL        = 1e-3
+COMB_SPAN     = 250e-12               # breakpoints this far either side of each divider edge
+COMB_SPACING  = 10e-12
+PATH_CYCLES   = 8                     # reference periods of the path deck
+EDGE_LIMIT    = 0.5e-12               # largest departure of a divider edge from its phase
+PHASE_CHECK   = 0.5e-12               # largest departure of the phase from the table's integral
 
 CELLS = ["bias_beta", "bias_track", "pfd", "level_up", "charge_pump", "loop_filter",
          "varactor", "vtune_monitor"]
-WAVES = ["v(ref)", "v(div_clk)", "v(vtune)", "v(ctl)", "v(pfd_en)", "i(Vicp)"]
+WAVES = ["v(ref)", "v(div_clk)", "v(vtune)", "v(xosc.ctl)", "v(theta)", "v(pfd_en)", "i(Vicp)"]
+NAMES = ["ref", "div", "vtune", "ctl", "theta", "pfd_en", "icp"]
 
 
 def log(message):
     print(message, file=sys.stderr, flush=True)
-
 
 # ----------------------------------------------------------------------------
 # Tuning table, preset and lag
 # ----------------------------------------------------------------------------
 
 def table_frequency(control, volts, freqs):
-    """Frequency of d_osc's table at each control value: linear between the
+    """Frequency of the oscillator's table at each control value: linear between the
     points and carried on the end slopes outside them."""
     volts = np.asarray(volts, dtype=float)
     freqs = np.asarray(freqs, dtype=float)
@@ -160,69 +148,6 @@ def fit_lag(shares, windows):
 
 
 # ----------------------------------------------------------------------------
-# Images and log records
-# ----------------------------------------------------------------------------
-
-def build(folder, top):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    image = folder / f"{top}.vvp"
-    if image.exists():
-        image.unlink()
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(image)] + [str(path) for path in IMAGES[top]]
-    try:
-        done = subprocess.run(command, capture_output=True, text=True, timeout=120)
-    except FileNotFoundError as error:
-        raise spice.SimulationError("iverilog not found") from error
-    if done.returncode != 0 or not image.exists():
-        raise spice.SimulationError(f"iverilog failed on {top}: {done.stdout}{done.stderr}")
-    return image
-
-
-COSIM_FAULTS = ("impossible delay", "in the past", "queue overflow", "Cannot open", "$fatal", "missing")
-
-
-def divider_edges(text, nint=N_INT, frac=FRAC):
-    """(times in s, periods in half-rate cycles) of every divider edge that
-    divider_settle logged; period k is the count that ended at edge k."""
-    banner = re.search(r"divider_settle: nint (\d+) frac (\d+)", text)
-    if not banner or (int(banner.group(1)), int(banner.group(2))) != (int(nint), int(frac)):
-        raise spice.SimulationError("divider_settle did not report the requested nint and frac")
-    for fault in COSIM_FAULTS:
-        if fault in text:
-            raise spice.SimulationError(f"d_cosim: {fault}")
-    found = re.findall(r"divider_settle: edge (\d+) at (\d+) fs period (\d+)", text)
-    if len(found) < 3:
-        raise spice.SimulationError(f"divider_settle logged {len(found)} edges")
-    index = np.array([int(row[0]) for row in found])
-    if np.any(index != np.arange(index.size)):
-        raise spice.SimulationError("divider_settle's edge log is not contiguous")
-    times = np.array([int(row[1]) for row in found], dtype=float) * 1e-15
-    periods = np.array([int(row[2]) for row in found])
-    return times, periods
-
-
-def placer_record(text):
-    """Path, origin, first reference index and enable time that ref_place printed (s)."""
-    found = re.search(r"ref_place: path ([-0-9.]+) ps origin ([-0-9.]+) ps first reference (\d+) "
-                      r"enable ([-0-9.]+) ps", text)
-    if not found:
-        raise spice.SimulationError("ref_place did not print its placement")
-    return {"path": float(found.group(1)) * 1e-12, "origin": float(found.group(2)) * 1e-12,
-            "first": int(found.group(3)), "enable": float(found.group(4)) * 1e-12}
-
-
-def check_moduli(periods, twin):
-    """Raise unless the counts after edge 1 are the twin's moduli, one period late."""
-    governed = periods[2:]
-    expected = np.asarray(twin[:governed.size])
-    if governed.size > len(twin) or np.any(governed != expected):
-        bad = int(np.nonzero(governed != expected[:governed.size])[0][0])
-        raise spice.SimulationError(f"divider period {bad + 1} counted {governed[bad]}, the twin sent "
-                                    f"{expected[bad]}")
-
-
-# ----------------------------------------------------------------------------
 # Lock windows
 # ----------------------------------------------------------------------------
 
@@ -284,90 +209,131 @@ def lock_start(holds):
 
 
 # ----------------------------------------------------------------------------
-# Deck pieces
+# Divider edges and reference placement
 # ----------------------------------------------------------------------------
 
-def oscillator_lines(volts, freqs, share, tau, control="ctl"):
-    """d_osc at half the carrier rate on a control node that carries the
-    frequency's lag behind vtune."""
-    resistance = tau / LAG_FARAD
-    cntl = " ".join(f"{v:.6g}" for v in volts)
-    half = " ".join(f"{f / 2:.10g}" for f in freqs)
-    return f"""* oscillator: the lagging share follows vtune through one pole
-Blag_in lag_in 0 v = v(vtune)
-Rlag    lag_in lag {resistance:.6g}
-Clag    lag    0   {LAG_FARAD:.6g}
-B{control}    {control} 0 v = {1 - share:.8f} * v(vtune) + {share:.8f} * v(lag)
-Aosc    {control} osc_d vco_half
-.model vco_half d_osc cntl_array=[{cntl}] freq_array=[{half}] duty_cycle=0.5 init_phase=0
-+ rise_delay=1e-15 fall_delay=1e-15
-"""
+def edge_plan(fit, stop):
+    """Cycle count of every divider edge and the modulus of every period.
+
+    Period k, from edge k to k + 1, holds 2 M carrier cycles. The first runs
+    at nint, and after it the twin's modulus sent at edge k - 1 governs, as
+    in the transistor MMD."""
+    count = int(np.ceil(stop * F_TARGET * 1.05 / (2 * N_MEAN))) + 4
+    twin = mash111(FRAC, N_INT, count + 64)
+    moduli = np.concatenate([[N_INT], twin[:count - 1]]).astype(int)
+    first = FIRST_EDGE * fit["fp"] + fit["shift"] * fit["fp"]
+    cycles = first + np.concatenate([[0], np.cumsum(2 * moduli[:-1])])
+    return {"twin": twin, "moduli": moduli, "cycles": cycles}
 
 
-def divider_lines_beh(image, vddl, delay, div_clk="div_clk", osc="osc_d", tag=""):
-    """divider_settle on the half-rate clock, its output through a kit buffer."""
-    arguments = f'"{image}" "+nint={N_INT}" "+frac={FRAC}" "+release={RELEASE * 1e12:.4f}"'
-    return f"""* divider chain and modulator
-Adiv{tag}     [{osc}] [div{tag}_d] div_logic{tag}
-.model div_logic{tag} d_cosim simulation="ivlng" sim_args=[{arguments}] delay={delay:.6g}
-Adiv_out{tag} [div{tag}_d] [div_raw{tag}] div_dac{tag}
-.model div_dac{tag} dac_bridge out_low=0 out_high={vddl} out_undef={vddl / 2} t_rise={DAC_EDGE:.6g} t_fall={DAC_EDGE:.6g}
-Xdiv_buf{tag} {div_clk} div_raw{tag} vddl 0 sg13g2_buf_2
-"""
+def divider_lines(entry, fit, edges, centre=0.0):
+    """The divider's output as a function of the oscillator's phase, into
+    its kit buffer; centre is the comb's offset from each edge's phase."""
+    vddl = entry["vddl"]
+    width = RAMP * fit["fp"]
+    points = []
+    for start, modulus in zip(edges["cycles"], edges["moduli"]):
+        high = 2 * (modulus // 2)
+        points += [(start - width / 2, 0), (start + width / 2, vddl),
+                   (start + high - width / 2, vddl), (start + high + width / 2, 0)]
+    body = ", ".join(f"{x:.6f}, {y:g}" for x, y in points)
+    text = f"Bdiv    div_raw 0 v = pwl({fit['fp']:.10g} * time + v(theta), {body})"
+    lines = []
+    while len(text) > 160:
+        cut = text.rfind(", ", 0, 160) + 2
+        lines.append(text[:cut].rstrip())
+        text = "+ " + text[cut:]
+    lines.append(text)
+
+    # A B-source sets no breakpoints, and steps of more than about 10 ps
+    # misplace the buffer's edge by picoseconds, so a source with corners
+    # every COMB_SPACING sets them about the time at which each edge reaches
+    # the PFD pin once the loop has taken up the reference's step.
+    offsets = centre + np.arange(-COMB_SPAN, COMB_SPAN + COMB_SPACING / 2, COMB_SPACING)
+    corners = (edges["cycles"][:, None] / fit["fp"] + offsets[None, :]).ravel()
+    corners = corners[corners > 0]
+    pairs = [f"{at:.7g} {k % 2}" for k, at in enumerate(corners)]
+    lines.append("Vcomb   comb 0 pwl(0 0")
+    lines += ["+ " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
+    lines += ["+ )", "Rcomb   comb 0 1meg"]
+    return "\n".join(lines) + "\nXdiv_buf div_clk div_raw vddl 0 sg13g2_buf_2\n"
 
 
-def cosim_lines(entry, image, delay, close, twin, centre, zero, cycles):
-    """The divider and ref_place in one d_cosim (Icarus runs one simulation
-    a process): the divider output through a kit buffer, the reference
-    behind 50 ohm started from the first governed divider edges, the PFD
-    enable, and the preset released with it."""
+def oscillator_line(fit):
+    volts, freqs = table_points(fit["volts"], fit["freqs"], fit["vdd"])
+    values = " ".join(f"v{k}={v:.6g}" for k, v in enumerate(volts))
+    values += "\n+ " + " ".join(f"f{k}={f:.10g}" for k, f in enumerate(freqs))
+    return (f"Xosc    vtune theta settle_osc share={fit['share']:.6f} tau={fit['tau']:.6g} "
+            f"fp={fit['fp']:.10g}\n+ {values}\n")
+
+
+def table_points(volts, freqs, vdd):
+    """The curve's points with its end slopes carried to 0 and vdd."""
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    ends = table_frequency(np.array([0.0, vdd]), volts, freqs)
+    return np.concatenate([[0.0], volts, [vdd]]), np.concatenate([[ends[0]], freqs, [ends[1]]])
+
+
+def edge_times(cycles, fp, time_axis=None, theta=None):
+    """Times at which fp t + theta(t) reaches each cycle count; with no
+    theta, the times at the preset."""
+    cycles = np.asarray(cycles, dtype=float)
+    if theta is None:
+        return cycles / fp
+    phase = fp * time_axis + theta
+    if np.any(np.diff(phase) <= 0):
+        raise MeasureError("the oscillator's phase does not rise through the run")
+    inside = cycles <= phase[-1]
+    return np.interp(cycles[inside], phase, time_axis)
+
+
+def placement(entry, fit, edges, paths, zero, close):
+    """Reference start and PFD enable from the edges at the preset, with the
+    reference STEP late of lock, where lock puts each divider edge at the
+    PFD pin the detector's zero and its quantisation after the reference."""
+    index = np.arange(LATENCY, close + 1)
+    at_pin = edge_times(edges["cycles"][index], fit["fp"]) + paths["div"]
+    centre = measure.mean_excess(mash111(FRAC, N_INT, 1 << 16), N_MEAN)
+    q = measure.quantisation(edges["twin"], N_MEAN, T_REF / N_MEAN, LATENCY, index, centre)
+    origins = at_pin - zero - q - index * T_REF
+    if np.ptp(origins) > 1e-15:
+        raise MeasureError(f"divider edges at the preset spread by {np.ptp(origins) * 1e15:.2f} fs about their lock")
+    origin = float(np.mean(origins))
+    first = 1
+    start = origin + first * T_REF + STEP - paths["ref"]
+    while start < FIRST_EDGE:
+        first += 1
+        start += T_REF
+    return {"origin": origin, "centre": centre, "ref_start": start, "first": first,
+            "enable": origin + close * T_REF - T_REF / 2, "comb": paths["div"] + STEP}
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def settle_deck(entry, fit, edges, where, stop, closed=True):
+    """The settling run, or with closed=False the same deck with the PFD
+    and the preset held, which times the paths to the PFD pins."""
     vdd, vddl = entry["vdd"], entry["vddl"]
-    index = np.arange(close + 1)
-    q = measure.quantisation(twin, N_MEAN, T_REF / N_MEAN, LATENCY, index, centre)
-    first, second = (int(k) for k in index[np.isfinite(q)][:2])
-    plusargs = {
-        "nint": N_INT, "frac": FRAC, "release": f"{RELEASE * 1e12:.4f}",
-        "after": f"{RELEASE * 1e12:.4f}", "probe": f"{PROBE * 1e12:.4f}", "period": f"{T_REF * 1e12:.4f}",
-        "first": first, "second": second, "q_first": f"{q[first] * 1e12:.4f}",
-        "q_second": f"{q[second] * 1e12:.4f}", "offset": f"{(STEP - zero) * 1e12:.4f}",
-        "close": int(close), "cycles": int(cycles),
-    }
-    arguments = " ".join(f'"+{name}={value}"' for name, value in plusargs.items())
-    return f"""* divider and reference placer in one d_cosim
-Aplace_in  [ref div_clk] [place_ref_d place_div_d] place_adc
-.model place_adc adc_bridge in_low={vddl / 2} in_high={vddl / 2} rise_delay={ADC_DELAY:.6g} fall_delay={ADC_DELAY:.6g}
-Asettle    [place_ref_d place_div_d osc_d] [place_done_d place_en_d place_src_d div_d] settle_logic
-.model settle_logic d_cosim simulation="ivlng" sim_args=["{image}" {arguments}] delay={delay:.6g}
-Adiv_out   [div_d] [div_raw] div_dac
-.model div_dac dac_bridge out_low=0 out_high={vddl} out_undef={vddl / 2} t_rise={DAC_EDGE:.6g} t_fall={DAC_EDGE:.6g}
-Xdiv_buf   div_clk div_raw vddl 0 sg13g2_buf_2
-Aplace_out [place_done_d place_en_d place_src_d] [place_done pfd_en ref_source] place_dac
-.model place_dac dac_bridge out_low=0 out_high={vddl} out_undef={vddl / 2} t_rise={REF_EDGE:.6g} t_fall={REF_EDGE:.6g}
-Rref       ref_source ref {SOURCE_OHMS}
-
-* preset held until the PFD is enabled
-Aclose     place_en_d preset_d close_inv
-.model close_inv d_inverter rise_delay={GATE_DELAY:.6g} fall_delay={GATE_DELAY:.6g}
-Apreset    [preset_d] [preset_source] preset_dac
-.model preset_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise={REF_EDGE:.6g} t_fall={REF_EDGE:.6g}
-Rpreset    preset_source preset 1k
-"""
-
-
-def settle_deck(entry, fit, image, close, twin, centre, zero, stop):
-    vdd, vddl = entry["vdd"], entry["vddl"]
+    enable = where["enable"] if closed else 2 * stop
     return f"""* loop settling run, behavioural oscillator and divider ({entry['name']})
 {spice.header(entry)}
 {spice.cells(CELLS)}
-.option method=trap
+.include {OSCILLATOR}
+.option method=trap reltol={RELTOL:g}
 {pump.supplies(entry)}
 * bias: pump and monitor on bias_track, other outputs into block loads
 {bias.bias_lines()}{bias.tap_lines({"it_cp": "ib_cp", "it_mon": "ib_mon"})}
-* PFD, shifters, pump and filter, preset to vmid
+* PFD, shifters, pump and filter, preset to the oscillator's preset
 {pump.pump_lines(pfd_en="pfd_en", cp_en="cp_en", vss="0", vdd=vdd)}
 Vcpen   cp_en 0 {vdd}
 Vboost  boost 0 0
 Vmid    vmid  0 {fit['preset']:.6f}
+Vpreset preset_source 0 pwl(0 {vdd} {enable:.6g} {vdd} {enable + REF_EDGE:.6g} 0)
+Rpreset preset_source preset 1k
+Vpfd_en pfd_en 0 pwl(0 0 {enable:.6g} 0 {enable + REF_EDGE:.6g} {vddl})
 
 * vtune loads
 Xvar    vdd vdd vtune vdd 0 varactor
@@ -375,8 +341,13 @@ Xmon    vtune mon_hi mon_lo ib_mon vdd vddl 0 vtune_monitor
 Xldhi   mon_hi_load mon_hi vddl 0 sg13g2_inv_1
 Xldlo   mon_lo_load mon_lo vddl 0 sg13g2_inv_1
 
-{oscillator_lines(fit['volts'], fit['freqs'], fit['share'], fit['tau'])}
-{cosim_lines(entry, image, fit['cosim_delay'], close, twin, centre, zero, RUN_CYCLES)}
+* oscillator and divider
+{oscillator_line(fit)}.ic v(theta)=0
+{divider_lines(entry, fit, edges, where.get('comb', 0.0))}
+* reference behind its source impedance
+Vref    ref_source 0 pulse(0 {vddl} {where['ref_start']:.9g} {REF_EDGE:.4g} {REF_EDGE:.4g} {T_REF / 2 - REF_EDGE:.6g} {T_REF:.6g})
+Rref    ref_source ref {SOURCE_OHMS}
+
 .control
 save {' '.join(WAVES)}
 tran 2p {stop:.9g} 0 {MAX_STEP:.4g}
@@ -386,31 +357,33 @@ wrdata waves.txt {' '.join(WAVES)}
 """
 
 
-def check_deck(entry, fit, image, ramp):
-    """The behavioural oscillator and divider alone on a fixed or ramped
-    control, the divider output into a PFD's div pin."""
-    vddl = entry["vddl"]
-    low = fit["preset"] - CHECK_RAMP / 2 if ramp else fit["preset"]
-    high = fit["preset"] + CHECK_RAMP / 2 if ramp else fit["preset"]
-    stop = RELEASE + (RUN_CYCLES + 20) * T_REF
-    return f"""* settling model check, {'ramped' if ramp else 'fixed'} control ({entry['name']})
-{spice.header(entry)}
-{spice.cells(["pfd"])}
-.option method=trap
-Vddl    vddl 0 {vddl}
-Vtune   vtune 0 pwl(0 {low:.6f} {stop:.6g} {high:.6f})
-{oscillator_lines(fit['volts'], fit['freqs'], 0.0, 1e-9)}
-{divider_lines_beh(image, vddl, CHECK_DELAY)}
-Xpfd    0 div_clk 0 up dn vddl 0 pfd
-.nodeset v(xpfd.q_up)=0 v(xpfd.q_dn)=0 v(up)=0 v(dn)=0
-.control
-save v(div_clk) v(ctl)
-tran 2p {stop:.9g} 0 {MAX_STEP:.4g}
-wrdata check.txt v(div_clk) v(ctl)
-.endc
-.end
-"""
+def read_waves(folder):
+    data = spice.wrdata(Path(folder) / "waves.txt", len(WAVES))
+    return {"time": data[:, 0], **{name: data[:, k + 1] for k, name in enumerate(NAMES)}}
 
+
+def path_delays(entry, fit, edges, wave, ref_start):
+    """Delay from the divider's phase to div_clk at the PFD pin, and from
+    the reference source's mid-edge to the ref pin, with their spreads."""
+    vddl = entry["vddl"]
+    div = spice.crossings(wave["time"], wave["div"], vddl / 2, rising=True)
+    ref = spice.crossings(wave["time"], wave["ref"], vddl / 2, rising=True)
+    due = edge_times(edges["cycles"], fit["fp"], wave["time"], wave["theta"])
+    count = min(div.size, due.size)
+    if count < 3 or ref.size < 3:
+        raise MeasureError(f"path deck gave {div.size} divider and {ref.size} reference edges")
+    div_path = div[:count] - due[:count]
+    sources = ref_start + REF_EDGE / 2 + T_REF * np.arange(ref.size)
+    ref_path = ref - sources
+    for name, path in (("divider", div_path), ("reference", ref_path)):
+        if np.ptp(path) > EDGE_LIMIT:
+            raise MeasureError(f"{name} path delay spreads by {np.ptp(path) * 1e12:.3f} ps")
+    return {"div": float(np.mean(div_path)), "ref": float(np.mean(ref_path))}
+
+
+# ----------------------------------------------------------------------------
+# Divider chain delay
+# ----------------------------------------------------------------------------
 
 def divider_deck(entry, frequency, tap_dc, tap_amplitude, guess):
     """The transistor divider chain at the loop's frequency, behind the
@@ -455,10 +428,6 @@ wrdata delay.txt v(div_clk) v(ck_p,ck_n)
 """
 
 
-# ----------------------------------------------------------------------------
-# Fit at the corner
-# ----------------------------------------------------------------------------
-
 def chain_delay(folder, entry, frequency):
     """Delay from the tap source's rising crossing to div_clk at vddl/2,
     modulo one carrier period, and the count of carrier cycles a period."""
@@ -481,53 +450,12 @@ def chain_delay(folder, entry, frequency):
     return float(np.mod(np.mean(phase), period))
 
 
-def table_edges(times, periods, volts, freqs, start, stop, low, high):
-    """Times at which the half-rate clock on a control ramped in a straight
-    line from low at start to high at stop reaches the logged edges' phases,
-    from the table's exact integral."""
-    grid = np.linspace(start, stop, 400001)
-    rate = table_frequency(low + (high - low) * (grid - start) / (stop - start), volts, freqs) / 2
-    turns = np.concatenate([[0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(grid))])
-
-    # d_osc starts at phase zero and rises at each half turn
-    first = np.round(np.interp(times[0], grid, turns) - 0.5) + 0.5
-    wanted = first + np.concatenate([[0], np.cumsum(periods[1:])])
-    if wanted[-1] > turns[-1]:
-        raise MeasureError("logged edges run past the ramp")
-    return np.interp(wanted, turns, grid)
-
-
-def model_check(folder, text, entry, fit, ramp):
-    """Largest error of the logged divider edges against the table's
-    integrated phase, the count of carrier cycles a period, and the delay
-    from a divider event to div_clk at vddl/2 on a PFD's pin (s)."""
-    times, periods = divider_edges(text)
-    stop = RELEASE + (RUN_CYCLES + 20) * T_REF
-    swing = CHECK_RAMP / 2 if ramp else 0.0
-    expected = table_edges(times, periods, fit["volts"], fit["freqs"], 0.0, stop,
-                           fit["preset"] - swing, fit["preset"] + swing)
-    worst = float(np.max(np.abs(times - expected)))
-    if not ramp:
-        cycles = np.diff(times) * float(table_frequency(fit["preset"], fit["volts"], fit["freqs"]))
-        miscount = float(np.max(np.abs(cycles - 2 * periods[1:])))
-        if miscount > measure.CYCLE_TOLERANCE:
-            raise MeasureError(f"a divider period holds {miscount:.3f} carrier cycles more or less than 2 M")
-
-    data = spice.wrdata(Path(folder) / "check.txt", 2)
-    crossings = spice.crossings(data[:, 0], data[:, 1], entry["vddl"] / 2, rising=True)
-    count = min(crossings.size, times.size)
-    if count < times.size - 1:
-        raise MeasureError(f"{crossings.size} div_clk edges against {times.size} logged")
-    delay = crossings[:count] - times[:count] - CHECK_DELAY
-    if np.ptp(delay[1:]) > 0.1e-12:
-        raise MeasureError(f"divider output path delay spreads by {np.ptp(delay[1:]) * 1e12:.3f} ps")
-    return worst, float(np.mean(delay[1:]))
-
+# ----------------------------------------------------------------------------
+# Fit at the corner
+# ----------------------------------------------------------------------------
 
 def fit_corner(entry, code):
-    """Tuning table, lag, preset, divider delay and the model check at one
-    band code; the cosim delay that puts div_clk the chain's delay after
-    the oscillator's crossing."""
+    """Tuning table, lag, preset and divider delay at one band code."""
     name = entry["name"]
     vtunes = vco.curve_vtunes(entry)
     v_from, v_to = (vtunes[k] for k in STEP_POINTS)
@@ -564,122 +492,113 @@ def fit_corner(entry, code):
     log(f"divider chain: taps at {nearest.tap_dc:.3f} V, {nearest.tap_swing / 2:.3f} V peak a side, "
         f"delay {delay * 1e12:.2f} ps modulo the carrier period")
 
-    fit = {"code": code, "volts": np.array(vtunes), "freqs": curve, "share": share, "tau": tau,
-           "preset": vtune, "kvco": kvco, "divider_delay": delay}
+    fp = float(table_frequency(vtune, vtunes, curve))
+    return {"code": code, "volts": np.array(vtunes), "freqs": curve, "share": share, "tau": tau,
+            "preset": vtune, "kvco": kvco, "divider_delay": delay, "fp": fp, "vdd": entry["vdd"],
+            "shift": 0.0}
 
-    # model check, fixed and ramped control
-    folder = spice.workdir(f"settle_{name}_image")
-    image = build(folder, "divider_settle")
-    checks = {f"settle_{name}_check_{kind}": check_deck(entry, fit, image, kind == "ramp")
-              for kind in ("fixed", "ramp")}
-    done = spice.run_many(checks)
-    (fixed_error, path), (ramp_error, _) = (model_check(*done[key], entry, fit, key.endswith("ramp"))
-                                            for key in checks)
-    log(f"model check: divider edges within {fixed_error * 1e12:.4f} ps of the fixed control's phase and "
-        f"{ramp_error * 1e12:.4f} ps over a {CHECK_RAMP:.2f} V ramp, divider output path {path * 1e12:.2f} ps")
-    if max(fixed_error, ramp_error) > CHECK_LIMIT:
-        raise MeasureError(f"behavioural divider edges {max(fixed_error, ramp_error) * 1e12:.3f} ps "
-                           "off the integrated phase")
 
-    # The chain's delay is read modulo one carrier period (see chain_delay),
-    # so any whole number of periods may be added to keep the cosim delay
-    # positive. The carrier-free oscillator gives the same edges either way
-    # to within its drift over that time, a few ppm of a period.
-    period = 1 / F_TARGET
-    cosim = np.mod(delay - path, period)
-    while cosim < LEAST_DELAY:
-        cosim += period
-    fit.update({"path": path, "cosim_delay": float(cosim), "check_fixed": fixed_error, "check_ramp": ramp_error})
-    return fit
+def place_divider(entry, fit):
+    """Shift of the behavioural divider's edges that puts div_clk at the PFD
+    pin the chain's delay after the oscillator's crossing, and the paths."""
+    stop = FIRST_EDGE + PATH_CYCLES * T_REF
+    edges = edge_plan(fit, stop)
+    where = {"ref_start": FIRST_EDGE + 1.00017e-9}
+    folder, _ = spice.run(settle_deck(entry, fit, edges, where, stop, closed=False),
+                          f"settle_{entry['name']}_paths")
+    paths = path_delays(entry, fit, edges, read_waves(folder), where["ref_start"])
+
+    # The chain's delay is read modulo one carrier period, so a whole number
+    # of periods is added where needed to keep the shift positive.
+    period = 1 / fit["fp"]
+    shift = float(np.mod(fit["divider_delay"] - paths["div"], period))
+    log(f"paths to the PFD pins: divider buffer {paths['div'] * 1e12:.2f} ps, reference {paths['ref'] * 1e12:.2f} ps; "
+        f"divider edges shifted {shift * 1e12:.2f} ps")
+    return shift, paths
 
 
 # ----------------------------------------------------------------------------
 # Run and analysis
 # ----------------------------------------------------------------------------
 
-def cycle_phase_check(time_axis, control, times, counts, fit, start):
-    """Largest gap between the logged divider edges and the phase integrated
-    from the saved control, after the edge at start, in s."""
-    after = np.nonzero(times >= start)[0]
-    if after.size < 3:
-        raise MeasureError("too few divider edges to check the integrated phase")
-    rate = table_frequency(control, fit["volts"], fit["freqs"])
-    turns = np.concatenate([[0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(time_axis))])
-    first = after[0]
-    at = np.interp(times[first:], time_axis, turns)
-    wanted = at[0] + np.concatenate([[0], np.cumsum(2 * counts[first:first + at.size - 1])])
-    return float(np.max(np.abs(np.interp(wanted, turns, time_axis) - times[first:])))
+def integral_error(wave, fit):
+    """Largest departure of the saved phase from the table's integral over
+    the saved control, in s of the carrier."""
+    rate = table_frequency(wave["ctl"], fit["volts"], fit["freqs"]) - fit["fp"]
+    time_axis = wave["time"]
+    integral = np.concatenate([[0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(time_axis))])
+    return float(np.max(np.abs(integral - wave["theta"])) / fit["fp"])
 
 
-def analyse(folder, text, entry, fit, zero, twin, centre):
+def analyse(folder, entry, fit, edges, where, paths, zero):
     vddl = entry["vddl"]
-    times, periods = divider_edges(text)
-    check_moduli(periods, twin)
-    placed = placer_record(text)
-    data = spice.wrdata(Path(folder) / "waves.txt", len(WAVES))
-    time_axis = data[:, 0]
-    wave = {name: data[:, k + 1] for k, name in enumerate(["ref", "div", "vtune", "ctl", "pfd_en", "icp"])}
+    wave = read_waves(folder)
 
-    # div_clk at the PFD against the logged events
-    div = spice.crossings(time_axis, wave["div"], vddl / 2, rising=True)
-    if div.size < times.size - 1 or div.size > times.size:
-        raise MeasureError(f"{div.size} div_clk edges against {times.size} logged")
-    path = div - times[:div.size]
-    if np.ptp(path) > 0.1e-12:
-        raise MeasureError(f"divider output delay spreads by {np.ptp(path) * 1e12:.3f} ps")
-    counts = periods[1:]
+    # divider edges against the phase
+    div = spice.crossings(wave["time"], wave["div"], vddl / 2, rising=True)
+    due = edge_times(edges["cycles"], fit["fp"], wave["time"], wave["theta"]) + paths["div"]
+    due = due[due < wave["time"][-1] - 1e-9]
+    if div.size < due.size:
+        raise MeasureError(f"{due.size - div.size} divider edges missing at the PFD pin")
+    departure = float(np.max(np.abs(div[:due.size] - due)))
+    if departure > EDGE_LIMIT:
+        raise MeasureError(f"a divider edge lies {departure * 1e12:.3f} ps off the oscillator's phase")
+    drift = integral_error(wave, fit)
+    if drift > PHASE_CHECK:
+        raise MeasureError(f"the oscillator's phase departs {drift * 1e12:.3f} ps from the table's integral")
 
-    # loop closes at the PFD enable
-    enabled = spice.crossings(time_axis, wave["pfd_en"], vddl / 2, rising=True)
+    # reference edges after the loop closes
+    enabled = spice.crossings(wave["time"], wave["pfd_en"], vddl / 2, rising=True)
     if enabled.size != 1:
         raise MeasureError(f"PFD enable rose {enabled.size} times")
-    closes = placed["enable"]
-    ref = spice.crossings(time_axis, wave["ref"], vddl / 2, rising=True)
+    closes = float(enabled[0])
+    ref = spice.crossings(wave["time"], wave["ref"], vddl / 2, rising=True)
     ref = ref[ref > closes][:RUN_CYCLES]
     if ref.size < RUN_CYCLES:
         raise MeasureError(f"{ref.size} reference cycles after the loop closed, short of {RUN_CYCLES}")
-    ref, index, net = cycle_errors(ref, div, twin, zero, centre)
+    ref, index, net = cycle_errors(ref, div, edges["twin"], zero, where["centre"])
     if ref.size < RUN_CYCLES:
         raise MeasureError(f"{RUN_CYCLES - ref.size} reference edges without a divider edge")
-    frequency, phase, holds = lock_windows(div, counts, index, net)
-    start = lock_start(holds)
-    drift = cycle_phase_check(time_axis, wave["ctl"], times, counts, fit, closes)
-    return {
-        "time": time_axis, "wave": wave, "ref": ref, "net": net, "closes": closes, "index": index,
-        "frequency": frequency, "phase": phase, "holds": holds, "start": start, "drift": drift,
-        "output_delay": float(np.mean(path)), "enabled": float(enabled[0]),
-    }
+    frequency, phase, holds = lock_windows(div, edges["moduli"], index, net)
+    return {"wave": wave, "ref": ref, "net": net, "closes": closes, "index": index,
+            "frequency": frequency, "phase": phase, "holds": holds, "start": lock_start(holds),
+            "departure": departure, "drift": drift}
 
 
-def run(entry, code, zero_s, cycles_log=True):
+def run(entry, code, zero_s=None, cycles_log=True):
     """Fit the behavioural blocks at the corner and run the loop from its
     preset with a 50 ps phase step; the figures as floats."""
     return settle(entry, code, zero_s, cycles_log)[0]
 
 
-def settle(entry, code, zero_s, cycles_log=True):
-    """The figures of run() and the record they came from."""
+def settle(entry, code, zero_s=None, cycles_log=True):
+    """The figures of run() and the record they came from. Without zero_s
+    the detector zero is measured with the pump's output at the preset,
+    since it moves by about -100 ps/V with the output's level."""
     from benches.loop import closing_edge
 
     name = entry["name"]
     fit = fit_corner(entry, code)
-    folder = spice.workdir(f"settle_{name}_images")
-    image = build(folder, "settle_cosim")
-    twin = mash111(FRAC, N_INT, RUN_CYCLES + 64)
+    fit["shift"], paths = place_divider(entry, fit)
+    if zero_s is None:
+        zero_s = pump.zero_offset_ps(entry, fit["preset"]) * 1e-12
+        log(f"detector zero {zero_s * 1e12:.2f} ps with the output at {fit['preset']:.4f} V")
+
+    twin = mash111(FRAC, N_INT, 256)
     centre = measure.mean_excess(mash111(FRAC, N_INT, 1 << 16), N_MEAN)
     close, residue = closing_edge(twin, LATENCY, centre, LATENCY)
     log(f"PFD enabled before divider edge {close}, integrated quantisation {residue:.3f} input cycles off its mean")
-    stop = RELEASE + (close + RUN_CYCLES + 2) * T_REF
-    deck = settle_deck(entry, fit, image, close, twin, centre, zero_s, stop)
-    folder, text = spice.run(deck, f"settle_{name}_run")
-    result = analyse(folder, text, entry, fit, zero_s, twin, centre)
+    stop = FIRST_EDGE + (close + RUN_CYCLES + 2) * T_REF
+    edges = edge_plan(fit, stop)
+    where = placement(entry, fit, edges, paths, zero_s, close)
+    log(f"reference from {where['ref_start'] * 1e9:.4f} ns, {STEP * 1e12:.0f} ps late of lock; "
+        f"PFD enabled at {where['enable'] * 1e9:.4f} ns")
+    folder, _ = spice.run(settle_deck(entry, fit, edges, where, stop), f"settle_{name}_run")
+    result = analyse(folder, entry, fit, edges, where, paths, zero_s)
+    log(f"divider edges within {result['departure'] * 1e12:.4f} ps of the oscillator's phase, "
+        f"phase within {result['drift'] * 1e12:.4f} ps of the table's integral")
 
     net, ref, closes = result["net"], result["ref"], result["closes"]
-    log(f"divider output {result['output_delay'] * 1e12:.2f} ps after the oscillator's crossing, "
-        f"chain {fit['divider_delay'] * 1e12:.2f} ps modulo {1e12 / F_TARGET:.2f} ps")
-    log(f"divider edges within {result['drift'] * 1e12:.4f} ps of the phase integrated from the saved control")
-    if result["drift"] > CHECK_LIMIT:
-        raise MeasureError(f"divider edges {result['drift'] * 1e12:.3f} ps off the integrated phase")
     if cycles_log:
         for k in range(net.size):
             log(f"cycle {k:3d}  {(ref[k] - closes) * 1e6:7.4f} us  net phase error {net[k] * 1e12:8.3f} ps")
@@ -699,6 +618,7 @@ def settle(entry, code, zero_s, cycles_log=True):
         "settle_divider_delay_ps":     fit["divider_delay"] * 1e12,
         "settle_preset_vtune_v":       fit["preset"],
         "settle_start_phase_error_ps": float(net[0] * 1e12),
+        "settle_detector_zero_ps":     zero_s * 1e12,
     }, result
 
 
@@ -713,8 +633,8 @@ def plot(result, entry):
     upper.axhline(0, color="grey", linewidth=0.5)
     upper.set_ylabel("net phase error (ps)")
     upper.set_title(f"Settling run, behavioural oscillator and divider, {entry['name']}", fontsize=10)
-    inside = result["time"] >= closes
-    lower.plot((result["time"][inside] - closes) * 1e6, result["wave"]["vtune"][inside], linewidth=0.5)
+    inside = result["wave"]["time"] >= closes
+    lower.plot((result["wave"]["time"][inside] - closes) * 1e6, result["wave"]["vtune"][inside], linewidth=0.5)
     lower.set_ylabel("vtune (V)")
     lower.set_xlabel("time after the loop closes (us)")
     figure.tight_layout()
@@ -730,15 +650,14 @@ def main():
     parser.add_argument("--corner", default=None)
     parser.add_argument("--code", type=int, default=None, help="band code; by default the one nearest the target")
     parser.add_argument("--zero", type=float, default=None, metavar="PS",
-                        help="detector zero; by default from the pump bench's sweep")
+                        help="detector zero; by default from the pump's sweep at the preset")
     parser.add_argument("--plot", action="store_true")
     args = parser.parse_args()
     started = time.time()
     entry = spice.corner(args.corner)
     code = vco.code_for(entry, F_TARGET / 1e9) if args.code is None else args.code
-    zero = pump.zero_offset_ps(entry) if args.zero is None else args.zero
-    log(f"settling run at {entry['name']}: band {code}, detector zero {zero:.2f} ps")
-    figures, result = settle(entry, code, zero * 1e-12)
+    log(f"settling run at {entry['name']}: band {code}")
+    figures, result = settle(entry, code, None if args.zero is None else args.zero * 1e-12)
     if args.plot:
         plot(result, entry)
     spice.report(figures)

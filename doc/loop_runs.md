@@ -203,3 +203,29 @@ Table 5 lists the figures of attempt 13.
 No cycle had the wrong sign at any corner, against 2 in 10 at slow and at fast on the pump before the cascodes (attempt 11), and no divider period was miscounted.
 
 The start frequency errors are 700 to 1000 ppm larger than in attempt 12 (+83 ppm at typical), and that is not the pump. A bench run by hand now puts the sign-off's reltol of 1e-4 in its decks, as signoff always has. The oscillator decks from which the loop takes its preset then take about 37 steps a cycle instead of the 30 that their frequency is unwarped for, because the step control shortens the step below its maximum. The band 14 deck of this run read 4.895725 GHz at reltol 1e-4 and 4.891621 GHz at 1e-3 (839 ppm apart), while the loop's own decks set reltol 1e-3. The preset therefore aims at the wrong tank, and the same skew is in the oscillator bench's figures under every sign-off run (doc/notes/tank.md, section 8).
+
+## 7. Ten cycles started in lock
+
+The transistor run now starts in lock with no planted step, and its reference is placed inside the run session. A placer in d_cosim (circuits/behavioural/ref_place.sv, in one Icarus image with the modulator, circuits/behavioural/loop_cosim.sv) sends one probe pulse through the reference's dac_bridge and 50 Ω source to time its path to the PFD pin, reads the first two governed divider edges, and starts the reference at the lock position from them with 100 ps edges. It enables the PFD half a reference period before the closing edge, and raises a done flag after the cycles asked for, on which the transient stops. The preset comes from three oscillator points at 0.8 V, vdd/2 and vdd − 0.8 V with the blocks' loads and bias_track, through a quadratic. The detector zero is measured by the pump's sweep with its output at that preset, since it moves by about −100 ps/V with the output's level (71.53 ps at 1.1107 V against 58.22 ps at 1.25 V at typical).
+
+Attempt 14 was the first typical run of this method (`python3 -m benches.loop --corner typ --no-settle`, run folder /work/scratch/loop_typ1, outside the tree and not kept), with the zero at vdd/2. Its stop condition read a vector that the save list left out, so the run went to its time bound and the figures were read afterwards from its waves with the bench's own analysis. It placed the first cycle 1.72 ps from lock and printed 225.1 ppm, 13.43 ps, no count error and 1 wrong-sign cycle in 9 judged. The loop's own balance (the zero of a line through charge against raw error over the ten cycles) lay at 85.90 ps, 27.7 ps late of the zero it was placed from.
+
+Attempt 15 is the same bench with the zero measured at the preset (`python3 -m benches.loop --corner CORNER --no-settle`, on the tree of this section, one run a corner side by side with other simulations, run folders /work/scratch/loop_CORNER, not kept). Table 6 lists its figures.
+
+| Figure | typ | slow | fast |
+|--------|-----|------|------|
+| band code, preset vtune (V) | 13, 1.111 | 6, 1.116 | 22, 1.145 |
+| detector zero at the preset (ps) | 71.53 | 95.44 | 55.56 |
+| start_phase_error_ps | 1.733 | 2.279 | 1.354 |
+| start_freq_error_ppm | −61.73 | −120.7 | −16.45 |
+| hold_freq_error_ppm (last 8 cycles) | 164.1 | 210.9 | 150.0 |
+| hold_phase_error_ps (last 4 cycles) | 10.45 | 12.43 | 9.82 |
+| count_errors (periods) | 0 (13) | 0 (13) | 0 (13) |
+| sign_errors (judged) | 1 (9) | 1 (9) | 1 (9) |
+| charge_zero_ps | 85.85 | 118.9 | 71.38 |
+| power_mw | 56.53 | 45.33 | 70.77 |
+| wall_time_s, core_time_s | 647, 646 | 650, 647 | 782, 780 |
+
+At typical the hold rows are met (164.1 ppm against 200, 10.45 ps against 50), power is 56.53 mW against 75, and no divider period was miscounted at any corner. Every corner has one wrong-sign cycle, always cycle 5, where the modulator's pattern puts the raw error 5 to 8 ps late of the zero (77.7, 103.6 and 60.6 ps) and the pump delivered −2.5 to −4.4 fC. Cycle 0 has the same place in the pattern and lies within the 5 ps that are not judged. The loop balances 14 to 23 ps late of the detector zero measured at its own level, so errors between the two have the wrong sign. About 5 ps of it is the modulator's pattern, which the pump bench's fractional case puts late of the static zero (frac_line_zero_ps against zero_offset_ps, doc/notes/pump.md, section 25). The rest is not explained yet. The net phase drifts late by about 1.2 ps a cycle over the ten cycles, which is the hold frequency error, as the loop moves towards that balance.
+
+lock_correction has now been missed on attempts 10, 11, 14 and 15 and met on attempt 13, which carried a planted step, so it stays in signoff/pending with its best figure of this method, 1 wrong-sign cycle in 9 at every corner.
