@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import bias, divider, measure, pump, spice, vco
+from benches import bias, measure, pump, spice, vco
 from benches.measure import MeasureError
 from model.mash111 import mash111
 
@@ -46,12 +46,6 @@ CURVE_POINTS  = 7
 STEP_POINTS   = (2, 4)                # curve points the vtune step runs between
 TAU_RANGE     = (1e-10, 1e-4)
 
-DIVIDER_MODULUS = N_INT
-DIVIDER_EDGES   = 3                   # divider edges read after the first
-DIVIDER_SETTLE  = 1                   # edges left out after the release
-DIVIDER_SPREAD  = 0.5e-12             # largest spread of the delay over the edges read
-DIVIDER_STEPS   = 50                  # time steps a carrier cycle
-
 # ----------------------------------------------------------------------------
 # Timing (s)
 # ----------------------------------------------------------------------------
@@ -60,10 +54,14 @@ FIRST_EDGE    = 2.00031e-9            # first divider edge, off the picosecond g
 RAMP          = 400e-12               # divider output ramp into its kit buffer
 MAX_STEP      = 50e-12
 RELTOL        = 1e-3
-COMB_SPAN     = 250e-12               # breakpoints this far either side of each divider edge
-COMB_SPACING  = 10e-12
+COMB_SPAN     = 150e-12               # breakpoints this far either side of each divider edge
+COMB_SPACING  = 20e-12
+PATH_GUESS    = 150e-12               # comb centre of the path deck, about the buffer's delay
 PATH_CYCLES   = 8                     # reference periods of the path deck
-EDGE_LIMIT    = 0.5e-12               # largest departure of a divider edge from its phase
+PATH_SPREAD   = 0.5e-12               # largest spread of each path with the PFD held
+EDGE_LIMIT    = 2e-12                 # largest departure of a divider edge from its phase
+                                      # in the run, where the buffer's delay into the PFD
+                                      # flop moves by about 1 ps with the flop's state
 PHASE_CHECK   = 0.5e-12               # largest departure of the phase from the table's integral
 
 CELLS = ["bias_beta", "bias_track", "pfd", "level_up", "charge_pump", "loop_filter",
@@ -221,7 +219,7 @@ def edge_plan(fit, stop):
     count = int(np.ceil(stop * F_TARGET * 1.05 / (2 * N_MEAN))) + 4
     twin = mash111(FRAC, N_INT, count + 64)
     moduli = np.concatenate([[N_INT], twin[:count - 1]]).astype(int)
-    first = FIRST_EDGE * fit["fp"] + fit["shift"] * fit["fp"]
+    first = FIRST_EDGE * fit["fp"]
     cycles = first + np.concatenate([[0], np.cumsum(2 * moduli[:-1])])
     return {"twin": twin, "moduli": moduli, "cycles": cycles}
 
@@ -301,7 +299,7 @@ def placement(entry, fit, edges, paths, zero, close):
         raise MeasureError(f"divider edges at the preset spread by {np.ptp(origins) * 1e15:.2f} fs about their lock")
     origin = float(np.mean(origins))
     first = 1
-    start = origin + first * T_REF + STEP - paths["ref"]
+    start = origin + first * T_REF + STEP - paths["ref"] - REF_EDGE / 2
     while start < FIRST_EDGE:
         first += 1
         start += T_REF
@@ -376,78 +374,9 @@ def path_delays(entry, fit, edges, wave, ref_start):
     sources = ref_start + REF_EDGE / 2 + T_REF * np.arange(ref.size)
     ref_path = ref - sources
     for name, path in (("divider", div_path), ("reference", ref_path)):
-        if np.ptp(path) > EDGE_LIMIT:
+        if np.ptp(path) > PATH_SPREAD:
             raise MeasureError(f"{name} path delay spreads by {np.ptp(path) * 1e12:.3f} ps")
     return {"div": float(np.mean(div_path)), "ref": float(np.mean(ref_path))}
-
-
-# ----------------------------------------------------------------------------
-# Divider chain delay
-# ----------------------------------------------------------------------------
-
-def divider_deck(entry, frequency, tap_dc, tap_amplitude, guess):
-    """The transistor divider chain at the loop's frequency, behind the
-    oscillator's source impedance, at a fixed modulus."""
-    vdd, vddl = entry["vdd"], entry["vddl"]
-    bits = [(DIVIDER_MODULUS - 16) >> k & 1 for k in (3, 2, 1, 0)]
-    ties = "\n".join(f"Vp{3 - k} p{3 - k} 0 {vddl if bit else 0}" for k, bit in enumerate(bits))
-    step = 1 / (DIVIDER_STEPS * frequency)
-    first = divider.RELEASE + divider.EDGE + divider.RELEASE_CYCLES / frequency
-    stop = first + (2 * DIVIDER_MODULUS * (DIVIDER_SETTLE + DIVIDER_EDGES) + divider.TAIL_CYCLES) / frequency
-    loads = "\n".join(f"C{node} {node} 0 {divider.CLK_LOAD:.4g}" for node in ("i_p", "i_n", "q_p", "q_n"))
-    return f"""* divider chain delay at {frequency / 1e9:.4f} GHz, modulus {DIVIDER_MODULUS} ({entry['name']})
-{spice.header(entry)}
-{spice.cells(divider.CELLS + ["bias_beta", "bias_track"])}
-Vvdd    vdd  0 {vdd}
-Vvddl   vddl 0 {vddl}
-{divider.bias_lines()}
-{guess}
-
-* oscillator taps behind their source impedance
-Btap_p  tap_p 0 v = {tap_dc:.6g} + {tap_amplitude:.6g} * sin(2 * pi * {frequency:.10g} * time)
-Btap_n  tap_n 0 v = {tap_dc:.6g} - {tap_amplitude:.6g} * sin(2 * pi * {frequency:.10g} * time)
-Rtap_p  tap_p ck_p {divider.SOURCE_OHMS}
-Rtap_n  tap_n ck_n {divider.SOURCE_OHMS}
-
-* chain at a fixed modulus, into a PFD flop
-Vdiv_en  div_en  0 {vdd}
-Vdiv_rst div_rst 0 pwl(0 {vdd} {divider.RELEASE:.6g} {vdd} {divider.RELEASE + divider.EDGE:.6g} 0)
-{ties}
-{divider.divider_lines(vdd=vdd, vddl=vddl, vss="0", temp=entry["temp"])}
-{loads}
-Xpfd_flop pfd_q pfd_qn div_clk 0 vddl vddl 0 sg13g2_dfrbp_1
-.nodeset v(pfd_q)=0 v(pfd_qn)={vddl}
-Cdiv_clk div_clk 0 {divider.DIV_LOAD:.4g}
-
-.option {divider.OPTIONS}
-.control
-tran {step:.4g} {stop:.6g} 0 {step:.4g}
-wrdata delay.txt v(div_clk) v(ck_p,ck_n)
-.endc
-.end
-"""
-
-
-def chain_delay(folder, entry, frequency):
-    """Delay from the tap source's rising crossing to div_clk at vddl/2,
-    modulo one carrier period, and the count of carrier cycles a period."""
-    data = spice.wrdata(Path(folder) / "delay.txt", 2)
-    edges = spice.crossings(data[:, 0], data[:, 1], entry["vddl"] / 2, rising=True)
-    edges = edges[edges > divider.RELEASE + divider.EDGE]
-    if edges.size < DIVIDER_SETTLE + DIVIDER_EDGES:
-        raise MeasureError(f"divider chain gave {edges.size} edges, short of {DIVIDER_SETTLE + DIVIDER_EDGES}")
-    edges = edges[DIVIDER_SETTLE:DIVIDER_SETTLE + DIVIDER_EDGES]
-    cycles = np.diff(edges) * frequency
-    if np.any(np.abs(cycles - 2 * DIVIDER_MODULUS) > measure.CYCLE_TOLERANCE):
-        raise MeasureError(f"divider periods of {np.round(cycles, 3)} carrier cycles, not {2 * DIVIDER_MODULUS}")
-
-    # the source crosses zero rising at whole periods
-    period = 1 / frequency
-    phase = np.mod(edges, period)
-    phase = np.mod(phase - phase[0] + period / 2, period) - period / 2 + phase[0]
-    if np.ptp(phase) > DIVIDER_SPREAD:
-        raise MeasureError(f"divider delay spreads by {np.ptp(phase) * 1e12:.2f} ps over its edges")
-    return float(np.mod(np.mean(phase), period))
 
 
 # ----------------------------------------------------------------------------
@@ -455,7 +384,7 @@ def chain_delay(folder, entry, frequency):
 # ----------------------------------------------------------------------------
 
 def fit_corner(entry, code):
-    """Tuning table, lag, preset and divider delay at one band code."""
+    """Tuning table, lag and preset at one band code."""
     name = entry["name"]
     vtunes = vco.curve_vtunes(entry)
     v_from, v_to = (vtunes[k] for k in STEP_POINTS)
@@ -478,43 +407,22 @@ def fit_corner(entry, code):
         + f", lagging share {share:.4f} through {tau * 1e9:.1f} ns")
     log(f"preset {vtune:.4f} V for {F_TARGET / 1e9:.4f} GHz, K_vco {kvco / 1e6:.2f} MHz/V")
 
-    # divider chain delay, driven like the tap nearest the preset
-    nearest = results[(code, min(vtunes, key=lambda v: abs(v - vtune)))]
-    guess = divider.bias_guess(entry)
-    deck_text = divider_deck(entry, F_TARGET, nearest.tap_dc, nearest.tap_swing / 2, guess)
-    deck_name = f"settle_{name}_divider"
-    try:
-        folder, _ = spice.run(deck_text, deck_name)
-    except spice.SimulationError as error:
-        log(f"{deck_name}: no operating point from the guess ({error}), solving it without the load flop")
-        folder, _ = spice.run(divider.settled(deck_text, deck_name), deck_name)
-    delay = chain_delay(folder, entry, F_TARGET)
-    log(f"divider chain: taps at {nearest.tap_dc:.3f} V, {nearest.tap_swing / 2:.3f} V peak a side, "
-        f"delay {delay * 1e12:.2f} ps modulo the carrier period")
-
     fp = float(table_frequency(vtune, vtunes, curve))
     return {"code": code, "volts": np.array(vtunes), "freqs": curve, "share": share, "tau": tau,
-            "preset": vtune, "kvco": kvco, "divider_delay": delay, "fp": fp, "vdd": entry["vdd"],
-            "shift": 0.0}
+            "preset": vtune, "kvco": kvco, "fp": fp, "vdd": entry["vdd"]}
 
 
-def place_divider(entry, fit):
-    """Shift of the behavioural divider's edges that puts div_clk at the PFD
-    pin the chain's delay after the oscillator's crossing, and the paths."""
+def place_paths(entry, fit):
+    """Paths from the divider's phase and from the reference source to the
+    PFD pins, with the PFD held."""
     stop = FIRST_EDGE + PATH_CYCLES * T_REF
     edges = edge_plan(fit, stop)
-    where = {"ref_start": FIRST_EDGE + 1.00017e-9}
+    where = {"ref_start": FIRST_EDGE + 1.00017e-9, "comb": PATH_GUESS}
     folder, _ = spice.run(settle_deck(entry, fit, edges, where, stop, closed=False),
                           f"settle_{entry['name']}_paths")
     paths = path_delays(entry, fit, edges, read_waves(folder), where["ref_start"])
-
-    # The chain's delay is read modulo one carrier period, so a whole number
-    # of periods is added where needed to keep the shift positive.
-    period = 1 / fit["fp"]
-    shift = float(np.mod(fit["divider_delay"] - paths["div"], period))
-    log(f"paths to the PFD pins: divider buffer {paths['div'] * 1e12:.2f} ps, reference {paths['ref'] * 1e12:.2f} ps; "
-        f"divider edges shifted {shift * 1e12:.2f} ps")
-    return shift, paths
+    log(f"paths to the PFD pins: divider buffer {paths['div'] * 1e12:.2f} ps, reference {paths['ref'] * 1e12:.2f} ps")
+    return paths
 
 
 # ----------------------------------------------------------------------------
@@ -579,7 +487,7 @@ def settle(entry, code, zero_s=None, cycles_log=True):
 
     name = entry["name"]
     fit = fit_corner(entry, code)
-    fit["shift"], paths = place_divider(entry, fit)
+    paths = place_paths(entry, fit)
     if zero_s is None:
         zero_s = pump.zero_offset_ps(entry, fit["preset"]) * 1e-12
         log(f"detector zero {zero_s * 1e12:.2f} ps with the output at {fit['preset']:.4f} V")
@@ -615,7 +523,6 @@ def settle(entry, code, zero_s=None, cycles_log=True):
         "settle_kvco_mhz_per_v":       fit["kvco"] / 1e6,
         "settle_lag_share":            fit["share"],
         "settle_lag_tau_ns":           fit["tau"] * 1e9,
-        "settle_divider_delay_ps":     fit["divider_delay"] * 1e12,
         "settle_preset_vtune_v":       fit["preset"],
         "settle_start_phase_error_ps": float(net[0] * 1e12),
         "settle_detector_zero_ps":     zero_s * 1e12,

@@ -96,7 +96,12 @@ built yet has a row in ``signoff/pending``.
      - Medium
      - Tank at amplitude from .ic, vtune preset from the tuning curve with
        the real loads, a 50 ps step from a delayed reference.
-     - ``loop`` bench prints its starting phase and frequency errors.
+     - The loop bench's ten cycles started in lock print
+       loop.start_phase_error_ps and loop.start_freq_error_ppm at every
+       corner (1.73, 2.28 and 1.35 ps, -61.7, -120.7 and -16.5 ppm in
+       doc/loop_runs.md, section 7), and its settling run prints
+       loop.settle_start_phase_error_ps from the 50 ps step (-50.14,
+       -50.62 and -49.85 ps, section 9).
 
 2. Cases from the second review
 ===============================
@@ -384,6 +389,26 @@ taken up with its repair and the run that covers it.
        (48.6 of benches), with every bench inside its budget a corner
        (doc/notes/signoff_runs.md, section 3). ``make vco-read-check`` at
        every corner (doc/notes/tank.md, section 3).
+   * - R-19
+     - The transistor loop had no run that CI could hold. A 10-cycle typical
+       run took about 26 core-minutes, 7.3 of them a pre-run that placed
+       the reference, and the 40-cycle run about an hour, so lock over
+       corners was shown only by runs outside CI.
+     - High
+     - The loop bench joins the sign-off run with every block in ``cell``.
+       Its first run holds 10 transistor cycles started in lock, with the
+       reference placed by a d_cosim placer from the first governed divider
+       edges inside the run session and the detector zero measured at the
+       preset. Its second is the settling run, a carrier-free oscillator
+       and divider fitted at the corner around the transistor PFD, shifters,
+       pump and filter, from a 50 ps step for 256 cycles.
+     - Runs by hand at every corner (doc/loop_runs.md, sections 7 and 9):
+       no count error, power 56.53 mW, 164.1 ppm and 10.45 ps at typical,
+       1 wrong-sign cycle in 9 at every corner (lock_correction pending),
+       and the settled rows met at every corner (at most 2.53 ppm and
+       7.62 ps). About 11 to 13 core-minutes a corner for the transistor
+       run and 8 to 10 for the settling run. ``make loop40`` recorded as
+       attempt 16.
    * - R-21
      - The frequency followed a vtune step only in part. About 12% of
        K_vco arrived over tens to over 100 ns, because the varactor's wells

@@ -94,7 +94,8 @@ def test_placement_puts_the_reference_the_step_late_of_lock():
     at_pin = edges["cycles"][index] / settle.F_TARGET + paths["div"]
     q = settle.measure.quantisation(edges["twin"], settle.N_MEAN, settle.T_REF / settle.N_MEAN,
                                     settle.LATENCY, index, where["centre"])
-    ref_pin = where["ref_start"] + paths["ref"] + (index - where["first"]) * settle.T_REF
+    ref_pin = (where["ref_start"] + settle.REF_EDGE / 2 + paths["ref"]
+               + (index - where["first"]) * settle.T_REF)
     assert np.allclose(at_pin - ref_pin - q, 60e-12 - settle.STEP, atol=1e-15)
     assert where["enable"] > where["ref_start"]
 

@@ -107,9 +107,9 @@ The benches of the same run also printed the figures below, which no row holds.
 | Pump current times R1 (V) | bias | 5.308 | 5.041 | 5.577 |
 <!-- end of results table -->
 
-The rows of the whole transistor loop (power, lock_typical_frequency, lock_typical_phase, lock_count and lock_correction) are not judged by the sign-off run. The loop bench instantiates the IP's netlist with every block as transistors and the modulator in d_cosim, in two ngspice sessions: a 3 us power-up from zero supplies that lets the bias and the pump's replica servo settle, then the oscillating part from its end state at a fixed step of 1/(50 f). Its 40-cycle typical run takes about an hour on one core, longer than the 30 minutes CI allows one bench, so it is the make target `loop40` (and `loop10` for 10 cycles at slow and fast), recorded in doc/loop_runs.md. The latest typical run (attempt 10 there, 3403 s beside other simulations, on the pump before its cascodes) counted no divider error, drew 56.54 mW, and held 9.6 ppm and 30.91 ps, but 4 of its 40 cycles delivered charge of the wrong sign. That came from the pump's memory of its output voltage. The pump now has cascoded sources and a slow replica servo, and under the modulator's pattern its charge a cycle departs from one line through charge against error by 1.9 ps rms at typical and 2.3 ps rms at slow (doc/notes/pump.md, sections 23 to 26). Ten-cycle runs of the loop on it (attempt 13, with the old planted step) had no wrong-sign cycle and no divider count error at any corner. The typical hold rows are now judged on ten transistor cycles started in lock, which is how the loop will join the sign-off run. The model, the logic, the flow and the bank layout are not built yet. Every open row is listed in signoff/pending with its reason.
+The loop bench is part of the sign-off run at every corner and makes two runs. The first instantiates the IP's netlist with every block as transistors and the modulator in d_cosim, in two ngspice sessions: a 3 us power-up from zero supplies that lets the bias and the pump's replica servo settle, then 10 reference cycles from its end state at a fixed step of 1/(50 f), started in lock with no planted step. A small placer in the same d_cosim image times the reference's path to the PFD pin, reads the first governed divider edges and starts the reference there, behind 50 ohm with 100 ps edges (doc/notes/loop.md, section 14). It prints count_errors, sign_errors, power_mw, hold_freq_error_ppm (last 8 cycles), hold_phase_error_ps (last 4 cycles, net of the quantisation, from the detector zero measured at the loop's preset), start_phase_error_ps and start_freq_error_ppm. The second is the settling run: the transistor PFD, shifters, pump and filter around a carrier-free oscillator and divider fitted at that corner, from a 50 ps phase error for 256 reference cycles, printing settle_freq_error_ppm, settle_phase_error_ps, settle_time_us and the phase error of every cycle to its log (doc/notes/loop.md, section 16). The figures of both runs by hand are in doc/loop_runs.md, sections 7 to 9. One cycle in nine has the wrong sign at every corner, so lock_correction stays pending. The 40-cycle typical run is the make target `loop40` (attempt 16 there). The model, the logic, the flow and the bank layout are not built yet. Every open row is listed in signoff/pending with its reason.
 
-The plots in doc/plots are the typical tuning curves of the bands that reach into 4.8 to 5.04 GHz, with seven vtune points on the bands nearest the three line rates and both ends on the others (`python3 -m benches.vco --corner typ --plot`), the extracted ISF with the van der Pol shapes (`python3 -m benches.isf --corner typ --plot`), the lock transient of the behavioural loop (`python3 -m benches.loop --behavioural bias,tank,divider,pump --plot`) and that of the transistor loop (attempt 10 of doc/loop_runs.md). The oscillator's default trim is code 3. After the core's base bias changed, Γrms falls steadily with the trim code at typical (0.7144 at code 0, 0.7022 at code 3 and 0.6944 at code 7, from `python3 -m benches.isf --corner typ --trims all`), but code 7 at fast and code 0 gives 0.58 V of forward V_BC, so the default stays at 3 until the upper codes are checked at every band (doc/notes/isf.md, doc/notes/tank.md).
+The plots in doc/plots are the typical tuning curves of the bands that reach into 4.8 to 5.04 GHz, with seven vtune points on the bands nearest the three line rates and both ends on the others (`python3 -m benches.vco --corner typ --plot`), the extracted ISF with the van der Pol shapes (`python3 -m benches.isf --corner typ --plot`), the lock transient of the transistor loop over 40 cycles started in lock (`make loop40`, attempt 16 of doc/loop_runs.md) and that of the settling run at typical (`python3 -m benches.settle --corner typ --plot`, as `make plots` runs it, doc/loop_runs.md, section 9). The oscillator's default trim is code 3. After the core's base bias changed, Γrms falls steadily with the trim code at typical (0.7144 at code 0, 0.7022 at code 3 and 0.6944 at code 7, from `python3 -m benches.isf --corner typ --trims all`), but code 7 at fast and code 0 gives 0.58 V of forward V_BC, so the default stays at 3 until the upper codes are checked at every band (doc/notes/isf.md, doc/notes/tank.md).
 
 ### 2.1 Ports
 
@@ -142,13 +142,13 @@ The project is judged by `signoff`, the sign-off command installed on the design
 | Command | What it does |
 |---------|--------------|
 | `make check` | the tests (pytest) and `signoff run` on every configuration in signoff/; CI runs this |
-| `make run` | every bench at typical through `signoff sim`, then the plots with the behavioural loop; the transistor loop is left to `make loop40` |
+| `make run` | every bench at typical through `signoff sim`, then the plots with the settling run; the 40-cycle transistor loop is left to `make loop40` |
 | `make results` | the README's results table from the last sign-off run in build/signoff/echolock |
 | `make decks` | one plain ngspice deck for each bench point into build/decks/, with a .spiceinit, without running them; a bench whose later decks depend on earlier results stops at its first batch and says so |
-| `make loop-prerun CORNER=typ` | the transistor loop's power-up and pre-run, about 10 minutes, printing the reference placement |
 | `make bench BENCH=vco CORNER=slow` | one bench at one corner |
-| `python3 -m benches.loop --behavioural bias,tank,divider,pump` | the loop on behavioural blocks, for bring-up |
-| `make loop40`, `make loop10` | the transistor loop, 40 cycles at typical (with its lock plot) and 10 cycles at slow and fast, about an hour and half an hour a corner |
+| `make loop40` | the transistor loop started in lock for 40 cycles at typical, with its lock plot, about 23 core-minutes |
+| `make loop10 CORNER=slow` | the loop bench as the sign-off runs it, both runs at one corner, about 25 core-minutes |
+| `make settle CORNER=typ` | the settling run alone, with its fit, about 10 core-minutes |
 | `make pump-startup CORNER=typ` | the pump's start-up from the supply ramp with PFD pulses from the first cycle |
 | `make pump-fractional CORNER=typ` | the pump's phase sweep and its charge against error under the modulator's pattern at N 19.6, which the sign-off bench runs at typical and slow |
 | `python3 -m benches.pump --hold -40` | 40 cycles at one phase error with the servo's nodes probed |
@@ -162,7 +162,7 @@ CI (`.ci/run`) installs Debian's make, rsync and python3-venv, makes a virtual e
 
 | Folder | Contents |
 |--------|----------|
-| circuits/ | one hand-written SPICE subcircuit a leaf block, mmd.sp above them, echolock.sp with the IP's top level and its logic as the boundary echolock_ctrl, coil_pi.sp, and behavioural/ models kept for bring-up and the settling run |
+| circuits/ | one hand-written SPICE subcircuit a leaf block, mmd.sp above them, echolock.sp with the IP's top level and its logic as the boundary echolock_ctrl, coil_pi.sp, and behavioural/ with the loop bench's reference placer and the settling run's carrier-free oscillator |
 | rtl/ | mash111.sv and its d_cosim wrapper |
 | model/ | the modulator's bit-exact twin, the ISF extractor, van der Pol and the phase-noise estimate |
 | benches/ | one Python bench a block group, writing plain ngspice decks, and the loop bench |

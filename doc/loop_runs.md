@@ -4,6 +4,8 @@ This page records every run of the whole loop bench (benches/loop.py), in the or
 
 ## 1. Behavioural loop
 
+The behavioural models of this section and the bench's `--behavioural` option were removed once the transistor loop and the settling run replaced them. The runs below were made on the trees named with them.
+
 The loop was first closed on behavioural blocks: the harmonic oscillator of circuits/behavioural/vco_beh.sp, the divider chain and modulator of circuits/behavioural/divider_beh.sv in d_cosim, the behavioural pump and filter, and the transistor PFD (circuits/pfd.sp on kit flip-flops). Command: `python3 -m benches.loop --behavioural bias,tank,divider,pump` (`make loop-behavioural`), typical corner, N = 19.6 in fractional mode, 40 reference cycles. These figures come from behavioural models and are not the specification's transistor rows.
 
 | Run | Change before it | start phase (ps) | start frequency (ppm) | hold frequency (ppm) | hold phase (ps) | count errors | sign errors (judged) | wall time (s) |
@@ -229,3 +231,28 @@ Attempt 15 is the same bench with the zero measured at the preset (`python3 -m b
 At typical the hold rows are met (164.1 ppm against 200, 10.45 ps against 50), power is 56.53 mW against 75, and no divider period was miscounted at any corner. Every corner has one wrong-sign cycle, always cycle 5, where the modulator's pattern puts the raw error 5 to 8 ps late of the zero (77.7, 103.6 and 60.6 ps) and the pump delivered −2.5 to −4.4 fC. Cycle 0 has the same place in the pattern and lies within the 5 ps that are not judged. The loop balances 14 to 23 ps late of the detector zero measured at its own level, so errors between the two have the wrong sign. About 5 ps of it is the modulator's pattern, which the pump bench's fractional case puts late of the static zero (frac_line_zero_ps against zero_offset_ps, doc/notes/pump.md, section 25). The rest is not explained yet. The net phase drifts late by about 1.2 ps a cycle over the ten cycles, which is the hold frequency error, as the loop moves towards that balance.
 
 lock_correction has now been missed on attempts 10, 11, 14 and 15 and met on attempt 13, which carried a planted step, so it stays in signoff/pending with its best figure of this method, 1 wrong-sign cycle in 9 at every corner.
+
+## 8. Attempt 16: forty cycles started in lock
+
+`make loop40` was run once on the tree of section 7 (`python3 -m benches.loop --corner typ --cycles 40 --no-settle --plot`, run folder /work/scratch/loop40, not kept, beside the settling runs). It took 1339 s wall and 1334 core seconds, against about an hour for the earlier method with its pre-run. It placed the first cycle 1.73 ps from lock, counted no divider error in 43 periods, and drew 56.49 mW. Its last 8 cycles held 26.24 ppm and its last 4 cycles 32.61 ps net of the quantisation from the 71.53 ps zero. One cycle of 39 judged had the wrong sign, cycle 5 as in the 10-cycle runs, and none after it. The net phase rose from 1.7 ps to about 31 ps over the first 30 cycles and stayed there within 3 ps, and the line through charge against raw error crossed zero at 85.56 ps. The lock transient in doc/plots/lock_tr_typ.png is this run.
+
+## 9. Settling run
+
+The settling run of doc/notes/loop.md, section 16, was run at each corner on the band that the transistor run's preset chooses (`python3 -m benches.settle --corner CORNER --code CODE`, with `--plot` at typical, on the tree of this section, the three corners side by side, run folders /work/scratch/st3_CORNER, not kept). Each fits its oscillator, measures the detector zero at its preset, and runs 256 reference cycles after the loop closes. Table 7 lists the figures.
+
+| Figure | typ | slow | fast |
+|--------|-----|------|------|
+| band code, preset vtune (V) | 13, 1.011 | 6, 1.023 | 22, 1.035 |
+| K_vco at the preset (MHz/V) | 66.06 | 68.73 | 69.18 |
+| lagging share, time constant (ns) | 0.1296, 95.42 | 0.1212, 135.5 | 0.1411, 82.53 |
+| detector zero at the preset (ps) | 81.68 | 104.5 | 65.62 |
+| settle_start_phase_error_ps | −50.14 | −50.62 | −49.85 |
+| settle_freq_error_ppm (last 128 cycles) | 2.525 | 1.069 | 1.915 |
+| settle_phase_error_ps (last 16 cycles) | 3.748 | 3.994 | 7.616 |
+| settle_time_us | 0.596 | 0.204 | 0.436 |
+| largest divider edge departure (ps) | 0.616 | 0.745 | 0.230 |
+| wall_time_s, core_time_s | 536, 535 | 480, 479 | 608, 606 |
+
+Both settled rows are met at every corner. At typical the phase error rose from −50 ps through zero at about 0.2 us, overshot by about 12 ps at 0.45 us and settled within 5 ps of the zero by 1.3 us (doc/plots/lock_settle_typ.png). The windows hold from 0.2 to 0.6 us after the loop closes, and the phase settles 4 to 8 ps late of the detector zero, as the transistor runs also balance late of it (section 7). The run itself took 6 to 7 minutes of each total, the fit and the zero about 3.
+
+Before these runs, a typical run with the reference placed 100 ps late of lock by a half-edge slip in the placement (run /work/scratch/sq5) printed 5.26 ppm, 7.36 ps and 0.596 us, and the first runs on d_cosim lost a reference edge (doc/notes/loop.md, section 16).

@@ -94,3 +94,26 @@ The separate pre-run repeated the first 40 ns of every run, about 6.7 of the 30 
 Icarus runs one simulation a process. With ref_place as a second ivlng d_cosim instance beside the modulator, ngspice printed "This VVP simulation has already run and can not be reused" and one of them never ran, and a small deck with both ended in a segmentation fault. The modulator and the placer are therefore one image (circuits/behavioural/loop_cosim.sv), instantiated at the top of the deck with its outputs on the stand-in's p_raw nodes and on xip.pfd_en. The stand-in keeps the modulus bits' kit buffers. The power-up session carries the modulator alone, with the reference held low.
 
 The tuning preset takes three points on the band (0.8 V, vdd/2 and vdd − 0.8 V) and a quadratic through them. On band 13 at typical the curve's two halves differ by 4.5% in slope (30.61 and 29.26 MHz), which a straight line between the ends would turn into about 0.7 MHz (140 ppm) of preset error.
+
+The first typical run of this method lost its stop condition: the deck's save list left out place_done, so `stop when` printed "no such node" at every step and the run went on to its time bound (attempt 14 in doc/loop_runs.md, section 7). The stop node is now saved with the waves.
+
+## 15. Detector zero at the loop's level
+
+The pump bench measures the detector zero with the output held at vdd/2, while the loop runs at its preset, about 1.11 V on the transistor oscillator and 1.01 V on the carrier-free one at typical. The zero moves with the output's level, 58.22 ps at 1.25 V, 71.53 ps at 1.1107 V and 81.68 ps at 1.0111 V (`zero_offset_ps` in benches/pump.py, run by hand in /work/scratch/z1 and z2, 107 s each), because the switch gates turn on and off against nodes that follow the output (doc/notes/pump.md, section 19). With the zero from vdd/2 the typical 10-cycle run placed the reference 13 ps early of the pump's balance and printed 225.1 ppm (attempt 14). Both loop runs now measure the zero with the output at their own preset.
+
+## 16. Settling run
+
+The settling run closes the loop on the transistor PFD, level shifters, pump and filter, with bias_beta, bias_track, the varactor and vtune_monitor as loads, around a behavioural oscillator and divider (circuits/behavioural/settle_osc.sp and benches/settle.py). The oscillator has no carrier. Its phase is a node, integrated from the measured tuning curve on the loop's band, with a share of the frequency that follows vtune through one pole as the vco bench's step deck shows. The divider's output is a function of that phase, rising at each cycle count of the modulator's twin and falling at half the period, into a kit buffer on the PFD's div pin. The reference is a pulse source behind 50 ohm with 100 ps edges. The phase of the carrier-free oscillator is known before the loop closes, so the reference, the PFD enable and the preset release are placed from it, with the reference 50 ps late of lock. A short deck with the PFD held first times the divider buffer's and the reference's paths to the PFD pins. The behavioural divider has no chain delay. A constant delay in the feedback path moves only the oscillator's phase at lock, not the phase error at the PFD, and adds about 0.04 degrees of loop phase at 1 MHz for 100 ps. A fit of it on the transistor chain, driven by sine taps at the loop's rate, found no operating point at fast, so it was left out (signoff/pending, settle_divider_delay).
+
+Table 16 lists what the bench fits at each corner, with no cache.
+
+| Fit | Deck | Use |
+|-----|------|-----|
+| tuning curve, seven points 0.5 V to vdd − 0.5 V | vco_core, tank and loads, bias_track | phase table, preset, K_vco |
+| lagging share and time constant | vtune step of the same band, shares at 2 ns and 50 ns | pole on the oscillator's control |
+| paths to the PFD pins | the run's own deck, PFD held, 8 cycles | reference placement |
+| detector zero at the preset | the pump's stepped sweep | phase error and placement |
+
+The first settling run put the divider and ref_place in d_cosim, in one Icarus image, on XSPICE's d_osc. At typical the reference lost its falling edge 13 cycles after the loop closed, the PFD saw no reference for one cycle, the pump delivered −786 fC, and the loop slipped cycles before it settled again (run /work/scratch/settle_typ2). d_cosim cannot take back a step: when ngspice rejects a time step after the co-simulator has moved on, the event that the co-simulator posted in that step is dropped with the step, and the co-simulator does not post it again. The transistor loop runs at a fixed 4 ps step, which ngspice does not reject, but the settling run's step varies with the pump's activity. The settling run therefore has no event-driven part at all.
+
+A B-source sets no breakpoints. At a maximum step of 50 ps and a reltol of 1e-3 the buffer's edge at the PFD pin moved by up to 16.5 ps from its due time, and at 1e-4 and 20 ps still by 0.9 ps, while a 10 ps maximum step held it within 0.1 ps at four times the steps. A voltage source with corners every 20 ps within 150 ps of each edge's expected time at the pin now sets the breakpoints. With the PFD held, the buffer's path then spreads by less than 0.1 ps. In the run it moves by about 1 ps between the edges before the PFD is enabled and those after, because the PFD flop's clock pin loads the buffer differently in reset, so the run checks every divider edge against its phase within 2 ps, and the phase node against the table's integral over the saved control within 0.5 ps.
