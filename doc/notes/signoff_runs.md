@@ -44,3 +44,21 @@ The oscillator bench now puts seven vtune points only on the bands of the three 
 
 Every bench fits its budget a corner: vco 6 core-minutes (5.6 at fast), isf 7, pump 4 and about 4 more for its fractional case at typical and slow (4.0 in all at typical), divider 3, amp 2, filter 2 (2.0 at fast), bias and monitor 1. The vco bench at fast sets the run's wall time. Its limit is 20 minutes and the filter's 10, each over three times the longest corner here.
 
+
+## 4. Run time with the loop bench
+
+The loop bench joined the sign-off run with its two runs at every corner (doc/notes/loop.md, sections 14 to 16). The clean clone of a42cc08 (`bash .ci/run` with an empty HOME, on 8 cores, with nothing else running) took 26.1 minutes of wall time, from 21:25:04 to 21:51:08. signoff's walltime report gave 103.3 core-minutes of benches, and the tests took 64 s, so the run took about 104 core-minutes against the 220 allowed. On two cores that is about 52 minutes of benches, against CI's 120. Table 3 lists the benches' core seconds a corner in that run.
+
+| Bench | typ | slow | fast |
+|-------|-----|------|------|
+| loop | 1257 | 1214 | 1480 |
+| vco | 171 | 159 | 260 |
+| pump | 191 | 172 | 109 |
+| isf | 106 | 123 | 134 |
+| divider | 81 | 104 | 96 |
+| filter | 66 | 75 | 95 |
+| amp | 67 | 73 | 72 |
+| monitor | 16 | 18 | 20 |
+| bias | 15 | 14 | 13 |
+
+The loop bench sets the run's wall time. At fast it took 24.7 core-minutes, about 13 for the transistor run with its power-up and preset, about 2 for each of the two detector zeros, and 7 for the settling run with its fit. Its limit is 110 minutes, over four times its longest corner.
