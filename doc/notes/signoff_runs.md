@@ -61,4 +61,4 @@ The loop bench joined the sign-off run with its two runs at every corner (doc/no
 | monitor | 16 | 18 | 20 |
 | bias | 15 | 14 | 13 |
 
-The loop bench sets the run's wall time. At fast it took 24.7 core-minutes, about 13 for the transistor run with its power-up and preset, about 2 for each of the two detector zeros, and 7 for the settling run with its fit. Its limit is 110 minutes, over four times its longest corner.
+The loop bench sets the run's wall time. At fast it took 24.7 core-minutes, about 14 for the transistor run with its preset, power-up and detector zero, and 11 for the settling run with its fit and its own zero, of which the run itself took about 8 (from the run folders' times). Its limit is 110 minutes, over four times its longest corner.
