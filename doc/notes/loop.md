@@ -114,6 +114,6 @@ Table 16 lists what the bench fits at each corner, with no cache.
 | paths to the PFD pins | the run's own deck, PFD held, 8 cycles | reference placement |
 | detector zero at the preset | the pump's stepped sweep | phase error and placement |
 
-The first settling run put the divider and ref_place in d_cosim, in one Icarus image, on XSPICE's d_osc. At typical the reference lost its falling edge 13 cycles after the loop closed, the PFD saw no reference for one cycle, the pump delivered −786 fC, and the loop slipped cycles before it settled again (run /work/scratch/settle_typ2). d_cosim cannot take back a step: when ngspice rejects a time step after the co-simulator has moved on, the event that the co-simulator posted in that step is dropped with the step, and the co-simulator does not post it again. The transistor loop runs at a fixed 4 ps step, which ngspice does not reject, but the settling run's step varies with the pump's activity. The settling run therefore has no event-driven part at all.
+The first settling run put the divider and ref_place in d_cosim, in one Icarus image, on XSPICE's d_osc. At typical the reference lost its falling edge 13 cycles after the loop closed, the PFD saw no reference for one cycle, the pump delivered −786 fC, and the loop slipped cycles before it settled again (run /work/scratch/settle_typ2). The likely cause is that d_cosim cannot take back a step (its source says that it has no support for abandoning the current time step): when ngspice rejects a time step after the co-simulator has moved on, the event that the co-simulator posted in that step goes with the step, and the co-simulator does not post it again. The transistor loop runs at a fixed 4 ps step and lost no edge in any run here, while the settling run's step varies with the pump's activity. The settling run therefore has no event-driven part at all.
 
 A B-source sets no breakpoints. At a maximum step of 50 ps and a reltol of 1e-3 the buffer's edge at the PFD pin moved by up to 16.5 ps from its due time, and at 1e-4 and 20 ps still by 0.9 ps, while a 10 ps maximum step held it within 0.1 ps at four times the steps. A voltage source with corners every 20 ps within 150 ps of each edge's expected time at the pin now sets the breakpoints. With the PFD held, the buffer's path then spreads by less than 0.1 ps. In the run it moves by about 1 ps between the edges before the PFD is enabled and those after, because the PFD flop's clock pin loads the buffer differently in reset, so the run checks every divider edge against its phase within 2 ps, and the phase node against the table's integral over the saved control within 0.5 ps.
