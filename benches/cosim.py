@@ -47,18 +47,19 @@ def log(message):
 # Image and deck lines
 # ----------------------------------------------------------------------------
 
-def build(workdir):
-    """Compile the d_cosim wrapper with Icarus into workdir; return the .vvp path.
+def build(workdir, top="mash111_cosim", sources=None):
+    """Compile a d_cosim top (the modulator's wrapper by default) with Icarus
+    into workdir; return the .vvp path.
 
     spice.run() empties its own run folder, so workdir must not be the
     folder of a run that is still to start."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    image = workdir / IMAGE
+    image = workdir / (IMAGE if top == "mash111_cosim" else f"{top}.vvp")
     if image.exists():
         image.unlink()
-    command = ["iverilog", "-g2012", "-s", "mash111_cosim", "-o", str(image)]
-    command += [str(path) for path in SOURCES]
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(image)]
+    command += [str(path) for path in (SOURCES if sources is None else sources)]
     try:
         done = subprocess.run(command, capture_output=True, text=True, timeout=120)
     except FileNotFoundError as error:

@@ -4,7 +4,6 @@
 
 import argparse
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -88,13 +87,8 @@ def compile_placer(folder):
     runs one simulation a process."""
     from benches import cosim
 
-    image = Path(folder) / "loop_cosim.vvp"
     sources = [BEHAVIOURAL / "loop_cosim.sv", BEHAVIOURAL / "ref_place.sv", *cosim.SOURCES]
-    done = subprocess.run(["iverilog", "-g2012", "-s", "loop_cosim", "-o", str(image),
-                           *map(str, sources)], capture_output=True, text=True)
-    if done.returncode != 0 or not image.exists():
-        raise spice.SimulationError(f"iverilog failed: {done.stdout}{done.stderr}")
-    return image
+    return cosim.build(folder, "loop_cosim", sources)
 
 
 P_RAW = ["xip.xctrl.p_raw3", "xip.xctrl.p_raw2", "xip.xctrl.p_raw1", "xip.xctrl.p_raw0"]
@@ -525,7 +519,7 @@ def held_in_lock(entry, cycles, plot_it=False):
     state = power_up(entry, plan, "loop_tr_power")
     # the zero moves by about -100 ps/V with the output's level, so it is
     # measured with the output at the preset
-    plan["zero"] = pump.zero_offset_ps(entry, plan["vtune"]) * 1e-12
+    plan["zero"] = pump.zero_offset_ps(entry, plan["vtune"], "_loop") * 1e-12
     log(f"detector zero {plan['zero'] * 1e12:.2f} ps with the output at {plan['vtune']:.4f} V")
 
     close, residue = closing_edge(twin, plan["latency"], centre, plan["latency"])

@@ -517,22 +517,22 @@ def source_shift(offsets, phases):
     return -float(np.mean(lag))
 
 
-def calibrate(entry, vmid, guess=""):
+def calibrate(entry, vmid, guess="", tag=""):
     """Source offset that puts the divider edge on the reference edge."""
     deck = phase_deck(entry, np.zeros(CYCLES), vmid, guess=guess, probes=PROBES[:3])
-    folder, _ = spice.run(deck, f"pump_{entry['name']}_cal")
+    folder, _ = spice.run(deck, f"pump_{entry['name']}_cal{tag}")
     phase, _ = cycle_charges(spice.wrdata(folder / "wave.txt", 3), entry)
     return source_shift([0.0], [np.mean(phase[1:])])
 
 
-def operating_point(entry, vmid):
+def operating_point(entry, vmid, tag=""):
     """Every node of the phase decks at their operating point, as .nodeset
     lines, so that each deck's own operating point needs a few iterations
     instead of gmin stepping."""
     deck = phase_deck(entry, np.zeros(CYCLES), vmid)
     control = deck[deck.index(".save"):deck.index(".endc")]
     deck = deck.replace(control, ".control\nop\nprint all\n")
-    _, text = spice.run(deck, f"pump_{entry['name']}_op")
+    _, text = spice.run(deck, f"pump_{entry['name']}_op{tag}")
     nodes = spice.measures(text)
     if "pump_out" not in nodes or "vtune" not in nodes:
         raise spice.SimulationError("operating point of the phase decks not printed")
@@ -585,7 +585,7 @@ def zero_crossing(phase, charge):
     return phase[k] - charge[k] * (phase[k + 1] - phase[k]) / (charge[k + 1] - charge[k])
 
 
-def phase_sweep(entry, vmid, shift, guess=""):
+def phase_sweep(entry, vmid, shift, guess="", tag=""):
     """The 41 fine points about the calibrated edge, then the two wide
     ones, as phase errors, charges and the record (see sweep).
 
@@ -596,17 +596,18 @@ def phase_sweep(entry, vmid, shift, guess=""):
     half = (SWEEP_POINTS - 1) // 2
     fine = shift + SWEEP_STEP * np.arange(half, -half - 1, -1)
     wide = shift + np.array([-WIDE_PHASE, WIDE_PHASE])
-    return sweep(entry, np.concatenate([fine, wide]), vmid, "sweep", guess)
+    return sweep(entry, np.concatenate([fine, wide]), vmid, "sweep" + tag, guess)
 
 
-def zero_offset_ps(corner=None, vmid=None):
+def zero_offset_ps(corner=None, vmid=None, tag=""):
     """Detector zero at a corner (name or entry): the phase error in ps with
     no net pump charge, from the same sweep as the bench's zero_offset_ps,
-    with the output held at vmid (vdd/2 by default)."""
+    with the output held at vmid (vdd/2 by default). tag keeps the run
+    folders of each caller apart."""
     entry = corner if isinstance(corner, dict) else spice.corner(corner)
     vmid = entry["vdd"] / 2 if vmid is None else vmid
-    guess = operating_point(entry, vmid)
-    phase, charge, _ = phase_sweep(entry, vmid, calibrate(entry, vmid, guess), guess)
+    guess = operating_point(entry, vmid, tag)
+    phase, charge, _ = phase_sweep(entry, vmid, calibrate(entry, vmid, guess, tag), guess, tag)
     return zero_crossing(phase[:SWEEP_POINTS], charge[:SWEEP_POINTS]) * 1e12
 
 

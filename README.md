@@ -146,9 +146,9 @@ The project is judged by `signoff`, the sign-off command installed on the design
 | `make results` | the README's results table from the last sign-off run in build/signoff/echolock |
 | `make decks` | one plain ngspice deck for each bench point into build/decks/, with a .spiceinit, without running them; a bench whose later decks depend on earlier results stops at its first batch and says so |
 | `make bench BENCH=vco CORNER=slow` | one bench at one corner |
-| `make loop40` | the transistor loop started in lock for 40 cycles at typical, with its lock plot, about 23 core-minutes |
-| `make loop10 CORNER=slow` | the loop bench as the sign-off runs it, both runs at one corner, about 25 core-minutes |
-| `make settle CORNER=typ` | the settling run alone, with its fit, about 10 core-minutes |
+| `make loop40` | the transistor loop started in lock for 40 cycles at typical, with its lock plot, about 23 core-minutes (attempt 16 of doc/loop_runs.md) |
+| `make loop10 CORNER=slow` | the loop bench as the sign-off runs it, both runs at one corner, 20 to 25 core-minutes (the sign-off run of a42cc08) |
+| `make settle CORNER=typ` | the settling run alone, with its fit, 8 to 10 core-minutes (doc/loop_runs.md, section 9) |
 | `make pump-startup CORNER=typ` | the pump's start-up from the supply ramp with PFD pulses from the first cycle |
 | `make pump-fractional CORNER=typ` | the pump's phase sweep and its charge against error under the modulator's pattern at N 19.6, which the sign-off bench runs at typical and slow |
 | `python3 -m benches.pump --hold -40` | 40 cycles at one phase error with the servo's nodes probed |

@@ -89,7 +89,7 @@ The new power-up log carries six OSDI debug warnings (V(i2,c) above vmax) on rpp
 
 ## 14. Reference placed inside the run session
 
-The separate pre-run repeated the first 40 ns of every run, about 6.7 of the 30 core-minutes of a 10-cycle typical run, because stop and resume fails in the loop deck (section 10). The run session now places the reference itself. ref_place (circuits/behavioural/ref_place.sv), a small module in d_cosim, sends one probe pulse at 2 ns to time its own path to the reference pin, watches the first two governed divider edges at the PFD pin after the release, takes the origin of the divider's edge grid from them net of the modulator's quantisation, and starts the reference clock so that every reference crossing leads its divider edge by the detector's zero. It enables the PFD half a reference period before the closing edge and raises a done flag after the cycles asked for, which the deck's `stop when` watches, so the session needs no predicted stop time. The bridges' delays and the module's own output delay lie in the probe's path and in the divider edges alike, so they cancel. A check deck with a pulse source for the divider and a kit buffer on it put the reference 0.45 to 0.94 ps from the offset asked for, about the adc_bridge's resolution of one time step at a 4 ps step.
+The separate pre-run repeated the first 40 ns of every run, about 6.7 of the 30 core-minutes of a 10-cycle typical run, because stop and resume fails in the loop deck (section 10). The run session now places the reference itself. ref_place (circuits/behavioural/ref_place.sv), a small module in d_cosim, sends one probe pulse at 2 ns to time its own path to the reference pin, watches the first two governed divider edges at the PFD pin after the release, takes the origin of the divider's edge grid from them net of the modulator's quantisation, and starts the reference clock so that every reference crossing leads its divider edge by the detector's zero. It enables the PFD half a reference period before the closing edge and raises a done flag after the cycles asked for, which the deck's `stop when` watches, so the session needs no predicted stop time. The bridges' delays and the module's own output delay lie in the probe's path and in the divider edges alike, so they cancel. Check decks with a pulse source for the divider and a kit buffer on it (short scripts in /work/scratch/refplace, not kept) put the reference 0.45 to 0.94 ps from the offset asked for, about the adc_bridge's resolution of one time step at a 4 ps step.
 
 Icarus runs one simulation a process. With ref_place as a second ivlng d_cosim instance beside the modulator, ngspice printed "This VVP simulation has already run and can not be reused" and one of them never ran, and a small deck with both ended in a segmentation fault. The modulator and the placer are therefore one image (circuits/behavioural/loop_cosim.sv), instantiated at the top of the deck with its outputs on the stand-in's p_raw nodes and on xip.pfd_en. The stand-in keeps the modulus bits' kit buffers. The power-up session carries the modulator alone, with the reference held low.
 
@@ -103,7 +103,7 @@ The pump bench measures the detector zero with the output held at vdd/2, while t
 
 ## 16. Settling run
 
-The settling run closes the loop on the transistor PFD, level shifters, pump and filter, with bias_beta, bias_track, the varactor and vtune_monitor as loads, around a behavioural oscillator and divider (circuits/behavioural/settle_osc.sp and benches/settle.py). The oscillator has no carrier. Its phase is a node, integrated from the measured tuning curve on the loop's band, with a share of the frequency that follows vtune through one pole as the vco bench's step deck shows. The divider's output is a function of that phase, rising at each cycle count of the modulator's twin and falling at half the period, into a kit buffer on the PFD's div pin. The reference is a pulse source behind 50 ohm with 100 ps edges. The phase of the carrier-free oscillator is known before the loop closes, so the reference, the PFD enable and the preset release are placed from it, with the reference 50 ps late of lock. A short deck with the PFD held first times the divider buffer's and the reference's paths to the PFD pins. The behavioural divider has no chain delay. A constant delay in the feedback path moves only the oscillator's phase at lock, not the phase error at the PFD, and adds about 0.04 degrees of loop phase at 1 MHz for 100 ps. A fit of it on the transistor chain, driven by sine taps at the loop's rate, found no operating point at fast, so it was left out (signoff/pending, settle_divider_delay).
+The settling run closes the loop on the transistor PFD, level shifters, pump and filter, with bias_beta, bias_track, the varactor and vtune_monitor as loads, around a behavioural oscillator and divider (circuits/behavioural/settle_osc.sp and benches/settle.py). The oscillator has no carrier. Its phase is a node, integrated from the measured tuning curve on the loop's band, with a share of the frequency that follows vtune through one pole as the vco bench's step deck shows. The divider's output is a function of that phase, rising at each cycle count of the modulator's twin and falling at half the period, into a kit buffer on the PFD's div pin. The reference is a pulse source behind 50 ohm with 100 ps edges. The phase of the carrier-free oscillator is known before the loop closes, so the reference, the PFD enable and the preset release are placed from it, with the reference 50 ps late of lock. A short deck with the PFD held first times the divider buffer's and the reference's paths to the PFD pins. The behavioural divider has no chain delay. A constant delay in the feedback path moves only the oscillator's phase at lock, not the phase error at the PFD, and adds about 0.04 degrees of loop phase at 1 MHz for 100 ps. A fit of it on the transistor chain, driven by sine taps at the loop's rate, found no operating point at fast, with the oscillator's tap level and with the divider bench's (runs /work/scratch/st2_fast), so it was left out (signoff/pending, settle_divider_delay).
 
 Table 16 lists what the bench fits at each corner, with no cache.
 
@@ -116,4 +116,4 @@ Table 16 lists what the bench fits at each corner, with no cache.
 
 The first settling run put the divider and ref_place in d_cosim, in one Icarus image, on XSPICE's d_osc. At typical the reference lost its falling edge 13 cycles after the loop closed, the PFD saw no reference for one cycle, the pump delivered −786 fC, and the loop slipped cycles before it settled again (run /work/scratch/settle_typ2). The likely cause is that d_cosim cannot take back a step (its source says that it has no support for abandoning the current time step): when ngspice rejects a time step after the co-simulator has moved on, the event that the co-simulator posted in that step goes with the step, and the co-simulator does not post it again. The transistor loop runs at a fixed 4 ps step and lost no edge in any run here, while the settling run's step varies with the pump's activity. The settling run therefore has no event-driven part at all.
 
-A B-source sets no breakpoints. At a maximum step of 50 ps and a reltol of 1e-3 the buffer's edge at the PFD pin moved by up to 16.5 ps from its due time, and at 1e-4 and 20 ps still by 0.9 ps, while a 10 ps maximum step held it within 0.1 ps at four times the steps. A voltage source with corners every 20 ps within 150 ps of each edge's expected time at the pin now sets the breakpoints. With the PFD held, the buffer's path then spreads by less than 0.1 ps. In the run it moves by about 1 ps between the edges before the PFD is enabled and those after, because the PFD flop's clock pin loads the buffer differently in reset, so the run checks every divider edge against its phase within 2 ps, and the phase node against the table's integral over the saved control within 0.5 ps.
+A B-source sets no breakpoints. In the path deck at typical, at a maximum step of 50 ps and a reltol of 1e-3, the buffer's edge at the PFD pin moved by up to 16.5 ps from its due time (run /work/scratch/sq1), at 1e-4 and 20 ps still by 0.9 ps (sq_a), while a 10 ps maximum step held it within 0.1 ps at four times the steps (sq_c). These folders were outside the tree and are not kept. A voltage source with corners every 20 ps within 150 ps of each edge's expected time at the pin now sets the breakpoints. With the PFD held, the buffer's path then spreads by less than 0.1 ps (run /work/scratch/sq4). The comb of the path deck was first centred on the divider's phase instead of the pin, and at slow, where the buffer takes 157 ps, the edges fell past it and the path spread by 1.76 ps (run /work/scratch/st2_slow). It is now centred 150 ps late, about the buffer's delay. In the typical run it moved by about 1 ps between the edges before the PFD is enabled and those after (run /work/scratch/st2_typ), because the PFD flop's clock pin loads the buffer differently in reset, so the run checks every divider edge against its phase within 2 ps, and the phase node against the table's integral over the saved control within 0.5 ps.
