@@ -61,7 +61,7 @@ The loop corrected with the right sign from the first cycle, which the first com
 
 The slow and fast runs of attempt 7 stopped before their count errors were printed, and their waveforms were not kept. Against the pump bench's zero (49.96 ps at slow, 40.05 ps at fast) slow had two wrong-sign cycles (raw errors 37.3 and 43.7 ps with +34.7 and +33.9 fC) and fast had one (77.2 ps with -10.1 fC), as the bench logged them.
 
-Attempt 8 placed the reference against the lock position that the pump bench's zero defines, so its start phase errors are the planted 50 ps. The slow and fast runs of attempt 8 printed the figures below (`make loop10`, run folders build/runs/slow and build/runs/fast). They ran beside a sign-off run, which is in their wall times. charge_zero_ps is the raw error at which a straight line through each cycle's charge against its raw error crosses zero.
+Attempt 8 placed the reference against the lock position that the pump bench's zero defines, so its start phase errors are the planted 50 ps. The slow and fast runs of attempt 8 printed the figures below (`make loop10`, run folders not kept). They ran beside a sign-off run, which is in their wall times. charge_zero_ps is the raw error at which a straight line through each cycle's charge against its raw error crosses zero.
 
 | Figure | slow, attempt 8 | fast, attempt 8 |
 |--------|-----------------|-----------------|
@@ -79,7 +79,7 @@ At slow the run's charges balance 74 ps early of the bench's zero, and the net p
 
 The typical run of attempt 8 did not finish: it ran beside a sign-off run and three other simulations and reached the 3600 s time-out of the bench's ngspice call. The loop's run now has a time-out of four hours.
 
-Attempt 9 ran the typical loop with the faster servo (`python3 -m benches.loop --corner typ --plot`, run folder build/runs/typ9, 3829 s beside a sign-off run). The figures were printed; the plot was not made, because the run used the system Python, which has no matplotlib.
+Attempt 9 ran the typical loop with the faster servo (`python3 -m benches.loop --corner typ --plot`, run folder not kept, 3829 s beside a sign-off run). The figures were printed; the plot was not made, because the run used the system Python, which has no matplotlib.
 
 | Figure | typ, attempt 9 | Row limit |
 |--------|----------------|-----------|
@@ -97,7 +97,7 @@ Attempt 9 ran the typical loop with the faster servo (`python3 -m benches.loop -
 
 The net phase error went from -49.2 ps through zero at cycle 13 to a peak of +61.1 ps at cycle 31 and was +47.7 ps at cycle 40; the mean of the last 8 cycles is 55.5 ps. The run's charges balance 24.4 ps late of the bench's zero, against 60 ps in attempt 6 and against the 15.5 ps that the pump's fractional case gives at typical (doc/notes/pump.md, section 11), so the loop overshot towards a balance point about 24 ps late and was turning back at cycle 40. The one wrong-sign cycle (cycle 15) had a raw error of 55.3 ps, 9.5 ps late of the bench's zero and 15 ps early of the run's balance, with -4.51 fC.
 
-Attempt 10 ran the typical loop on the blocks as mended for the review of the first loop (`python3 -m benches.loop --corner typ --plot` from a clean export of commit 08a4589, run folder build/runs_a10, 3403 s wall and 3504 core seconds, beside six other simulations). The pump bench of that export took its detector zero from a line fit, because the zero fell outside its narrow sweep; the pump bench as corrected afterwards gives 64.3 ps at typical, 1.9 ps from the 66.18 ps this run used, so the hold phase against the corrected zero is about 32.8 ps. doc/plots/lock_tr_typ.png is this run's lock transient.
+Attempt 10 ran the typical loop on the blocks as mended for the review of the first loop (`python3 -m benches.loop --corner typ --plot` from a clean export of commit 08a4589, run folder not kept, 3403 s wall and 3504 core seconds, beside six other simulations). The pump bench of that export took its detector zero from a line fit, because the zero fell outside its narrow sweep; the pump bench as corrected afterwards gives 64.3 ps at typical, 1.9 ps from the 66.18 ps this run used, so the hold phase against the corrected zero is about 32.8 ps. doc/plots/lock_tr_typ.png is this run's lock transient.
 
 | Figure | typ, attempt 10 | Row limit |
 |--------|-----------------|-----------|
@@ -115,7 +115,7 @@ Attempt 10 ran the typical loop on the blocks as mended for the review of the fi
 
 The net phase error rose from -50.3 ps through zero at cycle 17 to a peak of +35.9 ps at cycle 33 and was +23.3 ps at cycle 39, so the overshoot fell from 61 ps (attempt 9) to 36 ps and the run's charges balance 15 ps late of the bench's zero, against 24 ps in attempt 9. The pump's fractional case gives 4.6 ps for the same offset on the new reset path (doc/notes/pump.md), so most of the remaining 15 ps is not the pump's response to the modulator's pattern. Three of the four wrong-sign cycles (cycles 3, 8 and 13) fall five cycles apart, the period of the modulator's pattern at N = 19.6, with raw errors of 100.6, 111.9 and 130.6 ps (34 to 64 ps late of the zero) and charges of -3.4, -9.9 and -9.1 fC. The fourth (cycle 20) had 77.0 ps and -4.35 fC, between the bench's zero and the run's balance. A cycle that delivers down charge while the divider is 34 to 64 ps late points at charge left on the pump's nodes by the cycle before at that place in the pattern, which the pump bench's independent points cannot show; its cause is not found yet.
 
-Attempt 11 ran 10 cycles at slow and fast on the same tree as attempt 10 (`python3 -m benches.loop --corner slow` and `--corner fast` from a clean export of commit 6396639, run folders build/runs_a11_slow and build/runs_a11_fast). Both ran beside two sign-off runs, which is in their wall times.
+Attempt 11 ran 10 cycles at slow and fast on the same tree as attempt 10 (`python3 -m benches.loop --corner slow` and `--corner fast` from a clean export of commit 6396639, run folders not kept). Both ran beside two sign-off runs, which is in their wall times.
 
 | Figure | slow, attempt 11 | fast, attempt 11 |
 |--------|------------------|------------------|
@@ -137,7 +137,7 @@ The 40-cycle typical run takes about 57 minutes on one core of this machine, abo
 
 ## 3. Run time
 
-Two ways to shorten the transistor run were tried at typical with 10 cycles, from the same tree (commit 0167180, run folders build/runs under /work/s25 and /work/s50 at the time, both beside five to seven other simulations).
+Two ways to shorten the transistor run were tried at typical with 10 cycles, from the same tree (commit 0167180, `python3 -m benches.loop --corner typ --cycles 10` with each change, run folders not kept, both beside five to seven other simulations).
 
 Table 3 compares the run at 25 steps a carrier cycle with the run at 50.
 
@@ -152,24 +152,24 @@ Table 3 compares the run at 25 steps a carrier cycle with the run at 50.
 
 Halving the steps saved only 15%, because the coarser step needs more Newton iterations a step and the power-up, the pre-run's operating point and the pump's zero sweep do not shrink. The oscillator ran 1474 ppm away from the preset taken at the same step, so the loop started far from lock and its sign and hold figures are not comparable. The loop stays at 50 steps.
 
-In the 50-step run the power-up ended 2.2 minutes after the start, the pre-run took 7.3 minutes (its operating point from .ic and 35 ns of oscillation) and the run session 21.8 minutes for 128 ns, of which the first 40 ns repeat the pre-run. Placing the reference inside the run session, with ngspice's `stop when`, `alter` of the reference and PFD enable sources and `resume`, would save the pre-run. It works on small decks, but in the loop deck the first step after `resume` fails with a time step too small at xip.xmmd.xcell0.rst_b, with or without an `alter` (decks in build/loop_speed/resume, stopped at 10 ns and resumed to 14 ns). The cause is not known, so the loop keeps its separate pre-run.
+In the 50-step run the power-up ended 2.2 minutes after the start, the pre-run took 7.3 minutes (its operating point from .ic and 35 ns of oscillation) and the run session 21.8 minutes for 128 ns, of which the first 40 ns repeat the pre-run. Placing the reference inside the run session, with ngspice's `stop when`, `alter` of the reference and PFD enable sources and `resume`, would save the pre-run. It works on small decks, but in the loop deck the first step after `resume` fails with a time step too small at xip.xmmd.xcell0.rst_b, with or without an `alter` (decks stopped at 10 ns and resumed to 14 ns, not kept). The cause is not known, so the loop keeps its separate pre-run.
 
 A 40-cycle typical run therefore still takes about an hour on one core beside other work, and a 10-cycle run about half an hour, against the 30 minutes that CI aims at in all.
 
 ## 4. Cause of the wrong-sign cycles
 
-The pump current of attempt 10 (build/runs_a10, loop_tr_main) was integrated in 0.5 ns slices of each reference cycle. Every cycle carries two large pulses of opposite sign, about +50 to +200 fC 0.5 to 1.0 ns after the reference edge and about -65 to -90 fC 2.5 to 3.0 ns after it, whatever the phase error. They are the turn-on and turn-off of the steering switches. The up switch's gate (y_b of level_up, one inverter after the driver) leads the down switch's gate (y, two inverters) by about 200 ps at both edges, so either source alone drives the output for about that time (pump bench deck at zero offset, build/lvl/runs_typ). PFD up and down rise about 0.35 ns after their edges and reset at about 1.6 ns, and the shifters stretch the pulse at the pump to about 1.7 ns, because their falling edge takes 1.1 ns against 0.6 ns for the rising one.
+The pump current of attempt 10 (its run loop_tr_main) was integrated in 0.5 ns slices of each reference cycle. Every cycle carries two large pulses of opposite sign, about +50 to +200 fC 0.5 to 1.0 ns after the reference edge and about -65 to -90 fC 2.5 to 3.0 ns after it, whatever the phase error. They are the turn-on and turn-off of the steering switches. The up switch's gate (y_b of level_up, one inverter after the driver) leads the down switch's gate (y, two inverters) by about 200 ps at both edges, so either source alone drives the output for about that time (pump bench deck at zero offset, `python3 -m benches.pump --corner typ`, run folder not kept). PFD up and down rise about 0.35 ns after their edges and reset at about 1.6 ns, and the shifters stretch the pulse at the pump to about 1.7 ns, because their falling edge takes 1.1 ns against 0.6 ns for the rising one.
 
-The net charge of a cycle is the small difference of those pulses and of the phase error's own charge, and it depends on the cycle's history. Under the settled modulator's pattern (pump.fractional_deck, 40 cycles at offsets of -60, 0 and +60 ps, build/lvl/runs_frac), the charge against the error has a line-fit residual of 14.1 fC rms and 34.9 fC at most, and the same place in the five-cycle pattern gave -0.4 fC early in the run and -16 to -23 fC later. With a constant error of +190 ps the charge a cycle went from 42 to 98 fC and back to 38 fC over 40 cycles while the output rose 140 mV and fell again (build/lvl/runs_drift). The replica servo's node followed the output about 10 cycles late, and the idle buffer 5 to 10 cycles late. At the pump's 0.4 fC/ps a residual of 14 fC is about 35 ps of phase, which is the 34 to 64 ps by which the wrong-sign cycles lay late of the detector's zero. A transmission-gate splitter in level_up that brought the switch skew within 2 to 30 ps at every corner left the residual at 15.1 fC, so the skew is not the main cause. The pump's output-voltage dependence with its slow tracking is. A cascoded pump that cuts the departure to 10 to 20 ps is recorded in doc/notes/pump.md, section 17, and is not in the tree yet.
+The net charge of a cycle is the small difference of those pulses and of the phase error's own charge, and it depends on the cycle's history. Under the settled modulator's pattern (pump.fractional_deck, 40 cycles at offsets of -60, 0 and +60 ps, run folder not kept), the charge against the error has a line-fit residual of 14.1 fC rms and 34.9 fC at most, and the same place in the five-cycle pattern gave -0.4 fC early in the run and -16 to -23 fC later. With a constant error of +190 ps the charge a cycle went from 42 to 98 fC and back to 38 fC over 40 cycles while the output rose 140 mV and fell again (run folder not kept). The replica servo's node followed the output about 10 cycles late, and the idle buffer 5 to 10 cycles late. At the pump's 0.4 fC/ps a residual of 14 fC is about 35 ps of phase, which is the 34 to 64 ps by which the wrong-sign cycles lay late of the detector's zero. A transmission-gate splitter in level_up that brought the switch skew within 2 to 30 ps at every corner left the residual at 15.1 fC, so the skew is not the main cause. The pump's output-voltage dependence with its slow tracking is. A cascoded pump that cuts the departure to 10 to 20 ps is recorded in doc/notes/pump.md, section 17, and is not in the tree yet.
 
-Once the oscillator bench read its frequencies through the trapezoidal warp at 30 steps a cycle, the loop's preset aims at the tank frequency that trap shows as the target at the loop's own 50 steps. A 10-cycle typical run on that tree (commit 53152e6, `python3 -m benches.loop --corner typ --cycles 10`, run folder build/l2, beside other simulations) started 95.3 ppm from the target against 56.7 ppm in the 50-step run of Table 3, with a start phase of -51.07 ps, no count error in 13 periods, 2 wrong-sign cycles of 10 (cycles 3 and 8 again, at 99.0 and 108.9 ps raw), 56.55 mW, 1541 s of wall time and 1620 core seconds.
+Once the oscillator bench read its frequencies through the trapezoidal warp at 30 steps a cycle, the loop's preset aims at the tank frequency that trap shows as the target at the loop's own 50 steps. A 10-cycle typical run on that tree (commit 53152e6, `python3 -m benches.loop --corner typ --cycles 10`, run folder not kept, beside other simulations) started 95.3 ppm from the target against 56.7 ppm in the 50-step run of Table 3, with a start phase of -51.07 ps, no count error in 13 periods, 2 wrong-sign cycles of 10 (cycles 3 and 8 again, at 99.0 and 108.9 ps raw), 56.55 mW, 1541 s of wall time and 1620 core seconds.
 
 ## 5. Attempt 12: the cascoded pump in the loop
 
-Attempt 12 ran the typical loop for 10 cycles on the tree with the cascoded pump of doc/notes/pump.md, section 17, and the loop's charge window from 2 ns before each edge (`python3 -m benches.loop --corner typ --cycles 10` from a clean export of commit 621b8a8, run folder build/runs of that export, beside a sign-off run). That pump is not in the tree now. Table 4 compares it with the 10-cycle run on the pump in the tree (run build/l2).
+Attempt 12 ran the typical loop for 10 cycles on the tree with the cascoded pump of doc/notes/pump.md, section 17, and the loop's charge window from 2 ns before each edge (`python3 -m benches.loop --corner typ --cycles 10` from a clean export of commit 621b8a8, run folder not kept, beside a sign-off run). That pump is not in the tree now. Table 4 compares it with the 10-cycle run on the pump in the tree (the run of commit 53152e6 above).
 
-| Figure | pump in the tree (build/l2) | cascoded pump (attempt 12) |
-|--------|-----------------------------|----------------------------|
+| Figure | pump in the tree (commit 53152e6) | cascoded pump (attempt 12) |
+|--------|-----------------------------------|----------------------------|
 | start_phase_error_ps | -51.07 | -50.77 |
 | start_freq_error_ppm | 95.3 | 83.0 |
 | count_errors (periods) | 0 (13) | 0 (13) |
@@ -181,7 +181,7 @@ Attempt 12 ran the typical loop for 10 cycles on the tree with the cascoded pump
 
 The cycles 3 and 8 that had the wrong sign on every earlier run now have the right sign. Ten cycles are too few for the hold rows, which are judged at typical over 40 cycles.
 
-The behavioural plan's pre-warp of the harmonic oscillator now uses the same trapezoidal warp function as the oscillator bench, tan(πfh)/(πh), in place of its own (πfh)/atan(πfh), which differed by about 4 ppm at 50 steps. The behavioural typical run afterwards (`python3 -m benches.loop --corner typ --behavioural bias,tank,divider,pump`, run folder build/lbeh2) gave a start frequency error of -119.7 ppm against -124.1 ppm before (build/lbeh). The other figures were a hold frequency error of 43.4 ppm, a hold phase error of 27.19 ps, no count errors and 1 wrong-sign cycle. These are behavioural figures, not the transistor rows.
+The behavioural plan's pre-warp of the harmonic oscillator now uses the same trapezoidal warp function as the oscillator bench, tan(πfh)/(πh), in place of its own (πfh)/atan(πfh), which differed by about 4 ppm at 50 steps. The behavioural typical run afterwards (`python3 -m benches.loop --corner typ --behavioural bias,tank,divider,pump`, run folder not kept) gave a start frequency error of -119.7 ppm against -124.1 ppm before the change. The other figures were a hold frequency error of 43.4 ppm, a hold phase error of 27.19 ps, no count errors and 1 wrong-sign cycle. These are behavioural figures, not the transistor rows.
 
 ## 6. Attempt 13: the cascoded pump with its keepers at every corner
 
@@ -210,9 +210,9 @@ The start frequency errors are 700 to 1000 ppm larger than in attempt 12 (+83 pp
 
 The transistor run now starts in lock with no planted step, and its reference is placed inside the run session. A placer in d_cosim (circuits/behavioural/ref_place.sv, in one Icarus image with the modulator, circuits/behavioural/loop_cosim.sv) sends one probe pulse through the reference's dac_bridge and 50 Ω source to time its path to the PFD pin, reads the first two governed divider edges, and starts the reference at the lock position from them with 100 ps edges. It enables the PFD half a reference period before the closing edge, and raises a done flag after the cycles asked for, on which the transient stops. The preset comes from three oscillator points at 0.8 V, vdd/2 and vdd − 0.8 V with the blocks' loads and bias_track, through a quadratic. The detector zero is measured by the pump's sweep with its output at that preset, since it moves by about −100 ps/V with the output's level (71.53 ps at 1.1107 V against 58.22 ps at 1.25 V at typical).
 
-Attempt 14 was the first typical run of this method (`python3 -m benches.loop --corner typ --no-settle`, run folder /work/scratch/loop_typ1, outside the tree and not kept), with the zero at vdd/2. Its stop condition read a vector that the save list left out, so the run went to its time bound and the figures were read afterwards from its waves with the bench's own analysis. It placed the first cycle 1.72 ps from lock and printed 225.1 ppm, 13.43 ps, no count error and 1 wrong-sign cycle in 9 judged. The loop's own balance (the zero of a line through charge against raw error over the ten cycles) lay at 85.90 ps, 27.7 ps late of the zero it was placed from.
+Attempt 14 was the first typical run of this method (`python3 -m benches.loop --corner typ --no-settle`, run folder not kept), with the zero at vdd/2. Its stop condition read a vector that the save list left out, so the run went to its time bound and the figures were read afterwards from its waves with the bench's own analysis. It placed the first cycle 1.72 ps from lock and printed 225.1 ppm, 13.43 ps, no count error and 1 wrong-sign cycle in 9 judged. The loop's own balance (the zero of a line through charge against raw error over the ten cycles) lay at 85.90 ps, 27.7 ps late of the zero it was placed from.
 
-Attempt 15 is the same bench with the zero measured at the preset (`python3 -m benches.loop --corner CORNER --no-settle`, on the tree of this section, one run a corner side by side with other simulations, run folders /work/scratch/loop_CORNER, not kept). Table 6 lists its figures.
+Attempt 15 is the same bench with the zero measured at the preset (`python3 -m benches.loop --corner CORNER --no-settle`, on the tree of this section, one run a corner side by side with other simulations, run folders not kept). Table 6 lists its figures.
 
 | Figure | typ | slow | fast |
 |--------|-----|------|------|
@@ -234,11 +234,11 @@ lock_correction has now been missed on attempts 10, 11, 14 and 15 and met on att
 
 ## 8. Attempt 16: forty cycles started in lock
 
-`make loop40` was run once on the tree of section 7 (`python3 -m benches.loop --corner typ --cycles 40 --no-settle --plot`, run folder /work/scratch/loop40, not kept, beside the settling runs). It took 1339 s wall and 1334 core seconds, against about an hour for the earlier method with its pre-run. It placed the first cycle 1.73 ps from lock, counted no divider error in 43 periods, and drew 56.49 mW. Its last 8 cycles held 26.24 ppm and its last 4 cycles 32.61 ps net of the quantisation from the 71.53 ps zero. One cycle of 39 judged had the wrong sign, cycle 5 as in the 10-cycle runs, and none after it. The net phase rose from 1.7 ps to about 31 ps over the first 30 cycles and stayed there within 3 ps, and the line through charge against raw error crossed zero at 85.56 ps. The lock transient in doc/plots/lock_tr_typ.png is this run.
+`make loop40` was run once on the tree of section 7 (`python3 -m benches.loop --corner typ --cycles 40 --no-settle --plot`, run folder not kept, beside the settling runs). It took 1339 s wall and 1334 core seconds, against about an hour for the earlier method with its pre-run. It placed the first cycle 1.73 ps from lock, counted no divider error in 43 periods, and drew 56.49 mW. Its last 8 cycles held 26.24 ppm and its last 4 cycles 32.61 ps net of the quantisation from the 71.53 ps zero. One cycle of 39 judged had the wrong sign, cycle 5 as in the 10-cycle runs, and none after it. The net phase rose from 1.7 ps to about 31 ps over the first 30 cycles and stayed there within 3 ps, and the line through charge against raw error crossed zero at 85.56 ps. The lock transient in doc/plots/lock_tr_typ.png is this run.
 
 ## 9. Settling run
 
-The settling run of doc/notes/loop.md, section 16, was run at each corner on the band that the transistor run's preset chooses (`python3 -m benches.settle --corner CORNER --code CODE`, with `--plot` at typical, on the tree of this section, the three corners side by side, run folders /work/scratch/st3_CORNER, not kept). Each fits its oscillator, measures the detector zero at its preset, and runs 256 reference cycles after the loop closes. Table 7 lists the figures.
+The settling run of doc/notes/loop.md, section 16, was run at each corner on the band that the transistor run's preset chooses (`python3 -m benches.settle --corner CORNER --code CODE`, with `--plot` at typical, on the tree of this section, the three corners side by side, run folders not kept). Each fits its oscillator, measures the detector zero at its preset, and runs 256 reference cycles after the loop closes. Table 7 lists the figures.
 
 | Figure | typ | slow | fast |
 |--------|-----|------|------|
@@ -255,4 +255,4 @@ The settling run of doc/notes/loop.md, section 16, was run at each corner on the
 
 Both settled rows are met at every corner. At typical the phase error rose from −50 ps through zero at about 0.2 us, overshot by about 12 ps at 0.45 us and settled within 5 ps of the zero by 1.3 us (doc/plots/lock_settle_typ.png). The windows hold from 0.2 to 0.6 us after the loop closes, and the phase settles 4 to 8 ps late of the detector zero, as the transistor runs also balance late of it (section 7). The run itself took 6 to 7 minutes of each total, the fit and the zero about 3.
 
-Before these runs, a typical run with the reference placed 100 ps late of lock by a half-edge slip in the placement (run /work/scratch/sq5) printed 5.26 ppm, 7.36 ps and 0.596 us, and the first runs on d_cosim lost a reference edge (doc/notes/loop.md, section 16).
+Before these runs, a typical run with the reference placed 100 ps late of lock by a half-edge slip in the placement (`python3 -m benches.settle --corner typ` on an earlier tree, run folder not kept) printed 5.26 ppm, 7.36 ps and 0.596 us, and the first runs on d_cosim lost a reference edge (doc/notes/loop.md, section 16).

@@ -1,6 +1,6 @@
 # Bias and output buffer design notes
 
-These notes record what failed while bias_beta, bias_track and out_buffer were designed, why it failed and what was changed. The run named in each section is a folder under build/runs.
+These notes record what failed while bias_beta, bias_track and out_buffer were designed, why it failed and what was changed. The run named in each section is a named run of its bench, and its run folder was not kept.
 
 ## 1. Tracking bias settled late after the supply ramp
 
@@ -16,9 +16,9 @@ The amp, monitor and bias benches first fed the mirrors of amp_detect, vtune_mon
 
 The disabled out_buffer of the operating-point case now takes it_buf, as it does in standby, so buf_off_ua is the buffer's own supply current with nothing subtracted. Both buffer cases load clk_p and clk_n with 200 fF a side. The monitor's supply_ua is its own supply current plus its it_mon reference, which keeps the meaning of the figure.
 
-With bias_track and its output loads in the deck, the amplitude detector's 4000-cycle ramp took 586 s at typical instead of about 100 s (amp_typ_ramp, run folder build/h_filter). The ramp and step cases print no row, so they keep an ideal reference, set to the it_amp current that an operating point of the detector on bias_track gives in the same run. The tank cases, which give amp_ok_running_v and amp_ok_core_off_v, run on bias_track with div2_quad and out_buffer on the taps.
+With bias_track and its output loads in the deck, the amplitude detector's 4000-cycle ramp took 586 s at typical instead of about 100 s (amp_typ_ramp of `python3 -m benches.amp --corner typ`, run folder not kept). The ramp and step cases print no row, so they keep an ideal reference, set to the it_amp current that an operating point of the detector on bias_track gives in the same run. The tank cases, which give amp_ok_running_v and amp_ok_core_off_v, run on bias_track with div2_quad and out_buffer on the taps.
 
-The currents that the benches measured on the tracking bias are listed below (`python3 -m benches.amp`, `python3 -m benches.bias` and `python3 -m benches.monitor` at each corner on the tree of commit a60d265, run folder build/h_filter).
+The currents that the benches measured on the tracking bias are listed below (`python3 -m benches.amp`, `python3 -m benches.bias` and `python3 -m benches.monitor` at each corner on the tree of commit a60d265, run folders not kept).
 
 | Figure | typ | slow | fast |
 |--------|-----|------|------|

@@ -34,7 +34,7 @@ The taps reach the clock pairs of div2_quad through 0.73 pF cap_cmim capacitors,
 
 The clock pair's 0.404 V at typical was not reached in steady division. In a deck of div2_quad alone (run d2_typdiv2_quad, 5.04 GHz, 0.35 V a side) it came in the first half cycle after the operating point, where the latches sit balanced at 2.36 V, so both upper bases are 0.13 V below their high level while the clock pair is fully on. In steady division the same deck gave 0.263 V. The chain starts from this balanced state whenever it is enabled with the clock running, so the first cycle counts, and lowering the clock bias covers both cases.
 
-The forward V_BC figures of each attempt are given below. Each is vbc_fwd_max_v, the worst over every divider npn, from `python3 -m benches.divider --corner CORNER` in run folder build/h_divider, with the divide-by-2 clock pair's own figure in parentheses where it was read from the run log. The figures before the change come from the sign-off run of the previous bench, where the clock pair was the worst device at typical and fast.
+The forward V_BC figures of each attempt are given below. Each is vbc_fwd_max_v, the worst over every divider npn, from `python3 -m benches.divider --corner CORNER` (run folders not kept), with the divide-by-2 clock pair's own figure in parentheses where it was read from the run log. The figures before the change come from the sign-off run of the previous bench, where the clock pair was the worst device at typical and fast.
 
 | Attempt | Change | typ (V) | slow (V) | fast (V) |
 |---------|--------|---------|----------|----------|
@@ -63,7 +63,7 @@ The old bench took 1471 to 1714 s a corner in CI. A short run at typical (run t_
 - reltol 1e-3 in the deck, which took the five-period typical run from 418 to 278 core seconds with the same count, forward V_BC (0.370 V), converter delay (281.9 ps) and quadrature error (2.99 degrees), and a divide-by-2 current 1.5% apart,
 - the operating point from the bias guess alone, with the pre-solve kept as a fallback (section 1).
 
-The final runs, made one after another with `SIGNOFF_DIR=build/h_divider ECHOLOCK_JOBS=1 python3 -m benches.divider --corner CORNER`, took the times below. At the fast corner the guess gave no operating point, and the fallback cost about 60 s of it.
+The final runs, made one after another with `ECHOLOCK_JOBS=1 python3 -m benches.divider --corner CORNER` (run folders not kept), took the times below. At the fast corner the guess gave no operating point, and the fallback cost about 60 s of it.
 
 | Corner | Wall time (s) | Core time (s) |
 |--------|---------------|---------------|
@@ -71,4 +71,4 @@ The final runs, made one after another with `SIGNOFF_DIR=build/h_divider ECHOLOC
 | slow | 260 | 259 |
 | fast | 310 | 309 |
 
-The bench's unused bias_track outputs now end in the bias bench's own diode loads (an npn13G2 diode with a small rppd, through `bias.diode_load`), and the bias blocks come from `bias.bias_lines`, instead of lines of its own with nmos diodes. At typical the figures did not move: vbc_fwd_max_v 0.352 V, quadrature error 2.98 degrees, no count error, 202 core seconds (run build/div_typ). Slow and fast were not rerun for this change.
+The bench's unused bias_track outputs now end in the bias bench's own diode loads (an npn13G2 diode with a small rppd, through `bias.diode_load`), and the bias blocks come from `bias.bias_lines`, instead of lines of its own with nmos diodes. At typical the figures did not move: vbc_fwd_max_v 0.352 V, quadrature error 2.98 degrees, no count error, 202 core seconds (`python3 -m benches.divider --corner typ`, run folder not kept). Slow and fast were not rerun for this change.

@@ -4,7 +4,7 @@ loop_filter is a third-order passive filter of rppd and cap_cmim. The pump drive
 
 ## 1. Element values
 
-The drawn values are listed below with the values that the filter bench measures on the elements alone at 1 MHz (`python3 -m benches.filter --corner typ`, run folder build/h_filter).
+The drawn values are listed below with the values that the filter bench measures on the elements alone at 1 MHz (`python3 -m benches.filter --corner typ`, run folder not kept).
 
 | Element | Drawn | Measured at typical | Reason |
 |---------|-------|---------------------|--------|
@@ -24,7 +24,7 @@ Only the two ends of 2N are evaluated. A band between them has a gain K_vco/2N b
 
 ## 3. Margin under 53° over the range
 
-With R1 at 14 kΩ, C1 at 60 pF and C3 at 0.2 pF, the least margin was under the 53° that the loop budget asks over the spread, and under the 50° of the specification at slow. The figures below are from `python3 -m benches.filter` with the oscillator bench as it stood at commit c4f9c70 (run folders build/h_filter at typical and build/h_filter/explore at slow and fast).
+With R1 at 14 kΩ, C1 at 60 pF and C3 at 0.2 pF, the least margin was under the 53° that the loop budget asks over the spread, and under the 50° of the specification at slow. The figures below are from `python3 -m benches.filter` with the oscillator bench as it stood at commit c4f9c70 (at typical, slow and fast, run folders not kept).
 
 | Corner | Least margin (deg) | vtune (V) | 2N | Crossover (MHz) |
 |--------|--------------------|-----------|----|-----------------|
@@ -50,7 +50,7 @@ A pump servo low-pass with less capacitance behind more resistance (for example 
 
 ## 4. Results
 
-The table gives the bench's figures on the resized filter, with the oscillator bench on bias_track and its real loads, from the tree of commit a60d265 (`SIGNOFF_DIR=build/h_filter ECHOLOCK_JOBS=1 python3 -m benches.filter --corner CORNER`, run folder build/h_filter).
+The table gives the bench's figures on the resized filter, with the oscillator bench on bias_track and its real loads, from the tree of commit a60d265 (`ECHOLOCK_JOBS=1 python3 -m benches.filter --corner CORNER`, run folder not kept).
 
 | Figure | typ | slow | fast |
 |--------|-----|------|------|
@@ -65,7 +65,7 @@ The table gives the bench's figures on the resized filter, with the oscillator b
 | z_error_pct | 4.755 | 2.973 | 6.966 |
 | wall_time_s, core_time_s | 347, 342 | 299, 300 | 385, 385 |
 
-Two earlier runs at fast, on the trees of commits 13f8425 and 2601539, stopped without a margin. The oscillator bench's tuning curve of band 30 failed its transient operating point at vtune 2.125 V (time step too small in the core npn), and a diagnostic run with the top point moved to 2.1 V stopped on band 19 at 1.854 V (run folder build/h_filter/probe). The run above on the later tree converged at every point.
+Two earlier runs at fast, on the trees of commits 13f8425 and 2601539, stopped without a margin. The oscillator bench's tuning curve of band 30 failed its transient operating point at vtune 2.125 V (time step too small in the core npn), and a diagnostic run with the top point moved to 2.1 V stopped on band 19 at 1.854 V (run folder not kept). The run above on the later tree converged at every point.
 
 A corner takes 300 to 385 s on one core on a shared machine, more than the 2 core-minutes planned. The two code searches and the two seven-point tuning curves of the oscillator, with the real loads and bias_track, take all but about 20 s of it.
 
@@ -75,9 +75,9 @@ z_error_pct is largest at 100 MHz at the low end of vtune, where the varactor no
 
 The loop sees the pump's net charge per second of phase error, not its static current. The bench now measures that gain itself at vdd/2 with the pump bench's phase decks (PFD, shifters and pump on the tracking bias, five points over ±100 ps about the zero) and scales the static up current at every vtune by its share there. pm_deg is the least margin with that gain, and pm_static_deg the least margin with the static current, as before.
 
-At typical (`python3 -m benches.filter --corner typ` with ECHOLOCK_JOBS=2, from the tree of commit 4864c52, run folder build/filt_typ) the gain was 329.6 µA, 73.7% of the static up current, and the least margin rose from 56.09 deg with the static current to 59.2 deg with the measured gain, at vtune 0.75 V and 2N 40.32, because the lower gain moves the crossover towards the zero. The crossover then lies at 0.86 to 1.03 MHz over the range, below the 1.5 MHz of the frequency plan. The bench took 236 s of wall time and 279 core seconds. Slow and fast were not run with this change on the pump in the tree.
+At typical (`python3 -m benches.filter --corner typ` with ECHOLOCK_JOBS=2, from the tree of commit 4864c52, run folder not kept) the gain was 329.6 µA, 73.7% of the static up current, and the least margin rose from 56.09 deg with the static current to 59.2 deg with the measured gain, at vtune 0.75 V and 2N 40.32, because the lower gain moves the crossover towards the zero. The crossover then lies at 0.86 to 1.03 MHz over the range, below the 1.5 MHz of the frequency plan. The bench took 236 s of wall time and 279 core seconds. Slow and fast were not run with this change on the pump in the tree.
 
-A cascoded pump with a slow replica servo (doc/notes/pump.md, section 17) raised the gain to 93 to 96% of the static current, and with it the bench gave 61.02, 59.58 and 61.65 deg (build/filt2_CORNER). That pump is not in the tree, for the reason given there.
+A cascoded pump with a slow replica servo (doc/notes/pump.md, section 17) raised the gain to 93 to 96% of the static current, and with it the bench gave 61.02, 59.58 and 61.65 deg (`python3 -m benches.filter --corner CORNER` on that pump, run folders not kept). That pump is not in the tree, for the reason given there.
 
 ## 6. Margin on the cascoded pump
 
@@ -100,9 +100,9 @@ The gain is now about the static current, against 74% on the pump of section 5, 
 
 Every bit of the bank was made 20% larger and its fixed capacitor smaller (Tank design notes, section 9), so the bands of the two ends of 2N moved. The bench no longer runs the oscillator bench's code search. For each end of 2N it places the band whose frequency at vdd/2 is nearest 2N × 125 MHz (4.8 and 5.04 GHz). The search starts at the oscillator bench's frequency guess, reads the vdd/2 point of that band in the oscillator bench's band deck, and moves by the number of band steps that the guess puts between the reading and the target. A reading within a quarter of the guessed band step (about 0.15%) is taken as the nearest, because a neighbour could then be nearer only with a step under half the guessed one. Otherwise the neighbour on the target's side is read, and the search ends when that neighbour is no nearer. The search fails after six readings, on two bands out of order, or on a target more than one band step beyond the end of the bank. The second band starts from the guess scaled by the first band's reading. The other six vtune points of both bands are then read in one batch, and the vdd/2 reading is reused as the middle point of the curve.
 
-The frequency follows a vtune step only in part at once, because the varactor's wells are coupled to the tank and biased through 40 kΩ (Tank design notes, section 10). The bench runs the oscillator bench's step deck on each of its two bands, from the third to the fifth vtune point (1.0 to 1.5 V at typical) with 3 ns read after the step. The share of the static step reached over the 1 ns window centred 2 ns after the step is read against the frequency before the step and the static frequency at the upper vtune, and the lagging share a is one less that share. The step deck drives vtune through 100 Ω, which reads 60 to 150 ppm below the band deck's 10 kΩ, so the static frequency at the upper vtune is the band deck's point there moved by the offset that the step deck reads before its step. Against a static run of its own behind 100 Ω (the runs in /work/scratch/filter_C, which had one), this moves the lagging share by 0.06, 0.51 and 0.03 points on the 38.4 band and 0.01, 0.07 and 0 on the 40.32 band at typical, slow and fast, and saves a static run of about 4 s a band. The tail of the response holds several time constants, so K_vco is modelled as K_vco·(1 − a + a/(1 + sτ)) and the margin at each point is the least over 76 values of τ spaced evenly in log from 3 ns to 3 µs. Each band's share is applied at all seven of its vtune points. The bench prints this least margin as pm_deg, with τ there as pm_tau_ns, and the least margin without the lag as pm_lag_free_deg (the pm_deg of section 6). pm_static_deg is still the margin with the static up current and no lag. bw_min_mhz and bw_max_mhz are the crossovers without the lag, while pm_cross_mhz is the crossover at the point of least margin with the lag at its τ. A lagging share outside 0 to 1 stops the bench.
+The frequency follows a vtune step only in part at once, because the varactor's wells are coupled to the tank and biased through 40 kΩ (Tank design notes, section 10). The bench runs the oscillator bench's step deck on each of its two bands, from the third to the fifth vtune point (1.0 to 1.5 V at typical) with 3 ns read after the step. The share of the static step reached over the 1 ns window centred 2 ns after the step is read against the frequency before the step and the static frequency at the upper vtune, and the lagging share a is one less that share. The step deck drives vtune through 100 Ω, which reads 60 to 150 ppm below the band deck's 10 kΩ, so the static frequency at the upper vtune is the band deck's point there moved by the offset that the step deck reads before its step. Against a static run of its own behind 100 Ω (`python3 -m benches.filter --corner C` on an earlier form of the bench that had one, run folders not kept), this moves the lagging share by 0.06, 0.51 and 0.03 points on the 38.4 band and 0.01, 0.07 and 0 on the 40.32 band at typical, slow and fast, and saves a static run of about 4 s a band. The tail of the response holds several time constants, so K_vco is modelled as K_vco·(1 − a + a/(1 + sτ)) and the margin at each point is the least over 76 values of τ spaced evenly in log from 3 ns to 3 µs. Each band's share is applied at all seven of its vtune points. The bench prints this least margin as pm_deg, with τ there as pm_tau_ns, and the least margin without the lag as pm_lag_free_deg (the pm_deg of section 6). pm_static_deg is still the margin with the static up current and no lag. bw_min_mhz and bw_max_mhz are the crossovers without the lag, while pm_cross_mhz is the crossover at the point of least margin with the lag at its τ. A lagging share outside 0 to 1 stops the bench.
 
-The figures below are from `SIGNOFF_DIR=/work/scratch/filter3_CORNER python3 -m benches.filter --corner CORNER`, one ngspice process at a time (the default), the three corners run at the same time on an otherwise idle machine, with the filter bench of this section, three points in the pump's gain sweep, and the oscillator bench's frequency guess fitted at each corner (run folders /work/scratch/filter3_typ, filter3_slow and filter3_fast).
+The figures below are from `python3 -m benches.filter --corner CORNER`, with a SIGNOFF_DIR of its own at each corner, one ngspice process at a time (the default), the three corners run at the same time on an otherwise idle machine, with the filter bench of this section, three points in the pump's gain sweep, and the oscillator bench's frequency guess fitted at each corner (run folders not kept).
 
 | Figure | typ | slow | fast |
 |--------|-----|------|------|

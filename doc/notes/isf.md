@@ -77,7 +77,7 @@ A corner takes 306 to 420 core seconds (section 4), of which the band search of 
 
 ## 4. Results
 
-The figures below were printed by `SIGNOFF_NETLIST=<leaf netlists of commit 065c75f> ECHOLOCK_JOBS=1 python3 -m benches.isf --corner NAME`, one corner at a time, with run folder build/h_isf/final, at the default trim code 3 and vtune at vdd/2 (typical with build/venv/bin/python and `--plot`, which drew doc/plots/isf_typ.png). Every phase-noise figure is an estimate, and the specification's limit on pn_1mhz_est_dbc is −106 dBc/Hz at every corner, so it is met with 6.3 dB to spare at slow.
+The figures below were printed by `SIGNOFF_NETLIST=<leaf netlists of commit 065c75f> ECHOLOCK_JOBS=1 python3 -m benches.isf --corner NAME`, one corner at a time, whose run folders were not kept, at the default trim code 3 and vtune at vdd/2 (typical with a Python that has matplotlib and `--plot`, which drew doc/plots/isf_typ.png). Every phase-noise figure is an estimate, and the specification's limit on pn_1mhz_est_dbc is −106 dBc/Hz at every corner, so it is met with 6.3 dB to spare at slow.
 
 | Figure | typ | slow | fast |
 |--------|-----|------|------|
@@ -102,7 +102,7 @@ The ISF is close to cos θ from the rising crossing of the differential tank vol
 
 ## 5. Tail trim
 
-The tail trim sweep below was printed by `SIGNOFF_NETLIST=<leaf netlists of commit a44e2b8> python3 -m benches.isf --corner typ --trims all` with run folder build/h_isf/trims, at band code 13 (4.917 to 4.931 GHz over the trims), after the core's base bias and mirror were changed. It took 1953 s wall and 1952 core seconds for the eight trims. The bench reports best_trim as the code with the lowest Γrms among those with |c0| within 0.05.
+The tail trim sweep below was printed by `SIGNOFF_NETLIST=<leaf netlists of commit a44e2b8> python3 -m benches.isf --corner typ --trims all` whose run folder was not kept, at band code 13 (4.917 to 4.931 GHz over the trims), after the core's base bias and mirror were changed. It took 1953 s wall and 1952 core seconds for the eight trims. The bench reports best_trim as the code with the lowest Γrms among those with |c0| within 0.05.
 
 | Trim | Amplitude (V) | Γrms | c0 | df/dI (MHz/mA) | 1/f³ corner, estimate (kHz) | L(1 MHz) estimate (dBc/Hz) |
 |------|---------------|------|----|----------------|-----------------------------|----------------------------|
@@ -129,7 +129,7 @@ The step count was chosen from three runs of the same deck at typical (code 13, 
 | 50 | 4.9271 | 0.7022 | −0.0065 | 6.11 | 374 | −114.98 | about 237 |
 | 80 | 4.9311 | 0.7012 | −0.0066 | 6.16 | 379 | −114.96 | 407 |
 
-The runs at 40 and 80 steps were made with `python3 -m benches.isf --corner typ --code 13` and the step count set in the module, on the leaf netlists of commit f2d19e8 (run folders build/h_isf and build/h_isf/s80), so their seconds leave out the band search. The row at 50 steps is trim 3 of the sweep in section 5, whose netlists differ from those only in comment lines, and its time is that sweep's time less the band search, over eight.
+The runs at 40 and 80 steps were made with `python3 -m benches.isf --corner typ --code 13` and the step count set in the module, on the leaf netlists of commit f2d19e8 (run folders not kept), so their seconds leave out the band search. The row at 50 steps is trim 3 of the sweep in section 5, whose netlists differ from those only in comment lines, and its time is that sweep's time less the band search, over eight.
 
 ## 7. Failures met
 
@@ -143,7 +143,7 @@ Kicks of opposite sign were tried as each other's reference, which would also ca
 
 ## 8. Widened bank
 
-The bank was made 20% larger with a 12% smaller fixed capacitor, to give the range 2% of margin at both ends (doc/notes/tank.md, section 9). The bench was run again at every corner on that bank with `python3 -m benches.isf --corner C` and SIGNOFF_DIR=/work/scratch/isf/C, one ngspice process at a time, the three corners at the same time beside other simulations. The band that `vco.code_for` picks moved with the bank at slow and fast. Table 8 gives what moved against section 4. Every phase-noise figure is an estimate.
+The bank was made 20% larger with a 12% smaller fixed capacitor, to give the range 2% of margin at both ends (doc/notes/tank.md, section 9). The bench was run again at every corner on that bank with `python3 -m benches.isf --corner C` and a SIGNOFF_DIR of its own at each corner (run folders not kept), one ngspice process at a time, the three corners at the same time beside other simulations. The band that `vco.code_for` picks moved with the bank at slow and fast. Table 8 gives what moved against section 4. Every phase-noise figure is an estimate.
 
 | Figure | typ | slow | fast |
 |--------|-----|------|------|

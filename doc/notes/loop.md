@@ -1,6 +1,6 @@
 # Loop bench design notes
 
-These notes record what failed while the whole loop was brought up in ngspice, why it failed and what was changed. Run folders are under build/runs.
+These notes record what failed while the whole loop was brought up in ngspice, why it failed and what was changed. Their run folders were not kept.
 
 ## 1. Accumulated quantisation sits about a constant
 
@@ -72,7 +72,7 @@ The device inventory of the flattened pre-run decks (ngspice `inventory`) is giv
 
 Only the voltage sources differ. Two meters that no figure reads were dropped (the coil's centre-tap meter and the meter on the pump's bias), and the stand-in ties 13 control pins (five enables, five band bits and three trim bits) to the supplies where the previous deck wired them straight to vdd or vss. The boost source became the tie of boost. The run session therefore holds 1035 nodes by .ic against 1023, the 13 tie nodes less the pump's bias meter node.
 
-Both benches were run at typical up to the end of the pre-run, with ECHOLOCK_JOBS=1 and the leaf cells taken from one copy of the committed circuits through $SIGNOFF_NETLIST. The previous bench ran as a copy of its committed module that stops after the pre-run (run folder build/h_top/old), and the new one as `python3 -m benches.loop --corner typ --prerun-only` (run folder build/h_top/new). Both chose code 14 with K_vco 66.3 MHz/V and a detector zero of 45.82 ps. The power-up end states agree on all 1062 nodes that both decks have, within 0.58 uV (the largest difference is on a node inside the PFD). The pre-run measures are listed below.
+Both benches were run at typical up to the end of the pre-run, with ECHOLOCK_JOBS=1 and the leaf cells taken from one copy of the committed circuits through $SIGNOFF_NETLIST. The previous bench ran as a copy of its committed module that stops after the pre-run (run folder not kept), and the new one as `python3 -m benches.loop --corner typ --prerun-only` (run folder not kept). Both chose code 14 with K_vco 66.3 MHz/V and a detector zero of 45.82 ps. The power-up end states agree on all 1062 nodes that both decks have, within 0.58 uV (the largest difference is on a node inside the PFD). The pre-run measures are listed below.
 
 | Measure | Previous deck | echolock deck |
 |---------|---------------|---------------|
@@ -83,13 +83,13 @@ Both benches were run at typical up to the end of the pre-run, with ECHOLOCK_JOB
 | enable_at | 40.236111521 ns | 40.236101521 ns |
 | run_end | 368.23611152 ns | 368.23610152 ns |
 
-The divider edges, and with them the placement, moved by 10 fs. The bench's wall and core times to the end of the pre-run were 507 s and 606 s for the previous deck and 555 s and 636 s for the new one, on a host shared with other runs. A 20 ns oscillating run from the new pre-run deck with the main run's saves (run folder build/h_top/short_main, 272 s) wrote every column of the waveform file, and the tank ran at 4.9001 GHz with a 0.528 V peak.
+The divider edges, and with them the placement, moved by 10 fs. The bench's wall and core times to the end of the pre-run were 507 s and 606 s for the previous deck and 555 s and 636 s for the new one, on a host shared with other runs. A 20 ns oscillating run from the new pre-run deck with the main run's saves (run folder not kept, 272 s) wrote every column of the waveform file, and the tank ran at 4.9001 GHz with a 0.528 V peak.
 
 The new power-up log carries six OSDI debug warnings (V(i2,c) above vmax) on rppd segments inside the MMD cells, which the previous log does not have. They appear at the top of the log, and the end states agree, so they were not traced further.
 
 ## 14. Reference placed inside the run session
 
-The separate pre-run repeated the first 40 ns of every run, about 6.7 of the 30 core-minutes of a 10-cycle typical run, because stop and resume fails in the loop deck (section 10). The run session now places the reference itself. ref_place (circuits/behavioural/ref_place.sv), a small module in d_cosim, sends one probe pulse at 2 ns to time its own path to the reference pin, watches the first two governed divider edges at the PFD pin after the release, takes the origin of the divider's edge grid from them net of the modulator's quantisation, and starts the reference clock so that every reference crossing leads its divider edge by the detector's zero. It enables the PFD half a reference period before the closing edge and raises a done flag after the cycles asked for, which the deck's `stop when` watches, so the session needs no predicted stop time. The bridges' delays and the module's own output delay lie in the probe's path and in the divider edges alike, so they cancel. Check decks with a pulse source for the divider and a kit buffer on it (short scripts in /work/scratch/refplace, not kept) put the reference 0.45 to 0.94 ps from the offset asked for, about the adc_bridge's resolution of one time step at a 4 ps step.
+The separate pre-run repeated the first 40 ns of every run, about 6.7 of the 30 core-minutes of a 10-cycle typical run, because stop and resume fails in the loop deck (section 10). The run session now places the reference itself. ref_place (circuits/behavioural/ref_place.sv), a small module in d_cosim, sends one probe pulse at 2 ns to time its own path to the reference pin, watches the first two governed divider edges at the PFD pin after the release, takes the origin of the divider's edge grid from them net of the modulator's quantisation, and starts the reference clock so that every reference crossing leads its divider edge by the detector's zero. It enables the PFD half a reference period before the closing edge and raises a done flag after the cycles asked for, which the deck's `stop when` watches, so the session needs no predicted stop time. The bridges' delays and the module's own output delay lie in the probe's path and in the divider edges alike, so they cancel. Check decks with a pulse source for the divider and a kit buffer on it (short scripts, not kept) put the reference 0.45 to 0.94 ps from the offset asked for, about the adc_bridge's resolution of one time step at a 4 ps step.
 
 Icarus runs one simulation a process. With ref_place as a second ivlng d_cosim instance beside the modulator, ngspice printed "This VVP simulation has already run and can not be reused" and one of them never ran, and a small deck with both ended in a segmentation fault. The modulator and the placer are therefore one image (circuits/behavioural/loop_cosim.sv), instantiated at the top of the deck with its outputs on the stand-in's p_raw nodes and on xip.pfd_en. The stand-in keeps the modulus bits' kit buffers. The power-up session carries the modulator alone, with the reference held low.
 
@@ -99,11 +99,11 @@ The first typical run of this method lost its stop condition: the deck's save li
 
 ## 15. Detector zero at the loop's level
 
-The pump bench measures the detector zero with the output held at vdd/2, while the loop runs at its preset, about 1.11 V on the transistor oscillator and 1.01 V on the carrier-free one at typical. The zero moves with the output's level, 58.22 ps at 1.25 V, 71.53 ps at 1.1107 V and 81.68 ps at 1.0111 V (`zero_offset_ps` in benches/pump.py, run by hand in /work/scratch/z1 and z2, 107 s each), because the switch gates turn on and off against nodes that follow the output (doc/notes/pump.md, section 19). With the zero from vdd/2 the typical 10-cycle run placed the reference 13 ps early of the pump's balance and printed 225.1 ppm (attempt 14). Both loop runs now measure the zero with the output at their own preset.
+The pump bench measures the detector zero with the output held at vdd/2, while the loop runs at its preset, about 1.11 V on the transistor oscillator and 1.01 V on the carrier-free one at typical. The zero moves with the output's level, 58.22 ps at 1.25 V, 71.53 ps at 1.1107 V and 81.68 ps at 1.0111 V (`zero_offset_ps` in benches/pump.py, run by hand, 107 s each, run folders not kept), because the switch gates turn on and off against nodes that follow the output (doc/notes/pump.md, section 19). With the zero from vdd/2 the typical 10-cycle run placed the reference 13 ps early of the pump's balance and printed 225.1 ppm (attempt 14). Both loop runs now measure the zero with the output at their own preset.
 
 ## 16. Settling run
 
-The settling run closes the loop on the transistor PFD, level shifters, pump and filter, with bias_beta, bias_track, the varactor and vtune_monitor as loads, around a behavioural oscillator and divider (circuits/behavioural/settle_osc.sp and benches/settle.py). The oscillator has no carrier. Its phase is a node, integrated from the measured tuning curve on the loop's band, with a share of the frequency that follows vtune through one pole as the vco bench's step deck shows. The divider's output is a function of that phase, rising at each cycle count of the modulator's twin and falling at half the period, into a kit buffer on the PFD's div pin. The reference is a pulse source behind 50 ohm with 100 ps edges. The phase of the carrier-free oscillator is known before the loop closes, so the reference, the PFD enable and the preset release are placed from it, with the reference 50 ps late of lock. A short deck with the PFD held first times the divider buffer's and the reference's paths to the PFD pins. The behavioural divider has no chain delay. A constant delay in the feedback path moves only the oscillator's phase at lock, not the phase error at the PFD, and adds about 0.04 degrees of loop phase at 1 MHz for 100 ps. A fit of it on the transistor chain, driven by sine taps at the loop's rate, found no operating point at fast, with the oscillator's tap level and with the divider bench's (runs /work/scratch/st2_fast), so it was left out (signoff/pending, settle_divider_delay).
+The settling run closes the loop on the transistor PFD, level shifters, pump and filter, with bias_beta, bias_track, the varactor and vtune_monitor as loads, around a behavioural oscillator and divider (circuits/behavioural/settle_osc.sp and benches/settle.py). The oscillator has no carrier. Its phase is a node, integrated from the measured tuning curve on the loop's band, with a share of the frequency that follows vtune through one pole as the vco bench's step deck shows. The divider's output is a function of that phase, rising at each cycle count of the modulator's twin and falling at half the period, into a kit buffer on the PFD's div pin. The reference is a pulse source behind 50 ohm with 100 ps edges. The phase of the carrier-free oscillator is known before the loop closes, so the reference, the PFD enable and the preset release are placed from it, with the reference 50 ps late of lock. A short deck with the PFD held first times the divider buffer's and the reference's paths to the PFD pins. The behavioural divider has no chain delay. A constant delay in the feedback path moves only the oscillator's phase at lock, not the phase error at the PFD, and adds about 0.04 degrees of loop phase at 1 MHz for 100 ps. A fit of it on the transistor chain, driven by sine taps at the loop's rate, found no operating point at fast, with the oscillator's tap level and with the divider bench's (settling bench runs at fast, run folders not kept), so it was left out (signoff/pending, settle_divider_delay).
 
 Table 16 lists what the bench fits at each corner, with no cache.
 
@@ -114,6 +114,6 @@ Table 16 lists what the bench fits at each corner, with no cache.
 | paths to the PFD pins | the run's own deck, PFD held, 8 cycles | reference placement |
 | detector zero at the preset | the pump's stepped sweep | phase error and placement |
 
-The first settling run put the divider and ref_place in d_cosim, in one Icarus image, on XSPICE's d_osc. At typical the reference lost its falling edge 13 cycles after the loop closed, the PFD saw no reference for one cycle, the pump delivered −786 fC, and the loop slipped cycles before it settled again (run /work/scratch/settle_typ2). The likely cause is that d_cosim cannot take back a step (its source says that it has no support for abandoning the current time step): when ngspice rejects a time step after the co-simulator has moved on, the event that the co-simulator posted in that step goes with the step, and the co-simulator does not post it again. The transistor loop runs at a fixed 4 ps step and lost no edge in any run here, while the settling run's step varies with the pump's activity. The settling run therefore has no event-driven part at all.
+The first settling run put the divider and ref_place in d_cosim, in one Icarus image, on XSPICE's d_osc. At typical the reference lost its falling edge 13 cycles after the loop closed, the PFD saw no reference for one cycle, the pump delivered −786 fC, and the loop slipped cycles before it settled again (`python3 -m benches.settle --corner typ`, run folder not kept). The likely cause is that d_cosim cannot take back a step (its source says that it has no support for abandoning the current time step): when ngspice rejects a time step after the co-simulator has moved on, the event that the co-simulator posted in that step goes with the step, and the co-simulator does not post it again. The transistor loop runs at a fixed 4 ps step and lost no edge in any run here, while the settling run's step varies with the pump's activity. The settling run therefore has no event-driven part at all.
 
-A B-source sets no breakpoints. In the path deck at typical, at a maximum step of 50 ps and a reltol of 1e-3, the buffer's edge at the PFD pin moved by up to 16.5 ps from its due time (run /work/scratch/sq1), at 1e-4 and 20 ps still by 0.9 ps (sq_a), while a 10 ps maximum step held it within 0.1 ps at four times the steps (sq_c). These folders were outside the tree and are not kept. A voltage source with corners every 20 ps within 150 ps of each edge's expected time at the pin now sets the breakpoints. With the PFD held, the buffer's path then spreads by less than 0.1 ps (run /work/scratch/sq4). The comb of the path deck was first centred on the divider's phase instead of the pin, and at slow, where the buffer takes 157 ps, the edges fell past it and the path spread by 1.76 ps (run /work/scratch/st2_slow). It is now centred 150 ps late, about the buffer's delay. In the typical run it moved by about 1 ps between the edges before the PFD is enabled and those after (run /work/scratch/st2_typ), because the PFD flop's clock pin loads the buffer differently in reset, so the run checks every divider edge against its phase within 2 ps, and the phase node against the table's integral over the saved control within 0.5 ps.
+A B-source sets no breakpoints. In the path deck at typical, at a maximum step of 50 ps and a reltol of 1e-3, the buffer's edge at the PFD pin moved by up to 16.5 ps from its due time at 1e-4 and 20 ps still by 0.9 ps, while a 10 ps maximum step held it within 0.1 ps at four times the steps. The run folders of these path decks were not kept. A voltage source with corners every 20 ps within 150 ps of each edge's expected time at the pin now sets the breakpoints. With the PFD held, the buffer's path then spreads by less than 0.1 ps (run folder not kept). The comb of the path deck was first centred on the divider's phase instead of the pin, and at slow, where the buffer takes 157 ps, the edges fell past it and the path spread by 1.76 ps (`python3 -m benches.settle --corner slow`, run folder not kept). It is now centred 150 ps late, about the buffer's delay. In the typical run it moved by about 1 ps between the edges before the PFD is enabled and those after (`python3 -m benches.settle --corner typ`, run folder not kept), because the PFD flop's clock pin loads the buffer differently in reset, so the run checks every divider edge against its phase within 2 ps, and the phase node against the table's integral over the saved control within 0.5 ps.

@@ -1,6 +1,6 @@
 # Detector, pump, filter and monitor design notes
 
-These notes record what failed while pfd, level_up, charge_pump, loop_filter and vtune_monitor were designed, why it failed and what was changed. The run named in each section is a folder under build/runs.
+These notes record what failed while pfd, level_up, charge_pump, loop_filter and vtune_monitor were designed, why it failed and what was changed. The run named in each section is a named run of its bench, and its run folder was not kept.
 
 ## 1. Operating point of the detector failed
 
@@ -52,7 +52,7 @@ The servo is now faster and has more range: its tails carry 5 uA instead of 2.5 
 
 ## 12. Reset pulse shorter than the shifter and the pump turn-on
 
-The PFD pulse was 553 ps at typical, while the down shifter took 704 ps from the PFD edge to its output and the pump a further 254 ps to 90% of its current, so pulse_margin_ps was −506 ps (−573 ps at slow, −504 ps at fast). The shifter was measured alone with 100 fF on each output (run folder build/h_pump/ls). Table 1 gives its delays from the input edge to half of vdd.
+The PFD pulse was 553 ps at typical, while the down shifter took 704 ps from the PFD edge to its output and the pump a further 254 ps to 90% of its current, so pulse_margin_ps was −506 ps (−573 ps at slow, −504 ps at fast). The shifter was measured alone with 100 fF on each output (run folder not kept). Table 1 gives its delays from the input edge to half of vdd.
 
 Table 1 lists the level shifter delays in ps.
 
@@ -65,13 +65,13 @@ Table 1 lists the level shifter delays in ps.
 
 Each thick-oxide stage after the latch takes 130 to 200 ps. Stronger pull-downs (24 µm), stronger pull-ups and limiters (8 µm) and a smaller first inverter moved the y rising delay at typical by −53 to +195 ps, so the shifter was left as drawn and the reset path was lengthened instead.
 
-The time that the reset must cover barely moves across corners, because the shifter is thick-oxide on the 2.5 V supply. Thin-oxide delay cells run 0.7 times as long at fast and about 1.45 times as long at slow as at typical, so a chain of them long enough for fast would add several hundred ps at slow. The reset path therefore has an RC stage after the delay cell (sg13g2_inv_1, rppd, cmim, sg13g2_inv_1), which follows only the resistor and capacitor corners. With 10 kΩ the margin was +256 ps at typical and +415 ps at slow (5-point runs, build/h_pump/q2) and +98 ps at fast (build/h_pump/r1). The resistor was then cut to 9 kΩ, which the fast corner allows. Section 15 gives the figures of the sign-off bench.
+The time that the reset must cover barely moves across corners, because the shifter is thick-oxide on the 2.5 V supply. Thin-oxide delay cells run 0.7 times as long at fast and about 1.45 times as long at slow as at typical, so a chain of them long enough for fast would add several hundred ps at slow. The reset path therefore has an RC stage after the delay cell (sg13g2_inv_1, rppd, cmim, sg13g2_inv_1), which follows only the resistor and capacitor corners. With 10 kΩ the margin was +256 ps at typical and +415 ps at slow (5-point runs, run folders not kept) and +98 ps at fast (run folder not kept). The resistor was then cut to 9 kΩ, which the fast corner allows. Section 15 gives the figures of the sign-off bench.
 
 ## 13. Gain through zero
 
-With the short reset, the overlap ended before both currents were on, so near zero the phase error moved the start of a pulse that was still rising. The slope through zero was 29.5% above the slope at ±500 ps at typical (run build/h_pump/base). Once the overlap outlasts the shifter and the turn-on, the slope through zero and the wide slope agree within the figures of section 15. This is the first attempt on pump_gain_linearity, and no change to the pump itself was needed for the row.
+With the short reset, the overlap ended before both currents were on, so near zero the phase error moved the start of a pulse that was still rising. The slope through zero was 29.5% above the slope at ±500 ps at typical (run folder not kept). Once the overlap outlasts the shifter and the turn-on, the slope through zero and the wide slope agree within the figures of section 15. This is the first attempt on pump_gain_linearity, and no change to the pump itself was needed for the row.
 
-Both slopes are now well below the static current (330 µA against 447 µA at typical). While the early side is on alone, its current steps the filter's C2, so the output rises by about 0.22 mV/ps of error. The late side's source node sits at its idle level until that side switches in, and it then takes its share of charge from the output. In the +500 ps run at typical (build/h_pump/q2, pump_typ_wide_01) pd sat at 1.08 V in idle and rose to 1.16 V on the output while idle stayed within 30 mV of 1.24 V. The loss grows with the error, so it lowers the gain evenly and does not show in the linearity row. The filter bench takes the static current for its phase margin, so the loop sees about three quarters of the gain that bench assumes. A cascode between each source and its switches would hide the large source drain from the output. It is not built yet.
+Both slopes are now well below the static current (330 µA against 447 µA at typical). While the early side is on alone, its current steps the filter's C2, so the output rises by about 0.22 mV/ps of error. The late side's source node sits at its idle level until that side switches in, and it then takes its share of charge from the output. In the +500 ps run at typical (pump_typ_wide_01, run folder not kept) pd sat at 1.08 V in idle and rose to 1.16 V on the output while idle stayed within 30 mV of 1.24 V. The loss grows with the error, so it lowers the gain evenly and does not show in the linearity row. The filter bench takes the static current for its phase margin, so the loop sees about three quarters of the gain that bench assumes. A cascode between each source and its switches would hide the large source drain from the output. It is not built yet.
 
 ## 14. Bench on the tracking bias, and its run time
 
@@ -79,14 +79,14 @@ Every deck of the pump bench now takes the pump's ib from bias_track's it_cp thr
 
 The 47 decks took 660 s on one core at typical before this change. Each deck now starts from the operating point of a shared deck, written as `.nodeset` lines, which replaces about 900 iterations of gmin stepping with about 15. Each deck runs 14 ns instead of 22 ns, one cycle that is not read and the cycle that is, and the maximum step is 20 ps instead of 10 ps. At the centre point this moved the charge by 0.13 fC and the measured error by 0.12 ps against a 10 ps step. Two shorter schemes were tried and dropped.
 
-- Reading the first cycle after the operating point. At slow the +500 ps point gave 225 fC in its first cycle and 116 fC in its second (build/h_pump/q2), so that cycle does not represent the pump.
-- One deck that steps the error by 5 ps each cycle. The points were not independent: at typical the charge at −100 ps was −54.5 fC in the second cycle of its own deck and −66.1 fC after three cycles at that error in the stepped deck (build/h_pump/r2).
+- Reading the first cycle after the operating point. At slow the +500 ps point gave 225 fC in its first cycle and 116 fC in its second (run folder not kept), so that cycle does not represent the pump.
+- One deck that steps the error by 5 ps each cycle. The points were not independent: at typical the charge at −100 ps was −54.5 fC in the second cycle of its own deck and −66.1 fC after three cycles at that error in the stepped deck (run folder not kept).
 
 The bench still runs for more than the 4 core-minutes a corner that was aimed for (section 15).
 
 ## 15. Figures after the change
 
-The sign-off bench was run at each corner on one core (`python3 -m benches.pump --corner CORNER`, run folders build/h_pump/g_typ, g_slow and g_fast). Table 2 gives its figures.
+The sign-off bench was run at each corner on one core (`python3 -m benches.pump --corner CORNER`, run folders not kept). Table 2 gives its figures.
 
 Table 2 lists the pump bench figures at each corner.
 
@@ -112,57 +112,57 @@ Table 2 lists the pump bench figures at each corner.
 
 The fast corner sets the resistor: its turn-on is the longest and its margin is 29 ps. At slow the RC stage and the thin-oxide gates both run long, so the pulse there is 363 ps longer than the row needs. With the longer overlap the detector zero moved from 45.4 ps to 64.3 ps at typical, which the loop takes from zero_offset_ps when it places the reference. The runs took 9 to 10 minutes a corner on one core beside other simulations, against about 4 minutes aimed for.
 
-The fractional case was run once at typical with five offsets instead of seven, to fit its 40-cycle decks into the time left (`python3 -m benches.pump --fractional --corner typ`, run folder build/h_pump/g_frac, 1889 s wall and 1890 s core). It printed int_zero_ps 63.72, frac_zero_ps 68.37 and frac_shift_ps 4.64. The fractional balance now lies 4.6 ps late of the integer one, against 15.5 ps before the change (section 11), and the integer balance over 40 cycles agrees with the bench's zero of 64.3 ps within 0.6 ps. The loop has not been run on the new detector.
+The fractional case was run once at typical with five offsets instead of seven, to fit its 40-cycle decks into the time left (`python3 -m benches.pump --fractional --corner typ`, run folder not kept, 1889 s wall and 1890 s core). It printed int_zero_ps 63.72, frac_zero_ps 68.37 and frac_shift_ps 4.64. The fractional balance now lies 4.6 ps late of the integer one, against 15.5 ps before the change (section 11), and the integer balance over 40 cycles agrees with the bench's zero of 64.3 ps within 0.6 ps. The loop has not been run on the new detector.
 
-The hold case was run once at typical (`python3 -m benches.pump --hold -40 --corner typ`, run folder build/h_pump/g_hold, 186 s wall and 187 s core). The charge at −40 ps from the calibrated edge went from −34.44 fC in the third cycle to −36.53 fC in the last, and rep ended 8.1 mV from out_f, against −40.8 to −54.8 fC and 16.7 mV before the change (section 11). The output fell 100 mV over the 40 cycles.
+The hold case was run once at typical (`python3 -m benches.pump --hold -40 --corner typ`, run folder not kept, 186 s wall and 187 s core). The charge at −40 ps from the calibrated edge went from −34.44 fC in the third cycle to −36.53 fC in the last, and rep ended 8.1 mV from out_f, against −40.8 to −54.8 fC and 16.7 mV before the change (section 11). The output fell 100 mV over the 40 cycles.
 
 ## 16. Tri-stated pump failed its operating point at fast
 
-On the tracking bias, the static deck with the pump tri-stated failed its operating point at fast in gmin and source stepping (run build/h_pump/q2, pump_fast_off). With en low, idle, rep, out_f, pu and pd are held only by off devices at −40 °C. A `.nodeset` on those nodes and on the bias_beta core now converges at every corner. A guess of 1.3 V on the pump nodes alone converged and one of 1.3125 V did not, so the bias core is part of the guess.
+On the tracking bias, the static deck with the pump tri-stated failed its operating point at fast in gmin and source stepping (pump_fast_off, run folder not kept). With en low, idle, rep, out_f, pu and pd are held only by off devices at −40 °C. A `.nodeset` on those nodes and on the bias_beta core now converges at every corner. A guess of 1.3 V on the pump nodes alone converged and one of 1.3125 V did not, so the bias core is part of the guess.
 
 ## 17. Charge of a cycle followed the output's recent history
 
-The whole transistor loop at N 19.6 showed cycles whose net pump charge had the wrong sign for their phase error. The detector, shifters and pump were therefore driven with the settled modulator's pattern for 40 cycles at three source offsets (−60, 0 and +60 ps), and the charge of every cycle from the third on was set against its phase error at the PFD pins (114 cycles). Table 3 gives the departure from one straight line through all of them, as phase at the fitted slope, for the design of section 15 and for each attempt below. The runs are folders under build, at typical unless named otherwise.
+The whole transistor loop at N 19.6 showed cycles whose net pump charge had the wrong sign for their phase error. The detector, shifters and pump were therefore driven with the settled modulator's pattern for 40 cycles at three source offsets (−60, 0 and +60 ps), and the charge of every cycle from the third on was set against its phase error at the PFD pins (114 cycles). Table 3 gives the departure from one straight line through all of them, as phase at the fitted slope, for the design of section 15 and for each attempt below. The runs are at typical unless named otherwise, and their run folders were not kept.
 
 Table 3 lists the charge against phase error under the modulator's pattern.
 
-| Design | Run | Slope (µA) | rms (fC) | Largest departure (ps) | Wrong-sign cycles |
-|--------|-----|------------|----------|------------------------|-------------------|
-| Section 15 | runs_base | 379.4 | 14.00 | 91.4 | 1 |
-| Cascodes (section 18) | runs_c1 | 389.0 | 13.84 | 86.6 | 0 |
-| Slow servo (section 19) | runs_s4 | 399.2 | 1.41 | 10.25 | 0 |
-| Switches below the cascodes (section 20) | runs_c7 | 415.7 | 0.93 | 5.58 | 0 |
-| The same at slow | runs_c7s | 353.8 | 0.88 | 6.53 | 0 |
+| Design | Slope (µA) | rms (fC) | Largest departure (ps) | Wrong-sign cycles |
+|--------|------------|----------|------------------------|-------------------|
+| Section 15 | 379.4 | 14.00 | 91.4 | 1 |
+| Cascodes (section 18) | 389.0 | 13.84 | 86.6 | 0 |
+| Slow servo (section 19) | 399.2 | 1.41 | 10.25 | 0 |
+| Switches below the cascodes (section 20) | 415.7 | 0.93 | 5.58 | 0 |
+| The same at slow | 353.8 | 0.88 | 6.53 | 0 |
 
 The figures use the charge window of section 21. At a constant error of +190 ps the charge of section 15 went from 42 to 98 and back to 38 fC in 40 cycles while the output rose 140 mV and fell again, and the servo node rep lagged the output by about 10 cycles.
 
 ## 18. Cascodes alone did not help
 
-A cascode was placed between each source and its switch pair (128 µm PMOS, 64 µm NMOS, gates from long diodes at 5 µA), so that the source drains no longer share charge with the output and the output conductance that the servo corrects is small. The static mismatch stayed within 0.4% at typical and 0.84% at slow, but the departure under the pattern was 86.6 ps (run runs_c1).
+A cascode was placed between each source and its switch pair (128 µm PMOS, 64 µm NMOS, gates from long diodes at 5 µA), so that the source drains no longer share charge with the output and the output conductance that the servo corrects is small. The static mismatch stayed within 0.4% at typical and 0.84% at slow, but the departure under the pattern was 86.6 ps (Table 3).
 
-The cause was the servo. The replica's up and down currents differ by exactly the current that moves rep, and the main sources carry eight times that difference. With 3 pF on rep and the output seen through 20 ns, every kick of the pattern moved rep, and the main up current with it, for several cycles. With the output stepped by 100 mV and the pump idle (run runs_step, step_typ_c1), vbp moved by 9 mV and rep took about 100 ns to follow.
+The cause was the servo. The replica's up and down currents differ by exactly the current that moves rep, and the main sources carry eight times that difference. With 3 pF on rep and the output seen through 20 ns, every kick of the pattern moved rep, and the main up current with it, for several cycles. With the output stepped by 100 mV and the pump idle (step_typ_c1, run folder not kept), vbp moved by 9 mV and rep took about 100 ns to follow.
 
 ## 19. Slow servo
 
-The servo now sees the output through 500 kΩ and 2 pF (1 µs), rep carries 0.5 pF and vbp 1 pF. The cascodes make the pump's current nearly independent of the output over the middle of the range, so the servo only has to follow the level that the loop settles at. In the same step test vbp moves by at most 0.2 mV and the servo does not ring. The departure fell to 10.25 ps (run runs_s4).
+The servo now sees the output through 500 kΩ and 2 pF (1 µs), rep carries 0.5 pF and vbp 1 pF. The cascodes make the pump's current nearly independent of the output over the middle of the range, so the servo only has to follow the level that the loop settles at. In the same step test vbp moves by at most 0.2 mV and the servo does not ring. The departure fell to 10.25 ps (Table 3).
 
-What remained followed the output's level, about 0.05 fC/mV. Held at +170 ps from the source's zero, the charge went from 58.8 to 64.3 fC while the output rose 108 mV (run runs_s4d). The switch gates cross their thresholds against pu and pd, and those follow the output, so the instants at which the switches turn on and off move with it. Most of the change was in the glitch at turn-off, where the up switch opens about 200 ps before the down switch.
+What remained followed the output's level, about 0.05 fC/mV. Held at +170 ps from the source's zero, the charge went from 58.8 to 64.3 fC while the output rose 108 mV (run folder not kept). The switch gates cross their thresholds against pu and pd, and those follow the output, so the instants at which the switches turn on and off move with it. Most of the change was in the glitch at turn-off, where the up switch opens about 200 ps before the down switch.
 
 ## 20. Switches below the cascodes
 
-The switches were then placed between each source and two cascodes, one to the output and one to the idle node, so that the switches' common node sits on the source drain and does not follow the output. The charge no longer drifted with the output (runs_c3). Two changes made no difference and were dropped: the servo's low-pass fed from the idle node (runs_c4) and 5 pF on the cascode gates (runs_c5a).
+The switches were then placed between each source and two cascodes, one to the output and one to the idle node, so that the switches' common node sits on the source drain and does not follow the output. The charge no longer drifted with the output. Two changes made no difference and were dropped: the servo's low-pass fed from the idle node and 5 pF on the cascode gates.
 
-The rest came from the pump's own capacitance on the output, which the current probe counts as pump charge while the output relaxes after each kick. Adding 150 fF times each cycle's output change to its charge took the departure of runs_c4 from 10.7 to 6.2 ps. Narrower cascodes (64 and 32 µm), smaller follower pairs and a separate follower for the servo's low-pass cut that capacitance from 131 to 86 fF and gave 5.58 ps at typical and 6.53 ps at slow (runs_c7, runs_c7s). A wider up cascode made it worse (runs_c8). The largest departure is at the largest error of the pattern, where the up current is still rising 0.7 ns after it turns on.
+The rest came from the pump's own capacitance on the output, which the current probe counts as pump charge while the output relaxes after each kick. Adding 150 fF times each cycle's output change to its charge took the departure of the form with the low-pass fed from the idle node from 10.7 to 6.2 ps. Narrower cascodes (64 and 32 µm), smaller follower pairs and a separate follower for the servo's low-pass cut that capacitance from 131 to 86 fF and gave 5.58 ps at typical and 6.53 ps at slow (Table 3). A wider up cascode made it worse. The largest departure is at the largest error of the pattern, where the up current is still rising 0.7 ns after it turns on.
 
-This form was not adopted. With the pump tri-stated, the node between each open switch and its cut-off cascode is held by off devices alone, and the static deck's operating point failed at fast in gmin and source stepping (build/runs_off). Holding those nodes at the rails converged but raised the leakage at slow to 1.34 nA, and tying them to the output raised it to 1.41 nA, against the 1 nA row. Tying them to the source drains kept 0.90 nA but did not converge. The adopted pump is the form of section 19.
+This form was not adopted. With the pump tri-stated, the node between each open switch and its cut-off cascode is held by off devices alone, and the static deck's operating point failed at fast in gmin and source stepping (run folder not kept). Holding those nodes at the rails converged but raised the leakage at slow to 1.34 nA, and tying them to the output raised it to 1.41 nA, against the 1 nA row. Tying them to the source drains kept 0.90 nA but did not converge. The adopted pump is the form of section 19.
 
 ## 21. Charge window
 
-The fractional case read a cycle's charge from half a period before to half a period after its edges. At slow the late side's turn-off ends more than half a period after the edges once the error passes about 370 ps, so about 70 fC of the turn-off glitch was counted in the next cycle, and the departure at slow read 165 ps instead of 6.53 ps (runs_c7s). Both the fractional case and the sign-off bench's phase points now read from 2 ns before to 6 ns after the edges, and their decks run 2 ns longer.
+The fractional case read a cycle's charge from half a period before to half a period after its edges. At slow the late side's turn-off ends more than half a period after the edges once the error passes about 370 ps, so about 70 fC of the turn-off glitch was counted in the next cycle, and the departure at slow read 165 ps instead of 6.53 ps. Both the fractional case and the sign-off bench's phase points now read from 2 ns before to 6 ns after the edges, and their decks run 2 ns longer.
 
 ## 22. Figures after the change
 
-The adopted pump has the cascodes of section 18 and the servo of section 19. The sign-off bench was run at each corner with three jobs (`python3 -m benches.pump --corner CORNER`, run folders build/runs_sign_typ, runs_sign_slow and runs_sign_fast). Table 4 gives its figures, with those of section 15 in brackets where they moved.
+The adopted pump has the cascodes of section 18 and the servo of section 19. The sign-off bench was run at each corner with three jobs (`python3 -m benches.pump --corner CORNER`, run folders not kept). Table 4 gives its figures, with those of section 15 in brackets where they moved.
 
 Table 4 lists the pump bench figures at each corner after the change.
 
@@ -188,7 +188,7 @@ Table 4 lists the pump bench figures at each corner after the change.
 
 The detector gain is now 95% of the static current at typical, against 74% before, because the source drains no longer share charge with the output. The static current is about 4% lower, since each source now sits about 0.4 V above its rail instead of near the output. The turn-on is shorter and the fast corner's pulse margin grew from 29 to 281 ps, so the reset resistor of section 12 was left as it was. The decks of the phase points run 2 ns longer for the window of section 21, which adds about a minute a corner.
 
-The fractional case was run once at typical (`python3 -m benches.pump --fractional --corner typ`, run folder build/runs_frac_typ, 910 s wall and 2263 s core). It printed int_zero_ps 61.19, frac_zero_ps 64.51, frac_shift_ps 3.33, frac_slope_ua 401.6, frac_residual_ps 19.93 and frac_wrong_sign 0. Its offsets reach ±150 ps, so the output drifts further in the outer runs than in the ±60 ps runs of Table 3, and the level dependence of section 19 gives about twice the departure. A largest departure of at most 5 ps, which was aimed for then, was not met after four attempts. The fractional case was not run at slow or fast, the hold and start-up cases were not rerun, and neither the filter bench nor the loop was run on this pump before it left the tree (section 23).
+The fractional case was run once at typical (`python3 -m benches.pump --fractional --corner typ`, run folder not kept, 910 s wall and 2263 s core). It printed int_zero_ps 61.19, frac_zero_ps 64.51, frac_shift_ps 3.33, frac_slope_ua 401.6, frac_residual_ps 19.93 and frac_wrong_sign 0. Its offsets reach ±150 ps, so the output drifts further in the outer runs than in the ±60 ps runs of Table 3, and the level dependence of section 19 gives about twice the departure. A largest departure of at most 5 ps, which was aimed for then, was not met after four attempts. The fractional case was not run at slow or fast, the hold and start-up cases were not rerun, and neither the filter bench nor the loop was run on this pump before it left the tree (section 23).
 
 ## 23. Tri-stated operating point under the sign-off's tolerance
 

@@ -22,7 +22,7 @@ amp_detect compares the peak of the tank, taken by two AC-coupled emitter follow
 
 ## 2. Results
 
-The figures come from `python3 -m benches.vco --corner C` with SIGNOFF_DIR=/work/scratch/v2/C, one ngspice process at a time (the default), the typical run alone and the slow and fast runs at the same time on an otherwise idle 8-core machine, on the tree of commit c4b4e12 (the widened bank of section 9). doc/plots/tuning_typ.png is drawn from a typical run's tuning.csv by the bench's own `write_plot`. Every point is biased by bias_beta and bias_track and loaded by div2_quad and out_buffer on the taps, with 200 fF on each clk_p/n and 100 fF on each clk_i and clk_q output. vtune is driven through 10 kΩ and 0.2 pF, and the trim is the default (011).
+The figures come from `python3 -m benches.vco --corner C` with a SIGNOFF_DIR of its own at each corner (run folders not kept), one ngspice process at a time (the default), the typical run alone and the slow and fast runs at the same time on an otherwise idle 8-core machine, on the tree of commit c4b4e12 (the widened bank of section 9). doc/plots/tuning_typ.png is drawn from a typical run's tuning.csv by the bench's own `write_plot`. Every point is biased by bias_beta and bias_track and loaded by div2_quad and out_buffer on the taps, with 200 fF on each clk_p/n and 100 fF on each clk_i and clk_q output. vtune is driven through 10 kΩ and 0.2 pF, and the trim is the default (011).
 
 The bench first measures both vtune ends (0.5 V and vdd − 0.5 V) of the bands that the frequency guess places in the output range, and widens that window while a band at its edge still reaches into 4.8 to 5.04 GHz. Code 0 at vdd − 0.5 V and code 31 at 0.5 V are measured for the range figures. The overlap and the band steps are taken from the ends of adjacent bands that reach into the output range. The bands nearest 4.8, 4.92 and 5.04 GHz at vdd/2, placed by the mean of their ends, then get five more points, seven in all, evenly spaced from 0.5 V to vdd − 0.5 V. These are the bands of the three line rates, and K_vco is the slope between neighbouring points of these bands only. The band nearest 4.92 GHz among them gives the swing, the current, the tank capacitance and the vtune step (section 10). The stress figures are the worst over every point, V_CE included, and cover the core pair, the tap followers and the detector devices. Each point is read over 10 cycles after 6 settling cycles, through the steps that trap took (sections 3 and 8). The table lists the results at the three corners.
 
@@ -69,7 +69,7 @@ The tank starts at a zero crossing with the coil at its peak current. During the
 
 All points of a band run in one ngspice session. Each point is run after `reset` and `alter` of the vtune and start sources, so every point gets its own operating point with the varactor wells settled. Without the reset, the operating point of the second point started from the end of the first transient and needed source stepping. The sessions use the sparse solver, because with KLU the first operating point of band 10 at slow failed after gmin and source stepping (vco_slow_c10_2p_0.500), while the sparse solver converges there. The typical run of section 2 was made with KLU before that change, which moves a transient by well under 1 ppm.
 
-The band decks run under trap with a longest step of 1/30 of the guessed period. The trapezoidal rule turns a harmonic oscillator by 2·atan(ωh/2) a step instead of ωh, so the rate it shows is slow by about 3.3/n² at n steps a cycle (0.37% at 30 steps, 0.13% at 50). At a fixed step the tank's own frequency comes back through f = tan(π·f_shown·h)/(π·h). Under the sign-off's reltol the step control takes shorter steps than the longest (section 8), so the bench now finds the f whose turns 2·atan(π·f·h) over the steps actually taken add up to a whole turn a cycle, which is the same formula at a fixed step. Table 1 gives the same three points of band 14 at typical at several step counts (build/vt2 and build/vt2b, `vco.simulate` with the step count set in the module, beside other runs). Runs before this change, the table of section 2 among them, printed the rate as shown at 50 steps, which reads every frequency about 0.13% low. At 25 steps the fifth point of band 20 at fast (vtune 1.854 V) stopped with a time step too small 61 ps into its transient (build/vco25_fast), while 30 and 35 steps ran it, so the bench uses 30.
+The band decks run under trap with a longest step of 1/30 of the guessed period. The trapezoidal rule turns a harmonic oscillator by 2·atan(ωh/2) a step instead of ωh, so the rate it shows is slow by about 3.3/n² at n steps a cycle (0.37% at 30 steps, 0.13% at 50). At a fixed step the tank's own frequency comes back through f = tan(π·f_shown·h)/(π·h). Under the sign-off's reltol the step control takes shorter steps than the longest (section 8), so the bench now finds the f whose turns 2·atan(π·f·h) over the steps actually taken add up to a whole turn a cycle, which is the same formula at a fixed step. Table 1 gives the same three points of band 14 at typical at several step counts (`vco.simulate` with the step count set in the module, beside other runs, run folders not kept). Runs before this change, the table of section 2 among them, printed the rate as shown at 50 steps, which reads every frequency about 0.13% low. At 25 steps the fifth point of band 20 at fast (vtune 1.854 V) stopped with a time step too small 61 ps into its transient (run folder not kept), while 30 and 35 steps ran it, so the bench uses 30.
 
 Table 1 lists the frequency in GHz of band 14 at typical as shown and after the correction, with the core seconds of the three points.
 
@@ -83,7 +83,7 @@ Table 1 lists the frequency in GHz of band 14 at typical as shown and after the 
 
 At 30 steps the corrected frequencies are within 55 ppm of the corrected figures at 100 steps, the slope within 0.05%, and the swing and V_CE within 0.3%. The 30-step row was run after the correction moved into the bench, which prints only the corrected figure. Table 1 was run before the bench read 6 and 10 cycles and before the bank of section 9.
 
-The bench's read of 10 cycles after 6 settling cycles was compared with a read of 30 cycles after 8 and with 30 after 8 at 100 steps a cycle, all under reltol 1e-4 and through the steps taken, on the seven points of the band nearest 4.92 GHz (`make vco-read-check CORNER=C CODE=N`, run folders /work/scratch/rc/C, on the tree of section 2). Table 2 gives the worst departure from the 100-step read.
+The bench's read of 10 cycles after 6 settling cycles was compared with a read of 30 cycles after 8 and with 30 after 8 at 100 steps a cycle, all under reltol 1e-4 and through the steps taken, on the seven points of the band nearest 4.92 GHz (`make vco-read-check CORNER=C CODE=N`, run folders not kept, on the tree of section 2). Table 2 gives the worst departure from the 100-step read.
 
 | Corner, band | Bench read (ppm) | 30 cycles (ppm) | Bench K_vco between points (%) | Core s |
 |--------------|------------------|-----------------|--------------------------------|--------|
@@ -155,7 +155,7 @@ The bench unwarped every frequency for its longest step while the step control t
 
 ## 6. What moved
 
-The core change moves the oscillator's operating point, so the trim optimum from the ISF bench must be taken again. The table compares the core before these changes (base bias at 0.70 vdd, gate-switched mirror) with the present one at one point a corner, the band nearest 4.92 GHz at the middle vtune, with bias_track and the real loads. Each pair comes from one point of the vco bench's band deck with the earlier and the present vco_core included in turn (run folders cmp_C_before and cmp_C_after under build/h_vco).
+The core change moves the oscillator's operating point, so the trim optimum from the ISF bench must be taken again. The table compares the core before these changes (base bias at 0.70 vdd, gate-switched mirror) with the present one at one point a corner, the band nearest 4.92 GHz at the middle vtune, with bias_track and the real loads. Each pair comes from one point of the vco bench's band deck with the earlier and the present vco_core included in turn (run folders not kept).
 
 | Corner, band, vtune | Core | f (GHz) | Differential peak (V) | Core current (mA) | Tap swing (V) | Worst V_CE (V) |
 |---------------------|------|---------|-----------------------|-------------------|---------------|----------------|
@@ -164,7 +164,7 @@ The core change moves the oscillator's operating point, so the trim optimum from
 | fast, 24, 1.3125 V | before | 4.92458 | 0.6600 | 5.566 | 0.500 | 1.757 |
 | fast, 24, 1.3125 V | present | 4.92558 | 0.6528 | 5.607 | 0.495 | 1.498 |
 
-The frequency rises by 0.02 to 0.04%, the swing falls by about 1.2% and the core current rises by under 1%, so the range and K_vco stay where they were within the band step. The slow corner was not compared. The higher base bias leaves less room for forward V_BC at the top trim codes. Trim 111 at fast, code 0, vtune 2.125 V gives a 1.16 V differential peak, 8.0 mA, forward V_BC of 0.58 V and V_CE of 1.58 V (run trim7_fast_c00 under build/h_vco), so codes above the default must be checked against the V_BC rule before the ISF optimum moves to one of them.
+The frequency rises by 0.02 to 0.04%, the swing falls by about 1.2% and the core current rises by under 1%, so the range and K_vco stay where they were within the band step. The slow corner was not compared. The higher base bias leaves less room for forward V_BC at the top trim codes. Trim 111 at fast, code 0, vtune 2.125 V gives a 1.16 V differential peak, 8.0 mA, forward V_BC of 0.58 V and V_CE of 1.58 V (run trim7_fast_c00, run folder not kept), so codes above the default must be checked against the V_BC rule before the ISF optimum moves to one of them.
 
 ## 7. Integration
 
@@ -176,11 +176,11 @@ A point costs about 4.5 core seconds at 16 cycles and 9 to 12 s at 38 cycles, of
 
 The oscillator bench read each frequency through the trapezoidal warp for a step of 1/(30 f), its longest step. Under the sign-off's reltol of 1e-4, which signoff puts in every deck and a bench run by hand also takes, the step control shortens the step below that longest. The band 14 deck at typical and vtune 1.25 V took a median of 36.7 steps a cycle and read 4.895725 GHz, against 30.1 steps and 4.891621 GHz at reltol 1e-3, 839 ppm apart. The unwarp for 30 steps then over-corrected, so the oscillator figures of the earlier sign-off runs were high by up to several hundred ppm, most at fast, where the decks take about 40 steps a cycle, and a loop preset taken from these decks at reltol 1e-4 missed by 700 to 1000 ppm.
 
-The fix is in the read. The bench takes the tank's frequency from the steps actually taken in the measured window (section 3), and keeps the sign-off's reltol. On the old bank, band 14 at typical read 4.858880, 4.909682 and 4.956901 GHz at vtune 0.5, 1.25 and 2.0 V this way at 30 steps, against 4.858991, 4.909812 and 4.957027 GHz at 100 steps, within 26 ppm, where the fixed-step unwarp read 4.862964, 4.913682 and 4.960370 GHz (run folders /work/scratch/exp_30_8_30 and exp_100_8_30).
+The fix is in the read. The bench takes the tank's frequency from the steps actually taken in the measured window (section 3), and keeps the sign-off's reltol. On the old bank, band 14 at typical read 4.858880, 4.909682 and 4.956901 GHz at vtune 0.5, 1.25 and 2.0 V this way at 30 steps, against 4.858991, 4.909812 and 4.957027 GHz at 100 steps, within 26 ppm, where the fixed-step unwarp read 4.862964, 4.913682 and 4.960370 GHz (run folders not kept).
 
 ## 9. Range margin and room for the bank's wiring
 
-On the earlier bank the top of the range at slow was 5.108 GHz, 1.3% above 5.04 GHz, and the bottom at fast 4.744 GHz, 1.2% below 4.8 GHz. The drawn bank's wiring adds capacitance on the tank and lowers every band, so the top at slow had almost no room. Every bit's capacitors and switch were made 20% larger and the fixed capacitor 12% smaller (25 µm to 23.5 µm square). Two project rows now hold the schematic 2% beyond both ends at every corner, tuning_low_margin (at most 4.704 GHz) and tuning_high_margin (at least 5.141 GHz). Table 3 gives the ends before and after, with the earlier bank read through the steps taken (run folders /work/scratch/ends_C and endsA_C).
+On the earlier bank the top of the range at slow was 5.108 GHz, 1.3% above 5.04 GHz, and the bottom at fast 4.744 GHz, 1.2% below 4.8 GHz. The drawn bank's wiring adds capacitance on the tank and lowers every band, so the top at slow had almost no room. Every bit's capacitors and switch were made 20% larger and the fixed capacitor 12% smaller (25 µm to 23.5 µm square). Two project rows now hold the schematic 2% beyond both ends at every corner, tuning_low_margin (at most 4.704 GHz) and tuning_high_margin (at least 5.141 GHz). Table 3 gives the ends before and after, with the earlier bank read through the steps taken (run folders not kept).
 
 | Corner | Earlier top (GHz) | Top (GHz) | Earlier bottom (GHz) | Bottom (GHz) |
 |--------|-------------------|-----------|----------------------|--------------|
