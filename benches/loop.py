@@ -469,25 +469,6 @@ tran {step:.4g} {stop:.6g} 0 {step:.4g}
 wrdata waves.txt {" ".join(IP_WAVES)}"""
 
 
-def closing_edge(moduli, latency, centre, earliest, window=64):
-    """Divider edge at which to enable the PFD.
-
-    From that edge on, the pump integrates the modulator's quantisation. The
-    edge is chosen after the modulator's start-up where the integrated
-    quantisation equals its mean over the following cycles, so the loop
-    starts in its fractional steady state."""
-    index = np.arange(latency, moduli.size)
-    q = measure.quantisation(moduli, N_MEAN, 1.0, latency, index, centre)
-    integral = np.cumsum(q)
-    best, choice = None, None
-    for edge in range(max(earliest, latency + 3), latency + 16):
-        position = edge - latency
-        offset = abs(integral[position - 1] - np.mean(integral[position:position + window]))
-        if best is None or offset < best - 1e-9:
-            best, choice = offset, edge
-    return choice, best
-
-
 def plot(wave, ref, net, enable_at, entry):
     """Lock transient: phase error net of quantisation, and vtune."""
     import matplotlib
@@ -513,7 +494,7 @@ def held_in_lock(entry, cycles, plot_it=False):
     """Power-up, then the oscillating session started in lock; returns
     (figures, plan)."""
     scratch = spice.workdir("loop_tr_image")
-    twin = mash111(FRAC, N_INT, 4 * cycles + 64)
+    twin = mash111(FRAC, N_INT, 4 * cycles + 128)
     centre = measure.mean_excess(mash111(FRAC, N_INT, 1 << 16), N_MEAN)
     plan = transistor_plan(entry, scratch)
     state = power_up(entry, plan, "loop_tr_power")
@@ -522,7 +503,7 @@ def held_in_lock(entry, cycles, plot_it=False):
     plan["zero"] = pump.zero_offset_ps(entry, plan["vtune"], "_loop") * 1e-12
     log(f"detector zero {plan['zero'] * 1e12:.2f} ps with the output at {plan['vtune']:.4f} V")
 
-    close, residue = closing_edge(twin, plan["latency"], centre, plan["latency"])
+    close, residue = measure.closing_edge(twin, N_MEAN, plan["latency"], centre, plan["latency"])
     log(f"PFD enabled before divider edge {close}, integrated quantisation {residue:.3f} input cycles off its mean")
     where = placement(plan, twin, centre, close, cycles, 0.0)
     folder = simulate(entry, plan, run_deck(entry, plan, state, run_control(entry, where), where), "loop_tr_run")

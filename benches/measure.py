@@ -140,6 +140,34 @@ def phase_errors(ref_edges, div_edges, moduli, n_mean, latency, zero=0.0, centre
     return ref[keep], raw[keep], net[keep]
 
 
+def closing_edge(moduli, n_mean, latency, centre, earliest, window=64):
+    """Divider edge at which to enable the PFD, and how far the integrated
+    quantisation there lies from its mean, in input cycles.
+
+    From that edge on, the pump integrates the modulator's quantisation. The
+    edge is chosen after the modulator's start-up where the integrated
+    quantisation equals its mean over the following `window` cycles, so the
+    loop starts in its fractional steady state."""
+    sent = series("moduli", moduli, least=1)
+    last = latency + 16
+    if latency < 0 or window < 1:
+        raise MeasureError("latency must not be negative and the window must hold a cycle")
+    if earliest >= last:
+        raise MeasureError(f"no closing edge from {earliest} before edge {last}")
+    if sent.size < last + window:
+        raise MeasureError(f"{sent.size} moduli, short of the {last + window} the choice reads")
+    index = np.arange(latency, sent.size)
+    q = quantisation(sent, n_mean, 1.0, latency, index, centre)
+    integral = np.cumsum(q)
+    best, choice = None, None
+    for edge in range(max(earliest, latency + 3), last):
+        position = edge - latency
+        offset = abs(integral[position - 1] - np.mean(integral[position:position + window]))
+        if best is None or offset < best - 1e-9:
+            best, choice = offset, edge
+    return choice, float(best)
+
+
 def mean_frequency(osc_edges, start, stop):
     """Mean frequency of the oscillator edges inside [start, stop]."""
     osc = series("oscillator edges", osc_edges)

@@ -483,8 +483,6 @@ def settle(entry, code, zero_s=None, cycles_log=True):
     """The figures of run() and the record they came from. Without zero_s
     the detector zero is measured with the pump's output at the preset,
     since it moves by about -100 ps/V with the output's level."""
-    from benches.loop import closing_edge
-
     name = entry["name"]
     fit = fit_corner(entry, code)
     paths = place_paths(entry, fit)
@@ -494,7 +492,7 @@ def settle(entry, code, zero_s=None, cycles_log=True):
 
     twin = mash111(FRAC, N_INT, 256)
     centre = measure.mean_excess(mash111(FRAC, N_INT, 1 << 16), N_MEAN)
-    close, residue = closing_edge(twin, LATENCY, centre, LATENCY)
+    close, residue = measure.closing_edge(twin, N_MEAN, LATENCY, centre, LATENCY)
     log(f"PFD enabled before divider edge {close}, integrated quantisation {residue:.3f} input cycles off its mean")
     stop = FIRST_EDGE + (close + RUN_CYCLES + 2) * T_REF
     edges = edge_plan(fit, stop)

@@ -245,3 +245,49 @@ def test_trap_unwarp_steps_mixed_steps():
 def test_trap_unwarp_steps_rejects(times, start, stop, cycles):
     with pytest.raises(MeasureError):
         measure.trap_unwarp_steps(times, start, stop, cycles)
+
+
+# ----------------------------------------------------------------------------
+# Closing edge
+# ----------------------------------------------------------------------------
+
+def pulse_moduli(at, size=100):
+    """Moduli at 20 but for one cycle of excess: 21 at `at`, 19 after it."""
+    moduli = np.full(size, 20)
+    moduli[at], moduli[at + 1] = 21, 19
+    return moduli
+
+
+@pytest.mark.parametrize("latency", [1, 2])
+def test_closing_edge_waits_until_the_excess_has_passed(latency):
+    # the integral steps from 0 to 1 at position 7 and stays there, so
+    # position 8 is the first whose past equals its future
+    edge, residue = measure.closing_edge(pulse_moduli(6), 20.0, latency, 0.0, latency)
+    assert (edge, residue) == (latency + 8, 0.0)
+
+
+def test_closing_edge_known_residue_on_a_lasting_step():
+    # a lasting one-cycle excess from step 15 makes the integral ramp, and
+    # the earliest edge lies closest to the mean ahead: 52 x 53 / 2 / 64
+    moduli = np.full(100, 20)
+    moduli[14] = 21
+    edge, residue = measure.closing_edge(moduli, 20.0, 1, 0.0, 1)
+    assert edge == 4
+    assert residue == pytest.approx(52 * 53 / 2 / 64)
+    _, doubled = measure.closing_edge(2 * moduli - 20, 20.0, 1, 0.0, 1)
+    assert doubled == pytest.approx(2 * residue)
+
+
+def test_closing_edge_respects_the_earliest_edge():
+    edge, _ = measure.closing_edge(pulse_moduli(2), 20.0, 1, 0.0, 12)
+    assert edge == 12
+
+
+@pytest.mark.parametrize("moduli, earliest", [
+    (np.full(60, 20), 1),                       # short of the window
+    (np.r_[np.full(99, 20.0), np.nan], 1),      # not a number
+    (np.full(100, 20), 17),                     # nothing left to choose
+])
+def test_closing_edge_refuses_garbled_input(moduli, earliest):
+    with pytest.raises(MeasureError):
+        measure.closing_edge(moduli, 20.0, 1, 0.0, earliest)
