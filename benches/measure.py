@@ -218,6 +218,27 @@ def sign_errors(charges, errors, gain_sign, threshold):
     return int(np.count_nonzero(wrong)), int(np.count_nonzero(judged))
 
 
+def charge_zero(errors, charges, gain_sign):
+    """Raw phase error at which the line through each cycle's charge against
+    its error crosses zero: the loop's own balance.
+
+    The line must rise with the error when the tuning gain is positive and
+    fall when it is negative, as sign_errors judges each cycle."""
+    error = series("errors", errors, least=3)
+    charge = series("charges", charges, least=3)
+    if charge.size != error.size:
+        raise MeasureError("charges and errors differ in length")
+    if gain_sign not in (-1, 1):
+        raise MeasureError("gain sign must be +1 or -1")
+    if np.ptp(error) <= 0:
+        raise MeasureError("errors do not vary, so no line can be fitted")
+    slope, intercept = np.polyfit(error, charge, 1)
+    if np.sign(slope) != gain_sign:
+        raise MeasureError(f"charge moves by {slope * 1e3:.3g} fC/ps against the error, "
+                           f"the wrong way for a gain sign of {gain_sign:+d}")
+    return float(-intercept / slope)
+
+
 # ----------------------------------------------------------------------------
 # Trapezoidal frequency warp
 # ----------------------------------------------------------------------------

@@ -291,3 +291,29 @@ def test_closing_edge_respects_the_earliest_edge():
 def test_closing_edge_refuses_garbled_input(moduli, earliest):
     with pytest.raises(MeasureError):
         measure.closing_edge(moduli, 20.0, 1, 0.0, earliest)
+
+
+# ----------------------------------------------------------------------------
+# Loop balance
+# ----------------------------------------------------------------------------
+
+def test_charge_zero_known_answer_either_gain_sign():
+    raw = np.array([-250, 310, 60, -40, 180, -120, 90]) * 1e-12
+    charge = 0.45e-3 * (raw - 85e-12) + np.array([3, -2, 1, -3, 2, 0, -1]) * 1e-17
+    assert measure.charge_zero(raw, charge, 1) == pytest.approx(85e-12, abs=0.1e-12)
+    assert measure.charge_zero(raw, -charge, -1) == pytest.approx(85e-12, abs=0.1e-12)
+    early = 0.45e-3 * (raw + 85e-12)
+    assert measure.charge_zero(raw, early, 1) == pytest.approx(-85e-12, abs=1e-15)
+
+
+def test_charge_zero_refuses_the_wrong_slope_and_garbled_input():
+    raw = np.array([-100, 0, 100, 200]) * 1e-12
+    charge = 0.45e-3 * (raw - 50e-12)
+    with pytest.raises(MeasureError):
+        measure.charge_zero(raw, charge, -1)
+    with pytest.raises(MeasureError):
+        measure.charge_zero(raw, charge[:3], 1)
+    with pytest.raises(MeasureError):
+        measure.charge_zero(np.full(4, 1e-12), charge, 1)
+    with pytest.raises(MeasureError):
+        measure.charge_zero(raw, [1e-15, np.nan, 2e-15, 3e-15], 1)
