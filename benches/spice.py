@@ -151,6 +151,62 @@ ERRORS = re.compile(r"(^Error|error:|Fatal|Timestep too small|iteration limit re
 
 
 # ----------------------------------------------------------------------------
+# Operating point fallback
+# ----------------------------------------------------------------------------
+
+ANALYSES = {"op", "dc", "ac", "noise", "tran", "tf", "pz", "sens", "disto", "sp"}
+
+# Analyses whose figures are taken at, or linearised about, the operating point
+STATIC_ANALYSES = {"op", "dc", "ac", "noise", "tf", "pz", "sens", "disto", "sp"}
+
+
+def analyses(deck):
+    """The analyses a deck asks for, from its dot lines and its .control block."""
+    found = set()
+    control = False
+    for line in deck.splitlines():
+        words = line.strip().lower().split()
+        if not words or words[0].startswith(("*", "+")):
+            continue
+        word = words[0]
+        if word == ".control":
+            control = True
+        elif word == ".endc":
+            control = False
+        elif control and word in ANALYSES:
+            found.add(word)
+        elif not control and word.startswith(".") and word[1:] in ANALYSES:
+            found.add(word[1:])
+    return found
+
+
+def op_fallback(deck, log):
+    """None when ngspice found the operating point by Newton, gmin or source
+    stepping, else "allowed" or "failed".
+
+    When gmin and source stepping fail, ngspice takes a transient with ramped
+    supplies as the operating point ("Transient op started"). That start is
+    fine for a transient, but not where the figures rest on a converged
+    point, and a deck with no analysis that can be read is failed too."""
+    if "Circuit:" not in log:
+        raise SimulationError("not an ngspice log: no circuit line")
+    if "Transient op started" not in log:
+        return None
+    if "Transient op finished successfully" not in log and "Transient op failed" not in log:
+        raise SimulationError("the log ends inside ngspice's transient op")
+    kinds = analyses(deck)
+    if not kinds or kinds & STATIC_ANALYSES:
+        return "failed"
+    return "allowed"
+
+
+def fallback_note(log):
+    """The stepping failures that came before the transient op, as printed."""
+    failed = re.findall(r"^\s*Warning:\s*(.*stepping failed)", log, re.M)
+    return ", ".join(failed) if failed else "no stepping failure printed"
+
+
+# ----------------------------------------------------------------------------
 # Decks only: `make decks` writes each bench's decks without running them
 # ----------------------------------------------------------------------------
 
@@ -195,10 +251,24 @@ def run(deck, name, timeout=3600, allow=()):
     (path / "ngspice.log").write_text(log)
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {done.returncode}, see {path}/ngspice.log")
+
+    try:
+        fallback = op_fallback(deck, log)
+    except SimulationError as error:
+        raise SimulationError(f"{name}: {error} (see {path}/ngspice.log)") from error
+    if fallback:
+        print(f"{name}: operating point from ngspice's transient op ({fallback_note(log)})",
+              file=sys.stderr)
+
     for match in ERRORS.finditer(log):
         line = log[match.start():log.find("\n", match.start())]
         if not any(pattern in line for pattern in allow):
             raise SimulationError(f"{name}: {line.strip()} (see {path}/ngspice.log)")
+
+    if fallback == "failed":
+        needing = " and ".join(sorted(analyses(deck) & STATIC_ANALYSES)) or "unread analyses"
+        raise SimulationError(f"{name}: operating point from ngspice's transient op, but its {needing} "
+                              f"need a converged one (see {path}/ngspice.log)")
     return path, log
 
 
