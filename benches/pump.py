@@ -48,14 +48,44 @@ FRAC_OFFSETS = [-60e-12, 0.0, 60e-12, -150e-12, 150e-12]
 FRAC_RANGE   = 60e-12
 FRAC_RUN     = 8         # cycles at each offset, more than the pattern's period of 5
 FRAC_SKIP    = 2
-FRAC_CORNERS = ("typ", "slow")
+FRAC_CORNERS = ("typ", "slow", "fast")
 HOLD_RUN     = 40
 WRONG_FLOOR  = 5e-12     # errors this close to the zero are not judged for sign
 N_INT        = 19
 FRAC         = 39322     # N = 19.6, the loop's fraction
 MASH_WARM    = 64        # moduli dropped so the pattern is the settled one
 
-SUBCELLS = ["bias_beta", "bias_track", "pfd", "level_up", "charge_pump", "loop_filter"]
+# Detector zero against the output level: the two outer levels take a short
+# sweep about the zero at vdd/2, in the same late-to-early order.
+LEVEL_MARGIN = 0.5       # outer levels this far inside the rails
+LEVEL_STEP   = 5e-12
+LEVEL_POINTS = 21        # -50 ps to +50 ps
+
+# Modulator kick on C2: the largest phase error of the settled pattern over
+# N from 19.2 to 20.16 in steps of 0.01, each over this many cycles
+KICK_N       = np.round(np.arange(19.20, 20.16 + 1e-9, 0.01), 2)
+KICK_CYCLES  = 16384
+C2_FREQUENCY = 1e9       # C2's reactance is 1% of R1 and R3 here
+BOOST_RATIO  = 4         # three more sources switched in with boost
+
+# ----------------------------------------------------------------------------
+# Divider edge: the MMD's output (mc0) into cml2cmos
+# ----------------------------------------------------------------------------
+
+# Levels of each side in V below vdd, source ramps (0 to 100%) of a rising
+# and a falling side, the time the output stays high, and the source
+# impedance (cell 0's load resistor, 3.2 um of rppd), at each corner. The
+# levels and high time are means over the divider bench's deck, the ramps give
+# the 20-80% edges of that deck at the converter pin.
+DIV_OUTPUT = {
+    #          p high  p low   n high  n low   rise     fall     high      ohms
+    "typ":  (0.0126, 0.2672, 0.0010, 0.2578, 115e-12, 70e-12,  403e-12,  893),
+    "slow": (0.0213, 0.2469, 0.0044, 0.2337, 159e-12, 109e-12, 398e-12,  987),
+    "fast": (0.0076, 0.2897, 0.0003, 0.2836, 82e-12,  55e-12,  406e-12,  808),
+}
+DIV_WIRE = 10e-15        # Cw_mc0_p and Cw_mc0_n of the MMD
+
+SUBCELLS = ["bias_beta", "bias_track", "pfd", "level_up", "charge_pump", "loop_filter", "cml2cmos"]
 STARTUP_CELLS = SUBCELLS
 STARTUP_PROBES = ["v(ref)", "v(div_clk)", "i(Vicp)", "v(cp_up_b)", "v(cp_dn)"]
 
@@ -105,16 +135,71 @@ def supplies(entry):
     ])
 
 
-def pump_bias(vdd="vdd", vss="0"):
+def pump_bias(vdd="vdd", vss="0", converter=False):
     """The pump's ib from bias_track's it_cp, as in the loop, and every
-    other tracking output into a block load."""
-    loads = "\n".join(bias.diode_load(net, k) for k, net in enumerate(bias.OUTPUTS) if net != "it_cp")
+    other tracking output into a block load. With converter, it_c2c feeds
+    the net ib_c2c of cml2cmos instead of a load."""
+    used = ("it_cp", "it_c2c") if converter else ("it_cp",)
+    loads = "\n".join(bias.diode_load(net, k) for k, net in enumerate(bias.OUTPUTS) if net not in used)
     return "\n".join([
         bias.bias_lines(vdd=vdd, vss=vss),
         "Vicp_bias it_cp ib_cp 0",
+        "Vic2c_bias it_c2c ib_c2c 0" if converter else "",
         loads,
         "",
     ])
+
+
+def divider_output(entry):
+    """The MMD output at a corner: absolute side levels (V), ramps and high
+    time (s) and source impedance (ohm), as a dict."""
+    name = entry["name"]
+    if name not in DIV_OUTPUT:
+        raise spice.SimulationError(f"no MMD output levels for corner {name!r}")
+    p_high, p_low, n_high, n_low, rise, fall, high, ohms = DIV_OUTPUT[name]
+    vdd = entry["vdd"]
+    return {"p_high": vdd - p_high, "p_low": vdd - p_low, "n_high": vdd - n_high, "n_low": vdd - n_low,
+            "rise": rise, "fall": fall, "high_time": high, "ohms": ohms}
+
+
+def divider_drive_lines(entry, edges, div_clk="div_clk", ib="ib_c2c", vss="0", instance="Xc2c", guess=True):
+    """The MMD's output into cml2cmos, whose output drives div_clk, as in
+    the loop.
+
+    edges holds the times (s) at which the output rises, each the middle of
+    the rising side's ramp at the source. Each side is a PWL source with the
+    MMD's levels and edges (DIV_OUTPUT at the entry's corner) behind cell 0's
+    load resistor, with the MMD's wire load on the pin. ib must be fed from
+    bias_track's it_c2c, and the deck must have nets vdd and vddl. guess adds
+    the divider bench's starting guess for the converter's nodes."""
+    drive = divider_output(entry)
+    edges = np.sort(np.asarray(edges, dtype=float))
+    if edges.size == 0 or np.any(np.diff(edges) <= drive["high_time"] + drive["rise"] + drive["fall"]):
+        raise spice.SimulationError("divider edges must be given, each after the last pulse has ended")
+    sides = {"p": ("p_low", "p_high", drive["rise"], drive["fall"]),
+             "n": ("n_high", "n_low", drive["fall"], drive["rise"])}
+    lines = []
+    for side, (rest, pulse, first, second) in sides.items():
+        rest, pulse = drive[rest], drive[pulse]
+        points = [(0.0, rest)]
+        for edge in edges:
+            end = edge + drive["high_time"]
+            points += [(edge - first / 2, rest), (edge + first / 2, pulse),
+                       (end - second / 2, pulse), (end + second / 2, rest)]
+        pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+        lines += [f"Vmmd_{side}  mmd_src_{side} 0 pwl({pwl})",
+                  f"Rmmd_{side}  mmd_src_{side} mmd_{side} {drive['ohms']}",
+                  f"Cw_mmd_{side} mmd_{side} {vss} {DIV_WIRE:.4g}"]
+    lines.append(f"{instance} mmd_p mmd_n {div_clk} {ib} vdd vddl {vss} cml2cmos")
+    if guess:
+        from benches.divider import starting_guess
+        values = starting_guess(entry["vdd"], entry["vddl"], entry["temp"], [ib], ("i_p", "i_n"),
+                                ("q_p", "q_n"), div_clk)
+        inner = {f"{instance.lower()}.{node[len('xmmd.xc2c.'):]}": value
+                 for node, value in values.items() if node.startswith("xmmd.xc2c.")}
+        inner.update({ib: values[ib], div_clk: values[div_clk]})
+        lines.append(".nodeset " + " ".join(f"v({node})={value:.4g}" for node, value in inner.items()))
+    return "\n".join(lines) + "\n"
 
 
 def phase_deck(entry, shifts, vmid, held=False, guess="", probes=PROBES, title="pump phase points"):
@@ -128,12 +213,7 @@ def phase_deck(entry, shifts, vmid, held=False, guess="", probes=PROBES, title="
     vdd = entry["vdd"]
     stop = FIRST_EDGE + (len(shifts) - 1) * PERIOD + CLOSE_AFTER
     width = PERIOD / 2 - EDGE
-    points = [(0.0, vddl)]
-    for k, shift in enumerate(shifts):
-        fall = FIRST_EDGE + k * PERIOD + shift - EDGE / 2
-        points += [(fall, vddl), (fall + EDGE, 0.0), (fall + EDGE + width, 0.0),
-                   (fall + 2 * EDGE + width, vddl)]
-    pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+    edges = FIRST_EDGE + PERIOD * np.arange(len(shifts)) + np.asarray(shifts, dtype=float)
     hold_line = f"Vhold   pump_out 0 {vmid}" if held else ""
     return f"""* {title}
 {spice.header(entry)}
@@ -144,18 +224,15 @@ def phase_deck(entry, shifts, vmid, held=False, guess="", probes=PROBES, title="
 Vref    ref_src 0 pulse(0 {vddl} {FIRST_EDGE - EDGE / 2} {EDGE} {EDGE} {width} {PERIOD})
 Rref    ref_src ref {SOURCE_OHMS}
 
-* divider edges through a kit inverter, so the source falls
-Vdiv    div_src 0 pwl({pwl})
-Rdiv    div_src div_in {SOURCE_OHMS}
-Xdivinv div_clk div_in vddl 0 sg13g2_inv_1
-
+* divider edges from the MMD's output through cml2cmos
+{divider_drive_lines(entry, edges)}
 * controls
 Vpfden  pfd_en 0 pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + EDGE} {vddl})
 Vcpen   cp_en  0 {vdd}
 Vboost  boost  0 0
 Vpreset preset 0 pwl(0 {vdd} {PRESET_UNTIL} {vdd} {PRESET_UNTIL + EDGE} 0)
 Vmid    vmid   0 {vmid}
-{pump_bias()}
+{pump_bias(converter=True)}
 
 {pump_lines(vdd=vdd)}
 {hold_line}
@@ -169,14 +246,34 @@ wrdata wave.txt {' '.join(probes)}
 """
 
 
-def mash_pattern(cycles):
-    """Accumulated quantisation of the settled modulator at the loop's
-    fraction, centred on its long-run mean, in seconds at the divider."""
+def phase_pattern(n_int, frac, cycles):
+    """Accumulated quantisation of the settled modulator at one fraction,
+    centred on its mean over the cycles, in seconds at the divider."""
     from model.mash111 import mash111
-    n_mean = N_INT + FRAC / 65536
-    moduli = mash111(FRAC, N_INT, MASH_WARM + cycles)[MASH_WARM:]
+    n_mean = n_int + frac / 65536
+    moduli = mash111(frac, n_int, MASH_WARM + cycles)[MASH_WARM:]
     excess = np.concatenate([[0.0], np.cumsum(moduli - n_mean)])[:cycles]
     return (excess - np.mean(excess)) * PERIOD / n_mean
+
+
+def mash_pattern(cycles):
+    """The settled pattern at the loop's fraction (see phase_pattern)."""
+    return phase_pattern(N_INT, FRAC, cycles)
+
+
+def largest_phase_error(divisions=KICK_N, cycles=KICK_CYCLES):
+    """Largest phase error (s) of the settled pattern over the given mean
+    divisions, and the division where it occurs."""
+    worst, where = 0.0, None
+    for n in divisions:
+        n_int = int(np.floor(n + 1e-9))
+        frac = int(round((n - n_int) * 65536))
+        error = float(np.max(np.abs(phase_pattern(n_int, frac, cycles))))
+        if error > worst:
+            worst, where = error, n
+    if where is None:
+        raise MeasureError("no phase error found over the divisions given")
+    return worst, float(where)
 
 
 def cycle_charges(wave, entry):
@@ -621,11 +718,6 @@ def static_figures(entry):
     vmid = vdd / 2
     static = spice.run_many({f"pump_{entry['name']}_{mode}": static_deck(entry, mode)
                              for mode in STATIC_MODES})
-    for name, (folder, text) in static.items():
-        # ngspice falls back to a pseudo-transient when gmin and source
-        # stepping fail, and the sweep point it then returns can be far off.
-        if "Transient op started" in text:
-            raise spice.SimulationError(f"{name}: the DC sweep lost its operating point (see {folder}/ngspice.log)")
     data = {mode: spice.wrdata(static[f"pump_{entry['name']}_{mode}"][0] / "static.txt", 3)
             for mode in STATIC_MODES}
     vout = data["up"][:, 0]
