@@ -328,19 +328,20 @@ def line_departure(errors, charges, floor=WRONG_FLOOR):
             wrong, float(slope), float(zero))
 
 
-def fractional(entry, shift, zero):
+def fractional(entry, shift, zero, vmid=None, tag=""):
     """Charge of every cycle under the settled modulator's pattern against
     its phase error, at offsets about the detector zero, and its departure
     from one line: within the loop's range in lock, and over all offsets.
 
     shift puts the divider edge on the reference edge at the PFD pins and
-    zero is the detector zero there."""
-    vmid = entry["vdd"] / 2
+    zero is the detector zero there. The filter is preset to vmid (vdd/2
+    by default)."""
+    vmid = entry["vdd"] / 2 if vmid is None else vmid
     offsets = np.concatenate([np.zeros(FRAC_SKIP)] + [np.full(FRAC_RUN, offset) for offset in FRAC_OFFSETS])
     pattern = mash_pattern(offsets.size)
     deck = phase_deck(entry, shift + zero + offsets + pattern, vmid, probes=PROBES[:3],
                       title="pump under the modulator's pattern")
-    folder, _ = spice.run(deck, f"pump_{entry['name']}_frac")
+    folder, _ = spice.run(deck, f"pump_{entry['name']}_frac{tag}")
     phase, charge = cycle_charges(spice.wrdata(folder / "wave.txt", 3), entry)
     if phase.size != offsets.size:
         raise spice.SimulationError(f"{folder}: {phase.size} cycles read against {offsets.size} run")
@@ -436,18 +437,21 @@ wrdata startup.txt {' '.join(STARTUP_PROBES)}
 
 
 STATIC_MODES = {
-    "up":        (1, 0, 1),
-    "dn":        (0, 1, 1),
-    "standby":   (0, 0, 1),   # steering switches open, mirrors and servo biased
-    "powerdown": (0, 0, 0),   # en low
+    #             up dn en boost
+    "up":        (1, 0, 1, 0),
+    "dn":        (0, 1, 1, 0),
+    "standby":   (0, 0, 1, 0),   # steering switches open, mirrors and servo biased
+    "powerdown": (0, 0, 0, 0),   # en low
+    "boost_up":  (1, 0, 1, 1),
+    "boost_dn":  (0, 1, 1, 1),
 }
 
 
 def static_deck(entry, mode):
     """DC sweep of the pump output with the pump held up, down, in standby
-    or powered down."""
+    or powered down, with or without boost."""
     vdd = entry["vdd"]
-    up, dn, enable = STATIC_MODES[mode]
+    up, dn, enable, boost = STATIC_MODES[mode]
     return f"""* pump static {mode}
 {spice.header(entry)}
 {spice.cells(SUBCELLS)}
@@ -457,7 +461,7 @@ Vub     cp_up_b 0 {(1 - up) * vdd}
 Vd      cp_dn   0 {dn * vdd}
 Vdb     cp_dn_b 0 {(1 - dn) * vdd}
 Vcpen   cp_en   0 {enable * vdd}
-Vboost  boost   0 0
+Vboost  boost   0 {boost * vdd}
 Vpreset preset  0 0
 Vmid    vmid    0 {vdd / 2}
 {pump_bias()}
@@ -471,6 +475,46 @@ wrdata static.txt i(Vicp) i(Vforce) v(ib_cp)
 .endc
 .end
 """
+
+
+def capacitance_deck(entry):
+    """AC admittance of the filter's input, boost off and on, each held at
+    vdd/2 for DC through 1 Gohm."""
+    vdd = entry["vdd"]
+    return f"""* filter capacitance at the pump output
+{spice.header(entry)}
+{spice.cells(["loop_filter"])}
+Vdd     vdd       0 {vdd}
+Vmid    vmid      0 {vdd / 2}
+Vpreset preset    0 0
+Voff    boost_off 0 0
+Von     boost_on  0 {vdd}
+Xlf_off in_off vtune_off vmid preset boost_off vdd 0 loop_filter
+Xlf_on  in_on  vtune_on  vmid preset boost_on  vdd 0 loop_filter
+Rdc_off in_off vmid 1e9
+Rdc_on  in_on  vmid 1e9
+Iac_off 0 in_off dc 0 ac 1
+Iac_on  0 in_on  dc 0 ac 1
+.control
+ac lin 1 {C2_FREQUENCY:g} {C2_FREQUENCY:g}
+let c2_off = imag(1 / v(in_off)) / (2 * pi * {C2_FREQUENCY:g})
+let c2_on = imag(1 / v(in_on)) / (2 * pi * {C2_FREQUENCY:g})
+print c2_off c2_on
+.endc
+.end
+"""
+
+
+def filter_capacitance(entry):
+    """Capacitance (F) that a pump kick lands on, boost off and on."""
+    name = f"pump_{entry['name']}_c2"
+    _, text = spice.run(capacitance_deck(entry), name)
+    values = spice.measures(text)
+    found = {state: values.get(f"c2_{state}") for state in ("off", "on")}
+    for state, value in found.items():
+        if value is None or not 0.5e-12 < value < 10e-12:
+            raise spice.SimulationError(f"{name}: filter capacitance with boost {state} read as {value}")
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -696,6 +740,15 @@ def phase_sweep(entry, vmid, shift, guess="", tag=""):
     return sweep(entry, np.concatenate([fine, wide]), vmid, "sweep" + tag, guess)
 
 
+def held_zero(entry, vmid, tag=""):
+    """Detector zero (s) with the output held at vmid, and the source shift
+    of the calibrated edge, from the bench's full sweep."""
+    guess = operating_point(entry, vmid, tag)
+    shift = calibrate(entry, vmid, guess, tag)
+    phase, charge, _ = phase_sweep(entry, vmid, shift, guess, tag)
+    return zero_crossing(phase[:SWEEP_POINTS], charge[:SWEEP_POINTS]), shift
+
+
 def zero_offset_ps(corner=None, vmid=None, tag=""):
     """Detector zero at a corner (name or entry): the phase error in ps with
     no net pump charge, from the same sweep as the bench's zero_offset_ps,
@@ -703,9 +756,76 @@ def zero_offset_ps(corner=None, vmid=None, tag=""):
     folders of each caller apart."""
     entry = corner if isinstance(corner, dict) else spice.corner(corner)
     vmid = entry["vdd"] / 2 if vmid is None else vmid
+    return held_zero(entry, vmid, tag)[0] * 1e12
+
+
+def zero_and_lean_ps(corner=None, vmid=None, tag=""):
+    """Detector zero and the pump's lean at a corner (name or entry), in ps,
+    with the output held at vmid (vdd/2 by default) for the zero and the
+    filter preset to vmid under the modulator's pattern.
+
+    The lean is the zero of the line through charge against error under
+    the pattern (frac_line_zero_ps) less the detector zero. tag keeps the
+    run folders of each caller apart."""
+    entry = corner if isinstance(corner, dict) else spice.corner(corner)
+    vmid = entry["vdd"] / 2 if vmid is None else vmid
+    zero, shift = held_zero(entry, vmid, tag)
+    line = fractional(entry, shift, zero, vmid, tag)
+    return zero * 1e12, line["frac_line_zero_ps"] - zero * 1e12
+
+
+def crosses_zero(charge):
+    """Whether net charge, in order of phase error, goes from below zero to
+    above it within the points."""
+    return bool(np.any(np.diff(np.sign(charge)) > 0))
+
+
+def level_zero(entry, vmid, shift, around, tag, points=LEVEL_POINTS):
+    """Detector zero (s) with the output held at vmid, from a short sweep
+    of points about around, late to early.
+
+    A zero outside the sweep is swept once more about the line's zero,
+    because the zero moves by tens of ps over the output range."""
     guess = operating_point(entry, vmid, tag)
-    phase, charge, _ = phase_sweep(entry, vmid, calibrate(entry, vmid, guess, tag), guess, tag)
-    return zero_crossing(phase[:SWEEP_POINTS], charge[:SWEEP_POINTS]) * 1e12
+    half = (points - 1) // 2
+    centre = around
+    for attempt in range(2):
+        offsets = shift + centre + LEVEL_STEP * np.arange(half, -half - 1, -1)
+        phase, charge, _ = sweep(entry, offsets, vmid, f"level{tag}_{attempt}", guess)
+        order = np.argsort(phase)
+        zero = zero_crossing(phase, charge)
+        if crosses_zero(charge[order]):
+            return zero
+        centre = zero
+    raise spice.SimulationError(f"detector zero at {vmid:.3f} V not found within two sweeps")
+
+
+def zero_slope(levels, zeros):
+    """Least-squares slope of the detector zero against the output level,
+    in the units of zeros a volt."""
+    levels = series("output levels", levels, least=3)
+    zeros = series("detector zeros", zeros, least=3)
+    if levels.size != zeros.size:
+        raise MeasureError(f"{levels.size} output levels against {zeros.size} zeros")
+    if np.ptp(levels) <= 0:
+        raise MeasureError("output levels do not vary, so no slope can be fitted")
+    return float(np.polyfit(levels, zeros, 1)[0])
+
+
+def kick_volts(current, phase_error, capacitance):
+    """Step on C2 from the charge of one phase error at a pump current."""
+    values = np.array([current, phase_error, capacitance], dtype=float)
+    if values.shape != (3,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError(f"kick needs a positive current, phase error and capacitance, got {values}")
+    return float(current * phase_error / capacitance)
+
+
+def boost_window(vdd, kick, margin=LEVEL_MARGIN):
+    """Span of vtune (V) inside which a kick stays inside the pump's matched
+    range, from margin above ground to margin below vdd."""
+    if not (np.isfinite(vdd) and np.isfinite(kick)) or kick < 0 or vdd <= 2 * margin:
+        raise MeasureError(f"no window for vdd {vdd} and kick {kick}")
+    return float((vdd - margin - kick) - (margin + kick))
 
 
 # ----------------------------------------------------------------------------
