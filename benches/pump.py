@@ -832,28 +832,95 @@ def boost_window(vdd, kick, margin=LEVEL_MARGIN):
 # Bench
 # ----------------------------------------------------------------------------
 
+def static_record(path, vdd):
+    """A static sweep as written by static_deck (output voltage, pump
+    current, forced current, ib pin), checked to be whole and to span the
+    matched range."""
+    try:
+        data = spice.wrdata(path, 3)
+    except (OSError, ValueError, spice.SimulationError) as error:
+        raise MeasureError(f"{path}: static record missing or unreadable ({error})") from error
+    if data.shape[0] < 3 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: static record too short or not finite")
+    vout = data[:, 0]
+    if np.any(np.diff(vout) <= 0):
+        raise MeasureError(f"{path}: output voltage does not rise through the record")
+    if vout[0] > LEVEL_MARGIN + 1e-6 or vout[-1] < vdd - LEVEL_MARGIN - 1e-6:
+        raise MeasureError(f"{path}: record spans {vout[0]:.3f} to {vout[-1]:.3f} V, "
+                           f"not {LEVEL_MARGIN} V to vdd - {LEVEL_MARGIN} V")
+    return data
+
+
+def current_figures(up, dn, vdd):
+    """Up and down current at vdd/2, largest mismatch and largest current
+    over LEVEL_MARGIN to vdd - LEVEL_MARGIN, from the up and down records
+    of one boost state. Currents in A, mismatch in percent."""
+    vout = up[:, 0]
+    if dn.shape != up.shape or np.any(np.abs(dn[:, 0] - vout) > 1e-9):
+        raise MeasureError("up and down records are not on the same output voltages")
+    i_up, i_dn = up[:, 1], -dn[:, 1]
+    inside = (vout >= LEVEL_MARGIN - 1e-6) & (vout <= vdd - LEVEL_MARGIN + 1e-6)
+    if np.any(i_up[inside] <= 0) or np.any(i_dn[inside] <= 0):
+        raise MeasureError("pump current has the wrong sign inside the output range")
+    mismatch = 200 * (i_up - i_dn) / (i_up + i_dn)
+    return {
+        "up":       float(np.interp(vdd / 2, vout, i_up)),
+        "dn":       float(np.interp(vdd / 2, vout, i_dn)),
+        "mismatch": float(np.max(np.abs(mismatch[inside]))),
+        "largest":  float(max(np.max(i_up[inside]), np.max(i_dn[inside]))),
+    }
+
+
 def static_figures(entry):
-    """Currents, match and leakage from the DC sweeps of the output."""
+    """Currents, match and leakage from the DC sweeps of the output, in
+    both boost states, with each state's current against output voltage
+    logged."""
     vdd = entry["vdd"]
     vmid = vdd / 2
     static = spice.run_many({f"pump_{entry['name']}_{mode}": static_deck(entry, mode)
                              for mode in STATIC_MODES})
-    data = {mode: spice.wrdata(static[f"pump_{entry['name']}_{mode}"][0] / "static.txt", 3)
+    data = {mode: static_record(static[f"pump_{entry['name']}_{mode}"][0] / "static.txt", vdd)
             for mode in STATIC_MODES}
     vout = data["up"][:, 0]
-    i_up = data["up"][:, 1]
-    i_dn = -data["dn"][:, 1]
-    inside = (vout >= 0.5 - 1e-6) & (vout <= vdd - 0.5 + 1e-6)
-    if np.any(i_up[inside] <= 0) or np.any(i_dn[inside] <= 0):
-        raise spice.SimulationError("pump current has the wrong sign inside the output range")
-    mismatch = 200 * (i_up - i_dn) / (i_up + i_dn)
+    inside = (vout >= LEVEL_MARGIN - 1e-6) & (vout <= vdd - LEVEL_MARGIN + 1e-6)
+    normal = current_figures(data["up"], data["dn"], vdd)
+    boost = current_figures(data["boost_up"], data["boost_dn"], vdd)
+
+    # current against output voltage
+    log("  vout (V)    up (uA)    down (uA)   boost up (uA)   boost down (uA)")
+    for k in range(0, vout.size, 4):
+        log(f"  {vout[k]:8.3f}  {data['up'][k, 1] * 1e6:9.2f}  {-data['dn'][k, 1] * 1e6:9.2f}"
+            f"  {data['boost_up'][k, 1] * 1e6:14.2f}  {-data['boost_dn'][k, 1] * 1e6:14.2f}")
     return {
-        "icp_up_ua":        np.interp(vmid, vout, i_up) * 1e6,
-        "icp_dn_ua":        np.interp(vmid, vout, i_dn) * 1e6,
-        "mismatch_max_pct": np.max(np.abs(mismatch[inside])),
-        "leakage_na":       np.max(np.abs(data["standby"][inside, 2])) * 1e9,
-        "leakage_off_na":   np.max(np.abs(data["powerdown"][inside, 2])) * 1e9,
-        "ib_pin_v":         np.interp(vmid, vout, data["up"][:, 3]),
+        "icp_up_ua":              normal["up"] * 1e6,
+        "icp_dn_ua":              normal["dn"] * 1e6,
+        "mismatch_max_pct":       normal["mismatch"],
+        "icp_max_ua":             normal["largest"] * 1e6,
+        "icp_boost_up_ua":        boost["up"] * 1e6,
+        "icp_boost_dn_ua":        boost["dn"] * 1e6,
+        "boost_mismatch_max_pct": boost["mismatch"],
+        "icp_boost_max_ua":       boost["largest"] * 1e6,
+        "leakage_na":             np.max(np.abs(data["standby"][inside, 2])) * 1e9,
+        "leakage_off_na":         np.max(np.abs(data["powerdown"][inside, 2])) * 1e9,
+        "ib_pin_v":               np.interp(vmid, vout, data["up"][:, 3]),
+    }
+
+
+def kick_figures(entry, figures):
+    """Largest modulator kick on C2 in each boost state, and the span of
+    vtune that keeps a boosted kick inside the matched range."""
+    error, division = largest_phase_error()
+    capacitance = filter_capacitance(entry)
+    log(f"largest phase error of the settled pattern {error * 1e12:.1f} ps at N {division:.2f}; "
+        f"filter capacitance {capacitance['off'] * 1e12:.4f} pF, {capacitance['on'] * 1e12:.4f} pF in boost")
+    kick = kick_volts(figures["icp_max_ua"] * 1e-6, error, capacitance["off"])
+    kick_boost = kick_volts(figures["icp_boost_max_ua"] * 1e-6, error, capacitance["on"])
+    return {
+        "kick_error_ps":  error * 1e12,
+        "c2_pf":          capacitance["off"] * 1e12,
+        "kick_v":         kick,
+        "kick_boost_v":   kick_boost,
+        "boost_window_v": boost_window(entry["vdd"], kick_boost),
     }
 
 
@@ -896,6 +963,8 @@ def main():
     vmid = entry["vdd"] / 2
     log(f"pump bench at {entry['name']}: vdd {entry['vdd']} V, vddl {entry['vddl']} V, {entry['temp']} C")
     figures = {} if args.fractional else static_figures(entry)
+    if not args.fractional:
+        figures.update(kick_figures(entry, figures))
 
     # phase sweep: 41 fine points, then the two wide ones
     guess = operating_point(entry, vmid)
@@ -924,6 +993,17 @@ def main():
             "hv_max_v":         thick,
         })
 
+    # detector zero against the output level
+    if not args.fractional:
+        low, high = LEVEL_MARGIN, entry["vdd"] - LEVEL_MARGIN
+        zero_low = level_zero(entry, low, shift, zero, "_low") * 1e12
+        zero_high = level_zero(entry, high, shift, zero, "_high") * 1e12
+        figures.update({
+            "zero_low_ps":         zero_low,
+            "zero_high_ps":        zero_high,
+            "zero_slope_ps_per_v": zero_slope([low, vmid, high], [zero_low, figures["zero_offset_ps"], zero_high]),
+        })
+
     if args.separate:
         half = (SWEEP_POINTS - 1) // 2
         offsets = shift + np.concatenate([SWEEP_STEP * np.arange(-half, half + 1), [-WIDE_PHASE, WIDE_PHASE]])
@@ -934,6 +1014,7 @@ def main():
 
     if args.fractional or entry["name"] in FRAC_CORNERS:
         figures.update(fractional(entry, shift, zero))
+        figures["frac_lean_ps"] = figures["frac_line_zero_ps"] - figures["zero_offset_ps"]
 
     figures.update({"wall_time_s": time.time() - start, "core_time_s": round(spice.core_seconds())})
     spice.report(figures)
