@@ -127,3 +127,30 @@ The lag lowers the least margin by 3.1, 2.8 and 3.7 deg at typical, slow and fas
 Without the lag, the margins moved by at most 0.16 deg against section 6 (60.09, 58.50 and 60.98 deg) and fall at the same points, 0.75, 0.50 and 0.77 V at 2N 40.32. K_vco on the new bands moved by at most 1.4 MHz/V (the lower end at fast, from 55.42 to 56.85 MHz/V), and the crossovers by at most 0.015 MHz. This is expected with the same varactor at the same frequencies, because the tank capacitance at a given frequency is set by the coil, although the bands now have other codes. Section 6 did not print its bands. The pump gain is the same as in section 6, as expected with the pump unchanged.
 
 The run times of the decks at fast, from the file times in the run folders, were 41 s for the filter's own decks (impedance, pump sweep and the pump's three gain decks), 10 s for the two vdd/2 readings, 56 s for the six more points on each band and 17 s for the two vtune steps. The first runs of this section, with two vdd/2 readings a band at fast, a static run in each step deck and five gain points, took 107, 113 and 146 core seconds.
+
+## 8. NaN in the temperature limiting of the impedance deck
+
+The impedance deck (filter_typ_ac of `python3 -m benches.filter --corner typ`) printed "The temperature limiting function received NaN" once, during the Newton iterations of its first operating point and before ngspice's dynamic gmin stepping converged it. Every operating point of the deck, at the element point and at the seven vtune points, needs gmin stepping. The message is printed once a process, so the later points cannot show it.
+
+The message comes from the self-heating network of ngspice's VBIC model. The only VBIC devices in the deck are the npn13G2 diode loads (Xql0 to Xql14) that stand for the other blocks' ib pins on the unused outputs of bias_track, and the deck holds no pfd or level_up. The trace was made on the deck of the bench at typical and on edited copies of it, each run alone with `ngspice -b deck.sp` beside the bench's .spiceinit on the tree of commit ece77d6 (run folders not kept). It went as follows:
+
+- With selft=0 on every diode load, the operating point printed no NaN.
+- With self-heating left on one load only (Xql0, Xql1, Xql2, Xql3 or Xql14 in turn), the NaN was printed each time, so every load gets it on its own.
+- A .nodeset on the loads' pin, emitter and thermal nodes did not avoid it, nor one on the top-level nodes and every node of the bias cells, the pump and the loads together.
+- A .nodeset of every node from the converged operating point avoided it, and the point then converged without gmin stepping.
+
+The cause is therefore the first Newton steps from the all-zero start, which drive the loads' junctions so far that their dissipated power, and with it their thermal node, is not a number. ngspice discards that iterate, and gmin stepping then converges to the same point as a start from the solution.
+
+To read the effect, each vtune point was run in a deck of its own, started from a .nodeset of every node of its own converged operating point. None of these printed the NaN or needed gmin stepping, while the operating point of each from zero printed it at every vtune. The table below gives the largest departure of their impedance from that of the bench's deck over 10 kHz to 100 MHz at typical.
+
+| vtune (V) | In the IP, \|ΔZ\|/\|Z\| | Bare filter, \|ΔZ\|/\|Z\| | Phase in the IP (deg) |
+|-----------|--------------------------|----------------------------|-----------------------|
+| 0.50      | 4.8e-11                  | 2.9e-11                    | 7.5e-10               |
+| 0.75      | 4.9e-11                  | 9.7e-11                    | 1.0e-09               |
+| 1.00      | 5.7e-11                  | 4.0e-11                    | 2.0e-09               |
+| 1.25      | 2.3e-11                  | 3.2e-11                    | 8.1e-10               |
+| 1.50      | 3.7e-11                  | 2.3e-11                    | 1.9e-09               |
+| 1.75      | 8.3e-11                  | 5.4e-11                    | 2.7e-09               |
+| 2.00      | 1.6e-11                  | 8.1e-11                    | 7.1e-10               |
+
+The NaN has no effect on the impedance, and the deck is left as it is. A guess of every node would need an operating point of its own, which starts from zero and prints the same message.
