@@ -51,20 +51,20 @@ TAU_RANGE     = (1e-10, 1e-4)
 # ----------------------------------------------------------------------------
 
 FIRST_EDGE    = 2.00031e-9            # first divider edge, off the picosecond grid
-RAMP          = 400e-12               # divider output ramp into its kit buffer
 MAX_STEP      = 50e-12
 RELTOL        = 1e-3
-COMB_SPAN     = 150e-12               # breakpoints this far either side of each divider edge
+COMB_LEAD     = 150e-12               # breakpoints from this far ahead of each divider edge's phase
+COMB_SPAN     = 150e-12               # to this far past its time at the PFD pin
 COMB_SPACING  = 20e-12
-PATH_GUESS    = 150e-12               # comb centre of the path deck, about the buffer's delay
+PATH_REACH    = 700e-12               # comb end of the path deck, past the converter's slowest delay
 PATH_CYCLES   = 8                     # reference periods of the path deck
 PATH_SPREAD   = 0.5e-12               # largest spread of each path with the PFD held
 EDGE_LIMIT    = 2e-12                 # largest departure of a divider edge from its phase
-                                      # in the run, where the buffer's delay into the PFD
-                                      # flop moves by about 1 ps with the flop's state
+                                      # in the run, where the converter's delay into the PFD
+                                      # flop moves with the flop's state
 PHASE_CHECK   = 0.5e-12               # largest departure of the phase from the table's integral
 
-CELLS = ["bias_beta", "bias_track", "pfd", "level_up", "charge_pump", "loop_filter",
+CELLS = ["bias_beta", "bias_track", "cml2cmos", "pfd", "level_up", "charge_pump", "loop_filter",
          "varactor", "vtune_monitor"]
 WAVES = ["v(ref)", "v(div_clk)", "v(vtune)", "v(xosc.ctl)", "v(theta)", "v(pfd_en)", "i(Vicp)"]
 NAMES = ["ref", "div", "vtune", "ctl", "theta", "pfd_en", "icp"]
@@ -224,37 +224,83 @@ def edge_plan(fit, stop):
     return {"twin": twin, "moduli": moduli, "cycles": cycles}
 
 
-def divider_lines(entry, fit, edges, centre=0.0):
-    """The divider's output as a function of the oscillator's phase, into
-    its kit buffer; centre is the comb's offset from each edge's phase."""
-    vddl = entry["vddl"]
-    width = RAMP * fit["fp"]
-    points = []
-    for start, modulus in zip(edges["cycles"], edges["moduli"]):
-        high = 2 * (modulus // 2)
-        points += [(start - width / 2, 0), (start + width / 2, vddl),
-                   (start + high - width / 2, vddl), (start + high + width / 2, 0)]
-    body = ", ".join(f"{x:.6f}, {y:g}" for x, y in points)
-    text = f"Bdiv    div_raw 0 v = pwl({fit['fp']:.10g} * time + v(theta), {body})"
+def side_points(edges, width, rest, pulse, first, second):
+    """PWL corners of one CML side in cycles: a ramp of width first centred
+    on each edge, to pulse, and back to rest over second after width."""
+    # A B-source's pwl carries its end segments on outside the corners, so
+    # flat ends hold the rest level at the operating point and past the run.
+    points = [(min(0.0, edges[0] - first) - 1.0, rest)]
+    for start in edges:
+        points += [(start - first / 2, rest), (start + first / 2, pulse),
+                   (start + width - second / 2, pulse), (start + width + second / 2, rest)]
+    return points + [(points[-1][0] + 1.0, rest)]
+
+
+def pwl_source(name, node, fp, points):
+    """A B-source following the oscillator's phase through PWL corners,
+    folded into continuation lines."""
+    body = ", ".join(f"{x:.6f}, {y:.6g}" for x, y in points)
+    text = f"{name} {node} 0 v = pwl({fp:.10g} * time + v(theta), {body})"
     lines = []
     while len(text) > 160:
         cut = text.rfind(", ", 0, 160) + 2
         lines.append(text[:cut].rstrip())
         text = "+ " + text[cut:]
     lines.append(text)
+    return lines
+
+
+def divider_lines(drive, fit, edges, comb):
+    """The MMD's output as a function of the oscillator's phase, with the
+    MMD's levels, ramps, high time and source impedance (drive, from
+    pump.divider_output), into the transistor cml2cmos on the PFD's div
+    pin. comb is the (start, stop) of the breakpoints about each edge's
+    phase time."""
+    for name in ("rise", "fall", "high_time", "ohms"):
+        if not drive[name] > 0:
+            raise MeasureError(f"MMD output {name} {drive[name]!r} is not positive")
+    fp = fit["fp"]
+    width = drive["high_time"] * fp
+    rise, fall = drive["rise"] * fp, drive["fall"] * fp
+    if edges["cycles"].size > 1 and np.min(np.diff(edges["cycles"])) <= width + rise + fall:
+        raise MeasureError("the MMD's output pulse outlasts a divider period")
+    lines = []
+    sides = {"p": (drive["p_low"], drive["p_high"], rise, fall),
+             "n": (drive["n_high"], drive["n_low"], fall, rise)}
+    for side, (rest, pulse, first, second) in sides.items():
+        lines += pwl_source(f"Bmmd_{side}", f"mmd_src_{side}", fp,
+                            side_points(edges["cycles"], width, rest, pulse, first, second))
+        lines += [f"Rmmd_{side} mmd_src_{side} mmd_{side} {drive['ohms']:g}",
+                  f"Cw_mmd_{side} mmd_{side} 0 {pump.DIV_WIRE:.4g}"]
+    lines.append("Xc2c    mmd_p mmd_n div_clk ib_c2c vdd vddl 0 cml2cmos")
 
     # A B-source sets no breakpoints, and steps of more than about 10 ps
-    # misplace the buffer's edge by picoseconds, so a source with corners
-    # every COMB_SPACING sets them about the time at which each edge reaches
-    # the PFD pin once the loop has taken up the reference's step.
-    offsets = centre + np.arange(-COMB_SPAN, COMB_SPAN + COMB_SPACING / 2, COMB_SPACING)
-    corners = (edges["cycles"][:, None] / fit["fp"] + offsets[None, :]).ravel()
+    # misplace the converter's edge by picoseconds, so a source with corners
+    # every COMB_SPACING sets them from ahead of each edge's ramp at the
+    # source to past the time at which it reaches the PFD pin.
+    start, stop = comb
+    count = int(np.ceil((stop - start) / COMB_SPACING - 1e-9))
+    offsets = start + COMB_SPACING * np.arange(count + 1)
+    corners = (edges["cycles"][:, None] / fp + offsets[None, :]).ravel()
     corners = corners[corners > 0]
     pairs = [f"{at:.7g} {k % 2}" for k, at in enumerate(corners)]
     lines.append("Vcomb   comb 0 pwl(0 0")
     lines += ["+ " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
     lines += ["+ )", "Rcomb   comb 0 1meg"]
-    return "\n".join(lines) + "\nXdiv_buf div_clk div_raw vddl 0 sg13g2_buf_2\n"
+    return "\n".join(lines) + "\n"
+
+
+def converter_guess(entry):
+    """The divider bench's starting guess for cml2cmos with the MMD's output
+    low, as one .nodeset line."""
+    from benches.divider import starting_guess
+
+    values = starting_guess(entry["vdd"], entry["vddl"], entry["temp"], ["ib_c2c"], ("i_p", "i_n"),
+                            ("q_p", "q_n"), "div_clk")
+    inner = {f"xc2c.{node[len('xmmd.xc2c.'):]}": value for node, value in values.items()
+             if node.startswith("xmmd.xc2c.")}
+    inner.update({"ib_c2c": values["ib_c2c"], "div_clk": values["div_clk"]})
+    return ".nodeset " + " ".join(f"v({node})={value:.4g}" for node, value in inner.items()) + "\n"
 
 
 def oscillator_line(fit):
@@ -304,7 +350,8 @@ def placement(entry, fit, edges, paths, zero, close):
         first += 1
         start += T_REF
     return {"origin": origin, "centre": centre, "ref_start": start, "first": first,
-            "enable": origin + close * T_REF - T_REF / 2, "comb": paths["div"] + STEP}
+            "enable": origin + close * T_REF - T_REF / 2,
+            "comb": (-COMB_LEAD, paths["div"] + STEP + COMB_SPAN)}
 
 
 # ----------------------------------------------------------------------------
@@ -322,8 +369,8 @@ def settle_deck(entry, fit, edges, where, stop, closed=True):
 .include {OSCILLATOR}
 .option method=trap reltol={RELTOL:g}
 {pump.supplies(entry)}
-* bias: pump and monitor on bias_track, other outputs into block loads
-{bias.bias_lines()}{bias.tap_lines({"it_cp": "ib_cp", "it_mon": "ib_mon"})}
+* bias: pump, converter and monitor on bias_track, other outputs into block loads
+{bias.bias_lines()}{bias.tap_lines({"it_cp": "ib_cp", "it_mon": "ib_mon", "it_c2c": "ib_c2c"})}
 * PFD, shifters, pump and filter, preset to the oscillator's preset
 {pump.pump_lines(pfd_en="pfd_en", cp_en="cp_en", vss="0", vdd=vdd)}
 Vcpen   cp_en 0 {vdd}
@@ -339,9 +386,9 @@ Xmon    vtune mon_hi mon_lo ib_mon vdd vddl 0 vtune_monitor
 Xldhi   mon_hi_load mon_hi vddl 0 sg13g2_inv_1
 Xldlo   mon_lo_load mon_lo vddl 0 sg13g2_inv_1
 
-* oscillator and divider
+* oscillator, divider output and its converter
 {oscillator_line(fit)}.ic v(theta)=0
-{divider_lines(entry, fit, edges, where.get('comb', 0.0))}
+{divider_lines(pump.divider_output(entry), fit, edges, where['comb'])}{converter_guess(entry)}
 * reference behind its source impedance
 Vref    ref_source 0 pulse(0 {vddl} {where['ref_start']:.9g} {REF_EDGE:.4g} {REF_EDGE:.4g} {T_REF / 2 - REF_EDGE:.6g} {T_REF:.6g})
 Rref    ref_source ref {SOURCE_OHMS}
@@ -417,11 +464,11 @@ def place_paths(entry, fit):
     PFD pins, with the PFD held."""
     stop = FIRST_EDGE + PATH_CYCLES * T_REF
     edges = edge_plan(fit, stop)
-    where = {"ref_start": FIRST_EDGE + 1.00017e-9, "comb": PATH_GUESS}
+    where = {"ref_start": FIRST_EDGE + 1.00017e-9, "comb": (-COMB_LEAD, PATH_REACH)}
     folder, _ = spice.run(settle_deck(entry, fit, edges, where, stop, closed=False),
                           f"settle_{entry['name']}_paths")
     paths = path_delays(entry, fit, edges, read_waves(folder), where["ref_start"])
-    log(f"paths to the PFD pins: divider buffer {paths['div'] * 1e12:.2f} ps, reference {paths['ref'] * 1e12:.2f} ps")
+    log(f"paths to the PFD pins: divider through its converter {paths['div'] * 1e12:.2f} ps, reference {paths['ref'] * 1e12:.2f} ps")
     return paths
 
 

@@ -2,6 +2,8 @@
 # test_settle.py    settling run: fit, deck pieces and lock windows
 # ============================================================================
 
+import re
+
 import numpy as np
 import pytest
 
@@ -100,9 +102,62 @@ def test_placement_puts_the_reference_the_step_late_of_lock():
     assert where["enable"] > where["ref_start"]
 
 
-def test_divider_output_and_comb_in_the_deck():
+DRIVE = {"p_high": 2.49, "p_low": 2.23, "n_high": 2.50, "n_low": 2.24,
+         "rise": 60e-12, "fall": 80e-12, "high_time": 400e-12, "ohms": 893.0}
+
+
+def pwl_corners(text, name):
+    """(phase, volts) corners of one B-source's PWL."""
+    joined = re.sub(r"\n\+ ", " ", text)
+    line = next(line for line in joined.splitlines() if line.startswith(name + " "))
+    numbers = [float(word) for word in line.split("v(theta),")[1].rstrip(")").split(",")]
+    return np.array(numbers).reshape(-1, 2)
+
+
+def test_mmd_output_follows_the_phase_with_its_levels_and_ramps():
     edges = settle.edge_plan(fit(), 50e-9)
-    text = settle.divider_lines({"vddl": 1.2}, fit(), edges, 130e-12)
-    assert text.count("Bdiv") == 1 and "v(theta)" in text
-    assert "Vcomb" in text and "sg13g2_buf_2" in text
+    text = settle.divider_lines(DRIVE, fit(), edges, (-150e-12, 400e-12))
+    fp = settle.F_TARGET
+    p, n = pwl_corners(text, "Bmmd_p"), pwl_corners(text, "Bmmd_n")
+    first = edges["cycles"][0]
+    # p rises over 60 ps about the edge's phase and falls 400 ps later over 80 ps
+    assert p[1:5, 0] == pytest.approx(first + fp * np.array([-30e-12, 30e-12, 360e-12, 440e-12]), abs=1e-5)
+    assert list(p[1:5, 1]) == [2.23, 2.49, 2.49, 2.23]
+    # n falls over the fall ramp at the same edge
+    assert n[1:5, 0] == pytest.approx(first + fp * np.array([-40e-12, 40e-12, 370e-12, 430e-12]), abs=1e-5)
+    assert list(n[1:5, 1]) == [2.50, 2.24, 2.24, 2.50]
+    # flat ends, so the operating point and the run's end see the rest level
+    assert p.shape[0] == 4 * edges["cycles"].size + 2
+    assert p[0, 0] < 0 and p[0, 1] == p[1, 1] and p[-1, 1] == p[-2, 1] == 2.23
+    assert re.search(r"^Rmmd_p mmd_src_p mmd_p 893$", text, re.M)
+    assert re.search(r"^Xc2c +mmd_p mmd_n div_clk ib_c2c vdd vddl 0 cml2cmos$", text, re.M)
+    assert "sg13g2_buf" not in text
     assert all(len(line) < 200 for line in text.splitlines())
+
+
+def test_comb_covers_each_edge_from_its_ramp_to_the_pin():
+    edges = settle.edge_plan(fit(), 30e-9)
+    text = settle.divider_lines(DRIVE, fit(), edges, (-150e-12, 400e-12))
+    body = text[text.index("Vcomb"):text.index("+ )")]
+    corners = np.array([float(word) for word in body.split("pwl(0 0")[1].split() if word != "+"])
+    times = corners[0::2]
+    due = edges["cycles"][0] / settle.F_TARGET
+    near = times[(times > due - 1e-9) & (times < due + 1e-9)]
+    assert near.min() == pytest.approx(due - 150e-12, abs=1e-15)
+    assert due + 400e-12 <= near.max() < due + 400e-12 + settle.COMB_SPACING
+    assert np.allclose(np.diff(near), settle.COMB_SPACING)
+
+
+@pytest.mark.parametrize("change", [{"rise": 0.0}, {"high_time": -1e-12}, {"ohms": float("nan")},
+                                    {"high_time": 8.5e-9}])
+def test_divider_lines_refuse_an_impossible_mmd_output(change):
+    edges = settle.edge_plan(fit(), 30e-9)
+    with pytest.raises(MeasureError):
+        settle.divider_lines(dict(DRIVE, **change), fit(), edges, (-150e-12, 400e-12))
+
+
+def test_converter_guess_names_its_own_nodes():
+    line = settle.converter_guess({"vdd": 2.5, "vddl": 1.2, "temp": 27})
+    assert line.startswith(".nodeset ")
+    assert "v(xc2c.fol_p)=" in line and "v(xc2c.nc)=1.2" in line and "v(div_clk)=0" in line
+    assert "xmmd" not in line
