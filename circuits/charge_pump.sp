@@ -92,12 +92,18 @@ Xuin   up_i   up_b   vss    vss  sg13_hv_nmos w=4u    l=0.45u ng=1
 Xdip   dn_i   dn     vdd    vdd  sg13_hv_pmos w=12u   l=0.45u ng=2   ; drives one 16 um gate
 Xdin   dn_i   dn     vss    vss  sg13_hv_nmos w=4u    l=0.45u ng=1
 
-* up and dn_b only load their shifters like up_b and dn, so both shifter
-* outputs switch alike.
+* Every shifter output sees the same gates: 32 um PMOS, 16 um NMOS and a
+* 12/4 um inverter, so both shifters and both of their outputs switch alike.
+Xubl   vss    up_b   vss    vss  sg13_hv_nmos w=16u   l=0.45u ng=2   ; gate load only
+Xdnl   vdd    dn     vdd    vdd  sg13_hv_pmos w=32u   l=0.45u ng=4   ; gate load only
 Xupl   vdd    up     vdd    vdd  sg13_hv_pmos w=32u   l=0.45u ng=4   ; gate load only
-Xupn   vss    up     vss    vss  sg13_hv_nmos w=4u    l=0.45u ng=1   ; gate load only
+Xupn   vss    up     vss    vss  sg13_hv_nmos w=16u   l=0.45u ng=2   ; gate load only
+Xupip  vdd    up     vdd    vdd  sg13_hv_pmos w=12u   l=0.45u ng=2   ; gate load only
+Xupin  vss    up     vss    vss  sg13_hv_nmos w=4u    l=0.45u ng=1   ; gate load only
 Xdbl   vss    dn_b   vss    vss  sg13_hv_nmos w=16u   l=0.45u ng=2   ; gate load only
-Xdbp   vdd    dn_b   vdd    vdd  sg13_hv_pmos w=12u   l=0.45u ng=2   ; gate load only
+Xdbp   vdd    dn_b   vdd    vdd  sg13_hv_pmos w=32u   l=0.45u ng=4   ; gate load only
+Xdbip  vdd    dn_b   vdd    vdd  sg13_hv_pmos w=12u   l=0.45u ng=2   ; gate load only
+Xdbin  vss    dn_b   vss    vss  sg13_hv_nmos w=4u    l=0.45u ng=1   ; gate load only
 
 * ----------------------------------------------------------------------------
 * Replica branch
