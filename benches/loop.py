@@ -126,7 +126,8 @@ Rref ref_source {ref} 50
 def placement(plan, twin, centre, close, cycles, offset):
     """Plusargs of ref_place: the first two governed divider edges with their
     quantisation, and the reference crossing offset from lock (positive
-    late), where lock puts the divider edge the detector's zero after it."""
+    late), where lock puts the divider edge the loop's expected balance
+    after it: the detector zero and the pump's lean under the pattern."""
     latency = plan["latency"]
     index = np.arange(close + 1)
     q = measure.quantisation(twin, N_MEAN, T_REF / N_MEAN, latency, index, centre)
@@ -139,7 +140,7 @@ def placement(plan, twin, centre, close, cycles, offset):
         "second": second,
         "q_first": f"{q[first] * 1e12:.4f}",
         "q_second": f"{q[second] * 1e12:.4f}",
-        "offset": f"{(offset - plan['zero']) * 1e12:.4f}",
+        "offset": f"{(offset - plan['zero'] - plan['lean']) * 1e12:.4f}",
         "close": int(close),
         "cycles": int(cycles),
     }
@@ -219,10 +220,10 @@ def tuning_preset(entry):
     raise spice.SimulationError(f"no band code reaches {F_TARGET / 1e9:.4f} GHz inside the vtune window")
 
 
-def transistor_plan(entry, folder):
+def transistor_plan(entry, folder, preset=None):
     from benches import cosim, vco
 
-    code, vtune, gain = tuning_preset(entry)
+    code, vtune, gain = preset or tuning_preset(entry)
     log(f"preset: band {code}, vtune {vtune:.4f} V, K_vco {gain / 1e6:.1f} MHz/V")
     log("stand-in logic: echolock_ctrl is ideal sources for the settings, release times and vmid, with mash111 in d_cosim")
     return {
@@ -231,6 +232,7 @@ def transistor_plan(entry, folder):
         "gain_sign": 1 if gain > 0 else -1,
         "kvco": gain,
         "zero": None,
+        "lean": None,
         "vtune": vtune,
         "code": code,
         "trim": vco.DEFAULT_TRIM,
@@ -490,18 +492,21 @@ def plot(wave, ref, net, enable_at, entry):
     log(f"wrote {path}")
 
 
-def held_in_lock(entry, cycles, plot_it=False):
-    """Power-up, then the oscillating session started in lock; returns
-    (figures, plan)."""
+def held_in_lock(entry, cycles, plot_it=False, preset=None):
+    """Power-up, then the oscillating session started at the loop's expected
+    balance; returns (figures, plan)."""
     scratch = spice.workdir("loop_tr_image")
     twin = mash111(FRAC, N_INT, 4 * cycles + 128)
     centre = measure.mean_excess(mash111(FRAC, N_INT, 1 << 16), N_MEAN)
-    plan = transistor_plan(entry, scratch)
+    plan = transistor_plan(entry, scratch, preset)
     state = power_up(entry, plan, "loop_tr_power")
-    # the zero moves by about -100 ps/V with the output's level, so it is
-    # measured with the output at the preset
-    plan["zero"] = pump.zero_offset_ps(entry, plan["vtune"], "_loop") * 1e-12
-    log(f"detector zero {plan['zero'] * 1e12:.2f} ps with the output at {plan['vtune']:.4f} V")
+    # The zero moves by about -100 ps/V with the output's level, so it is
+    # measured with the output at the preset. The lean is where the pump
+    # balances under the modulator's pattern against that zero, from the
+    # same sweep.
+    zero_ps, lean_ps = pump.zero_and_lean_ps(entry, plan["vtune"], "_loop")
+    plan["zero"], plan["lean"] = zero_ps * 1e-12, lean_ps * 1e-12
+    log(f"detector zero {zero_ps:.2f} ps and pump lean {lean_ps:.2f} ps with the output at {plan['vtune']:.4f} V")
 
     close, residue = measure.closing_edge(twin, N_MEAN, plan["latency"], centre, plan["latency"])
     log(f"PFD enabled before divider edge {close}, integrated quantisation {residue:.3f} input cycles off its mean")
@@ -532,7 +537,7 @@ def held_in_lock(entry, cycles, plot_it=False):
                                            plan["latency"])
     charge = measure.cycle_charge(wave["time"], wave["icp"], ref_paired, T_REF, CHARGE_OPENS)
     signs, judged = measure.sign_errors(charge, raw - plan["zero"], plan["gain_sign"], SIGN_FLOOR)
-    slope, offset = np.polyfit(raw, charge, 1)
+    balance = measure.charge_zero(raw, charge, plan["gain_sign"])
     for k in range(raw.size):
         wrong = (abs(raw[k] - plan["zero"]) >= SIGN_FLOOR
                  and np.sign(charge[k]) != plan["gain_sign"] * np.sign(raw[k] - plan["zero"]))
@@ -561,8 +566,11 @@ def held_in_lock(entry, cycles, plot_it=False):
         "sign_errors": signs,
         "judged_cycles": judged,
         "moduli_mismatches": mismatches,
-        "charge_zero_ps": -offset / slope * 1e12,
+        "charge_zero_ps": balance * 1e12,
         "detector_zero_ps": plan["zero"] * 1e12,
+        "pump_lean_ps": plan["lean"] * 1e12,
+        "balance_ps": (balance - plan["zero"] - plan["lean"]) * 1e12,
+        "balance_raw_ps": (balance - plan["zero"]) * 1e12,
         "preset_vtune_v": plan["vtune"],
         "kvco_mhz_per_v": plan["kvco"] / 1e6,
         "band_code": plan["code"],
@@ -571,25 +579,124 @@ def held_in_lock(entry, cycles, plot_it=False):
     return figures, plan
 
 
+# ----------------------------------------------------------------------------
+# The two runs side by side
+# ----------------------------------------------------------------------------
+
+# Under signoff a bench runs one simulation at a time, since signoff fills
+# the cores. The loop bench is the exception: its transistor run and its
+# settling run share nothing but the band code, and they set the sign-off
+# run's wall time, so they run as two processes at once, each with its own
+# block measurements and run folders.
+
+def printed_figures(text):
+    """Figures a run printed as `name = number`, ints kept as ints."""
+    figures = {}
+    for line in text.splitlines():
+        found = re.fullmatch(r"\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*", line)
+        if not found:
+            continue
+        name, value = found.groups()
+        try:
+            figures[name] = int(value) if re.fullmatch(r"[-+]?\d+", value) else float(value)
+        except ValueError as error:
+            raise spice.SimulationError(f"{name}: {value!r} is not a number") from error
+        if not np.isfinite(figures[name]):
+            raise spice.SimulationError(f"{name} = {value} is not finite")
+    if not figures:
+        raise spice.SimulationError("the run printed no figures")
+    return figures
+
+
+def child_run(name, command):
+    """One run as a process of its own, its log passed on line by line;
+    returns (exit code, stdout, wall seconds, core seconds of the process
+    and every simulation it waited for)."""
+    import os
+    import subprocess
+    import threading
+
+    started = time.time()
+    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    out = {}
+    reader = threading.Thread(target=lambda: out.update(text=process.stdout.read()))
+    reader.start()
+    for line in process.stderr:
+        log(f"{name}: {line.rstrip()}")
+    reader.join()
+    # wait4 rather than Popen.wait, for the resource use of this run alone
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, out.get("text", ""), time.time() - started, usage.ru_utime + usage.ru_stime
+
+
+def side_by_side(entry, cycles, plot_it):
+    """Band preset here, then the transistor run and the settling run at
+    once; returns (figures, exit code)."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    before = spice.core_seconds()
+    started = time.time()
+    preset = tuning_preset(entry)
+    preset_wall, preset_core = time.time() - started, spice.core_seconds() - before
+    code, vtune, gain = preset
+    log(f"preset: band {code}, vtune {vtune:.4f} V, K_vco {gain / 1e6:.1f} MHz/V, "
+        f"{preset_core:.0f} core seconds")
+
+    python = [sys.executable, "-m"]
+    transistor = python + ["benches.loop", "--corner", entry["name"], "--cycles", str(cycles), "--no-settle",
+                           "--preset", str(code), repr(vtune), repr(gain)] + (["--plot"] if plot_it else [])
+    settling = python + ["benches.settle", "--corner", entry["name"], "--code", str(code)]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {"transistor": pool.submit(child_run, "transistor run", transistor),
+                "settle": pool.submit(child_run, "settling run", settling)}
+        done = {name: future.result() for name, future in runs.items()}
+
+    figures, failed = {}, 0
+    for name, (code_exit, text, wall, core) in done.items():
+        if name == "transistor":
+            wall, core = wall + preset_wall, core + preset_core
+        try:
+            printed = printed_figures(text)
+        except spice.SimulationError as error:
+            log(f"{name} run: {error}")
+            printed = {}
+        if code_exit != 0:
+            log(f"{name} run exited {code_exit}")
+            failed = 1
+        figures.update({key: value for key, value in printed.items()
+                        if key not in ("wall_time_s", "core_time_s")})
+        figures[f"{name}_wall_s"] = round(wall)
+        figures[f"{name}_core_s"] = round(core)
+    return figures, failed
+
+
 def main():
     parser = argparse.ArgumentParser(description="whole loop started in lock, and the settling run")
     parser.add_argument("--corner", default=None)
     parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--plot", action="store_true")
-    parser.add_argument("--no-settle", action="store_true", help="transistor run only")
+    parser.add_argument("--no-settle", action="store_true", help="transistor run only, in this process")
+    parser.add_argument("--preset", nargs=3, metavar=("CODE", "VTUNE", "KVCO"), default=None,
+                        help="band code, vtune (V) and K_vco (Hz/V) from an earlier preset")
     args = parser.parse_args()
     started = time.time()
     entry = spice.corner(args.corner)
 
-    figures, plan = held_in_lock(entry, args.cycles, args.plot)
-    log(f"transistor run: {spice.core_seconds():.0f} core seconds")
-    if not args.no_settle:
-        from benches import settle
-        figures.update(settle.run(entry, plan["code"]))
+    if args.no_settle:
+        preset = None
+        if args.preset:
+            preset = (int(args.preset[0]), float(args.preset[1]), float(args.preset[2]))
+        figures, _ = held_in_lock(entry, args.cycles, args.plot, preset)
+        failed = 1 if figures["moduli_mismatches"] else 0
+    else:
+        figures, failed = side_by_side(entry, args.cycles, args.plot)
+        if "moduli_mismatches" not in figures or figures["moduli_mismatches"]:
+            failed = 1
     spice.report(figures)
     print(f"wall_time_s = {time.time() - started:.0f}")
     print(f"core_time_s = {spice.core_seconds():.0f}")
-    return 1 if figures["moduli_mismatches"] else 0
+    return failed
 
 
 if __name__ == "__main__":

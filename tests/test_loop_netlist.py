@@ -39,7 +39,7 @@ def netlist_cells():
 def plan(code=14, trim=3):
     return {"cells": spice.LEAF_CELLS, "vtune": 1.2, "code": code, "trim": trim,
             "image": Path("/nonexistent/mash111_cosim.vvp"), "release": loop.RELEASE,
-            "placer": Path("/nonexistent/ref_place.vvp"), "latency": 1, "zero": 50e-12}
+            "placer": Path("/nonexistent/ref_place.vvp"), "latency": 1, "zero": 50e-12, "lean": 7e-12}
 
 
 def ties(text):
@@ -180,8 +180,11 @@ def test_placement_names_the_first_governed_edges():
     q = measure.quantisation(twin, loop.N_MEAN, loop.T_REF / loop.N_MEAN, 1, [1, 2], centre)
     assert float(where["q_first"]) == pytest.approx(q[0] * 1e12, abs=1e-4)
     assert float(where["q_second"]) == pytest.approx(q[1] * 1e12, abs=1e-4)
-    # started in lock: the reference leads the divider edge by the zero
-    assert float(where["offset"]) == pytest.approx(-50.0)
+    # started at the expected balance: the reference leads the divider edge
+    # by the zero and the pump's lean
+    assert float(where["offset"]) == pytest.approx(-57.0)
+    later = loop.placement(plan(), twin, centre, close=6, cycles=10, offset=20e-12)
+    assert float(later["offset"]) == pytest.approx(-37.0)
     assert float(where["after"]) == pytest.approx(loop.RELEASE * 1e12)
 
 
@@ -221,3 +224,23 @@ def test_placed_reads_the_placement():
 def test_placed_refuses_a_missing_or_failed_placement(text):
     with pytest.raises(spice.SimulationError):
         loop.placed(text)
+
+
+# ----------------------------------------------------------------------------
+# Figures of the two runs
+# ----------------------------------------------------------------------------
+
+def test_printed_figures_reads_names_and_numbers():
+    text = ("detector zero 71.53 ps\nbalance_ps = -3.25\ncount_errors = 0\n"
+            "settle_time_us = 0.596\nsign_errors = 1\nwall_time_s = 647\n")
+    figures = loop.printed_figures(text)
+    assert figures == {"balance_ps": -3.25, "count_errors": 0, "settle_time_us": 0.596,
+                       "sign_errors": 1, "wall_time_s": 647}
+    assert isinstance(figures["count_errors"], int)
+
+
+@pytest.mark.parametrize("text", ["", "settling run failed: no operating point\n", "balance_ps = nan-ish\n",
+                                  "balance_ps = nan\n"])
+def test_printed_figures_refuses_a_run_that_printed_none(text):
+    with pytest.raises(spice.SimulationError):
+        loop.printed_figures(text)
