@@ -289,9 +289,9 @@ def balance(entry, vmid, guess):
     error at the pins, slope).
 
     One cycle with the source on the reference gives the divider's path
-    and a guess at the nominal pump current. The second run reads a cycle
-    at each side of that guess, the first after one cycle that clears the
-    start, and interpolates."""
+    and, at the nominal pump current, a guess at the balance. The second
+    run reads a cycle at each side of that guess, the first after one
+    cycle that clears the start, and interpolates."""
     name = f"spur_{entry['name']}_path"
     _, phase, charge = run_cycles(entry, np.zeros(1), vmid, guess, name, title="spur, divider path")
     path, first = phase[0], charge[0]
@@ -353,6 +353,7 @@ def figures_from(kvco, integer, fractional):
         "frac_spur_offset_mhz": offset / 1e6,
         "ripple_int_uv":      integer[0] * 1e6,
         "ripple_frac_uv":     fractional[PATTERN - 1] * 1e6,
+        "ripple_frac_spur_uv": fractional[int(round(offset * PATTERN / F_REF)) - 1] * 1e6,
     }
 
 
