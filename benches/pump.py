@@ -55,11 +55,12 @@ N_INT        = 19
 FRAC         = 39322     # N = 19.6, the loop's fraction
 MASH_WARM    = 64        # moduli dropped so the pattern is the settled one
 
-# Detector zero against the output level: the two outer levels take a short
-# sweep about the zero at vdd/2, in the same late-to-early order.
+# Detector zero against the output level: the two outer levels take the
+# fine sweep's length about the zero at vdd/2, in the same late-to-early
+# order. A 21-point sweep read the zero at 0.5 V 11.5 ps late at typical.
 LEVEL_MARGIN = 0.5       # outer levels this far inside the rails
 LEVEL_STEP   = 5e-12
-LEVEL_POINTS = 21        # -50 ps to +50 ps
+LEVEL_POINTS = 41        # -100 ps to +100 ps
 
 # Modulator kick on C2: the largest phase error of the settled pattern over
 # N from 19.2 to 20.16 in steps of 0.01, each over this many cycles
@@ -781,8 +782,8 @@ def crosses_zero(charge):
 
 
 def level_zero(entry, vmid, shift, around, tag, points=LEVEL_POINTS):
-    """Detector zero (s) with the output held at vmid, from a short sweep
-    of points about around, late to early.
+    """Detector zero (s) with the output held at vmid, from a sweep of
+    points about around, late to early.
 
     A zero outside the sweep is swept once more about the line's zero,
     because the zero moves by tens of ps over the output range."""
