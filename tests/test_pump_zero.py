@@ -240,3 +240,35 @@ def test_divider_drive_refuses_overlapping_pulses_and_unknown_corners():
         pump.divider_drive_lines(ENTRY, [])
     with pytest.raises(spice.SimulationError):
         pump.divider_drive_lines(dict(ENTRY, name="cold"), [2e-9])
+
+
+# ----------------------------------------------------------------------------
+# Entry point for the loop bench
+# ----------------------------------------------------------------------------
+
+def test_zero_and_lean_from_the_sweep_and_the_pattern(monkeypatch):
+    """The zero is the held sweep's and the lean is the pattern line's zero
+    less it, both at the level asked for."""
+    seen = {}
+    phase = np.linspace(-100e-12, 100e-12, pump.SWEEP_POINTS)
+    charge = 430e-6 * (phase - 60e-12)
+
+    def sweep(entry, vmid, shift, guess, tag):
+        seen["sweep"] = (vmid, shift, tag)
+        return np.concatenate([phase, [-500e-12, 500e-12]]), np.concatenate([charge, [-0.2e-12, 0.2e-12]]), None
+
+    def fractional(entry, shift, zero, vmid, tag):
+        seen["fractional"] = (shift, zero, vmid, tag)
+        return {"frac_line_zero_ps": 65.5}
+
+    monkeypatch.setattr(pump, "operating_point", lambda entry, vmid, tag: "guess")
+    monkeypatch.setattr(pump, "calibrate", lambda entry, vmid, guess, tag: -250e-12)
+    monkeypatch.setattr(pump, "phase_sweep", sweep)
+    monkeypatch.setattr(pump, "fractional", fractional)
+    zero, lean = pump.zero_and_lean_ps(dict(ENTRY), 0.9, "_test")
+    assert zero == pytest.approx(60.0, abs=1e-6)
+    assert lean == pytest.approx(5.5, abs=1e-6)
+    assert seen["sweep"] == (0.9, -250e-12, "_test")
+    assert seen["fractional"][2:] == (0.9, "_test")
+    assert seen["fractional"][1] == pytest.approx(60e-12, abs=1e-18)
+    assert pump.zero_offset_ps(dict(ENTRY), 0.9, "_test") == pytest.approx(zero, abs=1e-9)
