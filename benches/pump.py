@@ -627,6 +627,126 @@ def shifter_timing(wave, entry, icp, side, cycle=1):
     return switch[0] - start[0], current[0] - switch[0]
 
 
+def single_edge(t, signal, level, rising, label):
+    """Time of the one crossing of level in a record, or an error."""
+    found = spice.crossings(t, signal, level, rising)
+    if found.size != 1:
+        raise MeasureError(f"{label}: {found.size} {'rising' if rising else 'falling'} crossings, expected one")
+    return found[0]
+
+
+def cycle_window(wave, cycle, before, after):
+    t = wave[:, 0]
+    centre = FIRST_EDGE + cycle * PERIOD
+    window = (t >= centre - before) & (t <= centre + after)
+    if np.count_nonzero(window) < 10:
+        raise MeasureError(f"cycle {cycle} holds too few points")
+    return window
+
+
+def drive_timing(wave, entry, cycle=1):
+    """Delay of each path from its PFD output edge at vddl/2 to its switch
+    gate at vdd/2, on turn-on and turn-off, in one cycle, and the skews.
+
+    The up switch's gate is cp_up_b (falls to turn on) and the down switch's
+    gate is cp_dn (rises to turn on)."""
+    window = cycle_window(wave, cycle, PERIOD / 4, PERIOD / 2)
+    t = wave[window, 0]
+    low, high = entry["vddl"] / 2, entry["vdd"] / 2
+    paths = {"up": (4, 8, False), "dn": (5, 7, True)}
+    result = {}
+    for side, (pfd, gate, on_rising) in paths.items():
+        start_on = single_edge(t, wave[window, pfd], low, True, f"pfd_{side} rise")
+        start_off = single_edge(t, wave[window, pfd], low, False, f"pfd_{side} fall")
+        gate_on = single_edge(t, wave[window, gate], high, on_rising, f"{side} gate turn-on")
+        gate_off = single_edge(t, wave[window, gate], high, not on_rising, f"{side} gate turn-off")
+        if gate_on <= start_on or gate_off <= start_off:
+            raise MeasureError(f"{side} gate moves before its PFD edge")
+        result[f"drive_{side}_on_ps"] = (gate_on - start_on) * 1e12
+        result[f"drive_{side}_off_ps"] = (gate_off - start_off) * 1e12
+    result["skew_on_ps"] = result["drive_up_on_ps"] - result["drive_dn_on_ps"]
+    result["skew_off_ps"] = result["drive_up_off_ps"] - result["drive_dn_off_ps"]
+    return result
+
+
+def gate_overlap(wave, entry, cycle=1):
+    """Time in one cycle for which both switches are on: cp_up_b below
+    vdd/2 and cp_dn above it."""
+    window = cycle_window(wave, cycle, PERIOD / 2, PERIOD / 2)
+    t = wave[window, 0]
+    vdd = entry["vdd"]
+    both = np.minimum(wave[window, 7], vdd - wave[window, 8])
+    start = single_edge(t, both, vdd / 2, True, "switch overlap start")
+    end = single_edge(t, both, vdd / 2, False, "switch overlap end")
+    if end <= start:
+        raise MeasureError("switch overlap ends before it starts")
+    return end - start
+
+
+DRIVE_PROBES = ["v(pfd_up)", "i(Vdd_drive)", "i(Vddl_drive)",
+                "v(xlu_up.a_b)", "v(xlu_up.a_t)", "v(xlu_up.src_p)", "v(xlu_up.src_q)",
+                "v(xlu_dn.a_b)", "v(xlu_dn.a_t)", "v(xlu_dn.src_p)", "v(xlu_dn.src_q)"]
+# source inverters of the common-gate pull-downs, as (gate, drain) columns
+DRIVE_THIN = [(5, 6), (4, 7), (9, 10), (8, 11)]
+
+
+def drive_deck(entry, shift, vmid, guess=""):
+    """Two cycles at one divider offset with both shifters on supply sources
+    of their own."""
+    deck = phase_deck(entry, np.full(CYCLES, shift), vmid, held=True, guess=guess,
+                      probes=DRIVE_PROBES, title="pump drive supplies")
+    swaps = [("pfd_up cp_up cp_up_b vdd vddl", "pfd_up cp_up cp_up_b vdd_drive vddl_drive"),
+             ("pfd_dn cp_dn cp_dn_b vdd vddl", "pfd_dn cp_dn cp_dn_b vdd_drive vddl_drive"),
+             (f"Vddl    vddl 0 {entry['vddl']}\n",
+              f"Vddl    vddl 0 {entry['vddl']}\nVdd_drive  vdd_drive  0 {entry['vdd']}\n"
+              f"Vddl_drive vddl_drive 0 {entry['vddl']}\n")]
+    for old, new in swaps:
+        if deck.count(old) != 1:
+            raise spice.SimulationError(f"drive deck: {old.strip()!r} not found once in the phase deck")
+        deck = deck.replace(old, new)
+    return deck
+
+
+def supply_power(t, currents, volts, start, stop):
+    """Mean power delivered by supply sources over [start, stop], from their
+    ngspice currents (negative when a source delivers)."""
+    if t[0] > start or t[-1] < stop - 1e-15:
+        raise MeasureError("the record does not cover the power window")
+    window = (t >= start) & (t <= stop)
+    if np.count_nonzero(window) < 10:
+        raise MeasureError("too few points in the power window")
+    power = -sum(np.trapezoid(current[window], t[window]) * volt
+                 for current, volt in zip(currents, volts)) / (stop - start)
+    if not power > 0:
+        raise MeasureError(f"supplies deliver {power:.3g} W, not a positive power")
+    return power
+
+
+def thin_stress(wave, entry, pairs):
+    """Largest voltage across any pair of thin-device terminals, from node
+    columns and (column, column) pairs within one device."""
+    vddl = entry["vddl"]
+    largest = 0.0
+    for column in {c for pair in pairs for c in pair}:
+        node = wave[:, column]
+        largest = max(largest, np.max(np.abs(node)), np.max(np.abs(vddl - node)))
+    for first, second in pairs:
+        largest = max(largest, np.max(np.abs(wave[:, first] - wave[:, second])))
+    return float(largest)
+
+
+def drive_supply(entry, shift, vmid, guess=""):
+    """Mean power of both shifters over the second reference cycle, and the
+    largest voltage on their common-gate sources' thin drivers."""
+    folder, _ = spice.run(drive_deck(entry, shift, vmid, guess), f"pump_{entry['name']}_drive")
+    wave = spice.wrdata(folder / "wave.txt", len(DRIVE_PROBES))
+    start = FIRST_EDGE + PERIOD - OPEN_BEFORE
+    power = supply_power(wave[:, 0], [wave[:, 2], wave[:, 3]], [entry["vdd"], entry["vddl"]],
+                         start, start + PERIOD)
+    thin = thin_stress(wave, entry, DRIVE_THIN)
+    return power, thin
+
+
 def stress(wave, entry, cycle=1):
     """Largest terminal pair on thin devices and largest node span on thick,
     over one cycle."""
@@ -983,15 +1103,25 @@ def main():
         thin, thick = stress(wave, entry, centre)
         timing = [shifter_timing(wave, entry, icp["up"], "up", late),
                   shifter_timing(wave, entry, icp["dn"], "dn", early)]
-        required = max(row[0] + row[1] for row in timing) + 100e-12
+        drive = drive_timing(wave, entry, centre)
+        overlap = gate_overlap(wave, entry, centre)
+        power, drive_thin = drive_supply(entry, shift, vmid, guess)
+
+        # worst on-delay of the one-sided and the zero-offset cycles
+        on_delay = max([row[0] for row in timing] + [drive["drive_up_on_ps"] * 1e-12, drive["drive_dn_on_ps"] * 1e-12])
+        turn_on = max(row[1] for row in timing)
+        figures.update(drive)
         figures.update({
-            "reset_pulse_ps":   widths["pump"] * 1e12,
-            "pfd_pulse_ps":     widths["pfd"] * 1e12,
-            "shifter_delay_ps": max(row[0] for row in timing) * 1e12,
-            "turn_on_ps":       max(row[1] for row in timing) * 1e12,
-            "pulse_margin_ps":  (widths["pfd"] - required) * 1e12,
-            "lv_max_v":         thin,
-            "hv_max_v":         thick,
+            "gate_overlap_ps":        overlap * 1e12,
+            "gate_overlap_margin_ps": (overlap - turn_on - 100e-12) * 1e12,
+            "reset_pulse_ps":         overlap * 1e12,
+            "pfd_pulse_ps":           widths["pfd"] * 1e12,
+            "shifter_delay_ps":       on_delay * 1e12,
+            "turn_on_ps":             turn_on * 1e12,
+            "pulse_margin_ps":        (widths["pfd"] - on_delay - turn_on - 100e-12) * 1e12,
+            "drive_power_uw":         power * 1e6,
+            "lv_max_v":               max(thin, drive_thin),
+            "hv_max_v":               thick,
         })
 
     # detector zero against the output level
