@@ -15,14 +15,13 @@ Xffd   q_dn   q_dn_n  div  d_hi rst_b  vddl vss  sg13g2_dfrbp_1
 * ----------------------------------------------------------------------------
 * Reset path
 * ----------------------------------------------------------------------------
-* The reset must outlast the level shifter and the pump turn-on, which are
-* thick-oxide and barely move across corners, so most of the delay is an
-* RC stage of rppd and cmim rather than more thin-oxide gates.
+* The reset must outlast the drive's on-delay and the pump turn-on, which
+* are thick-oxide and follow the corners less than thin-oxide gates do, so
+* the delay beyond the gates themselves is an RC stage of rppd and cmim.
 Xboth  both_n  q_up  q_dn            vddl vss  sg13g2_nand2_1
-Xdly1  both_d1 both_n                vddl vss  sg13g2_dlygate4sd1_1
-Xrcin  rc_in   both_d1               vddl vss  sg13g2_inv_1
-XRrc   rc_in   rc_mid  vss  rppd  w=0.5u l=17.3u b=0                      ; 9 kohm, trimmed for the fast corner
-XCrc   rc_mid  vss           cap_cmim  w=6.2u l=6.2u                      ; 58 fF, with XRrc about 0.5 ns to half swing
+Xrcin  rc_in   both_n                vddl vss  sg13g2_inv_1
+XRrc   rc_in   rc_mid  vss  rppd  w=0.5u l=8.65u b=0                      ; 4.5 kohm, set by the fast corner
+XCrc   rc_mid  vss           cap_cmim  w=6.2u l=6.2u                      ; 58 fF, with XRrc about 0.25 ns to half swing
 Xrcout both_d2 rc_mid                vddl vss  sg13g2_inv_1
 Xgate  rst_b   both_d2 en            vddl vss  sg13g2_and2_1
 
@@ -38,7 +37,6 @@ Xbdn   dn     q_dn                   vddl vss  sg13g2_buf_2
 Cw_qup   q_up    vss  2f
 Cw_qdn   q_dn    vss  2f
 Cw_both  both_n  vss  1f
-Cw_dly   both_d1 vss  1f
 Cw_rcin  rc_in   vss  1f
 Cw_rcmid rc_mid  vss  1f
 Cw_dly2  both_d2 vss  1f
