@@ -346,14 +346,14 @@ def figures_from(kvco, integer, fractional):
     ref_frac = spur_dbc(kvco, fractional[PATTERN - 1], F_REF)
     frac, offset = fractional_spur(fractional, F_REF / PATTERN, PATTERN, kvco)
     return {
-        "ref_spur_dbc":       max(ref_int, ref_frac),
-        "ref_spur_int_dbc":   ref_int,
-        "ref_spur_frac_dbc":  ref_frac,
-        "frac_spur_max_dbc":  frac,
+        "ref_spur_dbc":         max(ref_int, ref_frac),
+        "ref_spur_int_dbc":     ref_int,
+        "ref_spur_frac_dbc":    ref_frac,
+        "frac_spur_max_dbc":    frac,
         "frac_spur_offset_mhz": offset / 1e6,
-        "ripple_int_uv":      integer[0] * 1e6,
-        "ripple_frac_uv":     fractional[PATTERN - 1] * 1e6,
-        "ripple_frac_spur_uv": fractional[int(round(offset * PATTERN / F_REF)) - 1] * 1e6,
+        "ripple_int_uv":        integer[0] * 1e6,
+        "ripple_frac_uv":       fractional[PATTERN - 1] * 1e6,
+        "ripple_frac_spur_uv":  fractional[int(round(offset * PATTERN / F_REF)) - 1] * 1e6,
     }
 
 
@@ -367,7 +367,7 @@ def main():
     entry = spice.corner(args.corner)
     log(f"spur bench at {entry['name']}: vdd {entry['vdd']} V, vddl {entry['vddl']} V, {entry['temp']} C")
 
-    # oscillator: band, lock vtune and gain
+    # oscillator band, lock vtune and gain
     code, vtune, kvco = oscillator(entry)
     log(f"band {code}: {F_TARGET / 1e9:.4f} GHz at vtune {vtune:.4f} V, K_vco {kvco / 1e6:.2f} MHz/V")
 
@@ -392,21 +392,21 @@ def main():
         fine_frac = fractional_run(entry, vtune, guess, source, slope, half, "_half")[0]
         fine = figures_from(kvco, fine_int, fine_frac)
         figures.update({
-            "half_step_int_pct":  100 * (integer[0] / fine_int[0] - 1),
-            "half_step_frac_pct": 100 * (fractional[PATTERN - 1] / fine_frac[PATTERN - 1] - 1),
+            "half_step_int_pct":      100 * (integer[0] / fine_int[0] - 1),
+            "half_step_frac_pct":     100 * (fractional[PATTERN - 1] / fine_frac[PATTERN - 1] - 1),
             "half_step_frac_spur_db": figures["frac_spur_max_dbc"] - fine["frac_spur_max_dbc"],
         })
 
     figures.update({
-        "kvco_mhz_v":         kvco / 1e6,
-        "band_code":          code,
-        "lock_vtune_v":       vtune,
-        "balance_ps":         zero * 1e12,
+        "kvco_mhz_v":          kvco / 1e6,
+        "band_code":           code,
+        "lock_vtune_v":        vtune,
+        "balance_ps":          zero * 1e12,
         "balance_residual_ps": residual * 1e12,
-        "frac_lean_ps":       -lean * 1e12,
-        "kpd_ua":             slope * 1e6,
-        "wall_time_s":        round(time.time() - start),
-        "core_time_s":        round(spice.core_seconds()),
+        "frac_lean_ps":        -lean * 1e12,
+        "kpd_ua":              slope * 1e6,
+        "wall_time_s":         round(time.time() - start),
+        "core_time_s":         round(spice.core_seconds()),
     })
     spice.report(figures)
     return 0
