@@ -41,36 +41,36 @@ ref_spur_int_dbc and ref_spur_frac_dbc take the 125 MHz component of each run, a
 
 ## 2. Results
 
-The figures below are from `python3 -m benches.spur --corner CORNER`, one ngspice process at a time, on a shared machine with a load of six to seven (its run folders were not kept). They are without mismatch. The reference_spur row runs 8 mismatch samples under signoff.
+The figures below are from `python3 -m benches.spur --corner CORNER` on the tree of commit fc71be1, one ngspice process at a time, on a shared machine with a load of six to seven (its run folders were not kept). They are without mismatch. The reference_spur row runs 8 mismatch samples under signoff.
 
 | Figure | typ | slow | fast |
 |--------|-----|------|------|
-| ref_spur_dbc | −84.34 | −91.15 | −80.66 |
-| ref_spur_int_dbc | −84.34 | −91.15 | −80.66 |
-| ref_spur_frac_dbc | −93.76 | −95.70 | −88.86 |
-| frac_spur_max_dbc (at 25 MHz) | −33.23 | −35.42 | −31.44 |
-| ripple_int_uv (125 MHz, integer) | 217.1 | 98.83 | 342.2 |
-| ripple_frac_uv (125 MHz, fractional) | 73.44 | 58.57 | 133.2 |
-| ripple_frac_spur_uv (25 MHz) | 15,620 | 12,100 | 19,780 |
+| ref_spur_dbc | −88.80 | −94.23 | −84.68 |
+| ref_spur_int_dbc | −88.80 | −96.58 | −84.68 |
+| ref_spur_frac_dbc | −99.34 | −94.23 | −104.3 |
+| frac_spur_max_dbc (at 25 MHz) | −33.23 | −35.40 | −31.44 |
+| ripple_int_uv (125 MHz, integer) | 129.9 | 52.93 | 215.6 |
+| ripple_frac_uv (125 MHz, fractional) | 38.63 | 69.39 | 22.44 |
+| ripple_frac_spur_uv (25 MHz) | 15,610 | 12,130 | 19,800 |
 | kvco_mhz_v | 69.82 | 70.04 | 67.67 |
 | band_code, lock_vtune_v | 13, 1.014 | 6, 1.024 | 22, 1.044 |
-| balance_ps (at the PFD pins) | 70.97 | 66.39 | 77.72 |
-| balance_residual_ps | 0.20 | −2.40 | 0.91 |
-| frac_lean_ps | 3.75 | 3.38 | 1.95 |
-| kpd_ua (slope through the balance) | 390.9 | 339.1 | 462.6 |
-| wall_time_s, core_time_s | 164, 165 | 255, 256 | 171, 172 |
+| balance_ps (at the PFD pins) | 68.85 | 61.42 | 76.29 |
+| balance_residual_ps | −0.29 | −3.26 | 1.03 |
+| frac_lean_ps | 3.19 | 4.33 | 2.23 |
+| kpd_ua (slope through the balance) | 411.3 | 337.5 | 472.5 |
+| wall_time_s, core_time_s | 162, 163 | 226, 226 | 198, 199 |
 
-The margin on the −45 dBc row is 39.3, 46.2 and 35.7 dB at typical, slow and fast, so the ripple pole stays where it is.
+The margin on the −45 dBc row is 43.8, 49.2 and 39.7 dB at typical, slow and fast, so the ripple pole stays where it is. frac_lean_ps is the shift of the fractional balance from the integer one that the fractional run's mean charge implies.
 
-Two of signoff's mismatch samples at typical, run with `signoff sim CONFIG spur --corner typ --samples 2` on a configuration that adds this bench to the sign-off configuration with the cells of section 1.1, gave ref_spur_dbc of −89.20 and −88.45 dBc. Their integer ripple was 58 and 136 µV, their balance 40.0 and 67.6 ps, frac_spur_max_dbc −33.1 dBc in both, and each took 179 to 199 core seconds beside the other. frac_lean_ps is the shift of the fractional balance from the integer one that the fractional run's mean charge implies.
+The level shifter with common-gate pull-downs and two matched stages from each latch node, and the PFD reset with an RC stage in place of its delay cell, are in the tree of the table. With the earlier shifter and reset the integer ripple at typical was 3.08 mV at 125 MHz, the balance 92.5 ps and the reference spur −61.31 dBc, and with the new shifter alone 217 µV, 71.0 ps and −84.34 dBc (the same command on those trees).
 
-The figures are from the level shifter with common-gate pull-downs and two matched stages from each latch node. With the earlier shifter the integer ripple at typical was 3.08 mV at 125 MHz, the balance 92.5 ps and the reference spur −61.31 dBc (the same command, before that change).
+Two of signoff's mismatch samples at typical, run with `signoff sim signoff/echolock.toml spur --corner typ --samples 2` on the same tree and the same bench entry as the sign-off configuration now holds, gave ref_spur_dbc of −89.20 and −88.45 dBc. Their integer ripple was 58 and 136 µV, their balance 40.0 and 67.6 ps, frac_spur_max_dbc −33.1 dBc in both, and each took 179 to 199 core seconds beside the other.
 
 ## 3. Checks
 
 ### 3.1 Time step
 
-`python3 -m benches.spur --corner typ --step-check` runs both modes again at a maximum step of 50 ps. At typical the 125 MHz component moved by 0.20% in the integer run and by 0.39% in the fractional run, and the spur at 25 MHz by 0.003 dB. The check took 110 core seconds more than the bench alone.
+`python3 -m benches.spur --corner typ --step-check` runs both modes again at a maximum step of 50 ps. On the tree of the table the 125 MHz component moved by 2.2% in the integer run and by 3.6% in the fractional run, 0.19 and 0.32 dB, and the spur at 25 MHz by 0.02 dB. The 125 MHz components are now 130 and 39 µV, a hundredth of the 25 MHz one, so the solver's error weighs more on them than it did on the 3 mV of the earlier shifter, where the same check moved them by 0.04 and 0.08%. The check took 120 core seconds more than the bench alone.
 
 ### 3.2 Read windows
 
@@ -95,7 +95,7 @@ tests/test_spur.py checks the spur arithmetic against the spectrum of a carrier 
 
 ## 5. Fractional spur at 25 MHz
 
-At N = 19.6 the modulator's quantisation moves the divider edge by −245 to +327 ps in a pattern of 5 cycles, so the pump puts −86 to +111 fC a cycle on C2 at slow and −116 to +151 fC at fast. The ripple pole, R3 with the 0.5 to 0.85 pF on vtune, lies at 19 to 32 MHz and passes 25 MHz almost unattenuated, so vtune carries 12 to 20 mV at 25 MHz and the spur at 25 MHz offset is −31.4 to −35.4 dBc. This is the quantisation itself and not a flaw of the pump. The specification has no row on it, and it lies above the 20 MHz end of the jitter row's band, so no row sees it. Lowering the ripple pole would reduce it, at a cost in phase margin. The datasheet must state it.
+At N = 19.6 the modulator's quantisation moves the divider edge by −245 to +327 ps in a pattern of 5 cycles, so the pump puts −86 to +110 fC a cycle on C2 at slow and −116 to +151 fC at fast. The ripple pole, R3 with the 0.5 to 0.85 pF on vtune, lies at 19 to 32 MHz and passes 25 MHz almost unattenuated, so vtune carries 12 to 20 mV at 25 MHz and the spur at 25 MHz offset is −31.4 to −35.4 dBc. This is the quantisation itself and not a flaw of the pump. The specification has no row on it, and it lies above the 20 MHz end of the jitter row's band, so no row sees it. Lowering the ripple pole would reduce it, at a cost in phase margin. The datasheet must state it.
 
 ## 6. Failures met
 
@@ -105,8 +105,8 @@ The first balance took the divider's path from the source to the pin as one dela
 
 ### 6.2 Balance guess outside the bracket
 
-The first guess at the balance took the divider's path with the wrong sign and put the bracket about 260 ps early, so the integer run started 5.5 ps off and had to be rerun. The guess now moves the source by the charge at the nominal current alone, and the integer run started within 2.4 ps of the balance at every corner.
+The first guess at the balance took the divider's path with the wrong sign and put the bracket about 260 ps early, so the integer run started 5.5 ps off and had to be rerun. The guess now moves the source by the charge at the nominal current alone, and the integer run started within 3.3 ps of the balance at every corner.
 
 ### 6.3 Run time
 
-A run takes 2.7 to 4.3 core-minutes on a loaded machine, against an aim of 2. About half of it is the fractional run's 12 cycles at about 5.3 s a cycle, and the oscillator's three decks take about 30 s. Shorter fractional reads were not accurate enough (section 3.2), and the looser solver tolerance moved the figures by up to 5% (section 3.3). The 8 samples of the reference_spur row therefore take about 25 core-minutes at one corner.
+A run takes 2.7 to 3.8 core-minutes on a loaded machine, against an aim of 2. About half of it is the fractional run's 12 cycles at about 5.3 s a cycle, and the oscillator's three decks take about 30 s. Shorter fractional reads were not accurate enough (section 3.2), and the looser solver tolerance moved the figures by up to 5% (section 3.3). The 8 samples of the reference_spur row therefore take about 25 core-minutes at one corner.
