@@ -105,7 +105,7 @@ The first balance took the divider's path from the source to the pin as one dela
 
 ### 6.2 Balance guess outside the bracket
 
-The first guess at the balance took the divider's path with the wrong sign and put the bracket about 260 ps early, so the integer run started 5.5 ps off and had to be rerun. The guess now moves the source by the charge at the nominal current alone, and the integer run started within 3.3 ps of the balance at every corner.
+The first guess at the balance subtracted the divider's path from a source offset that already held it, and put the bracket about 260 ps early, so the integer run started 5.5 ps off and had to be rerun. The guess now moves the source by the charge at the nominal current alone, and the integer run started within 3.3 ps of the balance at every corner.
 
 ### 6.3 Run time
 
