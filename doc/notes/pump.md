@@ -275,3 +275,100 @@ The hold case was rerun on the new pump at typical (`python3 -m benches.pump --h
 The start-up case was rerun at typical (`python3 -m benches.pump --startup --corner typ`, on the tree of commit 3e6e5ab, 1288 core seconds). Up and down stay within 2% of each other from 844 ns after the supply ramp to the end of the record, and after 4 µs the pump delivered 395.8 µA up and 393.9 µA down, against 420.0 and 451.8 µA, 7.0% apart, on the pump of section 15 (section 10). Slow and fast were not run.
 
 In the clean-clone sign-off run of commit 71d4c0a (`bash .ci/run`, one simulation at a time) the pump bench took 216, 198 and 129 core seconds at typ, slow and fast, the fractional case included at typ and slow, and printed the figures of Table 6.
+
+## 27. Matched drive of the steering switches
+
+The up switch takes y_b of its shifter and the down switch takes y of its own, and both shifters see the same input edge at the same moment, so the two switch gates cross together only if each shifter's path to y_b and its path to y take the same time on each edge. In the shifter of section 12, y had one thick-oxide stage more than y_b, and the up switch turned on 136 to 256 ps before the down switch and off 152 to 297 ps before it. Each cycle then left a packet of each sign, whose residue moved the detector zero with the output level.
+
+The shifter now has these parts.
+
+- Input buffers on vddl. A light inverter loads the PFD output, and two strong inverters drive the sources src_p and src_q of the pull-downs, src_q at the input's polarity and src_p at the opposite one.
+- Common-gate pull-downs. Each thick pull-down has its gate on vc, one body-affected threshold above vddl (a diode from vc to vddl fed through 145 kΩ from vdd, with 0.6 pF on vc), and its source on its inverter. A low source gives it 1.8 to 2.1 V of gate drive, where a gate-driven device gets vddl, and a source at vddl turns it off, so no thin device sees more than vddl and its own edge overshoot.
+- Cross-coupled pull-ups, each behind a limiter that is weak while its own side is pulled down.
+- Two thick stages from each latch node, y_b from lat_p and y from lat_q. Each path then has one rising and one falling stage, so a shift of the PMOS to NMOS strength at a corner moves both paths alike. The latch's rising node follows its falling node by about 80 ps. The first stages have equal PMOS and NMOS widths, and their low threshold and weak rise hold back the path from the falling node by as much.
+- The y_b driver is 0.85 times the y driver. The up switch's gate turns its switch on later in its swing than the down switch's, and the weaker driver loads its weak first stage less.
+
+Every shifter output in the pump now sees the same gates: a 32 µm PMOS, a 16 µm NMOS and a 12/4 µm inverter. The up switch's gate gained a 16 µm NMOS dummy and the down switch's gate a 32 µm PMOS dummy, and the dummies on up and dn_b were completed to the same set, so both shifters carry the same load on both outputs.
+
+The PFD's reset no longer has the delay cell, and its RC stage is 4.5 kΩ with the same 58 fF instead of 9 kΩ. The fast corner sets the resistor, since the drive's on-delay there falls less than the thin-oxide reset path does.
+
+## 28. Cross-coupled first stages did not pull the paths together
+
+The first matched form took y_b and y through two stages each from the two latch nodes of the old latch, with a cross-coupled inverter pair between the first stages. The latch's rising node followed its falling node by 376 ps at typical, and the skews were −288 ps on and +275 ps off. A keeper can only move the later path once the earlier path's stage overpowers both it and the later path's own stage, which still holds the old state, so the pair added hysteresis and no alignment. Stronger pull-ups with wider limiters made the latch slower (skews −207 and +196 ps). The pair was dropped.
+
+## 29. Mirror-assisted latch matched but slower
+
+A current mirror from each input pushed the rising latch node up while the other input pulled the falling node down, with a series device that cut the mirror's branch once the latch had flipped. The rising node still followed by 167 ps at typical, because the mirror's diode node had to swing about 1.25 V first. With first stages of equal PMOS and NMOS widths the skews were within 23 ps at every corner, but the on-delays were 733, 1122 and 509 ps at typ, slow and fast, against 704, 1071 and 489 ps before, so the form was kept only as a fallback.
+
+These and the figures of sections 28, 30 and 31 come from three-cycle phase decks of benches/pump.py with trial copies of the shifter, the PFD and the pump at each corner. The script and its run folders were not kept.
+
+## 30. Gate-driven pull-downs limited the speed
+
+A thick NMOS with vddl on its gate carries 59, 30 and 108 µA/µm at typ, slow and fast (Vds = vdd), against 337, 221 and 469 µA/µm with vdd on its gate, so every latch with gate-driven pull-downs flipped slowly, and slowest at slow. A thin NMOS under a thick cascode whose gate sits at vddl carries 52, 27 and 92 µA/µm, since the cascode still sees only vddl, and with it the on-delays stayed near 700 ps at typical. The common-gate pull-downs of section 27 cut the on-delay at typical from 733 to 535 ps.
+
+## 31. First-stage ratio and the up driver
+
+The first stages' PMOS to NMOS ratio sets the difference of the two skews, and the ratio of the two drivers sets their mean. Table 7 lists the trials at typical on the common-gate latch.
+
+Table 7 lists the skews at typical by first-stage ratio and y_b driver scale.
+
+| First-stage ratio | y_b driver scale | skew on (ps) | skew off (ps) |
+|-------------------|------------------|--------------|---------------|
+| 1.0 | 1.0 (smaller latch) | 54 | −27 |
+| 1.6 | 1.0 | −74 | 99 |
+| 1.2 | 1.0 | −10 | 54 |
+| 1.0 | 1.15 | 65 | 9 |
+| 1.0 | 0.85 | 17 | −7 |
+
+A larger y_b driver made the up path slower, not faster, because its weak first stage then drives a larger gate. The last row was adopted, and it held both skews within 20 ps at slow and fast.
+
+## 32. Shorter reset
+
+With the faster drive the pulse margin was 502, 677 and 347 ps at typ, slow and fast (section 33 gives the run). Table 8 lists the PFD pulse of the reset paths that were tried, from the same trial decks.
+
+Table 8 lists the PFD pulse in ps by reset path.
+
+| Reset path | typ | slow | fast |
+|------------|-----|------|------|
+| delay cell and 9 kΩ (before) | 1236 | 1672 | 919 |
+| delay cell and 3 kΩ | | 1328 | 673 |
+| 5 kΩ, no delay cell | 908 | 1256 | 663 |
+| 7 kΩ, no delay cell | | 1372 | 745 |
+| 4.5 kΩ, no delay cell (adopted) | 884 | 1229 | 643 |
+
+The delay cell is thin-oxide and runs about twice as long at slow as at fast, while the RC stage varies by about 1.5 times, so moving the delay into the RC stage shortened the slow pulse by about 70 ps at the same fast pulse. The slow pulse still exceeds what the row needs by about 230 ps, because the remaining flops and gates of the reset path scale with the corner more than the drive does. The overlap at the switch gates at slow is 1189 ps, so the aim of 700 ps was not reached. It would need an on-delay near 450 ps at slow, against 758 ps.
+
+## 33. Figures after the change
+
+The sign-off bench was run at each corner on the tree of commit 322c9a2 (`ECHOLOCK_JOBS=1 python3 -m benches.pump --corner CORNER`, three corners side by side). Table 9 gives the drive's figures and the pump rows. The delays run from each PFD output edge at vddl/2 to its switch gate at vdd/2 (cp_up_b for up, cp_dn for down), skew is up less down, and the gate overlap is the time both switch gates are past vdd/2 in the cycle at zero offset. reset_pulse_ps now prints the same overlap, where it was read on the dummy gate cp_up before. drive_power_uw is both shifters' mean supply power over one reference cycle, from a deck in which they have supply sources of their own. The same measure gave 931, 816 and 1084 µW for the shifters of section 12 at typ, slow and fast.
+
+Table 9 lists the pump bench figures at each corner with the matched drive and the shorter reset.
+
+| Figure | typ | slow | fast | Row limit |
+|--------|-----|------|------|-----------|
+| drive_up_on_ps | 534.8 | 757.6 | 395.7 | |
+| drive_dn_on_ps | 514.4 | 739.3 | 376.2 | |
+| drive_up_off_ps | 494.2 | 709.1 | 360.8 | |
+| drive_dn_off_ps | 502.8 | 713.6 | 372.2 | |
+| skew_on_ps | 20.4 | 18.35 | 19.58 | |
+| skew_off_ps | −8.62 | −4.51 | −11.45 | |
+| pfd_pulse_ps | 887.1 | 1237 | 643.3 | |
+| gate_overlap_ps | 846.5 | 1189 | 608.3 | |
+| gate_overlap_margin_ps | 644.7 | 943.1 | 431.8 | |
+| shifter_delay_ps (worst on-delay) | 535.1 | 757.6 | 395.7 | |
+| turn_on_ps | 101.8 | 145.6 | 76.5 | |
+| pulse_margin_ps | 150.2 | 234.0 | 71.0 | at least 0, met |
+| drive_power_uw | 1419 | 1227 | 1670 | |
+| flat_steps | 0 | 0 | 0 | 0, met |
+| gain_error_pct | −0.16 | −0.26 | −1.00 | at most 5, met |
+| mismatch_max_pct | 0.40 | 0.88 | 0.41 | at most 2, met |
+| leakage_na (standby) | 0.0002 | 0.671 | 0.0042 | at most 1, met |
+| leakage_off_na (power-down) | 0.0017 | 0.981 | 0.0042 | |
+| frac_departure_rms_ps | 2.066 | 1.820 | 2.018 | at most 5 at typ and slow, met |
+| zero_offset_ps | 48.55 | 50.47 | 50.80 | |
+| zero_slope_ps_per_v | −64.2 | −43.3 | −70.0 | |
+| lv_max_v | 1.250 | 1.185 | 1.310 | |
+| hv_max_v | 2.615 | 2.486 | 2.740 | |
+| core_time_s | 1172 | 1069 | 1287 | |
+
+lv_max_v now also covers the inverters that drive the pull-downs' sources. At fast it is 1.31 V, within the thin devices' 1.32 V, and the shifter's input node already reached 1.29 V on the PFD buffer's overshoot before the change. The same run on the old reset path (commit 489e50b) gave the same drive figures with overlaps of 1197, 1632 and 884 ps and pulse margins of 502, 677 and 347 ps. The detector zero now lies at 49 to 51 ps at every corner, against 41 to 89 ps before, and its slope with the output level is −43 to −70 ps/V against about −100 ps/V.
