@@ -371,4 +371,4 @@ Table 9 lists the pump bench figures at each corner with the matched drive and t
 | hv_max_v | 2.615 | 2.486 | 2.740 | |
 | core_time_s | 1172 | 1069 | 1287 | |
 
-lv_max_v now also covers the inverters that drive the pull-downs' sources. At fast it is 1.31 V, within the thin devices' 1.32 V, and the shifter's input node already reached 1.29 V on the PFD buffer's overshoot before the change. The same run on the old reset path (commit 489e50b) gave the same drive figures with overlaps of 1197, 1632 and 884 ps and pulse margins of 502, 677 and 347 ps. The detector zero now lies at 49 to 51 ps at every corner, against 41 to 89 ps before, and its slope with the output level is −43 to −70 ps/V against about −100 ps/V.
+lv_max_v now also covers the inverters that drive the pull-downs' sources. At fast it is 1.31 V, within the thin devices' 1.32 V, and the shifter's input node already reached 1.29 V on the PFD buffer's overshoot before the change. The same command on the old reset path (the tree of commit 489e50b with the bench of commit eb7519b) gave the same drive figures with overlaps of 1197, 1632 and 884 ps and pulse margins of 502, 677 and 347 ps. The detector zero now lies at 49 to 51 ps at every corner, against 41 to 89 ps before, and its slope with the output level is −43 to −70 ps/V against about −100 ps/V.
