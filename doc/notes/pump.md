@@ -372,3 +372,81 @@ Table 9 lists the pump bench figures at each corner with the matched drive and t
 | core_time_s | 1172 | 1069 | 1287 | |
 
 lv_max_v now also covers the inverters that drive the pull-downs' sources. At fast it is 1.31 V, within the thin devices' 1.32 V, and the shifter's input node already reached 1.29 V on the PFD buffer's overshoot before the change. The same command on the old reset path (the tree of commit 489e50b with the bench of commit eb7519b) gave the same drive figures with overlaps of 1197, 1632 and 884 ps and pulse margins of 502, 677 and 347 ps. The detector zero now lies at 49 to 51 ps at every corner, against 41 to 89 ps before, and its slope with the output level is −43 to −70 ps/V against about −100 ps/V.
+
+## 34. Loop's divider edge, zero against the output level and both boost states
+
+### 34.1 Divider edge from the MMD through cml2cmos
+
+The phase decks of the pump bench drive the PFD's divider pin as the loop does. cml2cmos, biased from bias_track's it_c2c, converts a differential source that copies the MMD's output (mc0 of cell 0) and drives div_clk. Each side of the source is a PWL ramp behind cell 0's load resistor, with the MMD's 10 fF wire load on the converter pin, and the converter starts from the divider bench's guess for its nodes. The source and the converter are written by `divider_drive_lines` in benches/pump.py, which takes the times of the rising edges, so the settling run drives its own divider pin the same way. The calibration still places the divider edge on the reference edge at the PFD pins. The start-up case keeps its kit inverter on the divider pin, because any change to its deck would cost a rerun of the 22-minute case.
+
+Table 10 lists the MMD output that the source copies at each corner. The levels and the high time are means over the divider bench's deck (its `deck()` with both sides of mc0 recorded, one run a corner). The source impedance is the 3.2 µm rppd load from a one-resistor operating point at the corner. The source ramps were set so that the 20-80% edges at the converter pin match those of the divider deck within 1 ps. Levels are given below vdd.
+
+| Corner | p high (V) | p low (V) | n high (V) | n low (V) | Rise at pin, ramp (ps) | Fall at pin, ramp (ps) | High time (ps) | Load (Ω) |
+|--------|------------|-----------|------------|-----------|------------------------|------------------------|----------------|----------|
+| typ | 0.013 | 0.267 | 0.001 | 0.258 | 69.0, 115 | 42.9, 70 | 403 | 893 |
+| slow | 0.021 | 0.247 | 0.004 | 0.234 | 94.9, 159 | 65.5, 109 | 398 | 987 |
+| fast | 0.008 | 0.290 | 0.000 | 0.284 | 49.8, 82 | 33.9, 55 | 406 | 808 |
+
+In the divider deck each side of mc0 carries about 90 mV peak to peak of clock feedthrough, which the source leaves out. The converter's delay from the differential crossing to vddl/2 is 247, 364 and 172 ps from this source, in a check deck with one kit flop as its load, against 279, 416 and 191 ps in the divider deck. The delay only moves the calibrated source offset, because the bench reads every phase error at the PFD pins. The div_clk edge at the PFD pin is 25.7 ps (20-80%) against 29.4 ps from the kit inverter, and an eight-cycle held deck took 54 s with the converter against 52 s with the inverter.
+
+### 34.2 Zero against the output level
+
+The bench prints the detector zero with the output held at vdd/2 (zero_offset_ps), at 0.5 V (zero_low_ps) and at vdd − 0.5 V (zero_high_ps), and the least-squares slope of the three against the output level (zero_slope_ps_per_v). Each outer level has its own operating point and takes a sweep of 41 points, 5 ps apart, about the zero at vdd/2, from late to early as the fine sweep. A zero outside that sweep is swept once more about the line's zero.
+
+A 21-point sweep over ±50 ps was tried first to save time. At typical it read the zero at 0.5 V 1.7 ps late (122.49 against 120.8 ps, after a second sweep, since the zero lay outside the first) and at vdd − 0.5 V 1.4 ps early (19.03 against 20.41 ps). Both exceed the 1 ps allowed, so the outer levels keep the full length.
+
+### 34.3 Both boost states and the modulator's kick
+
+Two more static decks hold the pump up and down with boost on. The bench prints the boosted currents at vdd/2 and their largest mismatch over 0.5 V to vdd − 0.5 V, and logs the current against output voltage in both states. Table 11 gives part of that log at typical.
+
+| Output (V) | Up (µA) | Down (µA) | Up, boost (µA) | Down, boost (µA) |
+|------------|---------|-----------|----------------|------------------|
+| 0.5 | 426.5 | 427.3 | 1449 | 1448 |
+| 0.9 | 427.9 | 429.6 | 1443 | 1613 |
+| 1.3 | 428.3 | 430.0 | 1418 | 1628 |
+| 1.7 | 428.5 | 430.1 | 1302 | 1630 |
+| 2.0 | 429.5 | 430.1 | 1032 | 1631 |
+
+The kick on C2 is the charge of the largest phase error of the settled MASH 1-1-1 pattern at the largest current over 0.5 V to vdd − 0.5 V in each state, on the capacitance at the pump output. The phase error is the largest departure from its mean of the accumulated quantisation over 16384 cycles after the first 64, at every N from 19.20 to 20.16 in steps of 0.01 (fractions of 0.20 to 0.99 on N_int 19 and 0 to 0.16 on 20). It is 823.6 ps at N 19.20, 1.977 divider input periods. Many fractions reach the same 1.977 periods, and N 19.20 has the longest period of the span. The capacitance is read from an AC deck of loop_filter alone at the corner, held at vdd/2 for DC through 1 GΩ, as the imaginary part of the input admittance at 1 GHz over ω. There C2's reactance is under 1% of R1 and R3. It reads 2.047, 2.246 and 1.848 pF at typ, slow and fast (0.3% lower with boost on), 4% above it at 100 MHz, where R3's branch still adds, and 0.3% below it at 3 GHz. boost_window_v is the span of vtune inside which a boosted kick stays within 0.5 V to vdd − 0.5 V, (vdd − 0.5 − kick_boost_v) − (0.5 + kick_boost_v).
+
+### 34.4 Figures
+
+Table 12 gives the bench's figures at each corner (`python3 -m benches.pump --corner CORNER`, on the circuits of commit bee2eb9 with the level shifter as it stood before the matched-stage shifter of commit 489e50b, two corners at once). Their run folders were not kept. Figures of Table 6 are in brackets where they moved. The drive's own figures on this shifter (delays, skews, pulse margin and stress) are not repeated, since section 33 gives them on the matched drive.
+
+| Figure | typ | slow | fast | Row limit |
+|--------|-----|------|------|-----------|
+| zero_offset_ps | 56.28 (58.22) | 86.69 (89.00) | 43.48 (40.81) | |
+| zero_low_ps (0.5 V) | 120.8 | 150.8 | 102.3 | |
+| zero_high_ps (vdd − 0.5 V) | 20.41 | 88.39 | −18.11 | |
+| zero_slope_ps_per_v | −66.91 | −45.41 | −74.12 | |
+| frac_line_zero_ps | 60.71 (63.53) | 92.26 (94.78) | 47.18 | |
+| frac_lean_ps | 4.421 | 5.568 | 3.705 | |
+| frac_departure_rms_ps | 2.004 (1.892) | 2.192 (2.327) | 2.133 | at most 5 at typ and slow, met |
+| frac_departure_max_ps | 4.349 | 4.341 | 4.970 | |
+| frac_wrong_sign | 0 | 0 | 0 | |
+| flat_steps | 0 | 0 | 0 | 0, met |
+| gain_error_pct | 0.16 (−0.90) | 0.11 (−0.56) | −0.71 (−0.80) | at most 5, met |
+| kpd_ua | 432.1 (426.6) | 367.6 (365.0) | 501.8 (500.7) | |
+| icp_up_ua, icp_dn_ua | 428.2, 429.9 | 363.1, 366.0 | 505.7, 505.5 | |
+| mismatch_max_pct | 0.40 | 0.88 | 0.41 | at most 2, met |
+| icp_max_ua | 430.1 | 366.1 | 507.8 | |
+| icp_boost_up_ua, icp_boost_dn_ua | 1423, 1627 | 1091, 1295 | 1758, 1955 | |
+| boost_mismatch_max_pct | 45.02 | 53.19 | 37.28 | |
+| icp_boost_max_ua | 1631 | 1309 | 1957 | |
+| leakage_na (standby) | 0.0002 | 0.671 | 0.0042 | at most 1, met |
+| c2_pf | 2.047 | 2.246 | 1.848 | |
+| kick_error_ps | 823.6 | 823.6 | 823.6 | |
+| kick_v | 0.173 | 0.134 | 0.226 | |
+| kick_boost_v | 0.658 | 0.481 | 0.875 | |
+| boost_window_v | 0.183 | 0.413 | −0.126 | |
+| wall_time_s, core_time_s | 1018, 1019 | 918, 918 | 1200, 1200 | |
+
+The core times were taken on a machine with five to six other simulations running, where the same held deck took about 6.5 s a cycle against about 2.7 s in the runs of section 26. The bench now runs about 170 cycles of phase decks a corner (the fine sweep, two level sweeps and the fractional case), which at section 26's rate comes to about 8 core-minutes with the static, AC and calibration decks. That figure is an estimate, since the bench was not timed on an idle machine.
+
+### 34.5 Design failures
+
+Detector zero outside its aim. With the loop's edge the zero moved by −1.9, −2.3 and +2.7 ps at typ, slow and fast, so the inverter's edge of section 26 was close to the loop's. The zero still lies 43 to 87 ps late and moves by −45 to −74 ps/V with the output level, against ±25 ps and ±30 ps/V in the architecture's loop budget (section 5). The cause is the skewed drive found in the review of the pump's drive and the loop's balance (R-22), whose switch gates cross 140 to 300 ps apart. The fix is the matched drive of section 27, and section 33 gives the zero and its slope on it.
+
+Boosted sources leave their range. With boost on, each side falls off towards its own end of the range, up by 29% from 0.5 V to 2.0 V at typical and down by 11% from 2.0 V to 0.5 V, and the two differ by up to 45, 53 and 37% at typ, slow and fast. The cascodes and steering switches are sized for 0.44 mA (their netlist notes), and boost puts four times that through them. The fix belongs to the pump: cascodes and switches sized for the boosted current, or their own boost devices, so that the boosted match is known before boost is used in the model.
+
+Boost window negative at fast. The boosted kick of 0.875 V at fast (1957 µA on 1.841 pF) leaves a window of −0.125 V, so a boosted kick cannot stay inside 0.5 V to vdd − 0.5 V anywhere on vtune. Boost on wake is allowed only where this window is positive (the architecture, section 5), so it may not be used at fast as the pump stands. The fix is a smaller boost ratio or a current limited to about 1.5 mA at fast, which the pump's boost devices of the previous paragraph can give.
