@@ -256,3 +256,37 @@ The settling run of doc/notes/loop.md, section 16, was run at each corner on the
 Both settled rows are met at every corner. At typical the phase error rose from −50 ps through zero at about 0.2 us, overshot by about 12 ps at 0.45 us and settled within 5 ps of the zero by 1.3 us (doc/plots/lock_settle_typ.png). The windows hold from 0.2 to 0.6 us after the loop closes, and the phase settles 4 to 8 ps late of the detector zero, as the transistor runs also balance late of it (section 7). The run itself took 6 to 7 minutes of each total, the fit and the zero about 3.
 
 Before these runs, a typical run with the reference placed 100 ps late of lock by a half-edge slip in the placement (`python3 -m benches.settle --corner typ` on an earlier tree, run folder not kept) printed 5.26 ppm, 7.36 ps and 0.596 us, and the first runs on d_cosim lost a reference edge (doc/notes/loop.md, section 16).
+
+## 10. Attempt 17: started at the expected balance, the two runs side by side
+
+Attempt 17 ran the loop bench once at typical as the sign-off runs it (`python3 -m benches.loop --corner typ` on the tree of commit 44afbb5, run folders not kept), with the matched switch drive and the shorter PFD reset in the tree (Detector, pump, filter and monitor design notes, sections 27 and 32). The ten cycles started at the detector zero plus the pump's lean (Loop bench design notes, section 17), the settling run drove the PFD's div pin through cml2cmos (section 18), and the two runs ran side by side as two processes (section 19), beside four to six other simulations of the machine. Table 8 lists the figures.
+
+| Figure | Value |
+|--------|-------|
+| band code, preset vtune (V), K_vco (MHz/V) | 13, 1.111, 67.46 |
+| detector_zero_ps at the preset | 60.85 |
+| pump_lean_ps | 3.686 |
+| charge_zero_ps | 61.55 |
+| balance_ps (balance_raw_ps) | −2.987 (0.700) |
+| start_phase_error_ps | 5.416 |
+| start_freq_error_ppm | −61.66 |
+| hold_freq_error_ppm (last 8 cycles) | 114.2 |
+| hold_phase_error_ps (last 4 cycles) | 12.40 |
+| count_errors (periods) | 0 (13) |
+| sign_errors (judged) | 0 (10) |
+| power_mw | 57.0 |
+| settling run: detector zero at 1.011 V (ps) | 71.04 |
+| settle_start_phase_error_ps | −49.87 |
+| settle_freq_error_ppm (last 128 cycles) | 3.202 |
+| settle_phase_error_ps (last 16 cycles) | 4.276 |
+| settle_time_us | 0.476 |
+| largest divider edge departure in the settling run (ps) | 0.253 |
+| transistor_wall_s, transistor_core_s | 1678, 1675 |
+| settle_wall_s, settle_core_s | 1585, 1584 |
+| wall_time_s, core_time_s | 1678, 3260 |
+
+The loop balanced 2.99 ps early of the zero plus the lean, and 0.70 ps late of the zero alone. No cycle had the wrong sign, against one in nine at every corner in attempt 15. The net phase still rose, from 5.4 ps to 12 to 14 ps over the ten cycles, because the oscillator started 61.7 ppm slow of the target (about 0.5 ps a reference cycle) and the loop had not yet taken that up. The hold rows, the power row and both settled rows are met.
+
+The two runs took about the same time, so the bench's wall time is its longer run's, about half its core time. Each run took two to three times its time in attempts 15 and 9 (647 and 536 s). The transistor run spent 1.4 minutes on its power-up, 9.5 on the zero and the lean (the pump's fractional case alone 4.6) and 16.4 on its run session. The settling run spent 18.5 minutes on its 256 cycles through the converter, against 6 to 7 minutes with the kit buffer. The rest is the machine's load: both runs were timed beside other engineers' simulations.
+
+A settling run at typical made earlier with the converter (`python3 -m benches.settle --corner typ --code 13`, run folder not kept) settled 16.5 ps early of its 92.91 ps zero, so no window held. The level shifters were replaced in the tree while its zero was swept, so the zero and the run did not see the same drive, and the run is no figure of either design.

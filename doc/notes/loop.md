@@ -103,7 +103,7 @@ The pump bench measures the detector zero with the output held at vdd/2, while t
 
 ## 16. Settling run
 
-The settling run closes the loop on the transistor PFD, level shifters, pump and filter, with bias_beta, bias_track, the varactor and vtune_monitor as loads, around a behavioural oscillator and divider (circuits/behavioural/settle_osc.sp and benches/settle.py). The oscillator has no carrier. Its phase is a node, integrated from the measured tuning curve on the loop's band, with a share of the frequency that follows vtune through one pole as the vco bench's step deck shows. The divider's output is a function of that phase, rising at each cycle count of the modulator's twin and falling at half the period, into a kit buffer on the PFD's div pin. The reference is a pulse source behind 50 ohm with 100 ps edges. The phase of the carrier-free oscillator is known before the loop closes, so the reference, the PFD enable and the preset release are placed from it, with the reference 50 ps late of lock. A short deck with the PFD held first times the divider buffer's and the reference's paths to the PFD pins. The behavioural divider has no chain delay. A constant delay in the feedback path moves only the oscillator's phase at lock, not the phase error at the PFD, and adds about 0.04 degrees of loop phase at 1 MHz for 100 ps. A fit of it on the transistor chain, driven by sine taps at the loop's rate, found no operating point at fast, with the oscillator's tap level and with the divider bench's (settling bench runs at fast, run folders not kept), so it was left out (signoff/pending, settle_divider_delay).
+The settling run closes the loop on the transistor PFD, level shifters, pump and filter, with bias_beta, bias_track, the varactor and vtune_monitor as loads, around a behavioural oscillator and divider (circuits/behavioural/settle_osc.sp and benches/settle.py). The oscillator has no carrier. Its phase is a node, integrated from the measured tuning curve on the loop's band, with a share of the frequency that follows vtune through one pole as the vco bench's step deck shows. The divider's output is a function of that phase, rising at each cycle count of the modulator's twin, into the transistor cml2cmos on the PFD's div pin (section 18). The reference is a pulse source behind 50 ohm with 100 ps edges. The phase of the carrier-free oscillator is known before the loop closes, so the reference, the PFD enable and the preset release are placed from it, with the reference 50 ps late of lock. A short deck with the PFD held first times the divider's path through the converter and the reference's path to the PFD pins. The behavioural divider has no chain delay. A constant delay in the feedback path moves only the oscillator's phase at lock, not the phase error at the PFD, and adds about 0.04 degrees of loop phase at 1 MHz for 100 ps. A fit of it on the transistor chain, driven by sine taps at the loop's rate, found no operating point at fast, with the oscillator's tap level and with the divider bench's (settling bench runs at fast, run folders not kept), so it was left out (signoff/pending, settle_divider_delay).
 
 Table 16 lists what the bench fits at each corner, with no cache.
 
@@ -116,4 +116,47 @@ Table 16 lists what the bench fits at each corner, with no cache.
 
 The first settling run put the divider and ref_place in d_cosim, in one Icarus image, on XSPICE's d_osc. At typical the reference lost its falling edge 13 cycles after the loop closed, the PFD saw no reference for one cycle, the pump delivered −786 fC, and the loop slipped cycles before it settled again (`python3 -m benches.settle --corner typ`, run folder not kept). The likely cause is that d_cosim cannot take back a step (its source says that it has no support for abandoning the current time step): when ngspice rejects a time step after the co-simulator has moved on, the event that the co-simulator posted in that step goes with the step, and the co-simulator does not post it again. The transistor loop runs at a fixed 4 ps step and lost no edge in any run here, while the settling run's step varies with the pump's activity. The settling run therefore has no event-driven part at all.
 
-A B-source sets no breakpoints. In the path deck at typical, at a maximum step of 50 ps and a reltol of 1e-3, the buffer's edge at the PFD pin moved by up to 16.5 ps from its due time at 1e-4 and 20 ps still by 0.9 ps, while a 10 ps maximum step held it within 0.1 ps at four times the steps. The run folders of these path decks were not kept. A voltage source with corners every 20 ps within 150 ps of each edge's expected time at the pin now sets the breakpoints. With the PFD held, the buffer's path then spreads by less than 0.1 ps (run folder not kept). The comb of the path deck was first centred on the divider's phase instead of the pin, and at slow, where the buffer takes 157 ps, the edges fell past it and the path spread by 1.76 ps (`python3 -m benches.settle --corner slow`, run folder not kept). It is now centred 150 ps late, about the buffer's delay. In the typical run it moved by about 1 ps between the edges before the PFD is enabled and those after (`python3 -m benches.settle --corner typ`, run folder not kept), because the PFD flop's clock pin loads the buffer differently in reset, so the run checks every divider edge against its phase within 2 ps, and the phase node against the table's integral over the saved control within 0.5 ps.
+A B-source sets no breakpoints. In the path deck at typical, at a maximum step of 50 ps and a reltol of 1e-3, the buffer's edge at the PFD pin moved by up to 16.5 ps from its due time at 1e-4 and 20 ps still by 0.9 ps, while a 10 ps maximum step held it within 0.1 ps at four times the steps. The run folders of these path decks were not kept. A voltage source with corners every 20 ps within 150 ps of each edge's expected time at the pin now sets the breakpoints. With the PFD held, the buffer's path then spreads by less than 0.1 ps (run folder not kept). The comb of the path deck was first centred on the divider's phase instead of the pin, and at slow, where the buffer takes 157 ps, the edges fell past it and the path spread by 1.76 ps (`python3 -m benches.settle --corner slow`, run folder not kept). It is now centred 150 ps late, about the buffer's delay. In the typical run it moved by about 1 ps between the edges before the PFD is enabled and those after (`python3 -m benches.settle --corner typ`, run folder not kept), because the PFD flop's clock pin loads the buffer differently in reset, so the run checks every divider edge against its phase within 2 ps, and the phase node against the table's integral over the saved control within 0.5 ps. Section 18 gives the comb for the converter that has since replaced the buffer.
+
+## 17. Ten cycles started at the loop's expected balance
+
+The transistor run now places each reference crossing ahead of its divider edge by the detector zero plus the pump's lean, both from one call of the pump bench with the output at the loop's preset (`zero_and_lean_ps` in benches/pump.py). The zero is the held sweep's. The lean is the zero of the line through charge against error under the settled modulator's pattern, less the held zero. A loop in fractional mode balances where the charge over the pattern nets to zero, not where one held cycle does, and the pump bench measures that point on the pump alone before the run. The loop's own line zero is known only after its run, and benches share no results, so it cannot place the run. The zero plus the lean is therefore the honest start of a held loop: if the loop balances where the pump does, the ten cycles have nothing to drift towards, and the hold figures are those of a held loop. The phase errors, the hold figures and the sign of each correction stay net of the detector zero alone, as the rows are defined, so start_phase_error_ps now reads about the lean.
+
+The bench prints the balance figures listed in Table 17.
+
+| Figure | Definition |
+|--------|------------|
+| charge_zero_ps | raw error at which the line through each cycle's charge against its raw error crosses zero |
+| detector_zero_ps | zero of the held sweep at the preset |
+| pump_lean_ps | the pump bench's line zero under the pattern less detector_zero_ps |
+| balance_ps | charge_zero_ps − detector_zero_ps − pump_lean_ps |
+| balance_raw_ps | charge_zero_ps − detector_zero_ps |
+
+The line's slope must have the sign of the tuning gain, or the bench fails (measure.charge_zero). closing_edge, which both loop runs use to choose the divider edge at which the PFD is enabled, is now in benches/measure.py, so the settling run no longer imports the loop bench.
+
+## 18. Settling run's divider edge through cml2cmos
+
+The settling run drives the PFD's div pin through the transistor cml2cmos, as the MMD does in the IP and as the pump bench now does for its zero. Each side of the MMD's output is a B-source following the oscillator's phase, with the levels, the 0 to 100% ramps of a rising and a falling side, the high time and cell 0's load resistor that the pump bench takes from the divider bench at each corner (`divider_output` in benches/pump.py), and the MMD's 10 fF wire load on each converter pin. The output rises at each cycle count of the modulator's twin and stays high for about 400 ps, as the MMD's does. The converter takes its bias from bias_track's it_c2c and its starting guesses from the divider bench.
+
+Table 18 lists the divider's path from its phase to div_clk from the path deck with the PFD held (`python3 -m benches.settle --corner CORNER`, run folders not kept). Every path spread by less than the 0.5 ps that the bench allows.
+
+| Corner | Drive | Comb, from each edge's phase (ps) | Path (ps) |
+|--------|-------|-----------------------------------|-----------|
+| typ | kit buffer, before | 0 to 300 | 128.40 |
+| typ | cml2cmos | −150 to 700 | 259.62 |
+| typ | cml2cmos | −100 to 700 | 259.82 |
+| slow | cml2cmos | −150 to 700 | 380.00 |
+
+A B-source's pwl carries its end segments on outside its corners. The first path deck with the converter found the p side at −2.07 V and the n side at 9.71 V at its operating point, extrapolated from the first edge's ramps back to zero phase, and the transient failed at its first point in the converter's follower. Each side now has flat corners at both ends at its rest level.
+
+The comb of breakpoints must also cover the converter's input ramp. At typical, with the comb about the pin alone (110 to 410 ps after each edge's phase), the path read 262.13 ps and spread by 1.54 ps over 8 cycles, against 259.66 ps at a 5 ps maximum step with no comb. A comb from 100 ps ahead of the phase to 460 ps read 259.81 ps with a spread of 0.04 ps, and 259.68 ps with the comb moved 9 ps against the edges (path decks run by hand, run folders not kept). The comb now runs from 100 ps ahead of each edge's phase to 100 ps past its settled time at the pin in the run, and to 700 ps in the path deck. A first typical run with the comb from 150 ps ahead to 150 ps past the pin took 1665 s beside six other simulations, about three times the run with the kit buffer, with 86,140 time points.
+
+The path deck logs "The temperature limiting function received NaN" during its operating point with and without the converter, and gmin stepping then completes.
+
+## 19. Two runs side by side
+
+The loop bench takes the band preset first (three oscillator points), then starts its transistor run (`python3 -m benches.loop --no-settle --preset CODE VTUNE KVCO`) and its settling run (`python3 -m benches.settle --code CODE`) as two processes at once. Each run makes its own block measurements in its own run folders, and its log lines are passed on with the run's name. The core seconds of each run are the resource use of its process and of every simulation it waited for, read when the process is reaped, and the preset's are counted to the transistor run. The bench prints transistor_wall_s, transistor_core_s, settle_wall_s and settle_core_s beside its own wall_time_s and core_time_s. Under the sign-off run every other bench runs one simulation at a time, and this bench runs two.
+
+## 20. First run started at the expected balance
+
+The loop bench was run once at typical with the changes of sections 17 to 19 (`python3 -m benches.loop --corner typ`, attempt 17 of Loop runs, section 10). The loop balanced 2.99 ps early of the detector zero plus the lean (balance_ps −2.987, balance_raw_ps 0.700, lean 3.69 ps on a zero of 60.85 ps), and no cycle of ten had the wrong sign. It held 114.2 ppm and 12.40 ps over its last cycles, still drifting late by about 1 ps a cycle, which is now the oscillator's start 61.7 ppm slow of the target rather than the balance. The settling run met both settled rows (3.20 ppm, 4.28 ps, 0.476 us) through the converter. The bench took 1678 s of wall time and 3260 core seconds, its transistor run 1675 and its settling run 1584, beside other simulations. The settling run through the converter costs about three times its run with the kit buffer, so the two runs now take about as long as each other.
