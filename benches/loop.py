@@ -503,8 +503,8 @@ def held_in_lock(entry, cycles, plot_it=False, preset=None):
     # The zero moves by about -100 ps/V with the output's level, so it is
     # measured with the output at the preset. The lean is where the pump
     # balances under the modulator's pattern against that zero, from the
-    # same sweep.
-    zero_ps, lean_ps = pump.zero_and_lean_ps(entry, plan["vtune"], "_loop")
+    # leading cycles of the pump bench's sweep and fractional case.
+    zero_ps, lean_ps = pump.loop_zero_and_lean_ps(entry, plan["vtune"], "_loop")
     plan["zero"], plan["lean"] = zero_ps * 1e-12, lean_ps * 1e-12
     log(f"detector zero {zero_ps:.2f} ps and pump lean {lean_ps:.2f} ps with the output at {plan['vtune']:.4f} V")
 

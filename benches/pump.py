@@ -896,6 +896,86 @@ def zero_and_lean_ps(corner=None, vmid=None, tag=""):
     return zero * 1e12, line["frac_line_zero_ps"] - zero * 1e12
 
 
+# ----------------------------------------------------------------------------
+# Zero and lean for the loop bench, from the leading cycles of the same decks
+# ----------------------------------------------------------------------------
+
+LOOP_SWEEP_POINTS = 25      # the fine sweep's first points, +100 ps to -20 ps
+LOOP_PAST_ZERO    = 5       # least points swept past the zero
+LOOP_FRAC_OFFSETS = 3       # FRAC_OFFSETS within FRAC_RANGE, which come first
+
+
+def prefix_zero(phase, charge, past=LOOP_PAST_ZERO):
+    """Zero of a sweep's leading points as zero_crossing finds it, or None
+    when fewer than past points lie early of the zero."""
+    phase = series("phase errors", phase, least=2)
+    charge = series("charges", charge, least=2)
+    if phase.size != charge.size:
+        raise MeasureError(f"{phase.size} phase errors against {charge.size} charges")
+    order = np.argsort(phase)
+    rising = np.nonzero(np.diff(np.sign(charge[order])) > 0)[0]
+    if rising.size > 1:
+        raise MeasureError("net charge crosses zero more than once")
+    if rising.size == 0 or rising[0] + 1 < past:
+        return None
+    return float(zero_crossing(phase, charge))
+
+
+def loop_held_zero(entry, vmid, tag=""):
+    """held_zero from the fine sweep's first LOOP_SWEEP_POINTS, or from the
+    whole sweep when the zero is not crossed LOOP_PAST_ZERO points before
+    they end.
+
+    The sweep runs late to early and the points after the leading ones do
+    not act on them, so the leading points are the same transient as the
+    bench's and cross the zero where it does."""
+    guess = operating_point(entry, vmid, tag)
+    shift = calibrate(entry, vmid, guess, tag)
+    half = (SWEEP_POINTS - 1) // 2
+    fine = shift + SWEEP_STEP * np.arange(half, -half - 1, -1)
+    phase, charge, _ = sweep(entry, fine[:LOOP_SWEEP_POINTS], vmid, "sweep" + tag, guess)
+    zero = prefix_zero(phase, charge)
+    if zero is None:
+        log(f"zero not crossed within the first {LOOP_SWEEP_POINTS} points, so the whole sweep")
+        phase, charge, _ = phase_sweep(entry, vmid, shift, guess, tag)
+        zero = zero_crossing(phase[:SWEEP_POINTS], charge[:SWEEP_POINTS])
+    return zero, shift
+
+
+def loop_line_zero(entry, shift, zero, vmid, tag=""):
+    """frac_line_zero_ps of fractional() in s, from its leading offsets
+    within the loop's range, with the pattern of the whole deck."""
+    kept = FRAC_OFFSETS[:LOOP_FRAC_OFFSETS]
+    if any(abs(offset) > FRAC_RANGE + 1e-15 for offset in kept):
+        raise MeasureError("the leading fractional offsets are not all within the loop's range")
+    whole = FRAC_SKIP + FRAC_RUN * len(FRAC_OFFSETS)
+    offsets = np.concatenate([np.zeros(FRAC_SKIP)] + [np.full(FRAC_RUN, offset) for offset in kept])
+    pattern = mash_pattern(whole)[:offsets.size]
+    deck = phase_deck(entry, shift + zero + offsets + pattern, vmid, probes=PROBES[:3],
+                      title="pump under the modulator's pattern")
+    folder, _ = spice.run(deck, f"pump_{entry['name']}_frac{tag}")
+    phase, charge = cycle_charges(spice.wrdata(folder / "wave.txt", 3), entry)
+    if phase.size != offsets.size:
+        raise spice.SimulationError(f"{folder}: {phase.size} cycles read against {offsets.size} run")
+    return line_departure(phase[FRAC_SKIP:], charge[FRAC_SKIP:])[4]
+
+
+def loop_zero_ps(corner=None, vmid=None, tag=""):
+    """zero_offset_ps from loop_held_zero."""
+    entry = corner if isinstance(corner, dict) else spice.corner(corner)
+    vmid = entry["vdd"] / 2 if vmid is None else vmid
+    return loop_held_zero(entry, vmid, tag)[0] * 1e12
+
+
+def loop_zero_and_lean_ps(corner=None, vmid=None, tag=""):
+    """zero_and_lean_ps from loop_held_zero and loop_line_zero."""
+    entry = corner if isinstance(corner, dict) else spice.corner(corner)
+    vmid = entry["vdd"] / 2 if vmid is None else vmid
+    zero, shift = loop_held_zero(entry, vmid, tag)
+    line = loop_line_zero(entry, shift, zero, vmid, tag)
+    return zero * 1e12, (line - zero) * 1e12
+
+
 def crosses_zero(charge):
     """Whether net charge, in order of phase error, goes from below zero to
     above it within the points."""

@@ -534,7 +534,7 @@ def settle(entry, code, zero_s=None, cycles_log=True):
     fit = fit_corner(entry, code)
     paths = place_paths(entry, fit)
     if zero_s is None:
-        zero_s = pump.zero_offset_ps(entry, fit["preset"], "_settle") * 1e-12
+        zero_s = pump.loop_zero_ps(entry, fit["preset"], "_settle") * 1e-12
         log(f"detector zero {zero_s * 1e12:.2f} ps with the output at {fit['preset']:.4f} V")
 
     twin = mash111(FRAC, N_INT, 256)
