@@ -80,27 +80,29 @@ Xbnof  vbn_x  bst_n  vss    vss  sg13_hv_nmos w=1u    l=0.45u ng=1   ; extra sou
 * overdrive at one end of the range it runs as a cascode, and the source
 * below it has the headroom to spare there.
 Xuo    out    up_b   pu     vdd  sg13_hv_pmos w=32u   l=0.45u ng=4   ; under 0.2 V at 0.44 mA and vdd - 0.5 V
-Xui    idle   up_i   pu     vdd  sg13_hv_pmos w=32u   l=0.45u ng=4   ; idle side, same size
+Xui    idle   up     pu     vdd  sg13_hv_pmos w=24u   l=0.45u ng=4   ; 24 um puts the detector zero about 5 ps earlier
 Xdo    out    dn     pd     vss  sg13_hv_nmos w=16u   l=0.45u ng=2   ; under 0.2 V at 0.44 mA and 0.5 V
-Xdi    idle   dn_i   pd     vss  sg13_hv_nmos w=16u   l=0.45u ng=2   ; idle side, same size
+Xdi    idle   dn_b   pd     vss  sg13_hv_nmos w=16u   l=0.45u ng=2   ; idle side, same size
 
-* Each idle switch follows its output switch through one local inverter,
-* so a source is never left open as a pulse starts and pu or pd cannot
-* dip and then draw charge back from the output.
-Xuip   up_i   up_b   vdd    vdd  sg13_hv_pmos w=12u   l=0.45u ng=2   ; drives one 32 um gate
-Xuin   up_i   up_b   vss    vss  sg13_hv_nmos w=4u    l=0.45u ng=1
-Xdip   dn_i   dn     vdd    vdd  sg13_hv_pmos w=12u   l=0.45u ng=2   ; drives one 16 um gate
-Xdin   dn_i   dn     vss    vss  sg13_hv_nmos w=4u    l=0.45u ng=1
+* Each idle switch takes the other output of its own shifter. The two
+* outputs cross within a few ps on both edges, so the current changes sides
+* where the gates cross and pu and pd hold their level. Through a local
+* inverter the idle switch closed only after its output switch had opened,
+* and the charge that pu and pd gave up in that gap moved with the output.
 
 * Every shifter output sees the same gates: 32 um PMOS, 16 um NMOS and a
-* 12/4 um inverter, so both shifters and both of their outputs switch alike.
+* 12/4 um inverter's gates, so both shifters and both of their outputs
+* switch alike.
 Xubl   vss    up_b   vss    vss  sg13_hv_nmos w=16u   l=0.45u ng=2   ; gate load only
-Xdnl   vdd    dn     vdd    vdd  sg13_hv_pmos w=32u   l=0.45u ng=4   ; gate load only
-Xupl   vdd    up     vdd    vdd  sg13_hv_pmos w=32u   l=0.45u ng=4   ; gate load only
+Xubip  vdd    up_b   vdd    vdd  sg13_hv_pmos w=12u   l=0.45u ng=2   ; gate load only
+Xubin  vss    up_b   vss    vss  sg13_hv_nmos w=4u    l=0.45u ng=1   ; gate load only
+Xupl   vdd    up     vdd    vdd  sg13_hv_pmos w=8u    l=0.45u ng=1   ; gate load only, with Xui 32 um
 Xupn   vss    up     vss    vss  sg13_hv_nmos w=16u   l=0.45u ng=2   ; gate load only
 Xupip  vdd    up     vdd    vdd  sg13_hv_pmos w=12u   l=0.45u ng=2   ; gate load only
 Xupin  vss    up     vss    vss  sg13_hv_nmos w=4u    l=0.45u ng=1   ; gate load only
-Xdbl   vss    dn_b   vss    vss  sg13_hv_nmos w=16u   l=0.45u ng=2   ; gate load only
+Xdnl   vdd    dn     vdd    vdd  sg13_hv_pmos w=32u   l=0.45u ng=4   ; gate load only
+Xdnip  vdd    dn     vdd    vdd  sg13_hv_pmos w=12u   l=0.45u ng=2   ; gate load only
+Xdnin  vss    dn     vss    vss  sg13_hv_nmos w=4u    l=0.45u ng=1   ; gate load only
 Xdbp   vdd    dn_b   vdd    vdd  sg13_hv_pmos w=32u   l=0.45u ng=4   ; gate load only
 Xdbip  vdd    dn_b   vdd    vdd  sg13_hv_pmos w=12u   l=0.45u ng=2   ; gate load only
 Xdbin  vss    dn_b   vss    vss  sg13_hv_nmos w=4u    l=0.45u ng=1   ; gate load only
@@ -205,8 +207,6 @@ Cw_rpds  rpd_s  vss  2f
 Cw_pd    pd     vss  10f
 Cw_pux   pu_x   vss  10f
 Cw_pdx   pd_x   vss  10f
-Cw_upi   up_i   vss  3f
-Cw_dni   dn_i   vss  3f
 Cw_out   out    vss  20f
 Cw_idle  idle   vss  20f
 Cw_vbp   vbp    vss  20f
