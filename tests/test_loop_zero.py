@@ -146,3 +146,61 @@ def test_line_zero_with_a_cycle_missing_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(pump, "cycle_charges", lambda wave, entry: (np.arange(5) * 1e-12, np.arange(5) * 1e-15))
     with pytest.raises(spice.SimulationError):
         pump.loop_line_zero(entry, 0.0, 60e-12, 1.1)
+
+
+# ----------------------------------------------------------------------------
+# Held zero: leading points, or the whole sweep
+# ----------------------------------------------------------------------------
+
+def held_pump(monkeypatch, zero, slope=SLOPE):
+    """The pump's decks as a line of charge against phase about zero, with
+    the calls recorded."""
+    calls = []
+    monkeypatch.setattr(pump, "operating_point", lambda entry, vmid, tag="": "guess")
+    monkeypatch.setattr(pump, "calibrate", lambda entry, vmid, guess="", tag="": 7e-12)
+
+    def sweep(entry, offsets, vmid, tag, guess=""):
+        calls.append(("sweep", len(offsets), tag))
+        phase = np.asarray(offsets) - 7e-12
+        return phase, slope * (phase - zero), None
+
+    def phase_sweep(entry, vmid, shift, guess="", tag=""):
+        calls.append(("whole", shift, tag))
+        half = (pump.SWEEP_POINTS - 1) // 2
+        fine = pump.SWEEP_STEP * np.arange(half, -half - 1, -1)
+        phase = np.concatenate([fine, [-pump.WIDE_PHASE, pump.WIDE_PHASE]])
+        return phase, slope * (phase - zero), None
+
+    monkeypatch.setattr(pump, "sweep", sweep)
+    monkeypatch.setattr(pump, "phase_sweep", phase_sweep)
+    return calls
+
+
+def test_held_zero_from_leading_points(monkeypatch):
+    calls = held_pump(monkeypatch, ZERO)
+    zero, shift = pump.loop_held_zero({"name": "typ"}, 1.1, "_loop")
+    assert zero == pytest.approx(ZERO, abs=1e-16)
+    assert shift == 7e-12
+    assert calls == [("sweep", pump.LOOP_SWEEP_POINTS, "sweep_loop")]
+
+
+def test_held_zero_early_of_the_leading_points_runs_the_whole_sweep(monkeypatch):
+    calls = held_pump(monkeypatch, -41.3e-12)
+    zero, _ = pump.loop_held_zero({"name": "typ"}, 1.1, "_settle")
+    assert zero == pytest.approx(-41.3e-12, abs=1e-16)
+    assert calls == [("sweep", pump.LOOP_SWEEP_POINTS, "sweep_settle"), ("whole", 7e-12, "_settle")]
+
+
+def test_held_zero_with_a_swapped_sign_fails(monkeypatch):
+    held_pump(monkeypatch, ZERO, slope=-SLOPE)
+    with pytest.raises(spice.SimulationError):
+        pump.loop_held_zero({"name": "typ"}, 1.1)
+
+
+def test_zero_and_lean_in_ps(monkeypatch):
+    monkeypatch.setattr(pump, "loop_held_zero", lambda entry, vmid, tag="": (61.3e-12, 7e-12))
+    monkeypatch.setattr(pump, "loop_line_zero", lambda entry, shift, zero, vmid, tag="": zero + 3.7e-12)
+    zero, lean = pump.loop_zero_and_lean_ps({"name": "typ", "vdd": 2.5}, 1.1, "_loop")
+    assert zero == pytest.approx(61.3, abs=1e-9)
+    assert lean == pytest.approx(3.7, abs=1e-9)
+    assert pump.loop_zero_ps({"name": "typ", "vdd": 2.5}, 1.1) == pytest.approx(61.3, abs=1e-9)
