@@ -450,3 +450,84 @@ Detector zero outside its aim. With the loop's edge the zero moved by −1.9, �
 Boosted sources leave their range. With boost on, each side falls off towards its own end of the range, up by 29% from 0.5 V to 2.0 V at typical and down by 11% from 2.0 V to 0.5 V, and the two differ by up to 45, 53 and 37% at typ, slow and fast. The cascodes and steering switches are sized for 0.44 mA (their netlist notes), and boost puts four times that through them. The fix belongs to the pump: cascodes and switches sized for the boosted current, or their own boost devices, so that the boosted match is known before boost is used in the model.
 
 Boost window negative at fast. The boosted kick of 0.875 V at fast (1957 µA on 1.841 pF) leaves a window of −0.125 V, so a boosted kick cannot stay inside 0.5 V to vdd − 0.5 V anywhere on vtune. Boost on wake is allowed only where this window is positive (the architecture, section 5), so it may not be used at fast as the pump stands. The fix is a smaller boost ratio or a current limited to about 1.5 mA at fast, which the pump's boost devices of the previous paragraph can give.
+
+## 35. Idle switches on the shifters' other outputs
+
+Each idle steering switch now takes its gate from the other output of its own shifter: the up idle switch from up (y of the up shifter) and the down idle switch from dn_b (y_b of the down shifter). Those are the matched outputs of section 27, whose edges cross within a few ps, so on both edges the source current passes from one switch to the other where their two gates cross, and pu and pd stay at their level through the change. The local inverters that drove the idle switches are gone. Their gates stay on every shifter output as gate loads, so each output still sees a 32 µm PMOS, a 16 µm NMOS and a 12/4 µm inverter's gates. The up idle switch is 24 µm wide instead of 32 µm, and an 8 µm PMOS gate load on up makes up its load. Standby and power-down see the same gate levels as before (the idle switch closed, the output switch open), so the pump's DC paths and keepers are unchanged.
+
+The cause was found with a current probe in each output switch's drain, in trial decks of five cycles near the zero with the output held at 0.5 V, vdd/2 and vdd − 0.5 V. Table 13 gives each side's charge in the cycle at 35.5 ps of error at typical, on the pump of section 33.
+
+Table 13 lists each output switch's charge against the output level, at typical.
+
+| Output level | Up (fC) | Down (fC) | Net (fC) |
+|--------------|---------|-----------|----------|
+| 0.5 V | 334.8 | −366.0 | −31.2 |
+| 1.25 V | 336.8 | −343.0 | −6.2 |
+| 2.0 V | 343.4 | −333.9 | 9.4 |
+
+The down side carried 32 fC of the change and the up side 9 fC. Integrated through the cycle, the down switch gave 38 fC more at 0.5 V than at vdd/2 at its turn-off and 14 fC less at its turn-on. Through a local inverter the idle switch closed only after the output switch had opened, and in that gap the down source drew its current from pd's own capacitance. pd followed the falling gate down from its level, 0.44 V at an output of 0.5 V and 1.08 V at vdd/2, to 0.26 to 0.38 V, and later recharged from the idle node. The charge that pd gave up therefore grew with its level, which follows the output while the down switch is in triode. The up side did the same above vdd/2, where pu leaves its cascode level of about 1.6 V and follows the output (2.11 V at an output of 2.0 V).
+
+With the idle switches on the other outputs, the same probe gave 375.8, 376.4 and 369.5 fC up and −371.0, −366.9 and −366.4 fC down at the three levels.
+
+## 36. Trials on the zero and its slope
+
+Table 14 lists the trial forms, from the same five-cycle decks with trial copies of the pump and the shifter. The zero is that of the line through the last four cycles, which read the zero of section 33 within 0.1 ps at vdd/2 and within 5 ps at the outer levels against the bench. The script and its run folders were not kept.
+
+Table 14 lists the detector zero in ps at the three output levels and its slope in ps/V, by trial form.
+
+| Form | Corner | 0.5 V | vdd/2 | vdd − 0.5 V | Slope |
+|------|--------|-------|-------|-------------|-------|
+| Section 33 | typ | 108.9 | 48.4 | 14.9 | −62.6 |
+| Up switches' wells on pu | typ | 70.5 | −22.3 | −26.8 | −64.8 |
+| Final drivers 1.5 times as wide | typ | 222.1 | 146.6 | 102.6 | −79.7 |
+| Local inverters skewed (up 6/12 µm, down 24/2 µm) | typ | 107.3 | 45.5 | 15.4 | −61.3 |
+| Idle switches on the other outputs, inverters kept | typ | 24.8 | 14.0 | 27.6 | 1.9 |
+| The same | slow | 29.5 | 19.7 | 53.2 | 17.2 |
+| The same | fast | 25.2 | 15.2 | 18.6 | −4.1 |
+| Inverters replaced by gate loads | typ | | 12.2 | | |
+| The same, up idle switch 24 µm | typ | 16.9 | 7.7 | 14.2 | −1.8 |
+| The same | slow | 16.7 | 2.2 | 32.8 | 11.7 |
+| The same | fast | 17.6 | 12.6 | 11.2 | −4.0 |
+| The same, down idle switch 20 µm | typ | | 8.0 | | |
+| Adopted, with the 8 µm gate load on up | typ | | 10.1 | | |
+
+The up switches' wells on pu remove their body effect, so pu sits lower and the up side conducts longer. That moved the zero by 70 ps but left the slope, because the down side's turn-off was untouched. Wider final drivers loaded the first stages and slowed the paths unequally (skews of 64.5 ps on and −71.2 ps off). Skewing the local inverters shortened the gap at turn-off too little to matter. A narrower up idle switch takes the current later as its gate falls and gives it up earlier as its gate rises, so the up side conducts longer. 24 µm moved the zero 4.5 ps earlier at typical, and at slow the gate loads and the narrower switch together moved it 17.5 ps. A 20 µm down idle switch as well changed the zero by 0.3 ps and was not kept.
+
+## 37. Figures after the change
+
+The sign-off bench was run at each corner on the tree of commit 41b3843 (`ECHOLOCK_JOBS=1 python3 -m benches.pump --corner CORNER`, three corners side by side). The same netlist had been run once before as a trial copy, with the same figures. This is the second attempt on the zero and slope rows after section 33, and it met both at every corner with every other pump row. Table 15 gives the figures, with those of Table 9 in brackets where they moved.
+
+Table 15 lists the pump bench figures at each corner with the idle switches on the shifters' other outputs.
+
+| Figure | typ | slow | fast | Row limit |
+|--------|-----|------|------|-----------|
+| zero_offset_ps | 9.92 (48.55) | 6.39 (50.47) | 14.35 (50.80) | within ±25, met |
+| zero_low_ps (0.5 V) | 22.32 (113.7) | 25.75 (114.2) | 21.11 (108.9) | |
+| zero_high_ps (vdd − 0.5 V) | 18.12 (17.5) | 41.66 (54.7) | 11.92 (−4.8) | |
+| zero_slope_ps_per_v | −2.80 (−64.2) | 11.57 (−43.3) | −5.66 (−70.0) | within ±30, met |
+| drive_up_on_ps | 537.8 (534.8) | 761.3 (757.6) | 398.5 (395.7) | |
+| drive_dn_on_ps | 515.7 (514.4) | 741.4 (739.3) | 377.0 (376.2) | |
+| drive_up_off_ps | 495.1 (494.2) | 710.3 (709.1) | 361.3 (360.8) | |
+| drive_dn_off_ps | 504.5 (502.8) | 715.6 (713.6) | 373.6 (372.2) | |
+| skew_on_ps | 22.02 (20.4) | 19.82 (18.35) | 21.50 (19.58) | within ±30, met |
+| skew_off_ps | −9.38 (−8.62) | −5.26 (−4.51) | −12.29 (−11.45) | within ±30, met |
+| gate_overlap_ps | 844.4 (846.5) | 1186 (1189) | 606.1 (608.3) | |
+| gate_overlap_margin_ps | 682.7 (644.7) | 992.8 (943.1) | 460.1 (431.8) | at least 0, met |
+| turn_on_ps | 61.7 (101.8) | 93.5 (145.6) | 46.0 (76.5) | |
+| pulse_margin_ps | 187.3 (150.2) | 282.5 (234.0) | 98.8 (71.0) | at least 0, met |
+| drive_power_uw | 1390 (1419) | 1203 (1227) | 1636 (1670) | |
+| flat_steps | 0 | 0 | 0 | 0, met |
+| gain_error_pct | 1.13 (−0.16) | 1.29 (−0.26) | 0.70 (−1.00) | at most 5, met |
+| kpd_ua | 436.8 | 372.6 | 509.8 | |
+| mismatch_max_pct | 0.40 | 0.88 | 0.41 | at most 2, met |
+| leakage_na (standby) | 0.0002 | 0.671 | 0.0042 | at most 1, met |
+| leakage_off_na (power-down) | 0.0017 | 0.981 | 0.0042 | |
+| frac_departure_rms_ps | 1.278 (2.066) | 1.494 (1.820) | 1.251 (2.018) | at most 5 at typ and slow, met |
+| frac_line_zero_ps | 9.04 | 6.02 | 13.78 | |
+| frac_lean_ps | −0.88 | −0.36 | −0.57 | |
+| frac_wrong_sign | 0 | 0 | 0 | |
+| lv_max_v | 1.250 | 1.185 | 1.310 | |
+| hv_max_v | 2.617 | 2.486 | 2.741 | |
+| core_time_s | 1189 | 1267 | 1352 | |
+
+The static currents, the boosted figures and the kick are those of section 34, since the static decks set all four switch gates and see the same levels as before. The turn-on is 30 to 52 ps shorter, because the idle switch now opens as the output switch closes instead of one inverter delay later, and the pulse and overlap margins grew by as much. The zero at vdd − 0.5 V at slow, 41.66 ps, is the largest at any level and corner. It lies outside ±25 ps, but the row holds the zero at vdd/2 and the slope over the three levels. The fractional line's zero lies within 0.9 ps of the sweep's zero at every corner.
