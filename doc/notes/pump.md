@@ -531,3 +531,7 @@ Table 15 lists the pump bench figures at each corner with the idle switches on t
 | core_time_s | 1189 | 1267 | 1352 | |
 
 The static currents, the boosted figures and the kick are those of section 34, since the static decks set all four switch gates and see the same levels as before. The turn-on is 30 to 52 ps shorter, because the idle switch now opens as the output switch closes instead of one inverter delay later, and the pulse and overlap margins grew by as much. The zero at vdd − 0.5 V at slow, 41.66 ps, is the largest at any level and corner. It lies outside ±25 ps, but the row holds the zero at vdd/2 and the slope over the three levels. The fractional line's zero lies within 0.9 ps of the sweep's zero at every corner.
+
+## 38. Outer-level sweep length on the new pump
+
+With the zero at every level now within about 35 ps of the zero at vdd/2, the two outer sweeps were tried again at 21 points (−50 to +50 ps about the zero at vdd/2) to save the bench's time (`python3 -m benches.pump --corner typ` on the tree of commit cc4825c with LEVEL_POINTS at 21, its run folder not kept). They read 18.30 ps at 0.5 V and 15.86 ps at vdd − 0.5 V, 4.0 and 2.3 ps from the full sweeps of Table 15, and a slope of −1.63 ps/V against −2.80 ps/V. The bench took 1022 core seconds against 1189, so the saving was 14% of the bench for up to 4 ps on a zero. The full length was kept.
