@@ -57,8 +57,8 @@ MASH_WARM    = 64        # moduli dropped so the pattern is the settled one
 
 # Detector zero against the output level: the two outer levels take the
 # fine sweep's length about the zero at vdd/2, in the same late-to-early
-# order. At typical a 21-point sweep read the zero 1.7 ps late at 0.5 V and
-# 1.4 ps early at vdd - 0.5 V.
+# order. At typical a 21-point sweep read the zero up to 4 ps off for 14%
+# less time.
 LEVEL_MARGIN = 0.5       # outer levels this far inside the rails
 LEVEL_STEP   = 5e-12
 LEVEL_POINTS = 41        # -100 ps to +100 ps
