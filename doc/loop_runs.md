@@ -290,3 +290,38 @@ The loop balanced 2.99 ps early of the zero plus the lean, and 0.70 ps late of t
 The two runs took about the same time, so the bench's wall time is its longer run's, about half its core time. Each run took two to three times its time in attempts 15 and 9 (647 and 536 s). The transistor run spent 1.4 minutes on its power-up, 9.5 on the zero and the lean (the pump's fractional case alone 4.6) and 16.4 on its run session. The settling run spent 18.5 minutes on its 256 cycles through the converter, against 6 to 7 minutes with the kit buffer. The rest is the machine's load: both runs were timed beside other engineers' simulations.
 
 A settling run at typical made earlier with the converter (`python3 -m benches.settle --corner typ --code 13`, run folder not kept) settled 16.5 ps early of its 92.91 ps zero, so no window held. The level shifters were replaced in the tree while its zero was swept, so the zero and the run did not see the same drive, and the run is no figure of either design.
+
+## 11. Run time: the zero and the lean from shorter pump decks
+
+The loop bench now takes the transistor run's detector zero and lean, and the settling run's zero, from the leading cycles of the pump bench's held sweep and fractional case (Loop bench design notes, section 21). Its decks are otherwise those of attempt 17. The bench was run once at typical and once at fast (`python3 -m benches.loop --corner typ` and `--corner fast`, on the tree of commit 5bbd9ca with attempt 17's circuits, the two corners side by side, four to five other simulations on the machine, run folders not kept). Table 9 lists the figures against attempt 17.
+
+| Figure | attempt 17, typ | typ | fast |
+|--------|-----------------|-----|------|
+| band code, preset vtune (V), K_vco (MHz/V) | 13, 1.111, 67.46 | 13, 1.111, 67.46 | 22, 1.145, 66.24 |
+| detector_zero_ps at the preset | 60.85 | 60.85 | 66.18 |
+| pump_lean_ps | 3.686 | 3.686 | 3.582 |
+| charge_zero_ps | 61.55 | 61.55 | 67.57 |
+| balance_ps (balance_raw_ps) | −2.987 (0.700) | −2.986 (0.700) | −2.193 (1.389) |
+| start_phase_error_ps | 5.416 | 5.416 | 4.951 |
+| start_freq_error_ppm | −61.66 | −61.66 | −16.37 |
+| hold_freq_error_ppm (last 8 cycles) | 114.2 | 114.2 | 77.24 |
+| hold_phase_error_ps (last 4 cycles) | 12.40 | 12.40 | 10.24 |
+| count_errors (periods) | 0 (13) | 0 (13) | 0 (13) |
+| sign_errors (judged) | 0 (10) | 0 (10) | 0 (9) |
+| power_mw | 57.0 | 57.0 | 71.35 |
+| settling run: detector zero at its preset (ps) | 71.04 at 1.011 V | 71.04 at 1.011 V | 76.75 at 1.035 V |
+| settle_start_phase_error_ps | −49.87 | −49.87 | −49.92 |
+| settle_freq_error_ppm (last 128 cycles) | 3.202 | 3.202 | 2.004 |
+| settle_phase_error_ps (last 16 cycles) | 4.276 | 4.276 | 2.467 |
+| settle_time_us | 0.476 | 0.476 | 0.172 |
+| zero and lean decks, wall (s) | 572 | 411 | 442 |
+| settling run's zero decks, wall (s) | 288 | 240 | 228 |
+| run session, wall (s) | 983 | 1272 | 1536 |
+| settling run's 256 cycles, wall (s) | 1113 | 1344 | 1358 |
+| transistor_wall_s, transistor_core_s | 1678, 1675 | 1792, 1785 | 2114, 2107 |
+| settle_wall_s, settle_core_s | 1585, 1584 | 1760, 1756 | 1859, 1853 |
+| wall_time_s, core_time_s | 1678, 3260 | 1800, 3542 | 2114, 3961 |
+
+At typical every figure is attempt 17's. The zero is the same to 1e-14 ps, the lean moved by 0.0004 ps, and the settling run, whose zero and placement did not change, printed exactly its figures. The leading decks cut the zero and the lean from 572 to 411 s of wall time and the settling run's zero from 288 to 240 s. The bench as a whole still took longer than attempt 17, because the decks that did not change ran 21 to 29% slower on the more loaded machine (the run session 1272 s against 983 s, the settling run 1344 s against 1113 s). At equal load the change saves about 210 core seconds in the transistor run and about 110 in the settling run, a tenth of the bench, so the bench stays well above the 30 core-minutes and 18 minutes of wall time that CI gives it.
+
+At fast the hold rows, the power row and both settled rows are met, no divider period was miscounted and no judged cycle had the wrong sign. The fast run was the slower of the two, with a run session of 1536 s. The pump's circuit changed after commit 5bbd9ca (the idle steering switches' drive), and the bench has not been run on it.

@@ -160,3 +160,48 @@ The loop bench takes the band preset first (three oscillator points), then start
 ## 20. First run started at the expected balance
 
 The loop bench was run once at typical with the changes of sections 17 to 19 (`python3 -m benches.loop --corner typ`, attempt 17 of Loop runs, section 10). The loop balanced 2.99 ps early of the detector zero plus the lean (balance_ps −2.987, balance_raw_ps 0.700, lean 3.69 ps on a zero of 60.85 ps), and no cycle of ten had the wrong sign. It held 114.2 ppm and 12.40 ps over its last cycles, still drifting late by about 1 ps a cycle, which is now the oscillator's start 61.7 ppm slow of the target rather than the balance. The settling run met both settled rows (3.20 ppm, 4.28 ps, 0.476 us) through the converter. The bench took 1678 s of wall time and 3260 core seconds, its transistor run 1675 and its settling run 1584, beside other simulations. The settling run through the converter costs about three times its run with the kit buffer, so the two runs now take about as long as each other.
+
+## 21. Run time of the loop bench
+
+Attempt 17 at typical (Loop runs, section 10) took 1678 s of wall time and 3260 core seconds, against about 30 core-minutes a corner and about 18 minutes of wall time that CI can give the bench. Table 21 lists where its time went, from the run folders of that run (wall seconds of each deck, beside four to six other simulations).
+
+| Run | Deck | Wall (s) |
+|-----|------|----------|
+| bench | band choice, three one-point oscillator decks, and the three-point preset deck | 38 |
+| transistor | power-up | 84 |
+| transistor | operating point and calibration of the pump's phase decks | 23 |
+| transistor | held sweep, 44 cycles | 274 |
+| transistor | fractional case, 42 cycles | 275 |
+| transistor | run session, 31,669 points at the fixed 4.08 ps step over 128.7 ns | 983 |
+| settling | seven-point tuning curve and vtune step | 147 |
+| settling | path deck, PFD held, 8 cycles | 37 |
+| settling | operating point, calibration and held sweep at 1.011 V | 288 |
+| settling | run, 79,992 points over 2.098 us | 1113 |
+
+The transistor run's core seconds exceed the sum of its decks by about 280 s, most likely the Icarus side of d_cosim in the run session. In the path deck, which has the run's circuit, ngspice solves 2954 equations, takes 2.7 Newton iterations a point and spends 83% of its time loading the devices, so the time of a deck follows its points. In the settling run, 29,832 points lie at the 50 ps maximum step and cover 1.49 us of the 2.10 us. Each 20 ps interval of the comb takes four or five points, because ngspice cuts the step to a tenth of the interval at every breakpoint, and the comb spans 510 ps of every cycle.
+
+The zero and the lean that the loop takes from the pump are now measured by `loop_zero_and_lean_ps` in benches/pump.py, and the settling run's zero by `loop_zero_ps`. Both run the pump bench's own decks, cut short. The held sweep runs from late to early and the zero lies 40 to 90 ps late of the calibrated edge, so only its first 25 points are run (+100 ps to −20 ps about the calibrated edge). Points after them do not act on them, so they are the same transient as the pump bench's and cross the zero in the same place. When fewer than five points lie early of the zero, the whole sweep is run. The fractional case keeps its first three offsets (−60, 0 and +60 ps), which are the only ones its line zero is fitted to, with the pattern of the whole case. At typical with the output held at 1.1107 V, on one tree, the whole decks and the cut ones gave the same zero (60.8516 ps) and leans of 3.6868 and 3.6864 ps, and took 677 and 438 s of wall time and 607 and 397 core seconds (function calls run by hand, side by side, run folders not kept). The held sweep went from 302 to 185 s and the fractional case from 350 to 229 s.
+
+Four other levers were measured and left out.
+
+- A larger maximum step in the settling run (200 ps) or a wider comb spacing (30 ps) moved its settled figures by far more than their noise allows (section 22).
+- A comb spacing of 40 ps moved the converter's path by 0.37 ps in the path deck (260.18 ps against 259.82 ps, spread 0.24 ps against 0.04 ps). A spacing of 30 ps moved it by 0.01 ps, and a 5 ps maximum step with no comb read 259.67 ps (path decks at typical, run by hand, run folders not kept).
+- Fewer settling cycles move the last window. Read from the first cycles of attempt 17's own record, the settled figures are 3.20 ppm and 4.28 ps after 256 cycles, 0.17 ppm and 6.04 ps after 240, 4.54 ppm and 6.10 ps after 224, and 7.91 ppm and 7.55 ps after 192, because the net phase still wanders by several ps over the last 128 cycles.
+- The two runs measure their zeros at levels 0.1 V apart, where the zero differs by about 10 ps, so neither can take the other's. The transistor run's preset takes three oscillator points and the settling run's table seven others, so one deck for both saves one point.
+
+## 22. Settled figures move with the settling run's time steps
+
+The settling run at typical was run again from attempt 17's fit, paths and zero with one change to its time steps at a time (benches/settle.py with the constants changed, run by hand on the tree of attempt 17's circuits, run folders not kept). Table 22 lists what each printed against attempt 17's run.
+
+| Deck | Points (rejected) | settle_freq_error_ppm | settle_phase_error_ps | settle_time_us | largest divider edge departure (ps) |
+|------|-------------------|-----------------------|-----------------------|----------------|-------------------------------------|
+| attempt 17: 50 ps maximum step, 20 ps comb | 79,992 | 3.202 | 4.276 | 0.476 | 0.253 |
+| 200 ps maximum step | 58,901 (6,107) | 3.156 | 2.807 | 0.172 | 0.228 |
+| 30 ps comb | 69,797 (5,690) | 1.460 | 0.235 | 0.188 | 0.403 |
+| both | 48,669 (6,271) | 2.128 | 0.054 | 0.180 | 0.436 |
+
+Every deck started within 0.12 ps of attempt 17 (−49.87 ps), and the net phase stayed within about 2 ps of attempt 17's course through the first 0.5 us. After it, the courses drifted apart by up to about 7 ps in single cycles, and the settled phase moved by up to 4.2 ps and the frequency by up to 1.7 ppm, while the converter's path in the path deck moved by 0.01 ps or less. These run decks took 3.3 to 3.7 Newton iterations a point, against 2.7 in the path deck, and rejected 8 to 11% of their points, so the decks with fewer points saved far less time than points. The likely cause is the pump's net charge a cycle, which the loop nulls. At the pump's slope of about 0.44 fC/ps, 4 ps is about 1.8 fC out of the 100 to 200 fC that each cycle moves under the modulator's pattern, which is within what trap at a reltol of 1e-3 resolves when the steps through the pump's switching change. The settled rows therefore carry a numerical spread of several ps and ppm at typical, inside their limits of 10 ps and 10 ppm, and the settle time moves with whichever window is marginal. The deck keeps its 50 ps maximum step and 20 ps comb, so its figures stay those of attempt 17's deck.
+
+## 23. Bench time after the shorter zero decks
+
+The loop bench with the zero and lean of section 21 was run at typical and at fast side by side (`python3 -m benches.loop --corner typ` and `--corner fast`, Loop runs, section 11, run folders not kept). At typical it printed every figure of attempt 17, with the lean 0.0004 ps apart, and took 1800 s of wall time and 3542 core seconds, against 1678 and 3260, because the run session and the settling run, unchanged, ran 21 to 29% slower beside the other simulations of the machine. At fast it took 2114 s and 3961 core seconds. The run session and the settling run's 256 cycles take about two thirds of the bench's core seconds, and neither can be shortened without changing what its figures are (sections 21 and 22, and Loop runs, section 3), so the bench stays well above the 30 core-minutes a corner and 18 minutes of wall time that CI gives it.
