@@ -325,3 +325,32 @@ The loop bench now takes the transistor run's detector zero and lean, and the se
 At typical every figure is attempt 17's. The zero is the same to 1e-14 ps, the lean moved by 0.0004 ps, and the settling run, whose zero and placement did not change, printed exactly its figures. The leading decks cut the zero and the lean from 572 to 411 s of wall time and the settling run's zero from 288 to 240 s. The bench as a whole still took longer than attempt 17, because the decks that did not change ran 21 to 29% slower on the more loaded machine (the run session 1272 s against 983 s, the settling run 1344 s against 1113 s). At equal load the change saves about 210 core seconds in the transistor run and about 110 in the settling run, a tenth of the bench, so the bench stays well above the 30 core-minutes and 18 minutes of wall time that CI gives it.
 
 At fast the hold rows, the power row and both settled rows are met, no divider period was miscounted and no judged cycle had the wrong sign. The fast run was the slower of the two, with a run session of 1536 s. The pump's circuit changed after commit 5bbd9ca (the idle steering switches' drive), and the bench has not been run on it.
+
+## 12. Slow corner on the idle switches' new drive
+
+The loop bench was run once at slow on the pump whose idle switches take the other output of their own shifter (`python3 -m benches.loop --corner slow` on the tree of commit cc4825c, beside five to seven other simulations, run folders not kept). Table 10 lists its figures. The detector zero at the preset fell from the 60 to 70 ps of attempt 17 to 7.14 ps, the loop balanced 0.02 ps early of the zero plus the lean, and no cycle had the wrong sign.
+
+| Figure | slow |
+|--------|------|
+| band code, preset vtune (V), K_vco (MHz/V) | 6, 1.116, 67.48 |
+| detector_zero_ps at the preset | 7.142 |
+| pump_lean_ps | −0.251 |
+| charge_zero_ps | 6.871 |
+| balance_ps (balance_raw_ps) | −0.021 (−0.272) |
+| start_phase_error_ps | 2.048 |
+| start_freq_error_ppm | −121.2 |
+| hold_freq_error_ppm (last 8 cycles) | 174.3 |
+| hold_phase_error_ps (last 4 cycles) | 11.63 |
+| count_errors (periods) | 0 (13) |
+| sign_errors (judged) | 0 (9) |
+| power_mw | 45.63 |
+| settling run: detector zero at its preset (ps) | 8.272 at 1.023 V |
+| settle_start_phase_error_ps | −49.98 |
+| settle_freq_error_ppm (last 128 cycles) | 1.608 |
+| settle_phase_error_ps (last 16 cycles) | 0.639 |
+| settle_time_us | 0.188 |
+| transistor_wall_s, transistor_core_s | 1689, 1681 |
+| settle_wall_s, settle_core_s | 1574, 1569 |
+| wall_time_s, core_time_s | 1689, 3251 |
+
+With attempt 17 at typical and the run of section 11 at fast, both on the earlier idle-switch drive, every corner has now run the ten cycles with no wrong-sign cycle and a balance within 3 ps of the zero plus the lean.
