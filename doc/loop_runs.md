@@ -354,3 +354,23 @@ The loop bench was run once at slow on the pump whose idle switches take the oth
 | wall_time_s, core_time_s | 1689, 3251 |
 
 With attempt 17 at typical and the run of section 11 at fast, both on the earlier idle-switch drive, every corner has now run the ten cycles with no wrong-sign cycle and a balance within 3 ps of the zero plus the lean.
+
+## 13. Attempt 18: forty cycles on the idle switches' new drive
+
+Attempt 18 is `make loop40` on the tree of commit 41b3843, the pump with the matched drive and its idle switches on the shifters' other outputs, beside five to seven other simulations. The run itself took 65 minutes of wall time and 64.5 core-minutes. The target then stopped in its plot, because the Python it ran under had no matplotlib, before it printed its figures. Its finished run folders were read again by the bench's own analysis through a wrapper that returns a run's folder when the deck written is identical to the one that ran there, so no deck was run twice (the wrapper and the run folders were not kept). Table 11 lists the figures beside those of attempt 16 on the earlier pump.
+
+| Figure | attempt 16 | attempt 18 |
+|--------|------------|------------|
+| detector_zero_ps at the preset | 71.53 | 10.39 |
+| pump_lean_ps | not measured | −0.456 |
+| charge_zero_ps | | 8.100 |
+| balance_ps (balance_raw_ps) | | −1.829 (−2.285) |
+| start_phase_error_ps | | 1.271 |
+| start_freq_error_ppm | | −61.77 |
+| hold_freq_error_ppm (last 8 cycles) | 26.24 | 1.294 |
+| hold_phase_error_ps (last 4 cycles) | 32.61 | 14.81 |
+| count_errors (periods) | 0 | 0 (43) |
+| sign_errors (judged) | 1 (39) | 0 (39) |
+| power_mw | 56.49 | 56.87 |
+
+The net phase rose from 1.3 ps to about 14 ps over the first 20 cycles while the loop took up the oscillator's start 61.8 ppm slow of the target, and then held between 13 and 17 ps, with the mean frequency of the last 8 cycles within 1.3 ppm. No cycle in 39 had the wrong sign. doc/plots/lock_tr_typ.png is this run's plot.
