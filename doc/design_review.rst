@@ -426,3 +426,141 @@ taken up with its repair and the run that covers it.
        the lag: 57.0, 55.6 and 57.3 deg at typ, slow and fast, 2.8 to
        3.7 deg below the margin without it (doc/notes/filter.md,
        section 7).
+
+5. Findings from the review of the pump's drive and the loop's balance
+======================================================================
+
+The pump's drive, the detector zero, the loop's balance and the spur were
+read again as a design review of what had landed with the loop in CI, and
+the changes to the plan that followed were reviewed before the work. The
+table keeps each finding with its repair and the run or test that covers
+it. Figures are from the schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-20
+     - About 25 to 30 mV of ripple on vtune in each reference cycle, with
+       the ripple pole 4 to 6 times below the reference, could put the
+       reference spur within 5 dB of its row, and no bench measured it.
+     - Medium
+     - A spur bench runs the PFD, both shifters, the pump and the filter
+       free at the loop's balance in integer and fractional mode, with the
+       varactor and monitor on vtune and K_vco read on the loop's band in
+       the same bench, and prints the spur at the reference and at the
+       fractional offsets. The ripple pole moves down only if the margin
+       on the row falls under 6 dB.
+     - Row reference_spur with 8 mismatch samples (``spur`` bench).
+       Estimates without mismatch on the matched drive: -88.8, -94.2 and
+       -84.7 dBc at typ, slow and fast, 39.7 dB or more of margin, so the
+       pole stays (Reference spur notes, section 2).
+   * - R-22
+     - The up switch's gate crossed half of vdd 136 to 256 ps before the
+       down switch's on turn-on and 152 to 297 ps before it on turn-off,
+       inside a 1.3 to 2.3 ns overlap, because y had one thick stage more
+       than y_b. Each cycle left a packet of each sign whose residue moved
+       the detector zero by about -100 ps/V of output level.
+     - High
+     - level_up has common-gate thick pull-downs driven at their sources
+       from vddl inverters, and two matched stages from each latch node,
+       y_b from one and y from the other. Every shifter output carries the
+       same gates. The PFD's reset lost its delay cell and its RC stage
+       halved.
+     - Rows pump_skew_on and pump_skew_off (within +-30 ps) at every
+       corner: 20.4, 18.4 and 19.6 ps on, -8.6, -4.5 and -11.5 ps off at
+       typ, slow and fast (Detector, pump, filter and monitor design
+       notes, section 33). Each idle switch then took the other output of its
+       own shifter, so the current changes sides where the two gates cross
+       and pu and pd hold their level (same notes, section 35). Rows
+       pump_zero (within +-25 ps) and pump_zero_slope (within +-30 ps/V):
+       9.92, 6.39 and 14.35 ps, -2.80, 11.57 and -5.66 ps/V at typ, slow
+       and fast (same notes, section 37).
+   * - R-23
+     - The ten cycles started at the bench's detector zero while the loop
+       balanced 14 to 23 ps later, so the hold figures measured a drift
+       towards the balance and not a held loop.
+     - Medium
+     - The loop bench prints its balance (the zero of the line through
+       charge against raw error) less the detector zero less the pump's
+       lean, with the figure without the lean beside it, and starts the
+       ten cycles at the detector zero plus the lean.
+     - Row loop_balance (within +-10 ps) at every corner. Attempt 17 at
+       typical: -2.99 ps (0.70 ps without the lean), no wrong-sign cycle
+       (Loop runs, section 10), -0.02 ps at slow on the final
+       pump (section 12). ``make loop40`` on the final pump, attempt 18:
+       balance -1.83 ps, 1.29 ppm and 14.8 ps over the last cycles, no
+       wrong-sign cycle in 39 (section 13).
+   * - R-24
+     - The pump bench drove the PFD's divider pin from a kit inverter,
+       while in the loop the pin is cml2cmos's output, so the zero the loop
+       is placed from was measured on another edge.
+     - Medium
+     - The pump bench drives the pin through cml2cmos from a source with
+       the MMD output's levels, edges and load resistor, read from the
+       divider bench at each corner, with the converter's guesses from
+       that bench. cml2cmos joins the pump and filter benches' cells.
+     - ``pump`` and ``filter`` benches at every corner (Detector, pump,
+       filter and monitor design notes, section 34).
+   * - R-25
+     - Only the pump's static decks failed when ngspice fell back from its
+       operating point to the transient operating point, and the filter's
+       impedance deck logged a NaN in a temperature-limiting function.
+     - Low
+     - spice.run logs the fallback for every deck and fails decks with an
+       op, dc, ac or noise analysis. The NaN comes from the self-heating
+       network of the npn13G2 diode loads on bias_track's unused outputs
+       at the all-zero start. Runs started from the converged point give
+       the same impedance within 1e-10.
+     - tests/test_spice_fallback.py, every bench at every corner (Loop
+       filter design notes, section 8).
+   * - R-26
+     - The loop and settling benches imported each other.
+     - Low
+     - closing_edge and the balance line moved to the shared measures.
+     - tests/test_measure.py.
+   * - DR-22
+     - A fallback check on every deck would stop the divider bench at
+       fast, whose transient starts from the transient operating point.
+     - High
+     - A transient may start from the transient operating point and is
+       logged, the other analyses fail.
+     - ``divider`` bench at fast: count_errors 0 with the check in place.
+   * - DR-23
+     - cml2cmos in the shared phase deck would stop the filter bench under
+       sign-off, because its cell list did not name the converter.
+     - Medium
+     - cml2cmos joins the filter bench's cells in the same change.
+     - Row filter_phase_margin at every corner.
+   * - DR-24
+     - The settling run kept a kit buffer on the divider pin while its
+       zero moved to cml2cmos.
+     - Medium
+     - The settling run drives the pin through the transistor cml2cmos
+       from a behavioural ramp with the MMD output's levels, edges and
+       load resistor, the same as the pump bench.
+     - Rows lock_settled_frequency and lock_settled_phase at every corner
+       (Loop bench design notes, section 18).
+   * - DR-25
+     - The overlap was read on a dummy gate, and an overlap under 700 ps at
+       slow needs a much faster drive than the reset rule alone gives.
+     - Medium
+     - The overlap is read on the switch gates. A row holds it at least the
+       slower side's turn-on plus 100 ps, and the 700 ps at slow is an
+       aim.
+     - Row pump_gate_overlap at every corner: margins of 683, 993 and
+       460 ps (Detector, pump, filter and monitor design notes,
+       section 37). The overlap at slow is about 1.19 ns, so the aim is
+       not reached: the on-delay there is 758 ps against about 450.
+   * - DR-26
+     - A balance row without the pump's own lean under the pattern would
+       pass a loop balanced 8 ps early of the zero.
+     - Medium
+     - The pump bench prints its lean at every corner, and the balance row
+       subtracts it, with the uncorrected figure printed beside it.
+     - Rows loop_balance and pump_frac_departure at every corner.
