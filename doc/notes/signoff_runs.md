@@ -62,3 +62,22 @@ The loop bench joined the sign-off run with its two runs at every corner (doc/no
 | bias | 15 | 14 | 13 |
 
 The loop bench sets the run's wall time. At fast it took 24.7 core-minutes, about 14 for the transistor run with its preset, power-up and detector zero, and 11 for the settling run with its fit and its own zero, of which the run itself took about 8 (from the run folders' times). Its limit is 110 minutes, over four times its longest corner.
+
+## 5. Run time with the matched drive, the spur bench and the two loop runs side by side
+
+The clean clone of commit cc0ce1a passed `bash .ci/run` with an empty HOME on 8 cores and ended SIGNOFF OPEN, with every open item in signoff/pending. It took 59.9 minutes of wall time, and signoff's walltime report added up to 406.4 core-minutes, against CI's aim of about 30 minutes and 220 core-minutes. On a 2-core machine it would not finish within CI's 120 minutes. Table 5 lists the core seconds of each bench.
+
+| Bench | typ | slow | fast |
+|-------|-----|------|------|
+| loop | 4072 | 3975 | 4443 |
+| pump | 1495 | 1440 | 1554 |
+| vco | 579 | 523 | 838 |
+| isf | 377 | 403 | 446 |
+| filter | 251 | 290 | 330 |
+| divider | 263 | 307 | 283 |
+| amp | 184 | 209 | 219 |
+| monitor | 54 | 59 | 62 |
+| bias | 36 | 33 | 37 |
+| spur, 8 mismatch samples at typical | 191 to 212 each, 1620 in all | | |
+
+Two causes are mixed in these figures. The benches that did not change ran about 2.5 times their core time of section 4 (vco 579, 523 and 838 core seconds against 219, 192 and 329), with eleven simulations on eight cores for most of the run, because each loop bench adds a second process. The rest is work added in this change: the loop bench's settling run drives its divider pin through the transistor cml2cmos (about three times its earlier points), both loop runs measure the pump's lean as well as its zero, the pump bench sweeps the zero at three output levels and runs its fractional case at every corner, and the spur bench runs 8 samples. The loop bench's two runs took 2100 and 1972 core seconds at typical side by side, and its wall time was 2674, 2619 and 2920 s at typ, slow and fast, which set the run's wall time. The cuts measured so far are in the Loop bench design notes, sections 21 to 23, and the Detector, pump, filter and monitor design notes, section 38.
