@@ -22,6 +22,7 @@ CYCLES       = 2         # the first cycle from the operating point is not read
 EDGE         = 100e-12   # source rise and fall
 SOURCE_OHMS  = 50
 MAX_STEP     = 20e-12
+RELTOL       = 1e-4      # the bench's decks; the loop's own decks take LOOP_RELTOL
 # A cycle's charge is read from a quarter period before its edges, because
 # at slow the late side's turn-off ends up to 4.6 ns after them.
 OPEN_BEFORE  = 2e-9
@@ -62,6 +63,7 @@ MASH_WARM    = 64        # moduli dropped so the pattern is the settled one
 LEVEL_MARGIN = 0.5       # outer levels this far inside the rails
 LEVEL_STEP   = 5e-12
 LEVEL_POINTS = 41        # -100 ps to +100 ps
+LEVEL_PREFIX = 28        # +100 ps to -35 ps, run first
 
 # Modulator kick on C2: the largest phase error of the settled pattern over
 # N from 19.2 to 20.16 in steps of 0.01, each over this many cycles
@@ -204,13 +206,15 @@ def divider_drive_lines(entry, edges, div_clk="div_clk", ib="ib_c2c", vss="0", i
     return "\n".join(lines) + "\n"
 
 
-def phase_deck(entry, shifts, vmid, held=False, guess="", probes=PROBES, title="pump phase points"):
+def phase_deck(entry, shifts, vmid, held=False, guess="", probes=PROBES, title="pump phase points",
+               reltol=RELTOL):
     """Reference and divider sources for len(shifts) cycles, the divider
     edge of cycle k late by shifts[k] at its source.
 
     held puts a source on the pump output at vmid, so every cycle sees the
     same output and its charge is read from the current into that source.
-    guess holds .nodeset lines of the operating point."""
+    guess holds .nodeset lines of the operating point, and reltol is the
+    transient's relative tolerance."""
     vddl = entry["vddl"]
     vdd = entry["vdd"]
     stop = FIRST_EDGE + (len(shifts) - 1) * PERIOD + CLOSE_AFTER
@@ -220,7 +224,7 @@ def phase_deck(entry, shifts, vmid, held=False, guess="", probes=PROBES, title="
     return f"""* {title}
 {spice.header(entry)}
 {spice.cells(SUBCELLS)}
-.option method=trap reltol=1e-4
+.option method=trap reltol={reltol:g}
 {supplies(entry)}
 * reference behind 50 ohm
 Vref    ref_src 0 pulse(0 {vddl} {FIRST_EDGE - EDGE / 2} {EDGE} {EDGE} {width} {PERIOD})
@@ -780,9 +784,9 @@ def source_shift(offsets, phases):
     return -float(np.mean(lag))
 
 
-def calibrate(entry, vmid, guess="", tag=""):
+def calibrate(entry, vmid, guess="", tag="", reltol=RELTOL):
     """Source offset that puts the divider edge on the reference edge."""
-    deck = phase_deck(entry, np.zeros(CYCLES), vmid, guess=guess, probes=PROBES[:3])
+    deck = phase_deck(entry, np.zeros(CYCLES), vmid, guess=guess, probes=PROBES[:3], reltol=reltol)
     folder, _ = spice.run(deck, f"pump_{entry['name']}_cal{tag}")
     phase, _ = cycle_charges(spice.wrdata(folder / "wave.txt", 3), entry)
     return source_shift([0.0], [np.mean(phase[1:])])
@@ -804,14 +808,15 @@ def operating_point(entry, vmid, tag=""):
                      for k in range(0, len(names), 8))
 
 
-def sweep(entry, offsets, vmid, tag, guess=""):
+def sweep(entry, offsets, vmid, tag, guess="", reltol=RELTOL):
     """Phase error and charge at each source offset, one cycle an offset in
     one transient with the output held at vmid, and the record.
 
     The first cycle repeats the first offset and is not read, so offset k
     is cycle k + 1 of the record."""
     shifts = np.concatenate([[offsets[0]], offsets])
-    folder, _ = spice.run(phase_deck(entry, shifts, vmid, held=True, guess=guess), f"pump_{entry['name']}_{tag}")
+    folder, _ = spice.run(phase_deck(entry, shifts, vmid, held=True, guess=guess, reltol=reltol),
+                          f"pump_{entry['name']}_{tag}")
     wave = spice.wrdata(folder / "wave.txt", len(PROBES))
     phase, charge = cycle_charges(wave, entry)
     if phase.size != shifts.size:
@@ -903,6 +908,11 @@ def zero_and_lean_ps(corner=None, vmid=None, tag=""):
 LOOP_SWEEP_POINTS = 25      # the fine sweep's first points, +100 ps to -20 ps
 LOOP_PAST_ZERO    = 5       # least points swept past the zero
 LOOP_FRAC_OFFSETS = 3       # FRAC_OFFSETS within FRAC_RANGE, which come first
+# The loop's decks solve to the loop runs' own tolerance, which takes about
+# a quarter less time: at typical the zero moved by 0.02 ps and the line's
+# zero under the pattern by 0.24 ps against 1e-4 (Detector, pump, filter
+# and monitor design notes)
+LOOP_RELTOL       = 1e-3
 
 
 def prefix_zero(phase, charge, past=LOOP_PAST_ZERO):
@@ -930,10 +940,10 @@ def loop_held_zero(entry, vmid, tag=""):
     not act on them, so the leading points are the same transient as the
     bench's and cross the zero where it does."""
     guess = operating_point(entry, vmid, tag)
-    shift = calibrate(entry, vmid, guess, tag)
+    shift = calibrate(entry, vmid, guess, tag, LOOP_RELTOL)
     half = (SWEEP_POINTS - 1) // 2
     fine = shift + SWEEP_STEP * np.arange(half, -half - 1, -1)
-    phase, charge, _ = sweep(entry, fine[:LOOP_SWEEP_POINTS], vmid, "sweep" + tag, guess)
+    phase, charge, _ = sweep(entry, fine[:LOOP_SWEEP_POINTS], vmid, "sweep" + tag, guess, LOOP_RELTOL)
     zero = prefix_zero(phase, charge)
     if zero is None:
         log(f"zero not crossed within the first {LOOP_SWEEP_POINTS} points, so the whole sweep")
@@ -952,7 +962,7 @@ def loop_line_zero(entry, shift, zero, vmid, tag=""):
     offsets = np.concatenate([np.zeros(FRAC_SKIP)] + [np.full(FRAC_RUN, offset) for offset in kept])
     pattern = mash_pattern(whole)[:offsets.size]
     deck = phase_deck(entry, shift + zero + offsets + pattern, vmid, probes=PROBES[:3],
-                      title="pump under the modulator's pattern")
+                      title="pump under the modulator's pattern", reltol=LOOP_RELTOL)
     folder, _ = spice.run(deck, f"pump_{entry['name']}_frac{tag}")
     phase, charge = cycle_charges(spice.wrdata(folder / "wave.txt", 3), entry)
     if phase.size != offsets.size:
@@ -993,7 +1003,14 @@ def level_zero(entry, vmid, shift, around, tag, points=LEVEL_POINTS):
     centre = around
     for attempt in range(2):
         offsets = shift + centre + LEVEL_STEP * np.arange(half, -half - 1, -1)
-        phase, charge, _ = sweep(entry, offsets, vmid, f"level{tag}_{attempt}", guess)
+        # the leading points first: the sweep runs late to early and later
+        # points do not act on earlier ones, so a zero crossed with
+        # LOOP_PAST_ZERO points to spare is the whole sweep's zero
+        phase, charge, _ = sweep(entry, offsets[:LEVEL_PREFIX], vmid, f"level{tag}_{attempt}", guess)
+        zero = prefix_zero(phase, charge)
+        if zero is not None:
+            return zero
+        phase, charge, _ = sweep(entry, offsets, vmid, f"level{tag}_{attempt}_whole", guess)
         order = np.argsort(phase)
         zero = zero_crossing(phase, charge)
         if crosses_zero(charge[order]):

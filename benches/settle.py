@@ -51,11 +51,16 @@ TAU_RANGE     = (1e-10, 1e-4)
 # ----------------------------------------------------------------------------
 
 FIRST_EDGE    = 2.00031e-9            # first divider edge, off the picosecond grid
-MAX_STEP      = 50e-12
+# Between the divider edges nothing switches and the step grows to MAX_STEP.
+# Against a 50 ps longest step and 20 ps between the comb's corners, this
+# moved the divider edges at the PFD pin by at most 1.1 ps and vtune by at
+# most 1.5 mV over 37 cycles at typical, with no drift, in half the time
+# (Loop bench design notes).
+MAX_STEP      = 200e-12
 RELTOL        = 1e-3
 COMB_LEAD     = 100e-12               # breakpoints from this far ahead of each divider edge's phase
 COMB_SPAN     = 100e-12               # to this far past its time at the PFD pin once settled
-COMB_SPACING  = 20e-12
+COMB_SPACING  = 40e-12
 PATH_REACH    = 700e-12               # comb end of the path deck, past the converter's slowest delay
 PATH_CYCLES   = 8                     # reference periods of the path deck
 PATH_SPREAD   = 0.5e-12               # largest spread of each path with the PFD held
@@ -274,10 +279,11 @@ def divider_lines(drive, fit, edges, comb):
                   f"Cw_mmd_{side} mmd_{side} 0 {pump.DIV_WIRE:.4g}"]
     lines.append("Xc2c    mmd_p mmd_n div_clk ib_c2c vdd vddl 0 cml2cmos")
 
-    # A B-source sets no breakpoints, and steps of more than about 10 ps
-    # misplace the converter's edge by picoseconds, so a source with corners
-    # every COMB_SPACING sets them from ahead of each edge's ramp at the
-    # source to past the time at which it reaches the PFD pin.
+    # A B-source sets no breakpoints, and a step of the longest length
+    # across an edge misplaces the converter's edge by picoseconds, so a
+    # source with corners every COMB_SPACING sets them from ahead of each
+    # edge's ramp at the source to past the time at which it reaches the
+    # PFD pin.
     start, stop = comb
     count = int(np.ceil((stop - start) / COMB_SPACING - 1e-9))
     offsets = start + COMB_SPACING * np.arange(count + 1)
@@ -367,7 +373,7 @@ def settle_deck(entry, fit, edges, where, stop, closed=True):
 {spice.header(entry)}
 {spice.cells(CELLS)}
 .include {OSCILLATOR}
-.option method=trap reltol={RELTOL:g}
+.option method=trap reltol={RELTOL:g} klu
 {pump.supplies(entry)}
 * bias: pump, converter and monitor on bias_track, other outputs into block loads
 {bias.bias_lines()}{bias.tap_lines({"it_cp": "ib_cp", "it_mon": "ib_mon", "it_c2c": "ib_c2c"})}

@@ -272,6 +272,72 @@ def run(deck, name, timeout=3600, allow=()):
     return path, log
 
 
+# ----------------------------------------------------------------------------
+# KLU and .ic
+# ----------------------------------------------------------------------------
+
+# KLU cannot add a matrix element after its set-up, and a node that joins
+# only rppd terminals has no diagonal element of its own (the resistor's
+# OSDI model stamps it through its internal nodes), so an .ic there stops
+# the run with "KLU mode cannot create a new element". Such nodes take their
+# voltage from the .ic of their neighbours through the resistors.
+
+def netlist_cells(text, read=None):
+    """Devices of each subcircuit in a deck's text and in the project's
+    netlists that it includes: {cell: {instance: (nets, kind)}}, kind being
+    the cell of an X line and the device letter otherwise, the deck's own
+    top level under "". Files under the kit are not read."""
+    read = set() if read is None else read
+    cells, cell = {"": {}}, ""
+    joined = re.sub(r"\n\+", " ", text)
+    for raw in joined.splitlines():
+        line = re.split(r"[;$]", raw, maxsplit=1)[0].strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0] == ".include" and len(words) > 1:
+            path = Path(words[1].strip("'\""))
+            if path.exists() and PDK not in path.parents and path not in read:
+                read.add(path)
+                for name, devices in netlist_cells(path.read_text(), read).items():
+                    if name:
+                        cells.setdefault(name, {}).update(devices)
+        elif words[0] == ".subckt":
+            cell = words[1]
+            cells.setdefault(cell, {})
+        elif words[0] == ".ends":
+            cell = ""
+        elif not words[0].startswith("."):
+            plain = [word for word in words[1:] if "=" not in word]
+            if words[0].startswith("x") and plain:
+                cells[cell][words[0]] = (plain[:-1], plain[-1])
+            else:
+                cells[cell][words[0]] = (plain, words[0][0])
+    return cells
+
+
+def klu_refused(nodes, text, kinds=("rppd",)):
+    """The hierarchical nodes (as ngspice names them) that join only
+    terminals of the given cells, so KLU refuses an .ic on them. A node
+    whose cells cannot be traced is kept."""
+    cells = netlist_cells(text)
+    refused = set()
+    for node in nodes:
+        parts = node.lower().split(".")
+        cell = ""
+        for instance in parts[:-1]:
+            found = cells.get(cell, {}).get(instance)
+            cell = found[1] if found and found[1] in cells else None
+            if cell is None:
+                break
+        if cell is None:
+            continue
+        touching = [kind for nets, kind in cells[cell].values() if parts[-1] in nets]
+        if touching and all(kind in kinds for kind in touching):
+            refused.add(node)
+    return refused
+
+
 def jobs():
     """ngspice processes a bench runs at once. One by default, because
     signoff already runs one bench and corner on every core; ECHOLOCK_JOBS

@@ -157,9 +157,9 @@ def held_pump(monkeypatch, zero, slope=SLOPE):
     the calls recorded."""
     calls = []
     monkeypatch.setattr(pump, "operating_point", lambda entry, vmid, tag="": "guess")
-    monkeypatch.setattr(pump, "calibrate", lambda entry, vmid, guess="", tag="": 7e-12)
+    monkeypatch.setattr(pump, "calibrate", lambda entry, vmid, guess="", tag="", reltol=None: 7e-12)
 
-    def sweep(entry, offsets, vmid, tag, guess=""):
+    def sweep(entry, offsets, vmid, tag, guess="", reltol=None):
         calls.append(("sweep", len(offsets), tag))
         phase = np.asarray(offsets) - 7e-12
         return phase, slope * (phase - zero), None

@@ -205,3 +205,30 @@ Every deck started within 0.12 ps of attempt 17 (−49.87 ps), and the net phase
 ## 23. Bench time after the shorter zero decks
 
 The loop bench with the zero and lean of section 21 was run at typical and at fast side by side (`python3 -m benches.loop --corner typ` and `--corner fast`, Loop runs, section 11, run folders not kept). At typical it printed every figure of attempt 17, with the lean 0.0004 ps apart, and took 1800 s of wall time and 3542 core seconds, against 1678 and 3260, because the run session and the settling run, unchanged, ran 21 to 29% slower beside the other simulations of the machine. At fast it took 2114 s and 3961 core seconds. The run session and the settling run's 256 cycles take about two thirds of the bench's core seconds, and neither can be shortened without changing what its figures are (sections 21 and 22, and Loop runs, section 3), so the bench stays well above the 30 core-minutes a corner and 18 minutes of wall time that CI gives it.
+
+## 24. KLU, a longer settling step and the loop's zero decks at the runs' tolerance
+
+CI's time was far outside its budget with the bench of section 23 (Sign-off run failures, section 5), so the loop bench's decks were timed again with one change at a time, each from a deck of the clean-clone sign-off run of commit cc0ce1a at typical, run by hand beside one to three other simulations (scratch folders, not kept).
+
+- **KLU in the run session.** The first 12 ns of the run session took 206 s with the sparse solver and 123 s with `.option klu`, with the same points (2982) and the tank voltage within 3 nV, the divider pin within 5 fV and vtune within 0.4 nV of the sparse run. KLU had stopped the session before ("KLU mode cannot create a new element"): an `.ic` on a node that joins only rppd terminals asks for a matrix element that KLU's fixed pattern lacks, because the resistor's model stamps such a node through its internal nodes only. A search over the 1070 `.ic` nodes, one group of decks at a time, found 30 such nodes, all in the resistor ladders of vtune_monitor and bias_track. `spice.klu_refused` finds them from the netlists, and the session leaves their `.ic` out, so they take their voltage from their neighbours through the resistors.
+- **KLU in the power-up.** 54 s against 71 s, with the end state within 1.4 nV on all 5237 nodes.
+- **The settling run.** Over its first 0.3 us (37 cycles), the deck of section 22 took 175 s; with KLU 164 s; with a 200 ps longest step 148 s; with KLU, a 200 ps step and 40 ps between the comb's corners 90 s. The last moved the divider edges at the PFD pin by at most 1.13 ps against the first and vtune by at most 1.45 mV, with no drift over the 37 cycles. Section 22 found that the settled figures carry a numerical spread of several ps and ppm whichever steps are taken, so the deck now takes the faster steps; the run's own check holds every divider edge within 2 ps of the oscillator's phase.
+- **The loop's zero decks.** The held sweep and the fractional case that give the loop its zero and lean now run at reltol 1e-3, the tolerance of the loop runs themselves. At typical the zero moved from 10.385 to 10.364 ps and the line's zero under the pattern from 9.929 to 9.686 ps, and the decks took 114 and 120 s against 145 and 167 s. A 100 ps longest step in the same decks moved the zero to 1.24 ps and was left out; the pump's decks keep their 20 ps step.
+
+With all four, `python3 -m benches.loop --corner typ` (working tree before the commit that brought them in, run folders in a scratch folder, not kept, beside the pump bench) printed the figures below, against the sign-off run of cc0ce1a.
+
+| Figure | this run | cc0ce1a |
+|--------|----------|---------|
+| hold_freq_error_ppm | 123.8 | 122.6 |
+| hold_phase_error_ps | 8.57 | 8.74 |
+| sign_errors (of judged cycles) | 0 of 9 | 0 of 9 |
+| balance_ps | -1.125 | -1.37 |
+| pump_lean_ps | -0.677 | -0.46 |
+| settle_freq_error_ppm | 5.137 | 5.011 |
+| settle_phase_error_ps | 7.638 | 7.292 |
+| settle_time_us | 0.14 | 0.18 |
+| largest divider edge departure in the settling run (ps) | 1.11 | 0.23 |
+| transistor run, core seconds | 1191 | 2100 |
+| settling run, core seconds | 948 | 1972 |
+
+The run session took 883 s of wall time and the settling run 684 s, against 1901 and 1861 s in the sign-off run.

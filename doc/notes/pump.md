@@ -535,3 +535,7 @@ The static currents, the boosted figures and the kick are those of section 34, s
 ## 38. Outer-level sweep length on the new pump
 
 With the zero at every level now within about 35 ps of the zero at vdd/2, the two outer sweeps were tried again at 21 points (−50 to +50 ps about the zero at vdd/2) to save the bench's time (`python3 -m benches.pump --corner typ` on the tree of commit cc4825c with LEVEL_POINTS at 21, its run folder not kept). They read 18.30 ps at 0.5 V and 15.86 ps at vdd − 0.5 V, 4.0 and 2.3 ps from the full sweeps of Table 15, and a slope of −1.63 ps/V against −2.80 ps/V. The bench took 1022 core seconds against 1189, so the saving was 14% of the bench for up to 4 ps on a zero. The full length was kept.
+
+## 39. Outer levels from their leading points
+
+The sweeps of the zero at 0.5 V and vdd - 0.5 V run from late to early about the zero at vdd/2, and points after the zero do not act on the points before it, as for the loop's held sweep (Loop bench design notes, section 21). Each now runs its first 28 points (+100 ps to -35 ps about the zero at vdd/2) and takes the zero from them when at least five points lie early of it, and runs the whole 41 points otherwise. The outer zeros of section 37 lie -2.5 to +35 ps from the zero at vdd/2, all inside the leading points with five to spare. `python3 -m benches.pump --corner typ` on the working tree with this change (run folders in a scratch folder, not kept) printed every figure of the sign-off run of cc0ce1a unchanged (zero 9.919 ps, 22.32 ps at 0.5 V, 18.12 ps at vdd - 0.5 V, slope -2.80 ps/V, fractional departure 1.278 ps rms), and took 1076 core seconds against 1495 in that sign-off run; each outer sweep took 187 to 195 s.
