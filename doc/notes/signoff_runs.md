@@ -81,3 +81,22 @@ The clean clone of commit cc0ce1a passed `bash .ci/run` with an empty HOME on 8 
 | spur, 8 mismatch samples at typical | 191 to 212 each, 1620 in all | | |
 
 Two causes are mixed in these figures. The benches that did not change ran about 2.5 times their core time of section 4 (vco 579, 523 and 838 core seconds against 219, 192 and 329), with eleven simulations on eight cores for most of the run, because each loop bench adds a second process. The rest is work added in this change: the loop bench's settling run drives its divider pin through the transistor cml2cmos (about three times its earlier points), both loop runs measure the pump's lean as well as its zero, the pump bench sweeps the zero at three output levels and runs its fractional case at every corner, and the spur bench runs 8 samples. The loop bench's two runs took 2100 and 1972 core seconds at typical side by side, and its wall time was 2674, 2619 and 2920 s at typ, slow and fast, which set the run's wall time. The cuts measured so far are in the Loop bench design notes, sections 21 to 23, and the Detector, pump, filter and monitor design notes, section 38.
+
+## 6. Run time with KLU and the shorter decks
+
+The clean clone of commit d9226d4 (KLU in the loop's transistor sessions, the settling run at a 200 ps longest step with 40 ps between its comb's corners, the loop's zero decks at reltol 1e-3, the pump's outer-level zeros from their leading points; Loop bench design notes, section 24, and Detector, pump, filter and monitor design notes, section 39) passed `bash .ci/run` with an empty HOME on 8 cores and ended SIGNOFF OPEN, 39 of 54 spec items passed, with every open item in signoff/pending. It ran from 10:11 to about 10:58, about 47 minutes of wall time, of which the sign-off run took 2655 s, and signoff's walltime report added up to 317.0 core-minutes. Table 6 lists the core seconds of each bench.
+
+| Bench | typ | slow | fast |
+|-------|-----|------|------|
+| loop | 2808 | 2760 | 3133 |
+| pump | 1179 | 1152 | 1242 |
+| vco | 427 | 412 | 751 |
+| isf | 329 | 336 | 456 |
+| filter | 243 | 284 | not printed in the table read here |
+| divider | 273 | 337 | 315 |
+| amp | 224 | 217 | 231 |
+| monitor | 53 | 59 | 57 |
+| bias | 32 | 40 | 43 |
+| spur, 8 mismatch samples at typical | 151 to 176 each, 1297 in all | | |
+
+The loop bench fell from 66 to 74 core-minutes a corner to 46 to 52, and the pump bench from about 25 to about 20. Its transistor runs took 1543, 1505 and 1820 core seconds and its settling runs 1264, 1254 and 1313 at typ, slow and fast, against 1191 and 948 at typical beside two other simulations (Loop bench design notes, section 24). The benches that did not change ran about three times their core time of section 4 (amp 224, 217 and 231 core seconds against 67, 73 and 72; isf 329 to 456 against 106 to 134), and their wall times exceeded their core times by up to 37%, with the load average at 11 on 8 cores, because the three loop benches each add a second process. The budget is missed on this host: the run is the second recorded attempt on CI's time, and the item stays in signoff/pending. The filter bench's fast corner and the walltime lines read above were taken from the report's folder while the run was still going, and the total of 317.0 core-minutes is from the complete report that `.ci/run` printed at its end.
