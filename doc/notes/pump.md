@@ -539,3 +539,15 @@ With the zero at every level now within about 35 ps of the zero at vdd/2, the tw
 ## 39. Outer levels from their leading points
 
 The sweeps of the zero at 0.5 V and vdd - 0.5 V run from late to early about the zero at vdd/2, and points after the zero do not act on the points before it, as for the loop's held sweep (Loop bench design notes, section 21). Each now runs its first 28 points (+100 ps to -35 ps about the zero at vdd/2) and takes the zero from them when at least five points lie early of it, and runs the whole 41 points otherwise. The outer zeros of section 37 lie -2.5 to +35 ps from the zero at vdd/2, all inside the leading points with five to spare. `python3 -m benches.pump --corner typ` on the working tree with this change (run folders in a scratch folder, not kept) printed every figure of the sign-off run of cc0ce1a unchanged (zero 9.919 ps, 22.32 ps at 0.5 V, 18.12 ps at vdd - 0.5 V, slope -2.80 ps/V, fractional departure 1.278 ps rms), and took 1076 core seconds against 1495 in that sign-off run; each outer sweep took 187 to 195 s.
+
+## 40. Boost rule at fast: a trial with C2 at 2.2 pF
+
+At fast the largest modulator kick on C2 with boost on was 0.875 V, so no vtune keeps it inside 0.5 V to vdd - 0.5 V (section 34). The boosted current sees C2 alone over the 824 ps of the largest phase error, because R1 with C1 (about 420 ns in boost), R3 with C3 and the servo's low-pass are far slower, so the kick scales with 1/C2. As the second attempt on the row, C2 was drawn at 38.25 um square (2.2 pF) in a scratch copy of commit d9226d4, and the pump bench's static and kick decks alone were run (`pump.static_figures` and `pump.kick_figures` at fast, typ and slow, run folders in the scratch folder, not kept).
+
+| Corner | C2 (pF) | boosted current (uA) | kick with boost (V) | boost_window_v |
+|--------|---------|----------------------|---------------------|----------------|
+| fast | 2.028 | 1956.8 | 0.798 | 0.030 |
+| typ | 2.247 | 1631.1 | 0.600 | 0.301 |
+| slow | 2.466 | 1308.8 | 0.438 | 0.499 |
+
+The row would be met at every corner, at fast by 30 mV. The change has not landed: the filter's phase margin (about 1 deg less is expected from the ripple pole moving from about 6.6 to 6.0 MHz), the spur and both loop runs have not been run with it, and the forty-cycle run would need to be repeated. The row stays in signoff/pending with the figure of the landed tree (-0.126 V at fast).
