@@ -276,11 +276,13 @@ def run(deck, name, timeout=3600, allow=()):
 # KLU and .ic
 # ----------------------------------------------------------------------------
 
-# KLU cannot add a matrix element after its set-up, and a node that joins
-# only rppd terminals has no diagonal element of its own (the resistor's
-# OSDI model stamps it through its internal nodes), so an .ic there stops
-# the run with "KLU mode cannot create a new element". Such nodes take their
-# voltage from the .ic of their neighbours through the resistors.
+# KLU cannot add a matrix element after its set-up, and an .ic on a node
+# that joins only rppd terminals stopped the loop's run session with "KLU
+# mode cannot create a new element": a search over all 1070 .ic nodes of
+# that deck found exactly the 30 such nodes (Loop bench design notes).
+# Why the resistor's model leaves such a node without the element was not
+# traced. Such nodes take their voltage from the .ic of their neighbours
+# through the resistors.
 
 def netlist_cells(text, read=None):
     """Devices of each subcircuit in a deck's text and in the project's

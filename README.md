@@ -156,8 +156,8 @@ The project is judged by `signoff`, the sign-off command installed on the design
 | `make decks` | one plain ngspice deck for each bench point into build/decks/, with a .spiceinit, without running them; a bench whose later decks depend on earlier results stops at its first batch and says so |
 | `make bench BENCH=vco CORNER=slow` | one bench at one corner |
 | `make loop40` | the transistor loop started in lock for 40 cycles at typical, with its lock plot, about 65 core-minutes on a loaded machine (attempt 18 of doc/loop_runs.md) |
-| `make loop10 CORNER=slow` | the loop bench as the sign-off runs it, both runs at one corner side by side, about 20 minutes and 36 core-minutes beside two other simulations, 32 to 38 minutes and 46 to 52 core-minutes in the sign-off run of d9226d4 (Loop bench design notes, section 24) |
-| `make settle CORNER=typ` | the settling run alone, with its fit and its divider pin through cml2cmos, about 16 core-minutes beside two other simulations and 21 to 22 in the sign-off run of d9226d4 (Loop bench design notes, section 24) |
+| `make loop10 CORNER=slow` | the loop bench as the sign-off runs it, both runs at one corner side by side, about 20 minutes and 36 core-minutes at typical beside two other simulations, 32 to 38 minutes and 46 to 52 core-minutes in the sign-off run of d9226d4 (Loop bench design notes, section 24) |
+| `make settle CORNER=typ` | the settling run alone, with its fit and its divider pin through cml2cmos, about 16 core-minutes at typical beside two other simulations and 21 to 22 in the sign-off run of d9226d4 (Loop bench design notes, section 24) |
 | `make pump-startup CORNER=typ` | the pump's start-up from the supply ramp with PFD pulses from the first cycle |
 | `make pump-fractional CORNER=typ` | the pump's phase sweep and its charge against error under the modulator's pattern at N 19.6, which the sign-off bench runs at every corner |
 | `make bench BENCH=spur CORNER=typ` | the reference spur in integer and fractional mode at the loop's balance, with K_vco on the loop's band, about 3 to 4 core-minutes |

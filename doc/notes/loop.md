@@ -208,9 +208,9 @@ The loop bench with the zero and lean of section 21 was run at typical and at fa
 
 ## 24. KLU, a longer settling step and the loop's zero decks at the runs' tolerance
 
-CI's time was far outside its budget with the bench of section 23 (Sign-off run failures, section 5), so the loop bench's decks were timed again with one change at a time, each from a deck of the clean-clone sign-off run of commit cc0ce1a at typical, run by hand beside one to three other simulations (scratch folders, not kept).
+CI's time was far outside its budget with the bench of section 23 (Sign-off run failures, section 5), so the loop bench's decks were timed again with one change at a time, each from a deck of the clean-clone sign-off run of commit cc0ce1a at typical, edited and run by hand with `ngspice -b deck.sp` beside one to three other simulations (scratch folders, not kept).
 
-- **KLU in the run session.** The first 12 ns of the run session took 206 s with the sparse solver and 123 s with `.option klu`, with the same points (2982) and the tank voltage within 3 nV, the divider pin within 5 fV and vtune within 0.4 nV of the sparse run. KLU had stopped the session before ("KLU mode cannot create a new element"): an `.ic` on a node that joins only rppd terminals asks for a matrix element that KLU's fixed pattern lacks, because the resistor's model stamps such a node through its internal nodes only. A search over the 1070 `.ic` nodes, one group of decks at a time, found 30 such nodes, all in the resistor ladders of vtune_monitor and bias_track. `spice.klu_refused` finds them from the netlists, and the session leaves their `.ic` out, so they take their voltage from their neighbours through the resistors.
+- **KLU in the run session.** The first 12 ns of the run session took 206 s with the sparse solver and 123 s with `.option klu`, with the same points (2982) and the tank voltage within 3 nV, the divider pin within 5 fV and vtune within 0.4 nV of the sparse run. KLU had stopped the session before ("KLU mode cannot create a new element"), because an `.ic` asked for a matrix element that KLU's fixed pattern lacks. A search over the 1070 `.ic` nodes, one group of decks at a time, found 30 such nodes, all in the resistor ladders of vtune_monitor and bias_track, and each joins only rppd terminals; why the resistor's model leaves such a node without the element was not traced. `spice.klu_refused` finds them from the netlists, and the session leaves their `.ic` out, so they take their voltage from their neighbours through the resistors.
 - **KLU in the power-up.** 54 s against 71 s, with the end state within 1.4 nV on all 5237 nodes.
 - **The settling run.** Over its first 0.3 us (37 cycles), the deck of section 22 took 175 s; with KLU 164 s; with a 200 ps longest step 148 s; with KLU, a 200 ps step and 40 ps between the comb's corners 90 s. The last moved the divider edges at the PFD pin by at most 1.13 ps against the first and vtune by at most 1.45 mV, with no drift over the 37 cycles. Section 22 found that the settled figures carry a numerical spread of several ps and ppm whichever steps are taken, so the deck now takes the faster steps; the run's own check holds every divider edge within 2 ps of the oscillator's phase.
 - **The loop's zero decks.** The held sweep and the fractional case that give the loop its zero and lean now run at reltol 1e-3, the tolerance of the loop runs themselves. At typical the zero moved from 10.385 to 10.364 ps and the line's zero under the pattern from 9.929 to 9.686 ps, and the decks took 114 and 120 s against 145 and 167 s. A 100 ps longest step in the same decks moved the zero to 1.24 ps and was left out; the pump's decks keep their 20 ps step.
