@@ -69,7 +69,7 @@ clean:
 	rm -rf build
 
 # ----------------------------------------------------------------------------
-# Long runs, recorded in doc/loop_runs.md and doc/notes
+# Long runs, recorded in the Loop runs record and the design notes
 # ----------------------------------------------------------------------------
 
 # The transistor loop started in lock for 40 cycles at typical, with its plot

@@ -29,7 +29,7 @@ XC1d   r1_top vss          cap_cmim  w=108u   l=108u                  ; 17.5 pF 
 * ----------------------------------------------------------------------------
 * Ripple poles, C2, R3 and C3
 * ----------------------------------------------------------------------------
-XC2    in     vss          cap_cmim  w=36.47u l=36.47u                ; 2.0 pF
+XC2    in     vss          cap_cmim  w=38.25u l=38.25u                ; 2.2 pF, keeps a boosted kick inside the pump's range at fast
 XR3    in     vtune   vss  rppd  w=2u  l=77.2u b=0                   ; 10 kohm
 XC3    vtune  vss          cap_cmim  w=8.1u   l=8.1u                  ; 0.1 pF, the varactor and monitor add 0.5 to 0.85 pF
 

@@ -99,7 +99,7 @@ built yet has a row in ``signoff/pending``.
      - The loop bench's ten cycles started in lock print
        loop.start_phase_error_ps and loop.start_freq_error_ppm at every
        corner (1.73, 2.28 and 1.35 ps, -61.7, -120.7 and -16.5 ppm in
-       doc/loop_runs.md, section 7), and its settling run prints
+       the Loop runs record, section 7), and its settling run prints
        loop.settle_start_phase_error_ps from the 50 ps step (-50.14,
        -50.62 and -49.85 ps, section 9).
 
@@ -200,7 +200,7 @@ keeps each finding with the repair taken and the run that covers it.
        the nodes between rppd segments, and ngspice's stop and resume
        ended every transistor run at the stop, so the reference is placed
        by a short pre-run.
-     - ``make loop40`` and ``make loop10``, recorded in doc/loop_runs.md.
+     - ``make loop40`` and ``make loop10``, recorded in the Loop runs record.
        The 40-cycle run takes about 57 minutes on one core, longer than CI
        allows one bench, so its rows are in ``signoff/pending``.
    * - R-2
@@ -219,7 +219,7 @@ keeps each finding with the repair taken and the run that covers it.
        at fast, over BVceo, with about 6 kohm of base DC path.
      - High
      - The base bias moved from 0.70 to 0.81 vdd, which keeps V_CE at
-       1.39 to 1.52 V over the corners (doc/notes/tank.md).
+       1.39 to 1.52 V over the corners (Tank design notes).
      - Project row tank_vce (at most 1.6 V) from the vco bench at every
        corner. The base path (about 5 kohm) is printed, not held.
    * - R-4
@@ -229,7 +229,7 @@ keeps each finding with the repair taken and the run that covers it.
      - The filter bench takes the least margin over seven vtune points and
        both ends of 2N, each with its varactor load, K_vco and pump current
        on bias_track, with the idle pump and monitor on the filter. R1 went to
-       12 kohm, C1 to 70 pF and C3 to 0.1 pF (doc/notes/filter.md).
+       12 kohm, C1 to 70 pF and C3 to 0.1 pF (Loop filter design notes).
      - Project row filter_phase_margin: 55.9, 54.5 and 57.2 degrees at typ,
        slow and fast in the filter bench runs. The pump's measured phase gain
        is not yet in it (pump_gain_in_margin, pending).
@@ -251,7 +251,7 @@ keeps each finding with the repair taken and the run that covers it.
        from about 1 kHz to about 300 kHz and the 1 MHz estimate by 1.1 to
        1.4 dB.
      - isf bench at every corner. Noise on vtune and on the base bias node
-       is not yet in the estimate (doc/notes/isf.md).
+       is not yet in the estimate (ISF extractor and phase-noise estimate).
    * - R-7
      - Three vtune points a band left K_vco an average over half the range.
      - Medium
@@ -265,7 +265,7 @@ keeps each finding with the repair taken and the run that covers it.
      - circuits/echolock.sp, the IP's netlist with its ports and the logic as
        the boundary echolock_ctrl. The loop decks instantiate it.
      - tests/test_loop_netlist.py, and the loop's pre-run, which placed the
-       reference within 10 fs of the earlier decks (doc/notes/loop.md).
+       reference within 10 fs of the earlier decks (Loop bench design notes).
    * - R-9
      - Documents disagreed with the code, ``make run`` took over an hour and
        the README's figures were copied by hand.
@@ -279,10 +279,10 @@ keeps each finding with the repair taken and the run that covers it.
        reset pulse 0.5 to 0.6 ns short, and the divide-by-2 clock pair at
        0.404 to 0.424 V of forward V_BC.
      - High
-     - An RC stage in the PFD's reset path (doc/notes/pump.md), which also
+     - An RC stage in the PFD's reset path (Detector, pump, filter and monitor design notes), which also
        brought the gain error to about 2%. The divide-by-2 clock is AC
        coupled to its own bias, and each 2/3 cell's mirror gate holds 1 pF
-       (doc/notes/divider.md).
+       (Divider chain design notes).
      - Project rows pump_reset_pulse, pump_gain_linearity and
        divider_forward_vbc, met at every corner in the bench runs.
    * - R-12
@@ -309,9 +309,9 @@ keeps each finding with the repair taken and the run that covers it.
      - The loop closes only after the 3 us power-up, with the reference
        held low through it. The pump's start-up case times the match of up
        and down from the supply ramp.
-     - doc/loop_runs.md, attempt 6: right-sign correction from the first
+     - the Loop runs record, attempt 6: right-sign correction from the first
        cycle. ``make pump-startup``: up and down did not match within 2% in
-       4 us (doc/notes/pump.md, section 10), listed in ``signoff/pending``.
+       4 us (Detector, pump, filter and monitor design notes, section 10), listed in ``signoff/pending``.
 
 4. Findings from the review of the transistor loop and the CI budget
 ====================================================================
@@ -344,12 +344,12 @@ taken up with its repair and the run that covers it.
        sees the output through 1 us. Leakage is judged in standby (steering
        switches open, mirrors and servo biased), and power-down has its own
        case, with a keeper on every node that en low leaves open
-       (doc/notes/pump.md, sections 17 to 26).
+       (Detector, pump, filter and monitor design notes, sections 17 to 26).
      - Project row pump_frac_departure (at most 5 ps rms over +-60 ps) at
        typ and slow: 1.89 and 2.33 ps in the pump bench runs. Every pump
        row met at every corner, and the filter margin rerun on the new gain
-       (58.5 deg least, doc/notes/filter.md, section 6). Ten-cycle loop
-       runs at every corner had no wrong-sign cycle (doc/loop_runs.md,
+       (58.5 deg least, Loop filter design notes, section 6). Ten-cycle loop
+       runs at every corner had no wrong-sign cycle (Loop runs record,
        attempt 13).
    * - R-17
      - The range had little margin before the bank is drawn. On the
@@ -364,12 +364,12 @@ taken up with its repair and the run that covers it.
        bench prints the tank capacitance on the band nearest 4.92 GHz and
        the room at the top of the range, and the drawn bank gets a budget
        of 60 fF differential on the tank, against 81 fF of room at slow
-       (doc/notes/tank.md, section 9).
+       (Tank design notes, section 9).
      - Project rows tuning_low_margin (at most 4.704 GHz) and
        tuning_high_margin (at least 5.141 GHz) at every corner: 4.663 GHz
        at fast and 5.169 GHz at slow in the oscillator bench runs of
-       doc/notes/tank.md, section 2. ISF and filter benches rerun on the
-       new bank (doc/notes/isf.md, section 8, doc/notes/filter.md,
+       Tank design notes, section 2. ISF and filter benches rerun on the
+       new bank (ISF extractor and phase-noise estimate, section 8, Loop filter design notes,
        section 7).
    * - R-18
      - CI had no room for the loop, the model and the corners. A clean
@@ -387,8 +387,8 @@ taken up with its repair and the run that covers it.
        ``minutes`` is over three times its longest corner.
      - Clean clone of 75f480a: 9.3 minutes and about 50 core-minutes
        (48.6 of benches), with every bench inside its budget a corner
-       (doc/notes/signoff_runs.md, section 3). ``make vco-read-check`` at
-       every corner (doc/notes/tank.md, section 3).
+       (Sign-off run failures, section 3). ``make vco-read-check`` at
+       every corner (Tank design notes, section 3).
    * - R-19
      - The transistor loop had no run that CI could hold. A 10-cycle typical
        run took about 26 core-minutes, 7.3 of them a pre-run that placed
@@ -402,7 +402,7 @@ taken up with its repair and the run that covers it.
        preset. Its second is the settling run, a carrier-free oscillator
        and divider fitted at the corner around the transistor PFD, shifters,
        pump and filter, from a 50 ps step for 256 cycles.
-     - Runs by hand at every corner (doc/loop_runs.md, sections 7 and 9):
+     - Runs by hand at every corner (Loop runs record, sections 7 and 9):
        no count error, power 56.53 mW, 164.1 ppm and 10.45 ps at typical,
        1 wrong-sign cycle in 9 at every corner (lock_correction pending),
        and the settled rows met at every corner (at most 2.53 ppm and
@@ -422,9 +422,9 @@ taken up with its repair and the run that covers it.
        from 3 ns to 3 us, that gives the least margin. A stiffer well bias
        would cost tank Q, so the lag is kept and modelled.
      - vco.kvco_share_2ns 0.864 to 0.879 and vco.kvco_share_50ns 0.916 to
-       0.924 (doc/notes/tank.md, section 10). Row filter_phase_margin with
+       0.924 (Tank design notes, section 10). Row filter_phase_margin with
        the lag: 57.0, 55.6 and 57.3 deg at typ, slow and fast, 2.8 to
-       3.7 deg below the margin without it (doc/notes/filter.md,
+       3.7 deg below the margin without it (Loop filter design notes,
        section 7).
 
 5. Findings from the review of the pump's drive and the loop's balance

@@ -18,7 +18,7 @@ The loop was first closed on behavioural blocks: the harmonic oscillator of circ
 
 Run 5 settles about +27 ps rather than zero. The behavioural plan takes the detector's zero as 0 ps, and no bench measures the zero of the transistor PFD with the behavioural pump. Run 4 made doc/plots/lock_beh_typ.png (`python3 -m benches.loop --behavioural bias,tank,divider,pump --plot`). Its vtune shows the fractional ripple of the modulator on C2, about 70 mV peak-to-peak with the five-cycle pattern of N = 19.6, inside the plan's 0.15 V a cycle.
 
-The one wrong-sign cycle of run 3 had a raw error of 10.6 ps and a charge of -1.39 fC. The behavioural plan takes the detector zero as 0 ps, while the transistor PFD and pump bench measures it at 45.7 ps at typical, so a small error of either sign can be judged against the wrong zero. The notes in doc/notes/loop.md give the cause and fix of each change.
+The one wrong-sign cycle of run 3 had a raw error of 10.6 ps and a charge of -1.39 fC. The behavioural plan takes the detector zero as 0 ps, while the transistor PFD and pump bench measures it at 45.7 ps at typical, so a small error of either sign can be judged against the wrong zero. The notes in Loop bench design notes give the cause and fix of each change.
 
 ## 2. Transistor loop
 
@@ -26,21 +26,21 @@ Every block as transistors (bias_beta, bias_track, the tank with coil_pi, cap_ba
 
 | Attempt | Start | Outcome |
 |---------|-------|---------|
-| 1 | operating point of the whole loop, tank from .ic | no operating point (NaN), with every guess and option tried (doc/notes/loop.md, section 4) |
+| 1 | operating point of the whole loop, tank from .ic | no operating point (NaN), with every guess and option tried (Loop bench design notes, section 4) |
 | 2 | supplies ramped from zero, core enabled at 500 ns | the tank did not start within 24 ns, because the core's mirror charges slowly |
 | 3 | core enabled with the supplies, kick at 400 ns, 4 ps breakpoint source | the pre-run completed in about 10 minutes and measured 4.887 GHz (-2662 ppm) at vtune 1.231 V, at 220 steps a carrier cycle; the run was stopped there because its length made the 40-cycle run far longer than CI allows |
 | 4 | as 3 with the breakpoint source removed | the pre-run completed at 36 steps a carrier cycle under gear integration and measured 4.839 GHz (-12432 ppm), an integration error, so the main run was stopped |
 
 | 5 | as 4 with trap integration and trtol 0.3, outside the bench (the pre-run deck of attempt 4 edited by hand) | the power-up alone (380 ns, no kick) took 13 s, and power-up plus 24 ns took 249 s at 39 steps a carrier cycle, measuring 4.878 GHz at vtune 1.231 V. The tank's differential peak was 0.36 V and still growing 30 ns after the kick, against 0.54 V in the vco bench, so the first 40 cycles would see the oscillator's own amplitude and rate settle |
 
-Attempts 1 to 5 never reached the 40 measured cycles. The method then changed, as doc/notes/loop.md records in sections 4 and 8 to 11: a power-up session of 3 us with the tank at rest and the reference held low, an oscillating session started from its end state through .ic with trap at a fixed step of 1/(50 f), the tank kicked at 0.2 ns and the preset, MMD and modulator released at 6 ns, and a pre-run that places the reference from the first governed divider edges. The tuning preset is the oscillator bench's, with no correction.
+Attempts 1 to 5 never reached the 40 measured cycles. The method then changed, as the Loop bench design notes record in sections 4 and 8 to 11: a power-up session of 3 us with the tank at rest and the reference held low, an oscillating session started from its end state through .ic with trap at a fixed step of 1/(50 f), the tank kicked at 0.2 ns and the preset, MMD and modulator released at 6 ns, and a pre-run that places the reference from the first governed divider edges. The tuning preset is the oscillator bench's, with no correction.
 
 | Attempt | Corner, cycles | Change before it | Outcome |
 |---------|----------------|------------------|---------|
 | 6 | typ, 40 | the new method, reference placed 50 ps late against the divider edge itself | reached all 40 cycles (run loop_tr_main, 3407 s on one core) |
 | 7 | slow and fast, 10 | as 6 | both reached their 10 cycles, then the analysis stopped on a 16-cycle window that a 10-cycle run does not have (mended); the figures below were read from their waveforms |
 | 8 | typ, 40; slow and fast, 10 | reference placed 50 ps late against the lock position, the divider edge the detector's zero after the reference | see below |
-| 9 | typ, 40 | the pump's replica servo made faster, with more range (doc/notes/pump.md, section 11) | reached all 40 cycles; figures below |
+| 9 | typ, 40 | the pump's replica servo made faster, with more range (Detector, pump, filter and monitor design notes, section 11) | reached all 40 cycles; figures below |
 | 10 | typ, 40 | the IP netlist echolock.sp in the decks, the PFD reset through an RC stage, the oscillator core with its base bias at 0.81 vdd and its mirror biased through standby, the filter resized (R1 12 kohm, C1 70 pF, C3 0.1 pF), the divide-by-2 clock AC coupled | reached all 40 cycles; figures below |
 | 11 | slow and fast, 10 | as 10 | both reached their 10 cycles; figures below |
 
@@ -57,7 +57,7 @@ Attempt 6 printed the figures below. The start phase error includes the detector
 | moduli_mismatches | 0 | |
 | power_mw | 56.06 | at most 75, met |
 
-The loop corrected with the right sign from the first cycle, which the first complete run of the review did not, and the net phase error moved from -94.9 ps to +95.4 ps over the 40 cycles. It did not settle about the pump bench's zero. The pump charge summed over each run of 10 cycles was -434, -283, -87 and +131 fC at mean net errors of about -80, -20, +45 and +88 ps, so the charge in fractional mode balances about 60 ps to the late side of the bench's zero, and the loop was still swinging towards that point at cycle 40. The one wrong-sign cycle (cycle 20) had a raw error 20 ps late of the bench's zero and a charge of -7.9 fC, which is the right sign against the balance point of the run. doc/notes/loop.md, section 12, gives the cause.
+The loop corrected with the right sign from the first cycle, which the first complete run of the review did not, and the net phase error moved from -94.9 ps to +95.4 ps over the 40 cycles. It did not settle about the pump bench's zero. The pump charge summed over each run of 10 cycles was -434, -283, -87 and +131 fC at mean net errors of about -80, -20, +45 and +88 ps, so the charge in fractional mode balances about 60 ps to the late side of the bench's zero, and the loop was still swinging towards that point at cycle 40. The one wrong-sign cycle (cycle 20) had a raw error 20 ps late of the bench's zero and a charge of -7.9 fC, which is the right sign against the balance point of the run. Loop bench design notes, section 12, gives the cause.
 
 The slow and fast runs of attempt 7 stopped before their count errors were printed, and their waveforms were not kept. Against the pump bench's zero (49.96 ps at slow, 40.05 ps at fast) slow had two wrong-sign cycles (raw errors 37.3 and 43.7 ps with +34.7 and +33.9 fC) and fast had one (77.2 ps with -10.1 fC), as the bench logged them.
 
@@ -75,7 +75,7 @@ Attempt 8 placed the reference against the lock position that the pump bench's z
 | power_mw | 44.99 | 70.25 |
 | wall_time_s | 2335 | 2512 |
 
-At slow the run's charges balance 74 ps early of the bench's zero, and the net phase error drifted from -48.8 to -57.5 ps over the 10 cycles, towards that balance. The two wrong-sign cycles had raw errors of +1.1 and -1.1 ps, about 49 ps early of the bench's zero, with +19.6 and +10.4 fC. At fast the balance lies 43 ps late of the bench's zero, the error moved from -48.1 to -9.2 ps, and the wrong-sign cycle had a raw error of 83.6 ps with -0.02 fC. Both runs show the cause of section 12 of doc/notes/loop.md with opposite signs at the two corners.
+At slow the run's charges balance 74 ps early of the bench's zero, and the net phase error drifted from -48.8 to -57.5 ps over the 10 cycles, towards that balance. The two wrong-sign cycles had raw errors of +1.1 and -1.1 ps, about 49 ps early of the bench's zero, with +19.6 and +10.4 fC. At fast the balance lies 43 ps late of the bench's zero, the error moved from -48.1 to -9.2 ps, and the wrong-sign cycle had a raw error of 83.6 ps with -0.02 fC. Both runs show the cause of section 12 of Loop bench design notes with opposite signs at the two corners.
 
 The typical run of attempt 8 did not finish: it ran beside a sign-off run and three other simulations and reached the 3600 s time-out of the bench's ngspice call. The loop's run now has a time-out of four hours.
 
@@ -95,7 +95,7 @@ Attempt 9 ran the typical loop with the faster servo (`python3 -m benches.loop -
 | power_mw | 56.11 | at most 75, met in this run |
 | wall_time_s | 3829 | |
 
-The net phase error went from -49.2 ps through zero at cycle 13 to a peak of +61.1 ps at cycle 31 and was +47.7 ps at cycle 40; the mean of the last 8 cycles is 55.5 ps. The run's charges balance 24.4 ps late of the bench's zero, against 60 ps in attempt 6 and against the 15.5 ps that the pump's fractional case gives at typical (doc/notes/pump.md, section 11), so the loop overshot towards a balance point about 24 ps late and was turning back at cycle 40. The one wrong-sign cycle (cycle 15) had a raw error of 55.3 ps, 9.5 ps late of the bench's zero and 15 ps early of the run's balance, with -4.51 fC.
+The net phase error went from -49.2 ps through zero at cycle 13 to a peak of +61.1 ps at cycle 31 and was +47.7 ps at cycle 40; the mean of the last 8 cycles is 55.5 ps. The run's charges balance 24.4 ps late of the bench's zero, against 60 ps in attempt 6 and against the 15.5 ps that the pump's fractional case gives at typical (Detector, pump, filter and monitor design notes, section 11), so the loop overshot towards a balance point about 24 ps late and was turning back at cycle 40. The one wrong-sign cycle (cycle 15) had a raw error of 55.3 ps, 9.5 ps late of the bench's zero and 15 ps early of the run's balance, with -4.51 fC.
 
 Attempt 10 ran the typical loop on the blocks as mended for the review of the first loop (`python3 -m benches.loop --corner typ --plot` from a clean export of commit 08a4589, run folder not kept, 3403 s wall and 3504 core seconds, beside six other simulations). The pump bench of that export took its detector zero from a line fit, because the zero fell outside its narrow sweep; the pump bench as corrected afterwards gives 64.3 ps at typical, 1.9 ps from the 66.18 ps this run used, so the hold phase against the corrected zero is about 32.8 ps. doc/plots/lock_tr_typ.png is this run's lock transient.
 
@@ -113,7 +113,7 @@ Attempt 10 ran the typical loop on the blocks as mended for the review of the fi
 | power_mw | 56.54 | at most 75, met in this run |
 | wall_time_s | 3403 | |
 
-The net phase error rose from -50.3 ps through zero at cycle 17 to a peak of +35.9 ps at cycle 33 and was +23.3 ps at cycle 39, so the overshoot fell from 61 ps (attempt 9) to 36 ps and the run's charges balance 15 ps late of the bench's zero, against 24 ps in attempt 9. The pump's fractional case gives 4.6 ps for the same offset on the new reset path (doc/notes/pump.md), so most of the remaining 15 ps is not the pump's response to the modulator's pattern. Three of the four wrong-sign cycles (cycles 3, 8 and 13) fall five cycles apart, the period of the modulator's pattern at N = 19.6, with raw errors of 100.6, 111.9 and 130.6 ps (34 to 64 ps late of the zero) and charges of -3.4, -9.9 and -9.1 fC. The fourth (cycle 20) had 77.0 ps and -4.35 fC, between the bench's zero and the run's balance. A cycle that delivers down charge while the divider is 34 to 64 ps late points at charge left on the pump's nodes by the cycle before at that place in the pattern, which the pump bench's independent points cannot show; its cause is not found yet.
+The net phase error rose from -50.3 ps through zero at cycle 17 to a peak of +35.9 ps at cycle 33 and was +23.3 ps at cycle 39, so the overshoot fell from 61 ps (attempt 9) to 36 ps and the run's charges balance 15 ps late of the bench's zero, against 24 ps in attempt 9. The pump's fractional case gives 4.6 ps for the same offset on the new reset path (Detector, pump, filter and monitor design notes), so most of the remaining 15 ps is not the pump's response to the modulator's pattern. Three of the four wrong-sign cycles (cycles 3, 8 and 13) fall five cycles apart, the period of the modulator's pattern at N = 19.6, with raw errors of 100.6, 111.9 and 130.6 ps (34 to 64 ps late of the zero) and charges of -3.4, -9.9 and -9.1 fC. The fourth (cycle 20) had 77.0 ps and -4.35 fC, between the bench's zero and the run's balance. A cycle that delivers down charge while the divider is 34 to 64 ps late points at charge left on the pump's nodes by the cycle before at that place in the pattern, which the pump bench's independent points cannot show; its cause is not found yet.
 
 Attempt 11 ran 10 cycles at slow and fast on the same tree as attempt 10 (`python3 -m benches.loop --corner slow` and `--corner fast` from a clean export of commit 6396639, run folders not kept). Both ran beside two sign-off runs, which is in their wall times.
 
@@ -160,13 +160,13 @@ A 40-cycle typical run therefore still takes about an hour on one core beside ot
 
 The pump current of attempt 10 (its run loop_tr_main) was integrated in 0.5 ns slices of each reference cycle. Every cycle carries two large pulses of opposite sign, about +50 to +200 fC 0.5 to 1.0 ns after the reference edge and about -65 to -90 fC 2.5 to 3.0 ns after it, whatever the phase error. They are the turn-on and turn-off of the steering switches. The up switch's gate (y_b of level_up, one inverter after the driver) leads the down switch's gate (y, two inverters) by about 200 ps at both edges, so either source alone drives the output for about that time (pump bench deck at zero offset, `python3 -m benches.pump --corner typ`, run folder not kept). PFD up and down rise about 0.35 ns after their edges and reset at about 1.6 ns, and the shifters stretch the pulse at the pump to about 1.7 ns, because their falling edge takes 1.1 ns against 0.6 ns for the rising one.
 
-The net charge of a cycle is the small difference of those pulses and of the phase error's own charge, and it depends on the cycle's history. Under the settled modulator's pattern (pump.fractional_deck, 40 cycles at offsets of -60, 0 and +60 ps, run folder not kept), the charge against the error has a line-fit residual of 14.1 fC rms and 34.9 fC at most, and the same place in the five-cycle pattern gave -0.4 fC early in the run and -16 to -23 fC later. With a constant error of +190 ps the charge a cycle went from 42 to 98 fC and back to 38 fC over 40 cycles while the output rose 140 mV and fell again (run folder not kept). The replica servo's node followed the output about 10 cycles late, and the idle buffer 5 to 10 cycles late. At the pump's 0.4 fC/ps a residual of 14 fC is about 35 ps of phase, which is the 34 to 64 ps by which the wrong-sign cycles lay late of the detector's zero. A transmission-gate splitter in level_up that brought the switch skew within 2 to 30 ps at every corner left the residual at 15.1 fC, so the skew is not the main cause. The pump's output-voltage dependence with its slow tracking is. A cascoded pump that cuts the departure to 10 to 20 ps is recorded in doc/notes/pump.md, section 17, and is not in the tree yet.
+The net charge of a cycle is the small difference of those pulses and of the phase error's own charge, and it depends on the cycle's history. Under the settled modulator's pattern (pump.fractional_deck, 40 cycles at offsets of -60, 0 and +60 ps, run folder not kept), the charge against the error has a line-fit residual of 14.1 fC rms and 34.9 fC at most, and the same place in the five-cycle pattern gave -0.4 fC early in the run and -16 to -23 fC later. With a constant error of +190 ps the charge a cycle went from 42 to 98 fC and back to 38 fC over 40 cycles while the output rose 140 mV and fell again (run folder not kept). The replica servo's node followed the output about 10 cycles late, and the idle buffer 5 to 10 cycles late. At the pump's 0.4 fC/ps a residual of 14 fC is about 35 ps of phase, which is the 34 to 64 ps by which the wrong-sign cycles lay late of the detector's zero. A transmission-gate splitter in level_up that brought the switch skew within 2 to 30 ps at every corner left the residual at 15.1 fC, so the skew is not the main cause. The pump's output-voltage dependence with its slow tracking is. A cascoded pump that cuts the departure to 10 to 20 ps is recorded in Detector, pump, filter and monitor design notes, section 17, and is not in the tree yet.
 
 Once the oscillator bench read its frequencies through the trapezoidal warp at 30 steps a cycle, the loop's preset aims at the tank frequency that trap shows as the target at the loop's own 50 steps. A 10-cycle typical run on that tree (commit 53152e6, `python3 -m benches.loop --corner typ --cycles 10`, run folder not kept, beside other simulations) started 95.3 ppm from the target against 56.7 ppm in the 50-step run of Table 3, with a start phase of -51.07 ps, no count error in 13 periods, 2 wrong-sign cycles of 10 (cycles 3 and 8 again, at 99.0 and 108.9 ps raw), 56.55 mW, 1541 s of wall time and 1620 core seconds.
 
 ## 5. Attempt 12: the cascoded pump in the loop
 
-Attempt 12 ran the typical loop for 10 cycles on the tree with the cascoded pump of doc/notes/pump.md, section 17, and the loop's charge window from 2 ns before each edge (`python3 -m benches.loop --corner typ --cycles 10` from a clean export of commit 621b8a8, run folder not kept, beside a sign-off run). That pump is not in the tree now. Table 4 compares it with the 10-cycle run on the pump in the tree (the run of commit 53152e6 above).
+Attempt 12 ran the typical loop for 10 cycles on the tree with the cascoded pump of Detector, pump, filter and monitor design notes, section 17, and the loop's charge window from 2 ns before each edge (`python3 -m benches.loop --corner typ --cycles 10` from a clean export of commit 621b8a8, run folder not kept, beside a sign-off run). That pump is not in the tree now. Table 4 compares it with the 10-cycle run on the pump in the tree (the run of commit 53152e6 above).
 
 | Figure | pump in the tree (commit 53152e6) | cascoded pump (attempt 12) |
 |--------|-----------------------------------|----------------------------|
@@ -185,7 +185,7 @@ The behavioural plan's pre-warp of the harmonic oscillator now uses the same tra
 
 ## 6. Attempt 13: the cascoded pump with its keepers at every corner
 
-Attempt 13 ran the loop for 10 cycles at each corner on the pump of doc/notes/pump.md, sections 23 to 26 (`python3 -m benches.loop --corner CORNER --cycles 10` on the tree of commit 3e6e5ab, three corners side by side with other simulations, run folders outside the tree, not kept). The run is the existing method, with its planted step of about 50 ps and its pre-run, not the ten cycles started in lock on which the typical hold rows are now judged. The detector zero came from the pump's stepped sweep from early to late, which reads 1 to 2.5 ps early (doc/notes/pump.md, section 24).
+Attempt 13 ran the loop for 10 cycles at each corner on the pump of Detector, pump, filter and monitor design notes, sections 23 to 26 (`python3 -m benches.loop --corner CORNER --cycles 10` on the tree of commit 3e6e5ab, three corners side by side with other simulations, run folders outside the tree, not kept). The run is the existing method, with its planted step of about 50 ps and its pre-run, not the ten cycles started in lock on which the typical hold rows are now judged. The detector zero came from the pump's stepped sweep from early to late, which reads 1 to 2.5 ps early (Detector, pump, filter and monitor design notes, section 24).
 
 Table 5 lists the figures of attempt 13.
 
@@ -204,7 +204,7 @@ Table 5 lists the figures of attempt 13.
 
 No cycle had the wrong sign at any corner, against 2 in 10 at slow and at fast on the pump before the cascodes (attempt 11), and no divider period was miscounted.
 
-The start frequency errors are 700 to 1000 ppm larger than in attempt 12 (+83 ppm at typical), and that is not the pump. A bench run by hand now puts the sign-off's reltol of 1e-4 in its decks, as signoff always has. The oscillator decks from which the loop takes its preset then take about 37 steps a cycle instead of the 30 that their frequency is unwarped for, because the step control shortens the step below its maximum. The band 14 deck of this run read 4.895725 GHz at reltol 1e-4 and 4.891621 GHz at 1e-3 (839 ppm apart), while the loop's own decks set reltol 1e-3. The preset therefore aims at the wrong tank, and the same skew is in the oscillator bench's figures under every sign-off run (doc/notes/tank.md, section 8).
+The start frequency errors are 700 to 1000 ppm larger than in attempt 12 (+83 ppm at typical), and that is not the pump. A bench run by hand now puts the sign-off's reltol of 1e-4 in its decks, as signoff always has. The oscillator decks from which the loop takes its preset then take about 37 steps a cycle instead of the 30 that their frequency is unwarped for, because the step control shortens the step below its maximum. The band 14 deck of this run read 4.895725 GHz at reltol 1e-4 and 4.891621 GHz at 1e-3 (839 ppm apart), while the loop's own decks set reltol 1e-3. The preset therefore aims at the wrong tank, and the same skew is in the oscillator bench's figures under every sign-off run (Tank design notes, section 8).
 
 ## 7. Ten cycles started in lock
 
@@ -228,7 +228,7 @@ Attempt 15 is the same bench with the zero measured at the preset (`python3 -m b
 | power_mw | 56.53 | 45.33 | 70.77 |
 | wall_time_s, core_time_s | 647, 646 | 650, 647 | 782, 780 |
 
-At typical the hold rows are met (164.1 ppm against 200, 10.45 ps against 50), power is 56.53 mW against 75, and no divider period was miscounted at any corner. Every corner has one wrong-sign cycle, always cycle 5, where the modulator's pattern puts the raw error 5 to 8 ps late of the zero (77.7, 103.6 and 60.6 ps) and the pump delivered −2.5 to −4.4 fC. Cycle 0 has the same place in the pattern and lies within the 5 ps that are not judged. The loop balances 14 to 23 ps late of the detector zero measured at its own level, so errors between the two have the wrong sign. About 5 ps of it is the modulator's pattern, which the pump bench's fractional case puts late of the static zero (frac_line_zero_ps against zero_offset_ps, doc/notes/pump.md, section 25). The rest is not explained yet. The net phase drifts late by about 1.2 ps a cycle over the ten cycles, which is the hold frequency error, as the loop moves towards that balance.
+At typical the hold rows are met (164.1 ppm against 200, 10.45 ps against 50), power is 56.53 mW against 75, and no divider period was miscounted at any corner. Every corner has one wrong-sign cycle, always cycle 5, where the modulator's pattern puts the raw error 5 to 8 ps late of the zero (77.7, 103.6 and 60.6 ps) and the pump delivered −2.5 to −4.4 fC. Cycle 0 has the same place in the pattern and lies within the 5 ps that are not judged. The loop balances 14 to 23 ps late of the detector zero measured at its own level, so errors between the two have the wrong sign. About 5 ps of it is the modulator's pattern, which the pump bench's fractional case puts late of the static zero (frac_line_zero_ps against zero_offset_ps, Detector, pump, filter and monitor design notes, section 25). The rest is not explained yet. The net phase drifts late by about 1.2 ps a cycle over the ten cycles, which is the hold frequency error, as the loop moves towards that balance.
 
 lock_correction has now been missed on attempts 10, 11, 14 and 15 and met on attempt 13, which carried a planted step, so it stays in signoff/pending with its best figure of this method, 1 wrong-sign cycle in 9 at every corner.
 
@@ -238,7 +238,7 @@ lock_correction has now been missed on attempts 10, 11, 14 and 15 and met on att
 
 ## 9. Settling run
 
-The settling run of doc/notes/loop.md, section 16, was run at each corner on the band that the transistor run's preset chooses (`python3 -m benches.settle --corner CORNER --code CODE`, with `--plot` at typical, on the tree of this section, the three corners side by side, run folders not kept). Each fits its oscillator, measures the detector zero at its preset, and runs 256 reference cycles after the loop closes. Table 7 lists the figures.
+The settling run of Loop bench design notes, section 16, was run at each corner on the band that the transistor run's preset chooses (`python3 -m benches.settle --corner CORNER --code CODE`, with `--plot` at typical, on the tree of this section, the three corners side by side, run folders not kept). Each fits its oscillator, measures the detector zero at its preset, and runs 256 reference cycles after the loop closes. Table 7 lists the figures.
 
 | Figure | typ | slow | fast |
 |--------|-----|------|------|
@@ -255,7 +255,7 @@ The settling run of doc/notes/loop.md, section 16, was run at each corner on the
 
 Both settled rows are met at every corner. At typical the phase error rose from −50 ps through zero at about 0.2 us, overshot by about 12 ps at 0.45 us and settled within 5 ps of the zero by 1.3 us (doc/plots/lock_settle_typ.png). The windows hold from 0.2 to 0.6 us after the loop closes, and the phase settles 4 to 8 ps late of the detector zero, as the transistor runs also balance late of it (section 7). The run itself took 6 to 7 minutes of each total, the fit and the zero about 3.
 
-Before these runs, a typical run with the reference placed 100 ps late of lock by a half-edge slip in the placement (`python3 -m benches.settle --corner typ` on an earlier tree, run folder not kept) printed 5.26 ppm, 7.36 ps and 0.596 us, and the first runs on d_cosim lost a reference edge (doc/notes/loop.md, section 16).
+Before these runs, a typical run with the reference placed 100 ps late of lock by a half-edge slip in the placement (`python3 -m benches.settle --corner typ` on an earlier tree, run folder not kept) printed 5.26 ppm, 7.36 ps and 0.596 us, and the first runs on d_cosim lost a reference edge (Loop bench design notes, section 16).
 
 ## 10. Attempt 17: started at the expected balance, the two runs side by side
 

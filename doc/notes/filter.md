@@ -4,13 +4,13 @@ loop_filter is a third-order passive filter of rppd and cap_cmim. The pump drive
 
 ## 1. Element values
 
-The drawn values are listed below with the values that the filter bench measures on the elements alone at 1 MHz (`python3 -m benches.filter --corner typ`, run folder not kept).
+The drawn values are listed below with the values that the filter bench measures on the elements alone at 1 MHz (`python3 -m benches.filter --corner typ`, run folder not kept; C2 from `signoff sim signoff/echolock.toml filter --corner typ,slow,fast` after its change in section 9).
 
 | Element | Drawn | Measured at typical | Reason |
 |---------|-------|---------------------|--------|
 | R1 | 2 × 6 kΩ rppd, 2 µm by 46.2 µm | 12.01 kΩ | sets the bandwidth with I_cp and K_vco |
 | C1 | 4 × 17.5 pF cap_cmim, 108 µm square | 70.05 pF | zero at 0.19 MHz with R1 |
-| C2 | 2.0 pF cap_cmim | 2.001 pF | takes the pump charge of each cycle |
+| C2 | 2.2 pF cap_cmim, 38.25 µm square | 2.201 pF | takes the pump charge of each cycle, and keeps a boosted kick inside the pump's range (section 9) |
 | R3 | 10 kΩ rppd, 2 µm by 77.2 µm | 10.01 kΩ | ripple pole with the capacitance on vtune |
 | C3 | 0.1 pF cap_cmim, 8.1 µm square | 0.0997 pF | with the varactor and monitor, 0.5 to 0.85 pF on vtune |
 
@@ -77,11 +77,11 @@ The loop sees the pump's net charge per second of phase error, not its static cu
 
 At typical (`python3 -m benches.filter --corner typ` with ECHOLOCK_JOBS=2, from the tree of commit 4864c52, run folder not kept) the gain was 329.6 µA, 73.7% of the static up current, and the least margin rose from 56.09 deg with the static current to 59.2 deg with the measured gain, at vtune 0.75 V and 2N 40.32, because the lower gain moves the crossover towards the zero. The crossover then lies at 0.86 to 1.03 MHz over the range, below the 1.5 MHz of the frequency plan. The bench took 236 s of wall time and 279 core seconds. Slow and fast were not run with this change on the pump in the tree.
 
-A cascoded pump with a slow replica servo (doc/notes/pump.md, section 17) raised the gain to 93 to 96% of the static current, and with it the bench gave 61.02, 59.58 and 61.65 deg (`python3 -m benches.filter --corner CORNER` on that pump, run folders not kept). That pump is not in the tree, for the reason given there.
+A cascoded pump with a slow replica servo (Detector, pump, filter and monitor design notes, section 17) raised the gain to 93 to 96% of the static current, and with it the bench gave 61.02, 59.58 and 61.65 deg (`python3 -m benches.filter --corner CORNER` on that pump, run folders not kept). That pump is not in the tree, for the reason given there.
 
 ## 6. Margin on the cascoded pump
 
-The cascoded pump with its slow servo is now in the tree (doc/notes/pump.md, sections 23 to 26), and the gain is measured on the pump bench's stepped sweep with the output held, which reads the charge that the filter's impedance, measured with the idle pump attached, should be given. The bench was run at every corner on the tree of commit e346ca8 with the hand-run header of commit 3e6e5ab (`python3 -m benches.filter --corner CORNER` with ECHOLOCK_JOBS=2, three corners side by side), and the clean-clone sign-off run of commit 71d4c0a printed the same margins, gains and bandwidths (its times are in doc/notes/signoff_runs.md, section 2).
+The cascoded pump with its slow servo is now in the tree (Detector, pump, filter and monitor design notes, sections 23 to 26), and the gain is measured on the pump bench's stepped sweep with the output held, which reads the charge that the filter's impedance, measured with the idle pump attached, should be given. The bench was run at every corner on the tree of commit e346ca8 with the hand-run header of commit 3e6e5ab (`python3 -m benches.filter --corner CORNER` with ECHOLOCK_JOBS=2, three corners side by side), and the clean-clone sign-off run of commit 71d4c0a printed the same margins, gains and bandwidths (its times are in Sign-off run failures, section 2).
 
 | Figure | typ | slow | fast |
 |--------|-----|------|------|
@@ -154,3 +154,15 @@ To read the effect, each vtune point was run in a deck of its own, started from 
 | 2.00      | 1.6e-11                  | 8.1e-11                    | 7.1e-10               |
 
 The NaN has no effect on the impedance, and the deck is left as it is. A guess of every node would need an operating point of its own, which starts from zero and prints the same message.
+
+## 9. C2 at 2.2 pF
+
+C2 was raised from 2.0 to 2.2 pF (38.25 µm square) so that the largest modulator kick with boost on stays inside the pump's matched range at fast (Detector, pump, filter and monitor design notes, sections 40 and 41). The ripple pole moves from about 6.6 to 6.0 MHz. The filter bench (`signoff sim signoff/echolock.toml filter --corner typ,slow,fast` on a copy of the tree with the change, run folders not kept) gave the least margins below, against the clean-clone sign-off run of commit d9226d4 with C2 at 2.0 pF.
+
+| Corner | least margin, C2 2.0 pF (deg) | least margin, C2 2.2 pF (deg) |
+|--------|-------------------------------|-------------------------------|
+| typ | 57.03 | 56.19 |
+| slow | 55.68 | 54.73 |
+| fast | 57.27 | 56.61 |
+
+The margin lost is under 1 deg at every corner, as the pole's move predicted, and filter_phase_margin stays met by 4.7 deg at slow. The spur bench at typical (four of its mismatch samples) gave a reference spur of -92.1 to -87.1 dBc on the new C2.

@@ -143,7 +143,7 @@ Kicks of opposite sign were tried as each other's reference, which would also ca
 
 ## 8. Widened bank
 
-The bank was made 20% larger with a 12% smaller fixed capacitor, to give the range 2% of margin at both ends (doc/notes/tank.md, section 9). The bench was run again at every corner on that bank with `python3 -m benches.isf --corner C` and a SIGNOFF_DIR of its own at each corner (run folders not kept), one ngspice process at a time, the three corners at the same time beside other simulations. The band that `vco.code_for` picks moved with the bank at slow and fast. Table 8 gives what moved against section 4. Every phase-noise figure is an estimate.
+The bank was made 20% larger with a 12% smaller fixed capacitor, to give the range 2% of margin at both ends (Tank design notes, section 9). The bench was run again at every corner on that bank with `python3 -m benches.isf --corner C` and a SIGNOFF_DIR of its own at each corner (run folders not kept), one ngspice process at a time, the three corners at the same time beside other simulations. The band that `vco.code_for` picks moved with the bank at slow and fast. Table 8 gives what moved against section 4. Every phase-noise figure is an estimate.
 
 | Figure | typ | slow | fast |
 |--------|-----|------|------|

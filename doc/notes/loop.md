@@ -28,7 +28,7 @@ A breakpoint source every 4 ps (50 steps a carrier cycle) gave 220 steps a cycle
 
 ## 7. Amplitude settles slowly after the kick
 
-In the first transistor pre-runs the tank's differential peak fell to about 0.25 V after the kick and then grew slowly, because the core's tail mirror was still charging (doc/loop_runs.md, attempt 5). With the bias settled over the 3 us power-up, the kick brings the peak to 0.534 V at once, and it then falls slowly to 0.521 V at 30 ns while the rate falls by about 120 ppm (run e2_run, typical, preset released at 15 ns). The loop closes on this slow drift, and the start frequency error that the bench prints includes it.
+In the first transistor pre-runs the tank's differential peak fell to about 0.25 V after the kick and then grew slowly, because the core's tail mirror was still charging (Loop runs record, attempt 5). With the bias settled over the 3 us power-up, the kick brings the peak to 0.534 V at once, and it then falls slowly to 0.521 V at 30 ns while the rate falls by about 120 ppm (run e2_run, typical, preset released at 15 ns). The loop closes on this slow drift, and the start frequency error that the bench prints includes it.
 
 ## 8. Options do not change after stop and resume
 
@@ -50,7 +50,7 @@ The tuning preset from the oscillator bench with its real loads and bias, at the
 
 ## 12. Fractional-mode balance away from the bench's zero
 
-The first typical run with a settled pump (attempt 6 in doc/loop_runs.md) corrected with the right sign from the first cycle but did not hold: 426 ppm and 90 ps after 40 cycles. A fit of each cycle's pump charge against its raw error gives 0.46 to 0.48 fC/ps, close to I_cp, but the charge summed over the modulator's pattern balances about 60 ps to the late side of the pump bench's zero (45.67 ps). The loop therefore saw a step of about 155 ps, not 50 ps, and was still swinging towards the balance point at cycle 40. In fractional mode the raw error swings by about ±300 ps every cycle. The pump's start-up case shows the up current 6.7% below the down current after 4 us of pulses (doc/notes/pump.md, section 10). Over a reset overlap of about 0.9 ns that is about 27 fC a cycle, which alone moves the balance by about 60 ps. The static bench starts its three cycles from an operating point and does not see the sag. The reset pulse is also short of the up path's turn-on (the pump_reset_pulse row misses by 508 ps at typical). This is not mended yet. The mend is in the PFD's reset delay and the pump's replica servo, and the bench's zero must then agree with the balance of a fractional run. The first mend is in the pump's replica servo (doc/notes/pump.md, section 11): with it the typical run's balance moved from 60 ps to 24 ps late of the bench's zero and the run held 7.0 ppm and 55.5 ps (attempt 9 in doc/loop_runs.md). The rest of the offset is the fractional balance of the pump's own nonlinearity (15.5 ps in the pump's fractional case) and what is left of the servo's lag, and the reset pulse is still short.
+The first typical run with a settled pump (attempt 6 in the Loop runs record) corrected with the right sign from the first cycle but did not hold: 426 ppm and 90 ps after 40 cycles. A fit of each cycle's pump charge against its raw error gives 0.46 to 0.48 fC/ps, close to I_cp, but the charge summed over the modulator's pattern balances about 60 ps to the late side of the pump bench's zero (45.67 ps). The loop therefore saw a step of about 155 ps, not 50 ps, and was still swinging towards the balance point at cycle 40. In fractional mode the raw error swings by about ±300 ps every cycle. The pump's start-up case shows the up current 6.7% below the down current after 4 us of pulses (Detector, pump, filter and monitor design notes, section 10). Over a reset overlap of about 0.9 ns that is about 27 fC a cycle, which alone moves the balance by about 60 ps. The static bench starts its three cycles from an operating point and does not see the sag. The reset pulse is also short of the up path's turn-on (the pump_reset_pulse row misses by 508 ps at typical). This is not mended yet. The mend is in the PFD's reset delay and the pump's replica servo, and the bench's zero must then agree with the balance of a fractional run. The first mend is in the pump's replica servo (Detector, pump, filter and monitor design notes, section 11): with it the typical run's balance moved from 60 ps to 24 ps late of the bench's zero and the run held 7.0 ppm and 55.5 ps (attempt 9 in the Loop runs record). The rest of the offset is the fractional balance of the pump's own nonlinearity (15.5 ps in the pump's fractional case) and what is left of the servo's lag, and the reset pulse is still short.
 
 ## 13. Loop decks built on the IP netlist
 
@@ -95,11 +95,11 @@ Icarus runs one simulation a process. With ref_place as a second ivlng d_cosim i
 
 The tuning preset takes three points on the band (0.8 V, vdd/2 and vdd − 0.8 V) and a quadratic through them. On band 13 at typical the curve's two halves differ by 4.5% in slope (30.61 and 29.26 MHz), which a straight line between the ends would turn into about 0.7 MHz (140 ppm) of preset error.
 
-The first typical run of this method lost its stop condition: the deck's save list left out place_done, so `stop when` printed "no such node" at every step and the run went on to its time bound (attempt 14 in doc/loop_runs.md, section 7). The stop node is now saved with the waves.
+The first typical run of this method lost its stop condition: the deck's save list left out place_done, so `stop when` printed "no such node" at every step and the run went on to its time bound (attempt 14 in the Loop runs record, section 7). The stop node is now saved with the waves.
 
 ## 15. Detector zero at the loop's level
 
-The pump bench measures the detector zero with the output held at vdd/2, while the loop runs at its preset, about 1.11 V on the transistor oscillator and 1.01 V on the carrier-free one at typical. The zero moves with the output's level, 58.22 ps at 1.25 V, 71.53 ps at 1.1107 V and 81.68 ps at 1.0111 V (`zero_offset_ps` in benches/pump.py, run by hand, 107 s each, run folders not kept), because the switch gates turn on and off against nodes that follow the output (doc/notes/pump.md, section 19). With the zero from vdd/2 the typical 10-cycle run placed the reference 13 ps early of the pump's balance and printed 225.1 ppm (attempt 14). Both loop runs now measure the zero with the output at their own preset.
+The pump bench measures the detector zero with the output held at vdd/2, while the loop runs at its preset, about 1.11 V on the transistor oscillator and 1.01 V on the carrier-free one at typical. The zero moves with the output's level, 58.22 ps at 1.25 V, 71.53 ps at 1.1107 V and 81.68 ps at 1.0111 V (`zero_offset_ps` in benches/pump.py, run by hand, 107 s each, run folders not kept), because the switch gates turn on and off against nodes that follow the output (Detector, pump, filter and monitor design notes, section 19). With the zero from vdd/2 the typical 10-cycle run placed the reference 13 ps early of the pump's balance and printed 225.1 ppm (attempt 14). Both loop runs now measure the zero with the output at their own preset.
 
 ## 16. Settling run
 
@@ -178,7 +178,7 @@ Attempt 17 at typical (Loop runs, section 10) took 1678 s of wall time and 3260 
 | settling | operating point, calibration and held sweep at 1.011 V | 288 |
 | settling | run, 79,992 points over 2.098 us | 1113 |
 
-The transistor run's core seconds exceed the sum of its decks by about 280 s, most likely the Icarus side of d_cosim in the run session. In the path deck, which has the run's circuit, ngspice solves 2954 equations, takes 2.7 Newton iterations a point and spends 83% of its time loading the devices, so the time of a deck follows its points. In the settling run, 29,832 points lie at the 50 ps maximum step and cover 1.49 us of the 2.10 us. Each 20 ps interval of the comb takes four or five points, because ngspice cuts the step to a tenth of the interval at every breakpoint, and the comb spans 510 ps of every cycle.
+The transistor run's core seconds exceed the sum of its decks by about 280 s. The Icarus side of d_cosim costs under a second of it (section 25), and the rest was not traced. In the path deck, which has the run's circuit, ngspice solves 2954 equations, takes 2.7 Newton iterations a point and spends 83% of its time loading the devices, so the time of a deck follows its points. In the settling run, 29,832 points lie at the 50 ps maximum step and cover 1.49 us of the 2.10 us. Each 20 ps interval of the comb takes four or five points, because ngspice cuts the step to a tenth of the interval at every breakpoint, and the comb spans 510 ps of every cycle.
 
 The zero and the lean that the loop takes from the pump are now measured by `loop_zero_and_lean_ps` in benches/pump.py, and the settling run's zero by `loop_zero_ps`. Both run the pump bench's own decks, cut short. The held sweep runs from late to early and the zero lies 40 to 90 ps late of the calibrated edge, so only its first 25 points are run (+100 ps to −20 ps about the calibrated edge). Points after them do not act on them, so they are the same transient as the pump bench's and cross the zero in the same place. When fewer than five points lie early of the zero, the whole sweep is run. The fractional case keeps its first three offsets (−60, 0 and +60 ps), which are the only ones its line zero is fitted to, with the pattern of the whole case. At typical with the output held at 1.1107 V, on one tree, the whole decks and the cut ones gave the same zero (60.8516 ps) and leans of 3.6868 and 3.6864 ps, and took 677 and 438 s of wall time and 607 and 397 core seconds (function calls run by hand, side by side, run folders not kept). The held sweep went from 302 to 185 s and the fractional case from 350 to 229 s.
 
@@ -232,3 +232,13 @@ With all four, `python3 -m benches.loop --corner typ` (working tree before the c
 | settling run, core seconds | 948 | 1972 |
 
 The run session took 883 s of wall time and the settling run 684 s, against 1901 and 1861 s in the sign-off run.
+
+## 25. Run time: what did not shorten the bench
+
+Three more ways to shorten the loop bench were tried or traced from the decks of the clean-clone sign-off run of d9226d4 (Sign-off run failures, section 6). None shortened it, and none landed.
+
+- **The co-simulator's share.** Section 21 found about 280 s of the run session's core time outside its decks, and the Icarus side of d_cosim was the first suspect. The run session at typical was run again by hand and its threads read from /proc after 90 s: the main ngspice thread had used 89.4 s and the Icarus thread 0.05 s. The modulator and the placer cost nothing measurable, so a compiled co-simulator would not shorten the run.
+- **Looser absolute tolerances.** The first 24 ns of the same session with `abstol=1e-10 vntol=1e-5` added to the run's options took 204 s of core time against 210 s without them (both run side by side beside eight other simulations, 5925 points each), a gain of 3% that was not worth a change of the run's accuracy.
+- **The pump's lean beside the run.** The lean under the modulator's pattern takes about 3.7 minutes at fast before the run session starts, and the settling run ends about 7 minutes before the transistor run. The lean cannot move after the session, because the placer puts the reference crossing at the detector zero plus the lean ahead of each divider edge, so the run needs it before it starts.
+
+On this host the benches also run slower than they did for section 21. The amp bench of commit a42cc08, the commit timed in Sign-off run failures, section 4, took 185 s at typical by `signoff sim signoff/echolock.toml amp --corner typ` on an idle machine, against 67 s in that run, and the same bench of today's tree took 190 s. The core times of Sign-off run failures, sections 5 and 6, are therefore about 2.8 times those that the same work took when section 4 was measured.

@@ -40,13 +40,13 @@ The pump slope through zero is 622 µA at slow and 498 µA at typical, against 4
 
 ## 10. Up current sags under pulsing
 
-The loop found that its pump balances away from the bench's zero (doc/notes/loop.md, section 12), so the pump was started as the loop starts it: supplies ramped from zero, bias_beta and bias_track as in the loop, the pump enabled from the start and the PFD pulsing from the first reference cycle with the reference 500 ps ahead (`python3 -m benches.pump --startup`, run pump_typ_startup at typical). The up and down currents are read in every cycle, the up current alone while only up is on and the difference in the reset overlap, each as the mean over the middle fifth of its interval. Down reached 446 uA by 0.8 us. Up reached 473 to 477 uA until 2.1 us, passed the down current at 2.3 us and settled at 418 to 420 uA from 3.1 us, 6.7% below down, against 445.5 uA up and 446.0 uA down in the static sweep. In a longer run with internal probes (pump_typ_diag100, 6 us at a 100 ps step) the replica servo's node rep slewed to 1.42 V at 2.35 us and settled at 1.39 V by 3.1 us. The currents were within 2% only from 724 to 748 ns and from 2260 to 2348 ns, so startup_match_ns has no value. The same deck at a 20 ps step changed the currents by at most 0.36%. This is not mended yet. The servo pairs have 2.5 uA tails against the 55 uA of the vbp diode, so the servo's range against a steady disturbance is small, and the switch edges couple into vbp through the 320 um of up sources. Both are the first things to check.
+The loop found that its pump balances away from the bench's zero (Loop bench design notes, section 12), so the pump was started as the loop starts it: supplies ramped from zero, bias_beta and bias_track as in the loop, the pump enabled from the start and the PFD pulsing from the first reference cycle with the reference 500 ps ahead (`python3 -m benches.pump --startup`, run pump_typ_startup at typical). The up and down currents are read in every cycle, the up current alone while only up is on and the difference in the reset overlap, each as the mean over the middle fifth of its interval. Down reached 446 uA by 0.8 us. Up reached 473 to 477 uA until 2.1 us, passed the down current at 2.3 us and settled at 418 to 420 uA from 3.1 us, 6.7% below down, against 445.5 uA up and 446.0 uA down in the static sweep. In a longer run with internal probes (pump_typ_diag100, 6 us at a 100 ps step) the replica servo's node rep slewed to 1.42 V at 2.35 us and settled at 1.39 V by 3.1 us. The currents were within 2% only from 724 to 748 ns and from 2260 to 2348 ns, so startup_match_ns has no value. The same deck at a 20 ps step changed the currents by at most 0.36%. This is not mended yet. The servo pairs have 2.5 uA tails against the 55 uA of the vbp diode, so the servo's range against a steady disturbance is small, and the switch edges couple into vbp through the 320 um of up sources. Both are the first things to check.
 
 The faster servo of section 11 did not change this case: up settled at 420.0 uA and down at 451.8 uA after 3.7 us (7.0% apart, run pump_typ_startup after the change, beside a sign-off run). In this case the reference leads by 500 ps in every cycle, so the pump pushes about 220 fC a cycle against the filter's preset for 4 us, which is not the state of a loop near lock; the loop's own figures are those of section 11.
 
 ## 11. Servo lagged the output during acquisition
 
-A pump case under the modulator's pattern (`python3 -m benches.pump --fractional`, `make pump-fractional`) drives the detector for 40 reference cycles with the divider edges moved by the settled modulator's accumulated quantisation at N 19.6, at seven offsets, and the same runs without the pattern. At typical it put the fractional balance 15.0 ps late of the integer one (run pump_typ_frac, 44.6 ps integer, 59.7 ps fractional), too little to explain the loop's 60 ps. Cycles held at a constant error of -40 ps from the calibrated edge, with the servo's nodes probed, showed the cause (the deck that is now `python3 -m benches.pump --hold -40`, run at typical as diag_i0 before the change, and at +45 ps from the calibrated edge as diag_b40): while the pump delivers net charge, the output moves with the average current through R1, 170 mV in 40 cycles, and the servo's node rep followed it only slowly (100 mV behind out_f after 40 cycles), so the up current drifted with the output and the charge at a fixed error went from -43 to -80 fC. With the net charge near zero nothing drifted. In the loop the proportional path moves the output in the same way while it corrects, and the drift adds down charge; the loop's 10-cycle sums (doc/loop_runs.md, attempt 6) show about 12 to 24 fC a cycle more down charge than the fit through its first cycles.
+A pump case under the modulator's pattern (`python3 -m benches.pump --fractional`, `make pump-fractional`) drives the detector for 40 reference cycles with the divider edges moved by the settled modulator's accumulated quantisation at N 19.6, at seven offsets, and the same runs without the pattern. At typical it put the fractional balance 15.0 ps late of the integer one (run pump_typ_frac, 44.6 ps integer, 59.7 ps fractional), too little to explain the loop's 60 ps. Cycles held at a constant error of -40 ps from the calibrated edge, with the servo's nodes probed, showed the cause (the deck that is now `python3 -m benches.pump --hold -40`, run at typical as diag_i0 before the change, and at +45 ps from the calibrated edge as diag_b40): while the pump delivers net charge, the output moves with the average current through R1, 170 mV in 40 cycles, and the servo's node rep followed it only slowly (100 mV behind out_f after 40 cycles), so the up current drifted with the output and the charge at a fixed error went from -43 to -80 fC. With the net charge near zero nothing drifted. In the loop the proportional path moves the output in the same way while it corrects, and the drift adds down charge; the loop's 10-cycle sums (Loop runs record, attempt 6) show about 12 to 24 fC a cycle more down charge than the fit through its first cycles.
 
 The servo is now faster and has more range: its tails carry 5 uA instead of 2.5 uA, rep carries 3 pF instead of 10 pF, and the output reaches the servo through 20 kohm and 1 pF (20 ns) instead of 100 kohm. In the same -40 ps case at typical rep stays within 16.7 mV of out_f and the charge moves from -40.8 to -54.8 fC (`python3 -m benches.pump --hold -40`, run pump_typ_hold); at slow it stays within 27 mV and moves from -52 to -84 fC (the output falls 230 mV there), and at fast within 22 mV and from -33 to -43 fC (the same deck, runs diag_s1 and diag_f1). A faster servo with 10 uA tails and 5 pF rang (run diag_v3). The static sweep at typical is unchanged within its figures: mismatch 0.27%, zero 45.38 ps, gain through zero 29.5% above the wide slope (run pump_typ after the change), and the fractional case gives 45.3 ps integer and 60.8 ps fractional. The remaining drift at slow is not mended: it comes from the idle buffer and the servo's tracking error while the output ramps.
 
@@ -551,3 +551,23 @@ At fast the largest modulator kick on C2 with boost on was 0.875 V, so no vtune 
 | slow | 2.466 | 1308.8 | 0.438 | 0.499 |
 
 The row would be met at every corner, at fast by 30 mV. The change has not landed: the filter's phase margin (about 1 deg less is expected from the ripple pole moving from about 6.6 to 6.0 MHz), the spur and both loop runs have not been run with it, and the forty-cycle run would need to be repeated. The row stays in signoff/pending with the figure of the landed tree (-0.126 V at fast).
+
+## 41. C2 at 2.2 pF landed
+
+As the third attempt on the boost rule at fast, the trial of section 40 was run through the benches it had not been run through, on a copy of commit d84d4cd with C2 at 2.2 pF, and then landed. Each bench ran by `signoff sim signoff/echolock.toml BENCH --corner ...` (run folders not kept), beside the other two.
+
+- **Filter.** The least phase margin is 56.19, 54.73 and 56.61 deg at typ, slow and fast, against 57.03, 55.68 and 57.27 in the clean-clone sign-off run of d9226d4 (Loop filter design notes, section 9).
+- **Spur.** Four mismatch samples at typical gave a reference spur of -92.1 to -87.1 dBc.
+- **Loop.** Every loop row was met at typ and slow. The table gives the figures beside those of the sign-off run of d9226d4.
+
+| Figure | typ, C2 2.2 pF | typ, d9226d4 | slow, C2 2.2 pF | slow, d9226d4 |
+|--------|----------------|--------------|-----------------|---------------|
+| hold_freq_error_ppm | 125.6 | 123.8 | 175.8 | 174.2 |
+| hold_phase_error_ps | 8.566 | 8.57 | 11.84 | 11.87 |
+| sign_errors | 0 of 9 | 0 of 9 | 0 of 9 | 0 of 9 |
+| balance_ps | -1.057 | -1.125 | 0.027 | -0.055 |
+| settle_freq_error_ppm | 4.189 | 5.137 | 0.729 | 0.979 |
+| settle_phase_error_ps | 7.622 | 7.638 | 4.187 | 4.311 |
+| power_mw | 56.9 | 56.9 | | |
+
+With the kicks of section 40 (0.798, 0.600 and 0.438 V at fast, typ and slow with boost on) boost_window_v is 0.030, 0.301 and 0.499 V, so the rule allows boost at every corner, at fast inside a vtune span of 30 mV. That span is far less than a band step, so the logic can use boost at fast only where vtune sits within 15 mV of vdd/2. The boosted sources still need resizing before the logic asserts boost at all (section 34).

@@ -47,7 +47,7 @@ Every bench fits its budget a corner: vco 6 core-minutes (5.6 at fast), isf 7, p
 
 ## 4. Run time with the loop bench
 
-The loop bench joined the sign-off run with its two runs at every corner (doc/notes/loop.md, sections 14 to 16). The clean clone of a42cc08 (`bash .ci/run` with an empty HOME, on 8 cores, with nothing else running) took 26.1 minutes of wall time, from 21:25:04 to 21:51:08. signoff's walltime report gave 103.3 core-minutes of benches, and the tests took 64 s, so the run took about 104 core-minutes against the 220 allowed. On two cores that is about 52 minutes of benches, against CI's 120. Table 3 lists the benches' core seconds a corner in that run.
+The loop bench joined the sign-off run with its two runs at every corner (Loop bench design notes, sections 14 to 16). The clean clone of a42cc08 (`bash .ci/run` with an empty HOME, on 8 cores, with nothing else running) took 26.1 minutes of wall time, from 21:25:04 to 21:51:08. signoff's walltime report gave 103.3 core-minutes of benches, and the tests took 64 s, so the run took about 104 core-minutes against the 220 allowed. On two cores that is about 52 minutes of benches, against CI's 120. Table 3 lists the benches' core seconds a corner in that run.
 
 | Bench | typ | slow | fast |
 |-------|-----|------|------|
@@ -99,4 +99,4 @@ The clean clone of commit d9226d4 (KLU in the loop's transistor sessions, the se
 | bias | 32 | 40 | 43 |
 | spur, 8 mismatch samples at typical | 151 to 176 each, 1297 in all | | |
 
-The loop bench fell from 66 to 74 core-minutes a corner to 46 to 52, and the pump bench from about 25 to about 20. Its transistor runs took 1543, 1505 and 1820 core seconds and its settling runs 1264, 1254 and 1313 at typ, slow and fast, against 1191 and 948 at typical beside two other simulations (Loop bench design notes, section 24). The benches that did not change ran about three times their core time of section 4 (amp 224, 217 and 231 core seconds against 67, 73 and 72; isf 329 to 456 against 106 to 134), and their wall times exceeded their core times by up to 37%, with the load average at 11 on 8 cores, because the three loop benches each add a second process. The budget is missed on this host: the run is the second recorded attempt on CI's time, and the item stays in signoff/pending.
+The loop bench fell from 66 to 74 core-minutes a corner to 46 to 52, and the pump bench from about 25 to about 20. Its transistor runs took 1543, 1505 and 1820 core seconds and its settling runs 1264, 1254 and 1313 at typ, slow and fast, against 1191 and 948 at typical beside two other simulations (Loop bench design notes, section 24). The benches that did not change ran about three times their core time of section 4 (amp 224, 217 and 231 core seconds against 67, 73 and 72; isf 329 to 456 against 106 to 134), and their wall times exceeded their core times by up to 37%, with the load average at 11 on 8 cores, because the three loop benches each add a second process. The core times themselves follow the host rather than the load: the amp bench of a42cc08 later took 185 s at typical alone on an idle machine (Loop bench design notes, section 25). The budget is missed on this host: the run is the second recorded attempt on CI's time, and the item stays in signoff/pending.
