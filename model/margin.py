@@ -52,20 +52,20 @@ def detector_zero(params):
 def phase_gain(params):
     """Net pump charge per second of phase error through the curve's zero (A).
 
-    The slope is taken between the curve's values 100 ps either side of the
-    zero, which is the least-squares slope of the filter bench's three phase
-    points about the zero when the curve holds them."""
+    The slope is the least-squares line through the curve's points within
+    100 ps of its zero, as the filter bench fits its phase points about the
+    zero, so a curve measured at just those points gives the bench's gain."""
     zero = detector_zero(params)
     error = np.asarray(params.pump_error, dtype=float)
     charge = np.asarray(params.pump_charge, dtype=float)
-    low, high = zero - GAIN_SPAN, zero + GAIN_SPAN
-    if low < error[0] or high > error[-1]:
-        raise MarginError(f"pump curve {error[0] * 1e12:.0f} to {error[-1] * 1e12:.0f} ps does not reach "
-                          f"{GAIN_SPAN * 1e12:.0f} ps either side of its zero at {zero * 1e12:.1f} ps")
-    slope = (np.interp(high, error, charge) - np.interp(low, error, charge)) / (2 * GAIN_SPAN)
+    near = np.abs(error - zero) <= GAIN_SPAN * (1 + 1e-9)
+    if near.sum() < 2:
+        raise MarginError(f"pump curve has {near.sum()} points within {GAIN_SPAN * 1e12:.0f} ps "
+                          f"of its zero at {zero * 1e12:.1f} ps, two or more are needed")
+    slope = float(np.polyfit(error[near], charge[near], 1)[0])
     if not slope > 0:
         raise MarginError(f"pump charge does not rise with phase error ({slope:.3g} A)")
-    return float(slope)
+    return slope
 
 
 # ----------------------------------------------------------------------------
