@@ -5,7 +5,7 @@
 import math
 import re
 import tomllib
-from dataclasses import dataclass, fields
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -285,13 +285,10 @@ def _list(values, width=4):
 
 def write(params, path, header=()):
     """Write params in the layout load reads, with header lines as comments."""
-    names = {field.name for field in fields(Params)}
     lines = [f"# {line}" if line else "#" for line in header]
     entries = {name: [] for name in TABLES}
     entries["corner"].append(("name", _string(params.corner)))
     for table, key, field, _, _, _ in SCALARS:
-        if field not in names:
-            raise ParamError(f"{table}.{key}: no field {field}")
         entries[table].append((key, _float(getattr(params, field))))
     entries["pump"][0:0] = [("error", _list(params.pump_error)),
                             ("charge", _list(params.pump_charge))]
