@@ -11,12 +11,12 @@ import time
 import numpy as np
 from scipy import signal
 
-from model import noise as sources_of
+from model import noise as noise_model
 from model.loop import Loop
 from model.margin import band_table, bands_for, detector_zero
 from model.mash111 import M as FRACTION_STEPS, mash111
 
-SHARES        = ("modulator",) + sources_of.SOURCES
+SHARES        = ("modulator",) + noise_model.SOURCES
 JITTER_BAND   = (1e4, 2e7)            # integration limits (Hz)
 LEAD          = 8192                  # settling cycles dropped before the record
 RECORD        = 131072                # cycles kept, 1.05 ms at 125 MHz
@@ -37,10 +37,10 @@ def _sources(names):
     if isinstance(names, str):
         raise ValueError(f"sources must be a collection of names, got the string {names!r}")
     names = list(names)
-    unknown = sorted(set(names) - set(sources_of.SOURCES))
+    unknown = sorted(set(names) - set(noise_model.SOURCES))
     if unknown:
-        raise ValueError(f"unknown noise sources {unknown}, known are {list(sources_of.SOURCES)}")
-    return [name for name in sources_of.SOURCES if name in names]
+        raise ValueError(f"unknown noise sources {unknown}, known are {list(noise_model.SOURCES)}")
+    return [name for name in noise_model.SOURCES if name in names]
 
 
 # ----------------------------------------------------------------------------
@@ -132,7 +132,7 @@ def rms_jitter_ps(phase, f_ref, low=JITTER_BAND[0], high=JITTER_BAND[1]):
 # Estimate
 # ----------------------------------------------------------------------------
 
-def jitter_estimate(params, band, n_int, frac, cycles=RECORD, seed=1, lead=LEAD, sources=sources_of.SOURCES):
+def jitter_estimate(params, band, n_int, frac, cycles=RECORD, seed=1, lead=LEAD, sources=noise_model.SOURCES):
     """Integrated jitter estimate (ps rms, 10 kHz to 20 MHz) of the output in
     fractional mode, all sources together and each alone.
 
@@ -163,10 +163,10 @@ def jitter_estimate(params, band, n_int, frac, cycles=RECORD, seed=1, lead=LEAD,
     # one record a source, the modulator's subtracted
     records = {"modulator": output_phase(params, band, n_int, frac, None, cycles, lead)}
     for name in names:
-        drawn = sources_of.synthesise(params, lead + cycles, {name}, seed, n_mean=n_mean)
+        drawn = noise_model.synthesise(params, lead + cycles, {name}, seed, n_mean=n_mean)
         records[name] = output_phase(params, band, n_int, frac, drawn, cycles, lead) - records["modulator"]
     if names:
-        drawn = sources_of.synthesise(params, lead + cycles, names, seed, n_mean=n_mean)
+        drawn = noise_model.synthesise(params, lead + cycles, names, seed, n_mean=n_mean)
         records["total"] = output_phase(params, band, n_int, frac, drawn, cycles, lead)
     else:
         records["total"] = records["modulator"]
