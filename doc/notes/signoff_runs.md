@@ -100,3 +100,22 @@ The clean clone of commit d9226d4 (KLU in the loop's transistor sessions, the se
 | spur, 8 mismatch samples at typical | 151 to 176 each, 1297 in all | | |
 
 The loop bench fell from 66 to 74 core-minutes a corner to 46 to 52, and the pump bench from about 25 to about 20. Its transistor runs took 1543, 1505 and 1820 core seconds and its settling runs 1264, 1254 and 1313 at typ, slow and fast, against 1191 and 948 at typical beside two other simulations (Loop bench design notes, section 24). The benches that did not change ran about three times their core time of section 4 (amp 224, 217 and 231 core seconds against 67, 73 and 72; isf 329 to 456 against 106 to 134), and their wall times exceeded their core times by up to 37%, with the load average at 11 on 8 cores, because the three loop benches each add a second process. The core times themselves follow the host rather than the load: the amp bench of a42cc08 later took 185 s at typical alone on an idle machine (Loop bench design notes, section 25). The budget is missed on this host: the run is the second recorded attempt on CI's time, and the item stays in signoff/pending.
+
+## 7. Run time with C2 at 2.2 pF, the third attempt
+
+The clean clone of commit 38ea03d, run without the loop model's first files (commit 1998653, whose tests needed files that had not landed yet, so the tree was 38ea03d's change on d84d4cd, commit 6857373 of the clone), passed `bash .ci/run` with an empty HOME on 8 cores and ended SIGNOFF OPEN, 40 of 54 spec items passed, with every open item in signoff/pending. It took 45.5 minutes of wall time, of which the sign-off run took 2570 s, and signoff's walltime report added up to 302.5 core-minutes. Table 7 lists the core seconds of each bench.
+
+| Bench | typ | slow | fast |
+|-------|-----|------|------|
+| loop | 2575 | 2528 | 2887 |
+| pump | 1095 | 1066 | 1156 |
+| vco | 533 | 490 | 750 |
+| isf | 317 | 395 | 383 |
+| filter | 243 | 283 | 280 |
+| divider | 227 | 271 | 296 |
+| amp | 186 | 216 | 230 |
+| monitor | 48 | 51 | 44 |
+| bias | 33 | 40 | 44 |
+| spur, 8 mismatch samples at typical | 177 to 194 each, 1484 in all | | |
+
+No bench was shortened for this run: the three ways tried (Loop bench design notes, section 25) gained 3% or nothing. The loop bench started 6.7 minutes into the sign-off run, after the spur samples and the oscillator benches, and its fast corner ended last, 2122 s later. The amp bench of a42cc08 took 185 s at typical alone on this host against 67 s in the run of section 4, so the same work costs about 2.8 times the core time it did then. If every bench scaled as the amp bench did, this run would take about 110 core-minutes on the host of section 4; only the amp bench was timed on both. This is the third recorded attempt on CI's time, and the budget of about 30 minutes and 220 core-minutes on 8 cores stays missed on this host, with this run as the best figure.
