@@ -52,9 +52,11 @@ ELEMENT_HZ    = 1e6                           # the filter deck reads its drawn 
 FIT_BAND      = (1e5, 5e7)                    # impedance fitted for C2 and C3 over this span
 FIT_LIMIT     = 0.05                          # largest departure of the fitted impedance
 NOISE_HZ      = 1e6
-NOISE_SWEEP   = "dec 5 1e5 1e7"
+NOISE_SWEEP   = "dec 5 1e5 1e9"
+NOISE_CHECKS  = (1e7, 1e8)                    # logged beside the figure, for the spectrum's shape
 DELAY_SPREAD  = 3e-12                         # largest spread of the divider's delay over cycles
 CURVE_LEAST   = 5
+GAIN_SPAN     = 100e-12                       # the margin's and filter bench's span for the pump's gain
 
 
 def log(message):
@@ -174,6 +176,26 @@ def held_curve(phase, charge, least=CURVE_LEAST, reach=2e-9):
     return phase, charge
 
 
+def curve_line(error, charge, zero, span=GAIN_SPAN):
+    """The held curve's points on the least-squares line through those
+    within span of the zero, moved to pass through the measured zero; its
+    gain (A) and the points' rms departure from it as phase (s)."""
+    error = series("phase errors", error, least=2)
+    charge = series("charges", charge, least=2)
+    if error.size != charge.size:
+        raise MeasureError(f"{error.size} phase errors against {charge.size} charges")
+    if not np.isfinite(zero) or not error[0] < zero < error[-1]:
+        raise MeasureError(f"zero {zero * 1e12:.2f} ps lies outside the curve")
+    near = np.abs(error - zero) <= span * (1 + 1e-9)
+    if np.count_nonzero(near) < 2:
+        raise MeasureError(f"fewer than two points within {span * 1e12:.0f} ps of the zero")
+    gain = float(np.polyfit(error[near], charge[near], 1)[0])
+    if not gain > 0:
+        raise MeasureError(f"net charge does not rise with phase error ({gain:.3g} A)")
+    line = gain * (error - zero)
+    return error, line, gain, float(np.sqrt(np.mean((charge - line) ** 2)) / gain)
+
+
 def divider_delays(time_axis, div_clk, sources, level):
     """Delay from each MMD output edge at its source (the middle of its
     ramp) to div_clk crossing level upwards at the PFD pin."""
@@ -261,12 +283,12 @@ def worse(results):
 # ----------------------------------------------------------------------------
 
 def pump_noise_deck(entry, level):
-    """The pump on the tracking bias with one source on at a time, its
-    output held at level; the current into the holding source, read
-    through a noiseless 1 ohm transresistance. KLU stays off, because it
-    breaks .noise."""
+    """The pump on the tracking bias with one source on at a time, then
+    both on as in the reset overlap, its output held at level; the current
+    into the holding source, read through a noiseless 1 ohm
+    transresistance. KLU stays off, because it breaks .noise."""
     vdd = entry["vdd"]
-    return f"""* pump output current noise, one source on
+    return f"""* pump output current noise, each source alone and both on
 {spice.header(entry)}
 {spice.cells(["bias_beta", "bias_track", "charge_pump"])}
 {pump.supplies(entry)}
@@ -291,6 +313,11 @@ alter vdb dc = 0
 noise v(sense) Vforce {NOISE_SWEEP}
 setplot noise3
 wrdata noise_dn.txt onoise_spectrum
+alter vu dc = {vdd}
+alter vub dc = 0
+noise v(sense) Vforce {NOISE_SWEEP}
+setplot noise5
+wrdata noise_both.txt onoise_spectrum
 .endc
 .end
 """
@@ -304,13 +331,14 @@ def edge_vtunes(entry):
     return [EDGE_MARGIN, entry["vdd"] / 2, entry["vdd"] - EDGE_MARGIN]
 
 
-def band_codes(entry):
+def band_codes(entry, costs):
     """{2N: code} for the loop's rate and both ends of the range, each the
     band that the oscillator bench's code_for picks."""
     codes = {}
-    for division in (2 * LOOP_N,) + DIVISIONS:
-        codes[division] = vco.code_for(entry, division * F_REF / 1e9)
-        log(f"model: 2N {division:.2f} on band {codes[division]}")
+    with costed(costs, "band search"):
+        for division in (2 * LOOP_N,) + DIVISIONS:
+            codes[division] = vco.code_for(entry, division * F_REF / 1e9)
+            log(f"model: 2N {division:.2f} on band {codes[division]}")
     return codes
 
 
@@ -374,9 +402,17 @@ def measure_pump(entry, level, costs):
             offsets = np.concatenate([fine, shift + np.array([-pump.WIDE_PHASE, pump.WIDE_PHASE])])
             phase, charge = phase[:pump.SWEEP_POINTS], charge[:pump.SWEEP_POINTS]
             zero = pump.zero_crossing(phase, charge)
-    found["pump_error"], found["pump_charge"] = held_curve(phase, charge)
+    # The points step by up to a third of their mean slope from one to the
+    # next, and the model carries the curve on along its end segments, so
+    # it is written as the points' line. The departure carries the pump's
+    # nonlinearity instead (Loop model design notes).
+    error, measured = held_curve(phase, charge)
+    found["pump_error"], found["pump_charge"], gain, scatter = curve_line(error, measured, zero)
     log(f"model: detector zero {zero * 1e12:.2f} ps with the output held at {level:.4f} V, "
         f"curve of {phase.size} points from {phase.min() * 1e12:.1f} to {phase.max() * 1e12:.1f} ps")
+    log(f"model: segment slopes {np.min(np.diff(measured) / np.diff(error)) * 1e6:.0f} to "
+        f"{np.max(np.diff(measured) / np.diff(error)) * 1e6:.0f} uA; line {gain * 1e6:.1f} uA "
+        f"through the zero, points {scatter * 1e12:.2f} ps rms from it")
 
     # the record's cycle at the calibrated edge, and its divider edges near the zero
     found["pump_on_time"] = pump.gate_overlap(wave, entry, half + 1)
@@ -435,6 +471,10 @@ def measure_pump(entry, level, costs):
     found["pump_noise_density"] = (up_noise + dn_noise) / 2
     log(f"model: output current noise at {NOISE_HZ / 1e6:g} MHz, up alone {up_noise:.3e} and "
         f"down alone {dn_noise:.3e} A^2/Hz")
+    for side in ("up", "dn", "both"):
+        log(f"model: {side} on, " + ", ".join(
+            f"{noise_density(folder / f'noise_{side}.txt', at):.3e} at {at / 1e6:g} MHz"
+            for at in (NOISE_HZ,) + NOISE_CHECKS) + " (A^2/Hz)")
     found["level"] = level
     return found
 
@@ -465,7 +505,7 @@ def checked(params, path, header=()):
         raise MeasureError(f"parameter file: {error}") from error
 
 
-def measure(entry, codes, level=None, folder=None):
+def measure(entry, codes, level=None, folder=None, costs=None):
     """Every parameter of the loop model at the corner entry, from its own
     decks one simulation at a time, written to model_<corner>.toml in folder
     and read back.
@@ -478,8 +518,8 @@ def measure(entry, codes, level=None, folder=None):
     if not codes:
         raise MeasureError("no band code to measure")
     folder = Path(folder or spice.workdir(f"model_{entry['name']}"))
-    costs = {}
-    started = spice.core_seconds()
+    costs = {} if costs is None else costs
+    started = spice.core_seconds() - sum(costs.values())
     with runs_under(folder):
         bands, fit = measure_bands(entry, codes, costs)
         level = fit["preset"] if level is None else float(level)
@@ -609,10 +649,11 @@ def main(argv=None):
     try:
         entry = spice.corner(args.corner)
         folder = spice.workdir(f"model_{entry['name']}")
+        costs = {}
         with runs_under(folder):
-            by_division = band_codes(entry)
+            by_division = band_codes(entry, costs)
         codes = list(dict.fromkeys([by_division[2 * LOOP_N], *(by_division[d] for d in DIVISIONS)]))
-        params = measure(entry, codes, None, folder)
+        params = measure(entry, codes, None, folder, costs)
         log(f"model: parameters in {folder / ('model_' + entry['name'] + '.toml')}")
         figures = run_model(params, by_division, args.plot)
     except (spice.SimulationError, MeasureError, ValueError, OSError, RuntimeError) as error:

@@ -128,6 +128,43 @@ def test_held_curve_refuses_garbled_sweeps(phase, charge):
         bench.held_curve(phase, charge)
 
 
+def test_curve_line_keeps_a_straight_curve():
+    error, charge = bench.held_curve(SWEEP, CHARGE)
+    _, line, gain, scatter = bench.curve_line(error, charge, 40e-12)
+    assert line == pytest.approx(charge, abs=1e-24)
+    assert gain == pytest.approx(0.44e-3, rel=1e-9)
+    assert scatter == pytest.approx(0.0, abs=1e-18)
+
+
+def test_curve_line_takes_the_slope_of_jagged_points_through_the_zero():
+    error, charge = bench.held_curve(SWEEP, CHARGE)
+    jagged = charge + 0.3e-15 * np.where(np.arange(error.size) % 2, 1.0, -1.0)
+    _, line, gain, scatter = bench.curve_line(error, jagged, 41e-12)
+    assert gain == pytest.approx(0.44e-3, rel=0.01)
+    assert np.interp(0.0, line, error) == pytest.approx(41e-12, abs=1e-18)
+    assert np.all(np.diff(line) > 0)
+    assert scatter == pytest.approx(0.3e-15 / gain, rel=0.05)
+
+
+def test_curve_line_reads_only_points_near_the_zero():
+    error = np.concatenate([[-400e-12], SWEEP[::-1]])
+    charge = np.concatenate([[-0.2e-3 * 440e-12], CHARGE[::-1]])
+    _, _, gain, _ = bench.curve_line(error, charge, 40e-12)
+    assert gain == pytest.approx(0.44e-3, rel=1e-9)
+
+
+def test_curve_line_refuses_a_falling_curve_or_a_zero_outside():
+    error, charge = bench.held_curve(SWEEP, CHARGE)
+    with pytest.raises(MeasureError):
+        bench.curve_line(error, -charge, 40e-12)
+    with pytest.raises(MeasureError):
+        bench.curve_line(error, charge, 300e-12)
+    with pytest.raises(MeasureError):
+        bench.curve_line(error, charge, np.nan)
+    with pytest.raises(MeasureError):
+        bench.curve_line(error[:-1], charge, 40e-12)
+
+
 VOUT = np.arange(0.3, 2.2 + 1e-9, 0.025)
 
 
@@ -205,11 +242,13 @@ def test_noise_deck_runs_each_source_alone_without_klu():
     entry = spice.corner("typ")
     deck = bench.pump_noise_deck(entry, 1.1)
     assert "klu" not in deck.lower()
-    assert deck.count("noise v(sense) Vforce") == 2
+    assert deck.count("noise v(sense) Vforce") == 3
     assert "Vforce  cp_out  0 dc 1.100000 ac 1" in deck
-    first, second = deck.split("wrdata noise_up.txt")
+    first, rest = deck.split("wrdata noise_up.txt")
+    second, third = rest.split("wrdata noise_dn.txt")
     assert "Vu      cp_up   0 2.5" in first and "Vd      cp_dn   0 0" in first
     assert "alter vu dc = 0" in second and "alter vd dc = 2.5" in second
+    assert "alter vu dc = 2.5" in third and "wrdata noise_both.txt" in third
 
 
 # ----------------------------------------------------------------------------
