@@ -116,9 +116,9 @@ The benches of the same run also printed the figures below, which no row holds.
 
 The pump's steering switches are driven by two matched level shifters: each shifter's pull-downs are thick devices whose gates sit about 0.9 V above vddl and whose sources are driven by vddl inverters, and y_b and y each come from their own latch node through two thick stages. Each idle switch takes the other output of its own shifter, so the pump's current changes sides where the two gates cross. The up and down switch gates then cross half of vdd within 23 ps of each other on both edges at every corner, and the detector zero, measured on the loop's own divider edge from cml2cmos, lies at 6.4 to 14.4 ps with a slope of at most 11.6 ps/V over the output range (Detector, pump, filter and monitor design notes, sections 27 and 35 to 37). The shifters draw 1.2 to 1.6 mW. The spur bench runs the PFD, shifters, pump and filter free at the loop's balance in integer and fractional mode, with K_vco read on the loop's band, and gave reference spur estimates of −84.7 to −94.2 dBc without mismatch on the matched drive before the idle-switch change ; the clean-clone sign-off run of cc0ce1a gave −80.6 to −91.0 dBc over its 8 mismatch samples at typical, at least 35.6 dB inside the row. Its fractional run shows a spur estimate of −31 to −35 dBc at 25 MHz from the modulator's pattern at N 19.6, which no row of the specification holds (Reference spur notes, section 2).
 
-The loop bench is part of the sign-off run at every corner and makes two runs side by side as two ngspice processes. The first instantiates the IP's netlist with every block as transistors and the modulator in d_cosim, in two ngspice sessions: a 3 us power-up from zero supplies that lets the bias and the pump's replica servo settle, then 10 reference cycles from its end state at a fixed step of 1/(50 f), started in lock at the detector zero plus the pump's lean under the modulator's pattern, with no planted step. A small placer in the same d_cosim image times the reference's path to the PFD pin, reads the first governed divider edges and starts the reference there, behind 50 ohm with 100 ps edges (Loop bench design notes, sections 14 and 17). It prints count_errors, sign_errors, power_mw, hold_freq_error_ppm (last 8 cycles), hold_phase_error_ps (last 4 cycles, net of the quantisation, from the detector zero measured at the loop's preset), balance_ps (the zero of the line through charge against raw error, less the detector zero and the lean), start_phase_error_ps and start_freq_error_ppm. The second is the settling run: the transistor PFD, shifters, pump, filter and cml2cmos around a carrier-free oscillator and divider fitted at that corner, from a 50 ps phase error for 256 reference cycles, printing settle_freq_error_ppm, settle_phase_error_ps, settle_time_us and the phase error of every cycle to its log (Loop bench design notes, sections 16 and 18). The figures of both runs by hand are in the Loop runs record, sections 7 to 11. The 40-cycle typical run is the make target `loop40`. On the final pump (attempt 18 in the Loop runs record, section 13) it held 1.29 ppm over its last 8 cycles and 14.8 ps over its last 4, with no wrong-sign cycle in 39 and a balance 1.83 ps early of the zero plus the lean, beside the ten cycles of the sign-off run in the table above. The model, the logic, the flow and the bank layout are not built yet. Every open row is listed in signoff/pending with its reason.
+The loop bench is part of the sign-off run at every corner and makes two runs side by side as two ngspice processes. The first instantiates the IP's netlist with every block as transistors and the modulator in d_cosim, in two ngspice sessions: a 3 us power-up from zero supplies that lets the bias and the pump's replica servo settle, then 10 reference cycles from its end state at a fixed step of 1/(50 f), started in lock at the detector zero plus the pump's lean under the modulator's pattern, with no planted step. A small placer in the same d_cosim image times the reference's path to the PFD pin, reads the first governed divider edges and starts the reference there, behind 50 ohm with 100 ps edges (Loop bench design notes, sections 14 and 17). It prints count_errors, sign_errors, power_mw, hold_freq_error_ppm (last 8 cycles), hold_phase_error_ps (last 4 cycles, net of the quantisation, from the detector zero measured at the loop's preset), balance_ps (the zero of the line through charge against raw error, less the detector zero and the lean), start_phase_error_ps and start_freq_error_ppm. The second is the settling run: the transistor PFD, shifters, pump, filter and cml2cmos around a carrier-free oscillator and divider fitted at that corner, from a 50 ps phase error for 256 reference cycles, printing settle_freq_error_ppm, settle_phase_error_ps, settle_time_us and the phase error of every cycle to its log (Loop bench design notes, sections 16 and 18). The figures of both runs by hand are in the Loop runs record, sections 7 to 11. The 40-cycle typical run is the make target `loop40`. With C2 at 2.2 pF (attempt 19 in the Loop runs record, section 14) it held 0.42 ppm over its last 8 cycles and 15.0 ps over its last 4, with no wrong-sign cycle in 39 and a balance 1.49 ps early of the zero plus the lean, beside the ten cycles of the sign-off run in the table above. The model, the logic, the flow and the bank layout are not built yet. Every open row is listed in signoff/pending with its reason.
 
-The plots in doc/plots are the typical tuning curves of the bands that reach into 4.8 to 5.04 GHz, with seven vtune points on the bands nearest the three line rates and both ends on the others (`python3 -m benches.vco --corner typ --plot`), the extracted ISF with the van der Pol shapes (`python3 -m benches.isf --corner typ --plot`), the lock transient of the transistor loop over 40 cycles started in lock on the final pump (`make loop40`, attempt 18 of the Loop runs record) and that of the settling run at typical (`python3 -m benches.settle --corner typ --plot`, as `make plots` runs it, the Loop runs record, section 9). The settling plot is from the run before its divider pin went through cml2cmos and the pump's drive changed, and has not been drawn again since. The oscillator's default trim is code 3. After the core's base bias changed, Γrms falls steadily with the trim code at typical (0.7144 at code 0, 0.7022 at code 3 and 0.6944 at code 7, from `python3 -m benches.isf --corner typ --trims all`), but code 7 at fast and code 0 gives 0.58 V of forward V_BC, so the default stays at 3 until the upper codes are checked at every band (ISF extractor and phase-noise estimate, Tank design notes).
+The plots in doc/plots are the typical tuning curves of the bands that reach into 4.8 to 5.04 GHz, with seven vtune points on the bands nearest the three line rates and both ends on the others (`python3 -m benches.vco --corner typ --plot`), the extracted ISF with the van der Pol shapes (`python3 -m benches.isf --corner typ --plot`), the lock transient of the transistor loop over 40 cycles started in lock (`make loop40`, attempt 19 of the Loop runs record) and that of the settling run at typical (`python3 -m benches.settle --corner typ --plot`, as `make plots` runs it, the Loop runs record, section 9). The settling plot is from the run before its divider pin went through cml2cmos and the pump's drive changed, and has not been drawn again since. The oscillator's default trim is code 3. After the core's base bias changed, Γrms falls steadily with the trim code at typical (0.7144 at code 0, 0.7022 at code 3 and 0.6944 at code 7, from `python3 -m benches.isf --corner typ --trims all`), but code 7 at fast and code 0 gives 0.58 V of forward V_BC, so the default stays at 3 until the upper codes are checked at every band (ISF extractor and phase-noise estimate, Tank design notes).
 
 ### 2.1 Ports
 
@@ -155,7 +155,7 @@ The project is judged by `signoff`, the sign-off command installed on the design
 | `make results` | the README's results table from the last sign-off run in build/signoff/echolock |
 | `make decks` | one plain ngspice deck for each bench point into build/decks/, with a .spiceinit, without running them; a bench whose later decks depend on earlier results stops at its first batch and says so |
 | `make bench BENCH=vco CORNER=slow` | one bench at one corner |
-| `make loop40` | the transistor loop started in lock for 40 cycles at typical, with its lock plot, about 65 core-minutes on a loaded machine (attempt 18 of the Loop runs record) |
+| `make loop40` | the transistor loop started in lock for 40 cycles at typical, with its lock plot, about 46 core-minutes beside two or three other simulations (attempt 19 of the Loop runs record) |
 | `make loop10 CORNER=slow` | the loop bench as the sign-off runs it, both runs at one corner side by side, about 20 minutes and 36 core-minutes at typical beside two other simulations, 32 to 38 minutes and 46 to 52 core-minutes in the sign-off run of d9226d4 (Loop bench design notes, section 24) |
 | `make settle CORNER=typ` | the settling run alone, with its fit and its divider pin through cml2cmos, about 16 core-minutes at typical beside two other simulations and 21 to 22 in the sign-off run of d9226d4 (Loop bench design notes, section 24) |
 | `make pump-startup CORNER=typ` | the pump's start-up from the supply ramp with PFD pulses from the first cycle |

@@ -374,3 +374,23 @@ Attempt 18 is `make loop40` on the tree of commit 41b3843, the pump with the mat
 | power_mw | 56.49 | 56.87 |
 
 The net phase rose from 1.3 ps to about 14 ps over the first 20 cycles while the loop took up the oscillator's start 61.8 ppm slow of the target, and then held between 13 and 17 ps, with the mean frequency of the last 8 cycles within 1.3 ppm. No cycle in 39 had the wrong sign. doc/plots/lock_tr_typ.png is this run's plot.
+
+## 14. Attempt 19: forty cycles with C2 at 2.2 pF
+
+Attempt 19 is the command of `make loop40` (`python3 -m benches.loop --corner typ --cycles 40 --no-settle --plot`) on the tree of commit 38ea03d without the loop model's files, with C2 at 2.2 pF (Detector, pump, filter and monitor design notes, section 41), beside two to three other simulations. It took 46 minutes of wall time and 2757 core seconds (run folder not kept). Table 12 lists its figures beside those of attempt 18.
+
+| Figure | attempt 18 | attempt 19 |
+|--------|------------|------------|
+| detector_zero_ps at the preset | 10.39 | 10.36 |
+| pump_lean_ps | −0.456 | −0.714 |
+| charge_zero_ps | 8.100 | 8.159 |
+| balance_ps (balance_raw_ps) | −1.829 (−2.285) | −1.492 (−2.205) |
+| start_phase_error_ps | 1.271 | 1.000 |
+| start_freq_error_ppm | −61.77 | −61.42 |
+| hold_freq_error_ppm (last 8 cycles) | 1.294 | 0.423 |
+| hold_phase_error_ps (last 4 cycles) | 14.81 | 14.97 |
+| count_errors (periods) | 0 (43) | 0 (43) |
+| sign_errors (judged) | 0 (39) | 0 (39) |
+| power_mw | 56.87 | 56.87 |
+
+The larger C2 left the forty-cycle figures within a fraction of a ppm and ps of attempt 18, with no wrong-sign cycle in 39. doc/plots/lock_tr_typ.png is now this run's plot.
