@@ -1,0 +1,165 @@
+# Loop model design notes
+
+The loop model is an edge-by-edge simulation of the synthesiser in the time domain, one reference cycle a step, in numpy and scipy. It takes every parameter from block simulations at the corner under sign-off, which the model bench makes with the other benches' own decks, and it gives the least phase margin, the integrated jitter estimate in fractional mode and the step response that the loop bench holds against the transistor settling run.
+
+## 1. Model
+
+### 1.1 Filter
+
+The filter has three states, the voltage on C1 behind R1, the voltage on the pump node in (C2) and vtune (C3 with every capacitance on vtune). The pump current i_p drives in, and noise voltages e_r1 and e_r3 in series with R1 and R3 raise the in end of each resistor:
+
+    C1 dv_c1/dt = i_r1
+    C2 dv_in/dt = i_p − i_r1 − i_r3
+    C3 dv_tune/dt = i_r3
+    i_r1 = (v_in + e_r1 − v_c1)/R1,   i_r3 = (v_in + e_r3 − v_tune)/R3
+
+No resistor returns to ground, so the state matrix has one eigenvalue at zero and the filter integrates the pump's charge. Between pump events the input is constant, and the states are advanced exactly in modal form, x(h) = V(e^{λh} z + φ1(λ, h) V⁻¹B u) with φ1 = (e^{λh} − 1)/λ, for any step length. The transimpedance v_tune/i_p for the phase margin is taken from the same state space.
+
+### 1.2 Pump
+
+The pump's net charge a cycle is its measured curve q(e) against the phase error e = t_div − t_ref at the PFD pins, held with its output at the level v_0 at which it was measured. The detector's zero moves with the output's level, so at an output level v the curve is read at e − s(v − v_0), with s the zero's slope against the level. The curve is linear between its points and carries on along its end slopes. The charge is delivered as a constant current over the error or over the time both switch gates conduct at zero error, whichever is longer. Boost scales the charge by the ratio of the boosted to the static current, and in standby the filter takes the measured leakage instead.
+
+### 1.3 Oscillator
+
+Each band is a table of frequency against vtune, linear between its points and on its end slopes outside them. The frequency follows an effective control
+
+    v_eff = (1 − a) v_tune + a v_lag,   dv_lag/dt = (v_tune − v_lag)/τ
+
+in which a share a of a vtune step reaches the frequency through one pole of time constant τ, as the varactor wells follow through their bias. The lag is a fourth state beside the filter's three.
+
+### 1.4 Edge solution
+
+The oscillator's phase ψ is counted in output cycles relative to the next divider edge. Over one reference cycle the table's segment at the cycle's start is frozen, f = F + K v_eff, so with the four states in modal form the phase after h seconds at constant pump current is an exact sum of φ1 and φ2 = (e^{λh} − 1 − λh)/λ² terms. The oscillator edge is the root of ψ(h) by Newton's method, whose slope is the frequency itself, and the divider edge reaches the PFD pin the divider's delay later. The reference edge of cycle k lies at k/f_ref plus its timing noise. The pump pulse runs between the two edges, and its own charge does not move the divider edge that ends it (about 1.5 mV on vtune by that edge, far under a femtosecond).
+
+### 1.5 Modulator
+
+The moduli come from a bit-exact twin of the MASH 1-1-1 RTL, which the logic bench checks against it. The modulus sent at divider edge k sets the period from edge k + 1 on (latency 1). The net phase error of a cycle is its error less the modulator's accumulated quantisation and less the detector's zero at the output's present level, as the loop bench reads its transistor runs.
+
+### 1.6 Noise sources
+
+Every noise source is an estimate, since ngspice's devices are silent in a transient. Each is drawn from a fixed seed as a sequence of one value a reference cycle, as listed below. The modulator is no random source: its moduli run through the pump's measured curve.
+
+| Source | Drawn as | Rests on |
+|--------|----------|----------|
+| oscillator | accumulated timing deviation: white FM as a random walk and flicker FM shaped in frequency | ISF estimate of L(1 MHz) and the 1/f³ corner at the loop's band and level |
+| reference | timing error of each edge: a 1/f part falling 10 dB a decade and a white floor | the datasheet condition of the crystal oscillator, −140 dBc/Hz at 10 kHz and −155 dBc/Hz |
+| pump | random charge a cycle of variance S·t, both sources over their overlap | output current density S with one source on at 1 MHz, and the gate overlap t |
+| resistors | filter state increments over each reference period from 4kTR of R1 and R3 | the exact discrete covariance at the corner's temperature |
+| departure | white random charge of the departure's rms times the curve's gain | the rms departure of the pump's charge under the modulator's pattern from one line |
+
+The departure is not random on transistors: it follows the modulator's pattern. It is carried as a white charge of the same rms, which neither follows the pattern nor folds it, because the held curve near the zero does not hold the pump's behaviour under the pattern.
+
+## 2. Parameters
+
+The model bench (`python3 -m benches.model --corner NAME`) measures every parameter at the corner under sign-off, one simulation at a time, and writes them to model_NAME.toml in its run folder. The loop bench's agreement runs the same measurement on its own band and preset. Every deck is one that another bench builds, listed below with the figure taken from it. The pump's decks all hold or preset its output at the loop's level, the vtune at which the loop's band gives 2N = 39.2.
+
+| Parameter | Deck | Taken as |
+|-----------|------|----------|
+| bands: loop's band | the settling run's seven tuning points, 0.5 V to vdd − 0.5 V | frequency at each point |
+| bands: 2N = 38.4 and 40.32 | the oscillator bench's band deck at 0.5 V, vdd/2 and vdd − 0.5 V, on the bands its code search picks | frequency at each point |
+| lag_share, lag_tau | the settling run's vtune step on the loop's band, read at 2 and 50 ns | one-pole fit of the two shares |
+| r1, c1, r3 | the filter bench's element deck at 1 MHz | drawn elements alone |
+| c2, c3 | the filter bench's impedance deck at the loop's level, with the idle pump, the varactor and the monitor | third-order impedance of the drawn R1, C1 and R3 fitted to the measured one |
+| pump_error, pump_charge | the loop bench's held sweep, its leading 25 points from +100 ps to −20 ps of the calibrated edge | each cycle's error at the PFD pins, with its charge on the points' line through the measured zero (section 7.1) |
+| zero_slope | the pump bench's level sweeps at 0.5 V and vdd − 0.5 V | least-squares slope of the zero at three levels |
+| departure_rms | the pump bench's fractional case, its three offsets within ±60 ps | rms departure from one line, as phase at its slope |
+| icp, icp_boost | the pump bench's static decks held up and down, boost off and on | mean of up and down at the level |
+| pump_noise_density | a .noise deck of the pump with one source on, output held at the level | mean of up alone and down alone at 1 MHz |
+| pump_on_time | the held sweep's cycle at the calibrated edge | time both switch gates are past vdd/2 |
+| leakage | the pump bench's standby deck | current into the filter at the level, with its sign |
+| divider_delay | the held sweep's cycles within ±60 ps of the zero | MMD output edge at its source to div_clk at the PFD pin, through cml2cmos |
+| pn_1mhz_dbc, corner_1f3 | the ISF bench's extraction at the default trim, on the loop's band at the level | estimates |
+| reference noise | none | the datasheet condition of the reference (echolock architecture, section 5) |
+
+The reference noise is written as constants, because the reference is no block of the IP and the datasheet states its condition. The bands of 2N = 38.4 and 40.32 take three points each. On the loop's band at every corner, its seven-point table and the same table cut to 0.5 V, vdd/2 and vdd − 0.5 V gave least margins at 2N = 39.2 within 0.25 deg of each other and no point more than 0.6 deg apart, so three points serve the margin. The loop's band keeps seven, because the step response starts from the settling run's preset, which must give 2N·f_ref on the model's table as it does on the settling run's.
+
+The divider's delay is taken from the MMD output's edge at its source, as the settling run's behavioural divider places it, so the chain of div2_quad and the MMD cells is not in it. A constant delay moves only the output's phase at lock, and the step response does not depend on it.
+
+## 3. Measurement cost
+
+A corner's measurement takes about 20 core-minutes, against the 2 core-minutes aimed for. The table below lists the core seconds of each part at each corner, from the runs of section 4 (three corners side by side, one simulation each at a time).
+
+| Part | slow | typ | fast |
+|------|------|-----|------|
+| band search, three targets | 72 | 73 | 96 |
+| loop's band, seven points and the vtune step | 113 | 122 | 174 |
+| three points on each band of 38.4 and 40.32 | 40 | 42 | 53 |
+| filter elements and impedance | 8 | 5 | 6 |
+| pump: operating point, calibration and held sweep | 141 | 120 | 128 |
+| pump: departure under the modulator | 129 | 116 | 110 |
+| pump: zero at 0.5 V and vdd − 0.5 V | 348 | 347 | 377 |
+| pump: static and standby decks | 16 | 14 | 30 |
+| pump: output noise | 4 | 5 | 3 |
+| oscillator: ISF extraction | 351 | 315 | 359 |
+| measurement in all | 1223 | 1160 | 1338 |
+| model runs (margin, jitter at two fractions, speed) | 81 | 94 | 78 |
+| bench in all (core_time_s) | 1304 | 1254 | 1416 |
+
+Two parts take more than half of the time. The ISF extraction runs the ISF bench's 36 kicks with a zero-charge reference and 16 noise points, which it sets for itself. The oscillator's share is under 0.17 ps of every total, so an estimate 3 dB worse would raise the slow total from 1.140 to 1.152 ps, and far fewer kicks and points would serve the model. The zero at two more levels runs 28 cycles at each level after its own operating point, as the pump bench does, and the sweeps cannot start nearer the zero, because the pump remembers the charge of the last tens of cycles. With the zero's slope set to zero, the jitter estimate's modulator share moved by under 0.0012 ps and the step response by at most 1.2% of its peak at every corner, so the slope matters little to the model's figures, but the parameter file must hold a measured value. Without these two parts the measurement would take about 9 core-minutes a corner, most of it the band search, the loop's band and the pump's held sweep and departure.
+
+## 4. Figures
+
+The figures below were printed by `python3 -m benches.model --corner slow --plot`, `--corner typ` and `--corner fast`, run side by side on one tree (their run folders were not kept). The phase margin is the least over 2N = 38.4 and 40.32, every band whose table reaches it and seven vtune points from 0.5 V to vdd − 0.5 V, with the oscillator's lag.
+
+| Figure | slow | typ | fast |
+|--------|------|-----|------|
+| phase_margin_deg | 54.29 | 55.96 | 57.03 |
+| margin without the lag (deg) | 56.92 | 59.16 | 60.68 |
+| margin_band | 2 | 9 | 17 |
+| margin_vtune_v | 0.5 | 0.5 | 0.5 |
+| margin_division | 40.32 | 40.32 | 40.32 |
+| margin_cross_mhz | 1.327 | 1.400 | 1.367 |
+| model_speed_cycles_per_s | 34,980 | 35,870 | 32,400 |
+| wall_time_s | 1300 | 1251 | 1411 |
+| core_time_s | 1304 | 1254 | 1416 |
+
+The jitter figures are estimates, integrated from 10 kHz to 20 MHz over 131,072 reference cycles after 8,192 cycles of settling, seed 1. Each share is the run with that source and the modulator less the modulator's run alone, and the total is one run with every source. The bench prints the shares of the worse fraction (jitter_SOURCE_est_ps). The table below gives both fractions.
+
+| Estimate (ps rms) | slow, N 19.2 | slow, N 20.16 | typ, N 19.2 | typ, N 20.16 | fast, N 19.2 | fast, N 20.16 |
+|-------------------|------|------|------|------|------|------|
+| band | 10 | 2 | 17 | 9 | 27 | 17 |
+| total | 0.998 | 1.140 | 1.068 | 1.062 | 0.996 | 1.067 |
+| modulator | 0.501 | 0.616 | 0.735 | 0.716 | 0.788 | 0.851 |
+| departure | 0.294 | 0.329 | 0.427 | 0.432 | 0.387 | 0.406 |
+| pump | 0.788 | 0.884 | 0.632 | 0.639 | 0.462 | 0.486 |
+| oscillator | 0.193 | 0.165 | 0.133 | 0.125 | 0.100 | 0.090 |
+| reference | 0.062 | 0.067 | 0.066 | 0.067 | 0.066 | 0.069 |
+| resistors | 0.043 | 0.049 | 0.036 | 0.036 | 0.028 | 0.029 |
+
+jitter_frac_est_ps is therefore 1.140 ps at slow (N 20.16), 1.068 ps at typical (N 19.2) and 1.067 ps at fast (N 20.16), all estimates. The phase noise by source at slow and N 20.16 (doc/plots/phase_noise_sources_slow.png) was written by the slow run above.
+
+The measured parameters behind these figures are listed below.
+
+| Parameter | slow | typ | fast |
+|-----------|------|-----|------|
+| loop's band, preset (V) | 6, 1.0234 | 14, 1.4454 | 23, 1.4066 |
+| lag share, time constant (ns) | 0.121, 135.5 | 0.130, 94.6 | 0.143, 82.6 |
+| R1, R3 (kΩ) | 13.47, 11.23 | 12.01, 10.01 | 10.72, 8.93 |
+| C1, fitted C2, fitted C3 (pF) | 77.08, 2.769, 0.646 | 70.05, 2.545, 0.588 | 63.04, 2.378, 0.593 |
+| detector zero at the level (ps), its slope (ps/V) | 8.09, +14.28 | 10.44, −4.08 | 12.57, −5.51 |
+| pump gain of the held points (µA) | 378.6 | 451.5 | 517.9 |
+| departure (ps rms) | 1.597 | 2.089 | 1.899 |
+| static, boosted current (µA) | 364.4, 1196 | 429.2, 1512 | 505.7, 1853 |
+| output noise, one source on at 1 MHz (A²/Hz) | 2.22e-21 | 2.30e-21 | 2.27e-21 |
+| gate overlap at zero error (ps) | 1186 | 848 | 611 |
+| standby leakage (nA) | +0.525 | +0.00003 | +0.00002 |
+| divider delay through cml2cmos (ps) | 380.1 | 259.8 | 183.1 |
+| L(1 MHz) estimate (dBc/Hz), 1/f³ corner (kHz) | −112.24, 290.7 | −114.68, 372.0 | −117.27, 416.2 |
+
+The fitted C2 holds the idle pump's load on in, which comes from the replica servo's input (Loop filter design notes, section 3), and the fitted C3 the drawn C3, the varactor and the monitor. The third-order impedance with the fitted values lies within 2.73% of the measured one from 100 kHz to 50 MHz at every corner.
+
+## 5. Step response
+
+The loop bench holds the model against the settling run through the model bench's response. It runs the model with noise off from every filter state at the settling run's preset, and with the first divider edge late of its lock position by the settling run's first net phase error. The moduli are those of the settling run from its closing edge on, the edge that the loop bench's closing rule picks, with the modulator's accumulated quantisation there. The response is the net phase error of every cycle. On the typical test corner from 50 ps late it crosses zero after 23 cycles, undershoots to −12.2 ps at cycle 36, and from cycle 38 on every 16-cycle mean lies within 10 ps of zero, about the pump's lean under the pattern.
+
+## 6. Limits of the estimates
+
+The pump's noise enters the model as a white charge each cycle, of variance S·t for the density S with one source on at 1 MHz over the gate overlap t. The density falls with frequency: at slow it is 2.70 and 1.75 × 10⁻²¹ A²/Hz at 1 MHz for up and down alone, 1.52 and 0.60 × 10⁻²² A²/Hz at 100 MHz, and 1.16 × 10⁻²¹ A²/Hz with both on at 1 MHz, because the noise that the two sources share from the bias cancels in the overlap. A charge gathered over about a nanosecond is governed by the density up to about a gigahertz, so the share is an upper estimate. With the mean of the two densities at 100 MHz in its place, the pump's share at slow and N 20.16 falls from 0.884 to 0.193 ps, and with half the both-on density at 1 MHz to 0.450 ps.
+
+The departure under the modulator follows the pattern on transistors, and it is carried as a white charge of the same rms. The oscillator's noise is estimated on the loop's band at the loop's level and used at both fractions, scaled to the output frequency. The reference is the datasheet's condition, not a measurement.
+
+## 7. Design failures
+
+### 7.1 Modulator share from the held sweep's own points
+
+The first runs wrote the held sweep's 25 points as the pump curve. The modulator's share at N 20.16 came to 0.846, 1.974 and 8.661 ps at slow, typical and fast, and the totals to 1.269, 2.142 and 8.688 ps. The points step by 296 to 861 µA from one to the next at fast about a mean of 518 µA, A pump bench sweep at typical, held at vdd/2 and solved to its tighter tolerance, steps by 335 to 496 µA, so the steps do not come from the looser tolerance alone. The model carries the curve on along its end segments, and the modulator's errors reach several hundred picoseconds, far outside the sweep's −20 to +100 ps, so two end segments of 309 and 466 µA against a mean of 518 µA made a bent pump that folded the modulator's quantisation into the band. The curve is now the points' least-squares line within 100 ps of the zero, the span over which the margin takes the pump's gain, moved to pass through the measured zero. The points lie 0.87 to 1.20 ps rms from it, under the departure of 1.6 to 2.1 ps rms that the model carries for the pump's nonlinearity. The modulator's share fell to 0.616, 0.716 and 0.851 ps, near the 0.75 ps that the jitter budget gives the modulator through a linear pump (echolock architecture, section 5).
