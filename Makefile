@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := bias divider pump filter monitor amp vco isf
 CORNER  ?= typ
 
-.PHONY: all run check test signoff pending bench decks results loop40 loop10 settle pump-startup pump-fractional vco-read-check lock plots clean
+.PHONY: all run check test signoff pending bench decks results loop40 loop10 settle model model-speed pump-startup pump-fractional vco-read-check lock plots clean
 
 all: run
 
@@ -27,6 +27,7 @@ plots:
 	$(PYTHON) -m benches.vco --corner typ --plot
 	$(PYTHON) -m benches.isf --corner typ --plot
 	$(PYTHON) -m benches.settle --corner typ --plot
+	$(PYTHON) -m benches.loop --model --corner slow --plot
 
 # Plain ngspice decks of every bench, written and not run
 decks:
@@ -82,6 +83,12 @@ loop10:
 
 settle:
 	$(PYTHON) -m benches.settle --corner $(CORNER)
+
+model:
+	$(PYTHON) -m benches.loop --model --corner $(CORNER)
+
+model-speed:
+	$(PYTHON) -m model.loop --benchmark
 
 pump-startup:
 	$(PYTHON) -m benches.pump --startup --corner $(CORNER)

@@ -612,10 +612,55 @@ def printed_figures(text):
     return figures
 
 
-def child_run(name, command):
-    """One run as a process of its own, its log passed on line by line;
-    returns (exit code, stdout, wall seconds, core seconds of the process
-    and every simulation it waited for)."""
+# The settling run logs the preset it starts from and every cycle's net
+# phase error, which the model's response is held against.
+SETTLE_CYCLE = re.compile(r"cycle\s+(\d+)\s+\S+ us\s+net phase error\s+(\S+) ps")
+SETTLE_PRESET = re.compile(r"preset (\S+) V for ")
+
+
+def settle_record(lines):
+    """(net phase error a cycle in s, preset vtune in V) from the settling
+    run's log lines."""
+    net, preset = {}, None
+    for line in lines:
+        found = SETTLE_CYCLE.search(line)
+        if found:
+            net[int(found.group(1))] = float(found.group(2)) * 1e-12
+            continue
+        found = SETTLE_PRESET.search(line)
+        if found:
+            preset = float(found.group(1))
+    if not net or preset is None:
+        raise spice.SimulationError("the settling run logged no preset or no cycles")
+    if sorted(net) != list(range(len(net))):
+        raise spice.SimulationError("the settling run's cycles are not numbered 0 to N - 1")
+    values = np.array([net[k] for k in range(len(net))])
+    if not (np.all(np.isfinite(values)) and np.isfinite(preset)):
+        raise spice.SimulationError("the settling run logged a value that is not finite")
+    return values, preset
+
+
+def model_agreement(entry, code, lines):
+    """loop.model_error_pct: the model run from the settling run's own start
+    against that run's net phase error, with its wall and core seconds."""
+    from benches import model as model_bench
+    from model.loop import response_error_pct
+
+    before, started = spice.core_seconds(), time.time()
+    net, preset = settle_record(lines)
+    params = model_bench.measure(entry, [code], preset, spice.workdir("loop_model"))
+    response = model_bench.response(params, code, preset, net[0], net.size, N_INT, FRAC)
+    error = response_error_pct(response, net)
+    log(f"model: {net.size} cycles from {net[0] * 1e12:.2f} ps at {preset:.4f} V on band {code}, "
+        f"largest difference {error:.2f}% of the settling run's peak")
+    return {"model_error_pct": error, "model_wall_s": round(time.time() - started),
+            "model_core_s": round(spice.core_seconds() - before)}
+
+
+def child_run(name, command, on_line=None):
+    """One run as a process of its own, its log passed on line by line and
+    to on_line; returns (exit code, stdout, wall seconds, core seconds of the
+    process and every simulation it waited for)."""
     import os
     import subprocess
     import threading
@@ -627,6 +672,8 @@ def child_run(name, command):
     reader.start()
     for line in process.stderr:
         log(f"{name}: {line.rstrip()}")
+        if on_line is not None:
+            on_line(line)
     reader.join()
     # wait4 rather than Popen.wait, for the resource use of this run alone
     _, status, usage = os.wait4(process.pid, 0)
@@ -651,12 +698,26 @@ def side_by_side(entry, cycles, plot_it):
     transistor = python + ["benches.loop", "--corner", entry["name"], "--cycles", str(cycles), "--no-settle",
                            "--preset", str(code), repr(vtune), repr(gain)] + (["--plot"] if plot_it else [])
     settling = python + ["benches.settle", "--corner", entry["name"], "--code", str(code)]
+    settle_lines = []
+    agreement, agreement_error = {}, None
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = {"transistor": pool.submit(child_run, "transistor run", transistor),
-                "settle": pool.submit(child_run, "settling run", settling)}
-        done = {name: future.result() for name, future in runs.items()}
+                "settle": pool.submit(child_run, "settling run", settling, settle_lines.append)}
+        # the model's own decks take the settling run's place beside the
+        # transistor run, so no more than two simulations run at once
+        done = {"settle": runs["settle"].result()}
+        if done["settle"][0] == 0:
+            try:
+                agreement = model_agreement(entry, code, settle_lines)
+            except (spice.SimulationError, measure.MeasureError, ValueError) as error:
+                agreement_error = error
+        done["transistor"] = runs["transistor"].result()
 
-    figures, failed = {}, 0
+    # with no figure printed, the agreement row fails on its own and the
+    # runs' rows still stand
+    figures, failed = dict(agreement), 0
+    if agreement_error is not None or not agreement:
+        log(f"model: no agreement figure ({agreement_error or 'the settling run failed'})")
     for name, (code_exit, text, wall, core) in done.items():
         if name == "transistor":
             wall, core = wall + preset_wall, core + preset_core
@@ -676,6 +737,11 @@ def side_by_side(entry, cycles, plot_it):
 
 
 def main():
+    # the model bench is this script's second bench
+    if "--model" in sys.argv[1:]:
+        from benches import model as model_bench
+        return model_bench.main([arg for arg in sys.argv[1:] if arg != "--model"])
+
     parser = argparse.ArgumentParser(description="whole loop started in lock, and the settling run")
     parser.add_argument("--corner", default=None)
     parser.add_argument("--cycles", type=int, default=CYCLES)

@@ -34,7 +34,10 @@ built yet has a row in ``signoff/pending``.
        C3 0.2 pF plus about 0.3 pF, I_cp 0.44 mA.
      - ``filter`` bench: AC of loop_filter with the varactor attached against
        the exact impedance, and the phase margin from it with the hold delay.
-       The model row is pending.
+       Row phase_margin from the ``model`` bench's own decks at every corner:
+       54.29, 55.96 and 57.03 degrees at slow, typ and fast in its runs by
+       hand (Loop model design notes, section 4), with
+       tests/test_model_margin.py.
    * - DR-2
      - A beta multiplier alone moves every current by x0.55 to x1.9 at the
        corner crossings, so I_cp R1 and the buffer swing fall out of range.
@@ -54,7 +57,10 @@ built yet has a row in ``signoff/pending``.
      - High
      - Frequency judged over 128 reference cycles, phase over 16 cycles net of
        the modulator's quantisation.
-     - Pending: the model test that holds ideal lock for 50,000 cycles.
+     - tests/test_model_loop.py, test_frequency_windows_in_fractional_lock:
+       50,000 noiseless cycles at N 19.2, 20.16 and 19.618 with every
+       128-cycle window within 10 ppm (worst 9.35 ppm at 19.2) while the
+       16-cycle statistic exceeds it in 43 to 51% of windows.
    * - DR-5
      - Realignment on wake ignores the frozen modulator's accumulated
        quantisation.
@@ -84,7 +90,11 @@ built yet has a row in ``signoff/pending``.
      - The jitter budget understated the modulator and folding terms.
      - Medium
      - Budget re-split to 1.4 ps, 2% pump match, no offset current.
-     - Pending: the model's jitter estimate.
+     - Row jitter from the ``model`` bench at slow: 1.140 ps rms estimate at
+       fraction 0.16 (0.998 ps at 0.2), with each source's share printed
+       (Loop model design notes, section 4), and tests/test_model_noise.py
+       and tests/test_model_jitter.py. The pump's match is the pump bench's
+       row pump_match at every corner.
    * - DR-10
      - The suite's CPU time was understated.
      - Medium
@@ -101,7 +111,10 @@ built yet has a row in ``signoff/pending``.
        corner (1.73, 2.28 and 1.35 ps, -61.7, -120.7 and -16.5 ppm in
        the Loop runs record, section 7), and its settling run prints
        loop.settle_start_phase_error_ps from the 50 ps step (-50.14,
-       -50.62 and -49.85 ps, section 9).
+       -50.62 and -49.85 ps, section 9). The model is held against the
+       settling run's response to that step at every corner (row
+       model_agreement); it has not been run against the 40-cycle
+       transistor figures.
 
 2. Cases from the second review
 ===============================
@@ -564,3 +577,61 @@ it. Figures are from the schematic netlists.
      - The pump bench prints its lean at every corner, and the balance row
        subtracts it, with the uncorrected figure printed beside it.
      - Rows loop_balance and pump_frac_departure at every corner.
+
+6. Findings from the review of the plan after the transistor loop
+=================================================================
+
+The plan's changes after the first transistor loop were reviewed before the
+work on wake, relock and CI. The table keeps each finding with the fix taken
+into the plan and the test or run that covers it, or its row in
+``signoff/pending`` where the part is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-17
+     - A word of I and Q alone cannot find the nearest phase, so the pick
+       errs by up to about 99 ps at 4.8 GHz.
+     - High
+     - phase_sampler also samples I + Q and I - Q (eight sectors), and the
+       wake bench steps the release by T_in/32 across two sectors.
+     - Pending (wake_realignment).
+   * - DR-18
+     - The divider's delay to the PFD does not cancel against the
+       reference, so the phase chosen on wake reaches the PFD late.
+     - High
+     - The sampler's word is read once in lock before standby and restored
+       on wake.
+     - Pending (wake_realignment).
+   * - DR-19
+     - The relock budget counted only the 16-cycle phase mean, and left
+       out the 128-cycle frequency window and the standby droop.
+     - Medium
+     - Relock budgeted at 1.1 us at slow, with the droop in both signs and
+       both windows in the model's figure.
+     - Pending (relock): the model carries the measured standby leakage
+       (pump.leakage in the model bench's parameter file) and its stepper's
+       standby is tested (tests/test_model_loop.py,
+       test_standby_leaks_into_the_filter_and_nothing_else), but the relock
+       case needs the logic's sequencer and the wake realignment.
+   * - DR-20
+     - The CI budget did not add up once the model and loop benches both
+       measured the blocks.
+     - Medium
+     - Block measurements of the model and loop benches in short decks.
+     - Pending (ci_time). The model bench takes about 21 core-minutes a
+       corner, most of it the ISF extraction and the zero at two more
+       levels (Loop model design notes, section 3).
+   * - DR-21
+     - The typical lock rows were defined on the 40-cycle run outside CI.
+     - High
+     - lock_typical_frequency and lock_typical_phase judged on the ten
+       cycles started in lock that CI runs at typical.
+     - Rows lock_typical_frequency and lock_typical_phase in the sign-off
+       run, and ``make loop40`` recorded (Loop runs record, section 14).

@@ -163,3 +163,7 @@ The departure under the modulator follows the pattern on transistors, and it is 
 ### 7.1 Modulator share from the held sweep's own points
 
 The first runs wrote the held sweep's 25 points as the pump curve. The modulator's share at N 20.16 came to 0.846, 1.974 and 8.661 ps at slow, typical and fast, and the totals to 1.269, 2.142 and 8.688 ps. The points step by 296 to 861 µA from one to the next at fast about a mean of 518 µA, A pump bench sweep at typical, held at vdd/2 and solved to its tighter tolerance, steps by 335 to 496 µA, so the steps do not come from the looser tolerance alone. The model carries the curve on along its end segments, and the modulator's errors reach several hundred picoseconds, far outside the sweep's −20 to +100 ps, so two end segments of 309 and 466 µA against a mean of 518 µA made a bent pump that folded the modulator's quantisation into the band. The curve is now the points' least-squares line within 100 ps of the zero, the span over which the margin takes the pump's gain, moved to pass through the measured zero. The points lie 0.87 to 1.20 ps rms from it, under the departure of 1.6 to 2.1 ps rms that the model carries for the pump's nonlinearity. The modulator's share fell to 0.616, 0.716 and 0.851 ps, near the 0.75 ps that the jitter budget gives the modulator through a linear pump (echolock architecture, section 5).
+
+### 7.2 Agreement with the settling run at typical, first attempt
+
+The loop bench's comparison was run once by hand at typical before it joined the sign-off run: `loop.model_agreement` on the settling run's record from the clean-clone sign-off run of 38ea03d's tree (band 13, preset 1.0111 V, first net error −50.33 ps), with `measure` run at that band and level (1114 core seconds, run folder not kept). The largest difference over the 256 cycles was 23.20% of the settling run's peak (11.7 ps at the last cycle), against the 20% of model_agreement. Over the step itself the two agree within 6 ps for the first 30 cycles, with the model a little faster (it crosses zero at about cycle 26, the settling run at about 40 and then only briefly). The difference is in the settled level: the settling run drifts to a mean of −8.2 ps over its last 64 cycles, while the model settles at +1.0 ps, about its pump's lean. The settling run's own settled figures carry several ps of numerical spread with its time steps (Loop bench design notes, section 22), and the model carries no slow offset of the pump or the servo, so which side the 9 ps belong to has not been traced. model_agreement stays in signoff/pending with this figure as its first attempt.
