@@ -119,3 +119,7 @@ The clean clone of commit 38ea03d, run without the loop model's first files (com
 | spur, 8 mismatch samples at typical | 177 to 194 each, 1484 in all | | |
 
 No bench was shortened for this run: the three ways tried (Loop bench design notes, section 25) gained 3% or nothing. The loop bench started 6.7 minutes into the sign-off run, after the spur samples and the oscillator benches, and its fast corner ended last, 2122 s later. The amp bench of a42cc08 took 185 s at typical alone on this host against 67 s in the run of section 4, so the same work costs about 2.8 times the core time it did then. If every bench scaled as the amp bench did, this run would take about 110 core-minutes on the host of section 4; only the amp bench was timed on both. This is the third recorded attempt on CI's time, and the budget of about 30 minutes and 220 core-minutes on 8 cores stays missed on this host, with this run as the best figure.
+
+## 8. Run time with the model bench
+
+The clean clone of commit 3c4dea9, the first with the model bench and the loop bench's comparison with the model, passed `bash .ci/run` with an empty HOME on 8 cores and ended SIGNOFF OPEN, 42 of 54 spec items passed (phase_margin and jitter now among them), with every open item in signoff/pending. It took 66.5 minutes of wall time, of which the sign-off run took 3753 s, and signoff's walltime report added up to 448.3 core-minutes. The model bench took 1510, 1497 and 1690 core seconds at typ, slow and fast, and started first, ahead of the spur samples. The loop bench took 3699, 3731 and 4145 core seconds and 2843, 2854 and 2960 s of wall time, because it now measures the model's parameters (about 1200 to 1280 s of wall time a corner) once the settling run ends, beside the transistor run's last minutes. Its printed model_core_s (2488 to 2874 s) counts the transistor run's process too when that process ended inside the window, so the wall times are the better guide. The loop bench started 16.5 minutes into the run and ended last. CI's time stays unmet (signoff/pending, ci_time).
