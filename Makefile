@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := bias divider pump filter monitor amp vco isf
 CORNER  ?= typ
 
-.PHONY: all run check test signoff pending bench decks results loop40 loop10 settle model model-speed pump-startup pump-fractional vco-read-check lock plots clean
+.PHONY: all run check test signoff pending bench decks results loop40 loop10 settle settle-tight agreement model model-speed pump-startup pump-fractional vco-read-check lock plots clean
 
 all: run
 
@@ -26,7 +26,7 @@ run:
 plots:
 	$(PYTHON) -m benches.vco --corner typ --plot
 	$(PYTHON) -m benches.isf --corner typ --plot
-	$(PYTHON) -m benches.settle --corner typ --plot
+	$(PYTHON) -m benches.loop --corner typ --agreement --plot
 	$(PYTHON) -m benches.loop --model --corner slow --plot
 
 # Plain ngspice decks of every bench, written and not run
@@ -83,6 +83,14 @@ loop10:
 
 settle:
 	$(PYTHON) -m benches.settle --corner $(CORNER)
+
+# The settling run with reltol divided by three and its steps halved
+settle-tight:
+	$(PYTHON) -m benches.settle --corner $(CORNER) --tight
+
+# The settling run and the model's comparison on its plant, without the transistor run
+agreement:
+	$(PYTHON) -m benches.loop --corner $(CORNER) --agreement
 
 model:
 	$(PYTHON) -m benches.loop --model --corner $(CORNER)

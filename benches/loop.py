@@ -612,49 +612,126 @@ def printed_figures(text):
     return figures
 
 
-# The settling run logs the preset it starts from and every cycle's net
-# phase error, which the model's response is held against.
-SETTLE_CYCLE = re.compile(r"cycle\s+(\d+)\s+\S+ us\s+net phase error\s+(\S+) ps")
-SETTLE_PRESET = re.compile(r"preset (\S+) V for ")
+# The settling child writes its fit, the pump's part of the plant from its
+# zero sweep and every cycle's net phase error in full precision, and the
+# model's response is held against that record.
+RECORD_SCALARS = ("preset", "zero", "lag_share", "lag_tau", "pump_on_time", "divider_delay")
+RECORD_ARRAYS = ("vtune", "frequency", "pump_error", "pump_charge", "net")
+ZERO_SLOPE_BOUND = 30e-12              # s/V, the pump_zero_slope row's limit
 
 
-def settle_record(lines):
-    """(net phase error a cycle in s, preset vtune in V) from the settling
-    run's log lines."""
-    net, preset = {}, None
-    for line in lines:
-        found = SETTLE_CYCLE.search(line)
-        if found:
-            net[int(found.group(1))] = float(found.group(2)) * 1e-12
-            continue
-        found = SETTLE_PRESET.search(line)
-        if found:
-            preset = float(found.group(1))
-    if not net or preset is None:
-        raise spice.SimulationError("the settling run logged no preset or no cycles")
-    if sorted(net) != list(range(len(net))):
-        raise spice.SimulationError("the settling run's cycles are not numbered 0 to N - 1")
-    values = np.array([net[k] for k in range(len(net))])
-    if not (np.all(np.isfinite(values)) and np.isfinite(preset)):
-        raise spice.SimulationError("the settling run logged a value that is not finite")
-    return values, preset
+def settle_record(path):
+    """The settling child's record as floats and float arrays, checked."""
+    import json
+
+    try:
+        record = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise spice.SimulationError(f"settling record {path}: {error}") from error
+    if not isinstance(record, dict):
+        raise spice.SimulationError(f"settling record {path}: not a table")
+    checked = {}
+    code = record.get("code")
+    if isinstance(code, bool) or not isinstance(code, int):
+        raise spice.SimulationError(f"settling record: code {code!r} is not an integer")
+    checked["code"] = code
+    def number(value):
+        return not isinstance(value, bool) and isinstance(value, (int, float)) and np.isfinite(value)
+
+    for key in RECORD_SCALARS + RECORD_ARRAYS:
+        if key not in record:
+            raise spice.SimulationError(f"settling record: {key} missing")
+        value = record[key]
+        if key in RECORD_SCALARS:
+            if not number(value):
+                raise spice.SimulationError(f"settling record: {key} {value!r} is not a finite number")
+            checked[key] = float(value)
+        else:
+            if not isinstance(value, list) or not all(number(item) for item in value):
+                raise spice.SimulationError(f"settling record: {key} is not a list of finite numbers")
+            checked[key] = np.array(value, dtype=float)
+    if checked["net"].size < 2:
+        raise spice.SimulationError("settling record: fewer than two cycles")
+    return checked
 
 
-def model_agreement(entry, code, lines):
+def plant_params(entry, record, elements, folder):
+    """The comparison's plant: the settling child's band table, lag and
+    pump, and the filter from its AC deck, as a plant file read back."""
+    from benches.model import F_REF as MODEL_F_REF
+    from model.params import Params, ParamError, load, write
+
+    values = {name: None for name in Params.__dataclass_fields__}
+    values.update(
+        corner=entry["name"], vdd=float(entry["vdd"]), temperature=float(entry["temp"]),
+        f_ref=MODEL_F_REF, pump_error=record["pump_error"], pump_charge=record["pump_charge"],
+        pump_level=record["preset"], pump_on_time=record["pump_on_time"],
+        divider_delay=record["divider_delay"], lag_share=record["lag_share"],
+        lag_tau=record["lag_tau"], bands={record["code"]: (record["vtune"], record["frequency"])},
+        **elements)
+    path = Path(folder) / f"plant_{entry['name']}.toml"
+    header = [f"plant_{entry['name']}.toml    loop plant of the settling run, {entry['name']} corner",
+              "",
+              "Written by benches/loop.py from the settling run's record and one filter AC deck."]
+    try:
+        write(Params(**values), path, header)
+        return load(path, plant=True)
+    except ParamError as error:
+        raise spice.SimulationError(f"plant file: {error}") from error
+
+
+def model_agreement(entry, record_path, plot_it=False):
     """loop.model_error_pct: the model run from the settling run's own start
-    against that run's net phase error, with its wall and core seconds."""
+    on the settling run's plant, against that run's net phase error, with
+    the bound on holding the zero and the wall and core seconds of the
+    comparison's own deck."""
     from benches import model as model_bench
     from model.loop import response_error_pct
 
     before, started = spice.core_seconds(), time.time()
-    net, preset = settle_record(lines)
-    params = model_bench.measure(entry, [code], preset, spice.workdir("loop_model"))
-    response = model_bench.response(params, code, preset, net[0], net.size, N_INT, FRAC)
-    error = response_error_pct(response, net)
-    log(f"model: {net.size} cycles from {net[0] * 1e12:.2f} ps at {preset:.4f} V on band {code}, "
+    record = settle_record(record_path)
+    folder = spice.workdir("loop_model")
+    with model_bench.runs_under(folder):
+        elements = model_bench.measure_filter(entry, record["preset"], {})
+    params = plant_params(entry, record, elements, folder)
+    net, preset, code = record["net"], record["preset"], record["code"]
+    response = model_bench.response(params, code, preset, net[0], net.size, N_INT, FRAC, levels=True)
+    error = response_error_pct(response["net"], net)
+    peak = float(np.max(np.abs(net)))
+    excursion = float(np.max(np.abs(response["level"] - preset)))
+    bound = 100.0 * ZERO_SLOPE_BOUND * excursion / peak
+    log(f"model: {net.size} cycles from {net[0] * 1e12:.2f} ps at {preset:.6f} V on band {code}, "
         f"largest difference {error:.2f}% of the settling run's peak")
-    return {"model_error_pct": error, "model_wall_s": round(time.time() - started),
+    log(f"model: the pump's output stays within {excursion * 1e3:.2f} mV of the preset, so a zero "
+        f"moving at {ZERO_SLOPE_BOUND * 1e12:.0f} ps/V would move it by {bound:.3f}% of the peak at most")
+    if plot_it:
+        plot_agreement(entry, response["net"], net)
+    return {"model_error_pct": error, "model_zero_hold_pct": bound,
+            "model_wall_s": round(time.time() - started),
             "model_core_s": round(spice.core_seconds() - before)}
+
+
+def plot_agreement(entry, model_net, transistor_net):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    shared = min(model_net.size, transistor_net.size)
+    cycles = np.arange(shared)
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    axis.plot(cycles, transistor_net[:shared] * 1e12, ".-", markersize=2, linewidth=0.6,
+              label="settling run (transistor PFD, pump and filter)")
+    axis.plot(cycles, model_net[:shared] * 1e12, "-", linewidth=0.9, label="model")
+    axis.axhline(0, color="grey", linewidth=0.5)
+    axis.set_xlabel("reference cycle after the loop closes")
+    axis.set_ylabel("net phase error (ps)")
+    axis.set_title(f"Response to a 50 ps phase step, {entry['name']}", fontsize=10)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    path = ROOT / "doc" / "plots" / f"model_agreement_{entry['name']}.png"
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+    log(f"wrote {path}")
 
 
 def child_run(name, command, on_line=None):
@@ -681,9 +758,9 @@ def child_run(name, command, on_line=None):
     return process.returncode, out.get("text", ""), time.time() - started, usage.ru_utime + usage.ru_stime
 
 
-def side_by_side(entry, cycles, plot_it):
+def side_by_side(entry, cycles, plot_it, transistor_run=True):
     """Band preset here, then the transistor run and the settling run at
-    once; returns (figures, exit code)."""
+    once, or the settling run alone; returns (figures, exit code)."""
     from concurrent.futures import ThreadPoolExecutor
 
     before = spice.core_seconds()
@@ -697,21 +774,24 @@ def side_by_side(entry, cycles, plot_it):
     python = [sys.executable, "-m"]
     transistor = python + ["benches.loop", "--corner", entry["name"], "--cycles", str(cycles), "--no-settle",
                            "--preset", str(code), repr(vtune), repr(gain)] + (["--plot"] if plot_it else [])
-    settling = python + ["benches.settle", "--corner", entry["name"], "--code", str(code)]
-    settle_lines = []
+    record = spice.workdir("loop_settle_record") / "settle.json"
+    settling = python + ["benches.settle", "--corner", entry["name"], "--code", str(code),
+                         "--record", str(record)] + (["--plot"] if plot_it and not transistor_run else [])
     agreement, agreement_error = {}, None
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = {"transistor": pool.submit(child_run, "transistor run", transistor),
-                "settle": pool.submit(child_run, "settling run", settling, settle_lines.append)}
-        # the model's own decks take the settling run's place beside the
+        runs = {"settle": pool.submit(child_run, "settling run", settling)}
+        if transistor_run:
+            runs["transistor"] = pool.submit(child_run, "transistor run", transistor)
+        # the model's own deck takes the settling run's place beside the
         # transistor run, so no more than two simulations run at once
         done = {"settle": runs["settle"].result()}
         if done["settle"][0] == 0:
             try:
-                agreement = model_agreement(entry, code, settle_lines)
+                agreement = model_agreement(entry, record, plot_it)
             except (spice.SimulationError, measure.MeasureError, ValueError) as error:
                 agreement_error = error
-        done["transistor"] = runs["transistor"].result()
+        if transistor_run:
+            done["transistor"] = runs["transistor"].result()
 
     # with no figure printed, the agreement row fails on its own and the
     # runs' rows still stand
@@ -747,6 +827,10 @@ def main():
     parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--plot", action="store_true")
     parser.add_argument("--no-settle", action="store_true", help="transistor run only, in this process")
+    parser.add_argument("--agreement", action="store_true",
+                        help="settling run and the model's comparison only, without the transistor run")
+    parser.add_argument("--compare", default=None, metavar="RECORD",
+                        help="the model's comparison alone, on a settling run's record")
     parser.add_argument("--preset", nargs=3, metavar=("CODE", "VTUNE", "KVCO"), default=None,
                         help="band code, vtune (V) and K_vco (Hz/V) from an earlier preset")
     args = parser.parse_args()
@@ -759,6 +843,12 @@ def main():
             preset = (int(args.preset[0]), float(args.preset[1]), float(args.preset[2]))
         figures, _ = held_in_lock(entry, args.cycles, args.plot, preset)
         failed = 1 if figures["moduli_mismatches"] else 0
+    elif args.compare:
+        figures, failed = model_agreement(entry, args.compare, args.plot), 0
+    elif args.agreement:
+        figures, failed = side_by_side(entry, args.cycles, args.plot, transistor_run=False)
+        if "model_error_pct" not in figures:
+            failed = 1
     else:
         figures, failed = side_by_side(entry, args.cycles, args.plot)
         if "moduli_mismatches" not in figures or figures["moduli_mismatches"]:

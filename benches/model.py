@@ -380,28 +380,16 @@ def measure_filter(entry, level, costs):
     return {"r1": drawn["r1"], "c1": drawn["c1"], "c2": c2, "r3": drawn["r3"], "c3": c3}
 
 
-def measure_pump(entry, level, costs):
-    """Held curve about the zero at level, its zero against level, the gate
-    overlap and divider delay from the same record, and the departure
-    under the modulator, from the pump bench's decks."""
-    name, vdd, vddl = entry["name"], entry["vdd"], entry["vddl"]
+def pump_plant(entry, swept, level):
+    """The pump's part of the loop's plant from one held sweep of
+    pump.loop_zero_sweep: the curve as its points' line through the zero,
+    the switch gates' overlap at the calibrated edge and the divider's
+    delay through cml2cmos near the zero."""
+    zero, wave, offsets = swept["zero"], swept["wave"], swept["offsets"]
+    phase = np.asarray(swept["phase"], dtype=float)[:pump.SWEEP_POINTS]
+    charge = np.asarray(swept["charge"], dtype=float)[:pump.SWEEP_POINTS]
     found = {}
 
-    # held sweep, late to early, the leading points first as the loop bench takes them
-    with costed(costs, "pump held curve"):
-        guess = pump.operating_point(entry, level, TAG)
-        shift = pump.calibrate(entry, level, guess, TAG, pump.LOOP_RELTOL)
-        half = (pump.SWEEP_POINTS - 1) // 2
-        fine = shift + pump.SWEEP_STEP * np.arange(half, -half - 1, -1)
-        offsets = fine[:pump.LOOP_SWEEP_POINTS]
-        phase, charge, wave = pump.sweep(entry, offsets, level, "sweep" + TAG, guess, pump.LOOP_RELTOL)
-        zero = pump.prefix_zero(phase, charge)
-        if zero is None:
-            log(f"model: zero not crossed within the first {pump.LOOP_SWEEP_POINTS} points, so the whole sweep")
-            phase, charge, wave = pump.phase_sweep(entry, level, shift, guess, TAG)
-            offsets = np.concatenate([fine, shift + np.array([-pump.WIDE_PHASE, pump.WIDE_PHASE])])
-            phase, charge = phase[:pump.SWEEP_POINTS], charge[:pump.SWEEP_POINTS]
-            zero = pump.zero_crossing(phase, charge)
     # The points step by up to a third of their mean slope from one to the
     # next, and the model carries the curve on along its end segments, so
     # it is written as the points' line. The departure carries the pump's
@@ -415,14 +403,30 @@ def measure_pump(entry, level, costs):
         f"through the zero, points {scatter * 1e12:.2f} ps rms from it")
 
     # the record's cycle at the calibrated edge, and its divider edges near the zero
+    half = (pump.SWEEP_POINTS - 1) // 2
     found["pump_on_time"] = pump.gate_overlap(wave, entry, half + 1)
     shifts = np.concatenate([[offsets[0]], offsets])
     sources = pump.FIRST_EDGE + pump.PERIOD * np.arange(shifts.size) + shifts
-    delays = divider_delays(wave[:, 0], wave[:, 2], sources, vddl / 2)[1:phase.size + 1]
+    delays = divider_delays(wave[:, 0], wave[:, 2], sources, entry["vddl"] / 2)[1:phase.size + 1]
     near = np.abs(phase - zero) <= pump.FRAC_RANGE + 1e-15
     found["divider_delay"] = divider_delay(delays[near])
     log(f"model: switch gates overlap {found['pump_on_time'] * 1e12:.1f} ps at zero error; "
         f"divider delay through cml2cmos {found['divider_delay'] * 1e12:.2f} ps")
+    return found
+
+
+def measure_pump(entry, level, costs):
+    """Held curve about the zero at level, its zero against level, the gate
+    overlap and divider delay from the same record, and the departure
+    under the modulator, from the pump bench's decks."""
+    name, vdd, vddl = entry["name"], entry["vdd"], entry["vddl"]
+    found = {}
+
+    # held sweep, late to early, the leading points first as the loop bench takes them
+    with costed(costs, "pump held curve"):
+        swept = pump.loop_zero_sweep(entry, level, TAG)
+    shift, zero = swept["shift"], swept["zero"]
+    found.update(pump_plant(entry, swept, level))
 
     # departure under the modulator's pattern, the leading offsets of the pump bench's case
     with costed(costs, "pump departure"):
@@ -559,11 +563,12 @@ def measure(entry, codes, level=None, folder=None, costs=None):
 # Model runs
 # ----------------------------------------------------------------------------
 
-def response(params, code, vtune, phase_error, cycles, n_int=settle.N_INT, frac=settle.FRAC):
+def response(params, code, vtune, phase_error, cycles, n_int=settle.N_INT, frac=settle.FRAC, levels=False):
     """The model's net phase error (s) a cycle, noise off, from every filter
     state at vtune and the first divider edge phase_error late of its lock
     position, with the modulator's pattern from the settling run's closing
-    edge on."""
+    edge on. With levels, {"net": ..., "level": the pump's output level (V)
+    a cycle}."""
     cycles = int(cycles)
     if cycles < 1:
         raise MeasureError(f"{cycles} cycles asked for")
@@ -581,7 +586,10 @@ def response(params, code, vtune, phase_error, cycles, n_int=settle.N_INT, frac=
     loop = Loop(params, code, n_mean)
     raw = phase_error + start + loop.detector_zero(vtune)
     loop.preset(vtune, raw, modulus=int(twin[close - LATENCY]), quantisation=start)
-    return np.asarray(loop.run(twin[close:close + cycles])["net"], dtype=float)
+    run = loop.run(twin[close:close + cycles])
+    if levels:
+        return {"net": np.asarray(run["net"], dtype=float), "level": np.asarray(run["level"], dtype=float)}
+    return np.asarray(run["net"], dtype=float)
 
 
 def model_figures(margin, results):

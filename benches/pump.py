@@ -931,10 +931,12 @@ def prefix_zero(phase, charge, past=LOOP_PAST_ZERO):
     return float(zero_crossing(phase, charge))
 
 
-def loop_held_zero(entry, vmid, tag=""):
-    """held_zero from the fine sweep's first LOOP_SWEEP_POINTS, or from the
-    whole sweep when the zero is not crossed LOOP_PAST_ZERO points before
-    they end.
+def loop_zero_sweep(entry, vmid, tag=""):
+    """The detector zero from the fine sweep's first LOOP_SWEEP_POINTS, or
+    from the whole sweep when the zero is not crossed LOOP_PAST_ZERO points
+    before they end, with the sweep it came from: zero and shift (s), the
+    source offsets of the record's cycles after its first, their phase
+    errors and charges, and the record.
 
     The sweep runs late to early and the points after the leading ones do
     not act on them, so the leading points are the same transient as the
@@ -943,13 +945,22 @@ def loop_held_zero(entry, vmid, tag=""):
     shift = calibrate(entry, vmid, guess, tag, LOOP_RELTOL)
     half = (SWEEP_POINTS - 1) // 2
     fine = shift + SWEEP_STEP * np.arange(half, -half - 1, -1)
-    phase, charge, _ = sweep(entry, fine[:LOOP_SWEEP_POINTS], vmid, "sweep" + tag, guess, LOOP_RELTOL)
+    offsets = fine[:LOOP_SWEEP_POINTS]
+    phase, charge, wave = sweep(entry, offsets, vmid, "sweep" + tag, guess, LOOP_RELTOL)
     zero = prefix_zero(phase, charge)
     if zero is None:
         log(f"zero not crossed within the first {LOOP_SWEEP_POINTS} points, so the whole sweep")
-        phase, charge, _ = phase_sweep(entry, vmid, shift, guess, tag)
+        phase, charge, wave = phase_sweep(entry, vmid, shift, guess, tag)
+        offsets = np.concatenate([fine, shift + np.array([-WIDE_PHASE, WIDE_PHASE])])
         zero = zero_crossing(phase[:SWEEP_POINTS], charge[:SWEEP_POINTS])
-    return zero, shift
+    return {"zero": float(zero), "shift": float(shift), "offsets": offsets,
+            "phase": phase, "charge": charge, "wave": wave}
+
+
+def loop_held_zero(entry, vmid, tag=""):
+    """Detector zero and source shift (s) of loop_zero_sweep."""
+    found = loop_zero_sweep(entry, vmid, tag)
+    return found["zero"], found["shift"]
 
 
 def loop_line_zero(entry, shift, zero, vmid, tag=""):

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import json
 import sys
 import time
 from pathlib import Path
@@ -51,16 +52,15 @@ TAU_RANGE     = (1e-10, 1e-4)
 # ----------------------------------------------------------------------------
 
 FIRST_EDGE    = 2.00031e-9            # first divider edge, off the picosecond grid
-# Between the divider edges nothing switches and the step grows to MAX_STEP.
-# Against a 50 ps longest step and 20 ps between the comb's corners, this
-# moved the divider edges at the PFD pin by at most 1.1 ps and vtune by at
-# most 1.5 mV over 37 cycles at typical, with no drift, in half the time
-# (Loop bench design notes).
-MAX_STEP      = 200e-12
-RELTOL        = 1e-3
+# With a 200 ps longest step, 40 ps between the comb's corners and reltol
+# 1e-3 the run settled 8 ps off the converged balance at typical, most of
+# the phase row's limit (Loop bench design notes). These settings are the
+# converged run's, and --tight divides all three again for the record.
+MAX_STEP      = 50e-12
+RELTOL        = 1e-4
 COMB_LEAD     = 100e-12               # breakpoints from this far ahead of each divider edge's phase
 COMB_SPAN     = 100e-12               # to this far past its time at the PFD pin once settled
-COMB_SPACING  = 40e-12
+COMB_SPACING  = 20e-12
 PATH_REACH    = 700e-12               # comb end of the path deck, past the converter's slowest delay
 PATH_CYCLES   = 8                     # reference periods of the path deck
 PATH_SPREAD   = 0.5e-12               # largest spread of each path with the PFD held
@@ -539,9 +539,15 @@ def settle(entry, code, zero_s=None, cycles_log=True):
     name = entry["name"]
     fit = fit_corner(entry, code)
     paths = place_paths(entry, fit)
+    plant = None
     if zero_s is None:
-        zero_s = pump.loop_zero_ps(entry, fit["preset"], "_settle") * 1e-12
+        from benches.model import pump_plant
+
+        # the model's comparison takes the pump's part of its plant from this sweep
+        swept = pump.loop_zero_sweep(entry, fit["preset"], "_settle")
+        zero_s = swept["zero"]
         log(f"detector zero {zero_s * 1e12:.2f} ps with the output at {fit['preset']:.4f} V")
+        plant = pump_plant(entry, swept, fit["preset"])
 
     twin = mash111(FRAC, N_INT, 256)
     centre = measure.mean_excess(mash111(FRAC, N_INT, 1 << 16), N_MEAN)
@@ -577,7 +583,31 @@ def settle(entry, code, zero_s=None, cycles_log=True):
         "settle_preset_vtune_v":       fit["preset"],
         "settle_start_phase_error_ps": float(net[0] * 1e12),
         "settle_detector_zero_ps":     zero_s * 1e12,
-    }, result
+    }, dict(result, fit=fit, zero=zero_s, plant=plant)
+
+
+def plant_record(entry, result):
+    """What the loop bench's model comparison reads of this run, in full
+    precision: the fit, the pump's part of the plant from the zero's
+    sweep, and every cycle's net phase error."""
+    if result["plant"] is None:
+        raise MeasureError("a run given its zero has no sweep for the model's pump")
+    fit, found = result["fit"], result["plant"]
+    return {
+        "corner": entry["name"],
+        "code": int(fit["code"]),
+        "vtune": [float(v) for v in fit["volts"]],
+        "frequency": [float(f) for f in fit["freqs"]],
+        "lag_share": float(fit["share"]),
+        "lag_tau": float(fit["tau"]),
+        "preset": float(fit["preset"]),
+        "zero": float(result["zero"]),
+        "pump_error": [float(e) for e in found["pump_error"]],
+        "pump_charge": [float(q) for q in found["pump_charge"]],
+        "pump_on_time": float(found["pump_on_time"]),
+        "divider_delay": float(found["divider_delay"]),
+        "net": [float(e) for e in result["net"]],
+    }
 
 
 def plot(result, entry):
@@ -603,6 +633,13 @@ def plot(result, entry):
     log(f"wrote {path}")
 
 
+def tighten():
+    """The run's convergence check: reltol divided by three and the
+    longest step and the comb's spacing halved."""
+    global RELTOL, MAX_STEP, COMB_SPACING
+    RELTOL, MAX_STEP, COMB_SPACING = RELTOL / 3, MAX_STEP / 2, COMB_SPACING / 2
+
+
 def main():
     parser = argparse.ArgumentParser(description="loop settling run")
     parser.add_argument("--corner", default=None)
@@ -610,12 +647,22 @@ def main():
     parser.add_argument("--zero", type=float, default=None, metavar="PS",
                         help="detector zero; by default from the pump's sweep at the preset")
     parser.add_argument("--plot", action="store_true")
+    parser.add_argument("--record", default=None, metavar="PATH",
+                        help="write the plant and the response for the model's comparison here, as JSON")
+    parser.add_argument("--tight", action="store_true",
+                        help="reltol divided by three, longest step and comb spacing halved")
     args = parser.parse_args()
     started = time.time()
+    if args.tight:
+        tighten()
     entry = spice.corner(args.corner)
     code = vco.code_for(entry, F_TARGET / 1e9) if args.code is None else args.code
-    log(f"settling run at {entry['name']}: band {code}")
+    log(f"settling run at {entry['name']}: band {code}, reltol {RELTOL:.3g}, longest step "
+        f"{MAX_STEP * 1e12:g} ps, comb every {COMB_SPACING * 1e12:g} ps")
     figures, result = settle(entry, code, None if args.zero is None else args.zero * 1e-12)
+    if args.record:
+        Path(args.record).write_text(json.dumps(plant_record(entry, result), indent=1) + "\n")
+        log(f"plant and response written to {args.record}")
     if args.plot:
         plot(result, entry)
     spice.report(figures)

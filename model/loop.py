@@ -72,9 +72,10 @@ class Cycle:
     vtune: float
     output_phase: float
     net: float
+    level: float
 
 
-FIELDS = ("ref_edge", "div_edge", "error", "charge", "vtune", "output_phase", "net")
+FIELDS = ("ref_edge", "div_edge", "error", "charge", "vtune", "output_phase", "net", "level")
 
 
 def _finite(name, value):
@@ -219,7 +220,11 @@ class Loop:
         # table segment frozen at the cycle's start
         level = sum(weight * z for (_, weight, _), z in zip(self.modes, y))
         slope, intercept = self.table.segment(level)
-        idle = pump.leakage if standby else 0.0
+        idle = 0.0
+        if standby:
+            if pump.leakage is None:
+                raise LoopError("standby asked of a plant's parameters, which hold no leakage")
+            idle = pump.leakage
 
         # oscillator edge, Newton on psi(h) = 0
         frequency = intercept + slope * level
@@ -296,7 +301,7 @@ class Loop:
         state.update(y=y, psi=psi, time=stop if stop > ref_edge else ref_edge, count=count,
                      cycle=cycle + 1, governing=int(modulus),
                      quantisation=quantisation + self.t_in * (governing - self.n_mean))
-        return ref_edge, div_edge, error, charge, vtune, output_phase, net
+        return ref_edge, div_edge, error, charge, vtune, output_phase, net, output_level
 
     def step(self, modulus, pump_enable=True, boost=False, standby=False, noise_index=None):
         """One reference cycle; modulus is the one sent at this cycle's

@@ -93,6 +93,13 @@ TABLES = {
 }
 BAND_KEYS = {"code", "vtune", "frequency"}
 
+# A plant file holds what the noiseless response of a loop out of standby
+# and boost reads, and leaves these out. The zero slope is left out too: a
+# plant's zero stays at its value at the pump's level, and the loop bench
+# bounds what that costs over its response.
+PLANT_OMITS = ("ref_noise_10khz_dbc", "ref_floor_dbc", "zero_slope", "departure_rms", "icp",
+               "icp_boost", "pump_noise_density", "leakage", "pn_1mhz_dbc", "corner_1f3")
+
 
 # ----------------------------------------------------------------------------
 # Value checks
@@ -209,9 +216,11 @@ def _syntax_error(path, text, error):
     return ParamError(f"{path}: {error}")
 
 
-def load(path):
+def load(path, plant=False):
     """Parameters of one corner from its TOML file; every key must be
-    present, finite and inside its physical range."""
+    present, finite and inside its physical range. A plant file (plant
+    true) must leave out exactly the keys of PLANT_OMITS, whose fields are
+    None."""
     try:
         with open(path, "rb") as handle:
             raw = handle.read()
@@ -238,6 +247,11 @@ def load(path):
     values["corner"] = corner
     for table, key, field, unit, low, high in SCALARS:
         name = f"{table}.{key}"
+        if plant and field in PLANT_OMITS:
+            if key in tables[table][0]:
+                raise ParamError(f"{name}: not part of a plant file")
+            values[field] = None
+            continue
         value = _number(name, _value(tables[table], key))
         if field == "pump_level":
             low, high = LEVEL_MARGIN, values["vdd"] - LEVEL_MARGIN
@@ -289,11 +303,14 @@ def write(params, path, header=()):
     entries = {name: [] for name in TABLES}
     entries["corner"].append(("name", _string(params.corner)))
     for table, key, field, _, _, _ in SCALARS:
-        entries[table].append((key, _float(getattr(params, field))))
+        if getattr(params, field) is not None:
+            entries[table].append((key, _float(getattr(params, field))))
     entries["pump"][0:0] = [("error", _list(params.pump_error)),
                             ("charge", _list(params.pump_charge))]
 
     for table, pairs in entries.items():
+        if not pairs:
+            continue
         if lines:
             lines.append("")
         lines.append(f"[{table}]")

@@ -7,6 +7,8 @@
 # detector's zero moves with the output's level, so at an output level v
 # the curve is read at e - zero_slope (v - pump_level). Between its points
 # the curve is linear, and outside them it carries on along its end slopes.
+# A plant's parameters hold no zero slope, boost current or leakage: its
+# zero stays put, and boost or standby stops the model.
 
 from bisect import bisect_right
 
@@ -18,10 +20,12 @@ class Pump:
         self.error = [float(value) for value in params.pump_error]
         self.charges = [float(value) for value in params.pump_charge]
         self.level = float(params.pump_level)
-        self.zero_slope = float(params.zero_slope)
-        self.boost_ratio = float(params.icp_boost) / float(params.icp)
+        self.zero_slope = 0.0 if params.zero_slope is None else float(params.zero_slope)
+        self.boost_ratio = None
+        if params.icp_boost is not None and params.icp is not None:
+            self.boost_ratio = float(params.icp_boost) / float(params.icp)
         self.on_time = float(params.pump_on_time)
-        self.leakage = float(params.leakage)
+        self.leakage = None if params.leakage is None else float(params.leakage)
 
         # segment slopes, the last index a lookup may take
         self.slopes = [(q1 - q0) / (e1 - e0) for e0, e1, q0, q1
@@ -47,7 +51,11 @@ class Pump:
         """Net charge (C) of one cycle at phase error (s) with the output at
         level (V); boost scales it by icp_boost / icp."""
         charge = self.curve(error - self.zero_slope * (level - self.level))
-        return charge * self.boost_ratio if boost else charge
+        if not boost:
+            return charge
+        if self.boost_ratio is None:
+            raise ValueError("boost asked of a plant's parameters, which hold no boost current")
+        return charge * self.boost_ratio
 
     def zero(self, level):
         """Detector zero (s) with the output at level (V)."""

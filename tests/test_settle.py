@@ -161,3 +161,34 @@ def test_converter_guess_names_its_own_nodes():
     assert line.startswith(".nodeset ")
     assert "v(xc2c.fol_p)=" in line and "v(xc2c.nc)=1.2" in line and "v(div_clk)=0" in line
     assert "xmmd" not in line
+
+
+# ----------------------------------------------------------------------------
+# Convergence settings and the comparison's record
+# ----------------------------------------------------------------------------
+
+def test_tight_run_divides_every_setting(monkeypatch):
+    monkeypatch.setattr(settle, "RELTOL", 1e-4)
+    monkeypatch.setattr(settle, "MAX_STEP", 50e-12)
+    monkeypatch.setattr(settle, "COMB_SPACING", 20e-12)
+    settle.tighten()
+    assert settle.RELTOL == pytest.approx(1e-4 / 3)
+    assert settle.MAX_STEP == pytest.approx(25e-12)
+    assert settle.COMB_SPACING == pytest.approx(10e-12)
+
+
+def test_record_of_a_run_given_its_zero_fails():
+    with pytest.raises(settle.MeasureError):
+        settle.plant_record({"name": "typ"}, {"plant": None, "fit": {}, "zero": 1e-11, "net": []})
+
+
+def test_record_carries_the_fit_and_every_cycle():
+    fit = {"code": 13, "volts": np.array([0.5, 1.0]), "freqs": np.array([4.8e9, 4.9e9]),
+           "share": 0.13, "tau": 95e-9, "preset": 1.0111234567}
+    plant = {"pump_error": np.array([-1e-10, 1e-10]), "pump_charge": np.array([-4e-14, 4e-14]),
+             "pump_on_time": 8.4e-10, "divider_delay": 1.8e-10}
+    record = settle.plant_record({"name": "typ"}, {"plant": plant, "fit": fit, "zero": 1.089e-11,
+                                                   "net": np.array([-5e-11, -4.9e-11])})
+    assert record["preset"] == 1.0111234567
+    assert record["code"] == 13 and record["net"] == [-5e-11, -4.9e-11]
+    assert record["pump_charge"] == [-4e-14, 4e-14]
