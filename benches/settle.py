@@ -54,13 +54,15 @@ TAU_RANGE     = (1e-10, 1e-4)
 FIRST_EDGE    = 2.00031e-9            # first divider edge, off the picosecond grid
 # With a 200 ps longest step, 40 ps between the comb's corners and reltol
 # 1e-3 the run settled 8 ps off the converged balance at typical, most of
-# the phase row's limit (Loop bench design notes). These settings are the
-# converged run's, and --tight divides all three again for the record.
-MAX_STEP      = 50e-12
-RELTOL        = 1e-4
+# the phase row's limit, and with 50 ps, 20 ps and 1e-4 the model's
+# agreement still moved by more than a tenth of its margin when all three
+# were tightened again (Loop bench design notes). --tight divides all three
+# once more for the record.
+MAX_STEP      = 25e-12
+RELTOL        = 1e-4 / 3
 COMB_LEAD     = 100e-12               # breakpoints from this far ahead of each divider edge's phase
 COMB_SPAN     = 100e-12               # to this far past its time at the PFD pin once settled
-COMB_SPACING  = 20e-12
+COMB_SPACING  = 10e-12
 PATH_REACH    = 700e-12               # comb end of the path deck, past the converter's slowest delay
 PATH_CYCLES   = 8                     # reference periods of the path deck
 PATH_SPREAD   = 0.5e-12               # largest spread of each path with the PFD held
@@ -331,6 +333,10 @@ def edge_times(cycles, fp, time_axis=None, theta=None):
     cycles = np.asarray(cycles, dtype=float)
     if theta is None:
         return cycles / fp
+    # ngspice can write a breakpoint twice at one time, and the later point holds
+    time_axis, theta = np.asarray(time_axis, dtype=float), np.asarray(theta, dtype=float)
+    later = np.concatenate([np.diff(time_axis) != 0, [True]])
+    time_axis, theta = time_axis[later], theta[later]
     phase = fp * time_axis + theta
     if np.any(np.diff(phase) <= 0):
         raise MeasureError("the oscillator's phase does not rise through the run")

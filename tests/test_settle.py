@@ -192,3 +192,13 @@ def test_record_carries_the_fit_and_every_cycle():
     assert record["preset"] == 1.0111234567
     assert record["code"] == 13 and record["net"] == [-5e-11, -4.9e-11]
     assert record["pump_charge"] == [-4e-14, 4e-14]
+
+
+def test_edge_times_take_the_later_of_two_points_at_one_time():
+    fp = 4.9e9
+    time_axis = np.array([0.0, 1e-9, 1e-9, 2e-9, 3e-9])
+    theta = np.array([0.0, 0.0, -1e-11, 0.0, 0.0])
+    found = settle.edge_times([fp * 1.5e-9], fp, time_axis, theta)
+    assert found == pytest.approx([1.5e-9], abs=1e-18)
+    with pytest.raises(MeasureError):
+        settle.edge_times([fp * 1.5e-9], fp, time_axis, np.array([0.0, 0.0, -10.0, 0.0, 0.0]))
