@@ -635,3 +635,53 @@ into the plan and the test or run that covers it, or its row in
        cycles started in lock that CI runs at typical.
      - Rows lock_typical_frequency and lock_typical_phase in the sign-off
        run, and ``make loop40`` recorded (Loop runs record, section 14).
+
+7. Findings from the review of the model and the matched drive
+===============================================================
+
+The model, the matched drive and the sign-off run's time were read again as
+a design review of what had landed. The table keeps each finding taken up so
+far with its repair and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-27
+     - The settling run at reltol 1e-3, a 200 ps longest step and a 40 ps
+       comb settled 8 ps off the balance that a converged run finds at
+       typical, most of the phase row's limit, and model_agreement read
+       23.2% against it.
+     - High
+     - The settling run at reltol 1e-4/3, a 25 ps longest step and a 10 ps
+       comb, the setting at which the settled rows and the agreement move
+       by less than a tenth of their margins when all three are tightened
+       again. model_agreement judged on it as its second attempt.
+     - Rows lock_settled_frequency, lock_settled_phase and model_agreement
+       at every corner: 5.79, 5.64 and 6.63% at typ, slow and fast by hand
+       (Loop model design notes, section 7.3). The convergence record at
+       typical and fast (Loop bench design notes, section 26), and
+       tests/test_settle.py for the tightened setting and a breakpoint
+       written twice.
+   * - R-28
+     - After the settling run, the loop bench ran the model bench's whole
+       measurement again (620 to 760 s of wall time a corner), although the
+       noiseless response reads none of the noise figures, and the model
+       started from a preset logged to 0.1 mV.
+     - Medium
+     - The settling run writes its fit, its zero sweep's curve, overlap and
+       divider delay and every cycle's error in full precision. The bench
+       adds one filter AC deck and runs the model on that plant, checked as
+       a plant file that leaves out what the response does not read. The
+       zero stays at its value at the preset, and the bench prints the
+       most that the slope row's limit could move it
+       (loop.model_zero_hold_pct).
+     - tests/test_loop_agreement.py (record, plant file, refusal of boost
+       and standby on a plant, agreement of the model with its own
+       response and a failing case). The comparison's deck takes 3 to 5
+       core seconds a corner.

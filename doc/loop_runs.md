@@ -394,3 +394,22 @@ Attempt 19 is the command of `make loop40` (`python3 -m benches.loop --corner ty
 | power_mw | 56.87 | 56.87 |
 
 The larger C2 left the forty-cycle figures within a fraction of a ppm and ps of attempt 18, with no wrong-sign cycle in 39. doc/plots/lock_tr_typ.png is now this run's plot.
+
+## 15. The settling run converged, and the model's comparison on its plant
+
+The settling run now runs at reltol 1e-4/3 with a 25 ps longest step and a 10 ps comb (Loop bench design notes, section 26), and the loop bench holds the model against it on the run's own plant (Loop model design notes, section 5). `python3 -m benches.loop --corner CORNER --agreement`, which runs the band preset, the settling run and the comparison without the transistor run, was run at the three corners side by side on the tree of commit a0df1c3 (run folders not kept). Table 13 lists what each printed.
+
+| Figure | typ | slow | fast |
+|--------|-----|------|------|
+| band code, preset (V) | 13, 1.0111 | 6, 1.0234 | 22, 1.0354 |
+| settle_start_phase_error_ps | −49.93 | −49.93 | −49.91 |
+| settle_detector_zero_ps | 10.89 | 8.09 | 13.07 |
+| settle_freq_error_ppm (last 128 cycles) | 2.693 | 1.987 | 3.222 |
+| settle_phase_error_ps (last 16 cycles) | 1.221 | 1.212 | 3.580 |
+| settle_time_us | 0.180 | 0.188 | 0.180 |
+| model_error_pct | 5.788 | 5.641 | 6.630 |
+| model_zero_hold_pct | 3.167 | 2.719 | 3.657 |
+| settling run, core seconds | 1867 | 1809 | 1908 |
+| comparison, core seconds | 5 | 5 | 4 |
+
+doc/plots/lock_settle_typ.png and doc/plots/model_agreement_typ.png are the typical run's plots (`make plots`).

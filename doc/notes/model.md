@@ -51,7 +51,7 @@ The departure is not random on transistors: it follows the modulator's pattern. 
 
 ## 2. Parameters
 
-The model bench (`python3 -m benches.model --corner NAME`) measures every parameter at the corner under sign-off, one simulation at a time, and writes them to model_NAME.toml in its run folder. The loop bench's agreement runs the same measurement on its own band and preset. Every deck is one that another bench builds, listed below with the figure taken from it. The pump's decks all hold or preset its output at the loop's level, the vtune at which the loop's band gives 2N = 39.2.
+The model bench (`python3 -m benches.model --corner NAME`) measures every parameter at the corner under sign-off, one simulation at a time, and writes them to model_NAME.toml in its run folder. The loop bench's comparison reads a plant file instead (section 5). Every deck is one that another bench builds, listed below with the figure taken from it. The pump's decks all hold or preset its output at the loop's level, the vtune at which the loop's band gives 2N = 39.2.
 
 | Parameter | Deck | Taken as |
 |-----------|------|----------|
@@ -152,6 +152,8 @@ The fitted C2 holds the idle pump's load on in, which comes from the replica ser
 
 The loop bench holds the model against the settling run through the model bench's response. It runs the model with noise off from every filter state at the settling run's preset, and with the first divider edge late of its lock position by the settling run's first net phase error. The moduli are those of the settling run from its closing edge on, the edge that the loop bench's closing rule picks, with the modulator's accumulated quantisation there. The response is the net phase error of every cycle. On the typical test corner from 50 ps late it crosses zero after 23 cycles, undershoots to −12.2 ps at cycle 36, and from cycle 38 on every 16-cycle mean lies within 10 ps of zero, about the pump's lean under the pattern.
 
+The comparison runs on the settling run's own plant. The settling run writes a record in full precision (its `--record` file): the band table, lag and preset of its fit, the pump's curve as its points' line through the zero, the switch gates' overlap and the divider's delay, all from the zero's sweep that places the run, and every cycle's net phase error. The loop bench adds one filter AC deck at the preset for R1, C1, R3 and the fitted C2 and C3, and writes the plant to plant_CORNER.toml, which the parameter reader checks as a plant file. A plant file leaves out what a noiseless response out of standby and boost does not read (the reference's noise, the departure, the static and boosted currents, the pump's noise, the leakage and the oscillator's phase noise), and the model stops if a run asks for boost or standby on it. It also leaves out the zero's slope, so the plant's zero stays at its value at the preset. The pump's output moves by up to 45 to 61 mV from the preset over the response, and at the pump_zero_slope row's limit of 30 ps/V that would move the zero by at most 2.7 to 3.7% of the response's peak, which the bench prints as loop.model_zero_hold_pct. With the slopes that the pump bench measures (−2.8, 11.6 and −5.7 ps/V at typ, slow and fast) it is at most 1.1%, and section 3 found the response moving by at most 1.2% of its peak with the slope set to zero. The comparison's own deck takes 3 to 5 core seconds, against the model bench's whole measurement of 620 to 760 s a corner that it ran before.
+
 ## 6. Limits of the estimates
 
 The pump's noise enters the model as a white charge each cycle, of variance S·t for the density S with one source on at 1 MHz over the gate overlap t. The density falls with frequency: at slow it is 2.70 and 1.75 × 10⁻²¹ A²/Hz at 1 MHz for up and down alone, 1.52 and 0.60 × 10⁻²² A²/Hz at 100 MHz, and 1.16 × 10⁻²¹ A²/Hz with both on at 1 MHz, because the noise that the two sources share from the bias cancels in the overlap. A charge gathered over about a nanosecond is governed by the density up to about a gigahertz, so the share is an upper estimate. With the mean of the two densities at 100 MHz in its place, the pump's share at slow and N 20.16 falls from 0.884 to 0.193 ps, and with half the both-on density at 1 MHz to 0.450 ps.
@@ -167,3 +169,8 @@ The first runs wrote the held sweep's 25 points as the pump curve. The modulator
 ### 7.2 Agreement with the settling run at typical, first attempt
 
 The loop bench's comparison was run once by hand at typical before it joined the sign-off run: `loop.model_agreement` on the settling run's record from the clean-clone sign-off run of 38ea03d's tree (band 13, preset 1.0111 V, first net error −50.33 ps), with `measure` run at that band and level (1114 core seconds, run folder not kept). The largest difference over the 256 cycles was 23.20% of the settling run's peak (11.7 ps at the last cycle), against the 20% of model_agreement. Over the step itself the two agree within 6 ps for the first 30 cycles, with the model a little faster (it crosses zero at about cycle 26, the settling run at about 40 and then only briefly). The difference is in the settled level: the settling run drifts to a mean of −8.2 ps over its last 64 cycles, while the model settles at +1.0 ps, about its pump's lean. The settling run's own settled figures carry several ps of numerical spread with its time steps (Loop bench design notes, section 22), and the model carries no slow offset of the pump or the servo, so which side the 9 ps belong to has not been traced. model_agreement stays in signoff/pending with this figure as its first attempt.
+
+### 7.3 Agreement on the converged settling run, second attempt
+
+The first attempt's offset came from the settling run's tolerance, not from the model (Loop bench design notes, section 26). On the settling run at reltol 1e-4/3 with a 25 ps longest step and a 10 ps comb, and on that run's own plant, the largest difference was 5.79, 5.64 and 6.63% of the settling run's peak at typ, slow and fast (`python3 -m benches.loop --corner CORNER --agreement`, three corners side by side, run folders not kept), against the 20% of model_agreement. The largest differences were 2.89 ps at cycle 22 at typical and 2.82 ps at cycle 27 at slow, on the step's rise, and 3.31 ps at cycle 100 at fast, in the settled cycles (doc/plots/model_agreement_typ.png). At 1e-4 with a 50 ps step and a 20 ps comb the same comparison read 7.17% at typical and 6.10% at slow. model_agreement left signoff/pending with this attempt.
+
