@@ -242,3 +242,21 @@ Three more ways to shorten the loop bench were tried or traced from the decks of
 - **The pump's lean beside the run.** The lean under the modulator's pattern takes about 3.7 minutes at fast before the run session starts, and the settling run ends about 7 minutes before the transistor run. The lean cannot move after the session, because the placer puts the reference crossing at the detector zero plus the lean ahead of each divider edge, so the run needs it before it starts.
 
 On this host the benches also run slower than they did for section 21. The amp bench of commit a42cc08, the commit timed in Sign-off run failures, section 4, took 185 s at typical by `signoff sim signoff/echolock.toml amp --corner typ` on an idle machine, against 67 s in that run, and the same bench of today's tree took 190 s. The core times of Sign-off run failures, sections 5 and 6, are therefore about 2.8 times those that the same work took when section 4 was measured.
+
+## 26. Settled balance with the settling run's tolerance
+
+In the clean-clone sign-off run of 3c4dea9 the settling run at typical, at reltol 1e-3 with a 200 ps longest step and 40 ps between the comb's corners, settled to a mean net phase error of −8.2 ps over its last 64 cycles, while the model settled at +1.0 ps, and model_agreement read 23.20%. The same run at reltol 1e-4 with a 50 ps step and a 20 ps comb settled at −0.22 ps. The cause is the one that section 22 suspected: the loop nulls the pump's net charge a cycle, a few fC against the 100 to 200 fC that each cycle moves under the modulator's pattern, and at reltol 1e-3 trap resolves that charge only to a few fC, which the loop integrates into a settled offset of several ps. Section 24's faster steps were judged against a spread that was itself mostly this numerical error.
+
+Each setting was checked as the convergence rule asks, with reltol divided by three and the longest step and the comb's spacing halved together (`python3 -m benches.settle --corner typ --code 13 --tight`, and `python3 -m benches.loop --corner CORNER --agreement` for the runs of the setting itself, run folders not kept). Table 26 lists the figures at typical.
+
+| Setting (reltol, longest step, comb) | settle_freq_error_ppm | settle_phase_error_ps | model_error_pct | largest course difference to the next row (ps) | core seconds |
+|---|---|---|---|---|---|
+| 1e-4, 50 ps, 20 ps | 2.912 | 0.520 | 7.17 | 0.91 | 1094 |
+| 3.3e-5, 25 ps, 10 ps | 2.693 | 1.221 | 5.79 | not kept | 1728 to 1867 |
+| 1.1e-5, 12.5 ps, 5 ps | 2.628 | 1.568 | 5.19 | | 2027 |
+
+At 1e-4, 50 ps and 20 ps the settled rows moved by 0.22 ppm and 0.70 ps, inside a tenth of their margins (0.71 ppm and 0.95 ps), but model_agreement moved by 1.38 points against a tenth of its margin of 1.28, so the run takes the second setting. Its own check is the third row. The third row moved the second setting's figures by 0.07 ppm, 0.35 ps and 0.60 points, inside a tenth of their margins (0.73 ppm, 0.88 ps and 1.42 points). At fast, the corner of least margin for all three figures, the same check on band 22 moved settle_freq_error_ppm from 3.222 to 3.192, settle_phase_error_ps from 3.580 to 3.827 and model_error_pct from 6.63 to 7.16, inside a tenth of their margins (0.68 ppm, 0.64 ps and 1.34 points). The two checks ran side by side on the tree of commit 78c1d9f, one core each, with `--record` and then `python3 -m benches.loop --corner CORNER --compare RECORD` (run folders not kept); the fast one took 2079 core seconds. The second setting's own runs kept no record, so the course difference from its row to the third is not given.
+
+The second setting costs about 1.7 times the first, and the settling run now takes 1808 to 1908 core seconds a corner beside four other simulations, longer than the transistor run, so it sets the loop bench's wall time.
+
+A breakpoint can be written twice at one time in the run's waves. At fast, the first run at 1e-4 stopped on its check that the oscillator's phase rises through the run, because the two points at 1.393348 us differed by 1e-11 cycles of phase and no time. The check and the edge times now keep the later of two points at one time.
