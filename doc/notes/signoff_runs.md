@@ -123,3 +123,20 @@ No bench was shortened for this run: the three ways tried (Loop bench design not
 ## 8. Run time with the model bench
 
 The clean clone of commit 3c4dea9, the first with the model bench and the loop bench's comparison with the model, passed `bash .ci/run` with an empty HOME on 8 cores and ended SIGNOFF OPEN, 42 of 54 spec items passed (phase_margin and jitter now among them), with every open item in signoff/pending. It took 66.5 minutes of wall time, of which the sign-off run took 3753 s, and signoff's walltime report added up to 448.3 core-minutes. The model bench took 1510, 1497 and 1690 core seconds at typ, slow and fast, and started first, ahead of the spur samples. The loop bench took 3699, 3731 and 4145 core seconds and 2843, 2854 and 2960 s of wall time, because it now measures the model's parameters (about 1200 to 1280 s of wall time a corner) once the settling run ends, beside the transistor run's last minutes. Its printed model_core_s (2488 to 2874 s) counts the transistor run's process too when that process ended inside the window, so the wall times are the better guide. The loop bench started 16.5 minutes into the run and ended last. CI's time stays unmet (signoff/pending, ci_time).
+
+## 9. Run time with the settling run converged
+
+The clean clone of commit 0f08360, whose settling run runs at reltol 1e-4/3 with a 25 ps longest step and a 10 ps comb and whose loop bench holds the model against that run's own plant, passed `bash .ci/run` with an empty HOME on 8 cores and ended SIGNOFF OPEN, 44 of 55 spec items passed (model_agreement and reference_spur_corners now among them), with every open item in signoff/pending. It took 1834 s (30.6 minutes) of wall time, of which the sign-off run took 1740 s and the tests 74 s, and signoff's walltime report added up to 12188 core seconds (203.1 core-minutes). The amp bench took 73 core seconds at typical in the run, and 66 by `signoff sim signoff/echolock.toml amp --corner typ` alone on the same host just before it; this host is therefore about 2.8 times as fast as the host of section 8, where the same bench took 185.
+
+Table 9 lists the two longest benches; the rest are in the run's walltime report, which `.ci/run` prints.
+
+| Bench | typ | slow | fast |
+|---|---|---|---|
+| loop, wall s (core s) | 1660 (2042) | 1668 (2029) | 1740 (2240) |
+| of which the settling run, wall s (core s) | 1639 (1374) | 1648 (1378) | 1708 (1442) |
+| of which the transistor run, wall s (core s) | 907 (665) | 903 (648) | 1068 (794) |
+| model, wall s (core s) | 762 (555) | 810 (584) | 827 (628) |
+
+The loop bench's two runs go side by side, and its settling run, now about 1.7 times its earlier length (Loop bench design notes, section 26), sets its wall time and the run's: the loop bench at fast ended last. The model comparison took 3 core seconds a corner, since it runs on the settling run's own plant and no longer measures the model's parameters after that run. Scaled by the amp bench to a host where it takes 115 core seconds, the run is about 354 core-minutes and 53 minutes against the budget of about 230 core-minutes and 30 minutes, and on 2 cores the benches alone would take about 102 minutes on this host. CI's time stays unmet (signoff/pending, ci_time), with this run as the best figure.
+
+The vco bench at fast took 436 s of wall time in this run, over a third of its 20-minute limit, so its limit is now 25 minutes; every other bench's limit is over three times its longest corner here.

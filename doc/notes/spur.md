@@ -66,6 +66,8 @@ The level shifter with common-gate pull-downs and two matched stages from each l
 
 Two of signoff's mismatch samples at typical, run with `signoff sim signoff/echolock.toml spur --corner typ --samples 2` on the same tree and the same bench entry as the sign-off configuration now holds, gave ref_spur_dbc of −89.20 and −88.45 dBc. Their integer ripple was 58 and 136 µV, their balance 40.0 and 67.6 ps, frac_spur_max_dbc −33.1 dBc in both, and each took 179 to 199 core seconds beside the other.
 
+The reference_spur_corners row judges the nominal run at slow and fast, where the oscillator's gain and the drive's skew are at their ends. `signoff sim signoff/echolock.toml spur --corner slow` and `--corner fast` on the tree of commit 78c1d9f gave −85.56 and −89.47 dBc, and the clean-clone sign-off run of 0f08360 the same, 40.6 and 44.5 dB inside the −45 dBc limit (Sign-off run failures, section 9). The same commands' mismatch samples gave −90.91 to −78.92 dBc at slow and −90.65 to −77.85 dBc at fast; the reference_spur row judges its samples at typical only.
+
 ## 3. Checks
 
 ### 3.1 Time step
