@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import json
 import re
 import sys
 import time
@@ -12,6 +13,7 @@ import numpy as np
 
 from benches import measure, pump, spice
 from model.mash111 import mash111
+from model.params import ParamError, Params, load, write
 
 ROOT = Path(__file__).resolve().parents[1]
 BEHAVIOURAL = ROOT / "circuits" / "behavioural"
@@ -622,8 +624,6 @@ ZERO_SLOPE_BOUND = 30e-12              # s/V, the pump_zero_slope row's limit
 
 def settle_record(path):
     """The settling child's record as floats and float arrays, checked."""
-    import json
-
     try:
         record = json.loads(Path(path).read_text())
     except (OSError, ValueError) as error:
@@ -658,13 +658,10 @@ def settle_record(path):
 def plant_params(entry, record, elements, folder):
     """The comparison's plant: the settling child's band table, lag and
     pump, and the filter from its AC deck, as a plant file read back."""
-    from benches.model import F_REF as MODEL_F_REF
-    from model.params import Params, ParamError, load, write
-
     values = {name: None for name in Params.__dataclass_fields__}
     values.update(
         corner=entry["name"], vdd=float(entry["vdd"]), temperature=float(entry["temp"]),
-        f_ref=MODEL_F_REF, pump_error=record["pump_error"], pump_charge=record["pump_charge"],
+        f_ref=F_REF, pump_error=record["pump_error"], pump_charge=record["pump_charge"],
         pump_level=record["preset"], pump_on_time=record["pump_on_time"],
         divider_delay=record["divider_delay"], lag_share=record["lag_share"],
         lag_tau=record["lag_tau"], bands={record["code"]: (record["vtune"], record["frequency"])},

@@ -12,6 +12,7 @@ import numpy as np
 
 from benches import bias, measure, pump, spice, vco
 from benches.measure import MeasureError
+from benches.plant import pump_plant
 from model.mash111 import mash111
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -547,8 +548,6 @@ def settle(entry, code, zero_s=None, cycles_log=True):
     paths = place_paths(entry, fit)
     plant = None
     if zero_s is None:
-        from benches.model import pump_plant
-
         # the model's comparison takes the pump's part of its plant from this sweep
         swept = pump.loop_zero_sweep(entry, fit["preset"], "_settle")
         zero_s = swept["zero"]

@@ -10,6 +10,7 @@ import pytest
 
 from benches import filter as filter_bench
 from benches import model as bench
+from benches import plant
 from benches import spice
 from benches.measure import MeasureError
 from model.loop import Loop, lock_band
@@ -103,7 +104,7 @@ CHARGE = 0.44e-3 * (SWEEP - 40e-12)
 
 
 def test_held_curve_comes_back_in_order_of_error():
-    error, charge = bench.held_curve(SWEEP, CHARGE)
+    error, charge = plant.held_curve(SWEEP, CHARGE)
     assert np.all(np.diff(error) > 0)
     assert error[0] == pytest.approx(-20e-12)
     assert charge[-1] == pytest.approx(0.44e-3 * 60e-12)
@@ -112,7 +113,7 @@ def test_held_curve_comes_back_in_order_of_error():
 
 def test_held_curve_refuses_a_falling_charge():
     with pytest.raises(MeasureError):
-        bench.held_curve(SWEEP, -CHARGE)
+        plant.held_curve(SWEEP, -CHARGE)
 
 
 @pytest.mark.parametrize("phase, charge", [
@@ -125,21 +126,21 @@ def test_held_curve_refuses_a_falling_charge():
 ])
 def test_held_curve_refuses_garbled_sweeps(phase, charge):
     with pytest.raises(MeasureError):
-        bench.held_curve(phase, charge)
+        plant.held_curve(phase, charge)
 
 
 def test_curve_line_keeps_a_straight_curve():
-    error, charge = bench.held_curve(SWEEP, CHARGE)
-    _, line, gain, scatter = bench.curve_line(error, charge, 40e-12)
+    error, charge = plant.held_curve(SWEEP, CHARGE)
+    _, line, gain, scatter = plant.curve_line(error, charge, 40e-12)
     assert line == pytest.approx(charge, abs=1e-24)
     assert gain == pytest.approx(0.44e-3, rel=1e-9)
     assert scatter == pytest.approx(0.0, abs=1e-18)
 
 
 def test_curve_line_takes_the_slope_of_jagged_points_through_the_zero():
-    error, charge = bench.held_curve(SWEEP, CHARGE)
+    error, charge = plant.held_curve(SWEEP, CHARGE)
     jagged = charge + 0.3e-15 * np.where(np.arange(error.size) % 2, 1.0, -1.0)
-    _, line, gain, scatter = bench.curve_line(error, jagged, 41e-12)
+    _, line, gain, scatter = plant.curve_line(error, jagged, 41e-12)
     assert gain == pytest.approx(0.44e-3, rel=0.01)
     assert np.interp(0.0, line, error) == pytest.approx(41e-12, abs=1e-18)
     assert np.all(np.diff(line) > 0)
@@ -149,20 +150,20 @@ def test_curve_line_takes_the_slope_of_jagged_points_through_the_zero():
 def test_curve_line_reads_only_points_near_the_zero():
     error = np.concatenate([[-400e-12], SWEEP[::-1]])
     charge = np.concatenate([[-0.2e-3 * 440e-12], CHARGE[::-1]])
-    _, _, gain, _ = bench.curve_line(error, charge, 40e-12)
+    _, _, gain, _ = plant.curve_line(error, charge, 40e-12)
     assert gain == pytest.approx(0.44e-3, rel=1e-9)
 
 
 def test_curve_line_refuses_a_falling_curve_or_a_zero_outside():
-    error, charge = bench.held_curve(SWEEP, CHARGE)
+    error, charge = plant.held_curve(SWEEP, CHARGE)
     with pytest.raises(MeasureError):
-        bench.curve_line(error, -charge, 40e-12)
+        plant.curve_line(error, -charge, 40e-12)
     with pytest.raises(MeasureError):
-        bench.curve_line(error, charge, 300e-12)
+        plant.curve_line(error, charge, 300e-12)
     with pytest.raises(MeasureError):
-        bench.curve_line(error, charge, np.nan)
+        plant.curve_line(error, charge, np.nan)
     with pytest.raises(MeasureError):
-        bench.curve_line(error[:-1], charge, 40e-12)
+        plant.curve_line(error[:-1], charge, 40e-12)
 
 
 VOUT = np.arange(0.3, 2.2 + 1e-9, 0.025)
@@ -269,29 +270,29 @@ def divider_record(delay, width=3e-9, edge=60e-12, cycles=6, inverted=False):
 
 def test_divider_delay_from_the_source_edges():
     time_axis, div_clk, sources = divider_record(183e-12)
-    delays = bench.divider_delays(time_axis, div_clk, sources, 0.6)
+    delays = plant.divider_delays(time_axis, div_clk, sources, 0.6)
     assert delays == pytest.approx(np.full(sources.size, 183e-12), abs=1e-15)
-    assert bench.divider_delay(delays) == pytest.approx(183e-12, abs=1e-15)
+    assert plant.divider_delay(delays) == pytest.approx(183e-12, abs=1e-15)
 
 
 def test_divider_delay_of_an_inverted_output_is_not_the_delay():
     time_axis, div_clk, sources = divider_record(183e-12, inverted=True)
-    delays = bench.divider_delays(time_axis, div_clk, sources, 0.6)
+    delays = plant.divider_delays(time_axis, div_clk, sources, 0.6)
     assert np.all(delays > 3e-9)
 
 
 def test_divider_delay_refuses_a_missing_edge_or_a_spread():
     time_axis, div_clk, sources = divider_record(183e-12)
     with pytest.raises(MeasureError):
-        bench.divider_delays(time_axis, div_clk, np.append(sources, sources[-1] + 8e-9), 0.6)
+        plant.divider_delays(time_axis, div_clk, np.append(sources, sources[-1] + 8e-9), 0.6)
     with pytest.raises(MeasureError):
-        bench.divider_delays(time_axis, div_clk[:-1], sources, 0.6)
+        plant.divider_delays(time_axis, div_clk[:-1], sources, 0.6)
     with pytest.raises(MeasureError):
-        bench.divider_delay([180e-12, 190e-12])
+        plant.divider_delay([180e-12, 190e-12])
     with pytest.raises(MeasureError):
-        bench.divider_delay([-5e-12, -5e-12])
+        plant.divider_delay([-5e-12, -5e-12])
     with pytest.raises(MeasureError):
-        bench.divider_delay([])
+        plant.divider_delay([])
 
 
 # ----------------------------------------------------------------------------
