@@ -247,7 +247,7 @@ On this host the benches also run slower than they did for section 21. The amp b
 
 In the clean-clone sign-off run of 3c4dea9 the settling run at typical, at reltol 1e-3 with a 200 ps longest step and 40 ps between the comb's corners, settled to a mean net phase error of −8.2 ps over its last 64 cycles, while the model settled at +1.0 ps, and model_agreement read 23.20%. The same run at reltol 1e-4 with a 50 ps step and a 20 ps comb settled at −0.22 ps. The cause is the one that section 22 suspected: the loop nulls the pump's net charge a cycle, a few fC against the 100 to 200 fC that each cycle moves under the modulator's pattern, and at reltol 1e-3 trap resolves that charge only to a few fC, which the loop integrates into a settled offset of several ps. Section 24's faster steps were judged against a spread that was itself mostly this numerical error.
 
-Each setting was checked as the convergence rule asks, with reltol divided by three and the longest step and the comb's spacing halved together (`python3 -m benches.settle --corner typ --code 13 --tight`, and `python3 -m benches.loop --corner CORNER --agreement` for the runs of the setting itself, run folders not kept). Table 26 lists the figures at typical.
+Each setting was checked as the convergence rule asks, with reltol divided by three and the longest step and the comb's spacing halved together (`python3 -m benches.settle --corner typ --code 13 --tight`, and `python3 -m benches.loop --corner CORNER --agreement` for the runs of the setting itself, run folders not kept). The first row ran on the tree of commit 0668516 and the second on that of a0df1c3 (Loop runs record, section 15). Table 26 lists the figures at typical.
 
 | Setting (reltol, longest step, comb) | settle_freq_error_ppm | settle_phase_error_ps | model_error_pct | largest course difference to the next row (ps) | core seconds |
 |---|---|---|---|---|---|

@@ -140,3 +140,7 @@ Table 9 lists the two longest benches; the rest are in the run's walltime report
 The loop bench's two runs go side by side, and its settling run, now about 1.7 times its earlier length (Loop bench design notes, section 26), sets its wall time and the run's: the loop bench at fast ended last. The model comparison took 3 core seconds a corner, since it runs on the settling run's own plant and no longer measures the model's parameters after that run. Scaled by the amp bench to a host where it takes 115 core seconds, the run is about 354 core-minutes and 53 minutes against the budget of about 230 core-minutes and 30 minutes, and on 2 cores the benches alone would take about 102 minutes on this host. CI's time stays unmet (signoff/pending, ci_time), with this run as the best figure.
 
 The vco bench at fast took 436 s of wall time in this run, over a third of its 20-minute limit, so its limit is now 25 minutes; every other bench's limit is over three times its longest corner here.
+
+## 10. The same run with the vco bench's new limit
+
+The clean clone of commit 67a8dbe, which raised the vco bench's limit and changed nothing that a bench runs, passed `bash .ci/run` with an empty HOME on 8 cores and ended SIGNOFF OPEN, 44 of 55 spec items passed, with every open item in signoff/pending and every figure the same as in section 9. It took 2033 s (33.9 minutes) of wall time, of which the sign-off run took 1925 s, and 13370 core seconds (222.8 core-minutes). The amp bench took 79 core seconds at typical in the run, the loop bench 1852, 1835 and 1924 s of wall time at typ, slow and fast, the model bench 892 to 939 s, and the vco bench at fast 453 s, inside a third of its 25 minutes. The two runs differ by 10% in core time on one host with the same work, which is the spread to allow for between single runs.
