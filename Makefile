@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := bias divider pump filter monitor amp vco isf
+BENCHES := bias divider monitor amp vco isf model
 CORNER  ?= typ
 
 .PHONY: all run check test signoff pending bench decks results loop40 loop10 settle settle-tight agreement model model-speed pump-startup pump-fractional vco-read-check lock plots clean

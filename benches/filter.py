@@ -2,14 +2,13 @@
 # filter.py    loop filter impedance and least phase margin
 # ============================================================================
 
-import argparse
 import sys
-import time
 
 import numpy as np
 
 from benches import bias, spice, vco
 from benches.measure import MeasureError
+from model.margin import lag_margin, lag_share, least_margin, margin, sweep
 
 # ----------------------------------------------------------------------------
 # Loop constants
@@ -23,15 +22,11 @@ VTUNE_POINTS  = 7
 F_START       = 1e4
 F_STOP        = 1e8
 POINTS_DEC    = 40
-SWEEP_STEP    = 0.05
 ICP_RANGE     = (0.2e-3, 0.8e-3)      # outside this the pump deck is taken as broken
-GAIN_SPAN     = 100e-12               # phase points about the zero for the pump's gain
-GAIN_POINTS   = 3                     # within 0.6% of five points at every corner
 HOLD_HENRY    = 1e6                   # DC path onto the filter input
 PLACE_TRIES   = 6                     # vdd/2 points a band may take to place
 STEP_AFTER    = 3e-9                  # read time after the vtune step
 STEP_WINDOW   = {"2ns": (1.5e-9, 2.5e-9)}
-LAG_TAUS      = np.logspace(np.log10(3e-9), np.log10(3e-6), 76)
 
 # Drawn elements of loop_filter, measured alone in the same run
 ELEMENT_DEVICES = {
@@ -45,118 +40,6 @@ ELEMENT_DEVICES = {
 
 def log(message):
     print(message, file=sys.stderr, flush=True)
-
-
-# ----------------------------------------------------------------------------
-# Loop gain and margin
-# ----------------------------------------------------------------------------
-
-def _positive(name, value):
-    value = float(value)
-    if not np.isfinite(value) or value <= 0:
-        raise MeasureError(f"{name} must be a positive number, got {value}")
-    return value
-
-
-def _sweep(f, z):
-    freq = np.asarray(f, dtype=float)
-    try:
-        imp = np.asarray(z, dtype=complex)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"impedance is not numbers ({error})") from error
-    if freq.ndim != 1 or freq.size < 10:
-        raise MeasureError(f"need at least 10 frequencies, got shape {freq.shape}")
-    if imp.shape != freq.shape:
-        raise MeasureError(f"impedance shape {imp.shape} differs from frequency shape {freq.shape}")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(imp))):
-        raise MeasureError("frequency or impedance holds values that are not finite")
-    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
-        raise MeasureError("frequencies are not positive and increasing")
-    return freq, imp
-
-
-def open_loop(f, z, icp, kvco, division, delay=HOLD_DELAY):
-    """Open-loop gain of pump, filter transimpedance, oscillator and divider."""
-    s = 2j * np.pi * np.asarray(f, dtype=float)
-    return icp * np.asarray(z) * kvco / (s * division) * np.exp(-s * delay)
-
-
-def margin(f, z, icp, kvco, division, delay=HOLD_DELAY):
-    """Crossover (Hz) and phase margin (deg) of the open loop.
-
-    The gain must cross unity exactly once inside the sweep."""
-    freq, imp = _sweep(f, z)
-    icp = _positive("pump current", icp)
-    kvco = _positive("oscillator gain", kvco)
-    division = _positive("division", division)
-    if not np.isfinite(delay) or delay < 0:
-        raise MeasureError(f"delay must be zero or positive, got {delay}")
-
-    gain = open_loop(freq, imp, icp, kvco, division, delay)
-    level = np.log(np.abs(gain))
-    if np.any(~np.isfinite(level)):
-        raise MeasureError("open-loop gain is zero somewhere in the sweep")
-    changes = np.nonzero(np.diff(np.sign(level)) != 0)[0]
-    if changes.size != 1 or level[changes[0]] <= 0:
-        raise MeasureError(f"open-loop gain crosses unity {changes.size} times, not once downwards")
-
-    # log-log interpolation between the samples either side
-    k = changes[0]
-    ratio = level[k] / (level[k] - level[k + 1])
-    f_cross = np.exp(np.log(freq[k]) + ratio * np.log(freq[k + 1] / freq[k]))
-    step = np.angle(gain[k + 1] / gain[k])
-    phase = np.angle(gain[k]) + ratio * step
-    pm = (180.0 + np.degrees(phase) + 180.0) % 360.0 - 180.0
-    return float(f_cross), float(pm)
-
-
-def lag_response(f, share, tau):
-    """K_vco(s)/K_vco when a share of the frequency step lags by one pole."""
-    share = lag_share(share)
-    tau = _positive("lag time constant", tau)
-    s = 2j * np.pi * np.asarray(f, dtype=float)
-    return 1.0 - share + share / (1.0 + s * tau)
-
-
-def lag_share(share):
-    """The lagging share of a step, checked to lie in [0, 1)."""
-    try:
-        share = float(share)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"lag share is not a number ({error})") from error
-    if not np.isfinite(share) or not 0.0 <= share < 1.0:
-        raise MeasureError(f"lag share must lie in [0, 1), got {share}")
-    return share
-
-
-def lag_margin(f, z, icp, kvco, division, share, taus=LAG_TAUS, delay=HOLD_DELAY):
-    """Crossover (Hz), margin (deg) and tau (s) of the least margin over the
-    lag time constants in taus.
-
-    The tail of the step response is not one pole. A mix of poles with the
-    same total share lags less in phase, to first order in the share, than
-    one pole at the worst tau, so the least margin over a wide span of tau
-    stands below the margin of the real response."""
-    freq, imp = _sweep(f, z)
-    taus = np.asarray(taus, dtype=float)
-    if taus.ndim != 1 or taus.size == 0:
-        raise MeasureError("no lag time constants")
-    worst = None
-    for tau in taus:
-        cross, pm = margin(freq, imp * lag_response(freq, share, tau), icp, kvco, division, delay)
-        if worst is None or pm < worst[1]:
-            worst = (cross, pm, float(tau))
-    return worst
-
-
-def least_margin(points):
-    """The point of least phase margin from a list of dicts with key "pm"."""
-    if not points:
-        raise MeasureError("no margin points")
-    for point in points:
-        if "pm" not in point or not np.isfinite(point["pm"]):
-            raise MeasureError(f"margin point without a finite margin: {point}")
-    return min(points, key=lambda point: point["pm"])
 
 
 # ----------------------------------------------------------------------------
@@ -180,7 +63,7 @@ def read_ac(path, vectors):
         if not np.allclose(raw[:, 3 * index], freq, rtol=1e-9):
             raise MeasureError(f"{path}: frequency columns disagree")
     values = [raw[:, 3 * index + 1] + 1j * raw[:, 3 * index + 2] for index in range(vectors)]
-    _sweep(freq, values[0])
+    sweep(freq, values[0])
     return freq, values
 
 
@@ -211,21 +94,20 @@ def oscillator_gains(vtunes, freqs_ghz):
     return gains
 
 
-def pump_currents(path, vtunes):
-    """Up and down current at each vtune from the two DC sweeps of the pump deck."""
+def pump_currents(up, down, vtunes):
+    """Up and down current (A, both positive) at each vtune, from the pump's
+    static records held up and held down (output voltage, then the current
+    into the filter)."""
     currents = []
-    for side in ("up", "dn"):
-        try:
-            data = np.loadtxt(path / f"pump_{side}.txt", ndmin=2)
-        except (OSError, ValueError) as error:
-            raise MeasureError(f"pump {side} sweep unreadable ({error})") from error
-        if data.shape[1] != 2 or data.shape[0] < 3:
-            raise MeasureError(f"pump {side} sweep has shape {data.shape}, not points of two columns")
+    for side, data in (("up", up), ("dn", down)):
+        data = np.asarray(data, dtype=float)
+        if data.ndim != 2 or data.shape[1] < 2 or data.shape[0] < 3:
+            raise MeasureError(f"pump {side} record has shape {data.shape}, not points of two or more columns")
         volts, amps = data[:, 0], data[:, 1]
-        if not np.all(np.isfinite(data)) or np.any(np.diff(volts) <= 0):
-            raise MeasureError(f"pump {side} sweep is not a clean sweep")
+        if not np.all(np.isfinite(data[:, :2])) or np.any(np.diff(volts) <= 0):
+            raise MeasureError(f"pump {side} record is not a clean sweep")
         if volts[0] > min(vtunes) + 1e-9 or volts[-1] < max(vtunes) - 1e-9:
-            raise MeasureError(f"pump {side} sweep {volts[0]:.3f} to {volts[-1]:.3f} V misses the range")
+            raise MeasureError(f"pump {side} record {volts[0]:.3f} to {volts[-1]:.3f} V misses the range")
         # up pushes current out of the pump, down pulls it in
         amps = amps if side == "up" else -amps
         at = np.interp(vtunes, volts, amps)
@@ -325,39 +207,6 @@ Xvar2   vdd vdd vt2 vdd 0 varactor
 ac lin 1 1e6 1e6
 wrdata element.txt {meters}
 {points}
-.endc
-.end
-"""
-
-
-def pump_deck(entry, vtunes):
-    """Pump on the tracking bias, held up and then down, output swept."""
-    vdd = entry["vdd"]
-    low = min(vtunes) - SWEEP_STEP
-    high = max(vtunes) + SWEEP_STEP
-    return f"""* pump current on the tracking bias
-{spice.header(entry)}
-{spice.cells(["bias_beta", "bias_track", "charge_pump"])}
-Vdd     vdd    0 {vdd}
-{bias.bias_lines()}
-{bias.tap_lines({"it_cp": "ib_cp"})}
-Vu      cp_up   0 {vdd}
-Vub     cp_up_b 0 0
-Vd      cp_dn   0 0
-Vdb     cp_dn_b 0 {vdd}
-Vboost  boost   0 0
-Xcp     cp_up cp_up_b cp_dn cp_dn_b vdd boost cp_out ib_cp vdd 0 charge_pump
-Vicp    cp_out  pump_out 0
-Vforce  pump_out 0 {vdd / 2}
-.control
-dc Vforce {low:.3f} {high:.3f} {SWEEP_STEP}
-wrdata pump_up.txt i(vicp)
-alter vu = 0
-alter vub = {vdd}
-alter vd = {vdd}
-alter vdb = 0
-dc Vforce {low:.3f} {high:.3f} {SWEEP_STEP}
-wrdata pump_dn.txt i(vicp)
 .endc
 .end
 """
@@ -477,26 +326,11 @@ def band_gains(entry, vtunes):
 
 
 # ----------------------------------------------------------------------------
-# Bench
+# Filter rows
 # ----------------------------------------------------------------------------
 
-def phase_gain(entry):
-    """Net pump charge per second of phase error about the zero (A), from the
-    PFD, shifters and pump of the pump bench's phase decks at vdd/2.
-
-    Charge sharing on the source nodes makes this less than the static
-    current, and it is this gain that the loop sees."""
-    from benches import pump
-
-    vmid = entry["vdd"] / 2
-    guess = pump.operating_point(entry, vmid)
-    shift = pump.calibrate(entry, vmid, guess)
-    offsets = shift + np.linspace(-GAIN_SPAN, GAIN_SPAN, GAIN_POINTS)
-    phase, charge, _ = pump.sweep(entry, offsets, vmid, "gain", guess)
-    slope = float(np.polyfit(phase, charge, 1)[0])
-    if not slope > 0:
-        raise MeasureError(f"pump charge does not rise with phase error ({slope:.3g} A)")
-    return slope
+def vtune_points(entry):
+    return np.linspace(RANGE_EDGE, entry["vdd"] - RANGE_EDGE, VTUNE_POINTS)
 
 
 def third_order(f, r1, c1, c2, r3, c3):
@@ -507,20 +341,14 @@ def third_order(f, r1, c1, c2, r3, c3):
     return z_in / (1 + s * r3 * c3)
 
 
-def main():
-    parser = argparse.ArgumentParser(description="loop filter bench")
-    parser.add_argument("--corner", default=None)
-    args = parser.parse_args()
-    start = time.time()
-    entry = spice.corner(args.corner)
-    name = entry["name"]
-    vtunes = np.linspace(RANGE_EDGE, entry["vdd"] - RANGE_EDGE, VTUNE_POINTS)
-
-    # impedance and pump current
-    done = spice.run_many({f"filter_{name}_ac": impedance_deck(entry, vtunes),
-                           f"filter_{name}_pump": pump_deck(entry, vtunes)})
-    ac_folder = done[f"filter_{name}_ac"][0]
-    i_up, i_dn = pump_currents(done[f"filter_{name}_pump"][0], vtunes)
+def figures(entry, ac_folder, up, down, kpd):
+    """The filter's figures from its AC deck at vtune_points (impedance_deck,
+    run in ac_folder), the pump's static records held up and down, and the
+    pump's phase gain kpd (A) with the output at vdd/2; the least phase
+    margin over every vtune point and both ends of 2N takes each band's
+    gain and lag from its own oscillator decks."""
+    vtunes = vtune_points(entry)
+    i_up, i_dn = pump_currents(up, down, vtunes)
 
     _, meters = read_ac_point(ac_folder / "element.txt", len(ELEMENT_DEVICES))
     drawn = {}
@@ -543,7 +371,6 @@ def main():
 
     # pump gain against phase as a share of the static current at vdd/2,
     # carried to every vtune
-    kpd = phase_gain(entry)
     ratio = kpd / float(np.interp(entry["vdd"] / 2, vtunes, i_up))
     log(f"pump phase gain {kpd * 1e6:.1f} uA, {ratio * 100:.1f}% of the static up current at vdd/2")
 
@@ -553,9 +380,9 @@ def main():
     for division, (code, kvco, share) in gains.items():
         for k, vtune in enumerate(vtunes):
             icp = i_up[k] * ratio
-            cross, pm, tau = lag_margin(*loaded[k], icp, kvco[k], division, share)
-            free_cross, free_pm = margin(*loaded[k], icp, kvco[k], division)
-            static.append(margin(*loaded[k], i_up[k], kvco[k], division)[1])
+            cross, pm, tau = lag_margin(*loaded[k], icp, kvco[k], division, share, HOLD_DELAY)
+            free_cross, free_pm = margin(*loaded[k], icp, kvco[k], division, HOLD_DELAY)
+            static.append(margin(*loaded[k], i_up[k], kvco[k], division, HOLD_DELAY)[1])
             lag_free.append({"pm": free_pm, "cross": free_cross})
             points.append({"pm": pm, "cross": cross, "tau": tau, "vtune": vtune, "division": division,
                            "code": code, "kvco": kvco[k], "icp": icp})
@@ -567,7 +394,7 @@ def main():
     all_gains = np.concatenate([kvco for _, kvco, _ in gains.values()])
     bands = {division: (code, share) for division, (code, _, share) in gains.items()}
 
-    spice.report({
+    return {
         "z_error_pct":        z_error,
         "cvar_min_ff":        min(c_var) * 1e15,
         "cvar_max_ff":        max(c_var) * 1e15,
@@ -590,15 +417,4 @@ def main():
         "pm_cross_mhz":       worst["cross"] / 1e6,
         "bw_min_mhz":         min(crossovers) / 1e6,
         "bw_max_mhz":         max(crossovers) / 1e6,
-    })
-    print(f"wall_time_s = {time.time() - start:.0f}")
-    print(f"core_time_s = {spice.core_seconds():.0f}")
-    return 0
-
-
-if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, MeasureError, OSError, ValueError) as error:
-        log(f"filter bench failed: {error}")
-        sys.exit(1)
+    }

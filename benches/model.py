@@ -17,6 +17,7 @@ from benches import measure as cycles_of
 from benches.measure import MeasureError, series
 from benches.plant import pump_plant
 from model.loop import Loop
+from model import margin
 from model.mash111 import mash111
 from model.params import ParamError, Params, load, write
 
@@ -293,13 +294,12 @@ def measure_bands(entry, codes, costs):
     return bands, fit
 
 
-def measure_filter(entry, level, costs):
-    name = entry["name"]
-    with costed(costs, "filter"):
-        folder, _ = spice.run(filter_bench.impedance_deck(entry, [level]), f"filter_{name}_ac{TAG}")
+def filter_elements(folder, index, level):
+    """R1, C1, R3 drawn and C2, C3 fitted in the IP, from the element record
+    and the AC record of point index (at level) of an impedance deck."""
     _, meters = filter_bench.read_ac_point(folder / "element.txt", len(filter_bench.ELEMENT_DEVICES))
     drawn = drawn_elements(meters)
-    f, (z, _, var_current) = filter_bench.read_ac(folder / "ac0.txt", 3)
+    f, (z, _, var_current) = filter_bench.read_ac(folder / f"ac{index}.txt", 3)
     c2, c3, worst = fit_capacitance(f, z, drawn)
     band = (f > 1e5) & (f < 1e7)
     varactor = float(np.median(-var_current.imag[band] / (2 * np.pi * f[band])))
@@ -310,56 +310,37 @@ def measure_filter(entry, level, costs):
     return {"r1": drawn["r1"], "c1": drawn["c1"], "c2": c2, "r3": drawn["r3"], "c3": c3}
 
 
-def measure_pump(entry, level, costs):
-    """Held curve about the zero at level, its zero against level, the gate
-    overlap and divider delay from the same record, and the departure
-    under the modulator, from the pump bench's decks."""
-    name, vdd, vddl = entry["name"], entry["vdd"], entry["vddl"]
-    found = {}
+def measure_filter(entry, level, costs):
+    """The filter's elements in the IP from an AC deck of its own at level."""
+    name = entry["name"]
+    with costed(costs, "filter"):
+        folder, _ = spice.run(filter_bench.impedance_deck(entry, [level]), f"filter_{name}_ac{TAG}")
+    return filter_elements(folder, 0, level)
 
-    # held sweep, late to early, the leading points first as the loop bench takes them
-    with costed(costs, "pump held curve"):
-        swept = pump.loop_zero_sweep(entry, level, TAG)
-    shift, zero = swept["shift"], swept["zero"]
-    found.update(pump_plant(entry, swept, level))
 
-    # departure under the modulator's pattern, the leading offsets of the pump bench's case
-    with costed(costs, "pump departure"):
-        kept = pump.FRAC_OFFSETS[:pump.LOOP_FRAC_OFFSETS]
-        whole = pump.FRAC_SKIP + pump.FRAC_RUN * len(pump.FRAC_OFFSETS)
-        steps = np.concatenate([np.zeros(pump.FRAC_SKIP)] + [np.full(pump.FRAC_RUN, o) for o in kept])
-        pattern = pump.mash_pattern(whole)[:steps.size]
-        deck = pump.phase_deck(entry, shift + zero + steps + pattern, level, probes=pump.PROBES[:3],
-                               title="pump under the modulator's pattern", reltol=pump.LOOP_RELTOL)
-        folder, _ = spice.run(deck, f"pump_{name}_frac{TAG}")
-    frac_phase, frac_charge = pump.cycle_charges(spice.wrdata(folder / "wave.txt", 3), entry)
-    if frac_phase.size != steps.size:
-        raise MeasureError(f"{folder}: {frac_phase.size} cycles read against {steps.size} run")
-    rms, largest, _, slope, line_zero = pump.line_departure(frac_phase[pump.FRAC_SKIP:],
-                                                            frac_charge[pump.FRAC_SKIP:])
-    found["departure_rms"] = rms
-    log(f"model: departure under the modulator {rms * 1e12:.3f} ps rms, {largest * 1e12:.3f} ps at most, "
-        f"line slope {slope * 1e6:.1f} uA, line zero {line_zero * 1e12:.2f} ps")
+def measure_pump(entry, preset, costs):
+    """The pump's rows with the output at vdd/2, and the loop model's pump
+    parameters from the same decks: the held curve as its points' line
+    through the zero, the gate overlap and divider delay from that record,
+    the zero's slope over three levels, the departure under the modulator
+    with the filter at the loop's preset, the static currents and leakage
+    at vdd/2, and the output noise."""
+    name = entry["name"]
+    with costed(costs, "pump"):
+        figures, records = pump.measure(entry, frac_level=preset)
+    level = records["level"]
+    found = pump_plant(entry, records["swept"], level)
+    found["departure_rms"] = figures["frac_departure_rms_ps"] * 1e-12
+    found["zero_slope"] = figures["zero_slope_ps_per_v"] * 1e-12
+    log(f"model: departure under the modulator {figures['frac_departure_rms_ps']:.3f} ps rms, "
+        f"zero slope {figures['zero_slope_ps_per_v']:.2f} ps/V")
 
-    # zero at two more levels
-    with costed(costs, "pump zero slope"):
-        low, high = pump.LEVEL_MARGIN, vdd - pump.LEVEL_MARGIN
-        zero_low = pump.level_zero(entry, low, shift, zero, "_low" + TAG)
-        zero_high = pump.level_zero(entry, high, shift, zero, "_high" + TAG)
-    found["zero_slope"] = pump.zero_slope([low, level, high], [zero_low, zero, zero_high])
-    log(f"model: zero {zero_low * 1e12:.2f}, {zero * 1e12:.2f} and {zero_high * 1e12:.2f} ps at "
-        f"{low:.3f}, {level:.4f} and {high:.3f} V, slope {found['zero_slope'] * 1e12:.2f} ps/V")
-
-    # static currents and standby leakage
-    with costed(costs, "pump static"):
-        modes = ("up", "dn", "boost_up", "boost_dn", "standby")
-        done = spice.run_many({f"pump_{name}_{mode}{TAG}": pump.static_deck(entry, mode) for mode in modes})
-        records = {mode: pump.static_record(done[f"pump_{name}_{mode}{TAG}"][0] / "static.txt", vdd)
-                   for mode in modes}
-    i_up, i_dn = currents_at(records["up"], records["dn"], level)
-    b_up, b_dn = currents_at(records["boost_up"], records["boost_dn"], level)
+    # static currents and standby leakage at the level
+    static = records["static"]
+    i_up, i_dn = currents_at(static["up"], static["dn"], level)
+    b_up, b_dn = currents_at(static["boost_up"], static["boost_dn"], level)
     found["icp"], found["icp_boost"] = (i_up + i_dn) / 2, (b_up + b_dn) / 2
-    found["leakage"] = leakage_at(records["standby"], level)
+    found["leakage"] = leakage_at(static["standby"], level)
     log(f"model: at {level:.4f} V up {i_up * 1e6:.1f} and down {i_dn * 1e6:.1f} uA, boosted "
         f"{b_up * 1e6:.1f} and {b_dn * 1e6:.1f} uA, standby leakage {found['leakage'] * 1e9:+.3f} nA")
 
@@ -375,7 +356,7 @@ def measure_pump(entry, level, costs):
             f"{noise_density(folder / f'noise_{side}.txt', at):.3e} at {at / 1e6:g} MHz"
             for at in (NOISE_HZ,) + NOISE_CHECKS) + " (A^2/Hz)")
     found["level"] = level
-    return found
+    return found, figures, records
 
 
 def measure_oscillator(entry, code, vtune, costs):
@@ -404,31 +385,39 @@ def checked(params, path, header=()):
         raise MeasureError(f"parameter file: {error}") from error
 
 
-def measure(entry, codes, level=None, folder=None, costs=None):
+def measure(entry, codes, folder=None, costs=None):
     """Every parameter of the loop model at the corner entry, from its own
     decks one simulation at a time, written to model_<corner>.toml in folder
-    and read back.
+    and read back, with the pump's and the filter's figures from the same
+    decks.
 
     codes[0] is the loop's band, which gets the settling run's seven tuning
-    points and vtune step; every other code gets three points. level is the
-    pump's output level for its decks, by default the loop band's preset
-    for N = 19.6."""
+    points and vtune step; every other code gets three points. The pump's
+    decks hold its output at vdd/2, and the filter's AC deck runs at the
+    filter's seven vtune points, of which vdd/2 is the middle one."""
     codes = [int(code) for code in codes]
     if not codes:
         raise MeasureError("no band code to measure")
     folder = Path(folder or spice.workdir(f"model_{entry['name']}"))
     costs = {} if costs is None else costs
     started = spice.core_seconds() - sum(costs.values())
+    vtunes = filter_bench.vtune_points(entry)
+    middle = filter_bench.VTUNE_POINTS // 2
     with runs_under(folder):
         bands, fit = measure_bands(entry, codes, costs)
-        level = fit["preset"] if level is None else float(level)
-        if not pump.LEVEL_MARGIN < level < entry["vdd"] - pump.LEVEL_MARGIN:
-            raise MeasureError(f"level {level:.4f} V lies outside the pump's range")
         log(f"model: loop band {codes[0]}, preset {fit['preset']:.4f} V, lag {fit['share']:.4f} "
-            f"through {fit['tau'] * 1e9:.1f} ns; pump decks at {level:.4f} V")
-        elements = measure_filter(entry, level, costs)
-        found = measure_pump(entry, level, costs)
-        pn, corner = measure_oscillator(entry, codes[0], level, costs)
+            f"through {fit['tau'] * 1e9:.1f} ns")
+        found, pump_figures, records = measure_pump(entry, fit["preset"], costs)
+        if abs(vtunes[middle] - found["level"]) > 1e-9:
+            raise MeasureError(f"the filter's middle point {vtunes[middle]:.4f} V is not the pump's "
+                               f"level {found['level']:.4f} V")
+        with costed(costs, "filter"):
+            ac_folder, _ = spice.run(filter_bench.impedance_deck(entry, vtunes), f"filter_{entry['name']}_ac")
+            elements = filter_elements(ac_folder, middle, found["level"])
+            static = records["static"]
+            filter_figures = filter_bench.figures(entry, ac_folder, static["up"], static["dn"],
+                                                  margin.curve_gain(found["pump_error"], found["pump_charge"]))
+        pn, corner = measure_oscillator(entry, codes[0], fit["preset"], costs)
     total = spice.core_seconds() - started
     log(f"model: measurement took {total:.0f} core seconds")
     with open(folder / "costs.txt", "w") as handle:
@@ -451,7 +440,9 @@ def measure(entry, codes, level=None, folder=None, costs=None):
               "",
               "Measured by benches/model.py from its own decks; the reference noise is",
               "the datasheet condition, and the oscillator's noise an ISF estimate."]
-    return checked(params, folder / f"model_{entry['name']}.toml", header)
+    rows = {f"pump_{key}": value for key, value in pump_figures.items()}
+    rows.update({f"filter_{key}": value for key, value in filter_figures.items()})
+    return checked(params, folder / f"model_{entry['name']}.toml", header), rows
 
 
 # ----------------------------------------------------------------------------
@@ -556,9 +547,10 @@ def main(argv=None):
         with runs_under(folder):
             by_division = band_codes(entry, costs)
         codes = list(dict.fromkeys([by_division[2 * LOOP_N], *(by_division[d] for d in DIVISIONS)]))
-        params = measure(entry, codes, None, folder, costs)
+        params, rows = measure(entry, codes, folder, costs)
         log(f"model: parameters in {folder / ('model_' + entry['name'] + '.toml')}")
-        figures = run_model(params, by_division, args.plot)
+        figures = rows
+        figures.update(run_model(params, by_division, args.plot))
     except (spice.SimulationError, MeasureError, ValueError, OSError, RuntimeError) as error:
         log(f"model bench failed: {error}")
         return 1

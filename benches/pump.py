@@ -56,14 +56,12 @@ N_INT        = 19
 FRAC         = 39322     # N = 19.6, the loop's fraction
 MASH_WARM    = 64        # moduli dropped so the pattern is the settled one
 
-# Detector zero against the output level: the two outer levels take the
-# fine sweep's length about the zero at vdd/2, in the same late-to-early
-# order. At typical a 21-point sweep read the zero up to 4 ps off for 14%
-# less time.
+# Detector zero against the output level: each outer level sweeps a few
+# points about the zero at vdd/2, late to early, and a wider set about the
+# line's zero only when they do not bracket it.
 LEVEL_MARGIN = 0.5       # outer levels this far inside the rails
 LEVEL_STEP   = 5e-12
-LEVEL_POINTS = 41        # -100 ps to +100 ps
-LEVEL_PREFIX = 28        # +100 ps to -35 ps, run first
+LEVEL_TRIES  = (5, 9, 21)
 
 # Modulator kick on C2: the largest phase error of the settled pattern over
 # N from 19.2 to 20.16 in steps of 0.01, each over this many cycles
@@ -1003,31 +1001,25 @@ def crosses_zero(charge):
     return bool(np.any(np.diff(np.sign(charge)) > 0))
 
 
-def level_zero(entry, vmid, shift, around, tag, points=LEVEL_POINTS):
-    """Detector zero (s) with the output held at vmid, from a sweep of
-    points about around, late to early.
+def level_zero(entry, vmid, shift, around, tag, tries=LEVEL_TRIES):
+    """Detector zero (s) with the output held at vmid, from a few points
+    about around, late to early.
 
-    A zero outside the sweep is swept once more about the line's zero,
-    because the zero moves by tens of ps over the output range."""
+    Points that do not bracket the zero are swept once more, wider, about
+    their line's zero, because the zero moves by tens of ps over the
+    output range at some corners."""
     guess = operating_point(entry, vmid, tag)
-    half = (points - 1) // 2
     centre = around
-    for attempt in range(2):
+    for attempt, points in enumerate(tries):
+        half = (points - 1) // 2
         offsets = shift + centre + LEVEL_STEP * np.arange(half, -half - 1, -1)
-        # the leading points first: the sweep runs late to early and later
-        # points do not act on earlier ones, so a zero crossed with
-        # LOOP_PAST_ZERO points to spare is the whole sweep's zero
-        phase, charge, _ = sweep(entry, offsets[:LEVEL_PREFIX], vmid, f"level{tag}_{attempt}", guess)
-        zero = prefix_zero(phase, charge)
-        if zero is not None:
-            return zero
-        phase, charge, _ = sweep(entry, offsets, vmid, f"level{tag}_{attempt}_whole", guess)
-        order = np.argsort(phase)
+        phase, charge, _ = sweep(entry, offsets, vmid, f"level{tag}_{attempt}", guess)
         zero = zero_crossing(phase, charge)
-        if crosses_zero(charge[order]):
+        if crosses_zero(charge[np.argsort(phase)]):
             return zero
+        log(f"zero at {vmid:.3f} V not bracketed by {points} points about {centre * 1e12:.1f} ps")
         centre = zero
-    raise spice.SimulationError(f"detector zero at {vmid:.3f} V not found within two sweeps")
+    raise spice.SimulationError(f"detector zero at {vmid:.3f} V not found in {len(tries)} sweeps")
 
 
 def zero_slope(levels, zeros):
@@ -1101,16 +1093,21 @@ def current_figures(up, dn, vdd):
     }
 
 
-def static_figures(entry):
+def static_records(entry):
+    """The DC sweeps of the output in every mode of STATIC_MODES, checked."""
+    vdd = entry["vdd"]
+    static = spice.run_many({f"pump_{entry['name']}_{mode}": static_deck(entry, mode)
+                             for mode in STATIC_MODES})
+    return {mode: static_record(static[f"pump_{entry['name']}_{mode}"][0] / "static.txt", vdd)
+            for mode in STATIC_MODES}
+
+
+def static_figures(entry, data):
     """Currents, match and leakage from the DC sweeps of the output, in
     both boost states, with each state's current against output voltage
     logged."""
     vdd = entry["vdd"]
     vmid = vdd / 2
-    static = spice.run_many({f"pump_{entry['name']}_{mode}": static_deck(entry, mode)
-                             for mode in STATIC_MODES})
-    data = {mode: static_record(static[f"pump_{entry['name']}_{mode}"][0] / "static.txt", vdd)
-            for mode in STATIC_MODES}
     vout = data["up"][:, 0]
     inside = (vout >= LEVEL_MARGIN - 1e-6) & (vout <= vdd - LEVEL_MARGIN + 1e-6)
     normal = current_figures(data["up"], data["dn"], vdd)
@@ -1172,6 +1169,105 @@ def charge_figures(phase, charge, wide_phase, wide_charge):
     }
 
 
+def measure(entry, fractional_case=True, separate=False, frac_level=None):
+    """Every figure of the bench at one corner with the output at vdd/2,
+    and the records that the loop model reads from the same decks: the
+    static sweeps, the held sweep (its zero, calibrated shift, source
+    offsets, phase errors, charges and wave) and the departure under the
+    modulator's pattern.
+
+    The case under the pattern presets the filter to frac_level (vdd/2 by
+    default) about the zero there, moved from vdd/2 along the zero's
+    measured slope."""
+    vmid = entry["vdd"] / 2
+    log(f"pump bench at {entry['name']}: vdd {entry['vdd']} V, vddl {entry['vddl']} V, {entry['temp']} C")
+    static = static_records(entry)
+    figures = static_figures(entry, static)
+    figures.update(kick_figures(entry, figures))
+
+    # phase sweep: 41 fine points, then the two wide ones
+    guess = operating_point(entry, vmid)
+    shift = calibrate(entry, vmid, guess)
+    log(f"divider source offset for zero phase: {shift * 1e12:.1f} ps")
+    phase, charge, wave = phase_sweep(entry, vmid, shift, guess)
+    figures.update(charge_figures(phase[:SWEEP_POINTS], charge[:SWEEP_POINTS],
+                                  phase[SWEEP_POINTS:], charge[SWEEP_POINTS:]))
+    zero = figures["zero_offset_ps"] * 1e-12
+    half = (SWEEP_POINTS - 1) // 2
+    offsets = shift + np.concatenate([SWEEP_STEP * np.arange(half, -half - 1, -1), [-WIDE_PHASE, WIDE_PHASE]])
+    swept = {"zero": zero, "shift": shift, "offsets": offsets, "phase": phase, "charge": charge, "wave": wave}
+
+    # switch drive at the calibrated edge, one-sided cycles at the wide points
+    centre, early, late = SWEEP_POINTS // 2 + 1, SWEEP_POINTS + 1, SWEEP_POINTS + 2
+    icp = {"up": figures["icp_up_ua"] * 1e-6, "dn": figures["icp_dn_ua"] * 1e-6}
+    widths = pulse_widths(wave, entry, centre)
+    thin, thick = stress(wave, entry, centre)
+    timing = [shifter_timing(wave, entry, icp["up"], "up", late),
+              shifter_timing(wave, entry, icp["dn"], "dn", early)]
+    drive = drive_timing(wave, entry, centre)
+    overlap = gate_overlap(wave, entry, centre)
+    power, drive_thin = drive_supply(entry, shift, vmid, guess)
+
+    # worst on-delay of the one-sided and the zero-offset cycles
+    on_delay = max([row[0] for row in timing] + [drive["drive_up_on_ps"] * 1e-12, drive["drive_dn_on_ps"] * 1e-12])
+    turn_on = max(row[1] for row in timing)
+    figures.update(drive)
+    figures.update({
+        "gate_overlap_ps":        overlap * 1e12,
+        "gate_overlap_margin_ps": (overlap - turn_on - 100e-12) * 1e12,
+        "reset_pulse_ps":         overlap * 1e12,
+        "pfd_pulse_ps":           widths["pfd"] * 1e12,
+        "shifter_delay_ps":       on_delay * 1e12,
+        "turn_on_ps":             turn_on * 1e12,
+        "pulse_margin_ps":        (widths["pfd"] - on_delay - turn_on - 100e-12) * 1e12,
+        "drive_power_uw":         power * 1e6,
+        "lv_max_v":               max(thin, drive_thin),
+        "hv_max_v":               thick,
+    })
+
+    # detector zero against the output level
+    low, high = LEVEL_MARGIN, entry["vdd"] - LEVEL_MARGIN
+    zero_low = level_zero(entry, low, shift, zero, "_low") * 1e12
+    zero_high = level_zero(entry, high, shift, zero, "_high") * 1e12
+    figures.update({
+        "zero_low_ps":         zero_low,
+        "zero_high_ps":        zero_high,
+        "zero_slope_ps_per_v": zero_slope([low, vmid, high], [zero_low, figures["zero_offset_ps"], zero_high]),
+    })
+
+    if separate:
+        ahead = shift + np.concatenate([SWEEP_STEP * np.arange(-half, half + 1), [-WIDE_PHASE, WIDE_PHASE]])
+        points = separate_sweep(entry, ahead, vmid, "point", guess)
+        alone = charge_figures(points[0][:SWEEP_POINTS], points[1][:SWEEP_POINTS],
+                               points[0][SWEEP_POINTS:], points[1][SWEEP_POINTS:])
+        figures.update({f"separate_{name}": value for name, value in alone.items()})
+
+    if fractional_case:
+        frac_level = vmid if frac_level is None else float(frac_level)
+        if not LEVEL_MARGIN <= frac_level <= entry["vdd"] - LEVEL_MARGIN:
+            raise MeasureError(f"level {frac_level:.4f} V lies outside the pump's range")
+        frac_zero = zero + figures["zero_slope_ps_per_v"] * 1e-12 * (frac_level - vmid)
+        log(f"pattern case with the filter preset to {frac_level:.4f} V, about the zero there, "
+            f"{frac_zero * 1e12:.2f} ps")
+        figures.update(fractional(entry, shift, frac_zero, frac_level))
+        figures["frac_level_v"] = frac_level
+        figures["frac_lean_ps"] = figures["frac_line_zero_ps"] - frac_zero * 1e12
+    return figures, {"static": static, "swept": swept, "level": vmid}
+
+
+def fractional_only(entry):
+    """The phase sweep and the case under the modulator's pattern alone."""
+    vmid = entry["vdd"] / 2
+    guess = operating_point(entry, vmid)
+    shift = calibrate(entry, vmid, guess)
+    phase, charge, _ = phase_sweep(entry, vmid, shift, guess)
+    figures = charge_figures(phase[:SWEEP_POINTS], charge[:SWEEP_POINTS],
+                             phase[SWEEP_POINTS:], charge[SWEEP_POINTS:])
+    figures.update(fractional(entry, shift, figures["zero_offset_ps"] * 1e-12))
+    figures["frac_lean_ps"] = figures["frac_line_zero_ps"] - figures["zero_offset_ps"]
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description="PFD and charge pump bench")
     parser.add_argument("--corner", default=None)
@@ -1190,72 +1286,10 @@ def main():
     if args.startup:
         return startup(entry)
     start = time.time()
-    vmid = entry["vdd"] / 2
-    log(f"pump bench at {entry['name']}: vdd {entry['vdd']} V, vddl {entry['vddl']} V, {entry['temp']} C")
-    figures = {} if args.fractional else static_figures(entry)
-    if not args.fractional:
-        figures.update(kick_figures(entry, figures))
-
-    # phase sweep: 41 fine points, then the two wide ones
-    guess = operating_point(entry, vmid)
-    shift = calibrate(entry, vmid, guess)
-    log(f"divider source offset for zero phase: {shift * 1e12:.1f} ps")
-    phase, charge, wave = phase_sweep(entry, vmid, shift, guess)
-    figures.update(charge_figures(phase[:SWEEP_POINTS], charge[:SWEEP_POINTS],
-                                  phase[SWEEP_POINTS:], charge[SWEEP_POINTS:]))
-    zero = figures["zero_offset_ps"] * 1e-12
-
-    if not args.fractional:
-        centre, early, late = SWEEP_POINTS // 2 + 1, SWEEP_POINTS + 1, SWEEP_POINTS + 2
-        icp = {"up": figures["icp_up_ua"] * 1e-6, "dn": figures["icp_dn_ua"] * 1e-6}
-        widths = pulse_widths(wave, entry, centre)
-        thin, thick = stress(wave, entry, centre)
-        timing = [shifter_timing(wave, entry, icp["up"], "up", late),
-                  shifter_timing(wave, entry, icp["dn"], "dn", early)]
-        drive = drive_timing(wave, entry, centre)
-        overlap = gate_overlap(wave, entry, centre)
-        power, drive_thin = drive_supply(entry, shift, vmid, guess)
-
-        # worst on-delay of the one-sided and the zero-offset cycles
-        on_delay = max([row[0] for row in timing] + [drive["drive_up_on_ps"] * 1e-12, drive["drive_dn_on_ps"] * 1e-12])
-        turn_on = max(row[1] for row in timing)
-        figures.update(drive)
-        figures.update({
-            "gate_overlap_ps":        overlap * 1e12,
-            "gate_overlap_margin_ps": (overlap - turn_on - 100e-12) * 1e12,
-            "reset_pulse_ps":         overlap * 1e12,
-            "pfd_pulse_ps":           widths["pfd"] * 1e12,
-            "shifter_delay_ps":       on_delay * 1e12,
-            "turn_on_ps":             turn_on * 1e12,
-            "pulse_margin_ps":        (widths["pfd"] - on_delay - turn_on - 100e-12) * 1e12,
-            "drive_power_uw":         power * 1e6,
-            "lv_max_v":               max(thin, drive_thin),
-            "hv_max_v":               thick,
-        })
-
-    # detector zero against the output level
-    if not args.fractional:
-        low, high = LEVEL_MARGIN, entry["vdd"] - LEVEL_MARGIN
-        zero_low = level_zero(entry, low, shift, zero, "_low") * 1e12
-        zero_high = level_zero(entry, high, shift, zero, "_high") * 1e12
-        figures.update({
-            "zero_low_ps":         zero_low,
-            "zero_high_ps":        zero_high,
-            "zero_slope_ps_per_v": zero_slope([low, vmid, high], [zero_low, figures["zero_offset_ps"], zero_high]),
-        })
-
-    if args.separate:
-        half = (SWEEP_POINTS - 1) // 2
-        offsets = shift + np.concatenate([SWEEP_STEP * np.arange(-half, half + 1), [-WIDE_PHASE, WIDE_PHASE]])
-        phase, charge = separate_sweep(entry, offsets, vmid, "point", guess)
-        separate = charge_figures(phase[:SWEEP_POINTS], charge[:SWEEP_POINTS],
-                                  phase[SWEEP_POINTS:], charge[SWEEP_POINTS:])
-        figures.update({f"separate_{name}": value for name, value in separate.items()})
-
-    if args.fractional or entry["name"] in FRAC_CORNERS:
-        figures.update(fractional(entry, shift, zero))
-        figures["frac_lean_ps"] = figures["frac_line_zero_ps"] - figures["zero_offset_ps"]
-
+    if args.fractional:
+        figures = fractional_only(entry)
+    else:
+        figures, _ = measure(entry, entry["name"] in FRAC_CORNERS, args.separate)
     figures.update({"wall_time_s": time.time() - start, "core_time_s": round(spice.core_seconds())})
     spice.report(figures)
     return 0

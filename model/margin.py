@@ -17,6 +17,7 @@ F_START       = 1e4
 F_STOP        = 1e8
 POINTS_DEC    = 200
 GAIN_SPAN     = 100e-12               # phase points about the zero for the pump's gain
+LAG_TAUS      = np.logspace(np.log10(3e-9), np.log10(3e-6), 76)
 
 
 class MarginError(ValueError):
@@ -24,7 +25,10 @@ class MarginError(ValueError):
 
 
 def _positive(name, value):
-    value = float(value)
+    try:
+        value = float(value)
+    except (TypeError, ValueError) as error:
+        raise MarginError(f"{name} is not a number ({error})") from error
     if not np.isfinite(value) or value <= 0:
         raise MarginError(f"{name} must be a positive number, got {value}")
     return value
@@ -34,10 +38,10 @@ def _positive(name, value):
 # Pump gain
 # ----------------------------------------------------------------------------
 
-def detector_zero(params):
-    """Phase error (s) at which the pump's measured curve gives no charge."""
-    error = np.asarray(params.pump_error, dtype=float)
-    charge = np.asarray(params.pump_charge, dtype=float)
+def curve_zero(error, charge):
+    """Phase error (s) at which a pump curve gives no charge."""
+    error = np.asarray(error, dtype=float)
+    charge = np.asarray(charge, dtype=float)
     if error.ndim != 1 or error.shape != charge.shape or error.size < 2:
         raise MarginError("pump curve needs matching error and charge arrays")
     if not (np.all(np.isfinite(error)) and np.all(np.isfinite(charge))):
@@ -49,15 +53,12 @@ def detector_zero(params):
     return float(np.interp(0.0, charge, error))
 
 
-def phase_gain(params):
-    """Net pump charge per second of phase error through the curve's zero (A).
-
-    The slope is the least-squares line through the curve's points within
-    100 ps of its zero, as the filter bench fits its phase points about the
-    zero, so a curve measured at just those points gives the bench's gain."""
-    zero = detector_zero(params)
-    error = np.asarray(params.pump_error, dtype=float)
-    charge = np.asarray(params.pump_charge, dtype=float)
+def curve_gain(error, charge):
+    """Net pump charge per second of phase error through a curve's zero (A),
+    the least-squares line through its points within GAIN_SPAN of the zero."""
+    zero = curve_zero(error, charge)
+    error = np.asarray(error, dtype=float)
+    charge = np.asarray(charge, dtype=float)
     near = np.abs(error - zero) <= GAIN_SPAN * (1 + 1e-9)
     if near.sum() < 2:
         raise MarginError(f"pump curve has {near.sum()} points within {GAIN_SPAN * 1e12:.0f} ps "
@@ -66,6 +67,16 @@ def phase_gain(params):
     if not slope > 0:
         raise MarginError(f"pump charge does not rise with phase error ({slope:.3g} A)")
     return slope
+
+
+def detector_zero(params):
+    """Phase error (s) at which the pump's measured curve gives no charge."""
+    return curve_zero(params.pump_error, params.pump_charge)
+
+
+def phase_gain(params):
+    """The pump's phase gain (A) of its measured curve, as curve_gain."""
+    return curve_gain(params.pump_error, params.pump_charge)
 
 
 # ----------------------------------------------------------------------------
@@ -101,11 +112,20 @@ def oscillator_gain(params, band, vtune):
     return np.interp(vtune, volts, gains)
 
 
-def lag_response(f, share, tau):
-    """K_vco(s)/K_vco when a share of the frequency step lags by one pole."""
-    share = float(share)
+def lag_share(share):
+    """The lagging share of a step, checked to lie in [0, 1)."""
+    try:
+        share = float(share)
+    except (TypeError, ValueError) as error:
+        raise MarginError(f"lag share is not a number ({error})") from error
     if not np.isfinite(share) or not 0.0 <= share < 1.0:
         raise MarginError(f"lag share must lie in [0, 1), got {share}")
+    return share
+
+
+def lag_response(f, share, tau):
+    """K_vco(s)/K_vco when a share of the frequency step lags by one pole."""
+    share = lag_share(share)
     tau = _positive("lag time constant", tau)
     s = 2j * np.pi * np.asarray(f, dtype=float)
     return 1.0 - share + share / (1.0 + s * tau)
@@ -124,18 +144,27 @@ def open_loop(f, z, gain, kvco, division, delay):
     return gain * np.asarray(z) * kvco / (s * division) * np.exp(-s * delay)
 
 
-def margin(f, z, gain, kvco, division, delay):
-    """Crossover (Hz) and phase margin (deg) of the open loop.
-
-    The gain must cross unity exactly once inside the sweep, downwards."""
+def sweep(f, z):
+    """Frequencies and impedances of one sweep, checked."""
     freq = np.asarray(f, dtype=float)
-    imp = np.asarray(z, dtype=complex)
+    try:
+        imp = np.asarray(z, dtype=complex)
+    except (TypeError, ValueError) as error:
+        raise MarginError(f"impedance is not numbers ({error})") from error
     if freq.ndim != 1 or freq.size < 10 or imp.shape != freq.shape:
         raise MarginError(f"need at least 10 frequencies with an impedance each, got {freq.shape} and {imp.shape}")
     if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(imp))):
         raise MarginError("frequency or impedance holds values that are not finite")
     if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
         raise MarginError("frequencies are not positive and increasing")
+    return freq, imp
+
+
+def margin(f, z, gain, kvco, division, delay):
+    """Crossover (Hz) and phase margin (deg) of the open loop.
+
+    The gain must cross unity exactly once inside the sweep, downwards."""
+    freq, imp = sweep(f, z)
     gain = _positive("pump gain", gain)
     kvco = _positive("oscillator gain", kvco)
     division = _positive("division", division)
@@ -158,6 +187,26 @@ def margin(f, z, gain, kvco, division, delay):
     phase = np.angle(loop[k]) + ratio * step
     pm = (180.0 + np.degrees(phase) + 180.0) % 360.0 - 180.0
     return float(f_cross), float(pm)
+
+
+def lag_margin(f, z, gain, kvco, division, share, delay, taus=LAG_TAUS):
+    """Crossover (Hz), margin (deg) and tau (s) of the least margin over the
+    lag time constants in taus.
+
+    The tail of the step response is not one pole. A mix of poles with the
+    same total share lags less in phase, to first order in the share, than
+    one pole at the worst tau, so the least margin over a wide span of tau
+    stands below the margin of the real response."""
+    freq, imp = sweep(f, z)
+    taus = np.asarray(taus, dtype=float)
+    if taus.ndim != 1 or taus.size == 0:
+        raise MarginError("no lag time constants")
+    worst = None
+    for tau in taus:
+        cross, pm = margin(freq, imp * lag_response(freq, share, tau), gain, kvco, division, delay)
+        if worst is None or pm < worst[1]:
+            worst = (cross, pm, float(tau))
+    return worst
 
 
 def least_margin(points):

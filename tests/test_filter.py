@@ -1,5 +1,5 @@
 # ============================================================================
-# test_filter.py    phase margin and filter bench readers
+# test_filter.py    phase margin arithmetic and filter readers
 # ============================================================================
 
 from pathlib import Path
@@ -9,6 +9,8 @@ import pytest
 
 from benches import filter as bench
 from benches.measure import MeasureError
+from model import margin as loop_margin
+from model.margin import MarginError
 
 CASES = Path(__file__).parent / "cases"
 
@@ -44,7 +46,7 @@ def known_answer(icp=ICP, delay=DELAY):
 
 def test_margin_matches_known_answer():
     f, z = simple_loop(200)
-    f_c, pm = bench.margin(f, z, ICP, KVCO, DIVISION, DELAY)
+    f_c, pm = loop_margin.margin(f, z, ICP, KVCO, DIVISION, DELAY)
     f_expected, pm_expected = known_answer()
     assert f_c == pytest.approx(f_expected, rel=1e-3)
     assert pm == pytest.approx(pm_expected, abs=0.02)
@@ -52,7 +54,7 @@ def test_margin_matches_known_answer():
 
 def test_margin_on_the_bench_grid():
     f, z = simple_loop(bench.POINTS_DEC)
-    f_c, pm = bench.margin(f, z, ICP, KVCO, DIVISION, DELAY)
+    f_c, pm = loop_margin.margin(f, z, ICP, KVCO, DIVISION, DELAY)
     f_expected, pm_expected = known_answer()
     assert f_c == pytest.approx(f_expected, rel=5e-3)
     assert pm == pytest.approx(pm_expected, abs=0.1)
@@ -61,8 +63,8 @@ def test_margin_on_the_bench_grid():
 def test_known_answer_tells_gain_and_delay_errors_apart():
     _, pm_expected = known_answer()
     f, z = simple_loop(200)
-    doubled = bench.margin(f, z, 2 * ICP, KVCO, DIVISION, DELAY)[1]
-    advanced = bench.margin(f, z, ICP, KVCO, DIVISION, 0.0)[1]
+    doubled = loop_margin.margin(f, z, 2 * ICP, KVCO, DIVISION, DELAY)[1]
+    advanced = loop_margin.margin(f, z, ICP, KVCO, DIVISION, 0.0)[1]
     assert abs(doubled - pm_expected) > 1.0
     assert abs(advanced - pm_expected) > 1.0
     assert abs(known_answer(delay=-DELAY)[1] - pm_expected) > 2.0
@@ -73,8 +75,8 @@ def test_margin_of_a_third_order_filter_falls_with_the_ripple_pole():
     f = np.logspace(4, 8, 161)
     light = bench.third_order(f, 12e3, 70e-12, 2e-12, 10e3, 0.7e-12)
     heavy = bench.third_order(f, 12e3, 70e-12, 4e-12, 10e3, 0.7e-12)
-    pm_light = bench.margin(f, light, ICP, KVCO, DIVISION)[1]
-    pm_heavy = bench.margin(f, heavy, ICP, KVCO, DIVISION)[1]
+    pm_light = loop_margin.margin(f, light, ICP, KVCO, DIVISION, DELAY)[1]
+    pm_heavy = loop_margin.margin(f, heavy, ICP, KVCO, DIVISION, DELAY)[1]
     assert 40 < pm_heavy < pm_light < 75
 
 
@@ -85,18 +87,18 @@ def test_margin_of_a_third_order_filter_falls_with_the_ripple_pole():
 def test_least_margin_in_both_orders():
     low = {"pm": 49.4, "vtune": 0.73, "division": 40.32}
     high = {"pm": 55.2, "vtune": 1.88, "division": 38.4}
-    assert bench.least_margin([low, high]) is low
-    assert bench.least_margin([high, low]) is low
-    assert bench.least_margin([high, low, high])["vtune"] == 0.73
+    assert loop_margin.least_margin([low, high]) is low
+    assert loop_margin.least_margin([high, low]) is low
+    assert loop_margin.least_margin([high, low, high])["vtune"] == 0.73
 
 
 def test_least_margin_refuses_empty_or_missing():
-    with pytest.raises(MeasureError):
-        bench.least_margin([])
-    with pytest.raises(MeasureError):
-        bench.least_margin([{"pm": 50.0}, {"pm": float("nan")}])
-    with pytest.raises(MeasureError):
-        bench.least_margin([{"cross": 1e6}])
+    with pytest.raises(MarginError):
+        loop_margin.least_margin([])
+    with pytest.raises(MarginError):
+        loop_margin.least_margin([{"pm": 50.0}, {"pm": float("nan")}])
+    with pytest.raises(MarginError):
+        loop_margin.least_margin([{"cross": 1e6}])
 
 
 # ----------------------------------------------------------------------------
@@ -107,35 +109,35 @@ def test_margin_refuses_garbled_impedance():
     f, z = simple_loop(40)
     broken = z.copy()
     broken[50] = np.nan
-    with pytest.raises(MeasureError):
-        bench.margin(f, broken, ICP, KVCO, DIVISION)
-    with pytest.raises(MeasureError):
-        bench.margin(f, z[:-3], ICP, KVCO, DIVISION)
-    with pytest.raises(MeasureError):
-        bench.margin(f, ["1+2j", "x"] * (f.size // 2) + ["0"], ICP, KVCO, DIVISION)
-    with pytest.raises(MeasureError):
-        bench.margin(f[::-1], z, ICP, KVCO, DIVISION)
+    with pytest.raises(MarginError):
+        loop_margin.margin(f, broken, ICP, KVCO, DIVISION, DELAY)
+    with pytest.raises(MarginError):
+        loop_margin.margin(f, z[:-3], ICP, KVCO, DIVISION, DELAY)
+    with pytest.raises(MarginError):
+        loop_margin.margin(f, ["1+2j", "x"] * (f.size // 2) + ["0"], ICP, KVCO, DIVISION, DELAY)
+    with pytest.raises(MarginError):
+        loop_margin.margin(f[::-1], z, ICP, KVCO, DIVISION, DELAY)
 
 
 def test_margin_refuses_bad_loop_parameters():
     f, z = simple_loop(40)
-    with pytest.raises(MeasureError):
-        bench.margin(f, z, 0.0, KVCO, DIVISION)
-    with pytest.raises(MeasureError):
-        bench.margin(f, z, ICP, -KVCO, DIVISION)
-    with pytest.raises(MeasureError):
-        bench.margin(f, z, ICP, KVCO, DIVISION, delay=-1e-9)
+    with pytest.raises(MarginError):
+        loop_margin.margin(f, z, 0.0, KVCO, DIVISION, DELAY)
+    with pytest.raises(MarginError):
+        loop_margin.margin(f, z, ICP, -KVCO, DIVISION, DELAY)
+    with pytest.raises(MarginError):
+        loop_margin.margin(f, z, ICP, KVCO, DIVISION, delay=-1e-9)
 
 
 def test_margin_needs_one_crossing():
     f, z = simple_loop(40)
-    with pytest.raises(MeasureError):
-        bench.margin(f, z, 1e-12, KVCO, DIVISION)
-    with pytest.raises(MeasureError):
-        bench.margin(f, z, 1e6, KVCO, DIVISION)
+    with pytest.raises(MarginError):
+        loop_margin.margin(f, z, 1e-12, KVCO, DIVISION, DELAY)
+    with pytest.raises(MarginError):
+        loop_margin.margin(f, z, 1e6, KVCO, DIVISION, DELAY)
     notch = z * (1 + 50 * np.exp(-((np.log10(f) - 6.6) / 0.05) ** 2))
-    with pytest.raises(MeasureError):
-        bench.margin(f, notch, ICP, KVCO, DIVISION)
+    with pytest.raises(MarginError):
+        loop_margin.margin(f, notch, ICP, KVCO, DIVISION, DELAY)
 
 
 def test_ac_reader_refuses_garbled_file():
@@ -186,31 +188,33 @@ def test_oscillator_gain_refuses_bad_curves():
         bench.oscillator_gains(volts[:2], [4.8, 4.9])
 
 
-def write_sweeps(folder, up, down, low=0.45, high=2.05):
-    volts = np.arange(low, high + 1e-9, 0.05)
-    for side, amps in (("up", up(volts)), ("dn", down(volts))):
-        np.savetxt(folder / f"pump_{side}.txt", np.column_stack([volts, amps]))
+def static_records(up, down, low=0.3, high=2.2):
+    """Static records of the pump held up and held down, as the pump bench
+    reads them: output voltage, current into the filter, forced current."""
+    volts = np.arange(low, high + 1e-9, 0.025)
+    return [np.column_stack([volts, amps(volts), -amps(volts)]) for amps in (up, down)]
 
 
-def test_pump_currents_at_each_vtune(tmp_path):
-    write_sweeps(tmp_path, lambda v: 440e-6 + 10e-6 * (v - 1), lambda v: -(430e-6 + 0 * v))
+def test_pump_currents_at_each_vtune():
     vtunes = np.linspace(0.5, 2.0, 7)
-    up, down = bench.pump_currents(tmp_path, vtunes)
+    up, down = bench.pump_currents(*static_records(lambda v: 440e-6 + 10e-6 * (v - 1), lambda v: -(430e-6 + 0 * v)),
+                                   vtunes)
     assert up == pytest.approx(440e-6 + 10e-6 * (vtunes - 1), rel=1e-9)
     assert down == pytest.approx(np.full(7, 430e-6), rel=1e-9)
 
 
-def test_pump_currents_refuse_swapped_sign_and_short_sweep(tmp_path):
+def test_pump_currents_refuse_swapped_sign_short_sweep_and_garbled_record():
     vtunes = np.linspace(0.5, 2.0, 7)
-    write_sweeps(tmp_path, lambda v: -440e-6 + 0 * v, lambda v: 440e-6 + 0 * v)
     with pytest.raises(MeasureError):
-        bench.pump_currents(tmp_path, vtunes)
-    write_sweeps(tmp_path, lambda v: 440e-6 + 0 * v, lambda v: -440e-6 + 0 * v, high=1.8)
+        bench.pump_currents(*static_records(lambda v: -440e-6 + 0 * v, lambda v: 440e-6 + 0 * v), vtunes)
     with pytest.raises(MeasureError):
-        bench.pump_currents(tmp_path, vtunes)
-    (tmp_path / "pump_dn.txt").write_text("0.5 garbled\n")
+        bench.pump_currents(*static_records(lambda v: 440e-6 + 0 * v, lambda v: -440e-6 + 0 * v, high=1.8), vtunes)
+    up, down = static_records(lambda v: 440e-6 + 0 * v, lambda v: -440e-6 + 0 * v)
+    down[3, 1] = np.nan
     with pytest.raises(MeasureError):
-        bench.pump_currents(tmp_path, vtunes)
+        bench.pump_currents(up, down, vtunes)
+    with pytest.raises(MeasureError):
+        bench.pump_currents(up, down[:, :1], vtunes)
 
 
 # ----------------------------------------------------------------------------
@@ -242,16 +246,16 @@ def third_order_loop():
 
 def test_lag_margin_without_lag_is_the_margin():
     f, z = third_order_loop()
-    cross, pm = bench.margin(f, z, ICP, KVCO, DIVISION)
-    lag_cross, lag_pm, tau = bench.lag_margin(f, z, ICP, KVCO, DIVISION, 0.0)
+    cross, pm = loop_margin.margin(f, z, ICP, KVCO, DIVISION, DELAY)
+    lag_cross, lag_pm, tau = loop_margin.lag_margin(f, z, ICP, KVCO, DIVISION, 0.0, DELAY)
     assert (lag_cross, lag_pm) == (cross, pm)
-    assert tau in bench.LAG_TAUS
+    assert tau in loop_margin.LAG_TAUS
 
 
 def test_lag_margin_matches_known_answer_at_one_tau():
     f, z = simple_loop(400)
     for share, tau in ((0.13, 150e-9), (0.13, 10e-9), (0.3, 1e-6)):
-        cross, pm, found = bench.lag_margin(f, z, ICP, KVCO, DIVISION, share, [tau], DELAY)
+        cross, pm, found = loop_margin.lag_margin(f, z, ICP, KVCO, DIVISION, share, DELAY, [tau])
         f_expected, pm_expected = lag_known_answer(share, tau)
         assert found == tau
         assert cross == pytest.approx(f_expected, rel=1e-3)
@@ -261,21 +265,21 @@ def test_lag_margin_matches_known_answer_at_one_tau():
 def test_lag_lowers_the_margin_of_a_type_two_loop_near_its_peak():
     f, z = third_order_loop()
     scales = np.linspace(0.4, 1.2, 81)
-    icp = ICP * max(scales, key=lambda scale: bench.margin(f, z, ICP * scale, KVCO, DIVISION)[1])
-    pm = bench.margin(f, z, icp, KVCO, DIVISION)[1]
+    icp = ICP * max(scales, key=lambda scale: loop_margin.margin(f, z, ICP * scale, KVCO, DIVISION, DELAY)[1])
+    pm = loop_margin.margin(f, z, icp, KVCO, DIVISION, DELAY)[1]
     for share in (0.02, 0.13, 0.3):
-        at_each = [bench.lag_margin(f, z, icp, KVCO, DIVISION, share, [tau])[1] for tau in bench.LAG_TAUS]
+        at_each = [loop_margin.lag_margin(f, z, icp, KVCO, DIVISION, share, DELAY, [tau])[1] for tau in loop_margin.LAG_TAUS]
         assert max(at_each) < pm
-        _, least, tau = bench.lag_margin(f, z, icp, KVCO, DIVISION, share)
+        _, least, tau = loop_margin.lag_margin(f, z, icp, KVCO, DIVISION, share, DELAY)
         assert least == min(at_each)
-        assert at_each[list(bench.LAG_TAUS).index(tau)] == least
+        assert at_each[list(loop_margin.LAG_TAUS).index(tau)] == least
         # the worst pole sits near the crossover, not at an end of the grid
-        assert bench.LAG_TAUS[0] < tau < bench.LAG_TAUS[-1]
+        assert loop_margin.LAG_TAUS[0] < tau < loop_margin.LAG_TAUS[-1]
 
 
 def test_more_lag_gives_less_margin():
     f, z = third_order_loop()
-    margins = [bench.lag_margin(f, z, ICP, KVCO, DIVISION, share)[1] for share in (0.0, 0.05, 0.13, 0.3)]
+    margins = [loop_margin.lag_margin(f, z, ICP, KVCO, DIVISION, share, DELAY)[1] for share in (0.0, 0.05, 0.13, 0.3)]
     assert margins == sorted(margins, reverse=True)
     assert margins[0] - margins[2] > 1.0
 
@@ -283,18 +287,18 @@ def test_more_lag_gives_less_margin():
 def test_lag_refuses_garbled_or_out_of_range_share():
     f, z = third_order_loop()
     for share in (-0.01, 1.0, 1.3, float("nan"), float("inf"), "x", None):
-        with pytest.raises(MeasureError):
-            bench.lag_margin(f, z, ICP, KVCO, DIVISION, share)
-    with pytest.raises(MeasureError):
-        bench.lag_share("0.1.2")
-    assert bench.lag_share("0.125") == 0.125
+        with pytest.raises(MarginError):
+            loop_margin.lag_margin(f, z, ICP, KVCO, DIVISION, share, DELAY)
+    with pytest.raises(MarginError):
+        loop_margin.lag_share("0.1.2")
+    assert loop_margin.lag_share("0.125") == 0.125
 
 
 def test_lag_refuses_bad_time_constants():
     f, z = third_order_loop()
     for taus in ([], [0.0], [-1e-9], [np.nan], [[1e-9, 2e-9]]):
-        with pytest.raises(MeasureError):
-            bench.lag_margin(f, z, ICP, KVCO, DIVISION, 0.13, taus)
+        with pytest.raises(MarginError):
+            loop_margin.lag_margin(f, z, ICP, KVCO, DIVISION, 0.13, DELAY, taus)
 
 
 # ----------------------------------------------------------------------------
