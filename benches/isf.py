@@ -625,7 +625,7 @@ def main():
     print(f"core_time_s = {spice.core_seconds():.0f}")
     sys.stdout.flush()
 
-    if args.plot:
+    if args.plot or os.environ.get("ECHOLOCK_PLOTS") == "1":
         write_plot(row, spice.ROOT / "doc" / "plots" / f"isf_{entry['name']}.png")
     return 0
 

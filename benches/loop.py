@@ -769,11 +769,12 @@ def side_by_side(entry, cycles, plot_it, transistor_run=True):
         f"{preset_core:.0f} core seconds")
 
     python = [sys.executable, "-m"]
+    # the ten-cycle run draws no lock plot, which is the 40-cycle run's (make loop40)
     transistor = python + ["benches.loop", "--corner", entry["name"], "--cycles", str(cycles), "--no-settle",
-                           "--preset", str(code), repr(vtune), repr(gain)] + (["--plot"] if plot_it else [])
+                           "--preset", str(code), repr(vtune), repr(gain)]
     record = spice.workdir("loop_settle_record") / "settle.json"
     settling = python + ["benches.settle", "--corner", entry["name"], "--code", str(code),
-                         "--record", str(record)] + (["--plot"] if plot_it and not transistor_run else [])
+                         "--record", str(record)] + (["--plot"] if plot_it else [])
     agreement, agreement_error = {}, None
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = {"settle": pool.submit(child_run, "settling run", settling)}
@@ -834,20 +835,24 @@ def main():
     started = time.time()
     entry = spice.corner(args.corner)
 
+    # taken off the environment, so the runs started below plot only as told
+    import os
+    plot_it = args.plot or os.environ.pop("ECHOLOCK_PLOTS", "") == "1"
+
     if args.no_settle:
         preset = None
         if args.preset:
             preset = (int(args.preset[0]), float(args.preset[1]), float(args.preset[2]))
-        figures, _ = held_in_lock(entry, args.cycles, args.plot, preset)
+        figures, _ = held_in_lock(entry, args.cycles, plot_it, preset)
         failed = 1 if figures["moduli_mismatches"] else 0
     elif args.compare:
-        figures, failed = model_agreement(entry, args.compare, args.plot), 0
+        figures, failed = model_agreement(entry, args.compare, plot_it), 0
     elif args.agreement:
-        figures, failed = side_by_side(entry, args.cycles, args.plot, transistor_run=False)
+        figures, failed = side_by_side(entry, args.cycles, plot_it, transistor_run=False)
         if "model_error_pct" not in figures:
             failed = 1
     else:
-        figures, failed = side_by_side(entry, args.cycles, args.plot)
+        figures, failed = side_by_side(entry, args.cycles, plot_it)
         if "moduli_mismatches" not in figures or figures["moduli_mismatches"]:
             failed = 1
     spice.report(figures)

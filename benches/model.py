@@ -558,7 +558,7 @@ def main(argv=None):
         codes = list(dict.fromkeys([by_division[2 * LOOP_N], *(by_division[d] for d in DIVISIONS)]))
         params = measure(entry, codes, None, folder, costs)
         log(f"model: parameters in {folder / ('model_' + entry['name'] + '.toml')}")
-        figures = run_model(params, by_division, args.plot)
+        figures = run_model(params, by_division, args.plot or os.environ.get("ECHOLOCK_PLOTS") == "1")
     except (spice.SimulationError, MeasureError, ValueError, OSError, RuntimeError) as error:
         log(f"model bench failed: {error}")
         return 1

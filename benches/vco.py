@@ -5,6 +5,7 @@
 import argparse
 import csv
 import math
+import os
 import sys
 import time
 from pathlib import Path
@@ -893,7 +894,7 @@ def main():
         print(f"{name} = {value:.4g}")
     print(f"wall_time_s = {time.time() - start:.0f}")
     print(f"core_time_s = {spice.core_seconds():.0f}", flush=True)
-    if args.plot:
+    if args.plot or os.environ.get("ECHOLOCK_PLOTS") == "1":
         write_plot(frequencies, used, entry["name"],
                    spice.ROOT / "doc" / "plots" / f"tuning_{entry['name']}.png")
     return 0
