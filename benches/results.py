@@ -3,6 +3,7 @@
 # ============================================================================
 
 import csv
+import math
 import re
 import subprocess
 import sys
@@ -98,6 +99,39 @@ def status_word(text, pending):
     raise ResultsError(f"status {text!r} is neither met nor unmet")
 
 
+def worst_sample(row, samples):
+    """The sample with the least room to the row's limits, and how many there are."""
+    if "statistic" in row:
+        raise ResultsError(f"{row['name']}: a row judged on its {row['statistic']} has no worst sample")
+    if "min" not in row and "max" not in row:
+        raise ResultsError(f"{row['name']}: sampled row without a limit")
+    numbers = []
+    for text in samples:
+        try:
+            value = float(text)
+        except ValueError:
+            value = float("nan")
+        if not math.isfinite(value):
+            raise ResultsError(f"{row['name']}: sample value {text!r} is not a finite number")
+        numbers.append((value, text))
+    room = [min(value - row.get("min", -float("inf")), row.get("max", float("inf")) - value)
+            for value, _ in numbers]
+    return numbers[room.index(min(room))][1], len(numbers)
+
+
+def figure_at(row, found, corner):
+    """The figure shown at one corner: its value, or the worst of its mismatch samples."""
+    # signoff names a sampled run "typ sample 3" in place of "typ"
+    samples = [value for where, (value, _) in found.items()
+               if re.fullmatch(rf"{re.escape(corner)} sample \d+", where)]
+    if samples and corner in found:
+        raise ResultsError(f"{row['name']}: both a value and samples at {corner}")
+    if samples:
+        worst, count = worst_sample(row, samples)
+        return f"{worst} (worst of {count} samples)"
+    return found[corner][0] if corner in found else ""
+
+
 def build_table(run_folder, config=CONFIG, pending_path=PENDING):
     spec = Path(run_folder) / "spec"
     rows = rows_of(config)
@@ -120,8 +154,7 @@ def build_table(run_folder, config=CONFIG, pending_path=PENDING):
         name = by_about.get(entry["Row"]) or (entry["Row"] if entry["Row"] in rows else None)
         if name is None:
             raise ResultsError(f"table row {entry['Row']!r} matches no row of {config}")
-        corners = values.get(name, {})
-        shown = [corners[corner][0] if corner in corners else "" for corner in CORNERS]
+        shown = [figure_at(rows[name], values.get(name, {}), corner) for corner in CORNERS]
         lines.append(f"| {name} | {entry['Row']} | {entry['Limit']} | {entry['Unit']} | "
                      + " | ".join(shown) + f" | {status_word(entry['Status'], name in pending)} |")
     netlists = sorted({netlist for corners in values.values() for _, netlist in corners.values()})

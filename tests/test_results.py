@@ -79,3 +79,39 @@ def test_rows_sharing_an_about_fail(tmp_path):
     config.write_text(text.replace(abouts[1], abouts[0]))
     with pytest.raises(results.ResultsError):
         results.build_table(RUN, config, PENDING)
+
+
+def test_sampled_row_shows_its_worst_sample():
+    table, _ = results.build_table(RUN, CONFIG, PENDING)
+    assert table.splitlines()[4] == ("| reference_spur | reference spur at the output | at most -45 | dBc "
+                                     "| -81.3 (worst of 3 samples) |  |  | met |")
+
+
+@pytest.mark.parametrize("limits, worst", [
+    ({"max": 0.9}, "0.88"),
+    ({"min": 0.7}, "0.71"),
+    ({"min": 0.7, "max": 0.9}, "0.71"),
+    ({"min": 0.5, "max": 0.9}, "0.88"),
+])
+def test_worst_sample_has_the_least_room(limits, worst):
+    row = {"name": "window", **limits}
+    assert results.worst_sample(row, ["0.85", "0.71", "0.88"]) == (worst, 3)
+
+
+@pytest.mark.parametrize("row, samples", [
+    ({"name": "window", "max": 0.9, "statistic": "mean"}, ["0.85", "0.71"]),
+    ({"name": "window"}, ["0.85", "0.71"]),
+    ({"name": "window", "max": 0.9}, ["0.85", "x"]),
+    ({"name": "window", "max": 0.9}, ["0.85", "nan"]),
+])
+def test_sample_that_cannot_be_judged_fails(row, samples):
+    with pytest.raises(results.ResultsError):
+        results.worst_sample(row, samples)
+
+
+def test_samples_beside_a_plain_value_fail(tmp_path):
+    shutil.copytree(RUN, tmp_path / "run")
+    values = tmp_path / "run" / "spec" / "values.csv"
+    values.write_text(values.read_text() + "reference_spur,typ,-85.0,dBc,schematic\n")
+    with pytest.raises(results.ResultsError):
+        results.build_table(tmp_path / "run", CONFIG, PENDING)

@@ -8,3 +8,11 @@ about  = "vtune_lo threshold about 0.8 V"
 name   = "pump_gain_linearity"
 figure = "pump.gain_error_pct"
 about  = "gain through zero against +-500 ps"
+
+[[spec]]
+name    = "reference_spur"
+figure  = "spur.ref_spur_dbc"
+max     = -45
+unit    = "dBc"
+about   = "reference spur at the output"
+samples = 3
