@@ -10,8 +10,9 @@ import pytest
 from benches import loop, model as model_bench, spice
 from model import params
 from model.loop import Loop, LoopError, response_error_pct
+from parameter_sets import TYPICAL, typical
 
-TYP = params.load(loop.ROOT / "tests" / "cases" / "model_typ.toml")
+TYP = typical()
 CODE = 22
 ENTRY = {"name": "typ", "vdd": 2.5, "temp": 27.0}
 ELEMENTS = {name: getattr(TYP, name) for name in ("r1", "c1", "c2", "r3", "c3")}
@@ -101,7 +102,7 @@ def test_plant_file_is_not_a_full_parameter_file(tmp_path):
 
 def test_full_file_is_not_a_plant_file():
     with pytest.raises(params.ParamError) as caught:
-        params.load(loop.ROOT / "tests" / "cases" / "model_typ.toml", plant=True)
+        params.load(TYPICAL, plant=True)
     assert "not part of a plant file" in str(caught.value)
 
 

@@ -14,9 +14,8 @@ from benches import plant
 from benches import spice
 from benches.measure import MeasureError
 from model.loop import Loop, lock_band
-from model.params import load
+import parameter_sets
 
-CASE = spice.ROOT / "tests" / "cases" / "model_typ.toml"
 DRAWN = {"r1": 14e3, "c1": 70e-12, "c2": 2.2e-12, "r3": 10e3, "c3": 0.2e-12}
 
 
@@ -348,7 +347,7 @@ def test_figures_refuse_a_missing_share_or_fraction():
 # ----------------------------------------------------------------------------
 
 def test_parameters_are_checked_through_a_round_trip(tmp_path):
-    params = load(CASE)
+    params = parameter_sets.typical()
     again = bench.checked(params, tmp_path / "model_typ.toml", ["model_typ.toml    test"])
     assert again.c3 == params.c3
     assert np.array_equal(again.pump_charge, params.pump_charge)
@@ -356,7 +355,7 @@ def test_parameters_are_checked_through_a_round_trip(tmp_path):
 
 
 def test_parameters_out_of_range_fail(tmp_path):
-    params = dataclasses.replace(load(CASE), c3=2 * 10e-12)
+    params = dataclasses.replace(parameter_sets.typical(), c3=2 * 10e-12)
     with pytest.raises(MeasureError):
         bench.checked(params, tmp_path / "model_typ.toml")
 
@@ -378,7 +377,7 @@ def test_runs_lie_under_the_folder_and_the_setting_comes_back(tmp_path, monkeypa
 
 @pytest.fixture(scope="module")
 def typical():
-    params = load(CASE)
+    params = parameter_sets.typical()
     n_mean = 19 + 39322 / 65536
     code = lock_band(params, n_mean)
     return params, code, Loop(params, code, n_mean).lock_vtune()

@@ -2,8 +2,6 @@
 # test_model_filter.py    loop filter: state space, exact steps, impedance
 # ============================================================================
 
-from pathlib import Path
-
 import numpy as np
 import pytest
 from scipy import linalg
@@ -11,14 +9,12 @@ from scipy.integrate import solve_ivp
 
 from model import filter as loop_filter
 from model.filter import FilterError, Propagator
-from model.params import load
-
-TYP = Path(__file__).resolve().parent / "cases" / "model_typ.toml"
+from parameter_sets import typical
 
 
 @pytest.fixture(scope="module")
 def typ():
-    return load(TYP)
+    return typical()
 
 
 def test_state_space_holds_the_node_equations(typ):

@@ -10,30 +10,24 @@ import pytest
 from model import jitter, margin
 from model import filter as loop_filter
 from model.loop import Noise
-from model.params import Params
+from parameter_sets import F_REF, hand_set
 
-F_REF  = 125e6
 GAIN   = 0.44e-3
 ZERO   = 10e-12
 VTUNES = np.linspace(0.5, 2.0, 7)
 
+# Filter, pump and oscillator of the jitter runs, in place of the hand-set loop's
+LOOP = dict(
+    c1=70e-12, c2=2.2e-12, c3=0.7e-12,
+    pump_noise_density=8e-23, pump_on_time=0.9e-9, divider_delay=0.2e-9,
+    lag_share=0.14, lag_tau=80e-9, pn_1mhz_dbc=-110.0, corner_1f3=1.5e5,
+)
+
 
 def make_params(**changes):
-    error = np.linspace(-2e-9, 2e-9, 81)
-    fields = dict(
-        corner="typ", vdd=2.5, temperature=27.0, f_ref=F_REF,
-        ref_noise_10khz_dbc=-140.0, ref_floor_dbc=-155.0,
-        r1=14e3, c1=70e-12, c2=2.2e-12, r3=10e3, c3=0.7e-12,
-        pump_error=error, pump_charge=GAIN * (error - ZERO),
-        pump_level=1.25, zero_slope=0.0, departure_rms=5e-12,
-        icp=0.44e-3, icp_boost=1.76e-3, pump_noise_density=8e-23, pump_on_time=0.9e-9,
-        leakage=0.0, divider_delay=0.2e-9, lag_share=0.14, lag_tau=80e-9,
-        pn_1mhz_dbc=-110.0, corner_1f3=1.5e5,
-        bands={18: (VTUNES, 4.8e9 + 65e6 * (VTUNES - 1.25)),
-               27: (VTUNES, 5.0e9 + 65e6 * (VTUNES - 1.25))},
-    )
-    fields.update(changes)
-    return Params(**fields)
+    bands = {18: (VTUNES, 4.8e9 + 65e6 * (VTUNES - 1.25)),
+             27: (VTUNES, 5.0e9 + 65e6 * (VTUNES - 1.25))}
+    return hand_set(gain=GAIN, zero=ZERO, points=81, **{**LOOP, "bands": bands, **changes})
 
 
 # ----------------------------------------------------------------------------

@@ -18,11 +18,10 @@ from model.filter import state_space
 from model.loop import Loop, LoopError, Noise, response_error_pct
 from model.mash111 import mash111
 from model.oscillator import Table, with_lag
-from model.params import load
 from model.pump import Pump
+from parameter_sets import typical
 
 ROOT = Path(__file__).resolve().parents[1]
-TYP = ROOT / "tests" / "cases" / "model_typ.toml"
 
 F_LINEAR = 5e9                    # linear band: 5 GHz at 1.2 V, 70 MHz/V
 K_LINEAR = 70e6
@@ -31,7 +30,7 @@ V_LINEAR = 1.2
 
 @pytest.fixture(scope="module")
 def typ():
-    return load(TYP)
+    return typical()
 
 
 @pytest.fixture(scope="module")

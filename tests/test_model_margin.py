@@ -7,10 +7,8 @@ import pytest
 from scipy.optimize import brentq
 
 from model import margin
-from model.params import Params
+from parameter_sets import F_REF, GAIN, hand_set
 
-F_REF  = 125e6
-GAIN   = 0.4e-3
 VTUNES = np.linspace(0.5, 2.0, 7)
 
 
@@ -20,20 +18,8 @@ def table(f_mid, kvco, bend=0.0):
 
 
 def make_params(**changes):
-    error = np.linspace(-2e-9, 2e-9, 41)
-    fields = dict(
-        corner="typ", vdd=2.5, temperature=27.0, f_ref=F_REF,
-        ref_noise_10khz_dbc=-140.0, ref_floor_dbc=-155.0,
-        r1=14e3, c1=60e-12, c2=2.0e-12, r3=10e3, c3=0.5e-12,
-        pump_error=error, pump_charge=GAIN * (error - 5e-12),
-        pump_level=1.25, zero_slope=0.0, departure_rms=5e-12,
-        icp=0.44e-3, icp_boost=1.76e-3, pump_noise_density=2e-23, pump_on_time=1.5e-9,
-        leakage=0.0, divider_delay=0.3e-9, lag_share=0.12, lag_tau=50e-9,
-        pn_1mhz_dbc=-106.0, corner_1f3=2e5,
-        bands={20: table(4.8e9, 65e6, 8e6), 12: table(5.04e9, 70e6, -6e6)},
-    )
-    fields.update(changes)
-    return Params(**fields)
+    bands = {20: table(4.8e9, 65e6, 8e6), 12: table(5.04e9, 70e6, -6e6)}
+    return hand_set(**{"bands": bands, **changes})
 
 
 # ----------------------------------------------------------------------------

@@ -10,31 +10,13 @@ from scipy.linalg import expm
 from model import filter as loop_filter
 from model import noise
 from model.margin import phase_gain
-from model.params import Params
+from parameter_sets import F_REF, hand_set
 
-F_REF     = 125e6
 N_MEAN    = 19.2
 CYCLES    = 1 << 20
 SEGMENT   = 1 << 16
 BOLTZMANN = 1.380649e-23
 ALIASES   = 100
-
-
-def make_params(**changes):
-    error = np.linspace(-2e-9, 2e-9, 41)
-    fields = dict(
-        corner="typ", vdd=2.5, temperature=27.0, f_ref=F_REF,
-        ref_noise_10khz_dbc=-140.0, ref_floor_dbc=-155.0,
-        r1=14e3, c1=60e-12, c2=2.0e-12, r3=10e3, c3=0.5e-12,
-        pump_error=error, pump_charge=0.4e-3 * (error - 5e-12),
-        pump_level=1.25, zero_slope=0.0, departure_rms=5e-12,
-        icp=0.44e-3, icp_boost=1.76e-3, pump_noise_density=2e-23, pump_on_time=1.5e-9,
-        leakage=0.0, divider_delay=0.3e-9, lag_share=0.12, lag_tau=50e-9,
-        pn_1mhz_dbc=-106.0, corner_1f3=2e5,
-        bands={20: (np.array([0.3, 2.2]), np.array([4.74e9, 4.86e9]))},
-    )
-    fields.update(changes)
-    return Params(**fields)
 
 
 def welch(values):
@@ -69,7 +51,7 @@ def oscillator_target(params, f):
 
 
 def test_oscillator_steps_follow_the_phase_noise():
-    params = make_params()
+    params = hand_set()
     timing = noise.synthesise(params, CYCLES, {"oscillator"}, seed=3, n_mean=N_MEAN).oscillator
     f, psd = welch(np.diff(timing))
     f, psd = f[1:], psd[1:]
@@ -77,14 +59,14 @@ def test_oscillator_steps_follow_the_phase_noise():
 
 
 def test_oscillator_timing_follows_the_phase_noise():
-    params = make_params(corner_1f3=0.0)
+    params = hand_set(corner_1f3=0.0)
     timing = noise.synthesise(params, CYCLES, {"oscillator"}, seed=4, n_mean=N_MEAN).oscillator
     f, psd = welch(timing)
     assert_matches(f[1:], psd[1:], oscillator_target(params, f[1:]), low=1e5, high=1e7)
 
 
 def test_oscillator_flicker_gives_thirty_db_a_decade():
-    params = make_params(corner_1f3=5e6)
+    params = hand_set(corner_1f3=5e6)
     timing = noise.synthesise(params, CYCLES, {"oscillator"}, seed=5, n_mean=N_MEAN).oscillator
     f, psd = welch(np.diff(timing))
     inside = (f > 1e4) & (f < 2e5)
@@ -97,7 +79,7 @@ def test_oscillator_flicker_gives_thirty_db_a_decade():
 # ----------------------------------------------------------------------------
 
 def test_reference_follows_the_datasheet_condition():
-    params = make_params()
+    params = hand_set()
     timing = noise.synthesise(params, CYCLES, {"reference"}, seed=6).reference
     f, psd = welch(timing)
     ssb = 10 ** (-140 / 10) * 1e4 / f[1:] + 10 ** (-155 / 10)
@@ -105,7 +87,7 @@ def test_reference_follows_the_datasheet_condition():
 
 
 def test_pump_charge_counts_both_sources():
-    params = make_params()
+    params = hand_set()
     charge = noise.synthesise(params, CYCLES, {"pump"}, seed=7).pump
     f, psd = welch(charge)
     variance = 2 * (2e-23 / 2) * 1.5e-9
@@ -113,7 +95,7 @@ def test_pump_charge_counts_both_sources():
 
 
 def test_departure_is_the_rms_through_the_slope():
-    params = make_params()
+    params = hand_set()
     assert phase_gain(params) == pytest.approx(0.4e-3, rel=1e-9)
     charge = noise.synthesise(params, CYCLES, {"departure"}, seed=8).pump
     f, psd = welch(charge)
@@ -145,7 +127,7 @@ def filter_run(params, increments):
 
 
 def test_resistor_noise_on_vtune_follows_4ktr():
-    params = make_params(temperature=85.0)
+    params = hand_set(temperature=85.0)
     increments = noise.synthesise(params, CYCLES, {"resistors"}, seed=9).filter
     assert increments.shape == (CYCLES, 3)
     vtune = filter_run(params, increments)[:, 2]
@@ -171,7 +153,7 @@ def test_resistor_noise_on_vtune_follows_4ktr():
 # ----------------------------------------------------------------------------
 
 def test_each_source_is_the_same_whichever_others_are_on():
-    params = make_params()
+    params = hand_set()
     alone = noise.synthesise(params, 4096, {"oscillator"}, seed=11, n_mean=N_MEAN)
     every = noise.synthesise(params, 4096, noise.SOURCES, seed=11, n_mean=N_MEAN)
     other = noise.synthesise(params, 4096, {"oscillator"}, seed=12, n_mean=N_MEAN)
@@ -194,15 +176,15 @@ def test_each_source_is_the_same_whichever_others_are_on():
 ])
 def test_garbled_requests_fail(cycles, sources, seed):
     with pytest.raises(ValueError):
-        noise.synthesise(make_params(), cycles, sources, seed)
+        noise.synthesise(hand_set(), cycles, sources, seed)
 
 
 def test_oscillator_needs_the_division():
     with pytest.raises(ValueError):
-        noise.synthesise(make_params(), 100, {"oscillator"}, seed=1)
+        noise.synthesise(hand_set(), 100, {"oscillator"}, seed=1)
 
 
 def test_departure_needs_a_curve_through_zero():
     error = np.linspace(-2e-9, 2e-9, 41)
     with pytest.raises(ValueError):
-        noise.synthesise(make_params(pump_charge=0.4e-3 * error + 1e-12), 100, {"departure"}, seed=1)
+        noise.synthesise(hand_set(pump_charge=0.4e-3 * error + 1e-12), 100, {"departure"}, seed=1)

@@ -3,24 +3,22 @@
 # ============================================================================
 
 import dataclasses
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from model import params
 from model.params import ParamError
-
-TYP = Path(__file__).resolve().parent / "cases" / "model_typ.toml"
+from parameter_sets import TYPICAL, typical
 
 
 @pytest.fixture(scope="module")
 def typ():
-    return params.load(TYP)
+    return typical()
 
 
 def edited(tmp_path, old, new):
-    text = TYP.read_text()
+    text = TYPICAL.read_text()
     assert text.count(old) == 1
     path = tmp_path / "edited.toml"
     path.write_text(text.replace(old, new))
