@@ -153,8 +153,9 @@ The project is judged by `signoff`, the sign-off command installed on the design
 
 | Command | What it does |
 |---------|--------------|
+| `make run` | the main job: every bench of signoff/echolock.toml once at typical through `signoff sim`, as many at once as the host has cores, each writing its plots from that run (tuning, ISF, settling run and the model's agreement); `BENCHES="bias monitor"` runs a selection, and the 40-cycle transistor loop is left to `make loop40` |
 | `make check` | the tests (pytest) and `signoff run` on every configuration in signoff/; CI runs this |
-| `make run` | every bench at typical through `signoff sim`, then the plots with the settling run; the 40-cycle transistor loop is left to `make loop40` |
+| `make plots` | the phase-noise plot by source, from the model bench at slow, the one plot that `make run` does not write |
 | `make results` | the README's results table from the last sign-off run in build/signoff/echolock |
 | `make decks` | one plain ngspice deck for each bench point into build/decks/, with a .spiceinit, without running them; a bench whose later decks depend on earlier results stops at its first batch and says so |
 | `make bench BENCH=vco CORNER=slow` | one bench at one corner |
@@ -168,12 +169,16 @@ The project is judged by `signoff`, the sign-off command installed on the design
 | `make pump-startup CORNER=typ` | the pump's start-up from the supply ramp with PFD pulses from the first cycle |
 | `make pump-fractional CORNER=typ` | the pump's phase sweep and its charge against error under the modulator's pattern at N 19.6, which the sign-off bench runs at every corner |
 | `make bench BENCH=spur CORNER=typ` | the reference spur in integer and fractional mode at the loop's balance, with K_vco on the loop's band, about 3 to 4 core-minutes |
-| `python3 -m benches.pump --hold -40` | 40 cycles at one phase error with the servo's nodes probed |
+| `build/venv/bin/python3 -m benches.pump --hold -40` | 40 cycles at one phase error with the servo's nodes probed |
 | `make vco-read-check CORNER=typ CODE=13` | the oscillator bench's 16-cycle read of one band against 38 cycles and against 100 steps a cycle |
 
-A bench runs its ngspice simulations one at a time, because `signoff run` already runs one bench and corner on every core. ECHOLOCK_JOBS=N lets a bench run by hand start N at once. A bench run by hand puts the sign-off's [spice] options (reltol=1e-4) in its decks, as signoff does.
+Every target that runs Python first makes the virtual environment build/venv from requirements.txt (`make venv`) when it is missing or older than requirements.txt, and puts build/venv/bin first on PATH, so the benches that signoff starts run in it too. On a design machine, `make run` and `make check` therefore work in a fresh clone with nothing done before.
 
-CI (`.ci/run`) installs Debian's make, rsync and python3-venv, makes a virtual environment with numpy, scipy, matplotlib and pytest, and calls `make check`. It needs ngspice with d_cosim, Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT, which the design machines provide.
+`make run` writes each bench's `signoff sim` output to build/run/ and prints it when the bench ends. A bench that fails makes the job fail once the others have finished. The loop bench is the longest and starts first. It took 1793 s of wall time at typical in the clean-clone sign-off run of 6926654. ECHOLOCK_PLOTS=1 asks a bench started by signoff for the plots that --plot asks for by hand.
+
+A bench runs its ngspice simulations one at a time, because `signoff run` already runs one bench and corner on every core, and `make run` gives each bench one core, so the spur bench's mismatch samples follow one another. ECHOLOCK_JOBS=N lets a bench run by hand start N at once. A bench run by hand puts the sign-off's [spice] options (reltol=1e-4) in its decks, as signoff does.
+
+CI (`.ci/run`) installs Debian's make, rsync and python3-venv, makes the virtual environment with `make venv`, and calls `make check`. It needs ngspice with d_cosim, Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT, which the design machines provide.
 
 ## 5. Layout of the tree
 
