@@ -49,7 +49,7 @@ run: venv
 	$(if $(BENCHES),,$(error no bench found in signoff/echolock.toml))
 	@start=$$(date +%s); \
 	$(MAKE) --no-print-directory -k -j$(JOBS) -Otarget $(addprefix run-,$(BENCHES)); status=$$?; \
-	echo "== make run: $(words $(BENCHES)) benches at $(CORNER), $(JOBS) at once, $$(( $$(date +%s) - start )) s, exit $$status"; \
+	echo "== make run at $(CORNER): $(BENCHES), $(JOBS) at once, $$(( $$(date +%s) - start )) s, exit $$status"; \
 	exit $$status
 
 # Each bench runs its own points one at a time, so the benches share the cores
