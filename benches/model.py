@@ -550,7 +550,7 @@ def main(argv=None):
         params, rows = measure(entry, codes, folder, costs)
         log(f"model: parameters in {folder / ('model_' + entry['name'] + '.toml')}")
         figures = rows
-        figures.update(run_model(params, by_division, args.plot))
+        figures.update(run_model(params, by_division, args.plot or os.environ.get("ECHOLOCK_PLOTS") == "1"))
     except (spice.SimulationError, MeasureError, ValueError, OSError, RuntimeError) as error:
         log(f"model bench failed: {error}")
         return 1
