@@ -166,3 +166,16 @@ C2 was raised from 2.0 to 2.2 pF (38.25 µm square) so that the largest modulato
 | fast | 57.27 | 56.61 |
 
 The margin lost is under 1 deg at every corner, as the pole's move predicted, and filter_phase_margin stays met by 4.7 deg at slow. The spur bench at typical (four of its mismatch samples) gave a reference spur of -92.1 to -87.1 dBc on the new C2.
+
+## 10. Filter rows in the model bench
+
+The filter's figures are now printed by the model bench (as model.filter_NAME), from decks that the bench runs once a corner for the loop model as well: the impedance deck at the seven vtune points, whose middle point (vdd/2) also gives the model's fitted C2 and C3, the oscillator decks of section 7 on the two bands, and the pump's decks (Detector, pump, filter and monitor design notes, section 42). The filter no longer runs pump decks of its own. The pump's up and down currents at each vtune come from the pump's static sweeps held up and down, and its phase gain from the pump's held sweep at vdd/2 as the model takes it: the least-squares line through the held points within 100 ps of the zero, 41 points, in place of three points 100 ps apart about the calibrated edge. The open loop, the margin, the lag and the least margin are computed by the loop model's margin module alone, with its one error type, so the filter's row and the model's phase margin share their arithmetic.
+
+Table 10 gives the figures that moved against the clean-clone sign-off run of 6926654, from the runs of Table 42 of those notes (commit a27f5a9's tree).
+
+| Figure | typ, 6926654 | typ, now | slow, 6926654 | slow, now | fast, 6926654 | fast, now |
+|--------|------|------|------|------|------|------|
+| kpd_ua | 438.5 | 437.9 | 376.1 | 373.6 | 512.5 | 511.0 |
+| pm_deg | 56.19 | 56.21 | 54.73 | 54.82 | 56.61 | 56.63 |
+
+The gain moved by 0.1 to 0.7% and the least margin by 0.02 to 0.09 deg, under a tenth of the row's margin at every corner.

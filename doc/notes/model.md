@@ -51,24 +51,24 @@ The departure is not random on transistors: it follows the modulator's pattern. 
 
 ## 2. Parameters
 
-The model bench (`python3 -m benches.model --corner NAME`) measures every parameter at the corner under sign-off, one simulation at a time, and writes them to model_NAME.toml in its run folder. The loop bench's comparison reads a plant file instead (section 5). Every deck is one that another bench builds, listed below with the figure taken from it. The pump's decks all hold or preset its output at the loop's level, the vtune at which the loop's band gives 2N = 39.2.
+The model bench (`python3 -m benches.model --corner NAME`) measures every parameter at the corner under sign-off, one simulation at a time, and writes them to model_NAME.toml in its run folder. The loop bench's comparison reads a plant file instead (section 5). Every deck is one that another bench builds or one that this bench runs for the pump's and the filter's rows, listed below with the figure taken from it. The pump's decks hold its output at vdd/2, where the pump's rows are defined, and the case under the modulator's pattern presets the filter to the loop's level, the vtune at which the loop's band gives 2N = 39.2. The model moves the zero from vdd/2 to any level along its measured slope.
 
 | Parameter | Deck | Taken as |
 |-----------|------|----------|
 | bands: loop's band | the settling run's seven tuning points, 0.5 V to vdd − 0.5 V | frequency at each point |
 | bands: 2N = 38.4 and 40.32 | the oscillator bench's band deck at 0.5 V, vdd/2 and vdd − 0.5 V, on the bands its code search picks | frequency at each point |
 | lag_share, lag_tau | the settling run's vtune step on the loop's band, read at 2 and 50 ns | one-pole fit of the two shares |
-| r1, c1, r3 | the filter bench's element deck at 1 MHz | drawn elements alone |
-| c2, c3 | the filter bench's impedance deck at the loop's level, with the idle pump, the varactor and the monitor | third-order impedance of the drawn R1, C1 and R3 fitted to the measured one |
-| pump_error, pump_charge | the loop bench's held sweep, its leading 25 points from +100 ps to −20 ps of the calibrated edge | each cycle's error at the PFD pins, with its charge on the points' line through the measured zero (section 7.1) |
-| zero_slope | the pump bench's level sweeps at 0.5 V and vdd − 0.5 V | least-squares slope of the zero at three levels |
-| departure_rms | the pump bench's fractional case, its three offsets within ±60 ps | rms departure from one line, as phase at its slope |
-| icp, icp_boost | the pump bench's static decks held up and down, boost off and on | mean of up and down at the level |
-| pump_noise_density | a .noise deck of the pump with one source on, output held at the level | mean of up alone and down alone at 1 MHz |
+| r1, c1, r3 | the filter's element deck at 1 MHz | drawn elements alone |
+| c2, c3 | the filter's impedance deck at its middle vtune point, vdd/2, with the idle pump, the varactor and the monitor | third-order impedance of the drawn R1, C1 and R3 fitted to the measured one |
+| pump_error, pump_charge | the pump's held sweep at vdd/2, its 41 points from +100 ps to −100 ps of the calibrated edge | each cycle's error at the PFD pins, with its charge on the points' line through the measured zero (section 7.1) |
+| zero_slope | the pump's sweeps at 0.5 V and vdd − 0.5 V, five points about the zero at vdd/2 | least-squares slope of the zero at three levels |
+| departure_rms | the pump's case under the pattern with the filter at the loop's level, its three offsets within ±60 ps | rms departure from one line, as phase at its slope |
+| icp, icp_boost | the pump's static decks held up and down, boost off and on | mean of up and down at vdd/2 |
+| pump_noise_density | a .noise deck of the pump with one source on, output held at vdd/2 | mean of up alone and down alone at 1 MHz |
 | pump_on_time | the held sweep's cycle at the calibrated edge | time both switch gates are past vdd/2 |
-| leakage | the pump bench's standby deck | current into the filter at the level, with its sign |
+| leakage | the pump's standby deck | current into the filter at vdd/2, with its sign |
 | divider_delay | the held sweep's cycles within ±60 ps of the zero | MMD output edge at its source to div_clk at the PFD pin, through cml2cmos |
-| pn_1mhz_dbc, corner_1f3 | the ISF bench's extraction at the default trim, on the loop's band at the level | estimates |
+| pn_1mhz_dbc, corner_1f3 | the ISF bench's extraction at the default trim, on the loop's band at the loop's level | estimates |
 | reference noise | none | the datasheet condition of the reference (echolock architecture, section 5) |
 
 The reference noise is written as constants, because the reference is no block of the IP and the datasheet states its condition. The bands of 2N = 38.4 and 40.32 take three points each. On the loop's band at every corner, its seven-point table and the same table cut to 0.5 V, vdd/2 and vdd − 0.5 V gave least margins at 2N = 39.2 within 0.25 deg of each other and no point more than 0.6 deg apart, so three points serve the margin. The loop's band keeps seven, because the step response starts from the settling run's preset, which must give 2N·f_ref on the model's table as it does on the settling run's.
@@ -77,7 +77,7 @@ The divider's delay is taken from the MMD output's edge at its source, as the se
 
 ## 3. Measurement cost
 
-A corner's measurement takes about 20 core-minutes, against the 2 core-minutes aimed for. The table below lists the core seconds of each part at each corner, from the runs of section 4 (three corners side by side, one simulation each at a time).
+A corner's measurement took about 20 core-minutes in the runs of section 4, against the 2 core-minutes aimed for, and now takes about 10 with the pump's and the filter's rows in it (section 8). The table below lists the core seconds of each part at each corner, from the runs of section 4 (three corners side by side, one simulation each at a time).
 
 | Part | slow | typ | fast |
 |------|------|-----|------|
@@ -95,7 +95,7 @@ A corner's measurement takes about 20 core-minutes, against the 2 core-minutes a
 | model runs (margin, jitter at two fractions, speed) | 81 | 94 | 78 |
 | bench in all (core_time_s) | 1304 | 1254 | 1416 |
 
-Two parts take more than half of the time. The ISF extraction runs the ISF bench's 36 kicks with a zero-charge reference and 16 noise points, which it sets for itself. The oscillator's share is under 0.17 ps of every total, so an estimate 3 dB worse would raise the slow total from 1.140 to 1.152 ps, and far fewer kicks and points would serve the model. The zero at two more levels runs 28 cycles at each level after its own operating point, as the pump bench does, and the sweeps cannot start nearer the zero, because the pump remembers the charge of the last tens of cycles. With the zero's slope set to zero, the jitter estimate's modulator share moved by under 0.0012 ps and the step response by at most 1.2% of its peak at every corner, so the slope matters little to the model's figures, but the parameter file must hold a measured value. Without these two parts the measurement would take about 9 core-minutes a corner, most of it the band search, the loop's band and the pump's held sweep and departure.
+Two parts take more than half of the time. The ISF extraction runs the ISF bench's 36 kicks with a zero-charge reference and 16 noise points, which it sets for itself. The oscillator's share is under 0.17 ps of every total, so an estimate 3 dB worse would raise the slow total from 1.140 to 1.152 ps, and far fewer kicks and points would serve the model. The zero at two more levels ran 28 cycles at each level after its own operating point, as the pump bench did. It now runs five points about the zero at vdd/2, which read the zero within 0.8 ps of a pump held at it for 12 cycles (Detector, pump, filter and monitor design notes, section 42). With the zero's slope set to zero, the jitter estimate's modulator share moved by under 0.0012 ps and the step response by at most 1.2% of its peak at every corner, so the slope matters little to the model's figures, but the parameter file must hold a measured value. Without these two parts the measurement would take about 9 core-minutes a corner, most of it the band search, the loop's band and the pump's held sweep and departure.
 
 ## 4. Figures
 
@@ -174,3 +174,36 @@ The loop bench's comparison was run once by hand at typical before it joined the
 
 The first attempt's offset came from the settling run's tolerance, not from the model (Loop bench design notes, section 26). On the settling run at reltol 1e-4/3 with a 25 ps longest step and a 10 ps comb, and on that run's own plant, the largest difference was 5.79, 5.64 and 6.63% of the settling run's peak at typ, slow and fast (`python3 -m benches.loop --corner CORNER --agreement`, three corners side by side, run folders not kept), against the 20% of model_agreement. The largest differences were 2.89 ps at cycle 22 at typical and 2.82 ps at cycle 27 at slow, on the step's rise, and 3.31 ps at cycle 100 at fast, in the settled cycles (doc/plots/model_agreement_typ.png). At 1e-4 with a 50 ps step and a 20 ps comb the same comparison read 7.17% at typical and 6.10% at slow. model_agreement left signoff/pending with this attempt.
 
+
+## 8. One set of decks with the pump's and the filter's rows
+
+The pump bench, the filter bench and the model bench ran the same pump decks at every corner. The model bench now runs them once and prints the pump's and the filter's rows from them (as model.pump_NAME and model.filter_NAME) beside the model's parameters (Detector, pump, filter and monitor design notes, section 42, and Loop filter design notes, section 10). The pump's held sweep, static decks and noise deck now hold the output at vdd/2, where the pump's rows are defined, instead of at the loop's level, and the held sweep is the pump's whole sweep of 41 points at reltol 1e-4 instead of its 25 leading points at 1e-3. The case under the modulator's pattern runs at the loop's level at 1e-4, where it ran at 1e-3.
+
+Table 8.1 gives the core seconds of each part, from `signoff sim signoff/echolock.toml model --corner slow` and `python3 -m benches.loop --model --corner typ` and `--corner fast` with a SIGNOFF_DIR of each, side by side on commit a27f5a9's tree with up to eight other simulations on the host (run folders not kept).
+
+| Part | slow | typ | fast |
+|------|------|-----|------|
+| band search, three targets | 26 | 28 | 38 |
+| loop's band, seven points and the vtune step | 42 | 52 | 75 |
+| three points on each band of 38.4 and 40.32 | 18 | 17 | 24 |
+| pump: static, kick, held sweep, drive, outer zeros and the pattern case | 317 | 302 | 327 |
+| pump: output noise | 2 | 1 | 1 |
+| filter: impedance at seven points, oscillator decks on two bands | 64 | 62 | 79 |
+| oscillator: ISF extraction | 127 | 105 | 133 |
+| measurement in all | 596 | 569 | 677 |
+| bench in all (core_time_s) | 622 | 597 | 701 |
+| pump, filter and model benches in the sign-off run of 6926654 | 1125 | 1117 | 1230 |
+
+Table 8.2 compares the model's figures with the same run of 6926654. The jitter figures are estimates.
+
+| Figure | typ, 6926654 | typ, now | slow, 6926654 | slow, now | fast, 6926654 | fast, now |
+|--------|------|------|------|------|------|------|
+| phase_margin_deg | 55.96 | 56.08 | 54.29 | 54.78 | 57.03 | 57.12 |
+| pump gain of the held points (µA) | 451.5 | 437.9 | 378.6 | 373.6 | 517.9 | 511.0 |
+| departure (ps rms) | 2.089 | 1.580 | 1.597 | 1.532 | 1.899 | 1.127 |
+| jitter_frac_est_ps | 1.068 | 1.013 | 1.140 | 1.140 | 1.067 | 1.004 |
+| its modulator share | 0.735 | 0.702 | 0.616 | 0.617 | 0.851 | 0.838 |
+| its departure share | 0.427 | 0.319 | 0.329 | 0.313 | 0.406 | 0.239 |
+| its pump share | 0.632 | 0.642 | 0.884 | 0.889 | 0.486 | 0.488 |
+
+The phase margin moved by up to 0.49 deg at slow, because the gain is now taken at vdd/2 and from the whole sweep, and a lower gain moves the crossover towards the filter's zero. The filter's own margin row took its gain at vdd/2 before and moved by under 0.1 deg. The departure moved with the tolerance: the pattern case at typical at 1.4454 V gave 1.578 ps rms at 1e-4 against 2.089 at 1e-3, so the earlier figure was not converged. The jitter estimate at slow, which the jitter row judges, is unchanged at 1.140 ps, and the others fell by 0.06 ps with the departure's share.

@@ -571,3 +571,23 @@ As the third attempt on the boost rule at fast, the trial of section 40 was run 
 | power_mw | 56.9 | 56.9 | | |
 
 With the kicks of section 40 (0.798, 0.600 and 0.438 V at fast, typ and slow with boost on) boost_window_v is 0.030, 0.301 and 0.499 V, so the rule allows boost at every corner, at fast inside a vtune span of 30 mV. That span is far less than a band step, so the logic can use boost at fast only where vtune sits within 15 mV of vdd/2. The boosted sources still need resizing before the logic asserts boost at all (section 34).
+
+## 42. The pump's decks in the model bench
+
+The pump's decks now run once a corner, inside the model bench, which prints the pump's rows (as model.pump_NAME) beside the loop model's pump parameters taken from the same records (Loop model design notes, section 8). The pump bench's script stays for runs by hand (`python3 -m benches.pump`, `make pump-startup`, `make pump-fractional`) and is no longer a bench of the sign-off run. Two of its decks changed on the way.
+
+The zero at 0.5 V and at vdd − 0.5 V is now read from five points 5 ps apart about the zero at vdd/2, late to early, and a sweep of 9 and then 21 points about the line's zero runs only where the five do not bracket it. In the runs below all six outer sweeps bracketed the zero on their first five points. The zeros read 5.7 to 9.8 ps earlier than the 28 leading points of section 39, which reach the zero only after about 17 cycles of up to 40 fC each. The pump remembers that charge, as section 38 found, and the loop in lock carries none. To check that the five points are not read too soon after the operating point, the same five points were run after 12 cycles held at the zero at slow (a script calling `pump.sweep` by hand, run folders not kept): the charge in the held cycles fell from 0.78 to −0.14 fC at vdd − 0.5 V and stayed within 0.15 fC at 0.5 V, and the zeros read 36.82 and 16.09 ps against 36.00 and 16.00 ps without the held cycles. Five points therefore read the zero within 0.8 ps of a settled pump.
+
+The case under the modulator's pattern now presets the filter to the loop's tuning voltage on its band at N 19.6 (the settling run's fit, 1.023, 1.445 and 1.407 V at slow, typ and fast), about the zero there, moved from vdd/2 along the zero's measured slope, since that is where the pump works in fractional mode. The model takes its departure from this case.
+
+Table 42 compares the rows and the figures that moved with the clean-clone sign-off run of 6926654. The new figures come from `signoff sim signoff/echolock.toml model --corner slow` and `python3 -m benches.loop --model --corner typ` and `--corner fast` with a SIGNOFF_DIR of each, the three side by side on commit a27f5a9's tree (run folders not kept). Every other pump figure, among them all the static, drive, skew, overlap, zero and kick figures, is the same to the last printed digit, since its decks did not change.
+
+| Figure | typ, 6926654 | typ, now | slow, 6926654 | slow, now | fast, 6926654 | fast, now |
+|--------|------|------|------|------|------|------|
+| zero at 0.5 V (ps) | 22.32 | 15.23 | 25.75 | 16.00 | 21.11 | 15.25 |
+| zero at vdd − 0.5 V (ps) | 18.12 | 10.92 | 41.66 | 36.00 | 11.92 | 8.03 |
+| zero_slope_ps_per_v | −2.80 | −2.88 | 11.57 | 14.55 | −5.66 | −4.44 |
+| frac_departure_rms_ps | 1.212 | 1.580 | 1.531 | 1.532 | 1.214 | 1.127 |
+| level of the pattern case (V) | 1.250 | 1.445 | 1.188 | 1.023 | 1.313 | 1.407 |
+
+The slope moved by 3.0 ps/V at slow, because the long sweep's memory lifted the zero at 0.5 V more than at vdd − 0.5 V there. That is more than the spread of one reading, and the new figure is the one that holds for a pump carrying no net charge. The row stays met with 15.5 ps/V of margin. The departure at typical moved with the case's level: the same deck at 1.4454 V gave 1.578 ps rms (a script calling `pump.fractional` by hand, run folder not kept), against 1.212 ps at vdd/2. The row stays met with 3.4 ps of margin at its worst corner. The pump's decks took 302, 317 and 327 core seconds at typ, slow and fast in these runs, against 432, 419 and 466 for the pump bench in the sign-off run of 6926654, most of the saving in the outer zeros.
