@@ -4,14 +4,18 @@
 
 import argparse
 import json
+import os
 import re
+import resource
 import sys
+import threading
 import time
 from pathlib import Path
 
 import numpy as np
 
-from benches import measure, pump, spice
+from benches import measure, pump, settle, spice
+from benches.plant import pump_plant
 from model.mash111 import mash111
 from model.params import ParamError, Params, load, write
 
@@ -193,39 +197,87 @@ def moduli_sent(wave, div_edges, entry, settle=2e-9):
 # Tuning preset and plan
 # ----------------------------------------------------------------------------
 
+RUN_STEP    = 1 / (STEPS * F_TARGET)
+TANK_TARGET = measure.trap_unwarp(F_TARGET, RUN_STEP)     # the tank that trap shows at the target
+
+
+def preset_from_points(vtunes, freqs, target=TANK_TARGET):
+    """vtune at which the quadratic through three oscillator points reaches
+    target, and the quadratic's slope there (Hz/V)."""
+    vtunes = np.asarray(vtunes, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if vtunes.size != 3 or freqs.size != 3 or np.any(np.diff(vtunes) <= 0):
+        raise spice.SimulationError("the preset takes three points at rising vtunes")
+    # the curve bends, so a quadratic through the three points
+    curve = np.polyfit(vtunes, freqs - target, 2)
+    roots = [r.real for r in np.roots(curve) if abs(r.imag) < 1e-9 and vtunes[0] <= r.real <= vtunes[-1]]
+    if len(roots) != 1:
+        raise spice.SimulationError("no single vtune for the target on the points' curve")
+    vtune = roots[0]
+    return float(vtune), float(np.polyval(np.polyder(curve), vtune))
+
+
 def tuning_preset(entry):
     """Band code and vtune for the target, from the oscillator with its real
-    loads and bias; returns (code, vtune, K_vco in Hz/V at vtune)."""
+    loads and bias: {code, vtune, kvco (Hz/V at vtune), volts, freqs}, the
+    last two the points the preset was read from."""
     from benches import vco
 
-    # the tank that trap shows at the target at the run's step
-    target = measure.trap_unwarp(F_TARGET, 1 / (STEPS * F_TARGET))
-    code = vco.code_for(entry, target / 1e9)
+    code = vco.code_for(entry, TANK_TARGET / 1e9)
     vtunes = np.array([0.8, entry["vdd"] / 2, entry["vdd"] - 0.8])
     for attempt in range(4):
         result = vco.simulate(entry, [(code, v) for v in vtunes], loads="blocks", bias="track")
         f = np.array([result[(code, v)].frequency for v in vtunes])
-        log(f"code {code}: " + ", ".join(f"{value / 1e9:.5f} GHz at {v:.3f} V" for v, value in zip(vtunes, f)))
-        if f.min() <= target <= f.max():
-            # the curve bends, so a quadratic through the three points
-            curve = np.polyfit(vtunes, f - target, 2)
-            roots = [r.real for r in np.roots(curve) if abs(r.imag) < 1e-9 and vtunes[0] <= r.real <= vtunes[-1]]
-            if len(roots) != 1:
-                raise spice.SimulationError(f"band {code}: no single vtune for the target on its curve")
-            vtune = roots[0]
-            gain = np.polyval(np.polyder(curve), vtune)
-            return code, float(vtune), float(gain)
+        log(f"code {code}: " + ", ".join(f"{value / 1e9:.6f} GHz at {v:.3f} V" for v, value in zip(vtunes, f)))
+        if f.min() <= TANK_TARGET <= f.max():
+            try:
+                vtune, gain = preset_from_points(vtunes, f)
+            except spice.SimulationError as error:
+                raise spice.SimulationError(f"band {code}: {error}") from error
+            return {"code": code, "vtune": vtune, "kvco": gain, "volts": vtunes, "freqs": f}
         # more bank capacitance lowers the frequency
-        code = code + 1 if target < f.min() else code - 1
+        code = code + 1 if TANK_TARGET < f.min() else code - 1
         if not 0 <= code < vco.CODES:
             break
     raise spice.SimulationError(f"no band code reaches {F_TARGET / 1e9:.4f} GHz inside the vtune window")
 
 
+def points_reading(preset):
+    """Rate (Hz) and slope (Hz/V) of the preset points' quadratic at the
+    preset, as trap shows them at the transistor run's step."""
+    curve = np.polyfit(preset["volts"], np.asarray(preset["freqs"], dtype=float) - TANK_TARGET, 2)
+    tank = TANK_TARGET + float(np.polyval(curve, preset["vtune"]))
+    slope = float(np.polyval(np.polyder(curve), preset["vtune"]))
+    turn = np.pi * tank * RUN_STEP
+    return measure.trap_warp(tank, RUN_STEP), slope / (1 + turn ** 2)
+
+
+def fit_figures(preset, record):
+    """The settling run's oscillator at the shared preset against the
+    transistor run's own preset points there: both rates and slopes, and
+    their differences."""
+    if record["code"] != preset["code"] or record["preset"] != preset["vtune"]:
+        raise spice.SimulationError(
+            f"the settling run ran band {record['code']} at {record['preset']!r} V, not the bench's "
+            f"band {preset['code']} at {preset['vtune']!r} V")
+    rate, slope = points_reading(preset)
+    fit_rate = float(settle.table_frequency(record["preset"], record["vtune"], record["frequency"]))
+    fit_slope = settle.table_slope(record["preset"], record["vtune"], record["frequency"])
+    return {
+        "fit_freq_ghz":          fit_rate / 1e9,
+        "points_freq_ghz":       rate / 1e9,
+        "fit_freq_error_ppm":    (fit_rate / rate - 1) * 1e6,
+        "fit_kvco_mhz_per_v":    fit_slope / 1e6,
+        "points_kvco_mhz_per_v": slope / 1e6,
+        "fit_kvco_error_pct":    (fit_slope / slope - 1) * 100,
+    }
+
+
 def transistor_plan(entry, folder, preset=None):
     from benches import cosim, vco
 
-    code, vtune, gain = preset or tuning_preset(entry)
+    preset = preset or tuning_preset(entry)
+    code, vtune, gain = preset["code"], preset["vtune"], preset["kvco"]
     log(f"preset: band {code}, vtune {vtune:.4f} V, K_vco {gain / 1e6:.1f} MHz/V")
     log("stand-in logic: echolock_ctrl is ideal sources for the settings, release times and vmid, with mash111 in d_cosim")
     return {
@@ -344,7 +396,7 @@ def power_deck(entry, plan):
     timing = [
         "Vpfd_en pfd_en 0 0",
         f"Vmmd_rst mmd_rst_source 0 pwl(0 0 {RAMP:.6g} {vdd})",
-        f"Vvmid vmid 0 pwl(0 0 {RAMP:.6g} {plan['vtune']:.5f})",
+        f"Vvmid vmid 0 pwl(0 0 {RAMP:.6g} {plan['vtune']:.17g})",
         f"Vpreset preset_source 0 pwl(0 0 {RAMP:.6g} {vdd})",
     ]
     pieces = [f"* echolock loop power-up ({entry['name']})", spice.header(entry),
@@ -411,7 +463,7 @@ def run_deck(entry, plan, state, control, placement):
     # pfd_en is driven from the bench's placer, at xip.pfd_en
     timing = [
         f"Vmmd_rst mmd_rst_source 0 pwl(0 {vdd} {release + 1e-9:.6g} {vdd} {release + 1e-9 + edge:.6g} 0)",
-        f"Vvmid vmid 0 {plan['vtune']:.5f}",
+        f"Vvmid vmid 0 {plan['vtune']:.17g}",
         f"Vpreset preset_source 0 pwl(0 {vdd} {release:.6g} {vdd} {release + edge:.6g} 0)",
     ]
     pieces = [f"* echolock loop run ({entry['name']})", spice.header(entry),
@@ -498,9 +550,11 @@ def plot(wave, ref, net, enable_at, entry):
     log(f"wrote {path}")
 
 
-def held_in_lock(entry, cycles, plot_it=False, preset=None):
+def held_in_lock(entry, cycles, plot_it=False, preset=None, zero=None):
     """Power-up, then the oscillating session started at the loop's expected
-    balance; returns (figures, plan)."""
+    balance; returns (figures, plan). zero is the detector zero and the
+    source shift of its calibrated edge (s) from the sweep that the loop
+    bench shares between its runs; without it the run sweeps its own."""
     scratch = spice.workdir("loop_tr_image")
     twin = mash111(FRAC, N_INT, 4 * cycles + 128)
     centre = measure.mean_excess(mash111(FRAC, N_INT, 1 << 16), N_MEAN)
@@ -510,8 +564,13 @@ def held_in_lock(entry, cycles, plot_it=False, preset=None):
     # measured with the output at the preset. The lean is where the pump
     # balances under the modulator's pattern against that zero, from the
     # leading cycles of the pump bench's sweep and fractional case.
-    zero_ps, lean_ps = pump.loop_zero_and_lean_ps(entry, plan["vtune"], "_loop")
-    plan["zero"], plan["lean"] = zero_ps * 1e-12, lean_ps * 1e-12
+    if zero is None:
+        zero_ps, lean_ps = pump.loop_zero_and_lean_ps(entry, plan["vtune"], "_loop")
+        plan["zero"], plan["lean"] = zero_ps * 1e-12, lean_ps * 1e-12
+    else:
+        line = pump.loop_line_zero(entry, zero[1], zero[0], plan["vtune"], "_loop")
+        plan["zero"], plan["lean"] = zero[0], line - zero[0]
+        zero_ps, lean_ps = plan["zero"] * 1e12, plan["lean"] * 1e12
     log(f"detector zero {zero_ps:.2f} ps and pump lean {lean_ps:.2f} ps with the output at {plan['vtune']:.4f} V")
 
     close, residue = measure.closing_edge(twin, N_MEAN, plan["latency"], centre, plan["latency"])
@@ -591,9 +650,9 @@ def held_in_lock(entry, cycles, plot_it=False, preset=None):
 
 # Under signoff a bench runs one simulation at a time, since signoff fills
 # the cores. The loop bench is the exception: its transistor run and its
-# settling run share nothing but the band code, and they set the sign-off
-# run's wall time, so they run as two processes at once, each with its own
-# block measurements and run folders.
+# settling run share the preset and the zero sweep, found here first, and
+# they set the sign-off run's wall time, so they then run as two processes
+# at once, each with its own block measurements and run folders.
 
 def printed_figures(text):
     """Figures a run printed as `name = number`, ints kept as ints."""
@@ -614,35 +673,44 @@ def printed_figures(text):
     return figures
 
 
-# The settling child writes its fit, the pump's part of the plant from its
-# zero sweep and every cycle's net phase error in full precision, and the
-# model's response is held against that record.
-RECORD_SCALARS = ("preset", "zero", "lag_share", "lag_tau", "pump_on_time", "divider_delay")
-RECORD_ARRAYS = ("vtune", "frequency", "pump_error", "pump_charge", "net")
+# The settling child writes its fit, its preset and zero and every cycle's
+# net phase error in full precision, and the model's response is held
+# against that record, with the pump's part of the plant from the zero
+# sweep that both runs were given.
+RECORD_SCALARS = ("preset", "zero", "lag_share", "lag_tau")
+RECORD_ARRAYS = ("vtune", "frequency", "net")
+PUMP_SCALARS = ("pump_on_time", "divider_delay")
+PUMP_ARRAYS = ("pump_error", "pump_charge")
 ZERO_SLOPE_BOUND = 30e-12              # s/V, the pump_zero_slope row's limit
 
 
-def settle_record(path):
-    """The settling child's record as floats and float arrays, checked."""
+def read_record(path):
     try:
         record = json.loads(Path(path).read_text())
     except (OSError, ValueError) as error:
         raise spice.SimulationError(f"settling record {path}: {error}") from error
     if not isinstance(record, dict):
         raise spice.SimulationError(f"settling record {path}: not a table")
+    return record
+
+
+def checked_record(record, scalars, arrays):
+    """The band code, scalars as floats and arrays as float arrays, each
+    present and finite."""
     checked = {}
     code = record.get("code")
     if isinstance(code, bool) or not isinstance(code, int):
         raise spice.SimulationError(f"settling record: code {code!r} is not an integer")
     checked["code"] = code
+
     def number(value):
         return not isinstance(value, bool) and isinstance(value, (int, float)) and np.isfinite(value)
 
-    for key in RECORD_SCALARS + RECORD_ARRAYS:
+    for key in scalars + arrays:
         if key not in record:
             raise spice.SimulationError(f"settling record: {key} missing")
         value = record[key]
-        if key in RECORD_SCALARS:
+        if key in scalars:
             if not number(value):
                 raise spice.SimulationError(f"settling record: {key} {value!r} is not a finite number")
             checked[key] = float(value)
@@ -650,9 +718,33 @@ def settle_record(path):
             if not isinstance(value, list) or not all(number(item) for item in value):
                 raise spice.SimulationError(f"settling record: {key} is not a list of finite numbers")
             checked[key] = np.array(value, dtype=float)
+    return checked
+
+
+def settle_record(path, pump_part=None):
+    """The settling child's record, checked, with the pump's part of the
+    plant from pump_part or, without it, from the record of a run that
+    swept its own zero."""
+    record = read_record(path)
+    if pump_part is not None:
+        carried = [key for key in PUMP_SCALARS + PUMP_ARRAYS if key in record]
+        if carried:
+            raise spice.SimulationError(f"settling record carries its own {', '.join(carried)}, "
+                                        "though the bench gave it the shared zero sweep")
+        record = dict(record)
+        for key in PUMP_SCALARS:
+            record[key] = pump_part[key]
+        for key in PUMP_ARRAYS:
+            record[key] = [float(value) for value in pump_part[key]]
+    checked = checked_record(record, RECORD_SCALARS + PUMP_SCALARS, RECORD_ARRAYS + PUMP_ARRAYS)
     if checked["net"].size < 2:
         raise spice.SimulationError("settling record: fewer than two cycles")
     return checked
+
+
+def fit_record(path):
+    """The settling child's band, preset and oscillator table, checked."""
+    return checked_record(read_record(path), ("preset",), ("vtune", "frequency"))
 
 
 def plant_params(entry, record, elements, folder):
@@ -677,16 +769,36 @@ def plant_params(entry, record, elements, folder):
         raise spice.SimulationError(f"plant file: {error}") from error
 
 
-def model_agreement(entry, record_path, plot_it=False):
+# A child reaped while the comparison runs would add its whole run to the
+# comparison's core seconds, so children are reaped only outside it.
+REAPING = threading.Lock()
+
+
+def thread_core_seconds():
+    """CPU seconds of the calling thread and of every process reaped so far."""
+    thread = resource.getrusage(resource.RUSAGE_THREAD)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return thread.ru_utime + thread.ru_stime + children.ru_utime + children.ru_stime
+
+
+def model_agreement(entry, record_path, plot_it=False, pump_part=None):
     """loop.model_error_pct: the model run from the settling run's own start
     on the settling run's plant, against that run's net phase error, with
     the bound on holding the zero and the wall and core seconds of the
-    comparison's own deck."""
+    comparison's own deck and model run."""
+    with REAPING:
+        before, started = thread_core_seconds(), time.time()
+        figures = compare(entry, record_path, plot_it, pump_part)
+        figures["model_wall_s"] = round(time.time() - started)
+        figures["model_core_s"] = round(thread_core_seconds() - before)
+    return figures
+
+
+def compare(entry, record_path, plot_it, pump_part):
     from benches import model as model_bench
     from model.loop import response_error_pct
 
-    before, started = spice.core_seconds(), time.time()
-    record = settle_record(record_path)
+    record = settle_record(record_path, pump_part)
     folder = spice.workdir("loop_model")
     with model_bench.runs_under(folder):
         elements = model_bench.measure_filter(entry, record["preset"], {})
@@ -703,9 +815,7 @@ def model_agreement(entry, record_path, plot_it=False):
         f"moving at {ZERO_SLOPE_BOUND * 1e12:.0f} ps/V would move it by {bound:.3f}% of the peak at most")
     if plot_it:
         plot_agreement(entry, response["net"], net)
-    return {"model_error_pct": error, "model_zero_hold_pct": bound,
-            "model_wall_s": round(time.time() - started),
-            "model_core_s": round(spice.core_seconds() - before)}
+    return {"model_error_pct": error, "model_zero_hold_pct": bound}
 
 
 def plot_agreement(entry, model_net, transistor_net):
@@ -735,9 +845,7 @@ def child_run(name, command, on_line=None):
     """One run as a process of its own, its log passed on line by line and
     to on_line; returns (exit code, stdout, wall seconds, core seconds of the
     process and every simulation it waited for)."""
-    import os
     import subprocess
-    import threading
 
     started = time.time()
     process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
@@ -749,32 +857,54 @@ def child_run(name, command, on_line=None):
         if on_line is not None:
             on_line(line)
     reader.join()
+    # the run's end, left unreaped until the comparison is not running
+    os.waitid(os.P_PID, process.pid, os.WEXITED | os.WNOWAIT)
+    wall = time.time() - started
     # wait4 rather than Popen.wait, for the resource use of this run alone
-    _, status, usage = os.wait4(process.pid, 0)
+    with REAPING:
+        _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
-    return process.returncode, out.get("text", ""), time.time() - started, usage.ru_utime + usage.ru_stime
+    return process.returncode, out.get("text", ""), wall, usage.ru_utime + usage.ru_stime
+
+
+def shared_commands(entry, cycles, preset, swept, record, plot_it=False, transistor_run=True):
+    """The two children's command lines, each given the shared band, preset
+    and zero in full precision: (transistor run, settling run)."""
+    python = [sys.executable, "-m"]
+    # with the values joined to their options, since argparse takes a
+    # negative number in exponent form for an option of its own
+    zero, shift, vtune = (repr(float(value)) for value in (swept["zero"], swept["shift"], preset["vtune"]))
+    transistor = python + ["benches.loop", "--corner", entry["name"], "--cycles", str(cycles), "--no-settle",
+                           "--preset", str(preset["code"]), vtune, repr(float(preset["kvco"])),
+                           f"--zero={zero}", f"--shift={shift}"]
+    transistor += ["--plot"] if plot_it else []
+    settling = python + ["benches.settle", "--corner", entry["name"], "--code", str(preset["code"]),
+                         f"--preset={vtune}", f"--zero={zero}", "--record", str(record)]
+    settling += ["--plot"] if plot_it and not transistor_run else []
+    return transistor, settling
 
 
 def side_by_side(entry, cycles, plot_it, transistor_run=True):
-    """Band preset here, then the transistor run and the settling run at
-    once, or the settling run alone; returns (figures, exit code)."""
+    """Band preset and zero sweep here, then the transistor run and the
+    settling run at once, or the settling run alone; returns (figures,
+    exit code)."""
     from concurrent.futures import ThreadPoolExecutor
 
+    # preset and zero, found once for both runs
     before = spice.core_seconds()
     started = time.time()
     preset = tuning_preset(entry)
-    preset_wall, preset_core = time.time() - started, spice.core_seconds() - before
-    code, vtune, gain = preset
-    log(f"preset: band {code}, vtune {vtune:.4f} V, K_vco {gain / 1e6:.1f} MHz/V, "
-        f"{preset_core:.0f} core seconds")
+    log(f"preset: band {preset['code']}, vtune {preset['vtune']:.6f} V, "
+        f"K_vco {preset['kvco'] / 1e6:.2f} MHz/V")
+    swept = pump.loop_zero_sweep(entry, preset["vtune"], "_loop")
+    shared_wall, shared_core = time.time() - started, spice.core_seconds() - before
+    log(f"detector zero {swept['zero'] * 1e12:.4f} ps with the output at {preset['vtune']:.6f} V; "
+        f"preset and sweep took {shared_core:.0f} core seconds")
 
-    python = [sys.executable, "-m"]
-    transistor = python + ["benches.loop", "--corner", entry["name"], "--cycles", str(cycles), "--no-settle",
-                           "--preset", str(code), repr(vtune), repr(gain)] + (["--plot"] if plot_it else [])
     record = spice.workdir("loop_settle_record") / "settle.json"
-    settling = python + ["benches.settle", "--corner", entry["name"], "--code", str(code),
-                         "--record", str(record)] + (["--plot"] if plot_it and not transistor_run else [])
+    transistor, settling = shared_commands(entry, cycles, preset, swept, record, plot_it, transistor_run)
     agreement, agreement_error = {}, None
+    fit, fit_error = {}, None
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = {"settle": pool.submit(child_run, "settling run", settling)}
         if transistor_run:
@@ -784,20 +914,27 @@ def side_by_side(entry, cycles, plot_it, transistor_run=True):
         done = {"settle": runs["settle"].result()}
         if done["settle"][0] == 0:
             try:
-                agreement = model_agreement(entry, record, plot_it)
+                fit = fit_figures(preset, fit_record(record))
+                log(f"fit at the preset: {fit['fit_freq_ghz']:.7f} GHz and {fit['fit_kvco_mhz_per_v']:.3f} MHz/V, "
+                    f"preset points {fit['points_freq_ghz']:.7f} GHz and {fit['points_kvco_mhz_per_v']:.3f} MHz/V "
+                    f"at the run's step")
+            except (spice.SimulationError, measure.MeasureError, ValueError) as error:
+                fit_error = error
+            try:
+                agreement = model_agreement(entry, record, plot_it, pump_plant(entry, swept, preset["vtune"]))
             except (spice.SimulationError, measure.MeasureError, ValueError) as error:
                 agreement_error = error
         if transistor_run:
             done["transistor"] = runs["transistor"].result()
 
-    # with no figure printed, the agreement row fails on its own and the
-    # runs' rows still stand
-    figures, failed = dict(agreement), 0
+    # with no figure printed, the agreement and fit rows fail on their own
+    # and the runs' rows still stand
+    figures, failed = dict(agreement, **fit), 0
     if agreement_error is not None or not agreement:
         log(f"model: no agreement figure ({agreement_error or 'the settling run failed'})")
+    if fit_error is not None or not fit:
+        log(f"no fit figure ({fit_error or 'the settling run failed'})")
     for name, (code_exit, text, wall, core) in done.items():
-        if name == "transistor":
-            wall, core = wall + preset_wall, core + preset_core
         try:
             printed = printed_figures(text)
         except spice.SimulationError as error:
@@ -810,15 +947,12 @@ def side_by_side(entry, cycles, plot_it, transistor_run=True):
                         if key not in ("wall_time_s", "core_time_s")})
         figures[f"{name}_wall_s"] = round(wall)
         figures[f"{name}_core_s"] = round(core)
+    figures["shared_wall_s"] = round(shared_wall)
+    figures["shared_core_s"] = round(shared_core)
     return figures, failed
 
 
-def main():
-    # the model bench is this script's second bench
-    if "--model" in sys.argv[1:]:
-        from benches import model as model_bench
-        return model_bench.main([arg for arg in sys.argv[1:] if arg != "--model"])
-
+def argument_parser():
     parser = argparse.ArgumentParser(description="whole loop started in lock, and the settling run")
     parser.add_argument("--corner", default=None)
     parser.add_argument("--cycles", type=int, default=CYCLES)
@@ -830,15 +964,38 @@ def main():
                         help="the model's comparison alone, on a settling run's record")
     parser.add_argument("--preset", nargs=3, metavar=("CODE", "VTUNE", "KVCO"), default=None,
                         help="band code, vtune (V) and K_vco (Hz/V) from an earlier preset")
-    args = parser.parse_args()
+    parser.add_argument("--zero", type=float, default=None, metavar="SECONDS",
+                        help="detector zero (s) swept at that preset")
+    parser.add_argument("--shift", type=float, default=None, metavar="SECONDS",
+                        help="source shift (s) of that sweep's calibrated edge")
+    return parser
+
+
+def handed_preset(args):
+    """The preset and zero a transistor run was given, or None for each."""
+    preset = zero = None
+    if args.preset:
+        preset = {"code": int(args.preset[0]), "vtune": float(args.preset[1]), "kvco": float(args.preset[2])}
+    if args.zero is not None or args.shift is not None:
+        if preset is None or args.zero is None or args.shift is None:
+            raise spice.SimulationError("a zero is given with its shift and the preset it was swept at")
+        zero = (args.zero, args.shift)
+    return preset, zero
+
+
+def main():
+    # the model bench is this script's second bench
+    if "--model" in sys.argv[1:]:
+        from benches import model as model_bench
+        return model_bench.main([arg for arg in sys.argv[1:] if arg != "--model"])
+
+    args = argument_parser().parse_args()
     started = time.time()
     entry = spice.corner(args.corner)
 
     if args.no_settle:
-        preset = None
-        if args.preset:
-            preset = (int(args.preset[0]), float(args.preset[1]), float(args.preset[2]))
-        figures, _ = held_in_lock(entry, args.cycles, args.plot, preset)
+        preset, zero = handed_preset(args)
+        figures, _ = held_in_lock(entry, args.cycles, args.plot, preset, zero)
         failed = 1 if figures["moduli_mismatches"] else 0
     elif args.compare:
         figures, failed = model_agreement(entry, args.compare, args.plot), 0

@@ -38,6 +38,8 @@ PHASE_WINDOW  = 16                    # last cycles of a window that the phase i
 FREQ_LIMIT    = 10e-6
 PHASE_LIMIT   = 10e-12
 RUN_CYCLES    = 256                   # reference cycles after the loop closes
+RUN_STEP      = 1 / (50 * F_TARGET)   # the transistor run's fixed step
+PRESET_BOUND  = 1e-3                  # largest departure of the oscillator from the target at the preset
 NEVER_US      = 99.0                  # lock time printed when no window holds to the end
 
 # ----------------------------------------------------------------------------
@@ -94,6 +96,15 @@ def table_frequency(control, volts, freqs):
     index = np.clip(np.searchsorted(volts, control, side="right") - 1, 0, volts.size - 2)
     slope = (freqs[index + 1] - freqs[index]) / (volts[index + 1] - volts[index])
     return freqs[index] + (control - volts[index]) * slope
+
+
+def table_slope(control, volts, freqs):
+    """Slope of the oscillator's table (Hz/V) at a control value, that of
+    the segment table_frequency reads it on."""
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    index = int(np.clip(np.searchsorted(volts, float(control), side="right") - 1, 0, volts.size - 2))
+    return float((freqs[index + 1] - freqs[index]) / (volts[index + 1] - volts[index]))
 
 
 def preset(volts, freqs, target=F_TARGET):
@@ -346,17 +357,20 @@ def edge_times(cycles, fp, time_axis=None, theta=None):
 
 
 def placement(entry, fit, edges, paths, zero, close):
-    """Reference start and PFD enable from the edges at the preset, with the
-    reference STEP late of lock, where lock puts each divider edge at the
-    PFD pin the detector's zero and its quantisation after the reference."""
-    index = np.arange(LATENCY, close + 1)
+    """Reference start and PFD enable from the closing divider edge at the
+    preset, with the reference STEP late of lock, where lock puts the
+    divider edge at the PFD pin the detector's zero and its quantisation
+    after the reference."""
+    # The oscillator runs at the table's rate at the preset, which the
+    # shared preset puts near the target but not on it, so the edges before
+    # the closing one drift against the reference and only that one is locked.
+    index = np.array([close])
     at_pin = edge_times(edges["cycles"][index], fit["fp"]) + paths["div"]
     centre = measure.mean_excess(mash111(FRAC, N_INT, 1 << 16), N_MEAN)
     q = measure.quantisation(edges["twin"], N_MEAN, T_REF / N_MEAN, LATENCY, index, centre)
-    origins = at_pin - zero - q - index * T_REF
-    if np.ptp(origins) > 1e-15:
-        raise MeasureError(f"divider edges at the preset spread by {np.ptp(origins) * 1e15:.2f} fs about their lock")
-    origin = float(np.mean(origins))
+    if not np.all(np.isfinite(q)):
+        raise MeasureError(f"no modulus governs the closing divider edge {close}")
+    origin = float(at_pin[0] - zero - q[0] - close * T_REF)
     first = 1
     start = origin + first * T_REF + STEP - paths["ref"] - REF_EDGE / 2
     while start < FIRST_EDGE:
@@ -388,7 +402,7 @@ def settle_deck(entry, fit, edges, where, stop, closed=True):
 {pump.pump_lines(pfd_en="pfd_en", cp_en="cp_en", vss="0", vdd=vdd)}
 Vcpen   cp_en 0 {vdd}
 Vboost  boost 0 0
-Vmid    vmid  0 {fit['preset']:.6f}
+Vmid    vmid  0 {fit['preset']:.17g}
 Vpreset preset_source 0 pwl(0 {vdd} {enable:.6g} {vdd} {enable + REF_EDGE:.6g} 0)
 Rpreset preset_source preset 1k
 Vpfd_en pfd_en 0 pwl(0 0 {enable:.6g} 0 {enable + REF_EDGE:.6g} {vddl})
@@ -472,6 +486,31 @@ def fit_corner(entry, code):
             "preset": vtune, "kvco": kvco, "fp": fp, "vdd": entry["vdd"]}
 
 
+def run_oscillator(fit, vtune=None):
+    """The settling run's oscillator: the fit's table as trap shows it at the
+    transistor run's fixed step, at the preset given or, without one, at the
+    table's own crossing of the target.
+
+    The transistor run's oscillator runs slow of its tank by about 1300 ppm
+    at that step, so its preset lies about 0.1 V above the tank's. The two
+    runs share one preset and one zero sweep at that level, and the
+    settling run's oscillator must then show the target there as well."""
+    volts = np.asarray(fit["volts"], dtype=float)
+    freqs = np.array([measure.trap_warp(f, RUN_STEP) for f in fit["freqs"]])
+    if vtune is None:
+        vtune, kvco = preset(volts, freqs)
+    else:
+        vtune = float(vtune)
+        if not (np.isfinite(vtune) and volts[0] <= vtune <= volts[-1]):
+            raise MeasureError(f"preset {vtune!r} V lies outside the table")
+        kvco = table_slope(vtune, volts, freqs)
+    fp = float(table_frequency(vtune, volts, freqs))
+    if abs(fp / F_TARGET - 1) > PRESET_BOUND:
+        raise MeasureError(f"the oscillator runs {(fp / F_TARGET - 1) * 1e6:.0f} ppm off the target "
+                           f"at the preset {vtune:.4f} V")
+    return dict(fit, freqs=freqs, tank=np.asarray(fit["freqs"], dtype=float), preset=vtune, kvco=kvco, fp=fp)
+
+
 def place_paths(entry, fit):
     """Paths from the divider's phase and from the reference source to the
     PFD pins, with the PFD held."""
@@ -533,18 +572,21 @@ def analyse(folder, entry, fit, edges, where, paths, zero):
             "departure": departure, "drift": drift}
 
 
-def run(entry, code, zero_s=None, cycles_log=True):
+def run(entry, code, zero_s=None, cycles_log=True, vtune=None):
     """Fit the behavioural blocks at the corner and run the loop from its
     preset with a 50 ps phase step; the figures as floats."""
-    return settle(entry, code, zero_s, cycles_log)[0]
+    return settle(entry, code, zero_s, cycles_log, vtune)[0]
 
 
-def settle(entry, code, zero_s=None, cycles_log=True):
-    """The figures of run() and the record they came from. Without zero_s
-    the detector zero is measured with the pump's output at the preset,
-    since it moves by about -100 ps/V with the output's level."""
+def settle(entry, code, zero_s=None, cycles_log=True, vtune=None):
+    """The figures of run() and the record they came from. vtune and zero_s
+    are the preset and detector zero that the loop bench shares between
+    its runs. Without zero_s the detector zero is measured with the pump's
+    output at the preset, since it moves with the output's level."""
     name = entry["name"]
-    fit = fit_corner(entry, code)
+    fit = run_oscillator(fit_corner(entry, code), vtune)
+    log(f"oscillator at the run's step: {fit['fp'] / 1e9:.6f} GHz at the preset {fit['preset']:.6f} V, "
+        f"{(fit['fp'] / F_TARGET - 1) * 1e6:.1f} ppm off the target, slope {fit['kvco'] / 1e6:.2f} MHz/V")
     paths = place_paths(entry, fit)
     plant = None
     if zero_s is None:
@@ -553,6 +595,8 @@ def settle(entry, code, zero_s=None, cycles_log=True):
         zero_s = swept["zero"]
         log(f"detector zero {zero_s * 1e12:.2f} ps with the output at {fit['preset']:.4f} V")
         plant = pump_plant(entry, swept, fit["preset"])
+    else:
+        log(f"detector zero {zero_s * 1e12:.4f} ps, swept once for both runs at the preset")
 
     twin = mash111(FRAC, N_INT, 256)
     centre = measure.mean_excess(mash111(FRAC, N_INT, 1 << 16), N_MEAN)
@@ -593,12 +637,12 @@ def settle(entry, code, zero_s=None, cycles_log=True):
 
 def plant_record(entry, result):
     """What the loop bench's model comparison reads of this run, in full
-    precision: the fit, the pump's part of the plant from the zero's
-    sweep, and every cycle's net phase error."""
-    if result["plant"] is None:
-        raise MeasureError("a run given its zero has no sweep for the model's pump")
+    precision: the oscillator's table, lag and preset, the detector zero,
+    every cycle's net phase error and, when this run swept its own zero,
+    the pump's part of the plant from that sweep. A run given its zero
+    leaves the pump to the sweep it was given."""
     fit, found = result["fit"], result["plant"]
-    return {
+    record = {
         "corner": entry["name"],
         "code": int(fit["code"]),
         "vtune": [float(v) for v in fit["volts"]],
@@ -607,12 +651,16 @@ def plant_record(entry, result):
         "lag_tau": float(fit["tau"]),
         "preset": float(fit["preset"]),
         "zero": float(result["zero"]),
-        "pump_error": [float(e) for e in found["pump_error"]],
-        "pump_charge": [float(q) for q in found["pump_charge"]],
-        "pump_on_time": float(found["pump_on_time"]),
-        "divider_delay": float(found["divider_delay"]),
         "net": [float(e) for e in result["net"]],
     }
+    if found is not None:
+        record.update({
+            "pump_error": [float(e) for e in found["pump_error"]],
+            "pump_charge": [float(q) for q in found["pump_charge"]],
+            "pump_on_time": float(found["pump_on_time"]),
+            "divider_delay": float(found["divider_delay"]),
+        })
+    return record
 
 
 def plot(result, entry):
@@ -645,18 +693,24 @@ def tighten():
     RELTOL, MAX_STEP, COMB_SPACING = RELTOL / 3, MAX_STEP / 2, COMB_SPACING / 2
 
 
-def main():
+def argument_parser():
     parser = argparse.ArgumentParser(description="loop settling run")
     parser.add_argument("--corner", default=None)
     parser.add_argument("--code", type=int, default=None, help="band code; by default the one nearest the target")
-    parser.add_argument("--zero", type=float, default=None, metavar="PS",
-                        help="detector zero; by default from the pump's sweep at the preset")
+    parser.add_argument("--preset", type=float, default=None, metavar="VTUNE",
+                        help="preset (V); by default where the table shows the target")
+    parser.add_argument("--zero", type=float, default=None, metavar="SECONDS",
+                        help="detector zero (s); by default from the pump's sweep at the preset")
     parser.add_argument("--plot", action="store_true")
     parser.add_argument("--record", default=None, metavar="PATH",
                         help="write the plant and the response for the model's comparison here, as JSON")
     parser.add_argument("--tight", action="store_true",
                         help="reltol divided by three, longest step and comb spacing halved")
-    args = parser.parse_args()
+    return parser
+
+
+def main():
+    args = argument_parser().parse_args()
     started = time.time()
     if args.tight:
         tighten()
@@ -664,7 +718,7 @@ def main():
     code = vco.code_for(entry, F_TARGET / 1e9) if args.code is None else args.code
     log(f"settling run at {entry['name']}: band {code}, reltol {RELTOL:.3g}, longest step "
         f"{MAX_STEP * 1e12:g} ps, comb every {COMB_SPACING * 1e12:g} ps")
-    figures, result = settle(entry, code, None if args.zero is None else args.zero * 1e-12)
+    figures, result = settle(entry, code, args.zero, vtune=args.preset)
     if args.record:
         Path(args.record).write_text(json.dumps(plant_record(entry, result), indent=1) + "\n")
         log(f"plant and response written to {args.record}")

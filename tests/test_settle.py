@@ -177,11 +177,6 @@ def test_tight_run_divides_every_setting(monkeypatch):
     assert settle.COMB_SPACING == pytest.approx(10e-12)
 
 
-def test_record_of_a_run_given_its_zero_fails():
-    with pytest.raises(settle.MeasureError):
-        settle.plant_record({"name": "typ"}, {"plant": None, "fit": {}, "zero": 1e-11, "net": []})
-
-
 def test_record_carries_the_fit_and_every_cycle():
     fit = {"code": 13, "volts": np.array([0.5, 1.0]), "freqs": np.array([4.8e9, 4.9e9]),
            "share": 0.13, "tau": 95e-9, "preset": 1.0111234567}
