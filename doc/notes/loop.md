@@ -260,3 +260,80 @@ At 1e-4, 50 ps and 20 ps the settled rows moved by 0.22 ppm and 0.70 ps, inside 
 The second setting costs about 1.7 times the first, and the settling run now takes 1808 to 1908 core seconds a corner beside four other simulations, longer than the transistor run, so it sets the loop bench's wall time.
 
 A breakpoint can be written twice at one time in the run's waves. At fast, the first run at 1e-4 stopped on its check that the oscillator's phase rises through the run, because the two points at 1.393348 us differed by 1e-11 cycles of phase and no time. The check and the edge times now keep the later of two points at one time.
+
+## 27. One preset and one zero sweep for both runs
+
+The loop bench takes the band preset and the detector zero once, before either run starts, and both runs start from them. The preset is the transistor run's own (section 14): three oscillator points on the band, the quadratic through them, and the vtune at which it reaches the tank frequency that trap shows as the target at the run's fixed step of 1/(50 f). The zero comes from the leading points of the pump's held sweep at that vtune (section 21). The transistor run is given the band, vtune, K_vco, zero and the sweep's source shift, and runs only its fractional case for the lean. The settling run is given the band, vtune and zero, and the model's comparison takes the pump's part of its plant from the same sweep. Each value goes on the child's command line as the shortest text that reads back as the same double, so both runs start from exactly the numbers that the bench found. The bench refuses a settling record whose band or preset is not its own, or that carries a pump of its own.
+
+Until now the two runs sat about 0.1 V apart, at 1.1107 V and 1.0111 V at typical in the clean-clone sign-off run of 6926654, because trap at 50 steps a cycle runs the transistor oscillator about 1316 ppm slow of its tank, while the settling run's table held the tank's own frequencies. One sweep can serve both runs only at one level, so the settling run's oscillator now holds the fit's table as trap shows it at the transistor run's step, atan(πfh)/(πh) for each point's frequency f with h = 1/(50 × 4.9 GHz). That table crosses the target at the transistor run's level. The fit itself keeps the tank's frequencies, and so does the model bench, which reads it. The warp lowers the settling oscillator's slope by 0.39%. In that sign-off run the zeros at the two levels differed by 0.46 to 1.16 ps (10.36 and 10.89 ps at typical).
+
+The preset points do not put the settling oscillator exactly on the target at the shared preset (24.6 ppm above it at typical). The settling run therefore places its reference against the closing divider edge alone, and starts with that frequency error beside its 50 ps step, as the transistor run starts with its own. The check that every divider edge before the closing one lay within 1 fs of lock cannot hold off the target and was dropped. The run instead refuses a preset at which its oscillator departs from the target by more than 1000 ppm. The model starts from the same table and preset, so it carries the same frequency error.
+
+### 27.1 The fit at the preset
+
+The settling run's oscillator is the fit, and the model takes its plant from the same fit, so an error in the fit moves both alike and the agreement row cannot catch it (Plan review, DR-29). The bench therefore reads, with no new deck, the settling run's table at the shared preset and the quadratic through the transistor run's three preset points at the same vtune, both as trap shows them at the run's step. Table 27a lists the figures that it prints.
+
+| Figure | Definition |
+|--------|------------|
+| fit_freq_ghz | rate of the settling run's oscillator at the preset, on the line between the fit's two points about it |
+| points_freq_ghz | rate of the preset points' quadratic at the preset, the target by construction |
+| fit_freq_error_ppm | fit_freq_ghz against points_freq_ghz, held by loop_fit_frequency |
+| fit_kvco_mhz_per_v | slope of the fit's line about the preset |
+| points_kvco_mhz_per_v | slope of the preset points' quadratic at the preset |
+| fit_kvco_error_pct | fit_kvco_mhz_per_v against points_kvco_mhz_per_v, printed only |
+
+The row loop_fit_frequency holds fit_freq_error_ppm within ±152 ppm at every corner, the resolution of the preset points' reading. Each oscillator point is read over 10 cycles after 6 settling cycles through the steps that trap took, and that read lies within 18.3, 46.7 and 67.5 ppm of a read over 30 cycles at 100 steps a cycle at typ, slow and fast (Tank design notes, section 3, Table 2). The quadratic through three equally spaced points weights their errors by its Lagrange basis, whose magnitudes add up to at most 1.25 anywhere between the outer points. The fit's line weights the errors of its two points by at most 1 in all. With every point off by the worst read of 67.5 ppm, in the signs that part the two readings most, the fit and the preset points differ by up to 2.25 × 67.5 = 151.9 ppm, so the limit is 152 ppm. The warp is the same for both readings and adds nothing.
+
+This bound leaves out how far each interpolant departs from the curve between its points, which the points alone cannot show. Against the seven points of the sign-off run of 6926654, the quadratic through its three points departs by up to 153 ppm inside its span at fast (at 1.042 and 1.583 V), while at the preset the two readings differed by 24.8, −20.3 and 90.5 ppm at typ, slow and fast (recomputed from the five places of that run's logs). A right fit can therefore come close to the limit on a band whose curve bends more between the preset points.
+
+A fit read wrong moves the figure by far more. Left at the tank's frequencies without the warp, the settling oscillator reads about 1316 ppm high. Points unwarped for their longest step of a 30th of a period while the step control took shorter ones, as the oscillator bench once read them, read 839 ppm high on band 14 at typical (Tank design notes, section 8), and about 1250 ppm high at 37 steps a cycle. A neighbouring band reads 4600 to 7200 ppm off. How far the rate moves with the wrong loads was not measured here, and the row catches any load error that moves it by more than 152 ppm. tests/test_loop_shared.py holds the first two cases and a 460 ppm shift against the row's own limit.
+
+The slope difference is printed and not held. The fit's segments on band 13 at typical run from 60.1 to 69.3 MHz/V, and neighbouring segments differ by up to 11% (60.8 against 68.6 MHz/V about 1.5 V), because the varactor's four staggered pairs bend the curve (Tank design notes, section 1). The quadratic through points 0.45 V apart smooths these bends, and the line between points 0.25 V apart follows one of them, so the two slopes at the preset differed by −2.09, +1.53 and −4.29% at typ, slow and fast in the sign-off run of 6926654, and by −2.07, +1.85 and −4.55% in the runs of section 27.3, with the fit right. The read resolves the slope between neighbouring points to 0.39 to 0.85% (Tank design notes, Table 2), so no limit at that resolution would pass a right fit, while the wrong steps named above move the slope by less than 1%.
+
+### 27.2 The comparison's core seconds
+
+model_core_s was the bench's core seconds, its own and those of every process it had reaped, after the comparison less before it, so a run reaped inside that window added its whole run. The comparison now counts the CPU time of its own thread and of the processes reaped while it runs, and the bench reaps no run while the comparison runs. A finished run is first waited for without being reaped, its wall time is read, and it is reaped once the comparison has ended.
+
+### 27.3 Runs
+
+The bench was run at typical, fast and slow on the tree of commit c24bd29 (`signoff sim signoff/echolock.toml loop --corner CORNER -j 2 --out build/...`, one after the other, beside three to four simulations of other work on the host, run folders not kept). Table 27b lists what it printed against the same corners of the clean-clone sign-off run of 6926654.
+
+| Figure | typ, this run | typ, 6926654 | fast, this run | fast, 6926654 | slow, this run | slow, 6926654 |
+|--------|---------------|--------------|----------------|---------------|----------------|---------------|
+| fit_freq_error_ppm | +24.61 | not printed | +96.77 | not printed | −23.60 | not printed |
+| fit_kvco_error_pct | −2.074 | not printed | −4.548 | not printed | +1.853 | not printed |
+| settle_preset_vtune_v | 1.111 | 1.011 | 1.145 | 1.035 | 1.116 | 1.023 |
+| settle_kvco_mhz_per_v | 65.80 | 66.06 | 62.97 | 69.18 | 68.46 | 68.73 |
+| settle_detector_zero_ps | 10.36 | 10.89 | 12.61 | 13.07 | 6.934 | 8.091 |
+| settle_freq_error_ppm | 2.106 | 2.693 | 1.045 | 3.222 | 2.85 | 1.987 |
+| settle_phase_error_ps | 0.6723 | 1.221 | 2.811 | 3.58 | 1.384 | 1.212 |
+| settle_time_us | 0.196 | 0.18 | 0.244 | 0.18 | 0.188 | 0.188 |
+| model_error_pct | 6.588 | 5.788 | 4.536 | 6.63 | 5.474 | 5.641 |
+| start_freq_error_ppm | −61.35 | −61.42 | −16.07 | −16.04 | −120.8 | −120.8 |
+| hold_freq_error_ppm | 125.6 | 125.6 | 89.27 | 89.27 | 175.8 | 175.8 |
+| hold_phase_error_ps | 8.562 | 8.566 | 8.631 | 8.63 | 11.84 | 11.84 |
+| count_errors, sign_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| detector_zero_ps | 10.36 | 10.36 | 12.61 | 12.61 | 6.934 | 6.934 |
+| pump_lean_ps | −0.7136 | −0.7136 | 1.385 | 1.385 | −0.06232 | −0.06232 |
+| balance_ps | −1.057 | −1.057 | −0.2195 | −0.2198 | 0.02686 | 0.02693 |
+| power_mw | 56.9 | 56.9 | 71.24 | 71.24 | 45.63 | 45.63 |
+
+The transistor run printed the same figures as in the sign-off run at every corner, within 0.01 ps of hold phase, 0.07 ppm of start frequency and 0.0003 ps of balance, because its preset, zero and lean are the same and only the filter's preset voltage is now written in full precision. The settling run's figures moved because the run now sits 0.1 V higher and starts off the target. At typical settle_freq_error_ppm moved by 0.59 ppm, settle_phase_error_ps by 0.55 ps and model_error_pct by 0.80 points, each inside a tenth of its margin (0.73 ppm, 0.88 ps and 1.42 points), the spread that the convergence rule allows (section 26). The net phase course differed from the sign-off run's by up to 3.9 ps (cycle 29), and it settled to a mean of −0.21 ps over its last 64 cycles against +0.38 ps.
+
+At fast three figures moved by more than that spread. settle_freq_error_ppm moved by 2.18 ppm, settle_phase_error_ps by 0.77 ps and model_error_pct by 2.09 points, against a tenth of their margins of 0.68 ppm, 0.64 ps and 1.34 points, all three towards their ideal. The settling run at fast now sits on the fit's line from 1.042 to 1.312 V, whose slope as the run's step shows it is 62.97 MHz/V, where it sat on the line below at 69.18 MHz/V, and it starts 96.8 ppm above the target. Its net phase course differed from the sign-off run's by up to 13.9 ps (cycle 28), and it settled to a mean of 1.79 ps over its last 64 cycles against 2.59 ps. The rows stay met, each farther from its limit, and the model followed the run within 4.54% of its peak. These moves are the change of the settling run's level and slope, not numerical spread, and they make the settling run hold the loop where the transistor run holds it.
+
+At slow, where the convergence check was not made, settle_freq_error_ppm moved by 0.86 ppm away from its ideal, just past a tenth of its margin (0.80 ppm), while settle_phase_error_ps moved by 0.17 ps and model_error_pct by 0.17 points. The settling run there sits 0.09 V higher on a line of 68.46 MHz/V against 68.73 MHz/V and starts 23.6 ppm below the target. Its course differed from the sign-off run's by up to 2.9 ps (cycle 33), and it settled to a mean of 0.70 ps over its last 64 cycles against 0.41 ps. Whether the 0.86 ppm is the level or the run's numerical spread at slow was not traced.
+
+Table 27c lists the time of the runs.
+
+| Part, wall / core (s) | typ, this run | typ, 6926654 | fast, this run | fast, 6926654 | slow, this run | slow, 6926654 |
+|-----------------------|---------------|--------------|----------------|---------------|----------------|---------------|
+| preset and zero sweep, in the bench | 69 / 69 | with the runs | 83 / 83 | with the runs | 70 / 70 | with the runs |
+| transistor run | 523 / 519 | 971 / 695 | 669 / 659 | 1138 / 836 | 490 / 487 | 952 / 684 |
+| settling run | 1227 / 1223 | 1768 / 1453 | 1301 / 1293 | 1803 / 1512 | 1144 / 1143 | 1719 / 1432 |
+| comparison | 3 / 3 | 3 / 3 | 3 / 3 | 2 / 2 | 3 / 3 | 3 / 3 |
+| bench | 1299 / 1815 | 1793 / 2151 | 1388 / 2037 | 1838 / 2350 | 1218 / 1702 | 1744 / 2119 |
+
+The transistor run's figures of the sign-off run count the preset (21 to 29 core seconds) and that run's own zero sweep, and the settling run's count its own sweep. The amp bench took 70 core seconds at typical on this host between these runs (`signoff sim signoff/echolock.toml amp --corner typ`), against 80 in the sign-off run, where the loop bench ran beside seven other benches on 8 cores, so the two sets of times are not a like-for-like measure of the change. At typical the settling run's chain from the preset's end to the start of its run took 127 s here (fit, path deck and the shared sweep before them) and 244 s in the sign-off run (fit, path deck and its own sweep).
+
+The settling run sets the bench's wall time. Its chain holds the same decks as before, with the zero sweep ahead of its fit instead of after its path deck, so it is not longer. The transistor run sheds its own sweep and starts after the shared one. The bench runs one zero sweep a corner instead of two.
