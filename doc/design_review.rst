@@ -685,3 +685,119 @@ far with its repair and the run or test that covers it.
        and standby on a plant, agreement of the model with its own
        response and a failing case). The comparison's deck takes 3 to 5
        core seconds a corner.
+   * - R-29
+     - signoff starts each bench's corners in the order in which its rows
+       first appear, and the whole-loop rows stood after the spur samples,
+       so the longest bench started 6 to 16.5 minutes into the run and
+       ended last.
+     - Medium
+     - The locked limits list the whole-loop rows first, unchanged in
+       value, with an ``about`` for every row, and the loop bench is the
+       first bench of the configuration.
+     - ``signoff lock`` on the copied limits, and the bench times of the
+       clean-clone sign-off run (Sign-off run failures, section 11).
+   * - R-30
+     - The pump bench, the model bench and the filter bench ran the same
+       pump decks at every corner, the model's zeros at two more levels
+       took 28 sweep points each, and the model's margin module repeated
+       the filter bench's arithmetic with its own error type.
+     - Medium
+     - The model bench runs the pump's and the filter's decks once a
+       corner and prints their rows (model.pump_NAME, model.filter_NAME)
+       beside the model's parameters from the same records. The outer
+       zeros come from five points about the zero at vdd/2, widened only
+       where they do not bracket it. The open loop, the margin, the lag
+       and the least margin stand in the model's margin module alone,
+       with one error type.
+     - Every pump and filter row at every corner from the model bench.
+       The moved figures beside those of the run of 6926654 (Detector,
+       pump, filter and monitor design notes, section 42, Loop filter
+       design notes, section 10, Loop model design notes, section 8), the
+       five-point zero against a pump held at it for 12 cycles, and
+       tests/test_filter.py and tests/test_level_prefix.py.
+   * - R-31
+     - The pump's output noise gives 0.88 of the 1.14 ps jitter estimate
+       at slow.
+     - Low
+     - None asked while the jitter row is met. The pump's device
+       contributions are to be read once the specification is built.
+     - Row jitter at slow, with the pump's share printed
+       (model.jitter_pump_est_ps).
+   * - R-32
+     - The fractional spur at 25 MHz is about −33 dBc, which no row
+       holds.
+     - Low
+     - The datasheet gives the figure with its method.
+     - Pending (datasheet).
+   * - R-33
+     - The results table showed the sampled row reference_spur as met
+       with no figure.
+     - Low
+     - The table shows a sampled row's worst sample and the number of
+       samples.
+     - tests/test_results.py, and the results table in the README.
+
+8. Findings from the review of the sign-off run's budget
+========================================================
+
+The change that made each measurement once a corner was reviewed with the
+plan before it was built. The table keeps each finding with its fix and the
+run or test that covers it, or its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-27
+     - The budget left out the faults' reruns and the build, and a
+       planted fault on a typical model row would rerun a whole long bench
+       on one or two cores.
+     - High
+     - The run record gives every bench's core seconds a corner, the
+       build and tests, the amp bench's yardstick, the cost of a fault's
+       rerun and the two-core case as a risk, so that faults are aimed at
+       short benches or the jitter row at slow. The loop bench's two runs
+       share one preset and one zero sweep.
+     - Sign-off run failures, section 11, and row ci_time in
+       ``signoff/pending`` with its figure.
+   * - DR-28
+     - A tenth of the limit let a level move by most of its margin, and a
+       count or a zero-ideal error could never pass.
+     - Medium
+     - A figure moves by under a tenth of its margin, a zero-ideal error
+       by under a tenth of its limit and a count not at all, with reltol
+       divided by three and steps or spacing halved, at typical and the
+       corner of least margin.
+     - ``make converge`` and its record in each bench's notes, with
+       tests/test_converge.py for the deck transform.
+   * - DR-29
+     - The model and the settling run share the oscillator's fit, so
+       agreement alone cannot catch an error in it.
+     - Medium
+     - The loop bench holds the fit's frequency at the shared preset
+       against the transistor run's own preset points, and loop40 starts
+       from a 50 ps phase step at typical with the model held to its
+       response.
+     - Row loop_fit_frequency at every corner (Loop bench design notes,
+       section 27) and tests/test_loop_shared.py. The loop40 step is
+       pending until its next recorded run.
+   * - DR-30
+     - The reference spur was judged at typical alone, while K_vco and the
+       drive's skew are at their ends at slow and fast.
+     - Medium
+     - Row reference_spur_corners, the spur bench at slow and fast
+       without mismatch, −45 dBc.
+     - Row reference_spur_corners in the sign-off run.
+   * - DR-31
+     - The logic bench has no corners and benches share no results, so it
+       cannot take the window limits from the window bench.
+     - Medium
+     - The window bench holds lock_window to the ranges stated in the
+       architecture's section 6, and the logic bench counts flags against
+       the same ranges.
+     - Pending (lock_window_block, logic_bench).
