@@ -239,6 +239,15 @@ def run(deck, name, timeout=3600, allow=()):
     if decks_only():
         write_decks({name: deck})
     path = workdir(name)
+    if tightening():
+        if name in own_tightening():
+            (path / "tightened.txt").write_text("tightened by the bench's own setting\n")
+        else:
+            try:
+                deck, changes = tighten(deck)
+            except SimulationError as error:
+                raise SimulationError(f"{name}: {error}; the convergence check runs no deck untightened") from error
+            (path / "tightened.txt").write_text("\n".join(changes) + "\n")
     (path / "deck.sp").write_text(deck)
     env = dict(os.environ, HOME=str(path), PDK_ROOT=str(PDK.parent),
                PDK="ihp-sg13g2")
@@ -270,6 +279,162 @@ def run(deck, name, timeout=3600, allow=()):
         raise SimulationError(f"{name}: operating point from ngspice's transient op, but its {needing} "
                               f"need a converged one (see {path}/ngspice.log)")
     return path, log
+
+
+# ----------------------------------------------------------------------------
+# Convergence check: reltol divided by three, steps and sweep spacing halved
+# ----------------------------------------------------------------------------
+
+# `make converge` sets TIGHTEN, and every deck that run() is given is
+# rewritten before it runs. TIGHTEN_OWN names decks that the bench has
+# already tightened by its own flag (the settling run's --tight), so they run
+# as built and are not tightened twice.
+TIGHTEN = "ECHOLOCK_TIGHTEN"
+TIGHTEN_OWN = "ECHOLOCK_TIGHTEN_OWN"
+
+RELTOL_DEFAULT = 1e-3            # ngspice's own, where a deck sets none
+SWEEPS = {"dec", "oct", "lin"}
+OPTION_WORDS = {".option", ".options", ".opt", "option", "options"}
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+         "meg": 1e6, "g": 1e9, "t": 1e12, "mil": 25.4e-6}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[fpnumkgt])?([a-z]*)$")
+
+
+def tightening():
+    return os.environ.get(TIGHTEN, "") not in ("", "0")
+
+
+def own_tightening():
+    return {name for name in re.split(r"[,\s]+", os.environ.get(TIGHTEN_OWN, "")) if name}
+
+
+def spice_number(word):
+    """A SPICE number with its scale letters (2p, 100meg, 1e6)."""
+    found = NUMBER.match(word.strip().lower())
+    if not found:
+        raise SimulationError(f"cannot read {word!r} as a number")
+    return float(found.group(1)) * SCALE.get(found.group(2) or "", 1.0)
+
+
+def _tran(words):
+    """tran tstep tstop [tstart [tmax]] [uic] with tstep and the longest step
+    halved. Without tmax ngspice takes the smaller of tstep and a fiftieth
+    of the span, so that is halved and written out."""
+    flags = [word for word in words[1:] if word.lower() == "uic"]
+    values = [spice_number(word) for word in words[1:] if word.lower() != "uic"]
+    if not 2 <= len(values) <= 4:
+        raise SimulationError(f"cannot read the transient {' '.join(words)!r}")
+    step, stop = values[0], values[1]
+    start = values[2] if len(values) > 2 else 0.0
+    longest = values[3] if len(values) > 3 and values[3] > 0 else min(step, (stop - start) / 50)
+    return [words[0], f"{step / 2:.6g}", f"{stop:.9g}", f"{start:.9g}", f"{longest / 2:.6g}"] + flags
+
+
+def _sweep(words):
+    """ac, noise and sp sweeps with twice the points a decade or octave, and
+    the spacing of a linear sweep halved. A single frequency has no spacing."""
+    index = next((k for k, word in enumerate(words) if word.lower() in SWEEPS), None)
+    if index is None or index + 3 >= len(words):
+        raise SimulationError(f"cannot read the sweep {' '.join(words)!r}")
+    try:
+        points = int(words[index + 1])
+        spice_number(words[index + 2]), spice_number(words[index + 3])
+    except (ValueError, IndexError) as error:
+        raise SimulationError(f"cannot read the sweep {' '.join(words)!r}") from error
+    if points < 1:
+        raise SimulationError(f"no points in the sweep {' '.join(words)!r}")
+    if words[index].lower() == "lin":
+        points = points if points == 1 else 2 * points - 1
+    else:
+        points *= 2
+    return words[:index + 1] + [str(points)] + words[index + 2:]
+
+
+def _dc(words):
+    """dc src start stop step [src2 start2 stop2 step2] with each step halved."""
+    if len(words) not in (5, 9):
+        raise SimulationError(f"cannot read the sweep {' '.join(words)!r}")
+    out = list(words)
+    for index in range(4, len(words), 4):
+        step = spice_number(words[index])
+        for value in words[index - 2:index]:
+            spice_number(value)
+        if step == 0:
+            raise SimulationError(f"zero step in {' '.join(words)!r}")
+        out[index] = f"{step / 2:.6g}"
+    return out
+
+
+def _options(line):
+    """An option line with every reltol divided by three; (line, found)."""
+    found = []
+
+    def divided(match):
+        value = spice_number(match.group(2))
+        found.append(value)
+        return f"{match.group(1)}{value / 3:.6g}"
+
+    line = re.sub(r"(\breltol\s*=\s*)(\S+)", divided, line, flags=re.I)
+    return line, found
+
+
+TIGHTENERS = {"tran": _tran, "ac": _sweep, "noise": _sweep, "sp": _sweep, "dc": _dc}
+PLAIN = {"op", "tf", "pz", "sens"}
+
+
+def tighten(deck):
+    """The deck with every reltol divided by three, each transient's step and
+    longest step halved and each sweep's spacing halved; (deck, changes).
+
+    An analysis or an option that cannot be read raises, so that no deck
+    runs untightened. A deck that sets no reltol gets a third of ngspice's
+    default."""
+    lines = deck.splitlines()
+    out, changes, reltols = [], [], 0
+    control, index = False, 0
+    while index < len(lines):
+        line = lines[index]
+        index += 1
+        words = line.split()
+        if not words or words[0].startswith("*") or not out:
+            out.append(line)
+            continue
+        word = words[0].lower()
+        if word == ".control":
+            control = True
+        elif word == ".endc":
+            control = False
+        command = word[1:] if word.startswith(".") and not control else word
+        is_option = word in OPTION_WORDS and (word.startswith(".") != control)
+        if (command in TIGHTENERS or command in PLAIN or command == "disto" or is_option) \
+                and (control or word.startswith(".")):
+            # continuation lines belong to the command they follow
+            while index < len(lines) and lines[index].lstrip().startswith("+"):
+                line += " " + lines[index].lstrip()[1:].strip()
+                index += 1
+            words = line.split()
+            if is_option:
+                new, found = _options(line)
+                reltols += len(found)
+                if found:
+                    changes.append(f"{line.strip()}  ->  {new.strip()}")
+                out.append(new)
+                continue
+            if command == "disto":
+                raise SimulationError(f"no tightening is defined for {line.strip()!r}")
+            if command in TIGHTENERS:
+                new = " ".join(TIGHTENERS[command](words))
+                changes.append(f"{line.strip()}  ->  {new}")
+                out.append(new)
+                continue
+        elif "reltol" in line.lower() and not word.startswith("*"):
+            raise SimulationError(f"reltol outside an option line: {line.strip()!r}")
+        out.append(line)
+    if reltols == 0:
+        out.insert(1, f".option reltol={RELTOL_DEFAULT / 3:.6g}")
+        changes.append(f"no reltol set  ->  .option reltol={RELTOL_DEFAULT / 3:.6g}")
+    return "\n".join(out) + "\n", changes
 
 
 # ----------------------------------------------------------------------------
