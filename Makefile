@@ -7,8 +7,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := bias divider pump filter monitor amp vco isf
 CORNER  ?= typ
+CI      ?= build/signoff/echolock
 
-.PHONY: all run check test signoff pending bench decks results loop40 loop10 settle settle-tight agreement model model-speed pump-startup pump-fractional vco-read-check lock plots clean
+.PHONY: all run check test signoff pending bench decks results loop40 loop10 settle settle-tight agreement model model-speed pump-startup pump-fractional vco-read-check converge lock plots clean
 
 all: run
 
@@ -107,3 +108,9 @@ pump-fractional:
 # The oscillator bench's short read against 30 cycles and 100 steps a cycle
 vco-read-check:
 	$(PYTHON) -m benches.vco --corner $(CORNER) --read-check $(CODE)
+
+# One bench at one corner with reltol divided by three and its steps and
+# sweep spacing halved, each figure beside CI's (BENCH may also be loop or
+# pump-noise; BASE=run compares with the bench run here untightened)
+converge:
+	$(PYTHON) -m benches.converge $(BENCH) --corner $(CORNER) --ci $(CI) $(if $(BASE),--base $(BASE))
