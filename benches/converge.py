@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import spice
+from benches.measure import MeasureError
 
 ROOT = spice.ROOT
 CONFIG = ROOT / "signoff" / "echolock.toml"
@@ -319,7 +320,7 @@ def main(argv=None):
                                         "use --base run")
                 base_run = None
                 source = f"CI, {ci_path}"
-    except (ConvergeError, spice.SimulationError) as error:
+    except (ConvergeError, spice.SimulationError, MeasureError) as error:
         log(f"converge: {error}")
         return 1
 
