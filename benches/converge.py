@@ -324,9 +324,15 @@ def main(argv=None):
         log(f"converge: {error}")
         return 1
 
+    notes = []
+    if bench == "loop":
+        # the ten-cycle transistor run is not part of this check
+        left = sorted(name for name in base if name not in tight and name not in TIMES)
+        base = {name: value for name, value in base.items() if name in tight}
+        notes.append(f"Not rerun here, so not compared: {', '.join(left) or 'nothing'}.")
     lines, failed = compare(figure_bench, corner, base, tight)
     facts = [f"# Convergence of {bench} at {corner}", "",
-             f"Tree: {tree()}. Base: {source}.", ""]
+             f"Tree: {tree()}. Base: {source}.", *notes, ""]
     for label, run in (("Base run", base_run), ("Tightened run", tight_run)):
         if run is not None:
             facts.append(f"{label}: `{run['command']}`, exit {run['exit']}, wall {run['wall']:.0f} s, "
