@@ -203,3 +203,44 @@ The varactor's gates sit on vtune and its wells are coupled to the tank and bias
 | fast, band 22 (%) | 85.6 | 86.4 | 87.2 | 88.8 | 90.1 | 91.2 | 92.4 |
 
 About 12 to 14% of K_vco arrives late, and the step is still 8% short after 50 ns, so the tail holds more than one time constant. A stiffer well bias would cost tank Q, because the bias resistors load the tank through the coupling capacitors, so the lag is kept and modelled. The filter bench measures the lagging share on its own bands and takes its phase margin with the lag at the time constant that gives the least margin (Loop filter design notes, section 7).
+
+## 11. Convergence record
+
+Every deck of the bench was run once more with reltol divided by three and its steps halved, by `make converge BENCH=vco CORNER=...` with CI=/work/ci-6926654 (benches/converge.py, through `signoff sim` at one core). The header's reltol fell from 1e-4 to 3.3e-5, each band, step and restart run's step and longest step were halved (60 steps a cycle at the longest for the band decks), and the base path's DC sweep took half its step. The oscillator decks that place the preset points are the same band decks, so they were tightened with the runs they place. The figures were compared with the clean-clone sign-off run of commit 6926654. Slow holds the two least margins of the bench's rows, tuning_high_margin (28 MHz) and tank_thin_oxide (32 mV), and fast holds the least margins of tuning_low_margin, tank_vce and tank_forward_vbc, so all three corners were run. Table 5 lists each figure that a row judges, with the allowed move at a tenth of its margin in the CI run.
+
+| Corner | Figure | Row | CI | Tightened | Move | Allowed move | Inside |
+|--------|--------|-----|----|-----------|------|--------------|--------|
+| typ | fmin_ghz | tuning_low_margin | 4.428 | 4.427 | −0.001 | 0.0276 | yes |
+| typ | fmin_ghz | tuning_low | 4.428 | 4.427 | −0.001 | 0.0372 | yes |
+| typ | fmax_ghz | tuning_high_margin | 5.397 | 5.397 | 0 | 0.0256 | yes |
+| typ | fmax_ghz | tuning_high | 5.397 | 5.397 | 0 | 0.0357 | yes |
+| typ | overlap_min_pct | band_overlap | 70.45 | 70.4 | −0.05 | 4.045 | yes |
+| typ | vce_max_v | tank_vce | 1.453 | 1.453 | 0 | 0.0147 | yes |
+| typ | vbc_fwd_max_v | tank_forward_vbc | 0.133 | 0.1334 | +0.0004 | 0.0267 | yes |
+| typ | vcb_max_v | tank_vcb | 1.095 | 1.095 | 0 | 0.1905 | yes |
+| typ | lv_pair_max_v | tank_thin_oxide | 1.2 | 1.2 | 0 | 0.012 | yes |
+| typ | restart_ns | vco_restart | 8.52 | 8.51 | −0.01 | 19.15 | yes |
+| slow | fmin_ghz | tuning_low_margin | 4.217 | 4.217 | 0 | 0.0487 | yes |
+| slow | fmin_ghz | tuning_low | 4.217 | 4.217 | 0 | 0.0583 | yes |
+| slow | fmax_ghz | tuning_high_margin | 5.169 | 5.169 | 0 | 0.0028 | yes |
+| slow | fmax_ghz | tuning_high | 5.169 | 5.169 | 0 | 0.0129 | yes |
+| slow | overlap_min_pct | band_overlap | 62.11 | 62.07 | −0.04 | 3.211 | yes |
+| slow | vce_max_v | tank_vce | 1.392 | 1.392 | 0 | 0.0208 | yes |
+| slow | vbc_fwd_max_v | tank_forward_vbc | 0.05781 | 0.05842 | +0.00061 | 0.03422 | yes |
+| slow | vcb_max_v | tank_vcb | 0.9955 | 0.9951 | −0.0004 | 0.2005 | yes |
+| slow | lv_pair_max_v | tank_thin_oxide | 1.288 | 1.288 | 0 | 0.0032 | yes |
+| slow | restart_ns | vco_restart | 13.37 | 13.36 | −0.01 | 18.66 | yes |
+| fast | fmin_ghz | tuning_low_margin | 4.663 | 4.663 | 0 | 0.0041 | yes |
+| fast | fmin_ghz | tuning_low | 4.663 | 4.663 | 0 | 0.0137 | yes |
+| fast | fmax_ghz | tuning_high_margin | 5.637 | 5.638 | +0.001 | 0.0496 | yes |
+| fast | fmax_ghz | tuning_high | 5.637 | 5.638 | +0.001 | 0.0597 | yes |
+| fast | overlap_min_pct | band_overlap | 75.94 | 75.91 | −0.03 | 4.594 | yes |
+| fast | vce_max_v | tank_vce | 1.517 | 1.517 | 0 | 0.0083 | yes |
+| fast | vbc_fwd_max_v | tank_forward_vbc | 0.277 | 0.276 | −0.001 | 0.0123 | yes |
+| fast | vcb_max_v | tank_vcb | 1.295 | 1.294 | −0.001 | 0.1705 | yes |
+| fast | lv_pair_max_v | tank_thin_oxide | 1.26 | 1.26 | 0 | 0.006 | yes |
+| fast | restart_ns | vco_restart | 6.606 | 6.6 | −0.006 | 19.34 | yes |
+
+The bench prints four significant digits, so a move under the last digit reads as zero. In the runs' tuning tables, which give five decimals, the top of the range at slow went from 5.16887 to 5.16906 GHz, 0.19 MHz against the 2.8 MHz allowed by tuning_high_margin, and the bottom at fast from 4.66299 to 4.66303 GHz, 0.04 MHz against the 4.1 MHz allowed by tuning_low_margin. For every other figure the allowed move is at least three times the last printed digit.
+
+The tightened runs took 232, 249 and 369 core seconds at typ, slow and fast (wall 233, 251 and 372 s, each beside three other simulations), against 212, 195 and 327 core seconds in the CI run, whose host ran about eight simulations at once. The typical and slow runs were started from the files of commit 0af2abc before they were committed, and the fast run ran on the tree of commit 4a86673, whose decks are the same. The bench keeps its setting.
