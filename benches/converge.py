@@ -294,6 +294,7 @@ def main(argv=None):
     out = Path(args.out or ROOT / "build" / "converge" / f"{bench}-{corner}").resolve()
     out.mkdir(parents=True, exist_ok=True)
     spice.corner(corner)
+    started_on = tree()
     figure_bench = "model" if bench == "pump-noise" else bench
     try:
         if bench == "pump-noise":
@@ -332,7 +333,7 @@ def main(argv=None):
         notes.append(f"Not rerun here, so not compared: {', '.join(left) or 'nothing'}.")
     lines, failed = compare(figure_bench, corner, base, tight)
     facts = [f"# Convergence of {bench} at {corner}", "",
-             f"Tree: {tree()}. Base: {source}.", *notes, ""]
+             f"Tree at the start: {started_on}. Base: {source}.", *notes, ""]
     for label, run in (("Base run", base_run), ("Tightened run", tight_run)):
         if run is not None:
             facts.append(f"{label}: `{run['command']}`, exit {run['exit']}, wall {run['wall']:.0f} s, "

@@ -166,3 +166,14 @@ C2 was raised from 2.0 to 2.2 pF (38.25 µm square) so that the largest modulato
 | fast | 57.27 | 56.61 |
 
 The margin lost is under 1 deg at every corner, as the pole's move predicted, and filter_phase_margin stays met by 4.7 deg at slow. The spur bench at typical (four of its mismatch samples) gave a reference spur of -92.1 to -87.1 dBc on the new C2.
+
+## 10. Convergence record
+
+Every deck of the bench was run once more with reltol divided by three and its steps and sweep spacing halved, by `make converge BENCH=filter CORNER=...` with CI=/work/ci-6926654 (benches/converge.py, through `signoff sim` at one core), and compared with the clean-clone sign-off run of commit 6926654. The impedance deck's AC sweeps took 80 points a decade in place of 40, while its element reading at 1 MHz is one point and has no spacing to halve. The pump deck's DC sweeps took 25 mV steps in place of 50 mV, and the pump's gain decks and the oscillator's band and step decks, which place the bands and the lag, took reltol 3.3e-5 and half their step and longest step. Slow is the corner of least margin and typical the other corner run. The table gives the figure that the row judges, with the allowed move at a tenth of its margin in the CI run.
+
+| Corner | Figure | Row | CI | Tightened | Move | Allowed move | Inside |
+|--------|--------|-----|----|-----------|------|--------------|--------|
+| typ | pm_deg | filter_phase_margin | 56.19 | 56.11 | −0.08 | 0.619 | yes |
+| slow | pm_deg | filter_phase_margin | 54.73 | 54.66 | −0.07 | 0.473 | yes |
+
+At typical the point of least margin moved from 0.75 V at 2N 40.32 to 0.5 V at 2N 38.4, because the two points lie 0.03 deg apart in the CI run (56.22 and 56.19 deg), and the least margin moved by 0.08 deg. The gain moved by 1.8 µA (0.4%) and the lagging shares by up to 0.4 points. The tightened runs took 108 core seconds at typical and 129 at slow (wall 108 and 129 s, each beside three other simulations, on the tree of commit 772164c), against 93 and 102 core seconds in the CI run. The bench keeps its setting.

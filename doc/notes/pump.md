@@ -571,3 +571,38 @@ As the third attempt on the boost rule at fast, the trial of section 40 was run 
 | power_mw | 56.9 | 56.9 | | |
 
 With the kicks of section 40 (0.798, 0.600 and 0.438 V at fast, typ and slow with boost on) boost_window_v is 0.030, 0.301 and 0.499 V, so the rule allows boost at every corner, at fast inside a vtune span of 30 mV. That span is far less than a band step, so the logic can use boost at fast only where vtune sits within 15 mV of vdd/2. The boosted sources still need resizing before the logic asserts boost at all (section 34).
+
+## 42. Convergence record
+
+Every deck of the bench was run once more with reltol divided by three and its steps and sweep spacing halved, by `make converge BENCH=pump CORNER=...` with CI=/work/ci-6926654 (benches/converge.py, through `signoff sim` at one core), and compared with the clean-clone sign-off run of commit 6926654. The transients' reltol of 1e-4 fell to 3.3e-5 and their step and longest step from 2 and 20 ps to 1 and 10 ps (the held sweep, the outer-level sweeps, the drive, the calibration and the fractional run). The static decks' DC sweeps of the output took 12.5 mV steps in place of 25 mV, and the operating points took the tighter reltol. The C2 deck is one AC point and has no spacing to halve. Fast is the corner of least margin, with 30 mV of boost window and 99 ps of reset pulse margin, and it holds the least margins of the zero, skew-off and gate-overlap rows as well.
+
+The zero, slope, skew, gain, match, leakage and departure figures are errors whose ideal is zero, so a move is held to a tenth of the row's limit, and the flat-step count may not move. Every move of these figures is also inside a tenth of its margin, the stricter test, where the largest share is the gain error at typical, which moved 0.29 points against 0.39. Table 16 gives the figures that the rows judge.
+
+| Corner | Figure | Row | CI | Tightened | Move | Allowed move | Inside |
+|--------|--------|-----|----|-----------|------|--------------|--------|
+| typ | mismatch_max_pct | pump_match | 0.4028 | 0.4028 | 0 | 0.2 | yes |
+| typ | leakage_na | pump_leakage | 0.0002131 | 0.0002138 | +7e-07 | 0.1 | yes |
+| typ | boost_window_v | pump_boost_rule | 0.3008 | 0.3008 | 0 | 0.03008 | yes |
+| typ | flat_steps | pump_flat_steps | 0 | 0 | 0 | 0 | yes |
+| typ | gain_error_pct | pump_gain_linearity | 1.133 | 1.421 | +0.288 | 0.5 | yes |
+| typ | zero_offset_ps | pump_zero | 9.919 | 10.32 | +0.401 | 2.5 | yes |
+| typ | skew_on_ps | pump_skew_on | 22.02 | 22.03 | +0.01 | 3 | yes |
+| typ | skew_off_ps | pump_skew_off | −9.383 | −9.287 | +0.096 | 3 | yes |
+| typ | gate_overlap_margin_ps | pump_gate_overlap | 682.7 | 681.9 | −0.8 | 68.27 | yes |
+| typ | pulse_margin_ps | pump_reset_pulse | 187.3 | 186.8 | −0.5 | 18.73 | yes |
+| typ | zero_slope_ps_per_v | pump_zero_slope | −2.8 | −2.921 | −0.121 | 3 | yes |
+| typ | frac_departure_rms_ps | pump_frac_departure | 1.212 | 1.326 | +0.114 | 0.5 | yes |
+| fast | mismatch_max_pct | pump_match | 0.4121 | 0.412 | −0.0001 | 0.2 | yes |
+| fast | leakage_na | pump_leakage | 0.004174 | 0.004174 | 0 | 0.1 | yes |
+| fast | boost_window_v | pump_boost_rule | 0.03008 | 0.03008 | 0 | 0.003008 | yes |
+| fast | flat_steps | pump_flat_steps | 0 | 0 | 0 | 0 | yes |
+| fast | gain_error_pct | pump_gain_linearity | 0.6962 | 0.6568 | −0.0394 | 0.5 | yes |
+| fast | zero_offset_ps | pump_zero | 14.35 | 14.72 | +0.37 | 2.5 | yes |
+| fast | skew_on_ps | pump_skew_on | 21.5 | 21.67 | +0.17 | 3 | yes |
+| fast | skew_off_ps | pump_skew_off | −12.29 | −12.13 | +0.16 | 3 | yes |
+| fast | gate_overlap_margin_ps | pump_gate_overlap | 460.1 | 459.3 | −0.8 | 46.01 | yes |
+| fast | pulse_margin_ps | pump_reset_pulse | 98.78 | 97.82 | −0.96 | 9.878 | yes |
+| fast | zero_slope_ps_per_v | pump_zero_slope | −5.655 | −5.433 | +0.222 | 3 | yes |
+| fast | frac_departure_rms_ps | pump_frac_departure | 1.214 | 1.157 | −0.057 | 0.5 | yes |
+
+The tightened runs took 630 core seconds at typical and 660 at fast (wall 632 and 662 s, each beside three other simulations), against 432 and 466 core seconds in the CI run. The fast run was started from the files of commit 0af2abc before they were committed, and the typical run ran on the tree of commit 772164c. The bench keeps its setting.
