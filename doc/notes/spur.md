@@ -112,3 +112,16 @@ The first guess at the balance subtracted the divider's path from a source offse
 ### 6.3 Run time
 
 A run takes 2.7 to 3.8 core-minutes on a loaded machine, against an aim of 2. About half of it is the fractional run's 12 cycles at about 5.3 s a cycle, and the oscillator's three decks take about 30 s. Shorter fractional reads were not accurate enough (section 3.2), and the looser solver tolerance moved the figures by up to 5% (section 3.3). The 8 samples of the reference_spur row therefore take about 25 core-minutes at one corner.
+
+## 7. Convergence record
+
+Every deck of the bench was run once more with reltol divided by three and its steps halved, by `make converge BENCH=spur CORNER=...` (benches/converge.py, through `signoff sim` at one core with no mismatch sample). The pump's phase decks took reltol 3.3e-5 in place of 1e-4 and a step and longest step of 1 and 50 ps in place of 2 and 100 ps, and the oscillator's band decks, which place the band, the lock vtune and K_vco, took the same tightening. Slow is the corner of least margin, at −85.56 dBc against −45 dBc, and it was compared with the clean-clone sign-off run of commit 6926654 (CI=/work/ci-6926654). The sign-off run takes typical only with its 8 mismatch samples, so typical was run without mismatch twice on the tree of commit 4a86673, once as built and once tightened (`make converge BENCH=spur CORNER=typ BASE=run`). The table gives the figure that the rows judge, with the allowed move at a tenth of its margin in the base run. The spur figures are estimates from the simulated tuning ripple.
+
+| Corner | Figure | Row | Base | Tightened | Move | Allowed move | Inside |
+|--------|--------|-----|------|-----------|------|--------------|--------|
+| typ | ref_spur_dbc | reference_spur | −89.45 | −89.27 | +0.18 | 4.445 | yes |
+| slow | ref_spur_dbc | reference_spur_corners | −85.56 | −85.56 | 0 | 4.056 | yes |
+
+The reference spur is the fractional run's ripple at 125 MHz at both corners, and it moved by 0.18 dB at most. The integer run's spur moved more, by 1.16 dB at typical (39.2 to 44.8 µV of ripple), and it lies 7.6 to 9.8 dB below the fractional one, so it does not set the figure. The fractional spur at 25 MHz moved by 0.02 dB or less. The balance that places the runs moved by 0.9 ps at typical and 1.7 ps at slow, and every integer run landed within 1.9 ps of its balance, inside the 5 ps at which the bench reruns it.
+
+At slow the tightened run took 105 core seconds (wall 105 s, beside three other simulations, on the tree of commit 772164c), against 90 core seconds in the CI run. At typical the run as built took 66 core seconds and the tightened run 93 (wall 66 and 94 s, one after the other, beside three other simulations). The bench keeps its setting.
