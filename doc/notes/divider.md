@@ -72,3 +72,16 @@ The final runs, made one after another with `ECHOLOCK_JOBS=1 python3 -m benches.
 | fast | 310 | 309 |
 
 The bench's unused bias_track outputs now end in the bias bench's own diode loads (an npn13G2 diode with a small rppd, through `bias.diode_load`), and the bias blocks come from `bias.bias_lines`, instead of lines of its own with nmos diodes. At typical the figures did not move: vbc_fwd_max_v 0.352 V, quadrature error 2.98 degrees, no count error, 202 core seconds (`python3 -m benches.divider --corner typ`, run folder not kept). Slow and fast were not rerun for this change.
+
+## 10. Convergence record
+
+The bench's transient was run once more with its reltol of 1e-3 divided by three and its step and longest step halved (100 steps a cycle of the faster rate in place of 50), by `make converge BENCH=divider CORNER=...` with CI=/work/ci-6926654 (benches/converge.py, through `signoff sim` at one core, on the tree of commit 4a86673), and compared with the clean-clone sign-off run of commit 6926654. The operating-point decks took the same reltol. Fast is the corner of least margin, with 24 mV left to divider_forward_vbc, and typical the other corner run. The table gives the figures that the rows judge. The count may not move, and the forward V_BC may move by a tenth of its margin in the CI run.
+
+| Corner | Figure | Row | CI | Tightened | Move | Allowed move | Inside |
+|--------|--------|-----|----|-----------|------|--------------|--------|
+| typ | count_errors | divider_count | 0 | 0 | 0 | 0 | yes |
+| typ | vbc_fwd_max_v | divider_forward_vbc | 0.352 | 0.352 | 0 | 0.0048 | yes |
+| fast | count_errors | divider_count | 0 | 0 | 0 | 0 | yes |
+| fast | vbc_fwd_max_v | divider_forward_vbc | 0.376 | 0.376 | 0 | 0.0024 | yes |
+
+The bench prints V_BC to the millivolt, which is under half of the 2.4 mV allowed at fast. Of the other figures the quadrature error moved by 0.01 deg and the converter's edge by 0.2 ps at fast, and every period's count of oscillator cycles by 0.001 cycle or less. At fast the tightened deck found no operating point from the guess (ngspice's transient op stopped on a time step too small at q.xql0), where the CI run found one, and the bench took its fallback without the load flop, as the final runs of section 9 did at fast. The tightened runs took 173 core seconds at typical and 198 at fast (wall 175 and 200 s, beside three other simulations), against 103 and 127 core seconds in the CI run. The bench keeps its setting.
