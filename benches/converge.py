@@ -37,8 +37,7 @@ COUNTS = {
     "flow.route_violations",
 }
 
-# The pump noise deck of the model bench, at the level its loop band puts
-# the pump output, with the jitter estimate's pump share scaled from it
+# Pump noise read where the model bench logs it
 NOISE_POINTS = (1e6, 1e7, 1e8)
 
 
@@ -172,27 +171,31 @@ def signoff_bench(bench, corner, out, tight):
     cells; the bench's printed figures and the run's facts."""
     command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "--corner", corner,
                "-j", "1", "--samples", "0", "--out", str(out)]
-    code, _, wall, core = execute(command, environment(tight), out.parent / f"{out.name}.log")
+    code, text, wall, core = execute(command, environment(tight), out.parent / f"{out.name}.log")
     report = out / "spec" / bench / corner / "command.log"
     if not report.is_file():
         raise ConvergeError(f"{' '.join(command)} exited {code} and left no {report}")
-    text = report.read_text()
-    figures = printed(text)
+    # signoff sim also exits non-zero for a row that is not met or not
+    # measured, so the bench's own exit is read from its report
+    failed = re.search(rf"the command of bench {re.escape(bench)} exited with (\d+)", text)
+    figures = printed(report.read_text())
     if not figures:
         raise ConvergeError(f"{report}: no figure printed")
-    return figures, {"command": " ".join(command), "exit": code, "wall": wall, "core": core}
+    return figures, {"command": " ".join(command), "exit": int(failed.group(1)) if failed else 0,
+                     "wall": wall, "core": core}
 
 
-def loop_bench(corner, out, tight):
-    """The settling run and the model's comparison on its record, as in
-    the Loop bench design notes: the settling run's own --tight for its
-    decks, the transform for the preset and pump decks it runs first."""
+def loop_bench(corner, out, tight, code):
+    """The settling run on band code and the model's comparison on its
+    record, as in the Loop bench design notes: the settling run's own
+    --tight for its decks, the transform for the preset and pump decks it
+    runs first."""
     python = sys.executable
     record = out / "settle.json"
     own = [f"settle_{corner}_paths", f"settle_{corner}_run"]
     env = environment(tight, own)
     env["SIGNOFF_DIR"] = str(out / "runs")
-    settle = [python, "-m", "benches.settle", "--corner", corner, "--record", str(record)]
+    settle = [python, "-m", "benches.settle", "--corner", corner, "--code", str(code), "--record", str(record)]
     settle += ["--tight"] if tight else []
     code, text, wall, core = execute(settle, env, out / "settle.log")
     if code != 0:
@@ -264,6 +267,16 @@ def ci_figures(ci, bench, corner):
     return printed(path.read_text()), path
 
 
+def loop_band(ci, corner):
+    path = Path(ci) / "spec" / "loop" / corner / "command.log"
+    if not path.is_file():
+        raise ConvergeError(f"{path} is missing: give the band with --code")
+    found = re.search(r"^preset: band (\d+)", path.read_text(), re.M)
+    if not found:
+        raise ConvergeError(f"{path}: no band preset logged; give it with --code")
+    return int(found.group(1))
+
+
 def noise_level(ci, corner):
     path = Path(ci) / "spec" / "model" / corner / "command.log"
     if not path.is_file():
@@ -288,6 +301,7 @@ def main(argv=None):
                         help="compare against the CI run, or against the bench run here untightened")
     parser.add_argument("--out", default=None, help="run folder, default build/converge/BENCH-CORNER")
     parser.add_argument("--level", type=float, default=None, help="pump-noise: output level (V)")
+    parser.add_argument("--code", type=int, default=None, help="loop: band code, by default the CI run's")
     args = parser.parse_args(argv)
 
     bench, corner = args.bench, args.corner
@@ -309,7 +323,11 @@ def main(argv=None):
             tight.update(scaled_tight)
             source = f"the same deck run here untightened ({base_run['command']})"
         else:
-            run = loop_bench if bench == "loop" else (lambda *a: signoff_bench(bench, *a))
+            if bench == "loop":
+                code = args.code if args.code is not None else loop_band(args.ci, corner)
+                run = lambda *given: loop_bench(*given, code)
+            else:
+                run = lambda *given: signoff_bench(bench, *given)
             tight, tight_run = run(corner, out / "tight", True)
             if args.base == "run":
                 base, base_run = run(corner, out / "base", False)
