@@ -27,3 +27,23 @@ The currents that the benches measured on the tracking bias are listed below (`p
 | buf_off_ua, disabled buffer on it_buf | 0.00005 | 0.0154 | 0.00001 |
 | supply_ua of the monitor with its reference | 75.6 | 63.9 | 89.3 |
 | buf_swing_mv into 200 fF a side | 889.9 | 805.5 | 968.3 |
+
+## 4. Convergence record of the amp, monitor and bias benches
+
+The amp and monitor benches were run once more at every corner with reltol divided by three and their steps and sweep spacing halved, by `make converge BENCH=... CORNER=...` with CI=/work/ci-6926654 (benches/converge.py, through `signoff sim` at one core, on the trees of commits 4a86673 to 336f6e7, which differ only in the checking script and the design notes, and the typical monitor run on the files of commit 0af2abc before they were committed), and compared with the clean-clone sign-off run of commit 6926654. The table gives the figures that the rows judge. amp_ok_core_off_v is an error whose ideal is zero, so its move is held to a tenth of the limit, and the other figures to a tenth of their margin in the CI run.
+
+| Corner | Figure | Row | CI | Tightened | Move | Allowed move | Inside |
+|--------|--------|-----|----|-----------|------|--------------|--------|
+| typ | amp_ok_running_v | amp_detect_running | 1.2 | 1.2 | 0 | 0.02 | yes |
+| typ | amp_ok_core_off_v | amp_detect_off | 6.762e-08 | 6.762e-08 | 0 | 0.02 | yes |
+| slow | amp_ok_running_v | amp_detect_running | 1.14 | 1.14 | 0 | 0.014 | yes |
+| slow | amp_ok_core_off_v | amp_detect_off | 7.855e-07 | 7.855e-07 | 0 | 0.02 | yes |
+| fast | amp_ok_running_v | amp_detect_running | 1.26 | 1.26 | 0 | 0.026 | yes |
+| fast | amp_ok_core_off_v | amp_detect_off | 4.871e-08 | 4.871e-08 | 0 | 0.02 | yes |
+| typ | thr_lo_v | monitor_low_window | 0.777 | 0.7769 | −0.0001 | 0.0077 | yes |
+| slow | thr_lo_v | monitor_low_window | 0.7299 | 0.7299 | 0 | 0.00299 | yes |
+| fast | thr_lo_v | monitor_low_window | 0.8223 | 0.8222 | −0.0001 | 0.00777 | yes |
+
+The amp runs took 138, 149 and 149 core seconds at typ, slow and fast against 80, 83 and 89 in the CI run, and the monitor runs 33, 37 and 35 against 20, 19 and 21, each beside three other simulations.
+
+The bias bench does not run under the check. Its pin sweep is a DC sweep of three levels (0.5, 1.0 and 1.5 V) whose first and last points the bench reads by their index, and with the step halved the sweep gave five points, so the bench stopped on its own check ("pin sweep did not give three points") at typ, slow and fast, with no figure. The bench must read the sweep by level before its buffer_swing figure can be checked this way.
