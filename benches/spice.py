@@ -381,6 +381,19 @@ def _options(line):
 
 TIGHTENERS = {"tran": _tran, "ac": _sweep, "noise": _sweep, "sp": _sweep, "dc": _dc}
 PLAIN = {"op", "tf", "pz", "sens"}
+INCLUDED_SETTINGS = re.compile(r"^\s*\.(options?|opt|control|tran|ac|dc|noise|sp|disto)\b", re.I | re.M)
+
+
+def _included(deck):
+    """Project files that the deck includes and that set an option or an
+    analysis, which the transform does not rewrite. The kit's files are not
+    read."""
+    found = []
+    for match in re.finditer(r"^\s*\.(?:include|lib)\s+(\S+)", deck, re.I | re.M):
+        path = Path(match.group(1).strip("'\""))
+        if path.is_file() and PDK not in path.parents and INCLUDED_SETTINGS.search(path.read_text()):
+            found.append(str(path))
+    return found
 
 
 def tighten(deck):
@@ -389,7 +402,11 @@ def tighten(deck):
 
     An analysis or an option that cannot be read raises, so that no deck
     runs untightened. A deck that sets no reltol gets a third of ngspice's
-    default."""
+    default. An included project file that sets an option or an analysis
+    raises too."""
+    settings = _included(deck)
+    if settings:
+        raise SimulationError(f"options or analyses in included files: {', '.join(settings)}")
     lines = deck.splitlines()
     out, changes, reltols = [], [], 0
     control, index = False, 0

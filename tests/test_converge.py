@@ -154,6 +154,15 @@ def test_sweeps_that_cannot_be_read_fail(line):
         spice.tighten(deck(".control", line, ".endc"))
 
 
+def test_included_options_fail(tmp_path):
+    netlist = tmp_path / "cell.sp"
+    netlist.write_text(".subckt cell a b\nR1 a b 1k\n.ends\n.option reltol=1e-3\n")
+    with pytest.raises(spice.SimulationError, match="included"):
+        spice.tighten(deck(f".include {netlist}", ".op"))
+    netlist.write_text(".subckt cell a b\nR1 a b 1k\n.ends\n")
+    spice.tighten(deck(f".include {netlist}", ".op"))
+
+
 def test_bench_decks_are_read():
     from benches import filter as filter_bench
     from benches import model, pump, vco
