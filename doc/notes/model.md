@@ -174,3 +174,30 @@ The loop bench's comparison was run once by hand at typical before it joined the
 
 The first attempt's offset came from the settling run's tolerance, not from the model (Loop bench design notes, section 26). On the settling run at reltol 1e-4/3 with a 25 ps longest step and a 10 ps comb, and on that run's own plant, the largest difference was 5.79, 5.64 and 6.63% of the settling run's peak at typ, slow and fast (`python3 -m benches.loop --corner CORNER --agreement`, three corners side by side, run folders not kept), against the 20% of model_agreement. The largest differences were 2.89 ps at cycle 22 at typical and 2.82 ps at cycle 27 at slow, on the step's rise, and 3.31 ps at cycle 100 at fast, in the settled cycles (doc/plots/model_agreement_typ.png). At 1e-4 with a 50 ps step and a 20 ps comb the same comparison read 7.17% at typical and 6.10% at slow. model_agreement left signoff/pending with this attempt.
 
+
+## 8. Convergence record
+
+### 8.1 Pump noise deck
+
+The pump's noise deck (`pump_noise_deck`) was run alone at the level of the loop band's preset in the CI run (1.4454 V at typical and 1.0234 V at slow), once as built and once with reltol divided by three and 10 points a decade in place of 5 in each of its three noise sweeps, by `make converge BENCH=pump-noise CORNER=...` with CI=/work/ci-6926654 (benches/converge.py, in one process, on the tree of commit 4a86673). The runs took 2 core seconds each. Slow is the only corner of the jitter rows. The densities moved by under one part in 10⁹, and the run as built read the same densities as the clean-clone sign-off run of commit 6926654 logged (2.699 and 1.748 × 10⁻²¹ A²/Hz up and down alone at 1 MHz at slow). The model reads the density at 1 MHz, which is a point of both sweeps, and a noise analysis is linear about its operating point, so the sweep spacing does not enter and the tighter reltol moves only the last digits of the operating point. The table gives the jitter estimate at slow with the pump's share scaled by the root of the density's ratio and the other shares as the CI run found them.
+
+| Corner | Figure | Row | As built | Tightened | Move | Allowed move | Inside |
+|--------|--------|-----|----------|-----------|------|--------------|--------|
+| slow | pump_noise_density (A²/Hz) | | 2.2236 × 10⁻²¹ | 2.2236 × 10⁻²¹ | 1 × 10⁻³¹ | | |
+| slow | jitter_frac_est_ps | jitter | 1.140 | 1.140 | 2 × 10⁻¹¹ | 0.086 | yes |
+| slow | jitter_frac_est_ps | jitter_stretch | 1.140 | 1.140 | 2 × 10⁻¹¹ | 0.036 | yes |
+
+The ISF bench's own noise decks were tightened with that bench (ISF extractor and phase-noise estimate, section 9).
+
+### 8.2 Model bench
+
+The whole model bench was then run tightened at slow and typical, by `make converge BENCH=model CORNER=...` (through `signoff sim` at one core), so that every deck it runs for the model's parameters was tightened together: the band tables and lag, the filter's AC deck, the pump's held curve, departure, zeros at the outer levels, static currents and noise, and the ISF extraction with its noise points. The table gives the figures that the rows judge, against the clean-clone sign-off run of commit 6926654. The jitter figures are estimates.
+
+| Corner | Figure | Row | CI | Tightened | Move | Allowed move | Inside |
+|--------|--------|-----|----|-----------|------|--------------|--------|
+| typ | phase_margin_deg | phase_margin | 55.96 | 56.13 | +0.17 | 0.596 | yes |
+| slow | phase_margin_deg | phase_margin | 54.29 | 54.06 | −0.23 | 0.429 | yes |
+| slow | jitter_frac_est_ps | jitter | 1.14 | 1.142 | +0.002 | 0.086 | yes |
+| slow | jitter_frac_est_ps | jitter_stretch | 1.14 | 1.142 | +0.002 | 0.036 | yes |
+
+Among the jitter estimate's shares at slow the departure moved most, from 0.329 to 0.337 ps, and the modulator's from 0.616 to 0.621 ps. The tightened runs took 746 core seconds at typical and 862 at slow (wall 747 and 963 s, beside three other simulations, typical on the tree of commit 51ca4fb and slow on that of 4a86673), against 592 and 604 core seconds in the CI run. signoff sim exited 1 at slow because the model's lock-time rows print no figure yet, while the bench itself ended normally. The bench keeps its setting.
