@@ -103,7 +103,7 @@ def compare(bench, corner, base, tight):
     judged = rows(corner)
     names = list(dict.fromkeys([name for name in base if name not in TIMES]
                                + [name for name in tight if name not in TIMES]))
-    lines = [f"| Figure | Base | Tightened | Move | Row | Limit | Kind | Allowed move | Inside |",
+    lines = ["| Figure | Base | Tightened | Move | Row | Limit | Kind | Allowed move | Inside |",
              "|---|---|---|---|---|---|---|---|---|"]
     failed = []
     for name in names:
