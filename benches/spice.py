@@ -243,8 +243,11 @@ def run(deck, name, timeout=3600, allow=()):
         if name in own_tightening():
             (path / "tightened.txt").write_text("tightened by the bench's own setting\n")
         else:
+            changes = []
             try:
-                deck, changes = tighten(deck)
+                for _ in range(2 if name in named(TIGHTEN_TWICE) else 1):
+                    deck, done = tighten(deck)
+                    changes += done
             except SimulationError as error:
                 raise SimulationError(f"{name}: {error}; the convergence check runs no deck untightened") from error
             (path / "tightened.txt").write_text("\n".join(changes) + "\n")
@@ -288,9 +291,11 @@ def run(deck, name, timeout=3600, allow=()):
 # `make converge` sets TIGHTEN, and every deck that run() is given is
 # rewritten before it runs. TIGHTEN_OWN names decks that the bench has
 # already tightened by its own flag (the settling run's --tight), so they run
-# as built and are not tightened twice.
+# as built and are not tightened twice. TIGHTEN_TWICE names decks tightened
+# twice, for the check of a setting that tightens them once.
 TIGHTEN = "ECHOLOCK_TIGHTEN"
 TIGHTEN_OWN = "ECHOLOCK_TIGHTEN_OWN"
+TIGHTEN_TWICE = "ECHOLOCK_TIGHTEN_TWICE"
 
 RELTOL_DEFAULT = 1e-3            # ngspice's own, where a deck sets none
 SWEEPS = {"dec", "oct", "lin"}
@@ -305,8 +310,12 @@ def tightening():
     return os.environ.get(TIGHTEN, "") not in ("", "0")
 
 
+def named(variable):
+    return {name for name in re.split(r"[,\s]+", os.environ.get(variable, "")) if name}
+
+
 def own_tightening():
-    return {name for name in re.split(r"[,\s]+", os.environ.get(TIGHTEN_OWN, "")) if name}
+    return named(TIGHTEN_OWN)
 
 
 def spice_number(word):

@@ -190,6 +190,7 @@ class Finished:
 def runs(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv(spice.TIGHTEN_OWN, raising=False)
+    monkeypatch.delenv(spice.TIGHTEN_TWICE, raising=False)
     started = []
     monkeypatch.setattr(spice.subprocess, "run", lambda *a, **k: started.append(a) or Finished())
     return tmp_path, started
@@ -219,6 +220,17 @@ def test_run_fails_on_a_deck_it_cannot_read(runs, monkeypatch):
     with pytest.raises(spice.SimulationError, match="untightened"):
         spice.run(deck(".tran {step} 1n"), "unread")
     assert not started
+
+
+def test_run_tightens_a_named_deck_twice(runs, monkeypatch):
+    folder, _ = runs
+    monkeypatch.setenv(spice.TIGHTEN, "1")
+    monkeypatch.setenv(spice.TIGHTEN_TWICE, "pump_fast_sweep_settle")
+    spice.run(deck(".option reltol=9e-4", ".tran 4p 1n 0 20p"), "pump_fast_sweep_settle")
+    written = (folder / "pump_fast_sweep_settle" / "deck.sp").read_text()
+    assert ".option reltol=0.0001" in written and ".tran 1e-12 1e-09 0 5e-12" in written
+    spice.run(deck(".option reltol=9e-4", ".tran 4p 1n 0 20p"), "other")
+    assert ".option reltol=0.0003" in (folder / "other" / "deck.sp").read_text()
 
 
 def test_run_keeps_a_deck_its_bench_tightened(runs, monkeypatch):
