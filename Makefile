@@ -10,6 +10,7 @@ BENCHES      ?= $(shell sed -n '/^\[\[bench\]\]/,/^name/s/^name *= *"\(.*\)"/\1/
 DECK_BENCHES := bias divider monitor amp vco isf model loop
 CORNER       ?= typ
 JOBS         ?= $(shell nproc)
+CI_RUN       ?= build/signoff/echolock
 
 # The python3 that makes the venv is found before the venv goes on PATH
 ifndef BASE_PYTHON
@@ -19,7 +20,7 @@ endif
 # Recipes, and the benches that signoff starts, find the venv's python3 first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv run check test signoff pending bench decks results loop40 loop10 settle settle-tight agreement model model-speed pump-startup pump-fractional vco-read-check lock plots clean
+.PHONY: all venv run check test signoff pending bench decks results loop40 loop10 settle settle-tight agreement model model-speed pump-startup pump-fractional vco-read-check converge lock plots clean
 
 all: run
 
@@ -143,3 +144,9 @@ pump-fractional: venv
 # The oscillator bench's short read against 30 cycles and 100 steps a cycle
 vco-read-check: venv
 	$(PYTHON) -m benches.vco --corner $(CORNER) --read-check $(CODE)
+
+# One bench at one corner with reltol divided by three and its steps and
+# sweep spacing halved, each figure beside CI's (BENCH may also be loop or
+# pump-noise; BASE=run compares with the bench run here untightened)
+converge: venv
+	$(PYTHON) -m benches.converge $(BENCH) --corner $(CORNER) --ci $(CI_RUN) $(if $(BASE),--base $(BASE))
