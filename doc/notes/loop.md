@@ -260,3 +260,33 @@ At 1e-4, 50 ps and 20 ps the settled rows moved by 0.22 ppm and 0.70 ps, inside 
 The second setting costs about 1.7 times the first, and the settling run now takes 1808 to 1908 core seconds a corner beside four other simulations, longer than the transistor run, so it sets the loop bench's wall time.
 
 A breakpoint can be written twice at one time in the run's waves. At fast, the first run at 1e-4 stopped on its check that the oscillator's phase rises through the run, because the two points at 1.393348 us differed by 1e-11 cycles of phase and no time. The check and the edge times now keep the later of two points at one time.
+
+## 27. Convergence record with the placement decks tightened
+
+Section 26 tightened the settling run's own decks and kept the decks that place it as built. The convergence rule asks that the preset points be tightened with the run that they place, so `make converge BENCH=loop CORNER=...` (benches/converge.py) runs `python3 -m benches.settle --corner CORNER --code N --tight --record R` on the band of the CI run, with every deck that places the run tightened as well (the tuning table's band deck and the vtune step deck, and the pump's operating point, calibration and zero sweep), and then `python3 -m benches.loop --corner CORNER --compare R` with the filter's AC deck tightened too. The figures were compared with the clean-clone sign-off run of commit 6926654 (CI=/work/ci-6926654) at typ (band 13) and fast (band 22), one core each beside three other simulations, on the tree of commit 51ca4fb. The three figures are errors whose ideal is zero, so each may move by a tenth of its limit. The table lists both runs.
+
+| Corner | Figure | Row | CI | Tightened | Move | Allowed move | Inside |
+|--------|--------|-----|----|-----------|------|--------------|--------|
+| typ | model_error_pct | model_agreement | 5.788 | 5.219 | −0.569 | 2 | yes |
+| typ | settle_freq_error_ppm | lock_settled_frequency | 2.693 | 2.618 | −0.075 | 1 | yes |
+| typ | settle_phase_error_ps | lock_settled_phase | 1.221 | 1.113 | −0.108 | 1 | yes |
+| fast | model_error_pct | model_agreement | 6.63 | 3.873 | −2.757 | 2 | no |
+| fast | settle_freq_error_ppm | lock_settled_frequency | 3.222 | 3.059 | −0.163 | 1 | yes |
+| fast | settle_phase_error_ps | lock_settled_phase | 3.58 | 1.429 | −2.151 | 1 | no |
+
+The runs took 2031 core seconds at typ and 2096 at fast, against 1453 and 1512 for the settling run in the CI run. At fast the settled phase and the agreement moved by more than the rule allows, and by more than a tenth of their margins too. The detector zero that places the run moved from 13.07 to 15.52 ps.
+
+Three more settling runs at fast were made at the run's own setting (no --tight), each with one group of placement decks tightened and the others named in ECHOLOCK_TIGHTEN_OWN, so that they ran as built, and each followed by the comparison untightened (shell scripts under the worktree's build folder, not kept). The table lists them beside the check above.
+
+| Decks tightened | Detector zero (ps) | settle_freq_error_ppm | settle_phase_error_ps | model_error_pct | Settling run (core s) |
+|-----------------|--------------------|-----------------------|-----------------------|-----------------|-----------------------|
+| none | 13.07 | 3.222 | 3.580 | 6.63 | 1323 |
+| the oscillator's band and step decks | 13.09 | 3.174 | 3.645 | 6.47 | 1351 |
+| the pump's operating point, calibration and zero sweep | 15.50 | 3.148 | 1.117 | 4.17 | 1362 |
+| every deck, with --tight | 15.52 | 3.059 | 1.429 | 3.87 | 2092 |
+
+The run with nothing tightened repeats the CI figures exactly, and the oscillator's decks move every figure by less than a tenth of its limit. The pump's placement decks are the loop's own zero decks (`pump.loop_zero_sweep`), which run at pump.LOOP_RELTOL of 1e-3 with a 20 ps longest step. Tightened to 3.3e-4 and 10 ps they moved the zero by 2.43 ps at fast, and settle_phase_error_ps is read from that zero, so it moved by about as much. The sweep's segment slopes narrowed from 292 to 828 µA to 481 to 565 µA, and its points came from 1.15 to 0.54 ps rms off their line. LOOP_RELTOL had been checked at typical only, where its zero moved by 0.02 ps against 1e-4 (Detector, pump, filter and monitor design notes), and at typical the check above moved the zero by 0.46 ps (10.89 to 11.35 ps).
+
+The setting with those decks at 3.3e-4 and 10 ps (the third row) was checked in turn at fast, with the settling run's --tight, every other deck tightened once and the pump's placement decks twice, to 1.1e-4 and 5 ps (ECHOLOCK_TIGHTEN_TWICE). It moved the zero by 0.11 ps to 15.61 ps, settle_freq_error_ppm by −0.087 to 3.061, settle_phase_error_ps by +0.228 to 1.345 and model_error_pct by −0.094 to 4.07, each inside a tenth of its limit and of its margin. The check took 2249 core seconds.
+
+The loop's zero decks therefore need reltol 3.3e-4 and a 10 ps longest step in CI. They are defined in benches/pump.py and also give the transistor run its zero and lean (loop.balance_ps and loop.hold_phase_error_ps read from them) and the model bench its pump curve, so the change reaches three benches. It was not made here. The tighter zero sweep took 85 s against 46 s at fast, beside three other simulations, so it adds about 40 core seconds to each of the settling run and the transistor run's preset at every corner, about 4 core-minutes a sign-off run before the lean deck and the model bench's decks are counted. The transistor run's figures were not checked with the tighter zero.
