@@ -285,7 +285,7 @@ Three more settling runs at fast were made at the run's own setting (no --tight)
 | the pump's operating point, calibration and zero sweep | 15.50 | 3.148 | 1.117 | 4.17 | 1362 |
 | every deck, with --tight | 15.52 | 3.059 | 1.429 | 3.87 | 2092 |
 
-The run with nothing tightened repeats the CI figures exactly, and the oscillator's decks move every figure by less than a tenth of its limit. The pump's placement decks are the loop's own zero decks (`pump.loop_zero_sweep`), which run at pump.LOOP_RELTOL of 1e-3 with a 20 ps longest step. Tightened to 3.3e-4 and 10 ps they moved the zero by 2.43 ps at fast, and settle_phase_error_ps is read from that zero, so it moved by about as much. The sweep's segment slopes narrowed from 292 to 828 µA to 481 to 565 µA, and its points came from 1.15 to 0.54 ps rms off their line. LOOP_RELTOL had been checked at typical only, where its zero moved by 0.02 ps against 1e-4 (Detector, pump, filter and monitor design notes), and at typical the check above moved the zero by 0.46 ps (10.89 to 11.35 ps).
+The run with nothing tightened repeats the CI figures exactly, and the oscillator's decks move every figure by less than a tenth of its limit. The pump's placement decks are the loop's own zero decks (`pump.loop_zero_sweep`), which run at pump.LOOP_RELTOL of 1e-3 with a 20 ps longest step. Tightened to 3.3e-4 and 10 ps they moved the zero by 2.43 ps at fast, and settle_phase_error_ps is read from that zero, so it moved by about as much. The sweep's segment slopes narrowed from 292 to 828 µA to 481 to 565 µA, and its points fell from 1.15 to 0.54 ps rms off their line. LOOP_RELTOL had been checked at typical only, where its zero moved by 0.02 ps against 1e-4 (Detector, pump, filter and monitor design notes), and at typical the check above moved the zero by 0.46 ps (10.89 to 11.35 ps).
 
 The setting with those decks at 3.3e-4 and 10 ps (the third row) was checked in turn at fast, with the settling run's --tight, every other deck tightened once and the pump's placement decks twice, to 1.1e-4 and 5 ps (ECHOLOCK_TIGHTEN_TWICE). It moved the zero by 0.11 ps to 15.61 ps, settle_freq_error_ppm by −0.087 to 3.061, settle_phase_error_ps by +0.228 to 1.345 and model_error_pct by −0.094 to 4.07, each inside a tenth of its limit and of its margin. The check took 2249 core seconds.
 
