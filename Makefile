@@ -7,7 +7,6 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := bias divider pump filter monitor amp vco isf
 CORNER  ?= typ
-CI      ?= build/signoff/echolock
 
 .PHONY: all run check test signoff pending bench decks results loop40 loop10 settle settle-tight agreement model model-speed pump-startup pump-fractional vco-read-check converge lock plots clean
 
@@ -113,4 +112,4 @@ vco-read-check:
 # sweep spacing halved, each figure beside CI's (BENCH may also be loop or
 # pump-noise; BASE=run compares with the bench run here untightened)
 converge:
-	$(PYTHON) -m benches.converge $(BENCH) --corner $(CORNER) --ci $(CI) $(if $(BASE),--base $(BASE))
+	$(PYTHON) -m benches.converge $(BENCH) --corner $(CORNER) $(if $(CI),--ci $(CI)) $(if $(BASE),--base $(BASE))
