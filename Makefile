@@ -10,7 +10,6 @@ BENCHES      ?= $(shell sed -n '/^\[\[bench\]\]/,/^name/s/^name *= *"\(.*\)"/\1/
 DECK_BENCHES := bias divider monitor amp vco isf model loop
 CORNER       ?= typ
 JOBS         ?= $(shell nproc)
-CI_RUN       ?= build/signoff/echolock
 
 # The python3 that makes the venv is found before the venv goes on PATH
 ifndef BASE_PYTHON
@@ -149,4 +148,4 @@ vco-read-check: venv
 # sweep spacing halved, each figure beside CI's (BENCH may also be loop or
 # pump-noise; BASE=run compares with the bench run here untightened)
 converge: venv
-	$(PYTHON) -m benches.converge $(BENCH) --corner $(CORNER) --ci $(CI_RUN) $(if $(BASE),--base $(BASE))
+	$(PYTHON) -m benches.converge $(BENCH) --corner $(CORNER) $(if $(CI_RUN),--ci $(CI_RUN)) $(if $(BASE),--base $(BASE))

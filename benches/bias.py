@@ -276,10 +276,15 @@ def dc_figures(folder, log):
 
 def pin_figures(folder, currents_diode):
     data = spice.wrdata(folder / "pins.txt", len(OUTPUTS))
-    sweep = data[:, 1:]
-    if sweep.shape[0] != 3:
-        raise spice.SimulationError("pin sweep did not give three points")
-    low, high = sweep[0], sweep[2]
+
+    # read by level, so a finer sweep gives the same figures
+    def at(level):
+        rows = np.nonzero(np.abs(data[:, 0] - level) < 1e-6)[0]
+        if rows.size != 1:
+            raise spice.SimulationError(f"pin sweep holds {rows.size} points at {level} V, not one")
+        return data[rows[0], 1:]
+
+    low, high = at(0.5), at(1.5)
     drift = np.abs(low - high) / currents_diode * 100
     return {
         "it_v05_min_ua": low.min() * 1e6,

@@ -205,14 +205,14 @@ def divider_drive_lines(entry, edges, div_clk="div_clk", ib="ib_c2c", vss="0", i
 
 
 def phase_deck(entry, shifts, vmid, held=False, guess="", probes=PROBES, title="pump phase points",
-               reltol=RELTOL):
+               reltol=RELTOL, max_step=MAX_STEP):
     """Reference and divider sources for len(shifts) cycles, the divider
     edge of cycle k late by shifts[k] at its source.
 
     held puts a source on the pump output at vmid, so every cycle sees the
     same output and its charge is read from the current into that source.
-    guess holds .nodeset lines of the operating point, and reltol is the
-    transient's relative tolerance."""
+    guess holds .nodeset lines of the operating point, and reltol and
+    max_step are the transient's relative tolerance and longest step."""
     vddl = entry["vddl"]
     vdd = entry["vdd"]
     stop = FIRST_EDGE + (len(shifts) - 1) * PERIOD + CLOSE_AFTER
@@ -243,7 +243,7 @@ Vmid    vmid   0 {vmid}
 {guess}
 .save {' '.join(probes)}
 .control
-tran 2p {stop} 0 {MAX_STEP}
+tran 2p {stop} 0 {max_step:.6g}
 wrdata wave.txt {' '.join(probes)}
 .endc
 .end
@@ -782,9 +782,10 @@ def source_shift(offsets, phases):
     return -float(np.mean(lag))
 
 
-def calibrate(entry, vmid, guess="", tag="", reltol=RELTOL):
+def calibrate(entry, vmid, guess="", tag="", reltol=RELTOL, max_step=MAX_STEP):
     """Source offset that puts the divider edge on the reference edge."""
-    deck = phase_deck(entry, np.zeros(CYCLES), vmid, guess=guess, probes=PROBES[:3], reltol=reltol)
+    deck = phase_deck(entry, np.zeros(CYCLES), vmid, guess=guess, probes=PROBES[:3], reltol=reltol,
+                      max_step=max_step)
     folder, _ = spice.run(deck, f"pump_{entry['name']}_cal{tag}")
     phase, _ = cycle_charges(spice.wrdata(folder / "wave.txt", 3), entry)
     return source_shift([0.0], [np.mean(phase[1:])])
@@ -806,15 +807,15 @@ def operating_point(entry, vmid, tag=""):
                      for k in range(0, len(names), 8))
 
 
-def sweep(entry, offsets, vmid, tag, guess="", reltol=RELTOL):
+def sweep(entry, offsets, vmid, tag, guess="", reltol=RELTOL, max_step=MAX_STEP):
     """Phase error and charge at each source offset, one cycle an offset in
     one transient with the output held at vmid, and the record.
 
     The first cycle repeats the first offset and is not read, so offset k
     is cycle k + 1 of the record."""
     shifts = np.concatenate([[offsets[0]], offsets])
-    folder, _ = spice.run(phase_deck(entry, shifts, vmid, held=True, guess=guess, reltol=reltol),
-                          f"pump_{entry['name']}_{tag}")
+    deck = phase_deck(entry, shifts, vmid, held=True, guess=guess, reltol=reltol, max_step=max_step)
+    folder, _ = spice.run(deck, f"pump_{entry['name']}_{tag}")
     wave = spice.wrdata(folder / "wave.txt", len(PROBES))
     phase, charge = cycle_charges(wave, entry)
     if phase.size != shifts.size:
@@ -906,11 +907,12 @@ def zero_and_lean_ps(corner=None, vmid=None, tag=""):
 LOOP_SWEEP_POINTS = 25      # the fine sweep's first points, +100 ps to -20 ps
 LOOP_PAST_ZERO    = 5       # least points swept past the zero
 LOOP_FRAC_OFFSETS = 3       # FRAC_OFFSETS within FRAC_RANGE, which come first
-# The loop's decks solve to the loop runs' own tolerance, which takes about
-# a quarter less time: at typical the zero moved by 0.02 ps and the line's
-# zero under the pattern by 0.24 ps against 1e-4 (Detector, pump, filter
-# and monitor design notes)
-LOOP_RELTOL       = 1e-3
+# The loop's zero decks place both loop runs. At 1e-3 and a 20 ps longest
+# step the zero at fast moved by 2.4 ps when they were tightened, and the
+# settled phase with it, so they run at a third of that tolerance and half
+# that step (Loop bench design notes, section 28)
+LOOP_RELTOL       = 1e-3 / 3
+LOOP_MAX_STEP     = 10e-12
 
 
 def prefix_zero(phase, charge, past=LOOP_PAST_ZERO):
@@ -940,11 +942,12 @@ def loop_zero_sweep(entry, vmid, tag=""):
     not act on them, so the leading points are the same transient as the
     bench's and cross the zero where it does."""
     guess = operating_point(entry, vmid, tag)
-    shift = calibrate(entry, vmid, guess, tag, LOOP_RELTOL)
+    shift = calibrate(entry, vmid, guess, tag, LOOP_RELTOL, max_step=LOOP_MAX_STEP)
     half = (SWEEP_POINTS - 1) // 2
     fine = shift + SWEEP_STEP * np.arange(half, -half - 1, -1)
     offsets = fine[:LOOP_SWEEP_POINTS]
-    phase, charge, wave = sweep(entry, offsets, vmid, "sweep" + tag, guess, LOOP_RELTOL)
+    phase, charge, wave = sweep(entry, offsets, vmid, "sweep" + tag, guess, LOOP_RELTOL,
+                                max_step=LOOP_MAX_STEP)
     zero = prefix_zero(phase, charge)
     if zero is None:
         log(f"zero not crossed within the first {LOOP_SWEEP_POINTS} points, so the whole sweep")
@@ -971,7 +974,8 @@ def loop_line_zero(entry, shift, zero, vmid, tag=""):
     offsets = np.concatenate([np.zeros(FRAC_SKIP)] + [np.full(FRAC_RUN, offset) for offset in kept])
     pattern = mash_pattern(whole)[:offsets.size]
     deck = phase_deck(entry, shift + zero + offsets + pattern, vmid, probes=PROBES[:3],
-                      title="pump under the modulator's pattern", reltol=LOOP_RELTOL)
+                      title="pump under the modulator's pattern", reltol=LOOP_RELTOL,
+                      max_step=LOOP_MAX_STEP)
     folder, _ = spice.run(deck, f"pump_{entry['name']}_frac{tag}")
     phase, charge = cycle_charges(spice.wrdata(folder / "wave.txt", 3), entry)
     if phase.size != offsets.size:
