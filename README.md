@@ -162,6 +162,7 @@ The project is judged by `signoff`, the sign-off command installed on the design
 | `make loop40` | the transistor loop started in lock for 40 cycles at typical, with its lock plot, about 46 core-minutes beside two or three other simulations (attempt 19 of the Loop runs record) |
 | `make loop10 CORNER=slow` | the loop bench as the sign-off runs it, both runs at one corner side by side, 28 to 29 minutes and 34 to 37 core-minutes a corner in the sign-off run of 0f08360, on a host where the amp bench takes 66 core seconds at typical (Sign-off run failures, section 9) |
 | `make settle CORNER=typ` | the settling run alone, with its fit and its divider pin through cml2cmos, about 30 to 32 core-minutes a corner beside four other simulations (Loop runs record, section 15), 23 to 24 core-minutes in the sign-off run of 0f08360 |
+| `make converge BENCH=vco CORNER=slow` | one bench at one corner with every deck's reltol divided by three and its steps and sweep spacing halved, each figure beside the last sign-off run's (`CI_RUN=folder`) or, with `BASE=run`, beside the bench run here as built, judged against a tenth of its margin; `BENCH=loop` runs the settling run and the comparison, `BENCH=pump-noise` the pump's noise deck alone; the records are in each bench's design notes |
 | `make settle-tight CORNER=typ` | the settling run with reltol divided by three and its longest step and comb spacing halved, the convergence check of its figures (Loop bench design notes, section 26) |
 | `make agreement CORNER=typ` | the band preset, the settling run and the model's comparison on its plant, without the transistor run |
 | `make model CORNER=slow` | the model bench: the pump's and the filter's rows and the model's parameters from one set of decks at one corner, the model's phase margin and its jitter estimate with each source's share, 10 to 12 core-minutes a corner by hand (Loop model design notes, section 8) |

@@ -46,4 +46,10 @@ The amp and monitor benches were run once more at every corner with reltol divid
 
 The amp runs took 138, 149 and 149 core seconds at typ, slow and fast against 80, 83 and 89 in the CI run, and the monitor runs 33, 37 and 35 against 20, 19 and 21, each beside three other simulations.
 
-The bias bench does not run under the check. Its pin sweep is a DC sweep of three levels (0.5, 1.0 and 1.5 V) whose first and last points the bench reads by their index, and with the step halved the sweep gave five points, so the bench stopped on its own check ("pin sweep did not give three points") at typ, slow and fast, with no figure. The bench must read the sweep by level before its buffer_swing figure can be checked this way.
+The bias bench did not run under the check at first. Its pin sweep is a DC sweep of three levels (0.5, 1.0 and 1.5 V) whose first and last points the bench read by their index, and with the step halved the sweep gave five points, so the bench stopped on its own check ("pin sweep did not give three points") at typ, slow and fast, with no figure. The bench now reads the points at 0.5 and 1.5 V by their level (tests/test_bias_pins.py), and the check was run again at every corner on the tree of commit e89553f (`make converge BENCH=bias CORNER=... CI_RUN=/work/ci-6926654`, 24 core seconds each against 15 in the CI run).
+
+| Corner | Figure | Row | CI | Tightened | Move | Allowed move | Inside |
+|--------|--------|-----|----|-----------|------|--------------|--------|
+| typ | buf_swing_mv | buffer_swing | 889.2 | 889.3 | +0.1 | 28.92 | yes |
+| slow | buf_swing_mv | buffer_swing | 804.9 | 804.9 | 0 | 20.49 | yes |
+| fast | buf_swing_mv | buffer_swing | 967.5 | 967.5 | 0 | 36.75 | yes |
