@@ -234,3 +234,5 @@ The whole model bench was then run tightened at slow and typical, by `make conve
 | slow | jitter_frac_est_ps | jitter_stretch | 1.14 | 1.142 | +0.002 | 0.036 | yes |
 
 Among the jitter estimate's shares at slow the departure moved most, from 0.329 to 0.337 ps, and the modulator's from 0.616 to 0.621 ps. The tightened runs took 746 core seconds at typical and 862 at slow (wall 747 and 963 s, beside three other simulations, typical on the tree of commit 51ca4fb and slow on that of 4a86673), against 592 and 604 core seconds in the CI run. signoff sim exited 1 at slow because the model's lock-time rows print no figure yet, while the bench itself ended normally. The bench keeps its setting.
+
+The model bench with the pump's and the filter's rows in it (section 8) was checked the same way at slow and typ on the tree of commit fd318c1 (`make converge BENCH=model CORNER=... CI_RUN=...`, against that bench's own runs of section 8 as built, one core each beside four other simulations). Every judged figure moved by less than its allowed move. The largest moves against their allowance were the detector zero's slope (−0.74 ps/V at slow and +0.47 at typ, against 3), the pump's gain linearity (+0.31 and +0.29 points, against 0.5), the zero at vdd/2 (+0.71 and +0.40 ps, against 2.5), the phase margin (−0.16 and 0.00 deg, against 0.48 and 0.61), the filter's margin (−0.07 and −0.06 deg) and the jitter estimate at slow (+0.005 ps, against 0.086 for the jitter row and 0.036 for its stretch goal). The tightened runs took 936 and 857 core seconds.
