@@ -144,3 +144,31 @@ The vco bench at fast took 436 s of wall time in this run, over a third of its 2
 ## 10. The same run with the vco bench's new limit
 
 The clean clone of commit 67a8dbe, which raised the vco bench's limit and changed nothing that a bench runs, passed `bash .ci/run` with an empty HOME on 8 cores and ended SIGNOFF OPEN, 44 of 55 spec items passed, with every open item in signoff/pending and every figure the same as in section 9. It took 2033 s (33.9 minutes) of wall time, of which the sign-off run took 1925 s, and 13370 core seconds (222.8 core-minutes). The amp bench took 79 core seconds at typical in the run, the loop bench 1852, 1835 and 1924 s of wall time at typ, slow and fast, the model bench 892 to 939 s, and the vco bench at fast 453 s, inside a third of its 25 minutes. The two runs differ by 10% in core time on one host with the same work, which is the spread to allow for between single runs.
+
+## 11. Run time with one set of pump decks a corner
+
+The clean clone of commit 412684d, in which the model bench runs the pump's and the filter's decks once a corner and prints their rows, and the loop bench's two runs share one preset and one zero sweep, passed `bash .ci/run` with an empty HOME on 8 cores and ended SIGNOFF OPEN, 45 of 56 spec items passed, with every open item in signoff/pending. It took 1728 s (28.8 minutes) of wall time: about 19 s to install and make the venv, 79 s for the tests (645 passed) and 1630 s for the sign-off run. signoff's walltime report added up to 10273 core seconds (171.2 core-minutes) of benches. The amp bench took 68 core seconds at typical in the run, and 68 by `signoff sim signoff/echolock.toml amp --corner typ` alone on the idle host just before it, the yardstick for this host.
+
+Table 11 gives every bench's core seconds a corner in the sign-off run of 6926654 (section 10's tree, before the change) and in this one. The spur bench's eight mismatch samples at typical took 647 and 572 core seconds in all.
+
+| Bench | typ, before / now | slow, before / now | fast, before / now |
+|---|---|---|---|
+| loop | 2151 / 1927 | 2119 / 1880 | 2350 / 2099 |
+| model | 592 / 609 | 604 / 638 | 650 / 705 |
+| pump | 432 / none | 419 / none | 466 / none |
+| filter | 93 / none | 102 / none | 114 / none |
+| vco | 212 / 194 | 195 / 173 | 327 / 284 |
+| isf | 123 / 122 | 162 / 141 | 152 / 141 |
+| divider | 103 / 87 | 151 / 113 | 127 / 104 |
+| amp | 80 / 68 | 83 / 72 | 89 / 79 |
+| spur | samples only / samples only | 90 / 84 | 79 / 87 |
+| bias | 15 / 14 | 15 / 13 | 15 / 14 |
+| monitor | 20 / 17 | 19 / 17 | 21 / 19 |
+
+The pump and filter benches are gone, and the model bench, which now holds their rows, costs about what it cost before, since its own pump decks went and its outer zeros take five points instead of 28. The loop bench's settling run took 1434 to 1506 s of wall time, against 1639 to 1708 s in section 9, and still sets the run's wall time. The loop's zero decks now run at reltol 1e-3/3 with a 10 ps longest step (Loop bench design notes, section 28), which the bench's time takes in.
+
+Scaled by the amp bench to a host where it takes 115 core seconds, the run is about 48.7 minutes and 290 core-minutes against the budget of about 30 minutes and 230 core-minutes, so ci_time stays in signoff/pending with this run as its figure. The wall time is the loop bench's, whose settling run alone is about 24 minutes here and about 41 on that host.
+
+A planted fault reruns its row at every corner that the row has, on the job's cores divided by the number of faults, after the main run. With four faults on 8 cores each gets two cores. A fault on a row of the model bench reruns that bench at three corners, 609 to 705 core seconds each, about 22 minutes of wall time on two cores here and 37 on the 115-second host. A fault on the jitter row, which is judged at slow alone, reruns one corner, about 11 minutes here. A fault on a row of the bias, monitor, amp or divider bench costs 13 to 113 core seconds a corner, and one on a loop row would rerun two simulations of about 1600 s at each of three corners. The faults still to come are therefore aimed at rows of the short benches or at the jitter row at slow, and none at a loop row. No bench's time needs the configuration's patience: each bench's limit is over three times its longest corner here (the loop bench 1630 s against 180 minutes, the model bench 925 s against 75).
+
+The two-core case is a risk that this run does not settle. The benches' 10273 core seconds would take at least 86 minutes on two cores of this host and about 145 on the 115-second host, past CI's stop at 120 minutes, before any fault's rerun, because the loop bench's two runs alone fill both cores for about 27 minutes a corner.
