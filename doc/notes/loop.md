@@ -367,3 +367,16 @@ The run with nothing tightened repeats the CI figures exactly, and the oscillato
 The setting with those decks at 3.3e-4 and 10 ps (the third row) was checked in turn at fast, with the settling run's --tight, every other deck tightened once and the pump's placement decks twice, to 1.1e-4 and 5 ps (ECHOLOCK_TIGHTEN_TWICE). It moved the zero by 0.11 ps to 15.61 ps, settle_freq_error_ppm by −0.087 to 3.061, settle_phase_error_ps by +0.228 to 1.345 and model_error_pct by −0.094 to 4.07, each inside a tenth of its limit and of its margin. The check took 2249 core seconds.
 
 The loop's zero decks therefore need reltol 3.3e-4 and a 10 ps longest step in CI. They are defined in benches/pump.py and also give the transistor run its zero and lean (loop.balance_ps and loop.hold_phase_error_ps read from them) and the model bench its pump curve, so the change reaches three benches. It was not made here. The tighter zero sweep took 85 s against 46 s at fast, beside three other simulations, so it adds about 40 core seconds to each of the settling run and the transistor run's preset at every corner, about 4 core-minutes a sign-off run before the lean deck and the model bench's decks are counted. The transistor run's figures were not checked with the tighter zero.
+
+The loop's zero decks now run at reltol 1e-3/3 with a 10 ps longest step (`pump.LOOP_RELTOL` and `pump.LOOP_MAX_STEP`). In the clean-clone sign-off run of 412684d, the first with this setting and with the shared preset and zero of section 27, the bench printed the figures below beside those of the runs of section 27.3 (the zero decks at 1e-3 and 20 ps). The transistor run's figures moved with the zero that places it, which moved by 0.30, 0.73 and 2.36 ps at typ, slow and fast, and every loop row stays met.
+
+| Figure | typ, 27.3 | typ, 412684d | slow, 27.3 | slow, 412684d | fast, 27.3 | fast, 412684d |
+|--------|------|------|------|------|------|------|
+| detector_zero_ps | 10.36 | 10.66 | 6.934 | 7.668 | 12.61 | 14.97 |
+| settle_freq_error_ppm | 2.106 | 2.104 | 2.85 | 2.801 | 1.045 | 1.02 |
+| settle_phase_error_ps | 0.6723 | 0.3925 | 1.384 | 0.6449 | 2.811 | 0.4386 |
+| model_error_pct | 6.588 | 6.419 | 5.474 | 7.274 | 4.536 | 5.435 |
+| hold_freq_error_ppm | 125.6 | 123.4 | 175.8 | 175.5 | 89.27 | 85.24 |
+| hold_phase_error_ps | 8.562 | 8.641 | 11.84 | 11.17 | 8.631 | 6.877 |
+| balance_ps | −1.057 | −1.541 | 0.02686 | −0.05175 | −0.2195 | −1.05 |
+| fit_freq_error_ppm | +24.61 | +24.61 | −23.60 | −23.60 | +96.77 | +96.77 |
