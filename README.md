@@ -122,7 +122,7 @@ The loop bench is part of the sign-off run at every corner and makes two runs si
 
 The loop model (model/) is an edge-by-edge time-domain model in numpy and scipy, one reference cycle a step: the third-order filter integrated exactly between pump events, the pump's measured charge against phase error with its zero moving with the output level, each band's measured tuning table with the frequency's lag behind vtune, the divider's delay, the bit-exact twin of mash111, the standby leakage, and noise from the oscillator's ISF estimate, the pump, the reference at its datasheet condition and the filter's resistors, all with fixed seeds (Loop model design notes). It reads one parameter file a corner, which the model bench (`python3 -m benches.loop --model`, the loop bench's own script) writes from its own decks at the corner under sign-off, and a missing, garbled or out-of-range parameter stops it. It ran 50,014 to 97,953 reference cycles a second on one core in four runs of `make model-speed` on the tree of commit 78c1d9f beside two settling runs (the aim is at least 20,000), against about 0.01 a core-second for the transistor loop (16 reference cycles of run session in about 1400 core seconds) and 0.12 to 0.14 for the settling run (256 reference cycles in 1809 to 2079 core seconds with its sweeps). The model bench prints model.phase_margin_deg and model.jitter_frac_est_ps, the worse of fractions 0.2 and 0.16 over 1 ms of output phase, with each source's share; every jitter and phase-noise figure of the model is an estimate. The model bench also runs the pump's and the filter's decks, once a corner, and prints their rows from them (model.pump_NAME and model.filter_NAME), so no pump deck runs in two benches of one corner apart from the loop's own placement decks and the spur samples. Its runs by hand on commit a27f5a9's tree gave least margins of 54.78, 56.08 and 57.12 degrees and jitter estimates of 1.140, 1.013 and 1.004 ps rms at slow, typ and fast, in 10 to 12 core-minutes a corner (Loop model design notes, section 8). The loop bench runs the model on the settling run's own plant (its band table, lag and preset, the curve, overlap and divider delay of its zero sweep, and one filter AC deck) from that run's own start, and prints loop.model_error_pct. By hand it differed by 5.79, 5.64 and 6.63% of the peak at typ, slow and fast against the 20% allowed (Loop runs record, section 15), and doc/plots/model_agreement_typ.png shows both responses at typical. The first attempt's 23.2% came from the settling run's tolerance, not from the model (Loop bench design notes, section 26). doc/plots/phase_noise_sources_slow.png shows the output's phase noise by source at slow (`make plots`).
 
-The plots in doc/plots are the typical tuning curves of the bands that reach into 4.8 to 5.04 GHz, with seven vtune points on the bands nearest the three line rates and both ends on the others (`python3 -m benches.vco --corner typ --plot`), the extracted ISF with the van der Pol shapes (`python3 -m benches.isf --corner typ --plot`), the lock transient of the transistor loop over 40 cycles started in lock (`make loop40`, attempt 19 of the Loop runs record) and that of the settling run at typical with the model's response beside it (`python3 -m benches.loop --corner typ --agreement --plot`, as `make plots` runs it, the Loop runs record, section 15). The oscillator's default trim is code 3. After the core's base bias changed, Γrms falls steadily with the trim code at typical (0.7144 at code 0, 0.7022 at code 3 and 0.6944 at code 7, from `python3 -m benches.isf --corner typ --trims all`), but code 7 at fast and code 0 gives 0.58 V of forward V_BC, so the default stays at 3 until the upper codes are checked at every band (ISF extractor and phase-noise estimate, Tank design notes).
+The plots in doc/plots are the typical tuning curves of the bands that reach into 4.8 to 5.04 GHz, with seven vtune points on the bands nearest the three line rates and both ends on the others (`python3 -m benches.vco --corner typ --plot`), the extracted ISF with the van der Pol shapes (`python3 -m benches.isf --corner typ --plot`), the lock transient of the transistor loop over 40 cycles started in lock (`make loop40`, attempt 19 of the Loop runs record) and that of the settling run at typical with the model's response beside it (written by the loop bench in `make run`, or by `python3 -m benches.loop --corner typ --agreement --plot`, the Loop runs record, section 15). The oscillator's default trim is code 3. After the core's base bias changed, Γrms falls steadily with the trim code at typical (0.7144 at code 0, 0.7022 at code 3 and 0.6944 at code 7, from `python3 -m benches.isf --corner typ --trims all`), but code 7 at fast and code 0 gives 0.58 V of forward V_BC, so the default stays at 3 until the upper codes are checked at every band (ISF extractor and phase-noise estimate, Tank design notes).
 
 ### 2.1 Ports
 

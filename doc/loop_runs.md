@@ -412,4 +412,4 @@ The settling run now runs at reltol 1e-4/3 with a 25 ps longest step and a 10 ps
 | settling run, core seconds | 1867 | 1809 | 1908 |
 | comparison, core seconds | 5 | 5 | 4 |
 
-doc/plots/lock_settle_typ.png and doc/plots/model_agreement_typ.png are the typical run's plots (`make plots`).
+doc/plots/lock_settle_typ.png and doc/plots/model_agreement_typ.png are the typical run's plots, which `make run` writes from its loop bench at typical (or `python3 -m benches.loop --corner typ --agreement --plot` by hand).
