@@ -30,14 +30,20 @@ all: run
 venv: $(VENV)/.requirements
 
 # The venv is made again from nothing when requirements.txt changes, so that
-# no package left from an older list is imported.
+# no package left from an older list is imported. Two make runs started at
+# once would both remove it, so the lock lets one build it and the other
+# find it made.
 $(VENV)/.requirements: requirements.txt
 	@"$(BASE_PYTHON)" -c 'import sys; sys.exit(sys.version_info < (3, 11))' 2>/dev/null \
 	    || { echo "the venv needs Python 3.11 or later as python3 or BASE_PYTHON, found '$(BASE_PYTHON)'"; exit 1; }
-	rm -rf $(VENV)
-	"$(BASE_PYTHON)" -m venv $(VENV)
-	$(VENV)/bin/python -m pip install -q --upgrade pip
-	$(VENV)/bin/python -m pip install -q -r requirements.txt
+	@mkdir -p build
+	@exec 9>build/venv.lock && flock 9 && \
+	if [ -f $@ ] && [ $@ -nt requirements.txt ]; then exit 0; fi && \
+	set -x && \
+	rm -rf $(VENV) && \
+	"$(BASE_PYTHON)" -m venv $(VENV) && \
+	$(VENV)/bin/python -m pip install -q --upgrade pip && \
+	$(VENV)/bin/python -m pip install -q -r requirements.txt && \
 	cp requirements.txt $@
 
 # ----------------------------------------------------------------------------

@@ -30,7 +30,7 @@ The currents that the benches measured on the tracking bias are listed below (`p
 
 ## 4. Convergence record of the amp, monitor and bias benches
 
-The amp and monitor benches were run once more at every corner with reltol divided by three and their steps and sweep spacing halved, by `make converge BENCH=... CORNER=...` with CI=/work/ci-6926654 (benches/converge.py, through `signoff sim` at one core, on the trees of commits 4a86673 to 336f6e7, which differ only in the checking script and the design notes, and the typical monitor run on the files of commit 0af2abc before they were committed), and compared with the clean-clone sign-off run of commit 6926654. The table gives the figures that the rows judge. amp_ok_core_off_v is an error whose ideal is zero, so its move is held to a tenth of the limit, and the other figures to a tenth of their margin in the CI run.
+The amp and monitor benches were run once more at every corner with reltol divided by three and their steps and sweep spacing halved, by `make converge BENCH=... CORNER=...` with CI_RUN set to the sign-off folder of the clean-clone run of commit 6926654, a folder not kept (benches/converge.py, through `signoff sim` at one core, on the trees of commits 4a86673 to 336f6e7, which differ only in the checking script and the design notes, and the typical monitor run on the files of commit 0af2abc before they were committed), and compared with the clean-clone sign-off run of commit 6926654. The table gives the figures that the rows judge. amp_ok_core_off_v is an error whose ideal is zero, so its move is held to a tenth of the limit, and the other figures to a tenth of their margin in the CI run.
 
 | Corner | Figure | Row | CI | Tightened | Move | Allowed move | Inside |
 |--------|--------|-----|----|-----------|------|--------------|--------|
@@ -46,7 +46,7 @@ The amp and monitor benches were run once more at every corner with reltol divid
 
 The amp runs took 138, 149 and 149 core seconds at typ, slow and fast against 80, 83 and 89 in the CI run, and the monitor runs 33, 37 and 35 against 20, 19 and 21, each beside three other simulations.
 
-The bias bench did not run under the check at first. Its pin sweep is a DC sweep of three levels (0.5, 1.0 and 1.5 V) whose first and last points the bench read by their index, and with the step halved the sweep gave five points, so the bench stopped on its own check ("pin sweep did not give three points") at typ, slow and fast, with no figure. The bench now reads the points at 0.5 and 1.5 V by their level (tests/test_bias_pins.py), and the check was run again at every corner on the tree of commit e89553f (`make converge BENCH=bias CORNER=... CI_RUN=/work/ci-6926654`, 24 core seconds each against 15 in the CI run).
+The bias bench did not run under the check at first. Its pin sweep is a DC sweep of three levels (0.5, 1.0 and 1.5 V) whose first and last points the bench read by their index, and with the step halved the sweep gave five points, so the bench stopped on its own check ("pin sweep did not give three points") at typ, slow and fast, with no figure. The bench now reads the points at 0.5 and 1.5 V by their level (tests/test_bias_pins.py), and the check was run again at every corner on the tree of commit e89553f (`make converge BENCH=bias CORNER=... CI_RUN=FOLDER` on the sign-off folder of the clean-clone run of 6926654, not kept, 24 core seconds each against 15 in the CI run).
 
 | Corner | Figure | Row | CI | Tightened | Move | Allowed move | Inside |
 |--------|--------|-----|----|-----------|------|--------------|--------|

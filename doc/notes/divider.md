@@ -75,7 +75,7 @@ The bench's unused bias_track outputs now end in the bias bench's own diode load
 
 ## 10. Convergence record
 
-The bench's transient was run once more with its reltol of 1e-3 divided by three and its step and longest step halved (100 steps a cycle of the faster rate in place of 50), by `make converge BENCH=divider CORNER=...` with CI=/work/ci-6926654 (benches/converge.py, through `signoff sim` at one core, on the tree of commit 4a86673), and compared with the clean-clone sign-off run of commit 6926654. The operating-point decks took the same reltol. Fast is the corner of least margin, with 24 mV left to divider_forward_vbc, and typical the other corner run. The table gives the figures that the rows judge. The count may not move, and the forward V_BC may move by a tenth of its margin in the CI run.
+The bench's transient was run once more with its reltol of 1e-3 divided by three and its step and longest step halved (100 steps a cycle of the faster rate in place of 50), by `make converge BENCH=divider CORNER=...` with CI_RUN set to the sign-off folder of the clean-clone run of commit 6926654, a folder not kept (benches/converge.py, through `signoff sim` at one core, on the tree of commit 4a86673), and compared with the clean-clone sign-off run of commit 6926654. The operating-point decks took the same reltol. Fast is the corner of least margin, with 24 mV left to divider_forward_vbc, and typical the other corner run. The table gives the figures that the rows judge. The count may not move, and the forward V_BC may move by a tenth of its margin in the CI run.
 
 | Corner | Figure | Row | CI | Tightened | Move | Allowed move | Inside |
 |--------|--------|-----|----|-----------|------|--------------|--------|

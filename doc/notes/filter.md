@@ -178,11 +178,11 @@ Table 10 gives the figures that moved against the clean-clone sign-off run of 69
 | kpd_ua | 438.5 | 437.9 | 376.1 | 373.6 | 512.5 | 511.0 |
 | pm_deg | 56.19 | 56.21 | 54.73 | 54.82 | 56.61 | 56.63 |
 
-The gain moved by 0.1 to 0.7% and the least margin by 0.02 to 0.09 deg, under a tenth of the row's margin at every corner.
+The gain moved by 0.1 to 0.7% and the least margin by 0.02 to 0.09 deg, under a tenth of the row's margin at every corner. The first run of the model bench with these rows, at typical, stopped in the band gains with a NameError, because the lag share's check had moved to the margin module and was no longer imported here. The import was restored, and every figure above comes from the runs after it.
 
 ## 11. Convergence record
 
-Every deck of the bench was run once more with reltol divided by three and its steps and sweep spacing halved, by `make converge BENCH=filter CORNER=...` with CI=/work/ci-6926654 (benches/converge.py, through `signoff sim` at one core), and compared with the clean-clone sign-off run of commit 6926654. The impedance deck's AC sweeps took 80 points a decade in place of 40, while its element reading at 1 MHz is one point and has no spacing to halve. The pump deck's DC sweeps took 25 mV steps in place of 50 mV, and the pump's gain decks and the oscillator's band and step decks, which place the bands and the lag, took reltol 3.3e-5 and half their step and longest step. Slow is the corner of least margin and typical the other corner run. The table gives the figure that the row judges, with the allowed move at a tenth of its margin in the CI run.
+Every deck of the bench was run once more with reltol divided by three and its steps and sweep spacing halved, by `make converge BENCH=filter CORNER=...` with CI_RUN set to the sign-off folder of the clean-clone run of commit 6926654, a folder not kept (benches/converge.py, through `signoff sim` at one core), and compared with the clean-clone sign-off run of commit 6926654. The impedance deck's AC sweeps took 80 points a decade in place of 40, while its element reading at 1 MHz is one point and has no spacing to halve. The pump deck's DC sweeps took 25 mV steps in place of 50 mV, and the pump's gain decks and the oscillator's band and step decks, which place the bands and the lag, took reltol 3.3e-5 and half their step and longest step. Slow is the corner of least margin and typical the other corner run. The table gives the figure that the row judges, with the allowed move at a tenth of its margin in the CI run.
 
 | Corner | Figure | Row | CI | Tightened | Move | Allowed move | Inside |
 |--------|--------|-----|----|-----------|------|--------------|--------|

@@ -161,13 +161,15 @@ The swing fell by about 1%, and the ISF and the phase-noise estimate moved by un
 
 ## 9. Convergence record
 
-Every deck of the bench was run once more with reltol divided by three and its steps and frequency spacing halved, by `make converge BENCH=isf CORNER=...` with CI=/work/ci-6926654 (benches/converge.py, through `signoff sim` at one core), and compared with the clean-clone sign-off run of commit 6926654. The header's reltol and the transients' own reltol of 1e-4 fell to 3.3e-5, and the state, tail, kicked and reference runs went from 50 to 100 steps a cycle at the longest. The noise decks took 20 points a decade in place of 10 for the differential sweep and 10 in place of 5 for the common-mode sweep. The band decks of `vco.code_for`, which place the band, were tightened with them. Slow is the corner of least margin, and the only corner of the phase_noise row. Table 9 gives the figure that the rows judge, with the allowed move at a tenth of its margin in the CI run. The phase-noise figures are estimates.
+Every deck of the bench was run once more with reltol divided by three and its steps and frequency spacing halved, by `make converge BENCH=isf CORNER=...` with CI_RUN set to the sign-off folder of the clean-clone run of commit 6926654, a folder not kept (benches/converge.py, through `signoff sim` at one core), and compared with the clean-clone sign-off run of commit 6926654. The header's reltol and the transients' own reltol of 1e-4 fell to 3.3e-5, and the state, tail, kicked and reference runs went from 50 to 100 steps a cycle at the longest. The noise decks took 20 points a decade in place of 10 for the differential sweep and 10 in place of 5 for the common-mode sweep. The band decks of `vco.code_for`, which place the band, were tightened with them. Slow is the corner of least margin, and the only corner of the phase_noise row. Table 9 gives the figure that the rows judge, with the allowed move at a tenth of its margin in the CI run. The phase-noise figures are estimates.
 
 | Corner | Figure | Row | CI | Tightened | Move | Allowed move | Inside |
 |--------|--------|-----|----|-----------|------|--------------|--------|
 | typ | pn_1mhz_est_dbc | phase_noise_every_corner | −114.934 | −114.908 | +0.026 | 0.893 | yes |
 | slow | pn_1mhz_est_dbc | phase_noise_every_corner | −112.204 | −112.192 | +0.012 | 0.620 | yes |
 | slow | pn_1mhz_est_dbc | phase_noise | −112.204 | −112.192 | +0.012 | 0.620 | yes |
+
+Every phase-noise figure in the table is an estimate from the extracted ISF and the .noise sources.
 
 The figures that feed the estimate moved little. At slow Γrms went from 0.7120 to 0.7105, the mean white density of the noise points from 390.37 to 390.12 pA²/Hz and the common-mode flicker coefficient by under 0.01%, and typical moved by as much or less. The frequency read from the state run rose by about 1000 ppm (4.90401 to 4.90891 GHz at slow), the trapezoidal warp at 50 steps a cycle that this bench does not take out, and the estimate does not read it. The 36 kicks and 16 noise points a cycle sample the ISF and the noise over the cycle and are no step of a deck, so they were not changed.
 

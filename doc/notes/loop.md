@@ -340,7 +340,7 @@ The settling run sets the bench's wall time. Its chain holds the same decks as b
 
 ## 28. Convergence record with the placement decks tightened
 
-Section 26 tightened the settling run's own decks and kept the decks that place it as built. The convergence rule asks that the preset points be tightened with the run that they place, so `make converge BENCH=loop CORNER=...` (benches/converge.py) runs `python3 -m benches.settle --corner CORNER --code N --tight --record R` on the band of the CI run, with every deck that places the run tightened as well (the tuning table's band deck and the vtune step deck, and the pump's operating point, calibration and zero sweep), and then `python3 -m benches.loop --corner CORNER --compare R` with the filter's AC deck tightened too. The figures were compared with the clean-clone sign-off run of commit 6926654 (CI=/work/ci-6926654) at typ (band 13) and fast (band 22), one core each beside three other simulations, on the tree of commit 51ca4fb. The three figures are errors whose ideal is zero, so each may move by a tenth of its limit. The table lists both runs.
+Section 26 tightened the settling run's own decks and kept the decks that place it as built. The convergence rule asks that the preset points be tightened with the run that they place, so `make converge BENCH=loop CORNER=...` (benches/converge.py) runs `python3 -m benches.settle --corner CORNER --code N --tight --record R` on the band of the CI run, with every deck that places the run tightened as well (the tuning table's band deck and the vtune step deck, and the pump's operating point, calibration and zero sweep), and then `python3 -m benches.loop --corner CORNER --compare R` with the filter's AC deck tightened too. The figures were compared with the clean-clone sign-off run of commit 6926654 (its sign-off folder given as CI_RUN, not kept) at typ (band 13) and fast (band 22), one core each beside three other simulations, on the tree of commit 51ca4fb. The three figures are errors whose ideal is zero, so each may move by a tenth of its limit. The table lists both runs.
 
 | Corner | Figure | Row | CI | Tightened | Move | Allowed move | Inside |
 |--------|--------|-----|----|-----------|------|--------------|--------|
@@ -353,7 +353,7 @@ Section 26 tightened the settling run's own decks and kept the decks that place 
 
 The runs took 2031 core seconds at typ and 2096 at fast, against 1453 and 1512 for the settling run in the CI run. At fast the settled phase and the agreement moved by more than the rule allows, and by more than a tenth of their margins too. The detector zero that places the run moved from 13.07 to 15.52 ps.
 
-Three more settling runs at fast were made at the run's own setting (no --tight), each with one group of placement decks tightened and the others named in ECHOLOCK_TIGHTEN_OWN, so that they ran as built, and each followed by the comparison untightened (shell scripts under the worktree's build folder, not kept). The table lists them beside the check above.
+Three more settling runs at fast were made at the run's own setting (no --tight), each with one group of placement decks tightened and the others named in ECHOLOCK_TIGHTEN_OWN, so that they ran as built, and each followed by the comparison untightened (shell scripts calling `python3 -m benches.settle` and `python3 -m benches.loop --compare` with ECHOLOCK_TIGHTEN and ECHOLOCK_TIGHTEN_OWN set, not kept, nor their run folders). The table lists them beside the check above.
 
 | Decks tightened | Detector zero (ps) | settle_freq_error_ppm | settle_phase_error_ps | model_error_pct | Settling run (core s) |
 |-----------------|--------------------|-----------------------|-----------------------|-----------------|-----------------------|

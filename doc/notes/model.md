@@ -212,13 +212,15 @@ The phase margin moved by up to 0.49 deg at slow, because the gain is now taken 
 
 ### 8.1 Pump noise deck
 
-The pump's noise deck (`pump_noise_deck`) was run alone at the level of the loop band's preset in the CI run (1.4454 V at typical and 1.0234 V at slow), once as built and once with reltol divided by three and 10 points a decade in place of 5 in each of its three noise sweeps, by `make converge BENCH=pump-noise CORNER=...` with CI=/work/ci-6926654 (benches/converge.py, in one process, on the tree of commit 4a86673). The runs took 2 core seconds each. Slow is the only corner of the jitter rows. The densities moved by under one part in 10⁹, and the run as built read the same densities as the clean-clone sign-off run of commit 6926654 logged (2.699 and 1.748 × 10⁻²¹ A²/Hz up and down alone at 1 MHz at slow). The model reads the density at 1 MHz, which is a point of both sweeps, and a noise analysis is linear about its operating point, so the sweep spacing does not enter and the tighter reltol moves only the last digits of the operating point. The table gives the jitter estimate at slow with the pump's share scaled by the root of the density's ratio and the other shares as the CI run found them.
+The pump's noise deck (`pump_noise_deck`) was run alone at the level of the loop band's preset in the CI run (1.4454 V at typical and 1.0234 V at slow), once as built and once with reltol divided by three and 10 points a decade in place of 5 in each of its three noise sweeps, by `make converge BENCH=pump-noise CORNER=...` with CI_RUN set to the sign-off folder of the clean-clone run of commit 6926654, a folder not kept (benches/converge.py, in one process, on the tree of commit 4a86673). The runs took 2 core seconds each. Slow is the only corner of the jitter rows. The densities moved by under one part in 10⁹, and the run as built read the same densities as the clean-clone sign-off run of commit 6926654 logged (2.699 and 1.748 × 10⁻²¹ A²/Hz up and down alone at 1 MHz at slow). The model reads the density at 1 MHz, which is a point of both sweeps, and a noise analysis is linear about its operating point, so the sweep spacing does not enter and the tighter reltol moves only the last digits of the operating point. The table gives the jitter estimate at slow with the pump's share scaled by the root of the density's ratio and the other shares as the CI run found them.
 
 | Corner | Figure | Row | As built | Tightened | Move | Allowed move | Inside |
 |--------|--------|-----|----------|-----------|------|--------------|--------|
 | slow | pump_noise_density (A²/Hz) | | 2.2236 × 10⁻²¹ | 2.2236 × 10⁻²¹ | 1 × 10⁻³¹ | | |
 | slow | jitter_frac_est_ps | jitter | 1.140 | 1.140 | 2 × 10⁻¹¹ | 0.086 | yes |
 | slow | jitter_frac_est_ps | jitter_stretch | 1.140 | 1.140 | 2 × 10⁻¹¹ | 0.036 | yes |
+
+The jitter figures in the table are estimates.
 
 The ISF bench's own noise decks were tightened with that bench (ISF extractor and phase-noise estimate, section 9).
 
@@ -232,6 +234,8 @@ The whole model bench was then run tightened at slow and typical, by `make conve
 | slow | phase_margin_deg | phase_margin | 54.29 | 54.06 | −0.23 | 0.429 | yes |
 | slow | jitter_frac_est_ps | jitter | 1.14 | 1.142 | +0.002 | 0.086 | yes |
 | slow | jitter_frac_est_ps | jitter_stretch | 1.14 | 1.142 | +0.002 | 0.036 | yes |
+
+The jitter figures in the table are estimates.
 
 Among the jitter estimate's shares at slow the departure moved most, from 0.329 to 0.337 ps, and the modulator's from 0.616 to 0.621 ps. The tightened runs took 746 core seconds at typical and 862 at slow (wall 747 and 963 s, beside three other simulations, typical on the tree of commit 51ca4fb and slow on that of 4a86673), against 592 and 604 core seconds in the CI run. signoff sim exited 1 at slow because the model's lock-time rows print no figure yet, while the bench itself ended normally. The bench keeps its setting.
 

@@ -594,7 +594,7 @@ The slope moved by 3.0 ps/V at slow, because the long sweep's memory lifted the 
 
 ## 43. Convergence record
 
-Every deck of the bench was run once more with reltol divided by three and its steps and sweep spacing halved, by `make converge BENCH=pump CORNER=...` with CI=/work/ci-6926654 (benches/converge.py, through `signoff sim` at one core), and compared with the clean-clone sign-off run of commit 6926654. The transients' reltol of 1e-4 fell to 3.3e-5 and their step and longest step from 2 and 20 ps to 1 and 10 ps (the held sweep, the outer-level sweeps, the drive, the calibration and the fractional run). The static decks' DC sweeps of the output took 12.5 mV steps in place of 25 mV, and the operating points took the tighter reltol. The C2 deck is one AC point and has no spacing to halve. Fast is the corner of least margin, with 30 mV of boost window and 99 ps of reset pulse margin, and it holds the least margins of the zero, skew-off and gate-overlap rows as well.
+Every deck of the bench was run once more with reltol divided by three and its steps and sweep spacing halved, by `make converge BENCH=pump CORNER=...` with CI_RUN set to the sign-off folder of the clean-clone run of commit 6926654, a folder not kept (benches/converge.py, through `signoff sim` at one core), and compared with the clean-clone sign-off run of commit 6926654. The transients' reltol of 1e-4 fell to 3.3e-5 and their step and longest step from 2 and 20 ps to 1 and 10 ps (the held sweep, the outer-level sweeps, the drive, the calibration and the fractional run). The static decks' DC sweeps of the output took 12.5 mV steps in place of 25 mV, and the operating points took the tighter reltol. The C2 deck is one AC point and has no spacing to halve. Fast is the corner of least margin, with 30 mV of boost window and 99 ps of reset pulse margin, and it holds the least margins of the zero, skew-off and gate-overlap rows as well.
 
 The zero, slope, skew, gain, match, leakage and departure figures are errors whose ideal is zero, so a move is held to a tenth of the row's limit, and the flat-step count may not move. Every move of these figures is also inside a tenth of its margin, the stricter test, where the largest share is the gain error at typical, which moved 0.29 points against 0.39. Table 16 gives the figures that the rows judge.
 

@@ -2,13 +2,14 @@
 
 ## 1. Failures met and their fixes
 
-Three sign-off runs of clean clones failed for the project's own reasons. The table below lists each cause with its fix.
+Three sign-off runs of clean clones, and one pair of runs by hand, failed for the project's own reasons. The table below lists each cause with its fix.
 
 | Run of commit | Failure | Cause | Fix |
 |---------------|---------|-------|-----|
 | 6396639 | divider bench stopped at every corner | its decks use bias_beta and bias_track, which its cell list in the sign-off configuration did not name, so ngspice met an unknown subcircuit | the cell list names both, and `spice.cells` now stops a bench with the names of the blocks missing from its sign-off netlist |
 | 8b867c8 | divider bench timed out at fast | its 16-minute limit was three times its time alone (310 s), but the loaded run took 973 s | every bench's `minutes` is three times its time in a loaded sign-off run |
 | 43745a6 | isf bench stopped at every corner | the new check took the empty cell list of the isf coil deck for every block | an empty list means no block, and only a missing list means all blocks; `signoff sim ... isf --corner typ` then met both phase-noise rows |
+| fd318c1, two `make converge` runs by hand | both stopped in pip, and the venv that other runs were using was removed under them | the venv made by hand had no stamp, so both make runs, started a few seconds apart, ran the venv recipe, and each removed and rebuilt build/venv while the other installed into it | the recipe takes a lock on build/venv.lock and looks at the stamp again once it holds it, so a second make run waits and finds the venv made; two `make venv` started a second apart in a fresh clone then built it once and both passed |
 
 ## 2. Run time with one simulation a bench
 

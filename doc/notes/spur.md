@@ -115,7 +115,7 @@ A run takes 2.7 to 3.8 core-minutes on a loaded machine, against an aim of 2. Ab
 
 ## 7. Convergence record
 
-Every deck of the bench was run once more with reltol divided by three and its steps halved, by `make converge BENCH=spur CORNER=...` (benches/converge.py, through `signoff sim` at one core with no mismatch sample). The pump's phase decks took reltol 3.3e-5 in place of 1e-4 and a step and longest step of 1 and 50 ps in place of 2 and 100 ps, and the oscillator's band decks, which place the band, the lock vtune and K_vco, took the same tightening. Slow is the corner of least margin, at −85.56 dBc against −45 dBc, and it was compared with the clean-clone sign-off run of commit 6926654 (CI=/work/ci-6926654). The sign-off run takes typical only with its 8 mismatch samples, so typical was run without mismatch twice on the tree of commit 4a86673, once as built and once tightened (`make converge BENCH=spur CORNER=typ BASE=run`). The table gives the figure that the rows judge, with the allowed move at a tenth of its margin in the base run. The spur figures are estimates from the simulated tuning ripple.
+Every deck of the bench was run once more with reltol divided by three and its steps halved, by `make converge BENCH=spur CORNER=...` (benches/converge.py, through `signoff sim` at one core with no mismatch sample). The pump's phase decks took reltol 3.3e-5 in place of 1e-4 and a step and longest step of 1 and 50 ps in place of 2 and 100 ps, and the oscillator's band decks, which place the band, the lock vtune and K_vco, took the same tightening. Slow is the corner of least margin, at −85.56 dBc against −45 dBc, and it was compared with the clean-clone sign-off run of commit 6926654 (its sign-off folder given as CI_RUN, not kept). The sign-off run takes typical only with its 8 mismatch samples, so typical was run without mismatch twice on the tree of commit 4a86673, once as built and once tightened (`make converge BENCH=spur CORNER=typ BASE=run`). The table gives the figure that the rows judge, with the allowed move at a tenth of its margin in the base run. The spur figures are estimates from the simulated tuning ripple.
 
 | Corner | Figure | Row | Base | Tightened | Move | Allowed move | Inside |
 |--------|--------|-----|------|-----------|------|--------------|--------|

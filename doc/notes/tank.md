@@ -206,7 +206,7 @@ About 12 to 14% of K_vco arrives late, and the step is still 8% short after 50 n
 
 ## 11. Convergence record
 
-Every deck of the bench was run once more with reltol divided by three and its steps halved, by `make converge BENCH=vco CORNER=...` with CI=/work/ci-6926654 (benches/converge.py, through `signoff sim` at one core). The header's reltol fell from 1e-4 to 3.3e-5, each band, step and restart run's step and longest step were halved (60 steps a cycle at the longest for the band decks), and the base path's DC sweep took half its step. The oscillator decks that place the preset points are the same band decks, so they were tightened with the runs they place. The figures were compared with the clean-clone sign-off run of commit 6926654. Slow holds the two least margins of the bench's rows, tuning_high_margin (28 MHz) and tank_thin_oxide (32 mV), and fast holds the least margins of tuning_low_margin, tank_vce and tank_forward_vbc, so all three corners were run. Table 5 lists each figure that a row judges, with the allowed move at a tenth of its margin in the CI run.
+Every deck of the bench was run once more with reltol divided by three and its steps halved, by `make converge BENCH=vco CORNER=...` with CI_RUN set to the sign-off folder of the clean-clone run of commit 6926654, a folder not kept (benches/converge.py, through `signoff sim` at one core). The header's reltol fell from 1e-4 to 3.3e-5, each band, step and restart run's step and longest step were halved (60 steps a cycle at the longest for the band decks), and the base path's DC sweep took half its step. The oscillator decks that place the preset points are the same band decks, so they were tightened with the runs they place. The figures were compared with the clean-clone sign-off run of commit 6926654. Slow holds the two least margins of the bench's rows, tuning_high_margin (28 MHz) and tank_thin_oxide (32 mV), and fast holds the least margins of tuning_low_margin, tank_vce and tank_forward_vbc, so all three corners were run. Table 5 lists each figure that a row judges, with the allowed move at a tenth of its margin in the CI run.
 
 | Corner | Figure | Row | CI | Tightened | Move | Allowed move | Inside |
 |--------|--------|-----|----|-----------|------|--------------|--------|
