@@ -20,7 +20,7 @@
 
 Xbias_beta  bias_en ib_track vdd vss bias_beta
 Xbias_track bias_en ib_track it_vco it_amp it_div2 it_d23a it_d23b it_d23c it_d23d
-+           it_rta it_rtb it_rtc it_rtd it_c2c it_cp it_mon it_buf it_sel it_smp it_win vdd vss bias_track
++           it_rta it_rtb it_rtc it_rtd it_c2c it_cp it_mon it_buf it_sel it_smp it_win it_vmid vdd vss bias_track
 
 * ----------------------------------------------------------------------------
 * Tank and core
