@@ -108,30 +108,51 @@ def c2_geometry(text):
 
 PUMP_MODES = {"up": (1, 0, 0, 1), "dn": (0, 1, 1, 0)}    # up up_b dn dn_b
 
+# Each pump point is read at the end of a short hold from its own operating
+# point. At typical, -40 C and 2.625 V the operating point falls back to
+# ngspice's transient op when reltol is divided by three, which a static
+# analysis may not rest on, while a transient may start from it.
+PUMP_HOLD = 2e-6
+PUMP_STEP = 20e-9
+
 
 def pump_levels(vdd):
     return (PUMP_MARGIN, vdd / 2, vdd - PUMP_MARGIN)
 
 
+def pump_bias():
+    """bias_beta and bias_track with it_cp into the pump's ib and every other
+    output into an hv nmos diode, as the oscillator bench loads them. The
+    bias bench's npn diode loads lost the operating point at -40 C under a
+    third of the sign-off's reltol."""
+    nets = ["ib_cp" if name == "it_cp" else f"spare_{name}" for name in bias.OUTPUTS]
+    lines = ["Xbeta vdd ib_track vdd 0 bias_beta",
+             f"Xtrack vdd ib_track {' '.join(nets)} vdd 0 bias_track"]
+    lines += [f"XMspare_{net[6:]} {net} {net} 0 0 sg13_hv_nmos w=20u l=1u ng=2"
+              for net in nets if net.startswith("spare_")]
+    return "\n".join(lines)
+
+
 def pump_deck(entry, temperature, vdd):
     """The pump from its own bias_beta and bias_track, held up and then down
     with its output at both ends and the middle of the matched range, each
-    point from its own operating point."""
+    point read after a hold from its own operating point."""
     control = []
     for mode, levels in PUMP_MODES.items():
         control += [f"alter V{gate} dc = {level * vdd:.4f}"
                     for gate, level in zip(("up", "up_b", "dn", "dn_b"), levels)]
         for index, level in enumerate(pump_levels(vdd)):
-            control += [f"alter Vforce dc = {level:.4f}", "op",
-                        f"let {mode}_{index} = i(Vmeter)", f"print {mode}_{index}"]
+            control += [f"alter Vforce dc = {level:.4f}",
+                        f"tran {PUMP_STEP:g} {PUMP_HOLD:g} 0 {PUMP_STEP:g}",
+                        f"let {mode}_{index} = i(Vmeter)[length(i(Vmeter)) - 1]",
+                        f"print {mode}_{index}", "destroy all"]
     text = "\n".join([
         "* drift pump current held up and down",
         spice.header(entry),
         spice.cells(["bias_beta", "bias_track", "charge_pump"]),
         "Vdd       vdd   0 {vdd}",
         *(f"V{gate} {gate} 0 0" for gate in ("up", "up_b", "dn", "dn_b")),
-        bias.bias_lines(),
-        bias.tap_lines({"it_cp": "ib_cp"}),
+        pump_bias(),
         "Xcp       up up_b dn dn_b vdd 0 out ib_cp vdd 0 charge_pump",
         "Vmeter    out force 0",
         f"Vforce    force 0 {vdd / 2:.4f}",
