@@ -26,7 +26,6 @@ SLOWEST_OUTPUT = 4.8e9               # longest T_in, so the largest kick
 PUMP_MARGIN = 0.5                    # pump's matched range from each rail
 KICK_PERIODS = 2                     # modulator kick of 2 T_in
 
-
 # C2 read at a frequency where its own series resistance is negligible
 C2_FREQUENCY = 1e6
 
@@ -310,8 +309,8 @@ def band_step_ppm(frequencies, code):
 
 
 def fixed_code(frequencies, target=TARGET):
-    """Code whose frequency is nearest the target, from {code: Hz}, with its
-    two neighbours needed for the band step."""
+    """Code whose frequency is nearest the target, from {code: Hz}; the
+    lower code where two are equally near."""
     if not frequencies:
         raise MeasureError("no code measured")
     _finite("code frequencies", list(frequencies.values()))
@@ -399,7 +398,7 @@ def blocks(entry):
     """Pump current, C2 and monitor thresholds at every temperature and
     supply; {vdd: {temperature: {...}}}."""
     geometry = c2_geometry(netlist_text("loop_filter"))
-    decks = {f"drift_{entry['name']}_c2_{label(temperature, entry['vdd'])}":
+    decks = {f"drift_{entry['name']}_mim_{label(temperature, entry['vdd'])}":
              c2_deck(entry, temperature, geometry) for temperature in TEMPERATURES}
     for vdd in SUPPLIES:
         for temperature in TEMPERATURES:
@@ -413,7 +412,7 @@ def blocks(entry):
             tag = label(temperature, vdd)
             readings = pump_readings(done[f"drift_{entry['name']}_pump_{tag}"][1], vdd)
             current = pump_current(readings["up"], readings["dn"])
-            folder, text = done[f"drift_{entry['name']}_c2_{label(temperature, entry['vdd'])}"]
+            folder, text = done[f"drift_{entry['name']}_mim_{label(temperature, entry['vdd'])}"]
             capacitance = spice.measures(text).get("c2_farad")
             if capacitance is None or not 0.2e-12 < capacitance < 20e-12:
                 raise MeasureError(f"{folder}: C2 read as {capacitance}")
