@@ -458,19 +458,24 @@ def run_tanks(entry, points):
     return found
 
 
-def choose_code(entry):
-    """The code nearest TARGET at vdd/2, 27 C and the corner's supply, and
-    the band step to its measured neighbours there."""
+def choose_code(entry, given=None):
+    """The code nearest TARGET at vdd/2, 27 C and the corner's supply, or
+    the given code, and the band step to its measured neighbours there."""
     vdd = entry["vdd"]
     middle = round(vdd / 2, 4)
-    guesses = {code: vco._frequency_guess(entry, code, middle) for code in range(vco.CODES)}
-    near = sorted(guesses, key=lambda code: abs(guesses[code] - TARGET))[:3]
+    if given is None:
+        guesses = {code: vco._frequency_guess(entry, code, middle) for code in range(vco.CODES)}
+        near = sorted(guesses, key=lambda code: abs(guesses[code] - TARGET))[:3]
+    elif 0 <= given < vco.CODES:
+        near = [given]
+    else:
+        raise MeasureError(f"code {given} is not a band code")
     measured = {}
     while True:
         todo = {(CALIBRATION_TEMPERATURE, vdd, code): [middle] for code in near if code not in measured}
         for (_, _, code), by_vtune in run_tanks(entry, todo).items():
             measured[code] = by_vtune[middle]
-        code = fixed_code(measured)
+        code = fixed_code(measured) if given is None else given
         missing = [other for other in (code - 1, code + 1)
                    if 0 <= other < vco.CODES and other not in measured]
         if not missing:
@@ -482,9 +487,13 @@ def choose_code(entry):
 def main():
     parser = argparse.ArgumentParser(description="drift at a fixed band code over temperature")
     parser.add_argument("--corner", default=None)
+    parser.add_argument("--code", type=int, default=None,
+                        help="hold this band code instead of the one nearest 4.92 GHz, for checks by hand")
     args = parser.parse_args()
     start = time.time()
     entry = spice.corner(args.corner)
+    if args.code is not None and not 0 <= args.code < vco.CODES:
+        raise MeasureError(f"code {args.code} is not a band code")
 
     measured = blocks(entry)
     windows = windows_from(measured)
@@ -495,7 +504,7 @@ def main():
             f"lock window {window['lock_low']:.4f} to {window['lock_high']:.4f} V, acceptance "
             f"{window['accept_low']:.4f} to {window['accept_high']:.4f} V")
 
-    code, step, near = choose_code(entry)
+    code, step, near = choose_code(entry, args.code)
     log(f"fixed code {code}: " + ", ".join(f"code {c} {f / 1e9:.5f} GHz" for c, f in sorted(near.items()))
         + f" at {entry['vdd'] / 2:.4f} V, 27 C, {entry['vdd']} V")
 
