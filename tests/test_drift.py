@@ -252,3 +252,27 @@ def test_figures_fail_on_a_missing_point():
         drift.figures(table, {2.5: WINDOW}, 5000.0)
     with pytest.raises(MeasureError):
         drift.figures({}, {2.5: WINDOW}, 5000.0)
+
+
+# ----------------------------------------------------------------------------
+# Inputs that must stop the bench
+# ----------------------------------------------------------------------------
+
+def test_netlist_text_fails_on_a_missing_netlist(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    with pytest.raises(spice.SimulationError):
+        drift.netlist_text("loop_filter")
+
+
+def test_unknown_corner_stops_the_bench():
+    with pytest.raises(spice.SimulationError):
+        spice.corner("nowhere")
+
+
+def test_pump_deck_holds_every_point_at_its_own_temperature(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    deck = drift.pump_deck(spice.corner("typ"), 125.0, 2.375)
+    assert ".temp 125\n" in deck and ".param vdd=2.375\n" in deck
+    assert deck.count("tran ") == 2 * len(drift.pump_levels(2.375))
+    assert "alter Vforce dc = 0.5000" in deck and "alter Vforce dc = 1.8750" in deck
