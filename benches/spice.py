@@ -25,7 +25,7 @@ LEAF_CELLS = [
     "bias_beta", "bias_track", "vco_core", "cap_bank", "varactor",
     "amp_detect", "div2_quad", "div23_cell", "retime_flop", "cml2cmos",
     "pfd", "level_up", "charge_pump", "loop_filter", "vtune_monitor",
-    "out_buffer",
+    "out_buffer", "vmid_source",
 ]
 
 # Netlists above the leaf cells, and the coil outside every block
