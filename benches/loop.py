@@ -54,13 +54,26 @@ SETTLE     = 3.0e-6                 # the pump's replica servo settles about 2.4
 POWER_STEP = 5e-9
 KICK_AT    = 0.2e-9                 # run-session times from here on
 KICK       = 1.0e-12                # tank charge of the starting kick, about qmax
-RELEASE    = 6e-9                   # preset, MMD and modulator released after the kick
+RELEASE    = 6e-9                   # MMD and modulator released after the kick
 AMPLITUDE_SETTLE = 4e-9             # free-running rate measured from this long after the kick
 FIRST_EDGE_BOUND = 2 * T_REF        # first divider edge after the MMD's release, with room
 
 # Nodes left free in the run session's operating point: the coil joins the
 # tank nodes at DC, and the core's emitters follow them.
 FREE_NODES = ("xip.tank_p", "xip.tank_n", "xip.out_p", "xip.out_n", "xip.xcoil.", "xip.xcore.")
+
+# The power-up presets the filter to vmid_source's vdd/2, as the IP does,
+# because a filter placed at t = 0 of a supply ramp loses its charge through
+# the preset pmos switches' drain junctions. The run session places the
+# filter at the lock voltage and starts with the preset and vmid_source
+# released. Nodes whose DC level follows the filter's (the pump, whose
+# replica servo reads its output, and the monitor) or the released controls
+# are left free, so the run's operating point solves them at the lock voltage.
+FILTER_NETS = ("xip.pump_out", "xip.cp_out", "xip.vtune")
+FILTER_CELL = "xip.xlf."                # with the MIM's inner nodes, but not its controls
+LEVEL_NODES = ("xip.xcp.", "xip.xmon.", "xip.vtune_hi", "xip.vtune_lo", "xip.xvmid.", "xip.vmid",
+               "xip.preset", "xip.xlf.preset_b", "xip.xctrl.preset_source",
+               "xip.xctrl.vmid_en_source")
 
 # IP inputs held low through every session: no standby, bus idle
 IDLE_INPUTS = ("standby", "paddr", "psel", "penable", "pwrite", "pwdata")
@@ -279,7 +292,7 @@ def transistor_plan(entry, folder, preset=None):
     preset = preset or tuning_preset(entry)
     code, vtune, gain = preset["code"], preset["vtune"], preset["kvco"]
     log(f"preset: band {code}, vtune {vtune:.4f} V, K_vco {gain / 1e6:.1f} MHz/V")
-    log("stand-in logic: echolock_ctrl is ideal sources for the settings, release times and vmid, with mash111 in d_cosim")
+    log("stand-in logic: echolock_ctrl is ideal sources for the settings and release times, with mash111 in d_cosim")
     return {
         "cells": spice.LEAF_CELLS,
         "latency": 1,
@@ -360,7 +373,7 @@ def logic_standin(entry, plan, text, timing):
         ties[f"b{bit}"] = "vdd" if (plan["code"] >> bit) & 1 else "vss"
     for bit in range(3):
         ties[f"trim{bit}"] = "vdd" if (plan["trim"] >> bit) & 1 else "vss"
-    missing = [pin for pin in list(ties) + ["pfd_en", "preset", "vmid", "mmd_rst", "rst_n",
+    missing = [pin for pin in list(ties) + ["pfd_en", "preset", "vmid_en", "mmd_rst", "rst_n",
                                             "div_clk", "p3", "p2", "p1", "p0"] if pin not in pins]
     if missing:
         raise spice.SimulationError(f"echolock_ctrl has no pin {', '.join(missing)}")
@@ -369,6 +382,7 @@ def logic_standin(entry, plan, text, timing):
     lines += ["* release times", *timing,
               "Rmmd_rst mmd_rst_source mmd_rst 1k",
               "Rpreset preset_source preset 1k",
+              "Rvmid_en vmid_en_source vmid_en 1k",
               "* modulus bits from the modulator in d_cosim, outside this cell"]
     for bit in (3, 2, 1, 0):
         lines += [f"Xmash_p{bit} p{bit} p_raw{bit} vddl vss sg13g2_buf_2", f"Cw_mash_p{bit} p_raw{bit} 0 2f"]
@@ -390,13 +404,13 @@ def top_netlist(plan):
 
 def power_deck(entry, plan):
     """Supplies ramped from zero, tank at rest, MMD and modulator in reset,
-    PFD off, reference low and the filter preset to vmid, for SETTLE."""
+    PFD off, reference low and the filter preset by vmid_source, for SETTLE."""
     vdd = entry["vdd"]
     text = TOP.read_text()
     timing = [
         "Vpfd_en pfd_en 0 0",
         f"Vmmd_rst mmd_rst_source 0 pwl(0 0 {RAMP:.6g} {vdd})",
-        f"Vvmid vmid 0 pwl(0 0 {RAMP:.6g} {plan['vtune']:.17g})",
+        f"Vvmid_en vmid_en_source 0 pwl(0 0 {RAMP:.6g} {vdd})",
         f"Vpreset preset_source 0 pwl(0 0 {RAMP:.6g} {vdd})",
     ]
     pieces = [f"* echolock loop power-up ({entry['name']})", spice.header(entry),
@@ -451,10 +465,27 @@ def end_state(folder):
     return state
 
 
+def run_state(state, vtune):
+    """The power-up's end state as the run session holds it: the filter at
+    vtune, and neither the tank nor the nodes that follow the filter's level
+    or the released controls."""
+    held = {node: value for node, value in state.items()
+            if not node.startswith(FREE_NODES + LEVEL_NODES) and node not in ("vdd", "vddl", "vss")}
+    missing = [node for node in FILTER_NETS + ("xip.xlf.r1_top",) if node not in held]
+    if missing:
+        raise spice.SimulationError(f"power-up state has no {', '.join(missing)}")
+    # rppd's thermal nodes stay at their own value
+    placed = [node for node in held if node in FILTER_NETS or (
+        node.startswith(FILTER_CELL) and not node.endswith(".dt") and node != "xip.xlf.boost_b")]
+    held.update({node: vtune for node in placed})
+    return held
+
+
 def run_deck(entry, plan, state, control, placement):
-    """The oscillating part from the power-up's end state: kick, then the
-    preset, MMD and modulator released at RELEASE, and the reference and
-    PFD enable from ref_place."""
+    """The oscillating part from the power-up's end state with the filter
+    at the lock voltage, the preset and vmid_source released: kick, then the
+    MMD and modulator released at RELEASE, and the reference and PFD enable
+    from ref_place."""
     vdd, vddl = entry["vdd"], entry["vddl"]
     edge = 100e-12
     release = plan["release"]
@@ -463,8 +494,8 @@ def run_deck(entry, plan, state, control, placement):
     # pfd_en is driven from the bench's placer, at xip.pfd_en
     timing = [
         f"Vmmd_rst mmd_rst_source 0 pwl(0 {vdd} {release + 1e-9:.6g} {vdd} {release + 1e-9 + edge:.6g} 0)",
-        f"Vvmid vmid 0 {plan['vtune']:.17g}",
-        f"Vpreset preset_source 0 pwl(0 {vdd} {release:.6g} {vdd} {release + edge:.6g} 0)",
+        "Vvmid_en vmid_en_source 0 0",
+        "Vpreset preset_source 0 0",
     ]
     pieces = [f"* echolock loop run ({entry['name']})", spice.header(entry),
               top_netlist(plan), logic_standin(entry, plan, text, timing), supplies(entry),
@@ -476,8 +507,7 @@ def run_deck(entry, plan, state, control, placement):
         f"Vrst rst_source 0 pwl(0 0 {release + 1.5e-9:.6g} 0 {release + 1.5e-9 + edge:.6g} {vddl})",
     ]
     pieces += ip_lines(text)
-    held = {node: value for node, value in state.items()
-            if not node.startswith(FREE_NODES) and node not in ("vdd", "vddl", "vss")}
+    held = run_state(state, plan["vtune"])
     # KLU runs the session about 1.7 times faster with the same waveform
     # (Loop bench design notes), and refuses .ic on nodes between rppd alone
     refused = spice.klu_refused(held, "\n".join(pieces))

@@ -74,8 +74,10 @@ EDGE_LIMIT    = 2e-12                 # largest departure of a divider edge from
                                       # flop moves with the flop's state
 PHASE_CHECK   = 0.5e-12               # largest departure of the phase from the table's integral
 
-CELLS = ["bias_beta", "bias_track", "cml2cmos", "pfd", "level_up", "charge_pump", "loop_filter",
+CELLS = ["bias_beta", "bias_track", "cml2cmos", "pfd", "level_up", "charge_pump", "loop_filter", "vmid_source",
          "varactor", "vtune_monitor"]
+# the filter's input, vtune and C1's plate, placed at the preset
+FILTER_NODES = ("pump_out", "vtune", "xlf.r1_top", "xlf.r1_mid")
 WAVES = ["v(ref)", "v(div_clk)", "v(vtune)", "v(xosc.ctl)", "v(theta)", "v(pfd_en)", "i(Vicp)"]
 NAMES = ["ref", "div", "vtune", "ctl", "theta", "pfd_en", "icp"]
 
@@ -387,7 +389,9 @@ def placement(entry, fit, edges, paths, zero, close):
 
 def settle_deck(entry, fit, edges, where, stop, closed=True):
     """The settling run, or with closed=False the same deck with the PFD
-    and the preset held, which times the paths to the PFD pins."""
+    held, which times the paths to the PFD pins. The filter starts at the
+    preset by .ic with the preset switches open and vmid_source off, as the
+    IP leaves them once the loop closes."""
     vdd, vddl = entry["vdd"], entry["vddl"]
     enable = where["enable"] if closed else 2 * stop
     return f"""* loop settling run, behavioural oscillator and divider ({entry['name']})
@@ -398,13 +402,14 @@ def settle_deck(entry, fit, edges, where, stop, closed=True):
 {pump.supplies(entry)}
 * bias: pump, converter and monitor on bias_track, other outputs into block loads
 {bias.bias_lines()}{bias.tap_lines({"it_cp": "ib_cp", "it_mon": "ib_mon", "it_c2c": "ib_c2c"})}
-* PFD, shifters, pump and filter, preset to the oscillator's preset
+* PFD, shifters, pump and filter, the filter at the oscillator's preset
 {pump.pump_lines(pfd_en="pfd_en", cp_en="cp_en", vss="0", vdd=vdd)}
 Vcpen   cp_en 0 {vdd}
 Vboost  boost 0 0
-Vmid    vmid  0 {fit['preset']:.17g}
-Vpreset preset_source 0 pwl(0 {vdd} {enable:.6g} {vdd} {enable + REF_EDGE:.6g} 0)
-Rpreset preset_source preset 1k
+Xvmid   vmid_en vmid vdd 0 vmid_source
+Vvmid_en vmid_en 0 0
+Vpreset preset 0 0
+.ic {" ".join(f"v({node})={fit['preset']:.17g}" for node in FILTER_NODES)}
 Vpfd_en pfd_en 0 pwl(0 0 {enable:.6g} 0 {enable + REF_EDGE:.6g} {vddl})
 
 * vtune loads

@@ -2,8 +2,9 @@
 * echolock.sp    fractional-N clock synthesiser, IP top level
 * ============================================================================
 * The logic is the subcircuit echolock_ctrl, which this file does not define.
-* Its outputs toward the 2.5 V blocks (enables, trim, band, preset, boost and
-* mmd_rst) are at vdd level on this boundary.
+* Its outputs toward the 2.5 V blocks (enables, trim, band, preset, vmid_en,
+* boost and mmd_rst) are at vdd level on this boundary. it_vmid stays spare,
+* because vmid_source is a divider that needs no bias.
 
 .subckt echolock ref_clk rst_n standby
 + paddr5 paddr4 paddr3 paddr2 paddr1 paddr0 psel penable pwrite
@@ -55,6 +56,7 @@ Xlu_up pfd_up cp_up cp_up_b vdd vddl vss level_up
 Xlu_dn pfd_dn cp_dn cp_dn_b vdd vddl vss level_up
 Xcp    cp_up cp_up_b cp_dn cp_dn_b cp_en boost cp_out it_cp vdd vss charge_pump
 Xlf    pump_out vtune vmid preset boost vdd vss loop_filter
+Xvmid  vmid_en vmid vdd vss vmid_source
 Xmon   vtune vtune_hi vtune_lo it_mon vdd vddl vss vtune_monitor
 
 * Zero-volt meter of the pump current, positive into the filter. Benches read
@@ -65,8 +67,6 @@ Vicp   cp_out pump_out 0
 * Logic
 * ----------------------------------------------------------------------------
 
-* vmid, the filter's preset level, comes through the logic boundary because
-* no block generates it yet.
 Xctrl  ref_clk rst_n standby div_clk amp_ok vtune_hi vtune_lo
 +      paddr5 paddr4 paddr3 paddr2 paddr1 paddr0 psel penable pwrite
 +      pwdata15 pwdata14 pwdata13 pwdata12 pwdata11 pwdata10 pwdata9 pwdata8
@@ -75,7 +75,7 @@ Xctrl  ref_clk rst_n standby div_clk amp_ok vtune_hi vtune_lo
 +      prdata7 prdata6 prdata5 prdata4 prdata3 prdata2 prdata1 prdata0
 +      pready lock fault
 +      bias_en vco_en div_en buf_en cp_en pfd_en trim2 trim1 trim0 b4 b3 b2 b1 b0
-+      preset boost vmid mmd_rst p3 p2 p1 p0 vdd vddl vss echolock_ctrl
++      preset vmid_en boost mmd_rst p3 p2 p1 p0 vdd vddl vss echolock_ctrl
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

@@ -74,7 +74,7 @@ def test_every_instance_matches_its_cell_ports():
     used = {nets.split()[-1] for _, nets in instances}
     assert used >= {"bias_beta", "bias_track", "coil_pi", "vco_core", "cap_bank", "varactor",
                     "amp_detect", "out_buffer", "div2_quad", "mmd", "pfd", "level_up",
-                    "charge_pump", "loop_filter", "vtune_monitor", "echolock_ctrl"}
+                    "charge_pump", "loop_filter", "vtune_monitor", "vmid_source", "echolock_ctrl"}
     for name, nets in instances:
         cell = nets.split()[-1]
         if cell == "echolock_ctrl":
@@ -149,20 +149,59 @@ def test_end_state_refuses_a_cut_file(tmp_path):
         loop.end_state(tmp_path)
 
 
+POWER_STATE = {"xip.vtune": 1.25, "xip.pump_out": 1.249, "xip.cp_out": 1.249, "xip.xlf.r1_top": 1.25,
+               "xip.xlf.xc1a.1": 1.25, "xip.xlf.xr1a.dt": 0.0, "xip.xlf.boost_b": 2.5,
+               "xip.xlf.preset_b": 0.0, "xip.vmid": 1.25, "xip.xvmid.top": 2.49, "xip.preset": 2.5,
+               "xip.xctrl.preset_source": 2.5, "xip.xctrl.vmid_en_source": 2.5,
+               "xip.xcp.vbp": 1.6, "xip.xcp.out_f": 1.17, "xip.xmon.h_1": 2.5, "xip.vtune_lo": 0.0,
+               "xip.xvar.s1": 1.2, "xip.tank_p": 2.5, "xip.xcore.tail": 0.4, "xip.xcoil.mp": 2.5,
+               "xip.out_n": 1.6, "xip.xctrl.mmd_rst_source": 2.5, "vdd": 2.5, "ref": 0.0}
+
+
 def test_run_deck_holds_every_node_but_the_tank():
-    state = {"xip.vtune": 1.23, "xip.tank_p": 2.5, "xip.xcore.tail": 0.4,
-             "xip.xcoil.mp": 2.5, "xip.out_n": 1.6, "xip.xctrl.mmd_rst_source": 2.5,
-             "vdd": 2.5, "ref": 0.0}
     where = {"first": 1, "second": 2, "close": 5, "cycles": 10}
-    deck = loop.run_deck(spice.corner("typ"), plan(), state, "tran 4p 1n", where)
+    deck = loop.run_deck(spice.corner("typ"), plan(), POWER_STATE, "tran 4p 1n", where)
     held = " ".join(line for line in deck.splitlines() if line.startswith(".ic"))
-    assert "v(xip.vtune)=1.23" in held
     assert "v(xip.xctrl.mmd_rst_source)=2.5" in held
     assert "v(ref)=0" in held
+    assert "v(xip.xvar.s1)=1.2" in held
     for free in ("xip.tank_p", "xip.xcore.tail", "xip.xcoil.mp", "xip.out_n", "v(vdd)"):
         assert free not in held
     assert re.search(r"^Ikick xip\.tank_p xip\.tank_n ", deck, re.M)
     assert re.search(r"^Xip ref rst_n ", deck, re.M)
+
+
+def test_run_session_places_the_filter_at_the_lock_voltage():
+    held = loop.run_state(POWER_STATE, 1.2)
+    for node in ("xip.vtune", "xip.pump_out", "xip.cp_out", "xip.xlf.r1_top", "xip.xlf.xc1a.1"):
+        assert held[node] == 1.2
+    assert held["xip.xlf.xr1a.dt"] == 0.0
+    assert held["xip.xlf.boost_b"] == 2.5
+
+
+def test_run_session_solves_the_pump_and_the_released_preset_again():
+    held = loop.run_state(POWER_STATE, 1.2)
+    for free in ("xip.xcp.vbp", "xip.xcp.out_f", "xip.xmon.h_1", "xip.vtune_lo", "xip.vmid",
+                 "xip.xvmid.top", "xip.preset", "xip.xlf.preset_b", "xip.xctrl.preset_source",
+                 "xip.xctrl.vmid_en_source"):
+        assert free not in held
+
+
+def test_run_session_refuses_a_state_without_the_filter():
+    state = {node: value for node, value in POWER_STATE.items() if node != "xip.xlf.r1_top"}
+    with pytest.raises(spice.SimulationError, match="r1_top"):
+        loop.run_state(state, 1.2)
+
+
+def test_both_sessions_drive_the_preset_source_enable():
+    where = {"first": 1, "second": 2, "close": 5, "cycles": 10}
+    power = loop.power_deck(spice.corner("typ"), plan())
+    assert re.search(r"^Vvmid_en vmid_en_source 0 pwl\(0 0 1e-07 2\.5\)$", power, re.M)
+    assert not re.search(r"^Vvmid ", power, re.M)
+    run = loop.run_deck(spice.corner("typ"), plan(), POWER_STATE, "tran 4p 1n", where)
+    assert re.search(r"^Vvmid_en vmid_en_source 0 0$", run, re.M)
+    assert re.search(r"^Vpreset preset_source 0 0$", run, re.M)
+    assert re.search(r"^Rvmid_en vmid_en_source vmid_en 1k$", run, re.M)
 
 
 # ----------------------------------------------------------------------------
