@@ -14,14 +14,14 @@ from benches import bias, spice
 CELLS = ["bias_beta", "bias_track", "charge_pump", "loop_filter", "varactor", "vtune_monitor",
          "vmid_source"]
 
-ASSERT_AT  = 20e-9                  # preset and enable asserted
-EDGE       = 100e-12
-ON_TIME    = 1.5e-6                 # preset held this long, the last point is the final level
-OFF_TIME   = 100e-9                 # released again, then the off current
-MAX_STEP   = 1e-9
-BAND       = 10e-3                  # settled within this of the final level
+ASSERT_AT   = 20e-9                 # preset and enable asserted; the off current is read before
+EDGE        = 100e-12
+ON_TIME     = 1.5e-6                # preset held this long, the last point is the final level
+OFF_TIME    = 100e-9                # released again, so the release counts in the stress
+MAX_STEP    = 1e-9
+BAND        = 10e-3                 # settled within this of the final level
 SETTLE_ROOM = 300e-9                # a settle later than the window less this is no settle
-HV_PAIR    = 3.6                    # every terminal pair of an hv MOS within this
+HV_PAIR     = 3.6                   # every terminal pair of an hv MOS within this
 
 # filter nodes placed by .ic before the preset: its input, C1's plate and vtune
 FILTER_NODES = ("in", "vtune", "xlf.r1_top", "xlf.r1_mid")
@@ -175,7 +175,10 @@ def stressed_devices():
 
 
 def analyse(entry, folder, saved):
-    data = spice.wrdata(Path(folder) / "waves.txt", len(WAVES) + len(saved))
+    try:
+        data = spice.wrdata(Path(folder) / "waves.txt", len(WAVES) + len(saved))
+    except (OSError, ValueError) as error:
+        raise spice.SimulationError(f"{folder}/waves.txt: {error}") from error
     t = data[:, 0]
     vmid, vtune, plate, supply = data[:, 1], data[:, 2], data[:, 3], data[:, 4]
     voltages = {node: data[:, len(WAVES) + 1 + k] for k, node in enumerate(saved)}

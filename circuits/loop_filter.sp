@@ -50,8 +50,8 @@ Xpin_p in     preset_b vmid  vdd sg13_hv_pmos w=4u    l=1u    ng=1
 Xptu_n vtune  preset   vmid  vss sg13_hv_nmos w=1u    l=1u    ng=1   ; vtune carries only C3 and the varactor
 Xptu_p vtune  preset_b vmid  vdd sg13_hv_pmos w=2u    l=1u    ng=1
 * The C1 switch is mostly nmos. The pmos drain leaks from its well into
-* C1 in proportion to its width (about 4 pA/um at slow), while the nmos
-* leaks fifty times less, and near vdd/2 both have about the same overdrive.
+* C1 in proportion to its width (about 4 pA/um at slow), the nmos hundreds
+* of times less, and near vdd/2 both have about the same overdrive.
 Xpc1_n r1_top preset   vmid  vss sg13_hv_nmos w=64u   l=0.5u  ng=4   ; about 0.4 kohm, C1 within 10 mV in 0.41 us at slow
 Xpc1_p r1_top preset_b vmid  vdd sg13_hv_pmos w=16u   l=0.5u  ng=2   ; keeps the switch on near either rail
 
