@@ -32,6 +32,19 @@ def log(message):
     print(message, file=sys.stderr, flush=True)
 
 
+def bias_loads():
+    """it_cp and it_mon into the pump and the monitor, and an nmos diode on
+    every other output of bias_track."""
+    # The npn diode loads of bias.tap_lines put NaN in their thermal nodes
+    # in the first Newton steps, and with reltol divided by three the
+    # operating point then failed at slow (Loop filter design notes, section 8).
+    lines = ["Vtap_cp it_cp ib_cp 0", "Vtap_mon it_mon ib_mon 0"]
+    for net in bias.OUTPUTS:
+        if net not in ("it_cp", "it_mon"):
+            lines.append(f"Xload_{net[3:]} {net} {net} 0 0 sg13_hv_nmos w=20u l=1u ng=2")
+    return "\n".join(lines) + "\n"
+
+
 def starts(entry):
     """Filter levels before the preset: power-up, and both ends of the
     pump's range, as a search rerun after a rate change finds it."""
@@ -58,7 +71,7 @@ Vdd     vdd  0 {vdd}
 Vddl    vddl 0 {entry['vddl']}
 
 * bias as in the IP
-{bias.bias_lines()}{bias.tap_lines({"it_cp": "ib_cp", "it_mon": "ib_mon"})}
+{bias.bias_lines()}{bias_loads()}
 * pump tri-stated by its steering switches, mirrors and servo biased
 Xcp     vss_up vdd_upb vss_dn vdd_dnb vdd 0 in ib_cp vdd 0 charge_pump
 Vup     vss_up  0 0
