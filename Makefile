@@ -7,7 +7,7 @@ PYTHON       := $(CURDIR)/$(VENV)/bin/python
 CONFIGS      := $(wildcard signoff/*.toml)
 CONFIGS      := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES      ?= $(shell sed -n '/^\[\[bench\]\]/,/^name/s/^name *= *"\(.*\)"/\1/p' signoff/echolock.toml)
-DECK_BENCHES := bias divider monitor amp vco isf model loop
+DECK_BENCHES := bias divider monitor vmid amp vco isf model loop
 CORNER       ?= typ
 JOBS         ?= $(shell nproc)
 

@@ -228,6 +228,9 @@ def saved_nodes():
 
 def measure(entry):
     saved = saved_nodes()
+    if spice.decks_only():
+        spice.write_decks({f"vmid_{entry['name']}_{name}": deck(entry, start, saved)
+                           for name, start in starts(entry).items()})
     runs = {}
     for name, start in starts(entry).items():
         folder, _ = spice.run(deck(entry, start, saved), f"vmid_{entry['name']}_{name}")
