@@ -190,3 +190,7 @@ Every deck of the bench was run once more with reltol divided by three and its s
 | slow | pm_deg | filter_phase_margin | 54.73 | 54.66 | −0.07 | 0.473 | yes |
 
 At typical the point of least margin moved from 0.75 V at 2N 40.32 to 0.5 V at 2N 38.4, because the two points lie 0.03 deg apart in the CI run (56.22 and 56.19 deg), and the least margin moved by 0.08 deg. The gain moved by 1.8 µA (0.4%) and the lagging shares by up to 0.4 points. The tightened runs took 108 core seconds at typical and 129 at slow (wall 108 and 129 s, each beside three other simulations, on the tree of commit 772164c), against 93 and 102 core seconds in the CI run. The bench keeps its setting.
+
+## 12. Preset switch of C1
+
+The preset switch on C1's plate was 4/1 µm nmos and 8/1 µm pmos, and with an ideal vmid it brought C1 within 10 mV of vdd/2 in 1.04 to 1.25 µs at typical and 1.57 to 1.75 µs at slow, against the 500 ns that the preset has before the band search's first count. It is now 64/0.5 µm nmos in 4 fingers and 16/0.5 µm pmos in 2 fingers. With vmid_source the preset settles in 283 ns at typical and 411 ns at slow. The pmos is kept narrow because its drain leaks from its well into C1 in proportion to its width, and pump_leakage at slow moves from 0.671 to 0.702 nA with it. The filter's other switches, its elements and its fitted C2 and C3 in the loop bench's comparison (2.5692 and 0.6192 pF against 2.5693 and 0.6193 pF at typical) are unchanged. The design and its runs are in the Preset source design notes, sections 4 and 5.

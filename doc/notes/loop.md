@@ -380,3 +380,9 @@ The loop's zero decks now run at reltol 1e-3/3 with a 10 ps longest step (`pump.
 | hold_phase_error_ps | 8.562 | 8.641 | 11.84 | 11.17 | 8.631 | 6.877 |
 | balance_ps | −1.057 | −1.541 | 0.02686 | −0.05175 | −0.2195 | −1.05 |
 | fit_freq_error_ppm | +24.61 | +24.61 | −23.60 | −23.60 | +96.77 | +96.77 |
+
+## 29. Preset from vmid_source, and the run session placed at the lock voltage
+
+The IP netlist now holds vmid_source on the filter's vmid, and the logic boundary carries its enable, vmid_en, in place of vmid. The stand-in drives vmid_en through 1 kΩ as it drives the preset. The power-up ramps the preset and vmid_en with the supplies, so the filter is preset to vdd/2 by the IP's own source, and the pump's servo settles there. The run session takes the power-up's end state with every node of the filter (C1's plate and its MIM inner nodes, the middle of R1, the pump's output and vtune) placed by .ic at the lock voltage, and starts with the preset and vmid_en low. The pump, the monitor, vmid_source and the preset's own nodes are left out of the held state, so the run's operating point solves them with the filter at the lock voltage (benches/loop.py, FILTER_NETS and LEVEL_NODES). The filter cannot be placed at the lock voltage at t = 0 of the power-up instead, because the supplies start from zero and the charge would run out through the preset pmos switches' drain junctions, whose wells sit on vdd. The release of the preset at RELEASE is gone with it, so the run no longer carries the preset switches' charge at that edge.
+
+Against a power-up that presets the filter to the lock voltage through a forced vmid, as before, the operating point put every pump node that follows the output within 0.5 mV of that power-up's end, and the servo's output within 0.07 mV. The servo's 1 µs low-pass sat 67 mV short of the output at the end of that 3 µs power-up, so the earlier runs started with it still following the preset, and the run session now starts with it settled (Preset source design notes, section 7). At typical the run's start moved by 26 ppm and 1.1 ps against a run of the branch's base tree, the hold figures improved to 106.9 ppm and 6.28 ps, the balance moved by −1.87 ps to −3.412 ps, and the count, sign, preset and fit figures did not move (that note's section 8 lists every figure beside the clean-clone sign-off run of d748981).
