@@ -68,6 +68,8 @@ The figures below are from `signoff sim signoff/echolock.toml vmid --corner C` a
 | current_off_ua, en low | 0.00001 | 0.0024 | 0.00003 |
 | hv_pair_max_v | 2.589 | 2.451 | 2.737 |
 
+The filter's own leakage with vmid_source off was read by a DC sweep of the filter's input from 0.5 V to vdd − 0.5 V, with the preset off and a second filter beside it whose vmid is tied to its own input, so that its preset switches carry no channel current (scratch deck on the tree of commit 967fae6, not kept). At slow the filter on vmid_source took 0.07 to 0.45 nA (into the filter, from the pmos switches' wells), against 0.28 to 0.66 nA for the filter whose vmid follows its input, and both took under 0.01 nA at typical and fast. Held at vss, vmid draws the nmos switches' leakage out of the filter and so offsets part of the pmos junctions' leakage into it, and switched off the source adds no leakage of its own to the filter.
+
 vmid_level is met with 0.019 of margin at slow and vmid_settle with 89 ns at slow, the corner of least margin for both. The worst start is vdd − 0.5 V at every corner. The largest pair, on the filter's preset inverter or the divider's top switch, exceeds vdd by up to 0.11 V during the edges and stays well inside the 3.6 V rule.
 
 ## 6. Design failures
