@@ -79,12 +79,12 @@ Each failure below was met while the block and its bench were built, with its ca
 | Failure | Cause | Fix |
 |---------|-------|-----|
 | The preset took 1.1 µs at typical and 1.75 µs at slow with an ideal source | C1's preset switch, 4/1 and 8/1 µm, is about 5 kΩ at slow against 70 pF | the switch widened (section 4) |
-| The widened switch raised pump_leakage from 0.671 to 0.900 nA at slow | the pmos drain leaks from its well into C1 in proportion to its width; fingers and a longer gate did not reduce it | a mostly nmos switch, 0.702 nA |
+| The widened switch raised pump_leakage from 0.671 to 0.900 nA at slow | the pmos drain leaks from its well into C1 in proportion to its width, and fingers and a longer gate did not reduce it | a mostly nmos switch, 0.702 nA |
 | With vmid_en low, vmid floated to 2.35 V at slow and 0.6 to 1.0 nA flowed into the filter | the top switch's leakage charged vmid until the preset pmos switches, gates at vdd, were barely off | the clamp holds vmid at vss |
 | The level sat at 1.235 V at typical (ratio 0.494) | the 100 µm top pmos had about 25 Ω more than the bottom nmos | top switch 160 µm, ratio 0.5002 |
 | The first slow run from 0 V failed in its operating point (ngspice's transient op failed at a diode load of bias_track) | the Newton steps from the all-zero start, with the pump's output held at 0 V and no guess for its boost nodes | the pump's own guesses for pu_x and pd_x as .nodeset, and later the loads of the last row |
 | The off current read after the release swung by ±1.1 µA | trap ringing of the supply meter's current after the switches open | the off current is read at the operating point, en low, before the preset |
-| The convergence check's tightened run at slow failed in its operating point from 0.5 V, with NaN on every node | the npn diode loads that bias.tap_lines puts on bias_track's unused outputs put NaN in their thermal nodes in the first Newton steps (Loop filter design notes, section 8), and at reltol 3.3e-5 gmin and source stepping no longer recovered | nmos diode loads on the unused outputs, as the oscillator bench uses; the figures did not move |
+| The convergence check's tightened run at slow failed in its operating point from 0.5 V, with NaN on every node | the npn diode loads that bias.tap_lines puts on bias_track's unused outputs put NaN in their thermal nodes in the first Newton steps (Loop filter design notes, section 8), and at reltol 3.3e-5 gmin and source stepping no longer recovered | nmos diode loads on the unused outputs, as the oscillator bench uses, with no figure moved |
 
 ## 7. Loop decks started at the lock voltage
 
