@@ -13,7 +13,7 @@ from benches import spice
 OUTPUTS = [
     "it_vco", "it_amp", "it_div2", "it_d23a", "it_d23b", "it_d23c", "it_d23d",
     "it_rta", "it_rtb", "it_rtc", "it_rtd", "it_c2c", "it_cp", "it_mon", "it_buf",
-    "it_sel", "it_smp", "it_win", "it_vmid",
+    "it_sel", "it_smp", "it_win",
 ]
 
 F_CLOCK = 5.04e9

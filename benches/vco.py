@@ -150,7 +150,7 @@ def bias_lines(source="bench", loads="stand-in"):
         taps = {"vco": "ib_vco", "amp": "ib_amp", "div2": "ib_div2", "buf": "ib_buf"}
         outputs = ["it_vco", "it_amp", "it_div2", "it_d23a", "it_d23b", "it_d23c",
                    "it_d23d", "it_rta", "it_rtb", "it_rtc", "it_rtd", "it_c2c",
-                   "it_cp", "it_mon", "it_buf", "it_sel", "it_smp", "it_win", "it_vmid"]
+                   "it_cp", "it_mon", "it_buf", "it_sel", "it_smp", "it_win"]
         nets = []
         for name in outputs:
             user = name[3:]

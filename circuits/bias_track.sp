@@ -2,8 +2,8 @@
 * bias_track.sp    supply-tracking tail and pump current mirror
 * ============================================================================
 
-.subckt bias_track en ib_in it_vco it_amp it_div2 it_d23a it_d23b it_d23c it_d23d it_rta it_rtb it_rtc it_rtd it_c2c it_cp it_mon it_buf it_sel it_smp it_win it_vmid vdd vss
-*.PININFO en:I ib_in:I it_vco:O it_amp:O it_div2:O it_d23a:O it_d23b:O it_d23c:O it_d23d:O it_rta:O it_rtb:O it_rtc:O it_rtd:O it_c2c:O it_cp:O it_mon:O it_buf:O it_sel:O it_smp:O it_win:O it_vmid:O vdd:B vss:B
+.subckt bias_track en ib_in it_vco it_amp it_div2 it_d23a it_d23b it_d23c it_d23d it_rta it_rtb it_rtc it_rtd it_c2c it_cp it_mon it_buf it_sel it_smp it_win vdd vss
+*.PININFO en:I ib_in:I it_vco:O it_amp:O it_div2:O it_d23a:O it_d23b:O it_d23c:O it_d23d:O it_rta:O it_rtb:O it_rtc:O it_rtd:O it_c2c:O it_cp:O it_mon:O it_buf:O it_sel:O it_smp:O it_win:O vdd:B vss:B
 
 * ----------------------------------------------------------------------------
 * Enable inverter
@@ -42,7 +42,7 @@ Xa1    od    vr    ot    vss  sg13_hv_nmos w=2.4u  l=2.4u ng=1   ; feedback inpu
 Xa2    pg    vref  ot    vss  sg13_hv_nmos w=2.4u  l=2.4u ng=1   ; reference input
 Xl1    od    od    vdd   vdd  sg13_hv_pmos w=7.2u  l=2u   ng=1   ; mirror load diode
 Xl2    pg    od    vdd   vdd  sg13_hv_pmos w=7.2u  l=2u   ng=1   ; mirror load output
-* Gate capacitance of 21 mirror devices plus this MIM is the dominant pole.
+* Gate capacitance of 20 mirror devices plus this MIM is the dominant pole.
 Xcomp  vdd   pg    cap_cmim w=26u l=26u                          ; 1 pF, pg referred to vdd
 
 * ----------------------------------------------------------------------------
@@ -108,8 +108,6 @@ Xp_smp   s_smp   pg    vdd   vdd  sg13_hv_pmos w=36u   l=1u   ng=4
 Xc_smp   it_smp  vcasc s_smp   vdd  sg13_hv_pmos w=48u   l=1u   ng=8
 Xp_win   s_win   pg    vdd   vdd  sg13_hv_pmos w=36u   l=1u   ng=4
 Xc_win   it_win  vcasc s_win   vdd  sg13_hv_pmos w=48u   l=1u   ng=8
-Xp_vmid  s_vmid  pg    vdd   vdd  sg13_hv_pmos w=36u   l=1u   ng=4
-Xc_vmid  it_vmid vcasc s_vmid  vdd  sg13_hv_pmos w=48u   l=1u   ng=8
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -143,6 +141,5 @@ Cw_s_buf   s_buf   vss  3f
 Cw_s_sel   s_sel   vss  3f
 Cw_s_smp   s_smp   vss  3f
 Cw_s_win   s_win   vss  3f
-Cw_s_vmid  s_vmid  vss  3f
 
 .ends bias_track

@@ -3,8 +3,7 @@
 * ============================================================================
 * The logic is the subcircuit echolock_ctrl, which this file does not define.
 * Its outputs toward the 2.5 V blocks (enables, trim, band, preset, vmid_en,
-* boost and mmd_rst) are at vdd level on this boundary. it_vmid stays spare,
-* because vmid_source is a divider that needs no bias.
+* boost and mmd_rst) are at vdd level on this boundary.
 
 .subckt echolock ref_clk rst_n standby
 + paddr5 paddr4 paddr3 paddr2 paddr1 paddr0 psel penable pwrite
@@ -21,7 +20,7 @@
 
 Xbias_beta  bias_en ib_track vdd vss bias_beta
 Xbias_track bias_en ib_track it_vco it_amp it_div2 it_d23a it_d23b it_d23c it_d23d
-+           it_rta it_rtb it_rtc it_rtd it_c2c it_cp it_mon it_buf it_sel it_smp it_win it_vmid vdd vss bias_track
++           it_rta it_rtb it_rtc it_rtd it_c2c it_cp it_mon it_buf it_sel it_smp it_win vdd vss bias_track
 
 * ----------------------------------------------------------------------------
 * Tank and core

@@ -12,7 +12,7 @@ The block's ports are listed below.
 | vmid | out | vdd/2 | preset level to loop_filter's vmid pin, held at vss when en is low |
 | vdd, vss | supply | | 2.5 V and ground |
 
-The block needs no bias, so bias_track's it_vmid output stays spare in the IP netlist.
+The block needs no bias, so bias_track has no output for it.
 
 ## 2. Design
 
