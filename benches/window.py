@@ -525,6 +525,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError) as error:
+    except (spice.SimulationError, measure.MeasureError, OSError, ValueError) as error:
         log(f"window: {error}")
         sys.exit(1)

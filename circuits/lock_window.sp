@@ -18,8 +18,8 @@ Xen     en_b    en                      vddl vss  sg13g2_inv_1
 * ----------------------------------------------------------------------------
 
 * The collector of the device on i_p falls as I rises, and five inversions
-* follow, so ck0 follows the rising edge of I and ck2 the falling one. Only rising clock edges are used,
-* so the duty cycle of the chains does not enter the window.
+* follow, so ck0 follows the rising edge of I and ck2 the falling one. The
+* window is counted on rising clock edges.
 XQia    ci_a    i_p     ti      vss  npn13G2 Nx=1                       ; smallest device keeps the load on div2_quad low
 XQib    ci_b    i_n     ti      vss  npn13G2 Nx=1
 XRia    vdd     ci_a    vss     rppd w=1u l=23u                         ; 6 kohm, 0.6 V swing, about 90 ps with its load

@@ -277,3 +277,11 @@ def test_clock_start_after_the_last_gap():
     assert window.clock_start(grid(start=1e-9), 3e-9) == pytest.approx(1e-9)
     with pytest.raises(measure.MeasureError):
         window.clock_start(edges[:3], 6e-9)
+
+
+def test_garbled_record_fails(tmp_path):
+    (tmp_path / "waves.txt").write_text((CASES / "window_waves_garbled.txt").read_text())
+    edges, rows, switch, _ = window.plan()
+    entry = spice.corner("typ")
+    with pytest.raises((spice.SimulationError, ValueError)):
+        window.analyse("window_typ", tmp_path, "", entry, rows, edges, switch, [])

@@ -17,7 +17,7 @@ The ports are listed below.
 | ib | in | 50 µA | bias from it_win of bias_track |
 | vdd, vddl, vss | supply | | 2.5 V, 1.2 V, ground |
 
-Two npn13G2 pairs with 0.1 mA tails from ib receive I and Q into 6 kΩ loads. Each of the four collectors is AC coupled through 40 fF into a thin-oxide inverter that a 40 kΩ resistor holds at its own threshold, followed by two inverters of the same ratio, a NAND with en and an inverter that drives the clock. The four clocks ck0 to ck3 rise on the rising edge of I, of Q, and on their falling edges, so their rising edges form a grid with a spacing of T_in/4 (104 ps at 4.8 GHz and 99 ps at 5.04 GHz). Only rising clock edges are used, so the duty cycle of the chains does not enter the window.
+Two npn13G2 pairs with 0.1 mA tails from ib receive I and Q into 6 kΩ loads. Each of the four collectors is AC coupled through 40 fF into a thin-oxide inverter that a 40 kΩ resistor holds at its own threshold, followed by two inverters of the same ratio, a NAND with en and an inverter that drives the clock. The four clocks ck0 to ck3 rise on the rising edge of I, of Q, and on their falling edges, so their rising edges form a grid with a spacing of T_in/4 (104 ps at 4.8 GHz and 99 ps at 5.04 GHz). Each flop samples between its own clock's rising edge and the opposite phase's falling edge (section 5.6), so the bench reads the grid of both edges (section 3).
 
 The rising edges of ref and div set two kit flip-flops, ref_seen and div_seen, through identical input buffers and equal loads, so their clock-to-output delay is common to both. On every rising edge of its clock, each phase samples both flags in true single-phase clock flops. The next flop of the phase holds their exclusive OR, which is high for every grid edge that falls after one event and before the other, and three more flops record one, two and three such edges. Each of these flops computes its own logic in its first stage, so every path between flops is one clock-to-output delay within one phase and has a whole period (397 ps or more) for it. The four phases interleave, so their counts never differ by more than one. The block sets outside when the count reaches three in integer mode (three of the four one-edge flags) or ten in fractional mode (two of the four three-edge flags).
 
