@@ -160,10 +160,10 @@ def starting_guess(vdd, vddl, temp, bias_nodes, i, q, div_clk):
 # HBT terminals from the netlists
 # ----------------------------------------------------------------------------
 
-def subcircuits():
+def subcircuits(names=NETLISTS):
     """{name: (ports, element lines)} for the chain's own netlists."""
     found = {}
-    for name in NETLISTS:
+    for name in names:
         text = (ROOT / "circuits" / f"{name}.sp").read_text()
         joined = re.sub(r"\n\+", " ", text)
         lines = [line.split(";")[0].strip() for line in joined.splitlines()]
@@ -175,11 +175,12 @@ def subcircuits():
     return found
 
 
-def npn_terminals(top_instances):
+def npn_terminals(top_instances, names=NETLISTS):
     """(c, b, e) node names of every npn13G2 below the given instances.
 
-    top_instances lists (instance name, subcircuit, [nets in port order])."""
-    known = subcircuits()
+    top_instances lists (instance name, subcircuit, [nets in port order])
+    and names the netlists they may use."""
+    known = subcircuits(names)
     found = []
 
     def walk(prefix, name, nets):

@@ -28,6 +28,9 @@ LEAF_CELLS = [
     "out_buffer",
 ]
 
+# Leaf cells that no loop deck holds yet
+WAKE_CELLS = ["phase_select", "phase_sampler"]
+
 # Netlists above the leaf cells, and the coil outside every block
 UPPER = ["coil_pi", "mmd", "echolock"]
 
@@ -102,7 +105,7 @@ def cells(names=None):
     lines = []
     if given:
         text = Path(given).read_text().lower()
-        missing = [name for name in names if name in LEAF_CELLS
+        missing = [name for name in names if name in LEAF_CELLS + WAKE_CELLS
                    and not re.search(rf"^\.subckt\s+{name}\s", text, re.M)]
         if missing:
             raise SimulationError(f"{', '.join(missing)} not in {given}: the bench's cell list "
@@ -110,7 +113,7 @@ def cells(names=None):
         lines.append(f".include {given}")
     else:
         for name in names:
-            if name in LEAF_CELLS:
+            if name in LEAF_CELLS + WAKE_CELLS:
                 lines.append(f".include {ROOT / 'circuits' / (name + '.sp')}")
     for name in UPPER:
         path = ROOT / "circuits" / (name + ".sp")
