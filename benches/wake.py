@@ -7,6 +7,7 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -37,22 +38,22 @@ STEPS_OF_32 = list(range(-4, 5))
 # picosecond grid, because an event within rounding distance of a
 # timepoint stops the transient.
 FIRST_RELEASE = 1.0e-9
-WORD_WAIT     = 0.6e-9
+WORD_WAIT     = 2.4e-9
 CLOSE_WAIT    = 0.6e-9
 GUARD         = 0.5e-9
-LOGIC_DELAY   = 250.29e-12
+LOGIC_DELAY   = 320.29e-12
 ADC_DELAY     = cosim.ADC_DELAY
 DAC_EDGE      = 100.13e-12
 
 # Reference port: 1.2 V CMOS behind 50 ohm with 100 ps edges
 REF_OHMS  = 50
 REF_EDGE  = 100e-12
-REF_HIGH  = 1.2e-9
+REF_HIGH  = 3.0e-9
 REF_LOAD  = 10e-15
 FIRST_REF = 2.0e-9
 
 # Input cycles from a reading to its release, and after the last edge
-READ_TO_RELEASE = 6
+READ_TO_RELEASE = 12
 TAIL            = 0.6e-9
 
 # Source and loads
@@ -165,7 +166,9 @@ print all
 
 def blocks_guess(entry):
     """A .nodeset of the selector and the sampler, solved alone on ideal
-    bias with balanced inputs at the divide-by-2's output level.
+    bias with unequal inputs at the divide-by-2's output level. Equal inputs
+    leave every latch of the clock gate balanced, and that operating point
+    failed.
 
     The full deck found no operating point from the chain's guess alone."""
     vdd, vddl = entry["vdd"], entry["vddl"]
@@ -178,10 +181,10 @@ Vvdd vdd 0 {vdd}
 Vvddl vddl 0 {vddl}
 Iit_sel vdd it_sel 50u
 Iit_smp vdd it_smp 50u
-Vi i_p 0 {level:.4g}
-Vin i_n 0 {level:.4g}
-Vq q_p 0 {level:.4g}
-Vqn q_n 0 {level:.4g}
+Vi i_p 0 {level + 0.13:.4g}
+Vin i_n 0 {level - 0.13:.4g}
+Vq q_p 0 {level + 0.05:.4g}
+Vqn q_n 0 {level - 0.05:.4g}
 Vsel2 sel2 0 0
 Vsel1 sel1 0 0
 Vsel0 sel0 0 0
@@ -223,12 +226,11 @@ SUMS = [f"s{k}_{side}" for k in range(4) for side in ("p", "n")]
 
 def deck(entry, image, frequency, modulus, amplitude, edges, stop, stress, guess=""):
     vdd, vddl = entry["vdd"], entry["vddl"]
-    bits = modulus - 16
-    if not 0 <= bits < 16:
+    if not 16 <= modulus <= 31:
         raise measure.MeasureError(f"modulus {modulus} outside 16 to 31")
-    moduli = "\n".join(f"Vp{k} p{k} 0 {vddl if bits >> k & 1 else 0}" for k in range(4))
     loads = "\n".join(f"Cclk_{node} {node} 0 {CLK_LOAD:.4g}\nCwin_{node} {node} 0 {WINDOW_LOAD:.4g}"
                       for node in ("i_p", "i_n", "q_p", "q_n"))
+    moduli = "\n".join(f"Vp{k} p{k} 0 {vddl if (modulus - 16) >> k & 1 else 0}" for k in range(4))
     step = 1 / (STEPS * frequency)
     guess_lines = divider.starting_guess(vdd, vddl, entry["temp"], ["it_div2"] + divider.MMD_BIAS,
                                          ("i_p", "i_n"), ("q_p", "q_n"), "div_clk")
@@ -315,20 +317,29 @@ wrdata waves.txt v(ref) v(div_clk) v(xsel.m_p,xsel.m_n) v(s0_p,s0_n) v(s1_p,s1_n
 """
 
 
-def run_deck(text, name):
-    """Run the deck, and on a failed guess once more from an operating point
-    solved without the load flop."""
+def run_deck(build, guesses, name):
+    """(folder, log, guesses) of the deck that build(guess) gives, trying each
+    guess in turn, and last from an operating point solved without the load
+    flop. The guesses returned start with the one that worked, so that the
+    main run starts from the same state as the first run.
+
+    The operating point of this deck has failed from one guess and converged
+    from the other, in either order, depending on the corner and rate."""
     base = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs")
-    try:
-        return spice.run(text, name)
-    except spice.SimulationError as error:
-        record = base / name / "ngspice.log"
-        if record.exists() and "Initial Transient Solution" in record.read_text():
-            raise
-        if record.exists():
-            record.replace(base / f"{name}_guess.log")
-        log(f"{name}: no operating point from the guess ({error}), solving it without the load flop")
-        return spice.run(divider.settled(text, name), name)
+    record = base / name / "ngspice.log"
+    for index, guess in enumerate(guesses):
+        try:
+            folder, text = spice.run(build(guess), name)
+            return folder, text, guesses[index:]
+        except spice.SimulationError as error:
+            if record.exists() and "Initial Transient Solution" in record.read_text():
+                raise
+            if record.exists():
+                record.replace(base / f"{name}_guess{index}.log")
+            log(f"{name}: no operating point from guess {index} ({error})")
+    log(f"{name}: solving the operating point without the load flop")
+    folder, text = spice.run(divider.settled(build(guesses[-1]), name), name)
+    return folder, text, guesses[-1:]
 
 
 # ----------------------------------------------------------------------------
@@ -401,20 +412,22 @@ def grid_error(time_axis, sums, t_in, start):
 
 
 def capture_margins(time_axis, data_wave, phase_wave, requests):
-    """Distance (s) from each release request, where the gate flop's input
-    crosses its threshold, to the nearer falling edge of the selected phase."""
+    """Distance (s) from each release request, where the first gate flop's
+    input crosses its threshold, to the nearer rising edge of the selected
+    phase, on which that flop loads."""
     crosses = spice.crossings(time_axis, data_wave, 0.0, False)
-    falls = spice.crossings(time_axis, phase_wave, 0.0, False)
+    rises = spice.crossings(time_axis, phase_wave, 0.0, True)
     margins = []
     for moment in requests:
         after = crosses[crosses > moment]
         if after.size == 0:
             raise measure.MeasureError(f"the release request after {moment * 1e9:.3f} ns never reached the gate")
         cross = after[0]
-        before, later = falls[falls <= cross], falls[falls > cross]
+        before, later = rises[rises <= cross], rises[rises > cross]
         if before.size == 0 or later.size == 0:
             raise measure.MeasureError("no phase edge on both sides of a release request")
         margins.append(min(cross - before[-1], later[0] - cross))
+        log(f"release request {(cross - before[-1]) / (later[0] - before[-1]):.3f} of a cycle after a rising edge")
     return np.array(margins)
 
 
@@ -444,7 +457,7 @@ def logic_record(text, releases):
 # One rate
 # ----------------------------------------------------------------------------
 
-def run_rate(entry, image, frequency, modulus, amplitude, stress_devices, guess):
+def run_rate(entry, image, frequency, modulus, amplitude, stress_devices, guesses):
     vddl = entry["vddl"]
     t_in = 2 / frequency
     period = modulus * t_in
@@ -453,8 +466,8 @@ def run_rate(entry, image, frequency, modulus, amplitude, stress_devices, guess)
 
     # First run: one release, to place the lock edge
     start_stop = FIRST_REF + (modulus + 8) * t_in + 1.0e-9
-    first_text = deck(entry, image, frequency, modulus, amplitude, [FIRST_REF], start_stop, "", guess)
-    folder, _ = run_deck(first_text, f"{label}_start")
+    folder, _, guesses = run_deck(lambda given: deck(entry, image, frequency, modulus, amplitude, [FIRST_REF],
+                                            start_stop, "", given), guesses, f"{label}_start")
     data = spice.wrdata(Path(folder) / "waves.txt", len(COLUMNS))
     div_edges = spice.crossings(data[:, 0], data[:, 1 + COLUMNS.index("div_clk")], vddl / 2, True)
     div_edges = div_edges[div_edges > FIRST_REF]
@@ -467,8 +480,10 @@ def run_rate(entry, image, frequency, modulus, amplitude, stress_devices, guess)
     lock, pairs = schedule(first_edge, frequency, modulus)
     edges = [FIRST_REF, lock] + [time_point for pair in pairs for time_point in pair]
     stop = pairs[-1][1] + period + TAIL
-    text = deck(entry, image, frequency, modulus, amplitude, edges, stop, stress, guess)
-    folder, run_log = run_deck(text, label)
+    folder, run_log, _ = run_deck(lambda given: deck(entry, image, frequency, modulus, amplitude, edges,
+                                                  stop, stress, given), guesses, label)
+    if "wake_logic: loaded" not in run_log:
+        raise spice.SimulationError(f"{label}: the logic model did not load")
     return analyse(label, folder, run_log, entry, frequency, modulus, lock, pairs, stress_devices)
 
 
@@ -535,11 +550,16 @@ def main():
     image = cosim.build((base / f"wake_image_{entry['name']}").resolve(), top="wake_logic", sources=[LOGIC])
     stress_devices = devices()
     log(f"wake: {len(stress_devices)} HBTs checked for stress")
-    guess = bias_guess(entry) + "\n" + blocks_guess(entry)
+    bias_only = bias_guess(entry)
+    guesses = [bias_only, bias_only + "\n" + blocks_guess(entry)]
 
-    results = {}
-    for frequency, modulus, amplitude in RATES:
-        results[frequency] = run_rate(entry, image, frequency, modulus, amplitude, stress_devices, guess)
+    # The rates run side by side only when ECHOLOCK_JOBS allows, because
+    # under signoff every core already runs a bench.
+    with ThreadPoolExecutor(min(spice.jobs(), len(RATES))) as pool:
+        runs = {frequency: pool.submit(run_rate, entry, image, frequency, modulus, amplitude,
+                                       stress_devices, guesses)
+                for frequency, modulus, amplitude in RATES}
+        results = {frequency: run.result() for frequency, run in runs.items()}
 
     low, high = (results[rate[0]] for rate in RATES)
     print(f"align_max_ps = {max(abs(low['align']), abs(high['align'])) * 1e12:.1f}")

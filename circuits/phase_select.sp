@@ -163,9 +163,11 @@ XMmf2   mf_n   gate   vss    vss  sg13_hv_nmos w=10u l=0.5u ng=4
 * Clock gate, out = m and g
 * ----------------------------------------------------------------------------
 
-* The flop loads rel on the falling edge of the selected phase, so g changes
-* while the phase is low and the first pulse after release is whole. It is
-* the retiming flop's circuit on this block's mirrors.
+* Three flops retime rel. The first loads on the rising edge of the selected
+* phase and the others on the falling edge, so g changes while the phase is
+* low and the first pulse after release is whole. The third flop adds the
+* cycle that brings the first divider edge onto the next reference edge, and
+* the first has a whole cycle to resolve.
 XRgd    rel    rgate  vss    rppd w=0.5u l=38u                      ; 20 kohm, slows the gate edge as in the retiming flop
 XMsw    rin    rgate  rsw    vss  sg13_hv_nmos w=6u l=0.45u
 XMtin   rsw    gate   vss    vss  sg13_hv_nmos w=5u l=0.5u ng=2     ; 50 uA
@@ -173,25 +175,68 @@ XRin    vdd    rin    vss    rppd w=1u l=23u                        ; 6 kohm
 XMthr   rthr   gate   vss    vss  sg13_hv_nmos w=5u l=0.5u ng=2     ; 50 uA
 XRthr   vdd    rthr   vss    rppd w=1u l=9.5u                       ; 2.5 kohm, midway between the input's states
 
-XMtgm   tgm    gate   vss    vss  sg13_hv_nmos w=10u l=0.5u ng=4    ; 0.1 mA
-XQgcm   dgm    mf_p   tgm    vss  npn13G2 Nx=1                      ; master open while the phase is high
-XQghm   hgm    mf_n   tgm    vss  npn13G2 Nx=1
-XQgd1   gm_n   rthr   dgm    vss  npn13G2 Nx=1
-XQgd2   gm_p   rin    dgm    vss  npn13G2 Nx=1
-XQgh1   gm_n   gm_p   hgm    vss  npn13G2 Nx=1
-XQgh2   gm_p   gm_n   hgm    vss  npn13G2 Nx=1
-XRgm1   vdd    gm_p   vss    rppd w=1u l=11.5u                      ; 3 kohm, 0.3 V swing
-XRgm2   vdd    gm_n   vss    rppd w=1u l=11.5u
+* First flop, master open while the phase is low
+XMt1m   t1m    gate   vss    vss  sg13_hv_nmos w=10u l=0.5u ng=4    ; 0.1 mA
+XQc1m   d1m    mf_n   t1m    vss  npn13G2 Nx=1
+XQh1m   h1m    mf_p   t1m    vss  npn13G2 Nx=1
+XQd1m1  g1m_n  rthr   d1m    vss  npn13G2 Nx=1
+XQd1m2  g1m_p  rin    d1m    vss  npn13G2 Nx=1
+XQk1m1  g1m_n  g1m_p  h1m    vss  npn13G2 Nx=1
+XQk1m2  g1m_p  g1m_n  h1m    vss  npn13G2 Nx=1
+XR1m1   vdd    g1m_p  vss    rppd w=1u l=11.5u                      ; 3 kohm, 0.3 V swing
+XR1m2   vdd    g1m_n  vss    rppd w=1u l=11.5u
 
-XMtgs   tgs    gate   vss    vss  sg13_hv_nmos w=10u l=0.5u ng=4
-XQgcs   dgs    mf_n   tgs    vss  npn13G2 Nx=1                      ; slave open while the phase is low
-XQghs   hgs    mf_p   tgs    vss  npn13G2 Nx=1
-XQgs1   g_n    gm_p   dgs    vss  npn13G2 Nx=1
-XQgs2   g_p    gm_n   dgs    vss  npn13G2 Nx=1
-XQgt1   g_n    g_p    hgs    vss  npn13G2 Nx=1
-XQgt2   g_p    g_n    hgs    vss  npn13G2 Nx=1
-XRgs1   vdd    g_p    vss    rppd w=1u l=11.5u
-XRgs2   vdd    g_n    vss    rppd w=1u l=11.5u
+XMt1s   t1s    gate   vss    vss  sg13_hv_nmos w=10u l=0.5u ng=4
+XQc1s   d1s    mf_p   t1s    vss  npn13G2 Nx=1
+XQh1s   h1s    mf_n   t1s    vss  npn13G2 Nx=1
+XQd1s1  g1_n   g1m_p  d1s    vss  npn13G2 Nx=1
+XQd1s2  g1_p   g1m_n  d1s    vss  npn13G2 Nx=1
+XQk1s1  g1_n   g1_p   h1s    vss  npn13G2 Nx=1
+XQk1s2  g1_p   g1_n   h1s    vss  npn13G2 Nx=1
+XR1s1   vdd    g1_p   vss    rppd w=1u l=11.5u
+XR1s2   vdd    g1_n   vss    rppd w=1u l=11.5u
+
+* Second flop, master open while the phase is high
+XMt2m   t2m    gate   vss    vss  sg13_hv_nmos w=10u l=0.5u ng=4
+XQc2m   d2m    mf_p   t2m    vss  npn13G2 Nx=1
+XQh2m   h2m    mf_n   t2m    vss  npn13G2 Nx=1
+XQd2m1  g2m_n  g1_p   d2m    vss  npn13G2 Nx=1
+XQd2m2  g2m_p  g1_n   d2m    vss  npn13G2 Nx=1
+XQk2m1  g2m_n  g2m_p  h2m    vss  npn13G2 Nx=1
+XQk2m2  g2m_p  g2m_n  h2m    vss  npn13G2 Nx=1
+XR2m1   vdd    g2m_p  vss    rppd w=1u l=11.5u
+XR2m2   vdd    g2m_n  vss    rppd w=1u l=11.5u
+
+XMt2s   t2s    gate   vss    vss  sg13_hv_nmos w=10u l=0.5u ng=4
+XQc2s   d2s    mf_n   t2s    vss  npn13G2 Nx=1
+XQh2s   h2s    mf_p   t2s    vss  npn13G2 Nx=1
+XQd2s1  g2_n   g2m_p  d2s    vss  npn13G2 Nx=1
+XQd2s2  g2_p   g2m_n  d2s    vss  npn13G2 Nx=1
+XQk2s1  g2_n   g2_p   h2s    vss  npn13G2 Nx=1
+XQk2s2  g2_p   g2_n   h2s    vss  npn13G2 Nx=1
+XR2s1   vdd    g2_p   vss    rppd w=1u l=11.5u
+XR2s2   vdd    g2_n   vss    rppd w=1u l=11.5u
+
+* Third flop, as the second
+XMt3m   t3m    gate   vss    vss  sg13_hv_nmos w=10u l=0.5u ng=4
+XQc3m   d3m    mf_p   t3m    vss  npn13G2 Nx=1
+XQh3m   h3m    mf_n   t3m    vss  npn13G2 Nx=1
+XQd3m1  g3m_n  g2_p   d3m    vss  npn13G2 Nx=1
+XQd3m2  g3m_p  g2_n   d3m    vss  npn13G2 Nx=1
+XQk3m1  g3m_n  g3m_p  h3m    vss  npn13G2 Nx=1
+XQk3m2  g3m_p  g3m_n  h3m    vss  npn13G2 Nx=1
+XR3m1   vdd    g3m_p  vss    rppd w=1u l=11.5u
+XR3m2   vdd    g3m_n  vss    rppd w=1u l=11.5u
+
+XMt3s   t3s    gate   vss    vss  sg13_hv_nmos w=10u l=0.5u ng=4
+XQc3s   d3s    mf_n   t3s    vss  npn13G2 Nx=1
+XQh3s   h3s    mf_p   t3s    vss  npn13G2 Nx=1
+XQd3s1  g_n    g3m_p  d3s    vss  npn13G2 Nx=1
+XQd3s2  g_p    g3m_n  d3s    vss  npn13G2 Nx=1
+XQk3s1  g_n    g_p    h3s    vss  npn13G2 Nx=1
+XQk3s2  g_p    g_n    h3s    vss  npn13G2 Nx=1
+XR3s1   vdd    g_p    vss    rppd w=1u l=11.5u
+XR3s2   vdd    g_n    vss    rppd w=1u l=11.5u
 
 XQl1    x      mf_p   ea     vss  npn13G2 Nx=1
 XQl2    a_p    mf_n   ea     vss  npn13G2 Nx=1
@@ -245,8 +290,16 @@ Cw_g7    g7     vss    2f
 Cw_gate gate   vss    15f
 Cw_gp   g_p    vss    3f
 Cw_gn   g_n    vss    3f
-Cw_gmp  gm_p   vss    3f
-Cw_gmn  gm_n   vss    3f
+Cw_g1mp g1m_p  vss    3f
+Cw_g1mn g1m_n  vss    3f
+Cw_g1p  g1_p   vss    3f
+Cw_g1n  g1_n   vss    3f
+Cw_g2mp g2m_p  vss    3f
+Cw_g2mn g2m_n  vss    3f
+Cw_g2p  g2_p   vss    3f
+Cw_g2n  g2_n   vss    3f
+Cw_g3mp g3m_p  vss    3f
+Cw_g3mn g3m_n  vss    3f
 Cw_rin  rin    vss    3f
 Cw_rthr rthr   vss    3f
 Cw_rgat rgate  vss    2f

@@ -50,11 +50,11 @@ def test_scatter_matches_the_logic_model():
 
 
 def test_reference_source_centres_each_edge():
-    text = wake.ref_source([2e-9, 5e-9], 1.2)
+    text = wake.ref_source([2e-9, 7e-9], 1.2)
     values = [float(word) for word in text[4:-1].split()]
     times, levels = np.array(values[0::2]), np.array(values[1::2])
     edges = spice.crossings(times, levels, 0.6, True)
-    assert edges == pytest.approx([2e-9, 5e-9], abs=1e-15)
+    assert edges == pytest.approx([2e-9, 7e-9], abs=1e-15)
 
 
 def test_reference_source_refuses_overlapping_edges():
@@ -145,9 +145,9 @@ def test_grid_error_fails_on_a_flat_record():
         wake.grid_error(time_axis, [np.ones_like(time_axis)] * 4, T_IN, T_IN)
 
 
-def test_capture_margin_takes_the_nearer_falling_edge():
+def test_capture_margin_takes_the_nearer_rising_edge():
     time_axis = np.arange(0, 10 * T_IN, T_IN / 400)
-    phase = np.sin(2 * np.pi * time_axis / T_IN)
+    phase = -np.sin(2 * np.pi * time_axis / T_IN)
     request = 3 * T_IN + 0.5 * T_IN + 100e-12
     data = np.where(time_axis < request, 1.0, -1.0)
     margins = wake.capture_margins(time_axis, data, phase, [3 * T_IN])
@@ -160,7 +160,7 @@ def test_capture_margin_takes_the_nearer_falling_edge():
 
 def test_capture_margin_fails_when_the_request_never_arrives():
     time_axis = np.arange(0, 10 * T_IN, T_IN / 400)
-    phase = np.sin(2 * np.pi * time_axis / T_IN)
+    phase = -np.sin(2 * np.pi * time_axis / T_IN)
     with pytest.raises(measure.MeasureError):
         wake.capture_margins(time_axis, np.ones_like(time_axis), phase, [3 * T_IN])
 

@@ -15,9 +15,9 @@ module wake_logic (
     // ------------------------------------------------------------------------
 
     localparam int FIRST_RELEASE = 1000;
-    localparam int WORD_WAIT     = 600;
+    localparam int WORD_WAIT     = 2400;
     localparam int CLOSE_WAIT    = 600;
-    localparam int RESET_HOLD    = 500;
+    localparam int RESET_HOLD    = 100;
 
     logic       ref_clk, div_clk;
     logic [2:0] word, lock_word, sel;
@@ -36,6 +36,7 @@ module wake_logic (
     endfunction
 
     initial begin
+        $display("wake_logic: loaded");
         sel           = 3'd0;
         lock_word     = 3'd0;
         mmd_rst       = 1'b1;
