@@ -47,7 +47,7 @@ XMc01   na0    d0_p   cs0    vss  sg13_hv_nmos w=4u l=0.45u           ; thick ox
 XMc02   nb0    d0_n   cs0    vss  sg13_hv_nmos w=4u l=0.45u
 XMcs0   cs0    en     ct0    vss  sg13_hv_nmos w=2u l=0.45u
 XMct0   ct0    ib     vss    vss  sg13_hv_nmos w=5u l=0.5u ng=2     ; 50 uA
-XMp01   na0    na0    vddl   vddl sg13_lv_pmos w=2u l=0.13u
+XMp01   na0    na0    vddl   vddl sg13_lv_pmos w=2u l=0.13u         ; mirror load, 25 uA a side
 XMp02   nb0    na0    vddl   vddl sg13_lv_pmos w=2u l=0.13u
 Xb0     b0     nb0    vddl   vss  sg13g2_buf_1
 
@@ -76,7 +76,7 @@ XMc11   na1    d1_p   cs1    vss  sg13_hv_nmos w=4u l=0.45u           ; thick ox
 XMc12   nb1    d1_n   cs1    vss  sg13_hv_nmos w=4u l=0.45u
 XMcs1   cs1    en     ct1    vss  sg13_hv_nmos w=2u l=0.45u
 XMct1   ct1    ib     vss    vss  sg13_hv_nmos w=5u l=0.5u ng=2     ; 50 uA
-XMp11   na1    na1    vddl   vddl sg13_lv_pmos w=2u l=0.13u
+XMp11   na1    na1    vddl   vddl sg13_lv_pmos w=2u l=0.13u         ; mirror load, 25 uA a side
 XMp12   nb1    na1    vddl   vddl sg13_lv_pmos w=2u l=0.13u
 Xb1     b1     nb1    vddl   vss  sg13g2_buf_1
 
@@ -105,7 +105,7 @@ XMc21   na2    d2_p   cs2    vss  sg13_hv_nmos w=4u l=0.45u           ; thick ox
 XMc22   nb2    d2_n   cs2    vss  sg13_hv_nmos w=4u l=0.45u
 XMcs2   cs2    en     ct2    vss  sg13_hv_nmos w=2u l=0.45u
 XMct2   ct2    ib     vss    vss  sg13_hv_nmos w=5u l=0.5u ng=2     ; 50 uA
-XMp21   na2    na2    vddl   vddl sg13_lv_pmos w=2u l=0.13u
+XMp21   na2    na2    vddl   vddl sg13_lv_pmos w=2u l=0.13u         ; mirror load, 25 uA a side
 XMp22   nb2    na2    vddl   vddl sg13_lv_pmos w=2u l=0.13u
 Xb2     b2     nb2    vddl   vss  sg13g2_buf_1
 
@@ -134,7 +134,7 @@ XMc31   na3    d3_p   cs3    vss  sg13_hv_nmos w=4u l=0.45u           ; thick ox
 XMc32   nb3    d3_n   cs3    vss  sg13_hv_nmos w=4u l=0.45u
 XMcs3   cs3    en     ct3    vss  sg13_hv_nmos w=2u l=0.45u
 XMct3   ct3    ib     vss    vss  sg13_hv_nmos w=5u l=0.5u ng=2     ; 50 uA
-XMp31   na3    na3    vddl   vddl sg13_lv_pmos w=2u l=0.13u
+XMp31   na3    na3    vddl   vddl sg13_lv_pmos w=2u l=0.13u         ; mirror load, 25 uA a side
 XMp32   nb3    na3    vddl   vddl sg13_lv_pmos w=2u l=0.13u
 Xb3     b3     nb3    vddl   vss  sg13g2_buf_1
 

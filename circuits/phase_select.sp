@@ -76,7 +76,7 @@ XRs3n   vdd    s3_n   vss    rppd w=2u l=5.8u
 * Selector pairs, phase j = sum (j mod 4), inverted for j of 4 and above
 * ----------------------------------------------------------------------------
 
-XQm01   m_n    s0_p   em0    vss  npn13G2 Nx=1
+XQm01   m_n    s0_p   em0    vss  npn13G2 Nx=1                      ; bare pairs limit the sum within 15 ps of its crossing
 XQm02   m_p    s0_n   em0    vss  npn13G2 Nx=1
 XQm11   m_n    s1_p   em1    vss  npn13G2 Nx=1
 XQm12   m_p    s1_n   em1    vss  npn13G2 Nx=1
@@ -109,8 +109,8 @@ XMm6    em6    g6     vss    vss  sg13_hv_nmos w=20u l=0.5u ng=8
 XMm7    em7    g7     vss    vss  sg13_hv_nmos w=20u l=0.5u ng=8
 
 * Top of the tree, sel2
-XMpa0   a0     sel2_b gate   vss  sg13_hv_nmos w=2u l=0.45u
-XMda0   a0     sel2   vss    vss  sg13_hv_nmos w=1u l=0.45u
+XMpa0   a0     sel2_b gate   vss  sg13_hv_nmos w=2u l=0.45u         ; charges eight fingers of gate in about 0.3 ns
+XMda0   a0     sel2   vss    vss  sg13_hv_nmos w=1u l=0.45u         ; holds an unselected branch at ground
 XMpa1   a1     sel2   gate   vss  sg13_hv_nmos w=2u l=0.45u
 XMda1   a1     sel2_b vss    vss  sg13_hv_nmos w=1u l=0.45u
 
@@ -143,7 +143,7 @@ XMpg7   g7     sel0   b3     vss  sg13_hv_nmos w=2u l=0.45u
 XMdg7   g7     sel0_b vss    vss  sg13_hv_nmos w=1u l=0.45u
 
 * Complements of the select bits
-XMs2p   sel2_b sel2   vdd    vdd  sg13_hv_pmos w=1u l=0.45u
+XMs2p   sel2_b sel2   vdd    vdd  sg13_hv_pmos w=1u l=0.45u         ; static, sel changes only while the gate is closed
 XMs2n   sel2_b sel2   vss    vss  sg13_hv_nmos w=0.5u l=0.45u
 XMs1p   sel1_b sel1   vdd    vdd  sg13_hv_pmos w=1u l=0.45u
 XMs1n   sel1_b sel1   vss    vss  sg13_hv_nmos w=0.5u l=0.45u
@@ -238,9 +238,9 @@ XQk3s2  g_p    g_n    h3s    vss  npn13G2 Nx=1
 XR3s1   vdd    g_p    vss    rppd w=1u l=11.5u
 XR3s2   vdd    g_n    vss    rppd w=1u l=11.5u
 
-XQl1    x      mf_p   ea     vss  npn13G2 Nx=1
+XQl1    x      mf_p   ea     vss  npn13G2 Nx=1                      ; phase on the lower pair, one Vbe below the gate
 XQl2    a_p    mf_n   ea     vss  npn13G2 Nx=1
-XQu1    a_n    g_p    x      vss  npn13G2 Nx=1
+XQu1    a_n    g_p    x      vss  npn13G2 Nx=1                      ; g at the flop's own level
 XQu2    a_p    g_n    x      vss  npn13G2 Nx=1
 XMta    ea     gate   vss    vss  sg13_hv_nmos w=30u l=0.5u ng=12   ; 0.3 mA
 XRap    vdd    a_p    vss    rppd w=2u l=6.7u                       ; 870 ohm, 0.26 V swing
