@@ -26,7 +26,7 @@ The table lists the ports.
 
 ### 1.2 phase_sampler
 
-Four CML latches track s0 to s3 while the reference is low and hold while it is high. The 1.2 V reference and enable steer each latch's 0.1 mA tail through thick-oxide switches, and the clocks are common to the four latches, so their delay is common to every bit and cancels between the two readings. The sums are the selector's own nodes, so the sector boundaries lie on the selector's phases. Each latch is read through a resistive divider into a comparator on vddl. The word settles about 0.9 ns after the reference edge, and the logic reads it 1.4 ns after. The enable (1.2 V CMOS) switches off the latch clocks, the dividers and the comparators between readings.
+Four CML latches track s0 to s3 while the reference is low and hold while it is high. The 1.2 V reference and enable steer each latch's 0.1 mA tail through thick-oxide switches, and the clocks are common to the four latches, so their delay is common to every bit and cancels between the two readings. The sums are the selector's own nodes, so the sector boundaries lie on the selector's phases. Each latch is read through a resistive divider into a comparator on vddl. The word settles about 0.9 ns after the reference edge at typical and later than 1.4 ns at the slow corner, and the logic reads it 2.4 ns after. The enable (1.2 V CMOS) switches off the latch clocks, the dividers and the comparators between readings.
 
 Bit k is set when sum k is positive at the reference edge. The bits form a Johnson code, and the word is the sector, k for a reference edge between k·T_in/8 and (k+1)·T_in/8 after the rising crossing of I, plus the sampler's own delay. The table gives the code.
 
@@ -48,7 +48,7 @@ phase2 = not b0, phase1 = b0 xnor b2, and phase0 = (b0 xor b1) xnor (b2 xor b3),
 | s0_p/n to s3_p/n | in | CML top level | sums from phase_select |
 | ref | in | 1.2 V CMOS | reference |
 | en | in | 1.2 V CMOS | enable |
-| phase2, phase1, phase0 | out | 1.2 V CMOS | sector word, valid 1.4 ns after the reference edge while enabled |
+| phase2, phase1, phase0 | out | 1.2 V CMOS | sector word, read 2.4 ns after the reference edge while enabled |
 | ib | in | 50 µA | it_smp of bias_track |
 
 ### 1.3 Selection, reset and release
@@ -110,21 +110,24 @@ At the slow corner, 5.04 GHz, with two flops and the 1.4 ns read, the requests l
 
 ## 5. Results
 
-The final runs were `signoff sim signoff/echolock.toml wake --corner typ` and `--corner slow` on the tree of commit 9ae99c4, and `--corner fast` on the tree of commit 967f935, which differs only in the bench's 1.2 ns guard before a reading. Typical and fast ran with ECHOLOCK_JOBS=2, so their two rates ran side by side, and slow ran alongside typical, each rate in turn. The row wake_alignment is missed.
+The final runs were `signoff sim signoff/echolock.toml wake --corner typ` and `--corner slow` on the tree of commit 9ae99c4, and `--corner fast` on the tree of commit 967f935, which differs in the bench's 1.2 ns guard before a reading and in comments. Typical and fast ran with ECHOLOCK_JOBS=2, so their two rates ran side by side, and slow ran alongside typical, each rate in turn. The row wake_alignment is missed at typical and not measured at slow and fast.
 
-The table gives the figures.
+Only the typical run printed figures. At the slow corner the 4.8 GHz run's last release gave no divider edge before the end of the record, so the bench stopped with no figure. At the fast corner no operating point was found from either guess or from the solve without the load flop (trouble in the npn diode load of a spare bias_track output, as in section 4.1), so the bench stopped before its first run. The table gives the typical figures.
 
-| Figure | typ | slow | fast |
-|--------|-----|------|------|
-| align_max_ps | 583.4 | SLOW_ALIGN | FAST_ALIGN |
-| align_max_4800_ps | 583.4 | SLOW_48 | FAST_48 |
-| align_max_5040_ps | 40.0 | SLOW_50 | FAST_50 |
-| grid_error_max_ps | 14.4 | SLOW_GRID | FAST_GRID |
-| gate_margin_min_ps | 21.6 | SLOW_GATE | FAST_GATE |
-| vbc_fwd_max_v | 0.381 | SLOW_VBC | FAST_VBC |
-| sel_ma | 2.771 | SLOW_SEL | FAST_SEL |
-| smp_ma | 0.168 | SLOW_SMP | FAST_SMP |
-| core_time_s | 1704 | SLOW_CORE | FAST_CORE |
+| Figure | typ |
+|--------|-----|
+| align_max_ps | 583.4 |
+| align_max_4800_ps | 583.4 |
+| align_max_5040_ps | 40.0 |
+| grid_error_max_ps | 14.4 |
+| gate_margin_min_ps | 21.6 |
+| vbc_fwd_max_v | 0.381 |
+| sel_ma | 2.771 |
+| smp_ma | 0.168 |
+| wall_time_s | 883 |
+| core_time_s | 1704 |
+
+The slow 4.8 GHz run's logic record, read from its run folder, held lock word 5 and wake words 4, 3, 5, 5, 3, 5, 3, 6 and 3. The words 3 are the unresolved readout of section 4.2, which the short guard of that tree let through, and the others follow the reference.
 
 At typical, 5.04 GHz, every word followed the reference (6 for the steps −4/32 to −1/32, 7 for 0 and +1/32, 0 for +2/32 to +4/32, lock word 7), every count was right, and the errors ran from −40.0 to +22.6 ps in a sawtooth of T_in/32 steps, with at least 145 ps from every release request to the flop's edge. That is the design working as intended, 40.0 ps against the 49.6 ps bound and the 60 ps row.
 
@@ -138,7 +141,7 @@ The bench took 1704 core seconds at typical for both rates, about seven times th
 
 ### 5.1 What is left
 
-The count from the release edge to the first divider edge must be made independent of the delays, or measured. The readings fix the delay only modulo T_in. One way is for the sampler to read the MMD's first-cell state at the reference edge in lock as well, which gives the whole cycles, and for the logic to choose between two and three gate flops on wake. Neither is built, and the row stays missed until it is. The convergence check of section 6 and the run time are open too.
+The count from the release edge to the first divider edge must be made independent of the delays, or measured. The readings fix the delay only modulo T_in. One way is for the sampler to read the MMD's first-cell state at the reference edge in lock as well, which gives the whole cycles, and for the logic to choose between two and three gate flops on wake. Neither is built, and the row stays missed until it is. The operating point at the fast corner, the convergence check of section 6, the phase grid and the run time are open too. The three recorded attempts on the count were the rising-edge first flop (section 4.3), the third flop (section 4.3) and the held longer modulus, which failed at once.
 
 ## 6. Convergence
 
