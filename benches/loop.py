@@ -367,13 +367,16 @@ def logic_standin(entry, plan, text, timing):
     vtune_hi/lo pins are left open, because no logic reads or drives them
     yet."""
     pins = instance_pins(text, "Xctrl")
+    # the I phase clocks the MMD, the sampler is off between readings, and
+    # the lock window runs in fractional mode as in lock
     ties = {"bias_en": "vdd", "vco_en": "vdd", "div_en": "vdd", "buf_en": "vdd",
-            "cp_en": "vdd", "boost": "vss"}
+            "cp_en": "vdd", "boost": "vss", "sel2": "vss", "sel1": "vss", "sel0": "vss",
+            "sel_en": "vdd", "smp_en": "vss", "win_frac": "vddl", "win_en": "vddl"}
     for bit in range(5):
         ties[f"b{bit}"] = "vdd" if (plan["code"] >> bit) & 1 else "vss"
     for bit in range(3):
         ties[f"trim{bit}"] = "vdd" if (plan["trim"] >> bit) & 1 else "vss"
-    missing = [pin for pin in list(ties) + ["pfd_en", "preset", "vmid_en", "mmd_rst", "rst_n",
+    missing = [pin for pin in list(ties) + ["pfd_en", "preset", "vmid_en", "mmd_rst", "rel", "rst_n",
                                             "div_clk", "p3", "p2", "p1", "p0"] if pin not in pins]
     if missing:
         raise spice.SimulationError(f"echolock_ctrl has no pin {', '.join(missing)}")
@@ -383,6 +386,7 @@ def logic_standin(entry, plan, text, timing):
               "Rmmd_rst mmd_rst_source mmd_rst 1k",
               "Rpreset preset_source preset 1k",
               "Rvmid_en vmid_en_source vmid_en 1k",
+              "Rrel rel_source rel 1k",
               "* modulus bits from the modulator in d_cosim, outside this cell"]
     for bit in (3, 2, 1, 0):
         lines += [f"Xmash_p{bit} p{bit} p_raw{bit} vddl vss sg13g2_buf_2", f"Cw_mash_p{bit} p_raw{bit} 0 2f"]
@@ -410,6 +414,7 @@ def power_deck(entry, plan):
     timing = [
         "Vpfd_en pfd_en 0 0",
         f"Vmmd_rst mmd_rst_source 0 pwl(0 0 {RAMP:.6g} {vdd})",
+        "Vrel rel_source 0 0",
         f"Vvmid_en vmid_en_source 0 pwl(0 0 {RAMP:.6g} {vdd})",
         f"Vpreset preset_source 0 pwl(0 0 {RAMP:.6g} {vdd})",
     ]
@@ -494,6 +499,8 @@ def run_deck(entry, plan, state, control, placement):
     # pfd_en is driven from the bench's placer, at xip.pfd_en
     timing = [
         f"Vmmd_rst mmd_rst_source 0 pwl(0 {vdd} {release + 1e-9:.6g} {vdd} {release + 1e-9 + edge:.6g} 0)",
+        # the selector's gate opens after the reset is released, as on wake
+        f"Vrel rel_source 0 pwl(0 0 {release + 1.5e-9:.6g} 0 {release + 1.5e-9 + edge:.6g} {vddl})",
         "Vvmid_en vmid_en_source 0 0",
         "Vpreset preset_source 0 0",
     ]

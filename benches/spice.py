@@ -25,12 +25,8 @@ LEAF_CELLS = [
     "bias_beta", "bias_track", "vco_core", "cap_bank", "varactor",
     "amp_detect", "div2_quad", "div23_cell", "retime_flop", "cml2cmos",
     "pfd", "level_up", "charge_pump", "loop_filter", "vtune_monitor",
-    "out_buffer", "vmid_source",
+    "out_buffer", "vmid_source", "lock_window", "phase_select", "phase_sampler",
 ]
-
-# Leaf cells that the IP netlist does not instantiate yet, so the loop decks,
-# which take LEAF_CELLS whole, do not ask signoff for them
-UNPLACED_CELLS = ["lock_window"]
 
 # Netlists above the leaf cells, and the coil outside every block
 UPPER = ["coil_pi", "mmd", "echolock"]
@@ -106,7 +102,7 @@ def cells(names=None):
     lines = []
     if given:
         text = Path(given).read_text().lower()
-        missing = [name for name in names if name in LEAF_CELLS + UNPLACED_CELLS
+        missing = [name for name in names if name in LEAF_CELLS
                    and not re.search(rf"^\.subckt\s+{name}\s", text, re.M)]
         if missing:
             raise SimulationError(f"{', '.join(missing)} not in {given}: the bench's cell list "
@@ -114,7 +110,7 @@ def cells(names=None):
         lines.append(f".include {given}")
     else:
         for name in names:
-            if name in LEAF_CELLS + UNPLACED_CELLS:
+            if name in LEAF_CELLS:
                 lines.append(f".include {ROOT / 'circuits' / (name + '.sp')}")
     for name in UPPER:
         path = ROOT / "circuits" / (name + ".sp")

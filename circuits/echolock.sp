@@ -3,7 +3,7 @@
 * ============================================================================
 * The logic is the subcircuit echolock_ctrl, which this file does not define.
 * Its outputs toward the 2.5 V blocks (enables, trim, band, preset, vmid_en,
-* boost and mmd_rst) are at vdd level on this boundary.
+* boost, mmd_rst and sel) are at vdd level on this boundary.
 
 .subckt echolock ref_clk rst_n standby
 + paddr5 paddr4 paddr3 paddr2 paddr1 paddr0 psel penable pwrite
@@ -40,10 +40,23 @@ Xbuf   out_p out_n clk_p clk_n buf_en it_buf vdd vss out_buffer
 Xdiv2  out_p out_n clk_i_p clk_i_n clk_q_p clk_q_n div_en it_div2 vdd vss div2_quad
 
 * ----------------------------------------------------------------------------
-* Multi-modulus divider, clocked by the I phase
+* Wake realignment and lock window
 * ----------------------------------------------------------------------------
 
-Xmmd   clk_i_p clk_i_n p3 p2 p1 p0 mmd_rst div_clk it_d23a it_d23b it_d23c it_d23d
+* sel picks one of eight phases T_in/8 apart (0 is I), and rel opens the
+* MMD's clock gate in the selected phase
+Xsel   clk_i_p clk_i_n clk_q_p clk_q_n sel2 sel1 sel0 sel_en rel mmd_ck_p mmd_ck_n
++      s0_p s0_n s1_p s1_n s2_p s2_n s3_p s3_n it_sel vdd vss phase_select
+Xsmp   s0_p s0_n s1_p s1_n s2_p s2_n s3_p s3_n ref_clk smp_en phase2 phase1 phase0
++      it_smp vdd vddl vss phase_sampler
+Xwin   ref_clk div_clk clk_i_p clk_i_n clk_q_p clk_q_n win_frac win_en outside
++      it_win vdd vddl vss lock_window
+
+* ----------------------------------------------------------------------------
+* Multi-modulus divider, clocked by the selected phase
+* ----------------------------------------------------------------------------
+
+Xmmd   mmd_ck_p mmd_ck_n p3 p2 p1 p0 mmd_rst div_clk it_d23a it_d23b it_d23c it_d23d
 +      it_rta it_rtb it_rtc it_rtd it_c2c vdd vddl vss mmd
 
 * ----------------------------------------------------------------------------
@@ -74,7 +87,9 @@ Xctrl  ref_clk rst_n standby div_clk amp_ok vtune_hi vtune_lo
 +      prdata7 prdata6 prdata5 prdata4 prdata3 prdata2 prdata1 prdata0
 +      pready lock fault
 +      bias_en vco_en div_en buf_en cp_en pfd_en trim2 trim1 trim0 b4 b3 b2 b1 b0
-+      preset vmid_en boost mmd_rst p3 p2 p1 p0 vdd vddl vss echolock_ctrl
++      preset vmid_en boost mmd_rst p3 p2 p1 p0
++      sel2 sel1 sel0 sel_en rel smp_en phase2 phase1 phase0 win_frac win_en outside
++      vdd vddl vss echolock_ctrl
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
@@ -86,5 +101,9 @@ Cw_amp_ok  amp_ok   vss 5f
 Cw_div_clk div_clk  vss 10f
 Cw_hi      vtune_hi vss 5f
 Cw_lo      vtune_lo vss 5f
+Cw_phase2  phase2   vss 5f
+Cw_phase1  phase1   vss 5f
+Cw_phase0  phase0   vss 5f
+Cw_outside outside  vss 5f
 
 .ends echolock
