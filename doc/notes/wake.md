@@ -127,7 +127,7 @@ Only the typical run printed figures. At the slow corner the 4.8 GHz run's last 
 | wall_time_s | 883 |
 | core_time_s | 1704 |
 
-The slow 4.8 GHz run's logic record, read from its run folder, held lock word 5 and wake words 4, 3, 5, 5, 3, 5, 3, 6 and 3. The words 3 are the unresolved readout of section 4.2, which the short guard of that tree let through, and the others follow the reference.
+The slow 4.8 GHz run's logic record, read from its run folder, held lock word 5 and wake words 4, 3, 5, 5, 3, 5, 3, 6 and 3. The words 3 are the unresolved readout of section 4.2, which the short guard of that tree let through, and the others follow the reference. The slow 5.04 GHz run, read from its folder with the bench's analysis, likewise has no divider edge after its last release edge. Why the last release of each slow run gives no edge within the record was not found.
 
 At typical, 5.04 GHz, every word followed the reference (6 for the steps −4/32 to −1/32, 7 for 0 and +1/32, 0 for +2/32 to +4/32, lock word 7), every count was right, and the errors ran from −40.0 to +22.6 ps in a sawtooth of T_in/32 steps, with at least 145 ps from every release request to the flop's edge. That is the design working as intended, 40.0 ps against the 49.6 ps bound and the 60 ps row.
 
