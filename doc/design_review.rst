@@ -119,10 +119,9 @@ built yet has a row in ``signoff/pending``.
 2. Cases from the second review
 ===============================
 
-A second reading of the plan worked six more cases by hand. None of the parts
-they concern is built yet, so each case is kept below with the rule that its
-part must follow, and each has a row in ``signoff/pending`` until the part and
-its test exist.
+A second reading of the plan worked six more cases by hand. Each case is kept
+below with the rule that its part must follow and the run or test that covers
+it, or its row in ``signoff/pending`` while the part or its figure is open.
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +141,13 @@ its test exist.
      - A phase selector before the MMD and a sampler of the four div2_quad
        phases at the reference edge. The model takes the alignment error
        measured on transistors at every corner, not +-60 ps.
-     - Pending (wake_realignment, relock).
+     - phase_select (eight phases, finding W-0 of section 9) and
+       phase_sampler in the IP netlist, and row wake_alignment from the
+       wake bench at every corner. The row is missed and pending with its
+       best figure: at typical every release at 5.04 GHz came within
+       40.0 ps, and every first divider edge at 4.8 GHz one input cycle
+       late (583.4 ps, finding W-1), Wake realignment design notes,
+       section 5. Relock is pending with the logic.
    * - 2.2
      - A rate written during standby wakes on the old band code, 240 MHz
        from the target, and the loop never locks.
@@ -158,7 +163,12 @@ its test exist.
      - A transistor block makes both windows, for example from the
        div2_quad phases, and gives lock_detect flags. Its limits are benched
        at every corner.
-     - Pending (lock_window_block).
+     - lock_window in the IP netlist, counting quarter periods of the
+       divider input on four clocks from I and Q, and the window bench at
+       every corner. Rows lock_window_integer_inner and _outer and
+       lock_window_fractional_inner and _outer met at typ, slow and fast
+       (integer limits 172.7 to 340.2 ps, fractional limits 71.9 to
+       233.0 ps outside 2 T_in, Lock window design notes, section 4).
    * - 2.4
      - A code accepted at -40 C with vtune just inside vdd - 0.8 V leaves
        0.3 V, about 0.56 of a band step, for drift to 125 C.
@@ -166,8 +176,12 @@ its test exist.
      - Frequency drift at a fixed code from -40 to 125 C is benched, and the
        varactor span and acceptance window leave more tuning than the drift
        in both directions.
-     - Pending (temperature_drift). The vco bench shows 67 to 80% band
-       overlap over the corners, which bounds the span but not the drift.
+     - The drift bench at every corner. The tank falls by 6,624 to
+       7,113 ppm from -40 to 125 C at a fixed code, so rows
+       tuning_span_drift and monitor_window_drift are unmet (-4478 to
+       -6244 ppm and -5906 to -6096 ppm) after three recorded changes of
+       the varactor's stagger bias, and pending with their best figures
+       (Temperature drift design notes, sections 3 to 5).
    * - 2.5
      - A natural 8 ns constraint passes while a divider period at modulus 16
        and 4.8 GHz lasts 6.67 ns, and less during acquisition.
@@ -185,7 +199,11 @@ its test exist.
      - Boost is allowed only where the kick stays inside the pump's matched
        range, and the model takes the pump's measured current against output
        voltage in both boost states.
-     - Pending (boost_range, relock).
+     - Row pump_boost_rule from the model bench at every corner (0.30, 0.50
+       and 0.03 V of vtune at typ, slow and fast in the sign-off run of
+       d748981). boost_match in ``signoff/pending`` bars the logic from
+       asserting boost until the boosted sources are resized, and relock is
+       pending with the logic.
 
 3. Findings from the review of the first loop
 =============================================
@@ -364,6 +382,17 @@ taken up with its repair and the run that covers it.
        (58.5 deg least, Loop filter design notes, section 6). Ten-cycle loop
        runs at every corner had no wrong-sign cycle (Loop runs record,
        attempt 13).
+   * - R-16
+     - An alignment bound of a quarter of T_in plus the selector, MMD and
+       converter delays (130 ps) leaves relock at slow about 1.42 us
+       against the 1.5 us row, and the 1.0 us stretch row fails.
+     - High
+     - The alignment error is brought to an eighth of T_in with the
+       eight-sector word read in lock and on wake (DR-17, DR-18), and the
+       wake bench's row holds it at 60 ps at every corner.
+     - Row wake_alignment from the wake bench, pending with its best
+       figure (findings W-0 and W-1 of section 9), and relock pending with
+       the logic.
    * - R-17
      - The range had little margin before the bank is drawn. On the
        schematic the top of the range at slow was 5.108 GHz, 1.3% above
@@ -581,10 +610,11 @@ it. Figures are from the schematic netlists.
 6. Findings from the review of the plan after the transistor loop
 =================================================================
 
-The plan's changes after the first transistor loop were reviewed before the
-work on wake, relock and CI. The table keeps each finding with the fix taken
-into the plan and the test or run that covers it, or its row in
-``signoff/pending`` where the part is not built.
+The plan's changes after the first loop and after the first transistor loop
+were reviewed before the work on wake, relock and CI (DR-12 to DR-16 and
+DR-17 to DR-21). The table keeps each finding with the fix taken into the
+plan and the test or run that covers it, or its row in ``signoff/pending``
+where the part or its figure is open.
 
 .. list-table::
    :header-rows: 1
@@ -595,20 +625,79 @@ into the plan and the test or run that covers it, or its row in
      - Severity
      - Fix
      - Covered by
+   * - DR-12
+     - Standby powers the MMD down, so its cells wake in arbitrary states,
+       and a synchronous reset of cells 2 to 4 stops with the clock of
+       cell 1, leaving the first edge anywhere in 6.7 to 10 ns.
+     - High
+     - The reset acts in every cell without a clock from the cell before
+       it, and the release is retimed in the selected phase.
+     - div23_cell's reset steers both slave latches' tails and a held-low
+       output opens the next cell's masters, so every cell settles with no
+       clock. The wake bench stops the MMD's clock at scattered points of
+       the count (0.31 to 3.27 ns after a divider edge) before each reset,
+       and phase_select's gate retimes the release in the selected phase
+       (Wake realignment design notes, sections 1.3 and 3). The bench does
+       not start the cells from random initial states.
+   * - DR-13
+     - A two-bit word leaves a quarter of T_in, 104 ps at 4.8 GHz, against
+       the plan's 60 ps.
+     - Medium
+     - The alignment is budgeted from the measured error, and the model's
+       relock starts from it.
+     - Superseded by DR-17 and W-0: eight sectors and eight phases. Row
+       wake_alignment, pending with its best figure, and relock pending.
+   * - DR-14
+     - The fractional kick on C2 (0.18 to 0.24 V) puts a part calibrated
+       cold at the window's edge outside the pump's matched range when hot.
+     - Medium
+     - The lock window of vtune runs from 0.5 V plus the worst kick to
+       vdd - 0.5 V less it, and its span must hold one band step plus
+       twice the fixed-code drift, or the stagger bias gets a temperature
+       term.
+     - The drift bench at every corner, with the kick from the blocks'
+       own I_cp and C2 (0.13 to 0.21 V). Rows tuning_span_drift and
+       monitor_window_drift unmet after three recorded stagger-bias
+       changes, pending with their best figures (Temperature drift design
+       notes, sections 3 to 5).
+   * - DR-15
+     - A search started by loss of lock leaves the search-complete flag
+       set, so standby during it wakes on a trial code.
+     - Medium
+     - The flag is cleared whenever a search starts, set only by the
+       closed-loop window check, and cleared by a write that changes the
+       rate or mode.
+     - Pending (logic_bench).
+   * - DR-16
+     - A wake bench on the whole oscillator costs about 200 core-minutes.
+     - Medium
+     - The alignment is measured on a divider bench driven from a 4.8 and
+       a 5.04 GHz source, and the oscillator's restart in the vco bench.
+     - The wake bench drives div2_quad, phase_select, phase_sampler, the
+       MMD and cml2cmos from those sources, with no oscillator. It took
+       1704 core-seconds at typical, about seven times its budget
+       (finding W-8), and vco_restart stays in the vco bench.
    * - DR-17
      - A word of I and Q alone cannot find the nearest phase, so the pick
        errs by up to about 99 ps at 4.8 GHz.
      - High
      - phase_sampler also samples I + Q and I - Q (eight sectors), and the
        wake bench steps the release by T_in/32 across two sectors.
-     - Pending (wake_realignment).
+     - phase_sampler reads four latches on the selector's sums I+I, I+Q,
+       Q+Q and Q-I as a three-bit Johnson-coded word, and the wake bench
+       steps the reference by T_in/32 from -4/32 to +4/32 of T_in about the
+       lock position (Wake realignment design notes, sections 1.2 and 3).
+       Row wake_alignment pending with its best figure.
    * - DR-18
      - The divider's delay to the PFD does not cancel against the
        reference, so the phase chosen on wake reaches the PFD late.
      - High
      - The sampler's word is read once in lock before standby and restored
        on wake.
-     - Pending (wake_realignment).
+     - The wake bench reads the word in lock and selects (wake word less
+       lock word) mod 8 on each release. At typical and 5.04 GHz every
+       release came within 40.0 ps. The whole cycles of the delay are not
+       in the reading (finding W-1), so row wake_alignment is pending.
    * - DR-19
      - The relock budget counted only the 16-cycle phase mean, and left
        out the 128-cycle frequency window and the standby droop.
@@ -801,3 +890,167 @@ run or test that covers it, or its row in ``signoff/pending``.
        architecture's section 6, and the logic bench counts flags against
        the same ranges.
      - Pending (lock_window_block, logic_bench).
+
+9. Findings from the review of the wake path
+============================================
+
+The plan's four-phase selector was found short of the wake row before the
+blocks were built (finding W-0 below), and the change to eight phases was
+then reviewed by a reviewer who had no part in it and who read only the
+specification, the plan and the divider's netlists and notes. The table
+keeps each finding with its fix and the run or test that covers it, or its
+row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W-0
+     - The lock reading and the wake reading each place the reference edge
+       in one of eight sectors of T_in/8, so the shift that restores the
+       stored relation is a whole number of eighths. Four phases spaced
+       T_in/4 must round an odd shift to a quarter, which leaves up to
+       T_in/4 (104 ps at 4.8 GHz), and 78 ps even with the lock reading at
+       the middle of its sector, against the 60 ps row.
+     - High
+     - phase_select is an 8:1 selector of the four div2_quad phases and
+       their four interpolated midpoints, every phase through the same
+       summing stage, with sel[2:0].
+     - Row wake_alignment from the wake bench at every corner, pending
+       with its best figure. At typical and 5.04 GHz, where every count
+       was right, the worst release came within 40.0 ps against the
+       49.6 ps bound (Wake realignment design notes, sections 2 and 5).
+   * - W-1
+     - The count from the release to the first divider edge is not in the
+       stored reading. The release path's delay plus the divider's delay
+       (0.3 to 0.45 ns and the selector's) straddles T_in (397 to 417 ps)
+       across corners, so a fixed count can be one input cycle wrong at one
+       end, and where the sum sits near a whole cycle successive wakes can
+       differ by one cycle. Relock from about 400 ps is past 1.5 us.
+     - High
+     - The logic keeps the pump tri-stated for the first released divider
+       edge, reads it against the reference net of its known quantisation
+       with lock_window's count, adds or drops one input cycle in the next
+       modulus where it is more than T_in/2 off, and then enables the pump
+       (one more reference cycle). The wake bench prints the error
+       unwrapped, so a slipped cycle shows in full.
+     - The wake bench prints the error unwrapped. At typical and 4.8 GHz
+       every first divider edge came one input cycle late (583.4 ps), at
+       5.04 GHz none did, and three recorded attempts on the gate's flops
+       did not serve both rates (Wake realignment design notes, sections
+       4.3, 4.4 and 5.1). Row wake_alignment pending. The first-edge check is a rule for the logic:
+       pending (relock, logic_bench).
+   * - W-2
+     - The plan offsets the wake selection by the frozen accumulated
+       quantisation, but the lock reading already holds the quantisation
+       of its own cycle, so that cycle's share is counted twice (0.4 T_in,
+       167 ps, for a quantisation of -0.6). The divider edge paired with a
+       reference edge can come before or after it by up to 2 T_in, so a
+       state captured at the reading is one modulus step off in about half
+       of the freeze points (63 to 83 ps).
+     - High
+     - The offset is the quantisation at the first governed edge less the
+       quantisation at the edge paired with the reading, plus n times the
+       fraction for the n reference cycles between them, and the state is
+       paired by divider-edge index (frozen on the edge paired with the
+       reading).
+     - Pending (relock, logic_bench): the logic bench checks the
+       arithmetic bit-exactly against the model over the 36 freeze points
+       with both signs of the quantisation.
+   * - W-3
+     - In fractional mode the n reference cycles between the wake reading
+       and the first governed edge move the reference by n F T_in against
+       the phases, which is not a whole number of eighths. Rounding it adds
+       up to T_in/16 (26 ps), 78 ps in all, and the integer-mode wake bench
+       cannot see it.
+     - Medium
+     - At resume the logic adds the part that is not a whole eighth to
+       mash111's first accumulator, exact to 2^-16, and the selector
+       realises only the whole eighths.
+     - Pending (relock, logic_bench). The wake bench runs in integer mode,
+       where the remainder is zero.
+   * - W-4
+     - An eighth of T_in leaves 7.9 ps of the 60 ps row at 4.8 GHz for
+       every other term. I and Q out of quadrature by phi add 1.5 phi, a
+       sampler boundary offset adds twice itself, a selector delay
+       difference adds itself, and the modulator's wander at the reading
+       2 to 4 ps. With the divider notes' 4.19 degrees at slow that is about
+       69 ps, 1.28 us of relock at slow.
+     - Medium
+     - The wake bench prints the positions of the eight phases and the
+       eight boundaries against the T_in/8 grid, and the row is judged on
+       the worst release.
+     - The wake bench prints grid_error_max_ps, the largest departure of
+       the eight phases from the T_in/8 grid: 14.4 ps at typical, more
+       than the 8 to 10 ps left. Row wake_alignment pending.
+   * - W-5
+     - A sampler that takes raw I and Q but I + Q and I - Q from a summer
+       has boundaries that lag by the summer's delay, up to 52 ps with a
+       band-limiting pole near 2.4 GHz.
+     - Medium
+     - The sampler takes its four inputs from the selector's own summing
+       stages, ahead of the multiplexer.
+     - phase_sampler's inputs are phase_select's sums s0 to s3 (Wake
+       realignment design notes, section 1.2).
+   * - W-6
+     - Two inputs in phase sum to 2A and two in quadrature to 1.41A, so the
+       interpolated phases reach the first MMD cell with 29% less slope and
+       a different delay.
+     - Low
+     - Weight the direct stages, or measure the eight delays and judge the
+       worst.
+     - Every phase passes the same summing cell of two 0.1 mA pairs, fed
+       through a 0.24 GHz pole as near-triangles, and the grid's departure
+       is printed (grid_error_max_ps, 14.4 ps at typical). Row
+       wake_alignment pending.
+   * - W-7
+     - With the lock reading at one point of its sector, eight releases
+       across two sectors reach at most half the true worst case.
+     - Medium
+     - Step the lock reading across its sector as well, or map the
+       boundaries and delays and confirm the worst pair with releases.
+     - The bench steps the reference from -4/32 to +4/32 of T_in about
+       one lock position, which covers two sectors and their boundary
+       wherever that position lies, with one lock reading a rate. The map
+       of every boundary is not built. Row wake_alignment pending.
+   * - W-8
+     - Eight releases a rate from powered-down cells, with a reading in
+       lock, cost 16 to 55 core-minutes a corner, against no line for the
+       wake bench in the budget.
+     - Medium
+     - A lean bench: one transient a rate, the cells started from
+       arbitrary states by initial conditions, and its core time printed.
+     - WAKE_W8_FIGURE
+   * - W-9
+     - A reading taken before the loop has settled carries its residue
+       (10 ps or more) into the next wake, and short active periods
+       compound it.
+     - Medium
+     - The stored relation is the sector less the phase index in use,
+       with its paired modulator state, and it is refreshed only after
+       lock has held for about 2 us.
+     - Pending (relock, logic_bench).
+   * - W-10
+     - Sixteen input pairs at 0.2 to 0.33 mA add 5.5 to 10.8 mW at
+       typical, near the 75 mW row. Switching off the unused stages would
+       change the load on I and Q with sel, outside the reading.
+     - Low
+     - Only the selected pair of the eight carries current, through a tree
+       of switches on the mirror gates. The four summing cells always
+       run, so the load on I and Q does not change with sel.
+     - phase_select draws 2.77 mA at typical in the wake bench, against
+       the plan's 1.0 mA. LOOP_POWER_COVER The selected pair's base
+       charge still loads its own sum, which the grid figure includes.
+   * - W-11
+     - The relock budget's realignment line of 0.01 us is three to four
+       reference cycles (24 to 32 ns) with the first-edge check, and its
+       total of 1.1 us disagrees with 1.0 to 1.15 us elsewhere in the plan.
+     - Low
+     - The model's relock counts four reference cycles from the wake
+       reading to the pump's enable.
+     - Pending (relock).

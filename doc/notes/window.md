@@ -160,7 +160,7 @@ The count of every trial stayed right in both runs at both corners, and the othe
 
 ## 8. Place in the IP netlist
 
-The block is not yet placed in circuits/echolock.sp. It needs the connections below, and it then moves from `UNPLACED_CELLS` to `LEAF_CELLS` in benches/spice.py, with lock_window added to the cell lists of the loop and model benches.
+The block is placed in circuits/echolock.sp as Xwin, with the connections below, and it is one of the leaf cells of the loop and model benches. In the transistor loop the stand-in logic holds frac and en high, so the window runs in fractional mode through the whole run session, as in lock.
 
 | Pin | Net in the IP | Note |
 |-----|---------------|------|
@@ -168,8 +168,8 @@ The block is not yet placed in circuits/echolock.sp. It needs the connections be
 | div | div_clk | the cml2cmos output, two kit BUF_1 inputs beside the PFD |
 | i_p, i_n | clk_i_p, clk_i_n | one npn13G2 base and wire a side |
 | q_p, q_n | clk_q_p, clk_q_n | one npn13G2 base and wire a side |
-| frac | a new 1.2 V output of echolock_ctrl, high in fractional mode | |
-| en | a new 1.2 V output of echolock_ctrl, high while the loop runs | the flags of the first two reference cycles after it rises are not valid |
-| outside | a new 1.2 V input of echolock_ctrl, read by lock_detect on the rising edge of ref_clk | |
+| frac | win_frac, a 1.2 V output of echolock_ctrl, high in fractional mode | |
+| en | win_en, a 1.2 V output of echolock_ctrl, high while the loop runs | the flags of the first two reference cycles after it rises are not valid |
+| outside | outside, a 1.2 V input of echolock_ctrl, read by lock_detect on the rising edge of ref_clk | |
 | ib | it_win of bias_track | 50 µA |
 | vdd, vddl, vss | vdd, vddl, vss | |
