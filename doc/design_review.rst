@@ -1044,7 +1044,9 @@ row in ``signoff/pending``.
        of switches on the mirror gates. The four summing cells always
        run, so the load on I and Q does not change with sel.
      - phase_select draws 2.77 mA at typical in the wake bench, against
-       the plan's 1.0 mA. LOOP_POWER_COVER The selected pair's base
+       the plan's 1.0 mA. With the selector, sampler and lock window in
+       the IP, loop.power_mw at typical rose from 56.9 to 67.23 mW against
+       75 mW (Loop bench design notes, section 30). The selected pair's base
        charge still loads its own sum, which the grid figure includes.
    * - W-11
      - The relock budget's realignment line of 0.01 us is three to four

@@ -386,3 +386,26 @@ The loop's zero decks now run at reltol 1e-3/3 with a 10 ps longest step (`pump.
 The IP netlist now holds vmid_source on the filter's vmid, and the logic boundary carries its enable, vmid_en, in place of vmid. The stand-in drives vmid_en through 1 kΩ as it drives the preset. The power-up ramps the preset and vmid_en with the supplies, so the filter is preset to vdd/2 by the IP's own source, and the pump's servo settles there. The run session takes the power-up's end state with every node of the filter (C1's plate and its MIM inner nodes, the middle of R1, the pump's output and vtune) placed by .ic at the lock voltage, and starts with the preset and vmid_en low. The pump, the monitor, vmid_source and the preset's own nodes are left out of the held state, so the run's operating point solves them with the filter at the lock voltage (benches/loop.py, FILTER_NETS and LEVEL_NODES). The filter cannot be placed at the lock voltage at t = 0 of the power-up instead, because the supplies start from zero and the charge would run out through the preset pmos switches' drain junctions, whose wells sit on vdd. The release of the preset at RELEASE is gone with it, so the run no longer carries the preset switches' charge at that edge.
 
 Against a power-up that presets the filter to the lock voltage through a forced vmid, as before, the operating point put every pump node that follows the output within 0.5 mV of that power-up's end, and the servo's output within 0.07 mV. The servo's 1 µs low-pass sat 67 mV short of the output at the end of that 3 µs power-up, so the earlier runs started with it still following the preset, and the run session now starts with it settled (Preset source design notes, section 7). At typical the run's start moved by 26 ppm and 1.1 ps against a run of the branch's base tree, the hold figures improved to 106.9 ppm and 6.28 ps, the balance moved by −1.87 ps to −3.412 ps, and the count, sign, preset and fit figures did not move (that note's section 8 lists every figure beside the clean-clone sign-off run of d748981).
+
+## 30. Selector, sampler and lock window in the IP
+
+The IP netlist now clocks the MMD from phase_select's gated output, with phase_sampler on the selector's sums and lock_window on I, Q, ref_clk and div_clk (Wake realignment design notes, Lock window design notes). The stand-in logic holds sel at 0 (the I phase), keeps the selector enabled, raises rel 0.5 ns after the MMD's reset falls at RELEASE + 1 ns, so that the gate opens in the selected phase as on wake, holds the sampler off, and runs the lock window in fractional mode through the whole session. The power-up holds rel low, so the MMD's clock stays low until the release.
+
+The table compares the loop bench at typical on the tree of 135ef71 (`signoff sim signoff/echolock.toml loop --corner typ`, while other benches ran on the host) with the clean-clone sign-off run of d748981 and with the run after the preset change of section 29.
+
+| Figure | d748981 (CI) | section 29 | 135ef71 |
+|--------|--------------|------------|---------|
+| count_errors, sign_errors | 0, 0 | 0, 0 | 0, 0 |
+| power_mw | 56.9 | 56.9 | 67.23 |
+| hold_freq_error_ppm | 123.4 | 106.9 | 103.7 |
+| hold_phase_error_ps | 8.641 | 6.28 | 4.123 |
+| balance_ps | −1.541 | −3.412 | −6.44 |
+| start_phase_error_ps | 1.18 | −0.04 | −2.171 |
+| start_freq_error_ppm | −61.3 | −33.21 | −35.48 |
+| settle_freq_error_ppm | 2.104 | 1.998 | 2.041 |
+| settle_phase_error_ps | 0.3925 | 0.322 | 0.3449 |
+| model_error_pct | 6.419 | 7.03 | 7.038 |
+| fit_freq_error_ppm | 24.61 | 27.76 | 26.81 |
+| transistor run, core seconds | 660 | not kept | 1596 |
+
+Power rose by 10.3 mW, of which phase_select's 2.77 mA at typical (wake bench) is 6.9 mW and lock_window's 0.2 mA on vdd and 1.8 mA on vddl (window bench) about 2.7 mW. The balance moved by 3 ps toward its −10 ps limit. lock_window's buffers now load div_clk beside the PFD, while the pump decks that measure the detector zero drive the PFD from cml2cmos without them, so a share of the move is the converter's slower edge. It was not split further, and slow and fast were not run with these blocks before the sign-off run. The transistor run took 2.4 times its earlier core time, most of it in lock_window's 720 thin-oxide devices clocked at four times the divider input's rate, so the loop bench's wall time is now set by the transistor run as much as by the settling run.
