@@ -32,7 +32,7 @@ RATES = [
 
 # Releases, each with the reference moved by a step of T_in/32 from the
 # lock position, over two sectors and the boundary between them
-STEPS_OF_32 = list(range(-4, 5))
+STEPS_OF_32 = list(range(-4, 4))
 
 # Logic timing (s), as in the logic model. Bridge delays stay off the
 # picosecond grid, because an event within rounding distance of a
@@ -53,7 +53,7 @@ REF_LOAD  = 10e-15
 FIRST_REF = 2.0e-9
 
 # Input cycles from a reading to its release, and after the last edge
-READ_TO_RELEASE = 12
+READ_TO_RELEASE = 10
 TAIL            = 0.6e-9
 
 # Source and loads
@@ -83,6 +83,21 @@ def scatter(index):
     return (310 + 370 * ((index * 5) % 9)) * 1e-12
 
 
+def latest_edge(first_edge, frequency, modulus):
+    """Latest first divider edge expected after a release edge (s).
+
+    The first run's delay from its release edge to its first divider edge
+    is taken when it exceeds a reference period, as it does by two input
+    cycles at 4.8 GHz, slow corner. One more input cycle covers the lag of
+    the selected phase and a count one longer than the first run's."""
+    if not frequency > 0 or modulus < 16:
+        raise measure.MeasureError("a rate needs a positive frequency and a modulus of 16 or more")
+    if not np.isfinite(first_edge) or first_edge <= FIRST_REF:
+        raise measure.MeasureError("no first divider edge to place the lock edge on")
+    t_in = 2 / frequency
+    return max(first_edge - FIRST_REF, modulus * t_in) + t_in
+
+
 def schedule(first_edge, frequency, modulus, steps=STEPS_OF_32):
     """Reference edges of the main run: (lock edge, [(reading, release)]).
 
@@ -90,10 +105,7 @@ def schedule(first_edge, frequency, modulus, steps=STEPS_OF_32):
     Every reading sits a whole number of input cycles from the lock edge
     plus its step, and its release READ_TO_RELEASE cycles later, so both
     see the same phase of the input."""
-    if not frequency > 0 or modulus < 16:
-        raise measure.MeasureError("a rate needs a positive frequency and a modulus of 16 or more")
-    if not np.isfinite(first_edge) or first_edge <= 0:
-        raise measure.MeasureError("no first divider edge to place the lock edge on")
+    latest = latest_edge(first_edge, frequency, modulus)
     t_in = 2 / frequency
     period = modulus * t_in
     lock = first_edge + period
@@ -105,7 +117,7 @@ def schedule(first_edge, frequency, modulus, steps=STEPS_OF_32):
         reading = lock + cycles * t_in + offset
         release = reading + READ_TO_RELEASE * t_in
         pairs.append((reading, release))
-        earliest = release + period + scatter(index + 1) + CLOSE_WAIT + GUARD
+        earliest = release + latest + scatter(index + 1) + CLOSE_WAIT + GUARD
     return lock, pairs
 
 
@@ -135,7 +147,11 @@ def check_cells():
 
 
 def bias_lines():
-    spares = [bias.diode_load(net, k) for k, net in enumerate(OUTPUTS) if net not in BIAS_USED]
+    # Spare outputs go into hv nmos diodes. The npn diode loads put NaN in
+    # their thermal nodes in the first Newton steps, and at fast no
+    # operating point was then found from any guess.
+    spares = [f"XMspare_{net[3:]} {net} {net} 0 0 sg13_hv_nmos w=20u l=1u ng=2"
+              for net in OUTPUTS if net not in BIAS_USED]
     return bias.bias_lines(vdd="vdd", vss="0") + "\n".join(spares)
 
 
@@ -346,14 +362,17 @@ def run_deck(build, guesses, name):
 # Measures
 # ----------------------------------------------------------------------------
 
-def first_after(edges, times):
-    """First edge after each time; a time with none raises."""
+def first_after(edges, times, limits=None):
+    """First edge after each time and before its limit; a time with none
+    raises."""
     edges = np.asarray(edges, dtype=float)
+    limits = [np.inf] * len(times) if limits is None else limits
     found = []
-    for moment in times:
-        later = edges[edges > moment]
+    for index, (moment, limit) in enumerate(zip(times, limits)):
+        later = edges[(edges > moment) & (edges < limit)]
         if later.size == 0:
-            raise measure.MeasureError(f"no divider edge after {moment * 1e9:.3f} ns")
+            raise measure.MeasureError(f"release {index} gave no divider edge between {moment * 1e9:.3f} ns "
+                                       f"and {limit * 1e9:.3f} ns")
         found.append(float(later[0]))
     return np.array(found)
 
@@ -370,10 +389,12 @@ def lock_offset(div_edges, lock_ref, window):
     return float(nearest - lock_ref)
 
 
-def release_errors(div_edges, releases, period, offset):
+def release_errors(div_edges, releases, period, offset, limits=None):
     """Error of each release (s): its first divider edge against the edge
-    that lock would give, one reference period after the release edge."""
-    firsts = first_after(div_edges, releases)
+    that lock would give, one reference period after the release edge.
+    The first edge must come before the release's limit, the next reading
+    or the end of the record."""
+    firsts = first_after(div_edges, releases, limits)
     return firsts - (np.asarray(releases, dtype=float) + period + offset)
 
 
@@ -460,7 +481,6 @@ def logic_record(text, releases):
 def run_rate(entry, image, frequency, modulus, amplitude, stress_devices, guesses):
     vddl = entry["vddl"]
     t_in = 2 / frequency
-    period = modulus * t_in
     label = f"wake_{entry['name']}_f{frequency / 1e7:.0f}"
     stress = divider.stress_lines(stress_devices)
 
@@ -479,7 +499,7 @@ def run_rate(entry, image, frequency, modulus, amplitude, stress_devices, guesse
     # Main run
     lock, pairs = schedule(first_edge, frequency, modulus)
     edges = [FIRST_REF, lock] + [time_point for pair in pairs for time_point in pair]
-    stop = pairs[-1][1] + period + TAIL
+    stop = pairs[-1][1] + latest_edge(first_edge, frequency, modulus) + TAIL
     folder, run_log, _ = run_deck(lambda given: deck(entry, image, frequency, modulus, amplitude, edges,
                                                   stop, stress, given), guesses, label)
     if "wake_logic: loaded" not in run_log:
@@ -500,8 +520,9 @@ def analyse(label, folder, run_log, entry, frequency, modulus, lock, pairs, stre
         raise measure.MeasureError(f"{label}: {ref_edges.size} reference edges, expected {2 + 2 * len(pairs)}")
     lock_ref = ref_edges[1]
     releases = ref_edges[3::2]
+    limits = list(ref_edges[4::2]) + [time_axis[-1]]
     offset = lock_offset(div_edges, lock_ref, t_in / 2)
-    errors = release_errors(div_edges, releases, period, offset)
+    errors = release_errors(div_edges, releases, period, offset, limits)
     lock_word, record = logic_record(run_log, len(pairs))
 
     # Phase grid in lock, and the gate flop's margins

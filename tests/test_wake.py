@@ -36,6 +36,20 @@ def test_schedule_leaves_room_for_the_gate_to_close():
         assert pairs[index][0] > first_edge + wake.scatter(index) + wake.CLOSE_WAIT
 
 
+def test_schedule_makes_room_for_a_late_first_edge():
+    first_edge = wake.FIRST_REF + 19 * T_IN + 2.3 * T_IN
+    lock, pairs = wake.schedule(first_edge, 4.8e9, 19)
+    latest = wake.latest_edge(first_edge, 4.8e9, 19)
+    assert latest == pytest.approx(22.3 * T_IN)
+    for index in range(1, len(pairs)):
+        edge = pairs[index - 1][1] + latest
+        assert pairs[index][0] > edge + wake.scatter(index) + wake.CLOSE_WAIT + wake.GUARD
+
+
+def test_latest_edge_is_at_least_a_period_and_a_cycle():
+    assert wake.latest_edge(wake.FIRST_REF + 18 * T_IN, 4.8e9, 19) == pytest.approx(20 * T_IN)
+
+
 def test_schedule_refuses_a_missing_first_edge():
     with pytest.raises(measure.MeasureError):
         wake.schedule(float("nan"), 4.8e9, 19)
@@ -96,6 +110,13 @@ def test_release_errors_show_a_slipped_count_as_a_whole_cycle():
 def test_release_errors_fail_when_no_edge_follows():
     with pytest.raises(measure.MeasureError):
         wake.release_errors([10e-9], [20e-9], 19 * T_IN, 0.0)
+
+
+def test_release_errors_fail_when_the_edge_comes_after_the_next_reading():
+    period = 19 * T_IN
+    edges = [20e-9 + period, 45e-9]
+    with pytest.raises(measure.MeasureError, match="release 1"):
+        wake.release_errors(edges, [20e-9, 32e-9], period, 0.0, [30e-9, 40e-9])
 
 
 def test_worst_keeps_the_sign_in_either_order():
