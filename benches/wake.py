@@ -63,6 +63,7 @@ CLK_LOAD    = 100e-15
 WINDOW_LOAD = 20e-15
 DIV_LOAD    = 20e-15
 STEPS       = 50
+WARM        = 27
 OPTIONS     = "method=trap reltol=1e-3"
 
 # Waveform columns after time
@@ -354,8 +355,38 @@ def run_deck(build, guesses, name):
                 record.replace(base / f"{name}_guess{index}.log")
             log(f"{name}: no operating point from guess {index} ({error})")
     log(f"{name}: solving the operating point without the load flop")
-    folder, text = spice.run(divider.settled(build(guesses[-1]), name), name)
-    return folder, text, guesses[-1:]
+    try:
+        folder, text = spice.run(divider.settled(build(guesses[-1]), name), name)
+        return folder, text, guesses[-1:]
+    except spice.SimulationError as error:
+        if record.exists() and "Initial Transient Solution" in record.read_text():
+            raise
+        log(f"{name}: no operating point without the load flop ({error})")
+    log(f"{name}: solving the operating point at {WARM} C as a guess")
+    warm = warm_guess(build(guesses[-1]), name)
+    folder, text = spice.run(build(guesses[-1] + "\n" + warm), name)
+    return folder, text, [guesses[-1] + "\n" + warm]
+
+
+def warm_guess(text, name):
+    """A .nodeset of every node, from the deck's operating point solved at
+    WARM degrees without the load flop.
+
+    At the fast corner (-40 C) the operating point failed from every guess,
+    with the self-heating HBT models ending in NaN. At 27 C it converges,
+    and its node voltages are close enough for the cold deck."""
+    warm, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {WARM}", text)
+    if count != 1:
+        raise spice.SimulationError(f"{name}: no single .temp line to solve the deck warm")
+    lines = [line for line in warm.splitlines() if not line.startswith(("Xpfd_flop", ".nodeset v(pfd_q)"))]
+    warm = "\n".join(lines)
+    start, stop = warm.index(".control"), warm.index(".endc")
+    _, solved = spice.run(warm[:start] + ".control\nop\nprint all\n" + warm[stop:], f"{name}_warm")
+    values = {node: value for node, value in spice.measures(solved).items()
+              if "#" not in node and not node.startswith("@")}
+    if len(values) < 100:
+        raise spice.SimulationError(f"{name}_warm: only {len(values)} node voltages printed")
+    return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in values.items())
 
 
 # ----------------------------------------------------------------------------
