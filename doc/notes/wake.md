@@ -69,11 +69,13 @@ A departure d of the interpolated phases from the grid widens every other sector
 
 ## 3. Bench
 
-`python3 -m benches.wake` runs one transient a rate at each corner, 4.8 GHz at modulus 19 and 5.04 GHz at modulus 20, so the reference sits near 126 MHz. div2_quad, phase_select, phase_sampler, the MMD with its retiming flops and cml2cmos are transistors on bias_beta and bias_track (it_div2, it_sel, it_smp and the MMD's outputs). The taps come from a sine behind 150 Ω, 0.35 V a side at 4.8 GHz and 0.15 V at 5.04 GHz, as in the divider bench. I and Q carry 100 fF a side for clk_i and clk_q and 20 fF a side for the lock window, beside the selector. div_clk drives a kit flop and 20 fF. The reference is a 1.2 V source with 100 ps edges behind 50 Ω. The modulus is held by sources on p3 to p0.
+`python3 -m benches.wake` runs one transient a rate at each corner, 4.8 GHz at modulus 19 and 5.04 GHz at modulus 20, so the reference sits near 126 MHz. div2_quad, phase_select, phase_sampler, the MMD with its retiming flops and cml2cmos are transistors on bias_beta and bias_track (it_div2, it_sel, it_smp and the MMD's outputs). The unused outputs of bias_track go into hv nmos diodes, because the npn diode loads of the bias bench put NaN in their thermal nodes in the first Newton steps and stopped the operating point at the fast corner. The taps come from a sine behind 150 Ω, 0.35 V a side at 4.8 GHz and 0.15 V at 5.04 GHz, as in the divider bench. I and Q carry 100 fF a side for clk_i and clk_q and 20 fF a side for the lock window, beside the selector. div_clk drives a kit flop and 20 fF. The reference is a 1.2 V source with 100 ps edges behind 50 Ω. The modulus is held by sources on p3 to p0.
 
 The logic around the blocks is a model in d_cosim (tests/cases/wake_logic.sv). It reads the word 2.4 ns after a reference edge, sets sel, switches the sampler on and off, holds and releases the MMD reset, and raises rel 0.32 ns after a reference edge, as the logic's clock-to-output. Its outputs to 2.5 V pins (sel2 to sel0, the MMD reset) are at vdd with 100 ps edges, and rel and the sampler enable come through kit buffers on vddl.
 
-A first short run releases the MMD once and finds its first divider edge. The main run repeats that start, places the lock edge one reference period after the first divider edge, reads the lock word there and keeps the divider edge's offset from it. It then makes nine releases, each with a reading and a release edge 12 input cycles apart, the reference stepped by T_in/32 from −4/32 to +4/32 of T_in about the lock position, which covers two sectors and their boundary whatever the lock position. Before each reading the logic closes the gate at a scattered point of the count (0.31 to 3.27 ns after the previous divider edge) and resets the cells. The error of a release is its first divider edge less the release edge, one reference period and the lock offset, so a wrong count shows as a whole input cycle.
+A first short run releases the MMD once and finds its first divider edge. Its delay from the release edge sets the schedule of the main run, because at the slow corner it exceeds a reference period by more than two input cycles. The latest first edge expected after a release is that delay, or a reference period if longer, plus one input cycle for the lag of the selected phase and a count one longer than the first run's. The main run repeats the first run's start, places the lock edge one reference period after the first divider edge, reads the lock word there and keeps the divider edge's offset from it. It then makes eight releases, each with a reading and a release edge 10 input cycles apart, the reference stepped by T_in/32 from −4/32 to +3/32 of T_in about the lock position, which covers two sectors and their boundary whatever the lock position. Before each reading the logic closes the gate at a scattered point of the count (0.31 to 3.27 ns after the previous divider edge) and resets the cells, and the reading follows the latest expected edge by the scatter, 0.6 ns for the reset and a 1.2 ns guard for the sampler's enable. The record ends 0.6 ns after the last release's latest expected edge. The error of a release is its first divider edge less the release edge, one reference period and the lock offset, so a wrong count shows as a whole input cycle.
+
+The operating point is tried from the bias guess, then from the bias and block guesses together, then from an operating point solved without the load flop (section 4.1). Last, the deck's operating point is solved at 27 °C without the load flop and used as the guess at the corner's own temperature, because at the fast corner (−40 °C) every other guess ended in NaN in div2_quad's bias HBT.
 
 The table lists the printed figures.
 
@@ -86,7 +88,7 @@ The table lists the printed figures.
 | vbc_fwd_max_v | worst forward V_BC of every npn in the deck |
 | sel_ma, smp_ma | supply current of phase_select, and of phase_sampler on vdd and vddl, averaged after the lock edge |
 
-Every release's word, selection, error and gate margin is logged. A missing cell, an unknown corner, a missing logic model, a garbled logic record, a reference edge count that differs from the schedule, or a release with no divider edge after it stops the bench with no figure.
+Every release's word, selection, error and gate margin is logged. A missing cell, an unknown corner, a missing logic model, a garbled logic record, a reference edge count that differs from the schedule, or a release with no divider edge before the next reading (or before the end of the record, for the last release) stops the bench with no figure, naming the release.
 
 ## 4. Design failures
 
@@ -110,42 +112,44 @@ At the slow corner, 5.04 GHz, with two flops and the 1.4 ns read, the requests l
 
 ## 5. Results
 
-The final runs were `signoff sim signoff/echolock.toml wake --corner typ` and `--corner slow` on the tree of commit 9ae99c4, and `--corner fast` on the tree of commit 967f935, which differs in the bench's 1.2 ns guard before a reading and in comments. Typical and fast ran with ECHOLOCK_JOBS=2, so their two rates ran side by side, and slow ran alongside typical, each rate in turn. The row wake_alignment is missed at typical and not measured at slow and fast.
+The runs below were `signoff sim signoff/echolock.toml wake --corner typ`, `--corner slow` and `--corner fast` on the tree of commit 3d33be8, with ECHOLOCK_JOBS unset, so each corner ran its two rates in turn on one core. The three corners ran side by side. The row wake_alignment is missed at typical and slow and not measured at fast.
 
-Only the typical run printed figures. At the slow corner the 4.8 GHz run's last release gave no divider edge before the end of the record, so the bench stopped with no figure. At the fast corner no operating point was found from either guess or from the solve without the load flop (trouble in the npn diode load of a spare bias_track output, as in section 4.1), so the bench stopped before its first run. The table gives the typical figures.
+The table gives the printed figures.
 
-| Figure | typ |
-|--------|-----|
-| align_max_ps | 583.4 |
-| align_max_4800_ps | 583.4 |
-| align_max_5040_ps | 40.0 |
-| grid_error_max_ps | 14.4 |
-| gate_margin_min_ps | 21.6 |
-| vbc_fwd_max_v | 0.381 |
-| sel_ma | 2.771 |
-| smp_ma | 0.168 |
-| wall_time_s | 883 |
-| core_time_s | 1704 |
+| Figure | typ | slow |
+|--------|-----|------|
+| align_max_ps | 452.7 | 4616.1 |
+| align_max_4800_ps | 452.7 | 4616.1 |
+| align_max_5040_ps | 27.9 | 3627.1 |
+| grid_error_max_ps | 14.3 | 14.6 |
+| gate_margin_min_ps | 76.9 | 7.4 |
+| vbc_fwd_max_v | 0.382 | 0.338 |
+| sel_ma | 2.765 | 2.275 |
+| smp_ma | 0.218 | 0.140 |
+| wall_time_s | 1786 | 2125 |
+| core_time_s | 1772 | 2107 |
 
-The slow 4.8 GHz run's logic record, read from its run folder, held lock word 5 and wake words 4, 3, 5, 5, 3, 5, 3, 6 and 3. The words 3 are the unresolved readout of section 4.2, which the short guard of that tree let through, and the others follow the reference. The slow 5.04 GHz run, read from its folder with the bench's analysis, likewise has no divider edge after its last release edge. Why the last release of each slow run gives no edge within the record was not found.
+At typical, 5.04 GHz, every word followed the reference (6 for the steps −4/32 to −2/32, 7 for −1/32 to +1/32, 0 for +2/32 and +3/32, lock word 7), every count was right, and the errors ran from −27.9 to +22.5 ps in a sawtooth of T_in/32 steps, with at least 139.6 ps from every release request to the flop's edge. That is the design working as intended, 27.9 ps against the 49.6 ps bound and the 60 ps row.
 
-At typical, 5.04 GHz, every word followed the reference (6 for the steps −4/32 to −1/32, 7 for 0 and +1/32, 0 for +2/32 to +4/32, lock word 7), every count was right, and the errors ran from −40.0 to +22.6 ps in a sawtooth of T_in/32 steps, with at least 145 ps from every release request to the flop's edge. That is the design working as intended, 40.0 ps against the 49.6 ps bound and the 60 ps row.
+At typical, 4.8 GHz, every word was right (5, 6 and 7 about lock word 6) and the first divider edge came one input cycle late at every release, with errors of T_in − 3.3 ps to T_in + 36.0 ps (413.4 to 452.7 ps). This is the count fault of section 4.4. The wrong words of the earlier typical run, read while the late edge still held the sampler off, are gone with the schedule of section 3.
 
-At typical, 4.8 GHz, the first divider edge came one input cycle late at every release. Where the word was right (releases 0, 2, 4 and 6, words 5 and 6 about lock word 6) the error was T_in plus −29 to −3 ps. The releases whose gate closed latest after the previous divider edge read 3, 2 and 1 where 5 to 7 were due. The late count follows from section 4.4: the delay from the reference edge through the gate and from the selected phase to div_clk is a different number of input cycles at the two rates, so the third flop that brought 5.04 GHz onto its count put 4.8 GHz one cycle past it. The wrong words came from the bench, which scheduled each reading from the expected divider edge with 0.5 ns to spare, so a late edge delayed the sampler's enable until after the reading. The guard is now 1.2 ns (commit 967f935). The worst forward V_BC is on the data pair of the gate's first flop, which the rel edge drives through 20 kΩ as in the retiming flop.
+At the slow corner, 4.8 GHz, the first run's edge came 8.869 ns after its release edge, 2.28 input cycles past a reference period, and every release's first edge now lies inside the record. The old record ended 0.6 ns after a reference period from the last release edge, so a first edge two cycles late fell outside it, which is why the earlier slow run stopped. The words were 4, 3, 5, 5, 5, 5, 6 and 6 about lock word 5. Release 0 gave its first edge 11 input cycles late (4616.1 ps), releases 1 to 5 and 7 about two cycles late (767.7 to 860.8 ps) and release 6 about one cycle late (485.8 ps). The release requests lay 0.945 to 0.982 and 0.097 to 0.208 of a cycle after the first gate flop's rising edge, with as little as 7.4 ps to it, so at this corner the request arrives at the flop's sampling edge and the count depends on how the flop resolves. The first edge of release 0, eleven cycles late, came after such a request (0.945 of a cycle). That edge came 3.2 ns after the latest edge that the schedule allows for, so the gate closed and the sampler was switched on late before the next reading, and release 1 read 3, the unresolved word of section 4.2.
 
-The phase grid departs from T_in/8 by up to 14.4 ps at typical, more than the 5 to 9 ps of the first runs with one gate flop, and the interpolated phases lie early. With the row at 60 ps and an eighth of T_in at 49.6 to 52.1 ps, the grid leaves 8 to 10 ps, so the band limit needs a second pole or a slower first one before the design can meet the row at every corner even with the count right.
+At the slow corner, 5.04 GHz, the first run's edge came 0.6 of an input cycle past a reference period (8.177 ns), and every release's first edge again lay inside the record. The words were 5, 3, 5, 6, 6, 6, 6 and 7 about lock word 6. Release 0 gave its first edge about nine input cycles late (3627.1 ps), after which release 1 read the unresolved word 3 as at 4.8 GHz (326.1 ps). Releases 2 to 6 came one input cycle late, with errors of T_in − 30.8 ps to T_in + 27.8 ps, and release 7 came 286.7 ps early, which is neither a whole cycle nor within the bound and was not explained.
 
-phase_select draws 2.77 mA at typical against the 1.0 mA of the plan's block table, in the four summing cells (0.8 mA), the selector and its followers (0.4 mA), the gate's input stage, three flops and AND (1.0 mA) and the output followers (0.6 mA). phase_sampler's 0.17 mA is an average with the sampler switched off between readings.
+At the fast corner no operating point was found, so the bench stopped before its first run after 12.5 minutes (749 core seconds of user and system time). With the spare outputs on nmos diodes the trouble moved from the npn diode loads to div2_quad's bias HBT (xdiv2.xqbias). Every guess failed there: the bias guess, the bias and block guesses, the solve without the load flop, and the deck's operating point solved at 27 °C. That warm solve converged, through true gmin stepping, but the deck at −40 °C still failed from it. By hand, on the same tree, the deck also failed from the typical corner's solution, and a deck without the logic, the selector and the sampler (the MMD on I as in the divider bench) failed as well, although the divider bench converges at fast with npn diode loads on its spare outputs. The cause was not found.
 
-The bench took 1704 core seconds at typical for both rates, about seven times the budget of 4 core-minutes a corner, because each rate needs its first run, a lock period and nine releases of about 15 ns each at a 4 ps step. The [[bench]] entry's minutes is set to 100, three times the longest corner run one simulation at a time.
+phase_select draws 2.77 mA at typical against the 1.0 mA of the plan's block table, in the four summing cells (0.8 mA), the selector and its followers (0.4 mA), the gate's input stage, three flops and AND (1.0 mA) and the output followers (0.6 mA). phase_sampler's 0.22 mA is an average with the sampler switched off between readings. The phase grid departs from T_in/8 by up to 14.3 ps at typical, and the interpolated phases lie early. With the row at 60 ps and an eighth of T_in at 49.6 to 52.1 ps, the grid leaves 8 to 10 ps, so the band limit needs a second pole or a slower first one before the design can meet the row at every corner even with the count right.
+
+The bench took 1772 core seconds at typical, against 1704 before, and 2107 at slow, so the cost was not brought down. Eight releases in place of nine and 10 input cycles in place of 12 from a reading to its release shortened the schedule, but the room now left for a late first edge (a reference period and 2.3 input cycles at typical, 4.8 GHz) lengthened it about as much. Each rate also spends about a minute on the bias guess, which fails at typical and slow before the bias and block guesses converge. The [[bench]] entry's minutes is set to 110, three times the slow run's 35.4 minutes, the longest of the three.
 
 ### 5.1 What is left
 
-The count from the release edge to the first divider edge must be made independent of the delays, or measured. The readings fix the delay only modulo T_in. One way is for the sampler to read the MMD's first-cell state at the reference edge in lock as well, which gives the whole cycles, and for the logic to choose between two and three gate flops on wake. Neither is built, and the row stays missed until it is. The operating point at the fast corner, the convergence check of section 6, the phase grid and the run time are open too. The three recorded attempts on the count were the rising-edge first flop (section 4.3), the third flop (section 4.3) and the held longer modulus, which failed at once.
+The count from the release edge to the first divider edge must be made independent of the delays, or measured. The readings fix the delay only modulo T_in. One way is for the sampler to read the MMD's first-cell state at the reference edge in lock as well, which gives the whole cycles, and for the logic to choose between two and three gate flops on wake. Neither is built, and the row stays missed until it is. At the slow corner the release request also reaches the first gate flop within 7.4 ps of its sampling edge at 4.8 GHz, which the same change must move. The operating point at the fast corner, the convergence check of section 6, the phase grid and the run time are open too. The three recorded attempts on the count were the rising-edge first flop (section 4.3), the third flop (section 4.3) and the held longer modulus, which failed at once.
 
 ## 6. Convergence
 
-The convergence check of the wake deck (reltol divided by three, steps halved, `make converge BENCH=wake CORNER=...`) was not run: the final corner runs took the time left. benches/converge.py can take the bench as it stands, through `signoff sim`, with BASE=run or with CI_RUN set to a sign-off folder that holds a wake run.
+The convergence check of the wake deck (reltol divided by three, steps halved, `python3 -m benches.converge wake --corner typ --base run`) was not run. At about 14 core-minutes a rate for the base run, the halved step and tighter reltol would take over an hour of one core a rate, more than the time left after the corner runs of section 5. The time step (T_vco/50) and reltol (1e-3) are therefore unchanged, and the schedule was the only part of the bench's time that was changed (section 5).
 
 ## 7. Integration
 
