@@ -145,8 +145,8 @@ it, or its row in ``signoff/pending`` while the part or its figure is open.
        phase_sampler in the IP netlist, and row wake_alignment from the
        wake bench at every corner. The row is missed and pending with its
        best figure: at typical every release at 5.04 GHz came within
-       40.0 ps, and every first divider edge at 4.8 GHz one input cycle
-       late (583.4 ps, finding W-1), Wake realignment design notes,
+       27.9 ps, and every first divider edge at 4.8 GHz one input cycle
+       late (452.7 ps, finding W-1), Wake realignment design notes,
        section 5. Relock is pending with the logic.
    * - 2.2
      - A rate written during standby wakes on the old band code, 240 MHz
@@ -675,8 +675,8 @@ where the part or its figure is open.
        a 5.04 GHz source, and the oscillator's restart in the vco bench.
      - The wake bench drives div2_quad, phase_select, phase_sampler, the
        MMD and cml2cmos from those sources, with no oscillator. It took
-       1704 core-seconds at typical, about seven times its budget
-       (finding W-8), and vco_restart stays in the vco bench.
+       1772 and 2107 core-seconds at typical and slow, about eight times
+       its aim (finding W-8), and vco_restart stays in the vco bench.
    * - DR-17
      - A word of I and Q alone cannot find the nearest phase, so the pick
        errs by up to about 99 ps at 4.8 GHz.
@@ -685,7 +685,7 @@ where the part or its figure is open.
        wake bench steps the release by T_in/32 across two sectors.
      - phase_sampler reads four latches on the selector's sums I+I, I+Q,
        Q+Q and Q-I as a three-bit Johnson-coded word, and the wake bench
-       steps the reference by T_in/32 from -4/32 to +4/32 of T_in about the
+       steps the reference by T_in/32 from -4/32 to +3/32 of T_in about the
        lock position (Wake realignment design notes, sections 1.2 and 3).
        Row wake_alignment pending with its best figure.
    * - DR-18
@@ -696,7 +696,7 @@ where the part or its figure is open.
        on wake.
      - The wake bench reads the word in lock and selects (wake word less
        lock word) mod 8 on each release. At typical and 5.04 GHz every
-       release came within 40.0 ps. The whole cycles of the delay are not
+       release came within 27.9 ps. The whole cycles of the delay are not
        in the reading (finding W-1), so row wake_alignment is pending.
    * - DR-19
      - The relock budget counted only the 16-cycle phase mean, and left
@@ -923,7 +923,7 @@ row in ``signoff/pending``.
        summing stage, with sel[2:0].
      - Row wake_alignment from the wake bench at every corner, pending
        with its best figure. At typical and 5.04 GHz, where every count
-       was right, the worst release came within 40.0 ps against the
+       was right, the worst release came within 27.9 ps against the
        49.6 ps bound (Wake realignment design notes, sections 2 and 5).
    * - W-1
      - The count from the release to the first divider edge is not in the
@@ -940,7 +940,7 @@ row in ``signoff/pending``.
        (one more reference cycle). The wake bench prints the error
        unwrapped, so a slipped cycle shows in full.
      - The wake bench prints the error unwrapped. At typical and 4.8 GHz
-       every first divider edge came one input cycle late (583.4 ps), at
+       every first divider edge came one input cycle late (452.7 ps), at
        5.04 GHz none did, and three recorded attempts on the gate's flops
        did not serve both rates (Wake realignment design notes, sections
        4.3, 4.4 and 5.1). Row wake_alignment pending. The first-edge check is a rule for the logic:
@@ -986,7 +986,7 @@ row in ``signoff/pending``.
        eight boundaries against the T_in/8 grid, and the row is judged on
        the worst release.
      - The wake bench prints grid_error_max_ps, the largest departure of
-       the eight phases from the T_in/8 grid: 14.4 ps at typical, more
+       the eight phases from the T_in/8 grid: 14.3 ps at typical, more
        than the 8 to 10 ps left. Row wake_alignment pending.
    * - W-5
      - A sampler that takes raw I and Q but I + Q and I - Q from a summer
@@ -1006,7 +1006,7 @@ row in ``signoff/pending``.
        worst.
      - Every phase passes the same summing cell of two 0.1 mA pairs, fed
        through a 0.24 GHz pole as near-triangles, and the grid's departure
-       is printed (grid_error_max_ps, 14.4 ps at typical). Row
+       is printed (grid_error_max_ps, 14.3 ps at typical). Row
        wake_alignment pending.
    * - W-7
      - With the lock reading at one point of its sector, eight releases
@@ -1014,7 +1014,7 @@ row in ``signoff/pending``.
      - Medium
      - Step the lock reading across its sector as well, or map the
        boundaries and delays and confirm the worst pair with releases.
-     - The bench steps the reference from -4/32 to +4/32 of T_in about
+     - The bench steps the reference from -4/32 to +3/32 of T_in about
        one lock position, which covers two sectors and their boundary
        wherever that position lies, with one lock reading a rate. The map
        of every boundary is not built. Row wake_alignment pending.
@@ -1025,7 +1025,12 @@ row in ``signoff/pending``.
      - Medium
      - A lean bench: one transient a rate, the cells started from
        arbitrary states by initial conditions, and its core time printed.
-     - WAKE_W8_FIGURE
+     - The bench runs one transient a rate with eight releases, from the
+       cells stopped at scattered points of the count. It took 1772 and
+       2107 core-seconds at typical and slow in its runs on 3d33be8, about
+       eight times its aim of 4 core-minutes, and stopped after 749
+       core-seconds at fast with no operating point (Wake realignment
+       design notes, section 5). Rows wake_alignment and ci_time pending.
    * - W-9
      - A reading taken before the loop has settled carries its residue
        (10 ps or more) into the next wake, and short active periods

@@ -120,7 +120,7 @@ The pump's steering switches are driven by two matched level shifters: each shif
 
 The loop bench is part of the sign-off run at every corner and makes two runs side by side as two ngspice processes. The first instantiates the IP's netlist with every block as transistors and the modulator in d_cosim, in two ngspice sessions: a 3 us power-up from zero supplies that lets the bias and the pump's replica servo settle, then 10 reference cycles from its end state at a fixed step of 1/(50 f), started in lock at the detector zero plus the pump's lean under the modulator's pattern, with no planted step. A small placer in the same d_cosim image times the reference's path to the PFD pin, reads the first governed divider edges and starts the reference there, behind 50 ohm with 100 ps edges (Loop bench design notes, sections 14 and 17). It prints count_errors, sign_errors, power_mw, hold_freq_error_ppm (last 8 cycles), hold_phase_error_ps (last 4 cycles, net of the quantisation, from the detector zero measured at the loop's preset), balance_ps (the zero of the line through charge against raw error, less the detector zero and the lean), start_phase_error_ps and start_freq_error_ppm. The second is the settling run: the transistor PFD, shifters, pump, filter and cml2cmos around a carrier-free oscillator and divider fitted at that corner, from a 50 ps phase error for 256 reference cycles at reltol 1e-4/3 with a 25 ps longest step and breakpoints every 10 ps about each divider edge, printing settle_freq_error_ppm, settle_phase_error_ps and settle_time_us, and writing its fit, the pump's part of the plant from its zero sweep and the phase error of every cycle in full precision for the model's comparison (Loop bench design notes, sections 16, 18 and 26). Both runs take one band, preset and detector zero, which the bench finds once before it starts them and hands to each in full precision, and the settling run's oscillator is its fit as the transistor run's time step shows it. Since the model and the settling run share that fit, the bench also prints the fit's frequency at the preset against the quadratic through the transistor run's own three preset points, and the row loop_fit_frequency holds it within ±152 ppm, the resolution of that reading (Loop bench design notes, section 27). The figures of both runs by hand are in the Loop runs record, sections 7 to 11. The 40-cycle typical run is the make target `loop40`. With C2 at 2.2 pF (attempt 19 in the Loop runs record, section 14) it held 0.42 ppm over its last 8 cycles and 15.0 ps over its last 4, with no wrong-sign cycle in 39 and a balance 1.49 ps early of the zero plus the lean, beside the ten cycles of the sign-off run in the table above. The logic, the flow and the bank layout are not built yet. Every open row is listed in signoff/pending with its reason.
 
-The wake path, the lock window, the filter's preset source and the oscillator's drift at a fixed code each have a bench at every corner. phase_select sends one of eight phases, T_in/8 apart (the four div2_quad phases and their interpolated midpoints), to the MMD through a gate that retimes the release in the selected phase, and phase_sampler reads the sector of the reference edge on the selector's sums as a three-bit word. Four phases could not meet the wake row (Wake realignment design notes, section 2). The wake bench drives div2_quad, both blocks, the MMD and cml2cmos from a 4.8 and a 5.04 GHz source through 150 ohm, reads the word in lock and makes nine releases with the reference stepped by T_in/32. In its run at typical every release at 5.04 GHz came within 40.0 ps, while at 4.8 GHz every first divider edge came one input cycle late, because the readings hold the path's delay only modulo T_in, so wake_alignment stays pending (section 5). lock_window flags a divider edge outside three (integer) or ten (fractional) quarter periods of the divider input about the reference edge, and its four rows are met at every corner in the window bench's runs (Lock window design notes, section 4). vmid_source, a switched divider of rppd, presets the filter to vdd/2 within 198 to 411 ns over the corners, and the loop's run session places the filter at the lock voltage by initial condition rather than through an ideal vmid (Preset source design notes). The drift bench finds the tank falling by 6,624 to 7,113 ppm from -40 to 125 C at a fixed code, more than the tuning that the lock window leaves, so its two rows stay pending after three recorded attempts (Temperature drift design notes).
+The wake path, the lock window, the filter's preset source and the oscillator's drift at a fixed code each have a bench at every corner. phase_select sends one of eight phases, T_in/8 apart (the four div2_quad phases and their interpolated midpoints), to the MMD through a gate that retimes the release in the selected phase, and phase_sampler reads the sector of the reference edge on the selector's sums as a three-bit word. Four phases could not meet the wake row (Wake realignment design notes, section 2). The wake bench drives div2_quad, both blocks, the MMD and cml2cmos from a 4.8 and a 5.04 GHz source through 150 ohm, reads the word in lock and makes eight releases with the reference stepped by T_in/32. In its run at typical every release at 5.04 GHz came within 27.9 ps, while at 4.8 GHz every first divider edge came one input cycle late, because the readings hold the path's delay only modulo T_in, At slow the releases came one to eleven input cycles late, and at fast the bench found no operating point, so wake_alignment stays pending (section 5). lock_window flags a divider edge outside three (integer) or ten (fractional) quarter periods of the divider input about the reference edge, and its four rows are met at every corner in the window bench's runs (Lock window design notes, section 4). vmid_source, a switched divider of rppd, presets the filter to vdd/2 within 198 to 411 ns over the corners, and the loop's run session places the filter at the lock voltage by initial condition rather than through an ideal vmid (Preset source design notes). The drift bench finds the tank falling by 6,624 to 7,113 ppm from -40 to 125 C at a fixed code, more than the tuning that the lock window leaves, so its two rows stay pending after three recorded attempts (Temperature drift design notes).
 
 The loop model (model/) is an edge-by-edge time-domain model in numpy and scipy, one reference cycle a step: the third-order filter integrated exactly between pump events, the pump's measured charge against phase error with its zero moving with the output level, each band's measured tuning table with the frequency's lag behind vtune, the divider's delay, the bit-exact twin of mash111, the standby leakage, and noise from the oscillator's ISF estimate, the pump, the reference at its datasheet condition and the filter's resistors, all with fixed seeds (Loop model design notes). It reads one parameter file a corner, which the model bench (`python3 -m benches.loop --model`, the loop bench's own script) writes from its own decks at the corner under sign-off, and a missing, garbled or out-of-range parameter stops it. It ran 50,014 to 97,953 reference cycles a second on one core in four runs of `make model-speed` on the tree of commit 78c1d9f beside two settling runs (the aim is at least 20,000), against about 0.01 a core-second for the transistor loop (16 reference cycles of run session in about 1400 core seconds) and 0.12 to 0.14 for the settling run (256 reference cycles in 1809 to 2079 core seconds with its sweeps). The model bench prints model.phase_margin_deg and model.jitter_frac_est_ps, the worse of fractions 0.2 and 0.16 over 1 ms of output phase, with each source's share; every jitter and phase-noise figure of the model is an estimate. The model bench also runs the pump's and the filter's decks, once a corner, and prints their rows from them (model.pump_NAME and model.filter_NAME), so no pump deck runs in two benches of one corner apart from the loop's own placement decks and the spur samples. Its runs by hand on commit a27f5a9's tree gave least margins of 54.78, 56.08 and 57.12 degrees and jitter estimates of 1.140, 1.013 and 1.004 ps rms at slow, typ and fast, in 10 to 12 core-minutes a corner (Loop model design notes, section 8). The loop bench runs the model on the settling run's own plant (its band table, lag and preset, the curve, overlap and divider delay of its zero sweep, and one filter AC deck) from that run's own start, and prints loop.model_error_pct. By hand it differed by 5.79, 5.64 and 6.63% of the peak at typ, slow and fast against the 20% allowed (Loop runs record, section 15), and doc/plots/model_agreement_typ.png shows both responses at typical. The first attempt's 23.2% came from the settling run's tolerance, not from the model (Loop bench design notes, section 26). doc/plots/phase_noise_sources_slow.png shows the output's phase noise by source at slow (`make plots`).
 

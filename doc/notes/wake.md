@@ -153,7 +153,7 @@ The convergence check of the wake deck (reltol divided by three, steps halved, `
 
 ## 7. Integration
 
-The IP netlist needs the nets below between echolock_ctrl, phase_select, phase_sampler and the MMD. div2_quad's i_p/i_n no longer drive the MMD's ck directly: they go to phase_select, clk_i_p/n, and the lock window, and phase_select's out_p/out_n drive the MMD's ck_p/ck_n. phase_select takes it_sel and phase_sampler it_smp from bias_track.
+The IP netlist (circuits/echolock.sp, Xsel and Xsmp) holds the nets below between echolock_ctrl, phase_select, phase_sampler and the MMD, whose reset is the net mmd_rst (div_rst below). div2_quad's i_p/i_n no longer drive the MMD's ck directly: they go to phase_select, clk_i_p/n, and the lock window, and phase_select's out_p/out_n drive the MMD's ck_p/ck_n. phase_select takes it_sel and phase_sampler it_smp from bias_track.
 
 | Net | From | To | Level | Use |
 |-----|------|----|-------|-----|
