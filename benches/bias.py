@@ -48,6 +48,33 @@ def bias_lines(vdd="vdd", vss="0", en=None, beta_out="ib_track"):
     ])
 
 
+def solved_alone(entry, lines, used, tag):
+    """Node voltages of bias_beta and bias_track solved alone, with the
+    outputs in used into nmos diodes like the blocks' own references and
+    lines giving the instances and the other outputs' loads. A bias that
+    did not start, read on the first output in used, is an error."""
+    loads = "\n".join(f"XMload_{name} {name} {name} 0 0 sg13_hv_nmos w=5u l=0.5u ng=2" for name in used)
+    text = f"""* {tag} bias alone
+{spice.header(entry)}
+{spice.cells(["bias_beta", "bias_track"])}
+Vvdd vdd 0 {entry["vdd"]}
+{lines}
+{loads}
+.control
+op
+print all
+.endc
+.end
+"""
+    name = f"{tag}_bias_{entry['name']}"
+    _, solved = spice.run(text, name)
+    values = {node: value for node, value in spice.measures(solved).items()
+              if node.startswith(("xbias_", "ib_track", "it_"))}
+    if len(values) < 20 or not 0.5 < values.get(used[0], 0) < 1.5:
+        raise spice.SimulationError(f"{name}: the bias did not start")
+    return values
+
+
 def tap_lines(taps):
     """Meters from the it_* outputs named in taps to their blocks' ib pins,
     and a diode load on every other output.

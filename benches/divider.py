@@ -294,26 +294,7 @@ def bias_guess(entry):
 
     The chain's operating point ends in NaN when the bias blocks start from
     no guess."""
-    loads = "\n".join(f"XMload_{name} {name} {name} 0 0 sg13_hv_nmos w=5u l=0.5u ng=2"
-                      for name in ["it_div2"] + MMD_BIAS)
-    text = f"""* divider bias alone
-{spice.header(entry)}
-{spice.cells(["bias_beta", "bias_track"])}
-Vvdd vdd 0 {entry["vdd"]}
-{bias_lines()}
-{loads}
-.control
-op
-print all
-.endc
-.end
-"""
-    name = f"divider_bias_{entry['name']}"
-    _, solved = spice.run(text, name)
-    values = {node: value for node, value in spice.measures(solved).items()
-              if node.startswith(("xbias_", "ib_track", "it_"))}
-    if len(values) < 20 or not 0.5 < values.get("it_div2", 0) < 1.5:
-        raise spice.SimulationError(f"{name}: the bias did not start")
+    values = bias.solved_alone(entry, bias_lines(), ["it_div2"] + MMD_BIAS, "divider")
     return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in values.items())
 
 

@@ -158,26 +158,7 @@ def bias_lines():
 
 def bias_guess(entry):
     """A .nodeset of the bias blocks, solved alone into the blocks' mirrors."""
-    loads = "\n".join(f"XMload_{name} {name} {name} 0 0 sg13_hv_nmos w=5u l=0.5u ng=2"
-                      for name in BIAS_USED)
-    text = f"""* wake bias alone
-{spice.header(entry)}
-{spice.cells(["bias_beta", "bias_track"])}
-Vvdd vdd 0 {entry["vdd"]}
-{bias_lines()}
-{loads}
-.control
-op
-print all
-.endc
-.end
-"""
-    name = f"wake_bias_{entry['name']}"
-    _, solved = spice.run(text, name)
-    values = {node: value for node, value in spice.measures(solved).items()
-              if node.startswith(("xbias_", "ib_track", "it_"))}
-    if len(values) < 20 or not 0.5 < values.get("it_sel", 0) < 1.5:
-        raise spice.SimulationError(f"{name}: the bias did not start")
+    values = bias.solved_alone(entry, bias_lines(), ["it_sel"] + [net for net in BIAS_USED if net != "it_sel"], "wake")
     return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in values.items())
 
 

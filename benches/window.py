@@ -170,29 +170,9 @@ def bias_lines():
 
 
 def bias_guess(entry):
-    """A .nodeset of the bias blocks, solved alone into nmos diodes like the
-    blocks' own references."""
-    loads = "\n".join(f"XMload_{name} {name} {name} 0 0 sg13_hv_nmos w=5u l=0.5u ng=2"
-                      for name in ("it_div2", "it_win"))
-    text = f"""* window bias alone
-{spice.header(entry)}
-{spice.cells(["bias_beta", "bias_track"])}
-Vvdd vdd 0 {entry["vdd"]}
-{bias_lines()}
-{loads}
-.control
-op
-print all
-.endc
-.end
-"""
-    name = f"window_bias_{entry['name']}"
-    _, solved = spice.run(text, name)
-    values = {node: value for node, value in spice.measures(solved).items()
-              if node.startswith(("xbias_", "ib_track", "it_"))}
-    if len(values) < 20 or not 0.5 < values.get("it_win", 0) < 1.5:
-        raise spice.SimulationError(f"{name}: the bias did not start")
-    return values
+    """The bias blocks solved alone into nmos diodes like the blocks' own
+    references."""
+    return bias.solved_alone(entry, bias_lines(), ["it_win", "it_div2"], "window")
 
 
 def block_guess(entry):
