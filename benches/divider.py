@@ -72,7 +72,10 @@ STEPS       = 50
 
 # The deck relaxes the sign-off reltol of 1e-4 to 1e-3. The tighter value took
 # 1.5 times as long and moved no count, forward V_BC or converter figure.
-OPTIONS     = "method=trap reltol=1e-3"
+# With three more bias_track outputs the operating point at fast lost its
+# way in a spare output's diode load; 1e12 ohm from every node to ground
+# brings it back with every figure as it was.
+OPTIONS     = "method=trap reltol=1e-3 rshunt=1e12"
 
 
 def log(message):
