@@ -173,3 +173,21 @@ Scaled by the amp bench to a host where it takes 115 core seconds, the run is ab
 A planted fault reruns its row at every corner that the row has, on the job's cores divided by the number of faults, after the main run. With four faults on 8 cores each gets two cores. A fault on a row of the model bench reruns that bench at three corners, 609 to 705 core seconds each, about 22 minutes of wall time on two cores here and 37 on the 115-second host. A fault on the jitter row, which is judged at slow alone, reruns one corner, about 11 minutes here. A fault on a row of the bias, monitor, amp or divider bench costs 13 to 113 core seconds a corner, and one on a loop row would rerun two simulations of about 1600 s at each of three corners. The faults still to come are therefore aimed at rows of the short benches or at the jitter row at slow, and none at a loop row. No bench's time needs the configuration's patience: each bench's limit is over three times its longest corner here (the loop bench 1630 s against 180 minutes, the model bench 925 s against 75).
 
 The two-core case is a risk that this run does not settle. The benches' 10273 core seconds would take at least 86 minutes on two cores of this host and about 145 on the 115-second host, past CI's stop at 120 minutes, before any fault's rerun, because the loop bench's two runs alone fill both cores for about 27 minutes a corner.
+
+## 12. Run time with the wake, window, drift and preset benches
+
+The clean clone of commit dfecb5c, with the wake, window, drift and vmid benches and with phase_select, phase_sampler, lock_window and vmid_source in the IP netlist, ran `bash .ci/run` with an empty HOME on 8 cores and ended SIGNOFF FAIL: 49 of 65 spec items passed, and every failing item was in signoff/pending except divider_forward_vbc and divider_count at fast. The divider bench's operating point at fast failed there through gmin and source stepping, with a spare bias_track output's npn diode load named in the trouble, after the three new outputs joined bias_track (the run of d748981 had converged). Commit 9098d48 adds 1e12 ohm from every node to ground in the divider deck, and `signoff sim signoff/echolock.toml divider` then gave the same figures at typ, slow and fast as the runs of dfecb5c and d748981 (fast: forward V_BC 0.376 V, quadrature error 2.04 degrees, converter delay 211.3 ps, no count error). The whole CI was not run again on that commit.
+
+The sign-off run took 3294 s (54.9 minutes) of wall time, and the benches' own core times add up to about 19,800 core seconds (330 core-minutes) without the two failed runs (the wake bench at fast stopped without an operating point after about 12 minutes, and the divider at fast after about 2). The amp bench took 75 core seconds at typical. Table 12 gives the benches that changed.
+
+| Bench | typ | slow | fast |
+|---|---|---|---|
+| loop | 3281 | 3071 | 3651 |
+| model | 700 | 745 | 822 |
+| wake | 1727 | 1972 | failed |
+| window | 202 | 209 | 259 |
+| drift | 141 | 131 | 146 |
+| vmid | 19 | 17 | 18 |
+| divider | 127 | 154 | failed |
+
+The loop bench's core time rose from about 1900 to 2100 s a corner to 3071 to 3651 s, because the transistor run now carries lock_window's 720 thin-oxide devices clocked at four times the divider input's rate and phase_select in the MMD's clock path (Loop bench design notes, section 30), and the wake bench adds about 30 core-minutes a corner. The wake bench at slow, started about 15 minutes into the run behind the loop, model and block benches, set the run's wall time. Scaled by the amp bench to a host where it takes 115 core seconds, the run is about 84 minutes and 505 core-minutes against about 30 minutes and 230 core-minutes, and on two cores of this host the benches alone would take about 165 minutes, past CI's stop at 120 minutes. The ci_time row stays in signoff/pending with this run as its figure. The next cuts are the lock window's clock chains in the transistor loop and the wake bench's schedule (Wake realignment design notes, section 5).
