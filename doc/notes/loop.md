@@ -409,3 +409,5 @@ The table compares the loop bench at typical on the tree of 135ef71 (`signoff si
 | transistor run, core seconds | 660 | not kept | 1596 |
 
 Power rose by 10.3 mW, of which phase_select's 2.77 mA at typical (wake bench) is 6.9 mW and lock_window's 0.2 mA on vdd and 1.8 mA on vddl (window bench) about 2.7 mW. The balance moved by 3 ps toward its −10 ps limit. lock_window's buffers now load div_clk beside the PFD, while the pump decks that measure the detector zero drive the PFD from cml2cmos without them, so a share of the move is the converter's slower edge. It was not split further, and slow and fast were not run with these blocks before the sign-off run. The transistor run took 2.4 times its earlier core time, most of it in lock_window's 720 thin-oxide devices clocked at four times the divider input's rate, so the loop bench's wall time is now set by the transistor run as much as by the settling run.
+
+In the clean-clone sign-off run of dfecb5c, with the same netlists, every loop row was met at every corner. The balance read −6.44, −9.277 and −4.245 ps at typ, slow and fast, against −1.541, −0.052 and −1.05 ps in the run of d748981, so at slow it sits 0.72 ps inside its −10 ps limit. Splitting the move between the converter's load and the selector, and the balance's convergence record at slow with these blocks, are still to be done. Power read 67.23 mW at typical (53.87 at slow and 84.15 at fast, where no row applies).
